@@ -1,0 +1,33 @@
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER ?= tt
+
+.PHONY: all loop behavioural test check signoff pending
+all: build/bin/measure
+
+include make/measure.mk
+
+# the whole loop on transistors at one corner
+loop: build/bin/measure
+	$(SIGNOFF) sim signoff/sendclock.toml loop --corner $(CORNER)
+
+behavioural: build/bin/measure
+	mkdir -p build/behavioural
+	cd build/behavioural && ngspice -b ../../benches/loop_behavioural.sp > run.log 2>&1
+	grep -q "Simulation executed" build/behavioural/run.log
+	build/bin/measure phase build/behavioural/loop.txt --ref 'v(ref)' --fb 'v(fb)' --vdd 0.7 > build/behavioural/phase.txt
+	@head -3 build/behavioural/phase.txt; echo ...; tail -3 build/behavioural/phase.txt
+
+test: measure-test
+
+check: all test signoff pending
+
+signoff: all
+	@for config in $(CONFIGS); do \
+	    echo "== $(SIGNOFF) run $$config"; \
+	    $(SIGNOFF) run $$config || exit 1; \
+	done
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending

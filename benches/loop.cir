@@ -1,0 +1,41 @@
+* supplies: the core alone is metered
+Vcore vdd 0 {vdd}
+Vlogic vdd_logic 0 {vdd}
+
+* reference behind 100 ohm, 20 ps edges
+Vref ref_source 0 pulse(0 {vdd} 0.1n 20p 20p 380p 800p)
+Rref ref_source ref 100
+
+* static logic outputs of the locked state
+Xhigh 0 vdd_logic high TIEHIx1_ASAP7_75t_R
+Xlow 0 vdd_logic low TIELOx1_ASAP7_75t_R
+
+* the pfd is enabled once the line has filled
+Venable enable_source 0 pwl(0 0 3.3n 0 3.32n {vdd})
+Xenable 0 vdd_logic enable_source pfd_en BUFx2_ASAP7_75t_R
+
+Xcore ref clk_out clk_outb
++ high pfd_en low low low @BAND@
++ high low low low low high low low low low
++ high low low low low high low low low low
++ high low low low low high low low low low
++ high low low low low high low low low low
++ high clk_logic count1 count0 late window lost
++ low low low low low low low
++ high low low low low low decision
++ vdd 0 sendclock_core
+
+* serializer input
+Cload clk_out 0 20f
+
+.ic v(xcore.vctrl)=@VCTRL@
+.options method=trap
+.tran 0.5p @STOP@ 0 1p
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata loop.txt v(xcore.refs) v(xcore.fb) v(clk_out) i(vcore) v(xcore.vctrl)
+.endc
+.end

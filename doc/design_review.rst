@@ -1,0 +1,129 @@
+Design review
+=============
+
+The plan was reviewed twice before design work by reviewers who had no part in it and who worked concrete cases through it. Findings DR-01 to DR-15 come from the first review and SR-01 to SR-04 from the second. Every finding below was fixed in the plan, and no requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 7 24 22 13
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - DR-01
+     - The enables (en, arm and the pfd enable) come from flops on clk_logic and change 65 to 230 ps after a reference rise, so the race test calls a band late once D exceeds T − t_d, up to 16% of T against a 5% band overlap. At ff and 1.25 GHz the search picks a band whose slow end is 760 ps and the loop never locks.
+     - serious
+     - The enables are retimed in ref_buffer, race_detector and pfd by latches that change only while ref is low.
+     - Transistor bench of ref_buffer, divider, a standard-cell en path, delay_line and race_detector at tt, ss, ff and the crossings, with T swept ±10% around the line delay. The decision must flip within ±10 ps of D = T and the first launched edge must arrive within 2 ps of the reference edge plus the gate delay. Logic-bench case with the launch delayed by t_d in the model.
+     - Fix built in ref_buffer, pfd and race_detector. The launch and race sweep bench is not built yet.
+   * - DR-02
+     - When each decision steps its closing rise code at once, all four rise codes drift down together once the residuals are below a step, and rise 3 pins at 0. None of 400 replayed cases on good parts reached cal_done, and 55% of them ended in cal_fail. A common detector offset has the same effect.
+     - serious
+     - A round takes all its decisions from one set of codes and applies them together. A round whose four period decisions agree steps nothing, the mean rise code is re-centred after each round, and calibration ends on settled codes at the middle of the dither or after 48 rounds.
+     - Logic bench around the model at e = 0, ±4 and ±8 ps, with ss and ff trim steps, with and without 0.3 ps of decision noise and 3 mV of comparator offset, over mismatch seeds. cal_done must rise within 8 µs with every code within 4 to 27 and the peak period error within two steps plus the detector error. A case of 200 extra rounds must keep the mean rise code within ±2 of mid-code.
+     - Not built yet (logic).
+   * - DR-03
+     - A window decoded from a binary counter opens and closes through different gate arcs for each cycle (ASAP7 XNOR2 arcs of 10 to 20 ps), giving window errors of about −2, −7, −7 and +3 ps. Zero calibration removes only their mean and leaves a peak period error of 6.4 ps.
+     - serious
+     - The integrator switch is driven by one flop clocked by clk_out with the decode on its D input.
+     - cycle_detector bench with four equal cycles from a real-edge source at 3.5 and 5 GHz at tt, ss and ff, printing the decision threshold of each select. The thresholds must agree within 0.5 ps.
+     - Fix built in cycle_window. The bench is not built yet.
+   * - DR-04
+     - In a NAND set-reset latch the output rises one NAND after set but falls two after clear, and the falling-edge pulse generator needs one more inversion. The clear path is about 20 ps longer at tt and 28 ps at ss, which gives a 60% duty cycle at 5 GHz before trim, more than the fall trims can absorb.
+     - serious
+     - Both output edges pass the same number of stages, with a set-to-clear skew of at most 2 ps counted in the trim range.
+     - Combiner bench at tt, ss and ff with evenly spaced edges, printing the skew (at most 2 ps). In the loop run every fall code must be at least 4 steps from an end.
+     - Built, first run pending (combiner bench).
+   * - DR-05
+     - The pfd, race and lock inputs add about 1.3 fF to tap 8 and to the gate copy. Stage 8 runs up to 16 ps slow and the reference reaches the pfd about 5 ps late, an error that the static phase error row cannot see and the trims must absorb.
+     - serious
+     - One sense_buffer on tap 8 and an identical one on the gate copy feed pfd, race_detector and lock_detector. Dummies load taps 1 to 7 and the launch gate alike.
+     - Line bench at lock in the fastest and slowest bands at tt, ss and ff, printing the eight tap intervals (stage 8 within 1 ps of the others) and the skew from the line input to the reference input of the pfd (at most 1 ps).
+     - Built, first run pending (line bench).
+   * - DR-06
+     - The integrated difference is at most 1.2 to 1.75 mV/ps at ss, while an 8-fin StrongARM has 7.5 mV sigma of offset. A 4-bit trim over ±3 sigma leaves up to 2.5 ps, and swapping the capacitors between decisions only turns the offset into a dead zone.
+     - serious
+     - A 6-bit offset trim with a range of ±4 sigma and a step of at most 0.3 ps of difference at every corner, set by zero calibration.
+     - cycle_detector mismatch bench with fixed seeds at ss, ff and the crossings, printing the residual threshold after zero calibration. Every seed must be within 1 ps.
+     - Trim built. The mismatch bench is not built yet.
+   * - DR-07
+     - With the reference stopped, clk_logic stops too and locked stays at 1 and the status cannot be read, while the pump runs vctrl to a rail within a few nanoseconds. When the reference returns, the loop can settle at D = 2T without a band search.
+     - serious
+     - ref_monitor, an RC timer reset by every reference edge, raises hold, clears the pfd and locked and sets loss of lock without the reference clock. The band search reruns when the reference returns, and locked and loss of lock are pins.
+     - Logic-bench case in which the reference stops for 200 ns in lock and returns with a phase jump of 0.3T. locked must fall within 10 ns, the loop must relock at D = T and no output may be unknown. Transistor bench of pfd, charge_pump and ref_monitor with the reference stopped, at ss and ff.
+     - ref_monitor built. The logic is not built yet.
+   * - DR-08
+     - Codes, select and mode change 65 to 255 ps after a reference edge, inside the edges of the trim lines and inside the wrap-cycle window. A carry such as 15 to 16 through skewed flops can put any code on an edge and move one cycle by up to the whole trim range.
+     - minor
+     - Each trim line latches its code while it is idle. select, mode and offset are latched at rise 1.
+     - Trim and combiner bench with codes from divider-clocked cells stepping from 15 to 16 every logic cycle, at ss and ff and 1.25 GHz. No output cycle may move by more than one step.
+     - Latch built in trim_line. The stepping-code bench is not built yet.
+   * - DR-09
+     - With one hold level at the slow end and no lock timeout, a reference faster than band 0 leaves the sequencer waiting indefinitely, and the no-band case cannot be reached.
+     - minor
+     - hold_fast tests band 0 at its fast end, and a lock timeout of 256 logic cycles tries the next band once and then sets no_band.
+     - Logic-bench case with the reference 10% faster than the fastest delay of band 0. no_band must be set within 2 µs.
+     - Not built yet (logic).
+   * - DR-10
+     - With vctrl on the starving gates, the current changes 14:1 at ss and 855:1 at ff over a 0.3 V window. A band of 1.4:1 at tt becomes 1.06:1 at ss and 5.3:1 at ff, and bands that overlap at tt leave 20% gaps at ss.
+     - serious
+     - line_bias is a degenerated V-to-I whose current both starving devices mirror. The band code has four bits, and each band spans at most 1.4:1 and overlaps its neighbours by at least 5% at every corner and crossing.
+     - Line bench at tt, ss, ff and the crossings, printing the span of each band and each adjacent overlap, and the output_low, output_high and band_overlap rows.
+     - Built, first run pending on the line bench at tt, ss and ff. The crossings are not run yet.
+   * - DR-11
+     - With a fixed pump current the relative line gain varies 3:1 to 9:1 inside one band and the pump current over the capacitor 2.75:1 over corners, 42:1 or more in all. Capped at 80 MHz the slowest point settles in up to 15 µs, and held at 10 MHz the gain per period exceeds 2 at ff.
+     - serious
+     - The pump current is α times the line current, which makes the bandwidth α (Ds/D)/(2π Rv C) independent of rate and band.
+     - Model bench printing the bandwidth and the gain per period at the fast end, middle and slow end of every band, at three corners and two rates. All must be within 10 to 80 MHz and under 0.5.
+     - Alpha-scaled pump built. The model bench is not built yet.
+   * - DR-12
+     - Three sigma of eight-stage mismatch plus the 6 ps wrap correction needs a rise-code span of 18.9, 14.9 and 12.0 ps for stages of 4, 8 and 16 fins, while the trim step grows about 2:1 from ff to ss.
+     - serious
+     - Lightly starved stages of at least 16 fins. The trim range is at least 15 ps at ff and the step at most 1 ps at ss.
+     - Mismatch bench at ss and ff and 3.5 GHz with eight seeds, printing the span of the rise and fall codes and the least distance of any code from an end (at least 2).
+     - Mismatch bench not built yet.
+   * - DR-13
+     - The high window opens on a rise and closes on a fall and the low window the reverse, so a rise-to-fall skew a of the window gate settles the duty cycle a/T off. One kit inverter at ss gives 5.1 ps, or 2.5% at 5 GHz before dither and offset.
+     - serious
+     - Both windows open and close on rising edges, of clk_out and of its matched complement from output_buffer. Fall dither is budgeted at one step per edge.
+     - Detector bench at ss and ff with an exactly 50% clock at 5 GHz through a real buffer, where the duty decisions must alternate, and the duty rows at every corner.
+     - Fix built in cycle_window. The bench is not built yet.
+   * - DR-14
+     - About 80 edges per reference period hold the step near 0.3 to 0.5 ps, or 240,000 to 360,000 points for 120 ns. At 6 to 9 µs per device and point, 700 devices take 17 to 38 minutes, past the default run limit of 30 minutes.
+     - minor
+     - Loop runs of 100 ns with a 60-minute limit on the loop bench, a 5 ns slice timed at ss first, and the two-run split planned for any corner that would pass 30 minutes.
+     - CI log with the wall time of each bench and corner.
+     - Built, first run pending (loop bench CI log).
+   * - DR-15
+     - The pump-mismatch line of the static phase error budget did not close, since 3% of an 80 ps reset pulse is 2.4 ps against the 2 ps booked.
+     - minor
+     - A reset pulse of 40 to 60 ps, with up and down currents within 2.5%.
+     - pfd bench printing the reset pulse, pump bench printing the mismatch at both ends of the control window, and the static_phase_error row at ss and ff.
+     - Built, first run pending (pfd and pump benches).
+   * - SR-01
+     - The band search can choose a band whose slow end is barely past T, and the loop then locks at the very end of the control window. A 3% drift of temperature or supply after lock drives vctrl out of the window, where the pump currents no longer match, or forces a new search.
+     - serious
+     - The search is made with vctrl at the middle of the window, and the bands are spaced so that the chosen band covers the full drift in both directions.
+     - Model run with a drift of temperature and supply after lock.
+     - Not built yet (logic and model).
+   * - SR-02
+     - With the reference stopped, clk_logic stops as well and the logic never sees lost from ref_monitor. When the reference returns, lost clears before the next logic clock edge.
+     - serious
+     - lost sets an asynchronous latch that clears locked and sets loss of lock directly. The logic clears the synchronized output of the latch only after the new band search has started.
+     - Logic-bench case with the reference stopped for 1 µs.
+     - Not built yet (logic).
+   * - SR-03
+     - The 2-bit cycle counter of the detector is aligned once and can slip while the line runs at a wrong delay during the band search (D = 4T/3 gives three output rises per period). Select k then measures cycle k+1 and the codes run to their ends.
+     - serious
+     - An align input on cycle_detector, pulsed by the logic after every lock and before zero calibration.
+     - Model with the counter and its slips.
+     - Align input built in the first cut of the detector. The logic and the model are not built yet.
+   * - SR-04
+     - The integrator slope follows 1/(RC) and rises about 2.25 times from ss to ff. At 3.5 GHz a 286 ps window gives 0.77 V at ff on a 0.735 V supply and both capacitors saturate, while a slope scaled down for ff leaves ss with only 0.54 mV/ps. The offset trim, whose step must stay at 0.3 ps, then covers ±4 sigma of an offset of only 1.3 mV.
+     - serious
+     - A two-bit integrator range setting, chosen by the logic before zero calibration.
+     - Detector bench at both end rates (3.5 and 5 GHz) at every corner.
+     - Range input built in the first cut. The bench at both rates is not built yet.

@@ -1,0 +1,476 @@
+#include "edges.hpp"
+#include "loop.hpp"
+#include "waveform.hpp"
+
+#include <sys/wait.h>
+
+#include <algorithm>
+#include <array>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <functional>
+#include <iterator>
+#include <map>
+#include <random>
+#include <sstream>
+#include <string>
+#include <vector>
+
+namespace {
+
+constexpr double ps = 1e-12;
+constexpr double ns = 1e-9;
+constexpr double pi = 3.14159265358979323846;
+
+std::string program = "build/bin/measure";
+std::string cases = "tests/cases/measure";
+std::string scratch = "build/measure/cases";
+int passed = 0;
+int failed = 0;
+
+void check(bool ok, const std::string& name, const std::string& detail = "")
+{
+    if (ok) {
+        ++passed;
+        return;
+    }
+    ++failed;
+    std::printf("FAIL %s%s%s\n", name.c_str(), detail.empty() ? "" : ": ", detail.c_str());
+}
+
+void check_near(const std::string& name, double got, double want, double tolerance)
+{
+    std::ostringstream detail;
+    detail << "got " << got << ", want " << want << " within " << tolerance;
+    check(std::fabs(got - want) <= tolerance, name, detail.str());
+}
+
+// running the program
+struct Run {
+    int status = -1;
+    std::string out;
+    std::vector<std::string> err;
+};
+
+std::string quote(const std::string& word)
+{
+    return "'" + word + "'";
+}
+
+std::string slurp(const std::string& path)
+{
+    std::ifstream file(path);
+    return std::string(std::istreambuf_iterator<char>(file), std::istreambuf_iterator<char>());
+}
+
+Run run(const std::vector<std::string>& arguments)
+{
+    std::string out_path = scratch + "/stdout.txt";
+    std::string err_path = scratch + "/stderr.txt";
+    std::string command = quote(program);
+    for (const std::string& argument : arguments)
+        command += " " + quote(argument);
+    command += " >" + quote(out_path) + " 2>" + quote(err_path);
+
+    Run result;
+    int status = std::system(command.c_str());
+    if (status != -1 && WIFEXITED(status))
+        result.status = WEXITSTATUS(status);
+    result.out = slurp(out_path);
+    std::istringstream err(slurp(err_path));
+    for (std::string line; std::getline(err, line);)
+        result.err.push_back(line);
+    return result;
+}
+
+std::map<std::string, double> figures(const std::string& text)
+{
+    std::map<std::string, double> values;
+    std::istringstream lines(text);
+    for (std::string line; std::getline(lines, line);) {
+        std::istringstream fields(line);
+        std::string name;
+        std::string equals;
+        double value = 0.0;
+        if (fields >> name >> equals >> value && equals == "=")
+            values[name] = value;
+    }
+    return values;
+}
+
+void expect_failure(const std::string& name, const std::vector<std::string>& arguments)
+{
+    Run result = run(arguments);
+    check(result.status == 2, name + ": status", "got " + std::to_string(result.status));
+    check(result.out.empty(), name + ": nothing printed", result.out);
+    check(result.err.size() == 1 && result.err.front().rfind("measure: ", 0) == 0,
+          name + ": one line of reason", std::to_string(result.err.size()) + " lines");
+}
+
+// synthetic waveforms
+class Trace {
+public:
+    Trace(double vdd, double edge) : vdd_(vdd), edge_(edge) {}
+
+    void rise(double t) { step(t, vdd_); }
+    void fall(double t) { step(t, 0.0); }
+
+    double at(double t) const
+    {
+        auto upper = std::upper_bound(points_.begin(), points_.end(), t,
+                                      [](double x, const Point& point) { return x < point.time; });
+        if (upper == points_.begin())
+            return 0.0;
+        if (upper == points_.end())
+            return points_.back().value;
+        const Point& left = *(upper - 1);
+        const Point& right = *upper;
+        return left.value + (t - left.time) * (right.value - left.value) / (right.time - left.time);
+    }
+
+private:
+    struct Point {
+        double time;
+        double value;
+    };
+
+    void step(double center, double level)
+    {
+        double from = points_.empty() ? 0.0 : points_.back().value;
+        points_.push_back({center - 0.5 * edge_, from});
+        points_.push_back({center + 0.5 * edge_, level});
+    }
+
+    double vdd_;
+    double edge_;
+    std::vector<Point> points_;
+};
+
+double settling(int n)
+{
+    return (3.0 + 57.0 * std::exp(-n / 5.0)) * ps;
+}
+
+double settling_early(int n)
+{
+    return -settling(n);
+}
+
+double ringing(int n)
+{
+    return (3.0 + 57.0 * std::exp(-n / 8.0) * std::cos(1.3 * n)) * ps;
+}
+
+struct Scenario {
+    double vdd = 0.7;
+    double period = 800 * ps;
+    double first = 100 * ps;
+    int ref_edges = 41;
+    double tail = 500 * ps;
+    std::function<double(int)> error = settling;
+    int fb_from = 0;
+    int fb_missing = -1;
+    std::array<double, 4> duty = {0.47, 0.50, 0.52, 0.51};
+    std::array<double, 4> offset = {0.0, 201 * ps, 399 * ps, 603 * ps};
+    double out_delay = 25 * ps;
+    double wobble = 0.004;
+    double current = 1.5e-3;
+    double ripple = 0.5e-3;
+    double start_current = 2e-3;
+
+    double ref_edge(int n) const { return first + n * period; }
+    double end() const { return ref_edge(ref_edges - 1) + tail; }
+    double out_period(std::size_t k) const
+    {
+        return (k + 1 < offset.size() ? offset[k + 1] : period) - offset[k];
+    }
+
+    double supply(double t) const
+    {
+        double settle = t < 10 * ns ? 1.0 : t < 11 * ns ? (11 * ns - t) / ns : 0.0;
+        return -(current + ripple * std::sin(2.0 * pi * (t - first) / period)
+                 + start_current * settle);
+    }
+};
+
+void write_waveform(const Scenario& scenario, const std::string& path)
+{
+    Trace ref(scenario.vdd, 20 * ps);
+    Trace fb(scenario.vdd, 20 * ps);
+    Trace out(scenario.vdd, 16 * ps);
+    for (int n = 0; n < scenario.ref_edges; ++n) {
+        double t = scenario.ref_edge(n);
+        ref.rise(t);
+        ref.fall(t + 0.5 * scenario.period);
+
+        if (n >= scenario.fb_from && n != scenario.fb_missing) {
+            double e = scenario.error(n);
+            fb.rise(t + e);
+            fb.fall(t + e + 0.5 * scenario.period);
+        }
+
+        for (std::size_t k = 0; k < scenario.offset.size(); ++k) {
+            double duty = scenario.duty[k] + (n % 2 ? -scenario.wobble : scenario.wobble);
+            double rise = t + scenario.out_delay + scenario.offset[k];
+            out.rise(rise);
+            out.fall(rise + duty * scenario.out_period(k));
+        }
+    }
+
+    // uneven steps of 0.2 to 1 ps
+    std::minstd_rand random(12345);
+    std::FILE* file = std::fopen(path.c_str(), "w");
+    if (!file) {
+        check(false, "write " + path);
+        return;
+    }
+    std::fprintf(file, " %-15s %-15s %-15s %-15s %-15s\n", "time", "v(xcore.refs)",
+                 "v(xcore.fbs)", "v(clk_out)", "i(vdd)");
+    double t = 0.0;
+    while (true) {
+        std::fprintf(file, " %.8e  %.8e  %.8e  %.8e  %.8e\n", t, ref.at(t), fb.at(t), out.at(t),
+                     scenario.supply(t));
+        if (t >= scenario.end())
+            break;
+        double unit = static_cast<double>(random() - random.min())
+                      / static_cast<double>(random.max() - random.min());
+        t = std::min(t + (0.2 + 0.8 * unit) * ps, scenario.end());
+    }
+    std::fclose(file);
+}
+
+std::string scratch_file(std::string name)
+{
+    std::replace(name.begin(), name.end(), ' ', '_');
+    return scratch + "/" + name + ".txt";
+}
+
+std::vector<std::string> loop_arguments(const std::string& path, double vdd)
+{
+    return {"loop", path, "--ref", "v(xcore.refs)", "--fb", "v(xcore.fbs)", "--out",
+            "v(clk_out)", "--supply", "i(vdd)", "--vdd", std::to_string(vdd)};
+}
+
+// expected figures over window cycles first..last
+void check_loop(const std::string& name, const Scenario& scenario, int first, int last,
+                int pairs, const std::vector<std::string>& extra = {})
+{
+    std::string path = scratch_file(name);
+    write_waveform(scenario, path);
+    std::vector<std::string> arguments = loop_arguments(path, scenario.vdd);
+    arguments.insert(arguments.end(), extra.begin(), extra.end());
+    Run result = run(arguments);
+    check(result.status == 0, name + ": status",
+          std::to_string(result.status) + " " + (result.err.empty() ? "" : result.err.front()));
+    std::map<std::string, double> got = figures(result.out);
+    check(got.size() == 9, name + ": nine figures", std::to_string(got.size()));
+
+    double sum = 0.0;
+    double lock = 0.0;
+    double final_error = scenario.error(last);
+    for (int n = first; n <= last; ++n) {
+        sum += scenario.error(n);
+        lock = std::max(lock, std::fabs(scenario.error(n) - final_error));
+    }
+    double period_error = 0.0;
+    for (std::size_t k = 0; k < scenario.offset.size(); ++k)
+        period_error = std::max(period_error,
+                                std::fabs(scenario.out_period(k) - scenario.period / 4));
+    int cycles = last - first + 1;
+
+    check_near(name + ": start_error_ps", got["start_error_ps"],
+               std::fabs(scenario.error(scenario.fb_from)) / ps, 0.01);
+    check_near(name + ": static_phase_error_ps", got["static_phase_error_ps"],
+               std::fabs(sum / cycles) / ps, 0.01);
+    check_near(name + ": lock_error_ps", got["lock_error_ps"], lock / ps, 0.01);
+    check_near(name + ": duty_min_pct", got["duty_min_pct"],
+               *std::min_element(scenario.duty.begin(), scenario.duty.end()) * 100, 0.01);
+    check_near(name + ": duty_max_pct", got["duty_max_pct"],
+               *std::max_element(scenario.duty.begin(), scenario.duty.end()) * 100, 0.01);
+    check_near(name + ": period_error_ps", got["period_error_ps"], period_error / ps, 0.01);
+    check_near(name + ": power_mw", got["power_mw"], scenario.vdd * scenario.current * 1e3,
+               0.0005);
+    check_near(name + ": cycles", got["cycles"], cycles, 0.0);
+    check_near(name + ": pairs", got["pairs"], pairs, 0.0);
+}
+
+void check_phase(const std::string& name, const Scenario& scenario)
+{
+    std::string path = scratch_file(name);
+    write_waveform(scenario, path);
+    Run result = run({"phase", path, "--ref", "v(xcore.refs)", "--fb", "v(xcore.fbs)", "--vdd",
+                      std::to_string(scenario.vdd)});
+    check(result.status == 0, name + ": status", std::to_string(result.status));
+
+    std::istringstream lines(result.out);
+    int n = scenario.fb_from;
+    for (std::string line; std::getline(lines, line); ++n) {
+        std::istringstream fields(line);
+        double time_ns = 0.0;
+        double error_ps = 0.0;
+        std::string rest;
+        bool parsed = static_cast<bool>(fields >> time_ns >> error_ps) && !(fields >> rest);
+        check(parsed, name + ": line " + std::to_string(n) + " has two numbers", line);
+        check_near(name + ": time of pair " + std::to_string(n), time_ns,
+                   scenario.ref_edge(n) / ns, 1e-5);
+        check_near(name + ": error of pair " + std::to_string(n), error_ps,
+                   scenario.error(n) / ps, 0.01);
+    }
+    check(n == scenario.ref_edges, name + ": one line a pair", std::to_string(n) + " lines");
+}
+
+// library pieces
+void test_edges()
+{
+    std::vector<double> time = {0, 1, 2, 3, 4, 5, 6};
+    std::vector<double> value = {0, 0.2, 0.8, 1, 0.4, 0, 0.5};
+    measure::Edges edges = measure::find_edges(time, value, 0.5);
+    check(edges.rising.size() == 2 && edges.falling.size() == 1, "edges: counts");
+    if (edges.rising.size() == 2 && edges.falling.size() == 1) {
+        check_near("edges: first rising", edges.rising[0], 1.5, 1e-12);
+        check_near("edges: rising on a sample", edges.rising[1], 6.0, 1e-12);
+        check_near("edges: falling", edges.falling[0], 3.0 + 5.0 / 6.0, 1e-12);
+    }
+}
+
+void test_average()
+{
+    std::vector<double> time = {0, 1, 3, 4};
+    std::vector<double> value = {0, 2, 2, 0};
+    check_near("average: uneven steps", measure::trapezoid_mean(time, value, 0, 4), 1.5, 1e-12);
+    check_near("average: span between samples", measure::trapezoid_mean(time, value, 0.5, 3.5),
+               (0.75 + 4.0 + 0.75) / 3, 1e-12);
+}
+
+void test_pairs()
+{
+    std::vector<double> ref = {100, 900, 1700, 2500};
+    std::vector<double> fb = {1000, 1690, 2530};
+    std::vector<measure::Pair> pairs;
+    try {
+        pairs = measure::find_pairs(ref, fb, 3000);
+    } catch (const measure::Error& error) {
+        check(false, "pairs: found", error.what());
+    }
+    check(pairs.size() == 3 && pairs.front().ref_index == 1, "pairs: skipped before the first");
+    if (pairs.size() == 3) {
+        check_near("pairs: late", pairs[0].error, 100, 1e-12);
+        check_near("pairs: early", pairs[1].error, -10, 1e-12);
+    }
+
+    bool thrown = false;
+    try {
+        measure::find_pairs(ref, {1000, 2530}, 3000);
+    } catch (const measure::Error&) {
+        thrown = true;
+    }
+    check(thrown, "pairs: a missing fb edge after the first pair is an error");
+}
+
+// hand-written files, vdd 1 V
+void test_small_files()
+{
+    std::vector<std::string> phase = {"--ref", "v(refs)", "--fb", "v(fbs)", "--vdd", "1"};
+    std::vector<std::string> loop = {"--ref", "v(refs)", "--fb", "v(fbs)", "--out",
+                                     "v(clk_out)", "--supply", "i(vdd)", "--vdd", "1"};
+    auto with = [&](const std::string& command, const std::string& file,
+                    const std::vector<std::string>& options) {
+        std::vector<std::string> arguments = {command, cases + "/" + file};
+        arguments.insert(arguments.end(), options.begin(), options.end());
+        return arguments;
+    };
+
+    Run result = run(with("phase", "few_edges.txt", phase));
+    check(result.status == 0, "small: phase status", std::to_string(result.status));
+    check(result.out == "0.150000 100.0000\n0.950000 60.0000\n", "small: phase lines", result.out);
+
+    // the phase command reads few_edges.txt cleanly, so each of these fails on its fault alone
+    expect_failure("missing file", with("phase", "no_such_file.txt", phase));
+    expect_failure("empty file", with("phase", "empty.txt", phase));
+    expect_failure("header only", with("phase", "header_only.txt", phase));
+    expect_failure("garbled number", with("phase", "garbled.txt", phase));
+    expect_failure("short row", with("phase", "short_row.txt", phase));
+    expect_failure("time backwards", with("phase", "backwards.txt", phase));
+    expect_failure("too few edges", with("loop", "few_edges.txt", loop));
+
+    std::vector<std::string> missing = phase;
+    missing[3] = "v(nothere)";
+    expect_failure("missing column", with("phase", "few_edges.txt", missing));
+    missing = loop;
+    missing[7] = "i(vnothere)";
+    expect_failure("missing supply column", with("loop", "few_edges.txt", missing));
+    expect_failure("no command", {});
+    expect_failure("unknown option", with("phase", "few_edges.txt", {"--ref", "v(refs)", "--speed", "1"}));
+}
+
+void test_waveforms()
+{
+    Scenario late;
+    check_loop("late", late, 20, 39, 41);
+    check_phase("late phase", late);
+
+    Scenario early;
+    early.error = settling_early;
+    check_loop("early", early, 20, 39, 41);
+    check_phase("early phase", early);
+
+    Scenario ring;
+    ring.error = ringing;
+    ring.duty = {0.525, 0.495, 0.51, 0.465};
+    ring.offset = {0.0, 199 * ps, 402 * ps, 597 * ps};
+    check_loop("ringing", ring, 20, 39, 41);
+
+    Scenario last_high;
+    last_high.duty = {0.50, 0.49, 0.505, 0.535};
+    last_high.vdd = 0.665;
+    check_loop("largest duty last", last_high, 20, 39, 41);
+
+    check_loop("ten cycles", late, 30, 39, 41, {"--cycles", "10"});
+
+    Scenario late_fb;
+    late_fb.fb_from = 3;
+    check_loop("fb from cycle 3", late_fb, 20, 39, 38);
+
+    Scenario short_tail;
+    short_tail.tail = 2 * ps;
+    check_loop("run ends at a ref edge", short_tail, 19, 38, 40);
+
+    Scenario gap;
+    gap.fb_missing = 25;
+    std::string gap_path = scratch_file("gap");
+    write_waveform(gap, gap_path);
+    expect_failure("fb edge missing after lock", loop_arguments(gap_path, gap.vdd));
+
+    std::string late_path = scratch_file("late");
+    std::vector<std::string> wrong_ratio = loop_arguments(late_path, late.vdd);
+    wrong_ratio.insert(wrong_ratio.end(), {"--per-ref", "2"});
+    expect_failure("output edges per period", wrong_ratio);
+    std::vector<std::string> too_many = loop_arguments(late_path, late.vdd);
+    too_many.insert(too_many.end(), {"--cycles", "41"});
+    expect_failure("window longer than the run", too_many);
+}
+
+}
+
+int main(int argc, char** argv)
+{
+    if (argc > 1)
+        program = argv[1];
+    if (argc > 2)
+        cases = argv[2];
+    if (argc > 3)
+        scratch = argv[3];
+    std::filesystem::create_directories(scratch);
+
+    test_edges();
+    test_average();
+    test_pairs();
+    test_small_files();
+    test_waveforms();
+
+    std::printf("%d passed, %d failed\n", passed, failed);
+    return failed == 0 ? 0 : 1;
+}

@@ -1,0 +1,54 @@
+# sendclock design
+
+sendclock multiplies a 0.875 to 1.25 GHz reference by four for the half-rate serializer of a 7 to 10 Gb/s link. A line of eight current-starved inverter stages is locked to one reference period, which places its taps T/8 apart. A set-reset combiner sets the output on the rising edges of the even taps and clears it on the falling edges of the odd taps, giving four output cycles in each reference period. No oscillator carries jitter from one period into the next.
+
+Mismatch between taps, trim lines and combiner paths appears as cycle jitter that repeats every four output cycles. Each tap passes through a trim line with a five-bit code, and a cycle-width detector at the output measures the four cycles in turn while the logic steps the closing edge of each cycle until they are equal. The static phase error e of the loop falls on the wrap cycle (cycle 3, which closes on tap 2 of the next period). With a line delay of T + e the first three cycles last T/4 + e/4 and the wrap cycle T/4 − 3e/4, and the trims correct this along with the mismatch.
+
+The technique comes from "A 3–8 GHz Delay-Locked Loop With Cycle Jitter Calibration" (Chuang and Liu), a 90 nm CMOS design at 1.2 V. There the input is divided by four, four voltage-controlled delay lines carry the divided phases, and an edge combiner brings their outputs back to the input rate (Section II). sendclock keeps the two ideas, edge-combining multiplication from a DLL and a correction for each edge, and changes most of the circuits. Because the multiplication starts from the reference, the line, the pfd and the pump already run at a quarter of the output rate without dividers.
+
+## Delay line at 0.7 V
+
+Each delay line of the reference has six inverters tuned by PMOS varactors, one control voltage covering the whole range (Section II-B). At 0.7 V, and 0.665 V at the slow corner, there is too little room above threshold for one analog control to span 3.5 to 5.0 GHz over process and temperature. Nor can vctrl drive the starving gates directly, because over a 0.3 V window the starving current changes 14:1 at ss and 855:1 at ff (design review, DR-10).
+
+The range is set instead by switched FinFET load bands under a four-bit band code, and vctrl tunes within a band. vctrl drives line_bias, a source-degenerated V-to-I whose current, I ≈ (vctrl − Vgs)/Rv, is mirrored into both starving devices of each stage. The degeneration keeps the current nearly linear in vctrl at all corners, which holds the span of each band and its overlap with its neighbours. Stages of at least 16 fins, lightly starved, keep tap mismatch and flicker noise low.
+
+## Lock to one period
+
+In the reference, harmonic locking is avoided through the detection range of the phase detector, which is ±T less the reset-path delay. At 8 GHz the period is 125 ps against a reset delay of about 100 ps, and the divide-by-four ahead of the detector widens the range to ±400 ps (Section II, Fig. 4).
+
+In sendclock the pfd compares the reference with tap 8 at the reference rate, where the phase gives the line delay only modulo one period. The logic therefore chooses the band before the loop closes. With vctrl held at the middle of the control window, the launch gate is closed for four reference periods to empty the line and then reopened. race_detector, an arbiter, reports whether the first launched edge leaves tap 8 before the next reference edge. This gives the sign of T − D for any delay, and a binary search over the sixteen bands takes four tests. The bands are spaced so that the chosen band holds T with room for drift of temperature and supply in both directions (SR-01). When no band reaches the reference period, the logic stops with no_band set. The enables of the launch gate, the arbiter and the pfd are retimed by latches that change only while ref is low, to keep the delay of the logic out of the race decision (DR-01).
+
+## Cycle calibration
+
+The reference corrects each edge with a first-order loop in which one phase detector and pump compare a divided output phase with the next divided input phase and drive the control voltage of one line (Section II). Four such loops would each add their own offset and pump mismatch to the cycle that they correct.
+
+sendclock has one cycle-width detector, shared in time between the four cycles. It is a gated charge-pump integrator followed by a StrongARM comparator. A period decision integrates the window of cycle k once in each of four periods onto one capacitor, and one window of each cycle onto the other, through the same current source and switch. Cycle k is thus compared with the four-cycle mean, with the offset and pedestal of the path common to both sides. A duty decision compares high phase k with low phase k in the same way. Zero calibration first removes the comparator offset with a six-bit trim, and a two-bit range setting keeps the integrator out of saturation at both end rates from ss to ff (SR-04).
+
+The corrections are digital. Each trim line has two inverters with binary switched loads, and its code is latched while the line is idle so that an update cannot cut an edge. A sequencer in the logic, clocked by the reference divided by four, takes four period decisions and four duty decisions from one set of codes and applies their steps together. It keeps the mean rise code near mid-code and ends with cal_done on settled codes, or with cal_fail when a code reaches an end. The codes do not droop, and the model produces them for the mismatch bench and the loop run. The cost is a dither of one trim step on each edge. The detector counter is realigned after each lock, before zero calibration, because it can slip while the line runs at a wrong delay during the band search (SR-03).
+
+## Edge combiner and duty cycle
+
+The edge-combined cell of the reference contains three NAND gates and two voltage-controlled delay cells (Section II-C). The combiner multiplies by four with three such cells. Because the output duty cycle of these cells is not necessarily 50%, a voltage-to-current converter integrates the output duty cycle onto a capacitor and tunes the delay cells of the combiner, one analog loop for the whole output (Section II-D).
+
+In sendclock the two output edges come from different taps. Pulse generators on the rising edges of the even trimmed taps set a NAND set-reset latch, and pulse generators on the falling edges of the odd trimmed taps clear it. The duty cycle of each output cycle is set by its falling edge, and the fall codes correct it cycle by cycle from the duty decision of the shared detector. A plain NAND latch clears through one more stage than it sets, and the set and clear paths are built with the same number of stages (DR-04). The detector takes its windows from the complementary pair of output_buffer, which puts the combiner and the buffer inside the calibration. Both windows open and close on rising edges, of clk_out and of its complement, to keep the rise-to-fall skew of the window gate out of the duty decision (DR-13).
+
+## Loop bandwidth
+
+Each loop of the reference is first-order, as in a conventional DLL (Section II). The sendclock loop is first-order too, but with a fixed pump current its gain would follow the rate, the band and the corner, a spread of 42:1 or more against the 10 to 80 MHz allowed by the specification (DR-11). The pump current is instead the line current from line_bias scaled by α. The loop gain per reference period becomes α (Ds/D) T/(Rv C), where Ds is the starved part of the line delay and C the integrating capacitor. At lock D = T, and the bandwidth α (Ds/D)/(2π Rv C) depends on neither the rate nor the band. Only the corner spread of Rv C, of Ds/D and of the curvature of the V-to-I remains. The pump is replica-biased to keep up and down currents matched across the control window.
+
+## Reference results and sendclock rows
+
+The reference figures are silicon measurements from Section III of the paper. The sendclock entries are limits of the specification. No figure of sendclock has been measured yet, and each will be added from a recorded run.
+
+| Quantity | Reference, measured (Section III) | sendclock, specification | sendclock, result |
+|---|---|---|---|
+| Process and supply | 90 nm CMOS, 1.2 V | ASAP7 predictive FinFET, 0.7 V ± 5%, −40 to 125 °C | pre-layout simulation |
+| Output | 3 to 8 GHz, figures given at 3 and 8 GHz | 3.5 to 5.0 GHz at all corners | not measured yet |
+| Jitter before calibration | 2.18 ps rms and 17.78 ps peak-to-peak at 3 GHz, 1.37 ps rms and 11.44 ps peak-to-peak at 8 GHz | peak period error of the four cycles, printed | not measured yet |
+| Jitter after calibration | 1.56 ps rms and 12.89 ps peak-to-peak at 3 GHz, 0.87 ps rms and 6.67 ps peak-to-peak at 8 GHz | peak period error of the four cycles at most 3 ps | not measured yet |
+| Random jitter | not given apart from the total | at most 4 ps rms over 1 to 100 MHz at ss, reference excluded | not estimated yet |
+| Duty cycle | around 50%, error under 3% | 50 ± 3.5% at 5 GHz after calibration | not measured yet |
+| Power | 12 mW at 3 GHz and 18 mW at 8 GHz, buffers included | at most 20 mW at tt and 5 GHz | not measured yet |
+| Area | core 320 × 300 µm² | reported, no limit | not reported yet |
+
+The columns do not compare directly. The reference measures total jitter on fabricated silicon. sendclock is simulated on predictive models whose devices are silent in transient, and its jitter is split into the deterministic period error of the four cycles, from a fixed-seed mismatch bench, and random jitter, estimated from the impulse sensitivity function and device noise.
