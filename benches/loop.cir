@@ -1,9 +1,9 @@
-* supplies: the core alone is metered
-Vcore vdd 0 {vdd}
-Vlogic vdd_logic 0 {vdd}
+* supplies ramp up from zero, the core alone is metered
+Vcore vdd 0 pwl(0 0 0.5n {vdd})
+Vlogic vdd_logic 0 pwl(0 0 0.5n {vdd})
 
 * reference behind 100 ohm, 20 ps edges
-Vref ref_source 0 pulse(0 {vdd} 0.1n 20p 20p 380p 800p)
+Vref ref_source 0 pulse(0 {vdd} 1n 20p 20p 380p 800p)
 Rref ref_source ref 100
 
 * static logic outputs of the locked state
@@ -11,7 +11,7 @@ Xhigh 0 vdd_logic high TIEHIx1_ASAP7_75t_R
 Xlow 0 vdd_logic low TIELOx1_ASAP7_75t_R
 
 * the pfd is enabled once the line has filled
-Venable enable_source 0 pwl(0 0 3.3n 0 3.32n {vdd})
+Venable enable_source 0 pwl(0 0 3.9n 0 3.92n {vdd})
 Xenable 0 vdd_logic enable_source pfd_en BUFx2_ASAP7_75t_R
 
 Xcore ref clk_out clk_outb
@@ -28,9 +28,10 @@ Xcore ref clk_out clk_outb
 * serializer input
 Cload clk_out 0 20f
 
+* the pump capacitor starts at the preset; every other node starts from zero with the supply
 .ic v(xcore.vctrl)=@VCTRL@
-.options method=trap
-.tran 0.5p @STOP@ 0 1p
+.options method=trap klu abstol=1e-10
+.tran 0.5p @STOP@ 0 1p uic
 
 .control
 set wr_singlescale

@@ -8,7 +8,7 @@ cd "$SIGNOFF_DIR"
 
 # preset of the locked state at this corner
 case "$SIGNOFF_CORNER" in
-    tt) band="low low low low"; vctrl=0.33 ;;
+    tt) band="low low high high"; vctrl=0.30 ;;
     ss) band="low low low low"; vctrl=0.33 ;;
     ff) band="low low low low"; vctrl=0.33 ;;
     *) echo "no preset for corner $SIGNOFF_CORNER" >&2; exit 1 ;;

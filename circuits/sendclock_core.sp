@@ -40,8 +40,8 @@ Xmonitor ref lost vdd vss ref_monitor
 
 * cycle detector
 Xbias nbias vdd vss bias
-Xwindow clk_out clk_outb count1 count0 align select1 select0 mode1 mode0 gate_a gate_b vdd vss cycle_window
-Xintegrator gate_a gate_b nbias range1 range0 int_a int_b vdd vss cycle_integrator
-Xcompare int_a int_b clk_logic offset5 offset4 offset3 offset2 offset1 offset0 decision vdd vss strongarm
+Xwindow clk_out count1 count0 align select1 select0 mode1 gate steer_selected steer_mean resetb commonb strobe vdd vss cycle_window
+Xintegrator gate steer_selected steer_mean resetb commonb nbias range1 range0 selected mean vdd vss cycle_integrator
+Xcompare strobe selected mean offset5 offset4 offset3 offset2 offset1 offset0 decision vdd vss strongarm
 
 .ends sendclock_core

@@ -1,0 +1,69 @@
+phase detector reset pulse and widths at 1.25 GHz
+
+Vdd vdd 0 {vdd}
+
+* reference and feedback edges, fb lagging by 0 and 20 ps
+Vref_source ref_source 0 pulse(0 {vdd} 200p 20p 20p 380p 800p)
+Vref_late_source ref_late_source 0 pulse(0 {vdd} 200p 20p 20p 380p 800p)
+Vfb_source fb_source 0 pulse(0 {vdd} 200p 20p 20p 380p 800p)
+Vlate_source late_source 0 pulse(0 {vdd} 220p 20p 20p 380p 800p)
+
+* kit inverters as source impedance
+Xref_drive1 0 vdd ref_source ref_inverted INVx2_ASAP7_75t_R
+Xref_drive2 0 vdd ref_inverted ref INVx2_ASAP7_75t_R
+Xref_late_drive1 0 vdd ref_late_source ref_late_inverted INVx2_ASAP7_75t_R
+Xref_late_drive2 0 vdd ref_late_inverted ref_late INVx2_ASAP7_75t_R
+Xfb_drive1 0 vdd fb_source fb_inverted INVx2_ASAP7_75t_R
+Xfb_drive2 0 vdd fb_inverted fb INVx2_ASAP7_75t_R
+Xlate_drive1 0 vdd late_source late_inverted INVx2_ASAP7_75t_R
+Xlate_drive2 0 vdd late_inverted late INVx2_ASAP7_75t_R
+
+* enable from the logic, static here
+Xenable 0 vdd enable TIEHIx1_ASAP7_75t_R
+Xhold 0 vdd hold_off TIELOx1_ASAP7_75t_R
+
+* zero phase error, pump held mid window
+Xpfd_equal ref fb enable up0 upb0 dn0 dnb0 vdd 0 pfd
+Xpump_equal up0 upb0 dn0 dnb0 hold_off hold_off icp0 vctrl0 vdd 0 charge_pump
+Iicp0 icp0 0 15u
+Vctrl0 vctrl0 0 0.35
+
+* fb 20 ps late
+Xpfd_late ref_late late enable up1 upb1 dn1 dnb1 vdd 0 pfd
+Xpump_late up1 upb1 dn1 dnb1 hold_off hold_off icp1 vctrl1 vdd 0 charge_pump
+Iicp1 icp1 0 15u
+Vctrl1 vctrl1 0 0.35
+
+Cref ref 0 {cwire}
+Cref_late ref_late 0 {cwire}
+Cfb fb 0 {cwire}
+Clate late 0 {cwire}
+Cref_inverted ref_inverted 0 {cwire}
+Cref_late_inverted ref_late_inverted 0 {cwire}
+Cfb_inverted fb_inverted 0 {cwire}
+Clate_inverted late_inverted 0 {cwire}
+Cenable enable 0 {cwire}
+Chold_off hold_off 0 {cwire}
+
+* start from a dead supply state; the detector's idle point is not unique at dc
+.option method=trap
+.tran 0.2p 12n 0 1p uic
+
+* overlap at zero phase error, edge after 10.5 ns
+.meas tran up0_rise when v(up0)='vdd/2' rise=1 td=10.5n
+.meas tran dn0_rise when v(dn0)='vdd/2' rise=1 td=10.5n
+.meas tran up0_fall when v(up0)='vdd/2' fall=1 td=10.5n
+.meas tran dn0_fall when v(dn0)='vdd/2' fall=1 td=10.5n
+.meas tran reset_pulse_ps param='(min(up0_fall, dn0_fall)-max(up0_rise, dn0_rise))*1e12'
+
+* widths with fb 20 ps late
+.meas tran up1_width trig v(up1) val='vdd/2' rise=1 td=10.5n targ v(up1) val='vdd/2' fall=1 td=10.5n
+.meas tran dn1_width trig v(dn1) val='vdd/2' rise=1 td=10.5n targ v(dn1) val='vdd/2' fall=1 td=10.5n
+.meas tran up_width_ps param='up1_width*1e12'
+.meas tran dn_width_ps param='dn1_width*1e12'
+
+* net pump charge per period at zero phase error
+.meas tran lock_charge integ i(Vctrl0) from=10.4n to=11.2n
+.meas tran lock_offset_ps param='lock_charge/15u*1e12'
+
+.end

@@ -1,0 +1,67 @@
+race of the first launched edge against the next reference edge
+
+Vdd vdd 0 {vdd}
+
+* reference, arm raised while ref is high, dropped later
+Vref ref_src 0 pulse({vdd} 0 200p 20p 20p 380p 800p)
+Varm arm_src 0 pwl(0 {vdd} 1150p {vdd} 1170p 0 3750p 0 3770p {vdd})
+Xarm_driver 0 vdd arm_src arm INVx1_ASAP7_75t_R
+
+* fb 30 ps before the raced edge
+Vfb_early30 fb_early30_src 0 pulse({vdd} 0 2570p 20p 20p 380p 800p)
+Xref_early30 0 vdd ref_src ref_early30 INVx1_ASAP7_75t_R
+Xfb_early30 0 vdd fb_early30_src fb_early30 INVx1_ASAP7_75t_R
+Xdut_early30 ref_early30 fb_early30 arm late_early30 vdd 0 race_detector
+Xref_early30_load 0 vdd ref_early30 ref_early30_far INVx1_ASAP7_75t_R
+Xfb_early30_load 0 vdd fb_early30 fb_early30_far INVx1_ASAP7_75t_R
+Xsync_early30 0 vdd ref_early30 late_early30 late_early30_qn DFFHQNx1_ASAP7_75t_R
+
+* fb 30 ps after the raced edge
+Vfb_late30 fb_late30_src 0 pulse({vdd} 0 2630p 20p 20p 380p 800p)
+Xref_late30 0 vdd ref_src ref_late30 INVx1_ASAP7_75t_R
+Xfb_late30 0 vdd fb_late30_src fb_late30 INVx1_ASAP7_75t_R
+Xdut_late30 ref_late30 fb_late30 arm late_late30 vdd 0 race_detector
+Xref_late30_load 0 vdd ref_late30 ref_late30_far INVx1_ASAP7_75t_R
+Xfb_late30_load 0 vdd fb_late30 fb_late30_far INVx1_ASAP7_75t_R
+Xsync_late30 0 vdd ref_late30 late_late30 late_late30_qn DFFHQNx1_ASAP7_75t_R
+
+* fb 10 ps before the raced edge
+Vfb_early10 fb_early10_src 0 pulse({vdd} 0 2590p 20p 20p 380p 800p)
+Xref_early10 0 vdd ref_src ref_early10 INVx1_ASAP7_75t_R
+Xfb_early10 0 vdd fb_early10_src fb_early10 INVx1_ASAP7_75t_R
+Xdut_early10 ref_early10 fb_early10 arm late_early10 vdd 0 race_detector
+Xref_early10_load 0 vdd ref_early10 ref_early10_far INVx1_ASAP7_75t_R
+Xfb_early10_load 0 vdd fb_early10 fb_early10_far INVx1_ASAP7_75t_R
+Xsync_early10 0 vdd ref_early10 late_early10 late_early10_qn DFFHQNx1_ASAP7_75t_R
+
+* fb 10 ps after the raced edge
+Vfb_late10 fb_late10_src 0 pulse({vdd} 0 2610p 20p 20p 380p 800p)
+Xref_late10 0 vdd ref_src ref_late10 INVx1_ASAP7_75t_R
+Xfb_late10 0 vdd fb_late10_src fb_late10 INVx1_ASAP7_75t_R
+Xdut_late10 ref_late10 fb_late10 arm late_late10 vdd 0 race_detector
+Xref_late10_load 0 vdd ref_late10 ref_late10_far INVx1_ASAP7_75t_R
+Xfb_late10_load 0 vdd fb_late10 fb_late10_far INVx1_ASAP7_75t_R
+Xsync_late10 0 vdd ref_late10 late_late10 late_late10_qn DFFHQNx1_ASAP7_75t_R
+
+* start from power-up, because the kit's operating point does not converge at reltol 1e-4
+.option method=trap
+.tran 0.2p 4.6n 0 1p uic
+
+* levels one reference edge after the race
+.meas tran v_early30 find v(late_early30) at=3.5n
+.meas tran late_early30 param='v_early30 > vdd/2'
+.meas tran v_late30 find v(late_late30) at=3.5n
+.meas tran late_late30 param='v_late30 > vdd/2'
+.meas tran v_early10 find v(late_early10) at=3.5n
+.meas tran late_early10 param='v_early10 > vdd/2'
+.meas tran v_late10 find v(late_late10) at=3.5n
+.meas tran late_late10 param='v_late10 > vdd/2'
+
+* cleared after disarm
+.meas tran off_early30 find v(late_early30) at=4.5n
+.meas tran off_late30 find v(late_late30) at=4.5n
+.meas tran off_early10 find v(late_early10) at=4.5n
+.meas tran off_late10 find v(late_late10) at=4.5n
+.meas tran late_cleared param='(off_early30 < vdd/2)*(off_late30 < vdd/2)*(off_early10 < vdd/2)*(off_late10 < vdd/2)'
+
+.end
