@@ -1,6 +1,6 @@
 divider at 1.25 and 0.875 GHz
 
-Vdd vdd 0 {vdd}
+Vdd vdd 0 pwl(0 0 0.1n {vdd})
 
 * reference drivers
 Vfast fast_src 0 pulse({vdd} 0 200p 20p 20p 380p 800p)
@@ -25,20 +25,20 @@ Xclock_slow 0 vdd clk_slow clk_slow_tree BUFx2_ASAP7_75t_R
 Xcount1_slow 0 vdd count1_slow count1_slow_load INVx1_ASAP7_75t_R
 Xcount0_slow 0 vdd count0_slow count0_slow_load INVx1_ASAP7_75t_R
 
-* a 10 Gohm shunt on every node, because the kit's operating point does not converge at reltol 1e-4 without it
-.option method=trap rshunt=1e10
-.tran 0.2p 11n 0 1p
+* start from a supply ramp, since the dynamic flops have no operating point
+.option method=trap klu abstol=1e-10
+.tran 0.2p 11n 0 1p uic
 
-* division ratio
+* division ratio, from the first logic clock after release
 .meas tran fast_ref1 when v(ref_fast)='vdd/2' rise=3
 .meas tran fast_ref2 when v(ref_fast)='vdd/2' rise=4
-.meas tran fast_clk1 when v(clk_fast)='vdd/2' rise=1
-.meas tran fast_clk2 when v(clk_fast)='vdd/2' rise=2
+.meas tran fast_clk1 when v(clk_fast)='vdd/2' rise=1 from=1.2n
+.meas tran fast_clk2 when v(clk_fast)='vdd/2' rise=2 from=1.2n
 .meas tran ratio param='(fast_clk2-fast_clk1)/(fast_ref2-fast_ref1)'
 .meas tran slow_ref1 when v(ref_slow)='vdd/2' rise=3
 .meas tran slow_ref2 when v(ref_slow)='vdd/2' rise=4
-.meas tran slow_clk1 when v(clk_slow)='vdd/2' rise=1
-.meas tran slow_clk2 when v(clk_slow)='vdd/2' rise=2
+.meas tran slow_clk1 when v(clk_slow)='vdd/2' rise=1 from=1.7n
+.meas tran slow_clk2 when v(clk_slow)='vdd/2' rise=2 from=1.7n
 .meas tran ratio_slow param='(slow_clk2-slow_clk1)/(slow_ref2-slow_ref1)'
 
 * count from release, sampled before each edge

@@ -1,6 +1,6 @@
 phase window of the lock detector
 
-Vdd vdd 0 {vdd}
+Vdd vdd 0 pwl(0 0 0.1n {vdd})
 
 * reference at 1.25 GHz
 Vref ref_src 0 pulse({vdd} 0 200p 20p 20p 380p 800p)
@@ -23,36 +23,47 @@ Xref_15_load 0 vdd ref_15 ref_15_far INVx1_ASAP7_75t_R
 Xfb_15_load 0 vdd fb_15 fb_15_far INVx1_ASAP7_75t_R
 Xsync_15 0 vdd ref_15 window_15 window_15_qn DFFHQNx1_ASAP7_75t_R
 
-* fb 40 ps late
-Vfb_40 fb_40_src 0 pulse({vdd} 0 1040p 20p 20p 380p 800p)
-Xref_40 0 vdd ref_src ref_40 INVx1_ASAP7_75t_R
-Xfb_40 0 vdd fb_40_src fb_40 INVx1_ASAP7_75t_R
-Xdut_40 ref_40 fb_40 window_40 vdd 0 lock_detector
-Xref_40_load 0 vdd ref_40 ref_40_far INVx1_ASAP7_75t_R
-Xfb_40_load 0 vdd fb_40 fb_40_far INVx1_ASAP7_75t_R
-Xsync_40 0 vdd ref_40 window_40 window_40_qn DFFHQNx1_ASAP7_75t_R
+* fb drifting 3 ps later each cycle, 13 ps late at the edge at 1 ns
+Vfb_late fb_late_src 0 pulse({vdd} 0 1013p 20p 20p 380p 803p)
+Xref_late 0 vdd ref_src ref_late INVx1_ASAP7_75t_R
+Xfb_late 0 vdd fb_late_src fb_late INVx1_ASAP7_75t_R
+Xdut_late ref_late fb_late window_late vdd 0 lock_detector
+Xref_late_load 0 vdd ref_late ref_late_far INVx1_ASAP7_75t_R
+Xfb_late_load 0 vdd fb_late fb_late_far INVx1_ASAP7_75t_R
+Xsync_late 0 vdd ref_late window_late window_late_qn DFFHQNx1_ASAP7_75t_R
 
-* fb 40 ps early
-Vfb_m40 fb_m40_src 0 pulse({vdd} 0 960p 20p 20p 380p 800p)
-Xref_m40 0 vdd ref_src ref_m40 INVx1_ASAP7_75t_R
-Xfb_m40 0 vdd fb_m40_src fb_m40 INVx1_ASAP7_75t_R
-Xdut_m40 ref_m40 fb_m40 window_m40 vdd 0 lock_detector
-Xref_m40_load 0 vdd ref_m40 ref_m40_far INVx1_ASAP7_75t_R
-Xfb_m40_load 0 vdd fb_m40 fb_m40_far INVx1_ASAP7_75t_R
-Xsync_m40 0 vdd ref_m40 window_m40 window_m40_qn DFFHQNx1_ASAP7_75t_R
+* fb drifting 3 ps earlier each cycle, 13 ps early at the edge at 1 ns
+Vfb_early fb_early_src 0 pulse({vdd} 0 987p 20p 20p 380p 797p)
+Xref_early 0 vdd ref_src ref_early INVx1_ASAP7_75t_R
+Xfb_early 0 vdd fb_early_src fb_early INVx1_ASAP7_75t_R
+Xdut_early ref_early fb_early window_early vdd 0 lock_detector
+Xref_early_load 0 vdd ref_early ref_early_far INVx1_ASAP7_75t_R
+Xfb_early_load 0 vdd fb_early fb_early_far INVx1_ASAP7_75t_R
+Xsync_early 0 vdd ref_early window_early window_early_qn DFFHQNx1_ASAP7_75t_R
 
-* start from power-up, because the kit's operating point does not converge at reltol 1e-4
-.option method=trap
-.tran 0.2p 4.4n 0 1p uic
+* start from a supply ramp, since the sampling flops are dynamic
+.option method=trap klu abstol=1e-10
+.tran 0.2p 11n 0 1p uic
 
 * levels after three compared edges
 .meas tran v_0 find v(window_0) at=4.3n
 .meas tran window_0 param='v_0 > vdd/2'
 .meas tran v_15 find v(window_15) at=4.3n
 .meas tran window_15 param='v_15 > vdd/2'
-.meas tran v_40 find v(window_40) at=4.3n
+
+* levels once the drifting copies are 40 ps off, at the edge at 8.2 ns
+.meas tran v_40 find v(window_late) at=8.8n
 .meas tran window_40 param='v_40 > vdd/2'
-.meas tran v_m40 find v(window_m40) at=4.3n
+.meas tran v_m40 find v(window_early) at=8.8n
 .meas tran window_m40 param='v_m40 > vdd/2'
+
+* threshold from the cycle where a drifting copy leaves the window
+* the edge at 200 ps + k*800 ps is 10 + 3k ps off. a late copy drops window about 440 ps
+* after that edge and an early one right at it; 1.5 ps comes off for the midpoint of the step.
+.meas tran drop_late when v(window_late)='vdd/2' fall=1 from=2n
+.meas tran threshold_late_ps param='10 + 3*(drop_late - 640e-12)/800e-12 - 1.5'
+.meas tran drop_early when v(window_early)='vdd/2' fall=1 from=2n
+.meas tran threshold_early_ps param='10 + 3*(drop_early - 200e-12)/800e-12 - 1.5'
+.meas tran threshold_ps param='(threshold_late_ps + threshold_early_ps)/2'
 
 .end

@@ -1,6 +1,6 @@
-phase detector reset pulse and widths at 1.25 GHz
+phase detector reset pulse, widths and lock offset at 1.25 GHz
 
-Vdd vdd 0 {vdd}
+Vdd vdd 0 pwl(0 0 0.1n {vdd})
 
 * reference and feedback edges, fb lagging by 0 and 20 ps
 Vref_source ref_source 0 pulse(0 {vdd} 200p 20p 20p 380p 800p)
@@ -18,20 +18,20 @@ Xfb_drive2 0 vdd fb_inverted fb INVx2_ASAP7_75t_R
 Xlate_drive1 0 vdd late_source late_inverted INVx2_ASAP7_75t_R
 Xlate_drive2 0 vdd late_inverted late INVx2_ASAP7_75t_R
 
-* enable from the logic, static here
-Xenable 0 vdd enable TIEHIx1_ASAP7_75t_R
-Xhold 0 vdd hold_off TIELOx1_ASAP7_75t_R
+* static controls from kit inverters, which come up cleanly from a dead supply
+Xenable 0 vdd 0 enable INVx1_ASAP7_75t_R
+Xhold 0 vdd vdd hold_off INVx1_ASAP7_75t_R
 
 * zero phase error, pump held mid window
 Xpfd_equal ref fb enable up0 upb0 dn0 dnb0 vdd 0 pfd
 Xpump_equal up0 upb0 dn0 dnb0 hold_off hold_off icp0 vctrl0 vdd 0 charge_pump
-Iicp0 icp0 0 15u
+Iicp0 icp0 0 45u
 Vctrl0 vctrl0 0 0.35
 
 * fb 20 ps late
 Xpfd_late ref_late late enable up1 upb1 dn1 dnb1 vdd 0 pfd
 Xpump_late up1 upb1 dn1 dnb1 hold_off hold_off icp1 vctrl1 vdd 0 charge_pump
-Iicp1 icp1 0 15u
+Iicp1 icp1 0 45u
 Vctrl1 vctrl1 0 0.35
 
 Cref ref 0 {cwire}
@@ -45,11 +45,11 @@ Clate_inverted late_inverted 0 {cwire}
 Cenable enable 0 {cwire}
 Chold_off hold_off 0 {cwire}
 
-* start from a dead supply state; the detector's idle point is not unique at dc
-.option method=trap
+* the matching amplifier needs about 6 ns to settle from a dead start, so measure after 10 ns
+.option method=trap klu abstol=1e-10
 .tran 0.2p 12n 0 1p uic
 
-* overlap at zero phase error, edge after 10.5 ns
+* overlap at zero phase error
 .meas tran up0_rise when v(up0)='vdd/2' rise=1 td=10.5n
 .meas tran dn0_rise when v(dn0)='vdd/2' rise=1 td=10.5n
 .meas tran up0_fall when v(up0)='vdd/2' fall=1 td=10.5n
@@ -64,6 +64,6 @@ Chold_off hold_off 0 {cwire}
 
 * net pump charge per period at zero phase error
 .meas tran lock_charge integ i(Vctrl0) from=10.4n to=11.2n
-.meas tran lock_offset_ps param='lock_charge/15u*1e12'
+.meas tran lock_offset_ps param='lock_charge/45u*1e12'
 
 .end

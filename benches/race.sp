@@ -1,6 +1,6 @@
 race of the first launched edge against the next reference edge
 
-Vdd vdd 0 {vdd}
+Vdd vdd 0 pwl(0 0 0.1n {vdd})
 
 * reference, arm raised while ref is high, dropped later
 Vref ref_src 0 pulse({vdd} 0 200p 20p 20p 380p 800p)
@@ -43,8 +43,26 @@ Xref_late10_load 0 vdd ref_late10 ref_late10_far INVx1_ASAP7_75t_R
 Xfb_late10_load 0 vdd fb_late10 fb_late10_far INVx1_ASAP7_75t_R
 Xsync_late10 0 vdd ref_late10 late_late10 late_late10_qn DFFHQNx1_ASAP7_75t_R
 
-* start from power-up, because the kit's operating point does not converge at reltol 1e-4
-.option method=trap
+* fb 2 ps before the raced edge
+Vfb_early2 fb_early2_src 0 pulse({vdd} 0 2598p 20p 20p 380p 800p)
+Xref_early2 0 vdd ref_src ref_early2 INVx1_ASAP7_75t_R
+Xfb_early2 0 vdd fb_early2_src fb_early2 INVx1_ASAP7_75t_R
+Xdut_early2 ref_early2 fb_early2 arm late_early2 vdd 0 race_detector
+Xref_early2_load 0 vdd ref_early2 ref_early2_far INVx1_ASAP7_75t_R
+Xfb_early2_load 0 vdd fb_early2 fb_early2_far INVx1_ASAP7_75t_R
+Xsync_early2 0 vdd ref_early2 late_early2 late_early2_qn DFFHQNx1_ASAP7_75t_R
+
+* fb 2 ps after the raced edge
+Vfb_late2 fb_late2_src 0 pulse({vdd} 0 2602p 20p 20p 380p 800p)
+Xref_late2 0 vdd ref_src ref_late2 INVx1_ASAP7_75t_R
+Xfb_late2 0 vdd fb_late2_src fb_late2 INVx1_ASAP7_75t_R
+Xdut_late2 ref_late2 fb_late2 arm late_late2 vdd 0 race_detector
+Xref_late2_load 0 vdd ref_late2 ref_late2_far INVx1_ASAP7_75t_R
+Xfb_late2_load 0 vdd fb_late2 fb_late2_far INVx1_ASAP7_75t_R
+Xsync_late2 0 vdd ref_late2 late_late2 late_late2_qn DFFHQNx1_ASAP7_75t_R
+
+* start from a supply ramp, since the dynamic latches have no operating point
+.option method=trap klu abstol=1e-10
 .tran 0.2p 4.6n 0 1p uic
 
 * levels one reference edge after the race
@@ -56,12 +74,18 @@ Xsync_late10 0 vdd ref_late10 late_late10 late_late10_qn DFFHQNx1_ASAP7_75t_R
 .meas tran late_early10 param='v_early10 > vdd/2'
 .meas tran v_late10 find v(late_late10) at=3.5n
 .meas tran late_late10 param='v_late10 > vdd/2'
+.meas tran v_early2 find v(late_early2) at=3.5n
+.meas tran late_early2 param='v_early2 > vdd/2'
+.meas tran v_late2 find v(late_late2) at=3.5n
+.meas tran late_late2 param='v_late2 > vdd/2'
 
 * cleared after disarm
 .meas tran off_early30 find v(late_early30) at=4.5n
 .meas tran off_late30 find v(late_late30) at=4.5n
 .meas tran off_early10 find v(late_early10) at=4.5n
 .meas tran off_late10 find v(late_late10) at=4.5n
-.meas tran late_cleared param='(off_early30 < vdd/2)*(off_late30 < vdd/2)*(off_early10 < vdd/2)*(off_late10 < vdd/2)'
+.meas tran off_early2 find v(late_early2) at=4.5n
+.meas tran off_late2 find v(late_late2) at=4.5n
+.meas tran late_cleared param='(off_early30 < vdd/2)*(off_late30 < vdd/2)*(off_early10 < vdd/2)*(off_late10 < vdd/2)*(off_early2 < vdd/2)*(off_late2 < vdd/2)'
 
 .end

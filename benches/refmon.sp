@@ -1,6 +1,6 @@
 reference monitor with the reference running and stopped
 
-Vdd vdd 0 {vdd}
+Vdd vdd 0 pwl(0 0 0.1n {vdd})
 
 * 0.875 GHz, 40% duty, stops low at 7.6 ns and returns at 14 ns
 Vlow low_src 0 pulse({vdd} 0 200p 20p 20p 437.1p 1142.857p)
@@ -16,8 +16,8 @@ Xhigh_driver 0 vdd high_src high_run ref_high NAND2xp5_ASAP7_75t_R
 Xhigh ref_high lost_high vdd 0 ref_monitor
 Xhigh_sync 0 vdd ref_high lost_high lost_high_qn DFFHQNx1_ASAP7_75t_R
 
-* start from power-up, because the kit's operating point does not converge at reltol 1e-4
-.option method=trap
+* start from a supply ramp, as the loop run does
+.option method=trap klu abstol=1e-10
 .tran 0.5p 15n 0 1p uic
 
 * trip after the last edge

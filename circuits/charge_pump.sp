@@ -1,52 +1,54 @@
 .subckt charge_pump up upb dn dnb hold_slow hold_fast icp vctrl vdd vss
 
 * current reference
-* wide, so the copies saturate near the rail
-Nicp icp icp vdd vdd pmos_lvt nfin=16 l=40n
+* 32 fins keep the copies out of triode at 120 uA
+Nicp icp icp vdd vdd pmos_lvt nfin=32 l=40n
 
 * up source and steering pair
 * copy of the reference diode, 1:1
-Nup_source up_drain icp vdd vdd pmos_lvt nfin=16 l=40n
-* low threshold for the fast end
-Nup_switch up_drain upb vctrl vdd pmos_slvt nfin=8
+Nup_source up_drain icp vdd vdd pmos_lvt nfin=32 l=40n
+* low threshold and 16 fins for headroom at the fast end
+Nup_switch up_drain upb vctrl vdd pmos_slvt nfin=16
 * matches the output switch
-Nup_dummy up_drain up dummy vdd pmos_slvt nfin=8
+Nup_dummy up_drain up dummy vdd pmos_slvt nfin=16
 
 * down sink and steering pair
 * gate set by the matching amplifier
-Ndn_source dn_drain bias_n vss vss nmos_lvt nfin=16 l=40n
-* low threshold for the fast end
-Ndn_switch vctrl dn dn_drain vss nmos_slvt nfin=8
+Ndn_source dn_drain bias_n vss vss nmos_lvt nfin=32 l=40n
+* low threshold and 16 fins for headroom at the slow end
+Ndn_switch vctrl dn dn_drain vss nmos_slvt nfin=16
 * matches the output switch
-Ndn_dummy dummy dnb dn_drain vss nmos_slvt nfin=8
+Ndn_dummy dummy dnb dn_drain vss nmos_slvt nfin=16
 
 * replica branch, switches held on
 * same as the up source
-Nreplica_source replica_up icp vdd vdd pmos_lvt nfin=16 l=40n
+Nreplica_source replica_up icp vdd vdd pmos_lvt nfin=32 l=40n
 * same as the up switch
-Nreplica_up replica_up vss replica vdd pmos_slvt nfin=8
+Nreplica_up replica_up vss replica vdd pmos_slvt nfin=16
 * same as the down switch
-Nreplica_dn replica vdd replica_dn vss nmos_slvt nfin=8
+Nreplica_dn replica vdd replica_dn vss nmos_slvt nfin=16
 * same as the down sink
-Nreplica_sink replica_dn bias_n vss vss nmos_lvt nfin=16 l=40n
+Nreplica_sink replica_dn bias_n vss vss nmos_lvt nfin=32 l=40n
 
 * matching amplifier
+* the mirror load runs near the sink's current density, so bias_n sits close to the diode
+* and the systematic offset stays small up to 120 uA
 * tail carries the reference current
-Nmatch_tail match_tail icp vdd vdd pmos_lvt nfin=16 l=40n
-* low threshold keeps the fast end in range
-Nmatch_plus match_mirror replica match_tail vdd pmos_slvt nfin=8 l=40n
+Nmatch_tail match_tail icp vdd vdd pmos_lvt nfin=32 l=40n
+* wide, keeps the tail out of triode
+Nmatch_plus match_mirror replica match_tail vdd pmos_slvt nfin=16 l=40n
 * same as the other input
-Nmatch_minus bias_n vctrl match_tail vdd pmos_slvt nfin=8 l=40n
-* mirror load, long for gain
-Nmatch_load match_mirror match_mirror vss vss nmos_lvt nfin=4 l=40n
+Nmatch_minus bias_n vctrl match_tail vdd pmos_slvt nfin=16 l=40n
+* near the sink's current density
+Nmatch_load match_mirror match_mirror vss vss nmos_lvt nfin=12 l=40n
 * same as the mirror diode
-Nmatch_out bias_n match_mirror vss vss nmos_lvt nfin=4 l=40n
+Nmatch_out bias_n match_mirror vss vss nmos_lvt nfin=12 l=40n
 * dominant pole of the matching loop
 Cmatch bias_n vss {300f*cscale}
 
 * dummy node buffer
 * twice the reference so it can absorb a held switch
-Nbuffer_tail buffer_tail icp vdd vdd pmos_lvt nfin=32 l=40n
+Nbuffer_tail buffer_tail icp vdd vdd pmos_lvt nfin=64 l=40n
 * low threshold keeps the fast end in range
 Nbuffer_plus buffer_mirror vctrl buffer_tail vdd pmos_slvt nfin=8 l=40n
 * follower input tied to its output
@@ -83,7 +85,9 @@ Nfast_pass_n vctrl hold_fast fast_ref vss nmos_rvt nfin=2
 Nfast_pass_p vctrl hold_fast_b fast_ref vdd pmos_rvt nfin=2
 
 * integrating capacitor
-Cintegrate vctrl vss {500f*cscale}
+* 0.35 pF in place of the planned 0.5 pF, because the first closed loop at tt settled at about 22 MHz
+* against the 29 MHz that the line's gain promised.
+Cintegrate vctrl vss {350f*cscale}
 
 Cicp icp vss {cwire}
 Cvctrl vctrl vss {cwire}

@@ -1,20 +1,66 @@
 .subckt pfd ref fb en up upb dn dnb vdd vss
 
-* enable retimed while ref is low
-Xenable vss vdd ref en enable_retimed DLLx1_ASAP7_75t_R
+* enable latch, open while ref is low
+* clock complement
+Nenable_clock_bar_n enable_clock_bar ref vss vss nmos_rvt nfin=1
+* minimum, light load on ref
+Nenable_clock_bar_p enable_clock_bar ref vdd vdd pmos_rvt nfin=1
+* input stage, open while ref is low
+Nenable_in_p enable_in_stack en vdd vdd pmos_rvt nfin=1
+* minimum clocked device
+Nenable_in_clock_p enable_bar ref enable_in_stack vdd pmos_rvt nfin=1
+* minimum clocked device
+Nenable_in_clock_n enable_bar enable_clock_bar enable_in_foot vss nmos_rvt nfin=1
+* minimum input device
+Nenable_in_n enable_in_foot en vss vss nmos_rvt nfin=1
+* drives the reset nand
+Nenable_out_n enable_retimed enable_bar vss vss nmos_rvt nfin=1
+* drives the reset nand
+Nenable_out_p enable_retimed enable_bar vdd vdd pmos_rvt nfin=1
+* feedback, closed while ref is high
+Nenable_hold_p enable_hold_stack enable_retimed vdd vdd pmos_rvt nfin=1
+* minimum clocked device
+Nenable_hold_clock_p enable_bar enable_clock_bar enable_hold_stack vdd pmos_rvt nfin=1
+* minimum clocked device
+Nenable_hold_clock_n enable_bar ref enable_hold_foot vss nmos_rvt nfin=1
+* minimum feedback device
+Nenable_hold_n enable_hold_foot enable_retimed vss vss nmos_rvt nfin=1
 
-* same latch on fb, so both inputs carry the same load
-Xfb_load vss vdd fb vss fb_load DLLx1_ASAP7_75t_R
+* the same latch on fb, so both inputs carry the same load
+* as in the enable latch
+Ndummy_clock_bar_n dummy_clock_bar fb vss vss nmos_rvt nfin=1
+* as in the enable latch
+Ndummy_clock_bar_p dummy_clock_bar fb vdd vdd pmos_rvt nfin=1
+* as in the enable latch
+Ndummy_in_p dummy_in_stack vss vdd vdd pmos_rvt nfin=1
+* as in the enable latch
+Ndummy_in_clock_p dummy_bar fb dummy_in_stack vdd pmos_rvt nfin=1
+* as in the enable latch
+Ndummy_in_clock_n dummy_bar dummy_clock_bar dummy_in_foot vss nmos_rvt nfin=1
+* as in the enable latch
+Ndummy_in_n dummy_in_foot vss vss vss nmos_rvt nfin=1
+* as in the enable latch
+Ndummy_out_n fb_load dummy_bar vss vss nmos_rvt nfin=1
+* as in the enable latch
+Ndummy_out_p fb_load dummy_bar vdd vdd pmos_rvt nfin=1
+* as in the enable latch
+Ndummy_hold_p dummy_hold_stack fb_load vdd vdd pmos_rvt nfin=1
+* as in the enable latch
+Ndummy_hold_clock_p dummy_bar dummy_clock_bar dummy_hold_stack vdd pmos_rvt nfin=1
+* as in the enable latch
+Ndummy_hold_clock_n dummy_bar fb dummy_hold_foot vss nmos_rvt nfin=1
+* as in the enable latch
+Ndummy_hold_n dummy_hold_foot fb_load vss vss nmos_rvt nfin=1
 
 * reference flop
 * small precharge, input load on ref
 Nref_precharge ref_stack ref vdd vdd pmos_rvt nfin=2
 * series reset keeps precharge off during reset
 Nref_reset_stack ref_armed reset ref_stack vdd pmos_rvt nfin=2
-* clears the armed node fast
-Nref_reset ref_armed reset vss vss nmos_lvt nfin=2
-* pulls the state node high on reset
-Nref_release ref_state ref_armed vdd vdd pmos_lvt nfin=3
+* short reset path, clears the armed node
+Nref_reset ref_armed reset vss vss nmos_lvt nfin=4
+* short reset path, drives the output stage
+Nref_release ref_state ref_armed vdd vdd pmos_lvt nfin=6
 * evaluate stack, sized for the set edge
 Nref_evaluate ref_state ref_armed ref_foot vss nmos_rvt nfin=3
 * evaluate stack, sized for the set edge
@@ -23,24 +69,24 @@ Nref_clock ref_foot ref vss vss nmos_rvt nfin=3
 Nref_keep ref_state up vdd vdd pmos_rvt nfin=1 l=40n
 
 * up drive
-* drives the dummy switch and the reset gate
-Nup_n up ref_state vss vss nmos_lvt nfin=3
-* drives the dummy switch and the reset gate
-Nup_p up ref_state vdd vdd pmos_lvt nfin=3
-* pass gate leads the dummy drive
-Nupb_pass_n ref_state vdd upb vss nmos_lvt nfin=3
-* pass gate leads the dummy drive
-Nupb_pass_p ref_state vss upb vdd pmos_lvt nfin=3
+* drives a 16-fin pump switch
+Nup_n up ref_state vss vss nmos_lvt nfin=6
+* drives a 16-fin pump switch
+Nup_p up ref_state vdd vdd pmos_lvt nfin=6
+* matches the inverter delay, 16-fin load
+Nupb_pass_n ref_state vdd upb vss nmos_lvt nfin=6
+* matches the inverter delay, 16-fin load
+Nupb_pass_p ref_state vss upb vdd pmos_lvt nfin=6
 
 * feedback flop
 * small precharge, input load on fb
 Nfb_precharge fb_stack fb vdd vdd pmos_rvt nfin=2
 * series reset keeps precharge off during reset
 Nfb_reset_stack fb_armed reset fb_stack vdd pmos_rvt nfin=2
-* clears the armed node fast
-Nfb_reset fb_armed reset vss vss nmos_lvt nfin=2
-* pulls the state node high on reset
-Nfb_release fb_state fb_armed vdd vdd pmos_lvt nfin=3
+* short reset path, clears the armed node
+Nfb_reset fb_armed reset vss vss nmos_lvt nfin=4
+* short reset path, drives the output stage
+Nfb_release fb_state fb_armed vdd vdd pmos_lvt nfin=6
 * evaluate stack, sized for the set edge
 Nfb_evaluate fb_state fb_armed fb_foot vss nmos_rvt nfin=3
 * evaluate stack, sized for the set edge
@@ -51,58 +97,61 @@ Nfb_keep fb_state dn vdd vdd pmos_rvt nfin=1 l=40n
 * down drive
 * the down pair takes one more inversion than the up pair, so on both sides the
 * output switch leads its dummy and the pump loses the same break time on each
-* wider nmos evens its rise and fall
-Ndn_early_n dn_early fb_state vss vss nmos_lvt nfin=4
-* balanced against the nmos
+* the lock offset moves by one to three ps for each fin of this inverter, so rerun the
+* offset at ss and ff whenever the pump switches or this pair change
+* strong fall, quick release of the down switch
+Ndn_early_n dn_early fb_state vss vss nmos_lvt nfin=8
+* weak rise delays the down switch to match up
 Ndn_early_p dn_early fb_state vdd vdd pmos_lvt nfin=3
-* pass gate leads the dummy drive
-Ndn_pass_n dn_early vdd dn vss nmos_lvt nfin=3
-* pass gate leads the dummy drive
-Ndn_pass_p dn_early vss dn vdd pmos_lvt nfin=3
-* drives the dummy switch
-Ndnb_n dnb dn_early vss vss nmos_lvt nfin=3
-* drives the dummy switch
-Ndnb_p dnb dn_early vdd vdd pmos_lvt nfin=3
+* matches the inverter delay, 16-fin load
+Ndn_pass_n dn_early vdd dn vss nmos_lvt nfin=6
+* matches the inverter delay, 16-fin load
+Ndn_pass_p dn_early vss dn vdd pmos_lvt nfin=6
+* drives a 16-fin pump switch
+Ndnb_n dnb dn_early vss vss nmos_lvt nfin=6
+* drives a 16-fin pump switch
+Ndnb_p dnb dn_early vdd vdd pmos_lvt nfin=6
 
 * coincidence gate
-* minimum nand
-Nboth_pa both_b up vdd vdd pmos_lvt nfin=1
-* minimum nand
-Nboth_pb both_b dn vdd vdd pmos_lvt nfin=1
-* minimum nand
-Nboth_na both_b up both_stack vss nmos_lvt nfin=1
-* minimum nand
-Nboth_nb both_stack dn vss vss nmos_lvt nfin=1
+* two fins keep the fixed delay short
+Nboth_pa both_b up vdd vdd pmos_lvt nfin=2
+* two fins keep the fixed delay short
+Nboth_pb both_b dn vdd vdd pmos_lvt nfin=2
+* two fins keep the fixed delay short
+Nboth_na both_b up both_stack vss nmos_lvt nfin=2
+* two fins keep the fixed delay short
+Nboth_nb both_stack dn vss vss nmos_lvt nfin=2
 
 * reset delay
-* each stage is starved on its asserting edge by a device biased near threshold at half
-* the supply; its current rises with temperature, which holds the pulse at the slow corner
-Rstarve_top vdd starve {100k*rscale}
-Rstarve_bottom starve vss {100k*rscale}
+* the starving gate sits at a third of the supply, below the point where the current stops
+* falling with temperature; the starved stage then runs faster at ss than at ff and offsets the
+* spread of the fixed gates, so keep the divider ratio if the width is retuned
+Rstarve_top vdd starve {130k*rscale}
+Rstarve_bottom starve vss {65k*rscale}
 * steadies the bias against gate kick
 Cstarve starve vss {20f*cscale}
 * fast release edge
 Ndelay1_n delay1 both_b vss vss nmos_lvt nfin=2
 * input device of the starved rise
 Ndelay1_p delay1 both_b delay1_stack vdd pmos_lvt nfin=2
-* starving device, sets the pulse width
-Ndelay1_starve delay1_stack starve vdd vdd pmos_rvt nfin=10
+* strongly on, the pmos only steadies the rise
+Ndelay1_starve delay1_stack starve vdd vdd pmos_lvt nfin=20
 * input device of the starved fall
 Ndelay2_n delay2 delay1 delay2_stack vss nmos_lvt nfin=2
-* starving device, sets the pulse width
-Ndelay2_starve delay2_stack starve vss vss nmos_rvt nfin=10
+* starved near threshold, sets the pulse width
+Ndelay2_starve delay2_stack starve vss vss nmos_lvt nfin=20
 * fast release edge
 Ndelay2_p delay2 delay1 vdd vdd pmos_lvt nfin=2
 
 * reset gate, held high while disabled
-* drives four reset gates
-Nreset_pa reset enable_retimed vdd vdd pmos_lvt nfin=2
-* drives four reset gates
-Nreset_pb reset delay2 vdd vdd pmos_lvt nfin=2
-* drives four reset gates
-Nreset_na reset delay2 reset_stack vss nmos_lvt nfin=2
-* drives four reset gates
-Nreset_nb reset_stack enable_retimed vss vss nmos_lvt nfin=2
+* short reset path, twelve fins of load
+Nreset_pa reset enable_retimed vdd vdd pmos_lvt nfin=4
+* short reset path, twelve fins of load
+Nreset_pb reset delay2 vdd vdd pmos_lvt nfin=4
+* short reset path, twelve fins of load
+Nreset_na reset delay2 reset_stack vss nmos_lvt nfin=4
+* short reset path, twelve fins of load
+Nreset_nb reset_stack enable_retimed vss vss nmos_lvt nfin=4
 
 Cup up vss {cwire}
 Cupb upb vss {cwire}
@@ -128,4 +177,16 @@ Cdelay2_stack delay2_stack vss {cwire}
 Cstarve_wire starve vss {cwire}
 Creset reset vss {cwire}
 Creset_stack reset_stack vss {cwire}
+Cenable_clock_bar enable_clock_bar vss {cwire}
+Cenable_in_stack enable_in_stack vss {cwire}
+Cenable_bar enable_bar vss {cwire}
+Cenable_in_foot enable_in_foot vss {cwire}
+Cenable_hold_stack enable_hold_stack vss {cwire}
+Cenable_hold_foot enable_hold_foot vss {cwire}
+Cdummy_clock_bar dummy_clock_bar vss {cwire}
+Cdummy_in_stack dummy_in_stack vss {cwire}
+Cdummy_bar dummy_bar vss {cwire}
+Cdummy_in_foot dummy_in_foot vss {cwire}
+Cdummy_hold_stack dummy_hold_stack vss {cwire}
+Cdummy_hold_foot dummy_hold_foot vss {cwire}
 .ends

@@ -1,132 +1,143 @@
 .subckt race_detector ref fb arm late vdd vss
 
-* input loads
-* two fins, clocks the retiming latches
-Nref_invp ref_b ref vdd vdd pmos_rvt nfin=2
-* two fins, clocks the retiming latches
-Nref_invn ref_b ref vss vss nmos_rvt nfin=2
-* matches the ref inverter's load on fb
-Nfb_invp fb_b fb vdd vdd pmos_rvt nfin=2
-* matches the ref inverter's load on fb
-Nfb_invn fb_b fb vss vss nmos_rvt nfin=2
+* input inverters
+* two fins, drives the ref request and clocks
+Nref_in_p ref_b ref vdd vdd pmos_rvt nfin=2
+* two fins, drives the ref request and clocks
+Nref_in_n ref_b ref vss vss nmos_rvt nfin=2
+* two fins, same load on fb as on ref
+Nfb_in_p fb_b fb vdd vdd pmos_rvt nfin=2
+* two fins, same load on fb as on ref
+Nfb_in_n fb_b fb vss vss nmos_rvt nfin=2
+
+* clock phases
+* one fin, second latch phase
+Nref_delayed_p ref_d ref_b vdd vdd pmos_rvt nfin=1
+* one fin, second latch phase
+Nref_delayed_n ref_d ref_b vss vss nmos_rvt nfin=1
+
+* fb_b carries a dummy for the clock load on ref_b, so both requests switch alike.
+* it is two fins a side heavier than the gates it stands for, because the switching clock
+* gates load ref_b by more than their fin count; this puts the decision within 1 ps of zero.
+* four fins, stands in for ref_b's pmos clock load
+Nfb_dummy_p fb_dummy fb_b vdd vdd pmos_rvt nfin=4
+* five fins, stands in for ref_b's nmos clock load
+Nfb_dummy_n fb_dummy fb_b vss vss nmos_rvt nfin=5
 
 * arm retiming
-* arm_retimed moves while ref is low, launch_seen on the launching edge
-* and ref_armed on the following low phase, so the next ref edge is the one raced.
-Xretime vss vdd ref_b arm arm_retimed DHLx1_ASAP7_75t_R
-Xlaunch vss vdd ref_b arm_retimed launch_seen DLLx1_ASAP7_75t_R
-Xarmed vss vdd ref_b launch_seen ref_armed DHLx1_ASAP7_75t_R
+* arm_retimed_b moves while ref is low, launch_seen on the launching edge,
+* and ref_armed_b on the low phase after it, so the next ref edge is the one raced.
+* arm goes straight into the last latch so that both enables clear in the same low phase.
+* one fin, clocked inverter latch
+Nretime_in_p retime_p arm vdd vdd pmos_rvt nfin=1
+* one fin, clocked inverter latch
+Nretime_clock_p arm_retimed_b ref_d retime_p vdd pmos_rvt nfin=1
+* one fin, clocked inverter latch
+Nretime_clock_n arm_retimed_b ref_b retime_n vss nmos_rvt nfin=1
+* one fin, clocked inverter latch
+Nretime_in_n retime_n arm vss vss nmos_rvt nfin=1
+* one fin, clocked inverter latch
+Nlaunch_in_p launch_p arm_retimed_b vdd vdd pmos_rvt nfin=1
+* one fin, clocked inverter latch
+Nlaunch_clock_p launch_seen ref_b launch_p vdd pmos_rvt nfin=1
+* one fin, clocked inverter latch
+Nlaunch_clock_n launch_seen ref_d launch_n vss nmos_rvt nfin=1
+* one fin, clocked inverter latch
+Nlaunch_in_n launch_n arm_retimed_b vss vss nmos_rvt nfin=1
+* one fin, clocked nand latch
+Narmed_launch_p armed_p launch_seen vdd vdd pmos_rvt nfin=1
+* one fin, clocked nand latch
+Narmed_arm_p armed_p arm vdd vdd pmos_rvt nfin=1
+* one fin, clocked nand latch
+Narmed_clock_p ref_armed_b ref_d armed_p vdd pmos_rvt nfin=1
+* one fin, clocked nand latch
+Narmed_clock_n ref_armed_b ref_b armed_n1 vss nmos_rvt nfin=1
+* one fin, clocked nand latch
+Narmed_launch_n armed_n1 launch_seen armed_n2 vss nmos_rvt nfin=1
+* one fin, clocked nand latch
+Narmed_arm_n armed_n2 arm vss vss nmos_rvt nfin=1
 
-* fb request latch
-* two fins, racing input on top of the stack
-Nfb_a1n fb_request_b fb fb_m1 vss nmos_rvt nfin=2
-* two fins, holds the request
-Nfb_a2n fb_request_b fb_request fb_m1 vss nmos_rvt nfin=2
-* two fins, enable in the stack
-Nfb_bn fb_m1 arm_retimed fb_m2 vss nmos_rvt nfin=2
-* two fins, matches the ref side's second enable
-Nfb_cn fb_m2 arm_retimed vss vss nmos_rvt nfin=2
-* two fins, series pull-up
-Nfb_a1p fb_p1 fb vdd vdd pmos_rvt nfin=2
-* two fins, series pull-up
-Nfb_a2p fb_request_b fb_request fb_p1 vdd pmos_rvt nfin=2
+* fb request, set by fb and held by its own grant
+* two fins, enable on top of the stack
+Nfb_enable_p fb_request_p arm_retimed_b vdd vdd pmos_rvt nfin=2
+* two fins, racing input
+Nfb_set_p fb_request fb_b fb_request_p vdd pmos_rvt nfin=2
+* two fins, holds the request once granted
+Nfb_hold_p fb_request fb_wins_b fb_request_p vdd pmos_rvt nfin=2
 * one fin, clear on disarm
-Nfb_bp fb_request_b arm_retimed vdd vdd pmos_rvt nfin=1
-* one fin, matches the ref side's clear
-Nfb_cp fb_request_b arm_retimed vdd vdd pmos_rvt nfin=1
-* two fins, drives one mutex input
-Nfb_invreqp fb_request fb_request_b vdd vdd pmos_rvt nfin=2
-* two fins, drives one mutex input
-Nfb_invreqn fb_request fb_request_b vss vss nmos_rvt nfin=2
+Nfb_enable_n fb_request arm_retimed_b vss vss nmos_rvt nfin=1
+* two fins, racing input
+Nfb_set_n fb_request fb_b fb_request_n vss nmos_rvt nfin=2
+* two fins, holds the request once granted
+Nfb_hold_n fb_request_n fb_wins_b vss vss nmos_rvt nfin=2
 
-* ref request latch
-* two fins, racing input on top of the stack
-Nref_a1n ref_request_b ref ref_m1 vss nmos_rvt nfin=2
-* two fins, holds the request
-Nref_a2n ref_request_b ref_request ref_m1 vss nmos_rvt nfin=2
-* two fins, enable in the stack
-Nref_bn ref_m1 arm_retimed ref_m2 vss nmos_rvt nfin=2
-* two fins, skips the launching edge
-Nref_cn ref_m2 ref_armed vss vss nmos_rvt nfin=2
-* two fins, series pull-up
-Nref_a1p ref_p1 ref vdd vdd pmos_rvt nfin=2
-* two fins, series pull-up
-Nref_a2p ref_request_b ref_request ref_p1 vdd pmos_rvt nfin=2
+* ref request, same gate as fb
+* two fins, enable on top of the stack
+Nref_enable_p ref_request_p ref_armed_b vdd vdd pmos_rvt nfin=2
+* two fins, racing input
+Nref_set_p ref_request ref_b ref_request_p vdd pmos_rvt nfin=2
+* two fins, holds the request once granted
+Nref_hold_p ref_request ref_wins_b ref_request_p vdd pmos_rvt nfin=2
 * one fin, clear on disarm
-Nref_bp ref_request_b arm_retimed vdd vdd pmos_rvt nfin=1
-* one fin, clear until armed
-Nref_cp ref_request_b ref_armed vdd vdd pmos_rvt nfin=1
-* two fins, drives one mutex input
-Nref_invreqp ref_request ref_request_b vdd vdd pmos_rvt nfin=2
-* two fins, drives one mutex input
-Nref_invreqn ref_request ref_request_b vss vss nmos_rvt nfin=2
+Nref_enable_n ref_request ref_armed_b vss vss nmos_rvt nfin=1
+* two fins, racing input
+Nref_set_n ref_request ref_b ref_request_n vss nmos_rvt nfin=2
+* two fins, holds the request once granted
+Nref_hold_n ref_request_n ref_wins_b vss vss nmos_rvt nfin=2
 
 * mutex
 * two fins, symmetric cross-coupled nand
-Nmutex_fb_ap fb_wins fb_request vdd vdd pmos_rvt nfin=2
+Nmutex_fb_ap fb_wins_b fb_request vdd vdd pmos_rvt nfin=2
 * two fins, symmetric cross-coupled nand
-Nmutex_fb_bp fb_wins ref_wins vdd vdd pmos_rvt nfin=2
+Nmutex_fb_bp fb_wins_b ref_wins_b vdd vdd pmos_rvt nfin=2
 * two fins, symmetric cross-coupled nand
-Nmutex_fb_an fb_wins fb_request mutex_fb_m vss nmos_rvt nfin=2
+Nmutex_fb_an fb_wins_b fb_request mutex_fb_m vss nmos_rvt nfin=2
 * two fins, symmetric cross-coupled nand
-Nmutex_fb_bn mutex_fb_m ref_wins vss vss nmos_rvt nfin=2
+Nmutex_fb_bn mutex_fb_m ref_wins_b vss vss nmos_rvt nfin=2
 * two fins, symmetric cross-coupled nand
-Nmutex_ref_ap ref_wins ref_request vdd vdd pmos_rvt nfin=2
+Nmutex_ref_ap ref_wins_b ref_request vdd vdd pmos_rvt nfin=2
 * two fins, symmetric cross-coupled nand
-Nmutex_ref_bp ref_wins fb_wins vdd vdd pmos_rvt nfin=2
+Nmutex_ref_bp ref_wins_b fb_wins_b vdd vdd pmos_rvt nfin=2
 * two fins, symmetric cross-coupled nand
-Nmutex_ref_an ref_wins ref_request mutex_ref_m vss nmos_rvt nfin=2
+Nmutex_ref_an ref_wins_b ref_request mutex_ref_m vss nmos_rvt nfin=2
 * two fins, symmetric cross-coupled nand
-Nmutex_ref_bn mutex_ref_m fb_wins vss vss nmos_rvt nfin=2
-
-* metastability filter
-* a grant rises only once the two mutex nodes are a threshold apart
-* one fin, filter pass device
-Nfilter_late_p late_grant ref_wins fb_wins vdd pmos_rvt nfin=1
-* one fin, filter pull-down
-Nfilter_late_n late_grant ref_wins vss vss nmos_rvt nfin=1
-* one fin, filter pass device
-Nfilter_early_p early_grant fb_wins ref_wins vdd pmos_rvt nfin=1
-* one fin, filter pull-down
-Nfilter_early_n early_grant fb_wins vss vss nmos_rvt nfin=1
+Nmutex_ref_bn mutex_ref_m fb_wins_b vss vss nmos_rvt nfin=2
 
 * output
-* one fin, light load on the filter
-Nlate_bp late_b late_grant vdd vdd pmos_rvt nfin=1
-* one fin, light load on the filter
-Nlate_bn late_b late_grant vss vss nmos_rvt nfin=1
-* matches the late side's filter load
-Nearly_bp early_b early_grant vdd vdd pmos_rvt nfin=1
-* matches the late side's filter load
-Nearly_bn early_b early_grant vss vss nmos_rvt nfin=1
-* three fins, drives the synchronizer
-Nlate_p late late_b vdd vdd pmos_rvt nfin=3
-* three fins, drives the synchronizer
-Nlate_n late late_b vss vss nmos_rvt nfin=3
+* two fins, drives the synchronizer
+Nlate_p late ref_wins_b vdd vdd pmos_rvt nfin=2
+* two fins, drives the synchronizer
+Nlate_n late ref_wins_b vss vss nmos_rvt nfin=2
+* matches the late inverter on the ref side
+Nfb_wins_p fb_wins fb_wins_b vdd vdd pmos_rvt nfin=2
+* matches the late inverter on the ref side
+Nfb_wins_n fb_wins fb_wins_b vss vss nmos_rvt nfin=2
 
 * wire loads
 Cref_b ref_b vss {cwire}
 Cfb_b fb_b vss {cwire}
-Carm_retimed arm_retimed vss {cwire}
+Cref_d ref_d vss {cwire}
+Cfb_dummy fb_dummy vss {cwire}
+Cretime_p retime_p vss {cwire}
+Cretime_n retime_n vss {cwire}
+Carm_retimed_b arm_retimed_b vss {cwire}
+Claunch_p launch_p vss {cwire}
+Claunch_n launch_n vss {cwire}
 Claunch_seen launch_seen vss {cwire}
-Cref_armed ref_armed vss {cwire}
-Cfb_request_b fb_request_b vss {cwire}
+Carmed_p armed_p vss {cwire}
+Carmed_n1 armed_n1 vss {cwire}
+Carmed_n2 armed_n2 vss {cwire}
+Cref_armed_b ref_armed_b vss {cwire}
+Cfb_request_p fb_request_p vss {cwire}
+Cfb_request_n fb_request_n vss {cwire}
 Cfb_request fb_request vss {cwire}
-Cfb_m1 fb_m1 vss {cwire}
-Cfb_m2 fb_m2 vss {cwire}
-Cfb_p1 fb_p1 vss {cwire}
-Cref_request_b ref_request_b vss {cwire}
+Cref_request_p ref_request_p vss {cwire}
+Cref_request_n ref_request_n vss {cwire}
 Cref_request ref_request vss {cwire}
-Cref_m1 ref_m1 vss {cwire}
-Cref_m2 ref_m2 vss {cwire}
-Cref_p1 ref_p1 vss {cwire}
-Cfb_wins fb_wins vss {cwire}
-Cref_wins ref_wins vss {cwire}
+Cfb_wins_b fb_wins_b vss {cwire}
+Cref_wins_b ref_wins_b vss {cwire}
 Cmutex_fb_m mutex_fb_m vss {cwire}
 Cmutex_ref_m mutex_ref_m vss {cwire}
-Clate_grant late_grant vss {cwire}
-Cearly_grant early_grant vss {cwire}
-Clate_b late_b vss {cwire}
-Cearly_b early_b vss {cwire}
+Cfb_wins fb_wins vss {cwire}
 Clate late vss {cwire}
 .ends race_detector

@@ -1,0 +1,48 @@
+* supply ramps up from zero
+Vdd vdd 0 pwl(0 0 100p {vdd})
+
+* reference behind 100 ohm, one rising edge
+* the edge waits 1 ns because at ss the starved taps take most of that to settle after the supply ramp.
+Vref ref_source 0 pulse(0 {vdd} 1n 20p 20p 4n 8n)
+Rref ref_source ref 100
+
+* band bits and vctrl, altered between the two points
+Vband3 band_source3 0 0
+Vband2 band_source2 0 0
+Vband1 band_source1 0 0
+Vband0 band_source0 0 0
+Xband3 0 vdd band_source3 band3 INVx1_ASAP7_75t_R
+Xband2 0 vdd band_source2 band2 INVx1_ASAP7_75t_R
+Xband1 0 vdd band_source1 band1 INVx1_ASAP7_75t_R
+Xband0 0 vdd band_source0 band0 INVx1_ASAP7_75t_R
+Vctrl vctrl 0 0.25
+
+* static controls
+Xhigh 0 vdd high TIEHIx1_ASAP7_75t_R
+Xlow 0 vdd low TIELOx1_ASAP7_75t_R
+
+* launch gate and line
+Xlaunch ref high line_in copy vdd 0 ref_buffer
+Xline line_in copy tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 fb refs vctrl icp band3 band2 band1 band0 vdd 0 delay_line
+Vpump vdd pump 0
+Npump icp icp pump vdd pmos_slvt nfin=20 l=40n
+
+* trim lines at mid-code 16
+Xtrim1 tap1 edge1 high low low low low vdd 0 trim_line
+Xtrim2 tap2 edge2 high low low low low vdd 0 trim_line
+Xtrim3 tap3 edge3 high low low low low vdd 0 trim_line
+Xtrim4 tap4 edge4 high low low low low vdd 0 trim_line
+Xtrim5 tap5 edge5 high low low low low vdd 0 trim_line
+Xtrim6 tap6 edge6 high low low low low vdd 0 trim_line
+Xtrim7 tap7 edge7 high low low low low vdd 0 trim_line
+Xtrim8 tap8 edge8 high low low low low vdd 0 trim_line
+
+* pfd, race and lock inputs on both sensed edges
+Xload_refs0 0 vdd refs refs_load0 INVx1_ASAP7_75t_R
+Xload_refs1 0 vdd refs refs_load1 INVx1_ASAP7_75t_R
+Xload_refs2 0 vdd refs refs_load2 INVx1_ASAP7_75t_R
+Xload_fb0 0 vdd fb fb_load0 INVx1_ASAP7_75t_R
+Xload_fb1 0 vdd fb fb_load1 INVx1_ASAP7_75t_R
+Xload_fb2 0 vdd fb fb_load2 INVx1_ASAP7_75t_R
+
+.options method=trap klu abstol=1e-10

@@ -5,3 +5,60 @@ Each entry gives what failed, its cause and the fix. Runs are named by bench and
 ## Behavioural loop, first closure
 
 The first behavioural loop (benches/loop_behavioural.sp) enabled the flip-flop phase detector at 4.0 ns, on a reference rising edge. The edge was missed, the detector paired the next tap-8 edge with the following reference edge, and the pump drove down for most of a period, pulling vctrl 85 mV the wrong way before the loop recovered. The cause is the hazard of the design review's DR-01: an enable that changes while ref is high moves which edges are compared. The behavioural deck now raises the enable while ref is low, and in the transistor design the pfd retimes its enable with a latch that changes only while ref is low.
+
+## Loop deck operating point
+
+The first transistor loop deck asked ngspice for a DC operating point. Gmin and source stepping both failed, because dynamic latches, varactor channels and switched band capacitors leave nodes with no unique DC solution. Every deck with several such blocks now ramps the supply from 0 V and starts with `uic`, with only the pump capacitor preset.
+
+## Loop run time
+
+The first loop deck ran at about 15 minutes of CPU per nanosecond with the sparse solver. KLU, and an absolute current tolerance of 0.1 nA in place of 1 pA, brought the line alone from 9 to 2.4 Newton iterations per time point and the loop to about 63 s per nanosecond. Kit standard cells inside blocks cost several times more than plain transistors because their netlists carry extracted parasitics, so no block contains a kit cell. Kit cells appear only where the logic drives a block.
+
+## Delay line
+
+- Band capacitors on a switch alone left floating nodes and the operating point failed with four or more stages. A 10 Mohm bleed resistor on each capacitor node fixed it.
+- An nmos-only band switch charged its capacitor only to vdd minus a threshold, and falls ran 30% faster than rises in band 15. Transmission gates fixed it.
+- A 4-fin rvt pmos diode in line_bias put the input device's drain at 0.27 V, in triode, so the degeneration did nothing. 8-fin slvt diodes raised vbp to about 0.4 V.
+- The plain V-to-I varied about 3.7:1 over the window, giving band spans of 1.46 to 1.55. A 25 kohm floor resistor cut them to 1.22 to 1.30.
+- Stage 1, driven by the sharp launch edge, ran 11 to 27% faster than the stages fed by starved edges. That shortened the wrap cycle beyond the trim range (tap interval spread 60 ps in band 15 at tt).
+
+## Trim line, combiner and output buffer
+
+- Switched ideal capacitors gave a trim range 3.5 times larger at ss than at ff, which forced a step above 1 ps at ss. FinFET varactor loads spread about 1.2:1 and replaced them.
+- A series nmos switch into a pmos gate load trimmed only the rising edge, because the switch cannot pass the top of the swing. Varactors whose channel is driven low, on both internal nodes, trim both edges.
+- Varactors on mid and out sharing one floating channel coupled the two nodes with the bit off, leaving 1.7 ps of range. Each bit's channel is now driven to vdd or vss.
+- A floating channel in the off state stopped the operating point converging at ff, and a 1-fin release pmos made the MSB step 1.3 ps. Release devices sized by bit weight fixed both.
+- The combiner and buffer with an 8-fin pmos driver gave 47.8% duty at ss, the buffer's rising edge being about 12 ps slow. A 12-fin pmos driver, a 3-fin pmos input stage and a 3-fin nmos second trim stage brought every corner within 50 ± 0.5%.
+
+## Pfd and charge pump
+
+- With en high the pfd's idle state has no unique DC solution and Newton ended in NaN. The bench starts with `uic`.
+- The en latch on ref slowed the ref edge by about 2.5 ps against fb. An identical dummy latch on fb fixed it.
+- Driving each switch pair with a pass gate and an inverter gave -5 ps of net charge, because the down side broke before it made at turn-on and the up side at turn-off. One more inversion on the down side, so that each output switch leads its dummy, brought it to -0.4 ps at tt.
+- A plain rvt reset delay gave 36.7 ps at ff and 69.9 ps at ss. An lvt reset path with two stages starved near threshold, whose current rises with temperature, gives 40.0 to 60.6 ps.
+- With 8-fin, 40 nm current sources the up current fell 12% at the fast end at ss. 16 fins with 8-fin switches gives -5%.
+- A single amplifier whose replica node was also the dummy node drove the down current wrong whenever one switch was held on. A matching amplifier on a separate replica branch and a follower for the dummy node fixed it.
+
+## Divider and detectors
+
+- The first ref_monitor reset pmos (8 fins, 3-stage pulse) recharged the timer only to 0.59 V, so it tripped early. 16 fins and a 5-stage pulse at 40 nm fixed it.
+- ref_monitor then tripped at 4.44 ns at tt, which scales past 6 ns at ss because the comparator delay is about 0.5 ns. A stronger comparator bias and a shorter timer brought tt to 3.96 ns and ss to 5.56 ns.
+- The comparator bias of ref_monitor takes about 1.5 ns to start from power-up, which showed as false trips. The bench counts false trips from 3 ns.
+
+## Cycle detector
+
+- Built from kit cells, the detector's sequencer simulated at 146 s per ns. Plain static CMOS with clocked-inverter flops brought it to 27 s per ns.
+- The first order of the mean windows put two windows in consecutive cycles for odd select, where they merged into one switching event and left a 3.4 mV (about 14 ps) offset. The order select + 2, 0, 1, 3 fixed it.
+- An 11-gate carry into the phase counter missed the 200 ps cycle at ss, so the frame skipped a phase. The carry is now formed from the state bits beside the wrap.
+
+## Second pass of the control blocks, pfd and line
+
+- lock_detector with two 40 nm inverters per side put the threshold at 32 ps at tt and about 36 ps at ss. Default-length inverters put it at 24, 33 and 17 ps at tt, ss and ff.
+- A race_detector dummy on fb sized to the fin count of the clock gates on ref left the decision 2 to 4 ps late, because the switching clock gates load ref more than their fins suggest. A 4 and 5-fin dummy centres it within 1 ps at every corner.
+- The divider bench first read a ratio of 5.25, because clk_logic crossed mid-supply during the supply ramp. Its clock measurements start after reset is released.
+- The pfd reset path with rvt starving devices at half the supply still spread from 40 to 61 ps, because the gates outside the starved stage took 37 ps at ss against 21 at ff. A faster reset path, with lvt starving devices biased below the point where their current stops falling with temperature, gives 45.6 to 52.1 ps.
+- The larger output drivers needed for 16-fin pump switches moved the pfd's lock offset to about -4 ps at tt and -5.6 ps at ff. Cutting the pmos of the down-side inverter from 6 fins to 3 fixed it. The offset is sensitive to that inverter, so the pfd bench must be rerun whenever it or the pump switches change.
+- At 120 uA the pump's up current fell 27% at the fast end at tt and 49% at ss with 16-fin sources and 8-fin switches. Doubling them exposed the matching amplifier's offset (4-fin mirror load, tail in triode, replica 28 mV off vctrl, 4.5% mismatch at ss). A 12-fin mirror load and a 16-fin input pair brought the mismatch to 0.93%.
+- Started from a supply ramp with `uic`, the tie cells in the pump bench came up wrong (down current zero, hold levels 0.07 V). The pump has a DC operating point, so its bench runs from a steady supply.
+- The latch pass devices of the new ref_buffer were first written with gate and source swapped, so the latched enable collapsed at the first ref rise and nothing launched.
+- Line bench edges placed at 0.4 to 0.5 ns fell inside the start-up settling of the starved nodes at ss, which gave a 4.8% error between the short chain and the whole line. The edges moved to 0.9 and 1.0 ns.
