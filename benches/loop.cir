@@ -21,7 +21,7 @@ Xcore ref clk_out clk_outb
 + high low low low low high low low low low
 + high low low low low high low low low low
 + high clk_logic count1 count0 late window lost
-+ low low low low low low low
++ low low low low low low low low low
 + high low low low low low decision
 + vdd 0 sendclock_core
 

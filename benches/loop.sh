@@ -9,11 +9,11 @@ cd "$SIGNOFF_DIR"
 # preset of the locked state at this corner
 case "$SIGNOFF_CORNER" in
     tt) band="low low high high"; vctrl=0.30 ;;
-    ss) band="low low low low"; vctrl=0.33 ;;
-    ff) band="low low low low"; vctrl=0.33 ;;
+    ss) band="low low low high"; vctrl=0.35 ;;
+    ff) band="low high high high"; vctrl=0.275 ;;
     *) echo "no preset for corner $SIGNOFF_CORNER" >&2; exit 1 ;;
 esac
-stop=${LOOP_STOP:-48n}
+stop=${LOOP_STOP:-38n}
 
 printf 'set num_threads=1\nset ng_nomodcheck\nosdi %s\n' "$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi" > .spiceinit
 {
@@ -27,7 +27,7 @@ printf 'set num_threads=1\nset ng_nomodcheck\nosdi %s\n' "$PDK_ROOT/asap7/models
 
 start=$(date +%s)
 ngspice -b loop.sp > loop.log 2>&1 || { tail -20 loop.log >&2; exit 1; }
-echo "loop run took $(( $(date +%s) - start )) s of wall time" >&2
+echo "run_seconds = $(( $(date +%s) - start ))"
 grep -q "Simulation executed\|No. of Data Rows" loop.log || { echo "ngspice did not finish; see $SIGNOFF_DIR/loop.log" >&2; exit 1; }
 grep -qi "^error\|timestep too small" loop.log && { echo "ngspice reported an error; see $SIGNOFF_DIR/loop.log" >&2; exit 1; }
 

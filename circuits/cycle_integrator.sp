@@ -1,4 +1,4 @@
-.subckt cycle_integrator window steer_selected steer_mean resetb commonb nbias range1 range0 selected mean vdd vss
+.subckt cycle_integrator window steer_selected steer_selectedb steer_mean steer_meanb resetb nbias range1 range0 selected mean vdd vss
 
 * current source legs
 * 4 fins at 40 nm, two units always on
@@ -17,18 +17,22 @@ Nenable1 sink range1 leg1 vss nmos_rvt nfin=4
 Nwindow common window sink vss nmos_rvt nfin=2
 
 * steering
+* Full pass gates keep the switch drop small down to the lowest capacitor voltage, so the common
+* node follows the capacitor between windows and the source keeps its headroom.
 * 2 fins, static during windows
-Nselected selected steer_selected common vss nmos_rvt nfin=2
+Nselectedn common steer_selected selected vss nmos_rvt nfin=2
+* 2 fins, static during windows
+Nselectedp common steer_selectedb selected vdd pmos_rvt nfin=2
 * 2 fins, matched to the selected side
-Nmean mean steer_mean common vss nmos_rvt nfin=2
+Nmeann common steer_mean mean vss nmos_rvt nfin=2
+* 2 fins, matched to the selected side
+Nmeanp common steer_meanb mean vdd pmos_rvt nfin=2
 
 * resets to vdd
 * 2 fins, full precharge within a period
 Nresetselected selected resetb vdd vdd pmos_rvt nfin=2
 * 2 fins, matched to the selected side
 Nresetmean mean resetb vdd vdd pmos_rvt nfin=2
-* 1 fin, common node only
-Ncommon common commonb vdd vdd pmos_rvt nfin=1
 
 Cselected selected vss {40f*cscale}
 Cmean mean vss {40f*cscale}

@@ -5,14 +5,13 @@
 + t5c4 t5c3 t5c2 t5c1 t5c0 t6c4 t6c3 t6c2 t6c1 t6c0
 + t7c4 t7c3 t7c2 t7c1 t7c0 t8c4 t8c3 t8c2 t8c1 t8c0
 + rstb clk_logic count1 count0 late window lost
-+ align select1 select0 mode1 mode0 range1 range0
++ align select1 select0 charge_selected charge_mean resetb strobe range1 range0
 + offset5 offset4 offset3 offset2 offset1 offset0 decision
 + vdd vss
 
 * launch gate and line
-Xlaunch ref en line_in copy vdd vss ref_buffer
-Xline line_in tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 fb vctrl icp band3 band2 band1 band0 vdd vss delay_line
-Xsense copy refs vdd vss sense_buffer
+Xlaunch ref en launch copy vdd vss ref_buffer
+Xline launch copy tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 fb refs vctrl icp band3 band2 band1 band0 vdd vss delay_line
 
 * phase detector and pump
 Xpfd refs fb pfd_en up upb dn dnb vdd vss pfd
@@ -40,8 +39,8 @@ Xmonitor ref lost vdd vss ref_monitor
 
 * cycle detector
 Xbias nbias vdd vss bias
-Xwindow clk_out count1 count0 align select1 select0 mode1 gate steer_selected steer_mean resetb commonb strobe vdd vss cycle_window
-Xintegrator gate steer_selected steer_mean resetb commonb nbias range1 range0 selected mean vdd vss cycle_integrator
-Xcompare strobe selected mean offset5 offset4 offset3 offset2 offset1 offset0 decision vdd vss strongarm
+Xwindow clk_out align select1 select0 charge_selected charge_mean gate steer_selected steer_selectedb steer_mean steer_meanb vdd vss cycle_window
+Xintegrator gate steer_selected steer_selectedb steer_mean steer_meanb resetb nbias range1 range0 selected mean vdd vss cycle_integrator
+Xcompare strobe mean selected offset5 offset4 offset3 offset2 offset1 offset0 decision vdd vss strongarm
 
 .ends sendclock_core

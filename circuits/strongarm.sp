@@ -29,41 +29,57 @@ Nresetfallp fallp strobe vdd vdd pmos_rvt nfin=2
 Nresetfallm fallm strobe vdd vdd pmos_rvt nfin=2
 
 * offset trim
-* each bit loads fallp when low and fallm when high, so the code steps the difference by two units
-Xinvert5 vss vdd offset5 trim5b INVx1_ASAP7_75t_R
-Xinvert4 vss vdd offset4 trim4b INVx1_ASAP7_75t_R
-Xinvert3 vss vdd offset3 trim3b INVx1_ASAP7_75t_R
-Xinvert2 vss vdd offset2 trim2b INVx1_ASAP7_75t_R
-Xinvert1 vss vdd offset1 trim1b INVx1_ASAP7_75t_R
-Xinvert0 vss vdd offset0 trim0b INVx1_ASAP7_75t_R
+* Each bit held low closes a pmos switch onto a capacitor of the same weight and slows fallp.
+* The offset bits load only gates, so the step does not depend on the cell that drives them.
+* fallm carries the mid-code load and the junctions of the open switches.
 * 32 fins, binary weight 32
-Ntrimp5 offset5 fallp offset5 vss nmos_rvt nfin=32
-* 32 fins, matched
-Ntrimm5 trim5b fallm trim5b vss nmos_rvt nfin=32
+Ntrimswitch5 fallp offset5 trimload5 vdd pmos_rvt nfin=32
+* 32 fins, binary weight 32
+Ntrimload5 vss trimload5 vss vss nmos_rvt nfin=32
 * 16 fins, binary weight 16
-Ntrimp4 offset4 fallp offset4 vss nmos_rvt nfin=16
-* 16 fins, matched
-Ntrimm4 trim4b fallm trim4b vss nmos_rvt nfin=16
+Ntrimswitch4 fallp offset4 trimload4 vdd pmos_rvt nfin=16
+* 16 fins, binary weight 16
+Ntrimload4 vss trimload4 vss vss nmos_rvt nfin=16
 * 8 fins, binary weight 8
-Ntrimp3 offset3 fallp offset3 vss nmos_rvt nfin=8
-* 8 fins, matched
-Ntrimm3 trim3b fallm trim3b vss nmos_rvt nfin=8
+Ntrimswitch3 fallp offset3 trimload3 vdd pmos_rvt nfin=8
+* 8 fins, binary weight 8
+Ntrimload3 vss trimload3 vss vss nmos_rvt nfin=8
 * 4 fins, binary weight 4
-Ntrimp2 offset2 fallp offset2 vss nmos_rvt nfin=4
-* 4 fins, matched
-Ntrimm2 trim2b fallm trim2b vss nmos_rvt nfin=4
+Ntrimswitch2 fallp offset2 trimload2 vdd pmos_rvt nfin=4
+* 4 fins, binary weight 4
+Ntrimload2 vss trimload2 vss vss nmos_rvt nfin=4
 * 2 fins, binary weight 2
-Ntrimp1 offset1 fallp offset1 vss nmos_rvt nfin=2
-* 2 fins, matched
-Ntrimm1 trim1b fallm trim1b vss nmos_rvt nfin=2
+Ntrimswitch1 fallp offset1 trimload1 vdd pmos_rvt nfin=2
+* 2 fins, binary weight 2
+Ntrimload1 vss trimload1 vss vss nmos_rvt nfin=2
 * 1 fin, binary weight 1
-Ntrimp0 offset0 fallp offset0 vss nmos_rvt nfin=1
-* 1 fin, matched
-Ntrimm0 trim0b fallm trim0b vss nmos_rvt nfin=1
+Ntrimswitch0 fallp offset0 trimload0 vdd pmos_rvt nfin=1
+* 1 fin, binary weight 1
+Ntrimload0 vss trimload0 vss vss nmos_rvt nfin=1
+* 32 fins, mid-code switch held closed
+Nbalanceswitch fallm vss balanceload vdd pmos_rvt nfin=32
+* 32 fins, mid-code load
+Nbalanceload vss balanceload vss vss nmos_rvt nfin=32
+* 31 fins, junctions of the open switches
+Nbalanceopen fallm vdd fallm vdd pmos_rvt nfin=31
 
-* decision held through the reset
-Xholdset vss vdd outm decisionb decision NAND2xp5_ASAP7_75t_R
-Xholdclear vss vdd outp decision decisionb NAND2xp5_ASAP7_75t_R
+* decision held through the precharge
+* 2 fins, set side
+Nsetpa decision outm vdd vdd pmos_rvt nfin=2
+* 2 fins, set side
+Nsetpb decision decisionb vdd vdd pmos_rvt nfin=2
+* 2 fins, set side
+Nsetna decision outm setstack vss nmos_rvt nfin=2
+* 2 fins, set side
+Nsetnb setstack decisionb vss vss nmos_rvt nfin=2
+* 2 fins, clear side
+Nclearpa decisionb outp vdd vdd pmos_rvt nfin=2
+* 2 fins, clear side
+Nclearpb decisionb decision vdd vdd pmos_rvt nfin=2
+* 2 fins, clear side
+Nclearna decisionb outp clearstack vss nmos_rvt nfin=2
+* 2 fins, clear side
+Nclearnb clearstack decision vss vss nmos_rvt nfin=2
 
 Ctail tail vss {cwire}
 Cfallp fallp vss {cwire}
@@ -72,10 +88,13 @@ Coutp outp vss {cwire}
 Coutm outm vss {cwire}
 Cdecision decision vss {cwire}
 Cdecisionb decisionb vss {cwire}
-Ctrim5b trim5b vss {cwire}
-Ctrim4b trim4b vss {cwire}
-Ctrim3b trim3b vss {cwire}
-Ctrim2b trim2b vss {cwire}
-Ctrim1b trim1b vss {cwire}
-Ctrim0b trim0b vss {cwire}
+Csetstack setstack vss {cwire}
+Ctrimload5 trimload5 vss {cwire}
+Ctrimload4 trimload4 vss {cwire}
+Ctrimload3 trimload3 vss {cwire}
+Ctrimload2 trimload2 vss {cwire}
+Ctrimload1 trimload1 vss {cwire}
+Ctrimload0 trimload0 vss {cwire}
+Cbalanceload balanceload vss {cwire}
+Cclearstack clearstack vss {cwire}
 .ends

@@ -18,7 +18,7 @@ The plan was reviewed twice before design work by reviewers who had no part in i
      - serious
      - The enables are retimed in ref_buffer, race_detector and pfd by latches that change only while ref is low.
      - Transistor bench of ref_buffer, divider, a standard-cell en path, delay_line and race_detector at tt, ss, ff and the crossings, with T swept ±10% around the line delay. The decision must flip within ±10 ps of D = T and the first launched edge must arrive within 2 ps of the reference edge plus the gate delay. Logic-bench case with the launch delayed by t_d in the model.
-     - Fix built in ref_buffer, pfd and race_detector. The launch and race sweep bench is not built yet.
+     - Fix built in ref_buffer, pfd and race_detector. The race bench decides correctly at ±2 ps at tt, ss and ff (1.25 GHz). The launch and race sweep over T is not built yet.
    * - DR-02
      - When each decision steps its closing rise code at once, all four rise codes drift down together once the residuals are below a step, and rise 3 pins at 0. None of 400 replayed cases on good parts reached cal_done, and 55% of them ended in cal_fail. A common detector offset has the same effect.
      - serious
@@ -30,25 +30,25 @@ The plan was reviewed twice before design work by reviewers who had no part in i
      - serious
      - The integrator switch is driven by one flop clocked by clk_out with the decode on its D input.
      - cycle_detector bench with four equal cycles from a real-edge source at 3.5 and 5 GHz at tt, ss and ff, printing the decision threshold of each select. The thresholds must agree within 0.5 ps.
-     - Fix built in cycle_window. The bench is not built yet.
+     - Fix built in cycle_window. The threshold bench of each select is not built yet.
    * - DR-04
      - In a NAND set-reset latch the output rises one NAND after set but falls two after clear, and the falling-edge pulse generator needs one more inversion. The clear path is about 20 ps longer at tt and 28 ps at ss, which gives a 60% duty cycle at 5 GHz before trim, more than the fall trims can absorb.
      - serious
      - Both output edges pass the same number of stages, with a set-to-clear skew of at most 2 ps counted in the trim range.
      - Combiner bench at tt, ss and ff with evenly spaced edges, printing the skew (at most 2 ps). In the loop run every fall code must be at least 4 steps from an end.
-     - Built, first run pending (combiner bench).
+     - Met on the combiner bench: skew 0.12, -0.26 and 0.29 ps at tt, ss and ff. The loop run with codes from the model is not built yet.
    * - DR-05
      - The pfd, race and lock inputs add about 1.3 fF to tap 8 and to the gate copy. Stage 8 runs up to 16 ps slow and the reference reaches the pfd about 5 ps late, an error that the static phase error row cannot see and the trims must absorb.
      - serious
      - One sense_buffer on tap 8 and an identical one on the gate copy feed pfd, race_detector and lock_detector. Dummies load taps 1 to 7 and the launch gate alike.
      - Line bench at lock in the fastest and slowest bands at tt, ss and ff, printing the eight tap intervals (stage 8 within 1 ps of the others) and the skew from the line input to the reference input of the pfd (at most 1 ps).
-     - Built, first run pending (line bench).
+     - Line bench: ref skew 0.03 to 0.05 ps. Tap interval spread 1.7 ps at tt, 9.3 ps at ss and 4.7 ps at ff, because falling-output stages run 3.3% slower than rising ones at ss and 2.5% faster at ff. Open: the spread between stages of the same edge is within 1.3 ps, and the rise-fall alternation must be absorbed by the fall codes.
    * - DR-06
      - The integrated difference is at most 1.2 to 1.75 mV/ps at ss, while an 8-fin StrongARM has 7.5 mV sigma of offset. A 4-bit trim over ±3 sigma leaves up to 2.5 ps, and swapping the capacitors between decisions only turns the offset into a dead zone.
      - serious
      - A 6-bit offset trim with a range of ±4 sigma and a step of at most 0.3 ps of difference at every corner, set by zero calibration.
      - cycle_detector mismatch bench with fixed seeds at ss, ff and the crossings, printing the residual threshold after zero calibration. Every seed must be within 1 ps.
-     - Trim built. The mismatch bench is not built yet.
+     - Six-bit trim built. Open: one code step at ss moves the threshold by more than the 2.7 ps test difference, so the 0.3 ps step is missed. The mismatch bench is not built yet.
    * - DR-07
      - With the reference stopped, clk_logic stops too and locked stays at 1 and the status cannot be read, while the pump runs vctrl to a rail within a few nanoseconds. When the reference returns, the loop can settle at D = 2T without a band search.
      - serious
@@ -72,7 +72,7 @@ The plan was reviewed twice before design work by reviewers who had no part in i
      - serious
      - line_bias is a degenerated V-to-I whose current both starving devices mirror. The band code has four bits, and each band spans at most 1.4:1 and overlaps its neighbours by at least 5% at every corner and crossing.
      - Line bench at tt, ss, ff and the crossings, printing the span of each band and each adjacent overlap, and the output_low, output_high and band_overlap rows.
-     - Built, first run pending on the line bench at tt, ss and ff. The crossings are not run yet.
+     - Met on the line bench at tt, ss and ff: largest span 1.27, 1.22 and 1.29, least overlap 11.7, 7.6 and 14.0%. The crossings are not run yet.
    * - DR-11
      - With a fixed pump current the relative line gain varies 3:1 to 9:1 inside one band and the pump current over the capacitor 2.75:1 over corners, 42:1 or more in all. Capped at 80 MHz the slowest point settles in up to 15 µs, and held at 10 MHz the gain per period exceeds 2 at ff.
      - serious
@@ -90,19 +90,19 @@ The plan was reviewed twice before design work by reviewers who had no part in i
      - serious
      - Both windows open and close on rising edges, of clk_out and of its matched complement from output_buffer. Fall dither is budgeted at one step per edge.
      - Detector bench at ss and ff with an exactly 50% clock at 5 GHz through a real buffer, where the duty decisions must alternate, and the duty rows at every corner.
-     - Fix built in cycle_window. The bench is not built yet.
+     - Not built yet: the detector has no window on clkb, so duty decisions are not possible in the first cut.
    * - DR-14
      - About 80 edges per reference period hold the step near 0.3 to 0.5 ps, or 240,000 to 360,000 points for 120 ns. At 6 to 9 µs per device and point, 700 devices take 17 to 38 minutes, past the default run limit of 30 minutes.
      - minor
      - Loop runs of 100 ns with a 60-minute limit on the loop bench, a 5 ns slice timed at ss first, and the two-run split planned for any corner that would pass 30 minutes.
      - CI log with the wall time of each bench and corner.
-     - Built, first run pending (loop bench CI log).
+     - The loop bench prints its wall time as run_seconds. A 5 ns slice at ss was timed before the bench went into CI. The loop settles well inside 38 ns, so runs are 38 ns long and take about 20 minutes of CPU. Runs are recorded in runs/.
    * - DR-15
      - The pump-mismatch line of the static phase error budget did not close, since 3% of an 80 ps reset pulse is 2.4 ps against the 2 ps booked.
      - minor
      - A reset pulse of 40 to 60 ps, with up and down currents within 2.5%.
      - pfd bench printing the reset pulse, pump bench printing the mismatch at both ends of the control window, and the static_phase_error row at ss and ff.
-     - Built, first run pending (pfd and pump benches).
+     - Met on the pfd and pump benches: reset pulse 48.3, 52.1 and 45.6 ps at tt, ss and ff; up and down within 0.93% for icp 20 to 120 uA at both window ends.
    * - SR-01
      - The band search can choose a band whose slow end is barely past T, and the loop then locks at the very end of the control window. A 3% drift of temperature or supply after lock drives vctrl out of the window, where the pump currents no longer match, or forces a new search.
      - serious
@@ -120,10 +120,10 @@ The plan was reviewed twice before design work by reviewers who had no part in i
      - serious
      - An align input on cycle_detector, pulsed by the logic after every lock and before zero calibration.
      - Model with the counter and its slips.
-     - Align input built in the first cut of the detector. The logic and the model are not built yet.
+     - The detector's counter has an align input (a synchronous clear). The logic that pulses it and the model with its slips are not built yet.
    * - SR-04
      - The integrator slope follows 1/(RC) and rises about 2.25 times from ss to ff. At 3.5 GHz a 286 ps window gives 0.77 V at ff on a 0.735 V supply and both capacitors saturate, while a slope scaled down for ff leaves ss with only 0.54 mV/ps. The offset trim, whose step must stay at 0.3 ps, then covers ±4 sigma of an offset of only 1.3 mV.
      - serious
      - A two-bit integrator range setting, chosen by the logic before zero calibration.
      - Detector bench at both end rates (3.5 and 5 GHz) at every corner.
-     - Range input built in the first cut. The bench at both rates is not built yet.
+     - The integrator has a two-bit range input. The detector bench at 3.5 GHz is not built yet.
