@@ -8,12 +8,12 @@ cd "$SIGNOFF_DIR"
 
 # preset of the locked state at this corner
 case "$SIGNOFF_CORNER" in
-    tt) band="low low high high"; vctrl=0.30 ;;
-    ss) band="low low low high"; vctrl=0.35 ;;
-    ff) band="low high high high"; vctrl=0.275 ;;
+    tt) band="low low high high"; vctrl=0.30; stop=38n ;;
+    ss) band="low low low high"; vctrl=0.35; stop=44n ;;
+    ff) band="low high high high"; vctrl=0.265; stop=32n ;;
     *) echo "no preset for corner $SIGNOFF_CORNER" >&2; exit 1 ;;
 esac
-stop=${LOOP_STOP:-38n}
+stop=${LOOP_STOP:-$stop}
 
 printf 'set num_threads=1\nset ng_nomodcheck\nosdi %s\n' "$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi" > .spiceinit
 {
