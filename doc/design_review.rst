@@ -96,7 +96,7 @@ The plan was reviewed twice before design work by reviewers who had no part in i
      - minor
      - Loop runs of 100 ns with a 60-minute limit on the loop bench, a 5 ns slice timed at ss first, and the two-run split planned for any corner that would pass 30 minutes.
      - CI log with the wall time of each bench and corner.
-     - The loop bench prints its wall time as run_seconds. A 5 ns slice at ss was timed before the bench went into CI. The loop settles well inside 38 ns, so runs are 38 ns long and take about 20 minutes of CPU. Runs are recorded in runs/.
+     - The loop bench prints its wall time as run_seconds. A 5 ns slice at ss was timed before the bench went into CI. The loop settles well inside the run, so runs are 38, 44 and 32 ns long at tt, ss and ff and took 1523, 1726 and 1382 s in check-2, under 30 minutes each, so the two-run split is not needed. Runs are recorded in runs/.
    * - DR-15
      - The pump-mismatch line of the static phase error budget did not close, since 3% of an 80 ps reset pulse is 2.4 ps against the 2 ps booked.
      - minor

@@ -38,17 +38,17 @@ Each loop of the reference is first-order, as in a conventional DLL (Section II)
 
 ## Reference results and sendclock rows
 
-The reference figures are silicon measurements from Section III of the paper. The sendclock entries are limits of the specification. No figure of sendclock has been measured yet, and each will be added from a recorded run.
+The reference figures are silicon measurements from Section III of the paper. The sendclock entries are limits of the specification. The sendclock results name the recorded run that made them (runs/), and the rows still open are on the pending list.
 
 | Quantity | Reference, measured (Section III) | sendclock, specification | sendclock, result |
 |---|---|---|---|
 | Process and supply | 90 nm CMOS, 1.2 V | ASAP7 predictive FinFET, 0.7 V ± 5%, −40 to 125 °C | pre-layout simulation |
-| Output | 3 to 8 GHz, figures given at 3 and 8 GHz | 3.5 to 5.0 GHz at all corners | not measured yet |
+| Output | 3 to 8 GHz, figures given at 3 and 8 GHz | 3.5 to 5.0 GHz at all corners | covered at tt, ss and ff; the bands span 1.84 to 5.81 GHz at ss and 3.19 to 9.96 GHz at ff (line bench, check-2, schematic) |
 | Jitter before calibration | 2.18 ps rms and 17.78 ps peak-to-peak at 3 GHz, 1.37 ps rms and 11.44 ps peak-to-peak at 8 GHz | peak period error of the four cycles, printed | not measured yet |
 | Jitter after calibration | 1.56 ps rms and 12.89 ps peak-to-peak at 3 GHz, 0.87 ps rms and 6.67 ps peak-to-peak at 8 GHz | peak period error of the four cycles at most 3 ps | not measured yet |
 | Random jitter | not given apart from the total | at most 4 ps rms over 1 to 100 MHz at ss, reference excluded | not estimated yet |
-| Duty cycle | around 50%, error under 3% | 50 ± 3.5% at 5 GHz after calibration | not measured yet |
-| Power | 12 mW at 3 GHz and 18 mW at 8 GHz, buffers included | at most 20 mW at tt and 5 GHz | not measured yet |
+| Duty cycle | around 50%, error under 3% | 50 ± 3.5% at 5 GHz after calibration | 47.2 to 50.8% over the corners with every trim at mid-code, before calibration (loop bench, check-2, schematic) |
+| Power | 12 mW at 3 GHz and 18 mW at 8 GHz, buffers included | at most 20 mW at tt and 5 GHz | 0.43 mW at tt in lock, the logic not included (loop bench, check-2, schematic) |
 | Area | core 320 × 300 µm² | reported, no limit | not reported yet |
 
 The columns do not compare directly. The reference measures total jitter on fabricated silicon. sendclock is simulated on predictive models whose devices are silent in transient, and its jitter is split into the deterministic period error of the four cycles, from a fixed-seed mismatch bench, and random jitter, estimated from the impulse sensitivity function and device noise.

@@ -62,3 +62,8 @@ The first loop deck ran at about 15 minutes of CPU per nanosecond with the spars
 - Started from a supply ramp with `uic`, the tie cells in the pump bench came up wrong (down current zero, hold levels 0.07 V). The pump has a DC operating point, so its bench runs from a steady supply.
 - The latch pass devices of the new ref_buffer were first written with gate and source swapped, so the latched enable collapsed at the first ref rise and nothing launched.
 - Line bench edges placed at 0.4 to 0.5 ns fell inside the start-up settling of the starved nodes at ss, which gave a 4.8% error between the short chain and the whole line. The edges moved to 0.9 and 1.0 ns.
+
+## Loop runs at ss and ff
+
+- In check-1 the ss loop was still settling in its last 20 reference cycles (lock error 6.4 ps), because its bandwidth is about a third of ff's. The ss run now lasts 44 ns.
+- In check-1 the ff preset of 0.275 V gave a start error of 49.1 ps, just under the 50 ps the lock_start row asks for, because the preset came from the line bench's short chain, which reads about 5 mV off the whole line. The ff preset is now 0.265 V (59.7 ps).
