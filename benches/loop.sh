@@ -1,5 +1,4 @@
 #!/usr/bin/env bash
-# closed loop at 5 GHz on transistors, from a preset band and vctrl with a phase error
 set -euo pipefail
 root=$(pwd)
 measure="$root/build/bin/measure"

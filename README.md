@@ -29,7 +29,7 @@ Every figure below is from the schematic (pre-layout, with 0.15 fF on every loca
 | Duty cycle of the four output cycles (%) | 46.5 to 53.5 | 49.4 to 50.8 | 47.2 to 48.2 | 50.1 to 50.8 |
 | Power in lock at 5 GHz (mW) | at most 20 at tt | 0.43 | | |
 
-Rows not met, and every part not built yet (the logic, the loop model, the mismatch, noise and supply benches, the faults), are listed in signoff/pending with their reasons. `make check` prints that list. The lock transient at tt and the tuning curves are in doc/plots/. The loop run takes 25 to 29 minutes of CPU a corner (runs/check-2.md).
+Rows not met, and every part not built yet (the logic, the loop model, the mismatch, noise and supply benches, the faults), are listed in signoff/pending with their reasons. `make check` prints that list. The lock transient at tt and the tuning curves are in doc/plots/. The loop run takes 23 to 29 minutes of CPU a corner (runs/check-2.md).
 
 ## Use
 
