@@ -1,5 +1,6 @@
 #include "edges.hpp"
 #include "loop.hpp"
+#include "settling.hpp"
 #include "waveform.hpp"
 
 #include <sys/wait.h>
@@ -453,6 +454,116 @@ void test_waveforms()
     expect_failure("window longer than the run", too_many);
 }
 
+// settling comparison
+measure::Trajectory decay(double tau, double start, double final_error, double offset = 0.0)
+{
+    measure::Trajectory trajectory;
+    for (int n = 0; n < 400; ++n) {
+        double t = 2 * ns + n * 0.8 * ns + offset;
+        trajectory.time.push_back(t);
+        trajectory.error.push_back(final_error + start * std::exp(-(n * 0.8 * ns) / tau));
+    }
+    return trajectory;
+}
+
+// rms difference over rms response of two sampled exponentials, from their geometric sums
+double exponential_mismatch(double tau_reference, double tau_other)
+{
+    double a = std::exp(-0.8 * ns / tau_reference);
+    double b = std::exp(-0.8 * ns / tau_other);
+    double response = 1.0 / (1.0 - a * a);
+    double difference = response + 1.0 / (1.0 - b * b) - 2.0 / (1.0 - a * b);
+    return std::sqrt(difference / response);
+}
+
+void write_trajectory(const measure::Trajectory& trajectory, const std::string& path, bool model)
+{
+    std::ofstream file(path);
+    for (std::size_t i = 0; i < trajectory.time.size(); ++i) {
+        char line[128];
+        if (model)
+            std::snprintf(line, sizeof line, "%zu %.12e %.12e\n", i, trajectory.time[i], trajectory.error[i]);
+        else
+            std::snprintf(line, sizeof line, "%.6f %.6f\n", trajectory.time[i] / ns, trajectory.error[i] / ps);
+        file << line;
+    }
+}
+
+void test_settling()
+{
+    measure::Trajectory fast = decay(6 * ns, 60 * ps, 3 * ps);
+    measure::Trajectory slow = decay(12 * ns, 60 * ps, -1 * ps, 0.1 * ns);
+
+    measure::Settling same = measure::compare_settling(fast, fast);
+    check_near("settling: same trajectory", same.mismatch, 0.0, 1e-12);
+    check_near("settling: tau fit", same.tau_transistor / ns, 6.0, 0.01);
+    check_near("settling: start error", same.start_error / ps, 63.0, 1e-9);
+
+    measure::Settling twice = measure::compare_settling(fast, slow);
+    check_near("settling: model twice as slow", twice.mismatch, exponential_mismatch(6 * ns, 12 * ns), 0.002);
+    check_near("settling: model tau", twice.tau_model / ns, 12.0, 0.02);
+    measure::Settling half = measure::compare_settling(slow, fast);
+    check_near("settling: model twice as fast", half.mismatch, exponential_mismatch(12 * ns, 6 * ns), 0.002);
+    check(half.mismatch < twice.mismatch, "settling: normalised by the transistor response");
+
+    measure::Trajectory near = decay(6.6 * ns, 60 * ps, 0.0);
+    check_near("settling: ten percent slower", measure::compare_settling(fast, near).mismatch,
+               exponential_mismatch(6 * ns, 6.6 * ns), 0.002);
+
+    measure::Trajectory inverted = decay(6 * ns, -60 * ps, 3 * ps);
+    check_near("settling: inverted sign", measure::compare_settling(fast, inverted).mismatch, 2.0, 1e-9);
+
+    bool thrown = false;
+    try {
+        measure::compare_settling(fast, decay(6 * ns, 60 * ps, 0.0, 0.5 * ns));
+    } catch (const measure::Error&) {
+        thrown = true;
+    }
+    check(thrown, "settling: a model sampled half a period off is an error");
+
+    thrown = false;
+    try {
+        measure::settling_tau(decay(6 * ns, 0.0, 1 * ps), 1 * ps);
+    } catch (const measure::Error&) {
+        thrown = true;
+    }
+    check(thrown, "settling: no starting error is an error");
+
+    std::string transistor_path = scratch + "/settling_transistor.txt";
+    std::string model_path = scratch + "/settling_model.txt";
+    write_trajectory(fast, transistor_path, false);
+    write_trajectory(slow, model_path, true);
+    Run result = run({"compare", transistor_path, "--model", model_path});
+    check(result.status == 0, "settling: compare status", std::to_string(result.status));
+    std::map<std::string, double> got;
+    std::istringstream lines(result.out);
+    std::string name, equals;
+    double value = 0.0;
+    while (lines >> name >> equals >> value)
+        got[name] = value;
+    check(got.size() == 4, "settling: four figures", result.out);
+    check_near("settling: printed mismatch", got["step_mismatch_pct"],
+               100.0 * exponential_mismatch(6 * ns, 12 * ns), 0.2);
+    check_near("settling: printed transistor tau", got["tau_transistor_ns"], 6.0, 0.02);
+    check_near("settling: printed model tau", got["tau_model_ns"], 12.0, 0.05);
+
+    expect_failure("settling: model file missing", {"compare", transistor_path, "--model", scratch + "/none.txt"});
+    expect_failure("settling: no model option", {"compare", transistor_path});
+    expect_failure("settling: files swapped", {"compare", model_path, "--model", transistor_path});
+    std::string garbled_path = scratch + "/settling_garbled.txt";
+    {
+        std::ofstream garbled(garbled_path);
+        garbled << "0 2e-9 6e-11\n1 2.8e-9 x\n2 3.6e-9 5e-11\n";
+    }
+    expect_failure("settling: garbled model", {"compare", transistor_path, "--model", garbled_path});
+    std::string backwards_path = scratch + "/settling_backwards.txt";
+    {
+        std::ofstream backwards(backwards_path);
+        backwards << "2.0 60\n1.2 50\n2.8 40\n3.6 30\n";
+    }
+    expect_failure("settling: time falls", {"compare", backwards_path, "--model", model_path});
+}
+
 }
 
 int main(int argc, char** argv)
@@ -470,6 +581,7 @@ int main(int argc, char** argv)
     test_pairs();
     test_small_files();
     test_waveforms();
+    test_settling();
 
     std::printf("%d passed, %d failed\n", passed, failed);
     return failed == 0 ? 0 : 1;

@@ -1,5 +1,6 @@
 #include "edges.hpp"
 #include "loop.hpp"
+#include "settling.hpp"
 #include "waveform.hpp"
 
 #include <cerrno>
@@ -116,12 +117,25 @@ int run_phase(const Arguments& arguments)
     return 0;
 }
 
+int run_compare(const Arguments& arguments)
+{
+    measure::Trajectory transistor = measure::read_trajectory(arguments.file, 2, 1e-9, 1e-12);
+    measure::Trajectory model = measure::read_trajectory(arguments.option("model"), 3, 1.0, 1.0);
+    measure::Settling settling = measure::compare_settling(transistor, model);
+
+    std::printf("step_mismatch_pct = %.4f\n", settling.mismatch * 100.0);
+    std::printf("tau_transistor_ns = %.4f\n", settling.tau_transistor * 1e9);
+    std::printf("tau_model_ns = %.4f\n", settling.tau_model * 1e9);
+    std::printf("compared_points = %zu\n", settling.points);
+    return 0;
+}
+
 }
 
 int main(int argc, char** argv)
 {
     if (argc < 2) {
-        std::fputs("measure: usage: measure loop|phase FILE --ref NAME --fb NAME --vdd VOLTS ...\n", stderr);
+        std::fputs("measure: usage: measure loop|phase|compare FILE ...\n", stderr);
         return 2;
     }
 
@@ -131,6 +145,8 @@ int main(int argc, char** argv)
             return run_loop(parse(argc, argv, {"ref", "fb", "out", "supply", "vdd", "cycles", "per-ref"}));
         if (command == "phase")
             return run_phase(parse(argc, argv, {"ref", "fb", "vdd"}));
+        if (command == "compare")
+            return run_compare(parse(argc, argv, {"model"}));
         throw measure::Error("unknown command '" + command + "'");
     } catch (const std::exception& error) {
         std::fprintf(stderr, "measure: %s\n", error.what());

@@ -1,0 +1,102 @@
+`timescale 1ns / 1ps
+
+module reset_tb;
+
+    logic        clk_logic = 1'b0;
+    logic        rst_n     = 1'b0;
+    logic        late      = 1'b0;
+    logic        window    = 1'b0;
+    logic        lost      = 1'b0;
+    logic        decision  = 1'b0;
+    logic [3:0]  reg_addr  = 4'h0;
+    logic [7:0]  reg_wdata = 8'h00;
+    logic        reg_write = 1'b0;
+
+    wire  [7:0]  reg_rdata;
+    wire         en;
+    wire         arm;
+    wire         pfd_en;
+    wire         hold_fast;
+    wire         hold_slow;
+    wire  [3:0]  band;
+    wire  [39:0] codes;
+    wire         align;
+    wire  [1:0]  select;
+    wire  [1:0]  mode;
+    wire         detector_resetb;
+    wire         charge_selected;
+    wire         charge_mean;
+    wire         strobe;
+    wire  [1:0]  range;
+    wire  [5:0]  offset;
+    wire         locked;
+    wire         loss_of_lock;
+    wire         no_band;
+    wire         cal_done;
+    wire         cal_fail;
+
+    sendclock_logic dut (.*);
+
+    // 250 MHz logic clock
+    always #2 clk_logic = ~clk_logic;
+
+    wire [78:0] outputs = {
+        reg_rdata, en, arm, pfd_en, hold_fast, hold_slow, band, codes, align, select, mode,
+        detector_resetb, charge_selected, charge_mean, strobe, range, offset,
+        locked, loss_of_lock, no_band, cal_done, cal_fail
+    };
+
+    logic [78:0] unknown = '0;
+
+    task automatic check_outputs;
+        for (int i = 0; i < $bits(outputs); i++)
+            if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1)
+                unknown[i] = 1'b1;
+    endtask
+
+    task automatic check_all_addresses;
+        for (int address = 0; address < 16; address++) begin
+            reg_addr = address[3:0];
+            #0.5 check_outputs();
+        end
+        reg_addr = 4'h0;
+    endtask
+
+    function automatic int unknown_count;
+        int total = 0;
+        for (int i = 0; i < $bits(outputs); i++)
+            if (unknown[i])
+                total++;
+        return total;
+    endfunction
+
+    int unknown_before;
+    int known_forced;
+
+    initial begin
+        // reset with the clock running
+        repeat (8) @(posedge clk_logic);
+        @(negedge clk_logic) check_all_addresses();
+
+        @(negedge clk_logic) rst_n = 1'b1;
+        repeat (20) @(posedge clk_logic);
+        @(negedge clk_logic) check_all_addresses();
+
+        $display("outputs_checked = %0d", $bits(outputs));
+        $display("unknown_outputs = %0d", unknown_count());
+
+        // counter self-test: a forced X and a forced Z must each be counted once
+        if ($test$plusargs("inject")) begin
+            unknown_before = unknown_count();
+            known_forced   = int'(strobe === 1'b0 || strobe === 1'b1)
+                             + int'(hold_slow === 1'b0 || hold_slow === 1'b1);
+            force strobe    = 1'bx;
+            force hold_slow = 1'bz;
+            #0.5 check_outputs();
+            $display("injected_expected = %0d", known_forced);
+            $display("injected_counted = %0d", unknown_count() - unknown_before);
+        end
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,314 @@
+module calibrator (
+    input  logic        clk,
+    input  logic        reset_n,
+    input  logic        locked,
+    input  logic        allowed,
+    input  logic        clear,
+    input  logic [1:0]  band_high,
+    input  logic        decision,
+    output logic        align,
+    output logic [1:0]  select,
+    output logic [1:0]  mode,
+    output logic        detector_resetb,
+    output logic        charge_selected,
+    output logic        charge_mean,
+    output logic        strobe,
+    output logic [1:0]  range,
+    output logic [5:0]  offset,
+    output logic [39:0] codes,
+    output logic [7:0]  rounds,
+    output logic        cal_done,
+    output logic        cal_fail,
+    output logic        calibrating
+);
+
+    localparam logic [4:0] CODE_START   = 5'd16;
+    localparam logic [5:0] OFFSET_START = 6'd32;
+    localparam logic [2:0] ZERO_LAST    = 3'd5;
+    localparam logic [2:0] ROUND_LAST   = 3'd7;
+    localparam logic [7:0] ROUNDS_LAST  = 8'd47;
+    localparam logic [6:0] RISE_SUM_LOW  = 7'd60;
+    localparam logic [6:0] RISE_SUM_HIGH = 7'd68;
+    localparam logic [1:0] MODE_PERIOD  = 2'd0;
+    localparam logic [1:0] MODE_ZERO    = 2'd2;
+
+    typedef enum logic [1:0] {
+        IDLE,
+        ALIGN,
+        ZERO,
+        ROUND
+    } state_t;
+
+    function automatic logic [4:0] step_code(input logic [4:0] code, input logic down);
+        if (down)
+            step_code = (code == 5'd0) ? code : code - 5'd1;
+        else
+            step_code = (code == 5'd31) ? code : code + 5'd1;
+    endfunction
+
+    state_t      state;
+    logic [2:0]  slot;
+    logic [1:0]  phase;
+    logic        tail;
+    logic        locked_before;
+    logic [5:0]  trial;
+    logic [3:0]  period;
+    logic [2:0]  duty;
+
+    // own moves of the last round, bit n - 1 for tap n and bit 8 for the offset
+    logic [8:0]  up_last;
+    logic [8:0]  down_last;
+
+    // decision slots
+    // slot i precharges in its phase 0, integrates in phases 1 and 2 and strobes in phase 3.
+    // strobe stays high through the next phase 0 while the synchronizer samples, and the
+    // synchronized decision of slot i is read in phase 1 of slot i + 1 or of the tail.
+    state_t     next_state;
+    logic [2:0] next_slot;
+    logic [1:0] next_phase;
+    logic       next_tail;
+    logic       running;
+    logic       next_running;
+    logic [2:0] last_slot;
+    logic       capture;
+    logic [2:0] captured_slot;
+    logic       start;
+    logic       round_end;
+
+    assign running       = state == ZERO || state == ROUND;
+    assign next_running  = next_state == ZERO || next_state == ROUND;
+    assign last_slot     = (state == ZERO) ? ZERO_LAST : ROUND_LAST;
+    assign capture       = running && phase == 2'd1 && (tail || slot != 3'd0);
+    assign captured_slot = tail ? last_slot : slot - 3'd1;
+    assign start         = locked && !locked_before && allowed;
+    assign calibrating   = state != IDLE;
+
+    // the last duty decision is used as it arrives, so the round closes in its tail
+    assign round_end     = state == ROUND && tail && phase == 2'd1;
+
+    // round arithmetic
+    logic [3:0]  duty_round;
+    logic        agree;
+    logic        offset_down;
+    logic        offset_up;
+    logic [39:0] stepped;
+    logic [8:0]  up_now;
+    logic [8:0]  down_now;
+    logic [6:0]  rise_sum;
+    logic        centre_down;
+    logic        centre_up;
+    logic [39:0] centred;
+    logic [8:0]  above_middle;
+    logic [39:0] middle;
+    logic        settled;
+    logic        at_end;
+    logic [5:0]  offset_stepped;
+
+    assign duty_round  = {decision, duty[2:0]};
+    assign agree       = period == 4'b1111 || period == 4'b0000;
+    assign offset_down = period == 4'b1111 && offset != 6'd0;
+    assign offset_up   = period == 4'b0000 && offset != 6'd63;
+
+    always_comb begin
+        stepped  = codes;
+        up_now   = 9'd0;
+        down_now = 9'd0;
+        for (int k = 0; k < 4; k++) begin
+            // cycle k closes on rise k + 1 (tap 2k + 4, wrapping to tap 2), fall k is tap 2k + 3
+            if (!agree) begin
+                stepped[10*((k+1)%4)+5 +: 5] = step_code(codes[10*((k+1)%4)+5 +: 5], period[k]);
+                up_now[2*((k+1)%4)+1]   = !period[k];
+                down_now[2*((k+1)%4)+1] = period[k];
+            end
+            stepped[10*((k+1)%4) +: 5] = step_code(codes[10*((k+1)%4) +: 5], duty_round[k]);
+            up_now[2*((k+1)%4)]   = !duty_round[k];
+            down_now[2*((k+1)%4)] = duty_round[k];
+        end
+        up_now[8]   = offset_up;
+        down_now[8] = offset_down;
+    end
+
+    // re-centring moves every code alike, so it is left out of the settle test
+    assign rise_sum    = {2'b00, stepped[5 +: 5]} + {2'b00, stepped[15 +: 5]}
+                         + {2'b00, stepped[25 +: 5]} + {2'b00, stepped[35 +: 5]};
+    assign centre_down = rise_sum > RISE_SUM_HIGH;
+    assign centre_up   = rise_sum < RISE_SUM_LOW;
+
+    always_comb begin
+        centred = stepped;
+        for (int n = 0; n < 8; n++)
+            if (centre_down || centre_up)
+                centred[5*n +: 5] = step_code(stepped[5*n +: 5], centre_down);
+    end
+
+    assign offset_stepped = offset_down ? offset - 6'd1 : offset_up ? offset + 6'd1 : offset;
+
+    // settled: no own net move of two steps over the last two rounds
+    // the middle of a dither is its lower value, so a code that has just stepped up, or that
+    // stepped up and then stayed, ends one step down
+    assign above_middle = up_now | (up_last & ~down_now);
+
+    always_comb begin
+        settled = rounds != 8'd0 && ((up_last & up_now) | (down_last & down_now)) == 9'd0;
+        middle  = centred;
+        for (int n = 0; n < 8; n++)
+            if (above_middle[n])
+                middle[5*n +: 5] = centred[5*n +: 5] - 5'd1;
+
+        at_end = 1'b0;
+        for (int n = 0; n < 8; n++) begin
+            at_end = at_end || centred[5*n +: 5] == 5'd0 || centred[5*n +: 5] == 5'd31;
+            if (settled)
+                at_end = at_end || middle[5*n +: 5] == 5'd0;
+        end
+    end
+
+    // next state
+    always_comb begin
+        next_state = state;
+        next_slot  = slot;
+        next_phase = phase;
+        next_tail  = tail;
+        case (state)
+            IDLE:
+                if (start)
+                    next_state = ALIGN;
+            ALIGN: begin
+                next_state = ZERO;
+                next_slot  = 3'd0;
+                next_phase = 2'd0;
+                next_tail  = 1'b0;
+            end
+            ZERO, ROUND: begin
+                next_phase = phase + 2'd1;
+                if (!tail && phase == 2'd3) begin
+                    if (slot == last_slot)
+                        next_tail = 1'b1;
+                    else
+                        next_slot = slot + 3'd1;
+                end
+                if (tail && phase == 2'd1) begin
+                    next_state = ROUND;
+                    next_slot  = 3'd0;
+                    next_phase = 2'd0;
+                    next_tail  = 1'b0;
+                    if (round_end && (at_end || settled || rounds == ROUNDS_LAST))
+                        next_state = IDLE;
+                end
+            end
+            default:
+                next_state = IDLE;
+        endcase
+        if (!locked) begin
+            next_state = IDLE;
+            next_slot  = 3'd0;
+            next_phase = 2'd0;
+            next_tail  = 1'b0;
+        end
+    end
+
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            state           <= IDLE;
+            slot            <= 3'd0;
+            phase           <= 2'd0;
+            tail            <= 1'b0;
+            locked_before   <= 1'b0;
+            align           <= 1'b0;
+            select          <= 2'd0;
+            mode            <= MODE_PERIOD;
+            detector_resetb <= 1'b0;
+            charge_selected <= 1'b0;
+            charge_mean     <= 1'b0;
+            strobe          <= 1'b0;
+            range           <= 2'd0;
+            offset          <= OFFSET_START;
+            trial           <= 6'd0;
+            codes           <= {8{CODE_START}};
+            up_last         <= 9'd0;
+            down_last       <= 9'd0;
+            period          <= 4'd0;
+            duty            <= 3'd0;
+            rounds          <= 8'd0;
+            cal_done        <= 1'b0;
+            cal_fail        <= 1'b0;
+        end else begin
+            state         <= next_state;
+            slot          <= next_slot;
+            phase         <= next_phase;
+            tail          <= next_tail;
+            locked_before <= locked;
+
+            // detector controls, registered from the next state
+            align           <= next_state == ALIGN;
+            detector_resetb <= next_running && !next_tail && next_phase != 2'd0;
+            charge_selected <= next_running && !next_tail && next_phase == 2'd1;
+            charge_mean     <= next_running && !next_tail && next_phase == 2'd2;
+            strobe          <= next_running && ((!next_tail && next_phase == 2'd3)
+                               || (next_phase == 2'd0 && (next_tail || next_slot != 3'd0)));
+            if (!next_running) begin
+                select <= 2'd0;
+                mode   <= MODE_PERIOD;
+            end else if (!next_tail && next_phase == 2'd0) begin
+                select <= (next_state == ZERO) ? 2'd0 : next_slot[1:0];
+                mode   <= (next_state == ZERO) ? MODE_ZERO : {1'b0, next_slot[2]};
+            end
+
+            if (clear) begin
+                cal_done <= 1'b0;
+                cal_fail <= 1'b0;
+            end
+
+            // start, range for the rate
+            if (state == IDLE && start) begin
+                range     <= 2'd3 - band_high;
+                offset    <= OFFSET_START;
+                trial     <= OFFSET_START;
+                codes     <= {8{CODE_START}};
+                up_last   <= 9'd0;
+                down_last <= 9'd0;
+                rounds    <= 8'd0;
+                cal_done  <= 1'b0;
+                cal_fail  <= 1'b0;
+            end
+
+            // zero calibration by successive approximation
+            // the next trial is set in phase 2 of the following slot, one cycle before its strobe
+            if (state == ZERO && capture) begin
+                offset <= ((decision ? offset & ~trial : offset)) | (trial >> 1);
+                trial  <= trial >> 1;
+            end
+
+            if (state == ROUND && capture) begin
+                if (!captured_slot[2])
+                    period[captured_slot[1:0]] <= decision;
+                else if (captured_slot[1:0] != 2'd3)
+                    duty[captured_slot[1:0]] <= decision;
+            end
+
+            // round steps, all from one set of codes
+            // the codes change with the next round's precharge, one logic cycle before it integrates
+            if (round_end) begin
+                if (rounds != 8'd255)
+                    rounds <= rounds + 8'd1;
+                up_last   <= up_now;
+                down_last <= down_now;
+                if (at_end) begin
+                    codes    <= centred;
+                    offset   <= offset_stepped;
+                    cal_fail <= 1'b1;
+                end else if (settled) begin
+                    codes    <= middle;
+                    offset   <= above_middle[8] ? offset_stepped - 6'd1 : offset_stepped;
+                    cal_done <= 1'b1;
+                end else begin
+                    codes  <= centred;
+                    offset <= offset_stepped;
+                    if (rounds == ROUNDS_LAST)
+                        cal_done <= 1'b1;
+                end
+            end
+        end
+    end
+
+endmodule

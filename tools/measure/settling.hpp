@@ -1,0 +1,31 @@
+#pragma once
+
+#include <cstddef>
+#include <string>
+#include <vector>
+
+namespace measure {
+
+struct Trajectory {
+    std::vector<double> time;
+    std::vector<double> error;
+};
+
+// columns are whitespace separated; the last two are time and error
+Trajectory read_trajectory(const std::string& path, std::size_t columns, double time_unit,
+                           double error_unit);
+
+struct Settling {
+    double mismatch;
+    double tau_transistor;
+    double tau_model;
+    double start_error;
+    std::size_t points;
+};
+
+Settling compare_settling(const Trajectory& transistor, const Trajectory& model,
+                          std::size_t final_points = 10);
+
+double settling_tau(const Trajectory& trajectory, double final_error);
+
+}

@@ -30,7 +30,7 @@ The corrections are digital. Each trim line has two inverters with binary switch
 
 The edge-combined cell of the reference contains three NAND gates and two voltage-controlled delay cells (Section II-C). The combiner multiplies by four with three such cells. Because the output duty cycle of these cells is not necessarily 50%, a voltage-to-current converter integrates the output duty cycle onto a capacitor and tunes the delay cells of the combiner, one analog loop for the whole output (Section II-D).
 
-In sendclock the two output edges come from different taps. Pulse generators on the rising edges of the even trimmed taps set a NAND set-reset latch, and pulse generators on the falling edges of the odd trimmed taps clear it. The duty cycle of each output cycle is set by its falling edge, and the fall codes correct it cycle by cycle from the duty decision of the shared detector. A plain NAND latch clears through one more stage than it sets, and the set and clear paths are built with the same number of stages (DR-04). The detector takes its windows from the complementary pair of output_buffer, which puts the combiner and the buffer inside the calibration. Both windows open and close on rising edges, of clk_out and of its complement, to keep the rise-to-fall skew of the window gate out of the duty decision (DR-13).
+In sendclock the two output edges come from different taps. The specification describes a pulse-triggered NAND set-reset combiner, and what is built is its set-reset function with the latch opened up. A pulse generator on the rising edge of each even trimmed tap (a NAND of the edge and its delayed inverse) turns on a pmos driver that pulls the combiner node high, and a pulse generator on the falling edge of each odd trimmed tap (a NOR) turns on an nmos driver that pulls it low. A weak long-channel keeper holds the node between pulses and is overdriven by either driver. In a plain NAND latch the output rises one NAND after set but falls two after clear, about 20 ps of skew at tt and 28 ps at ss (DR-04). Here each output edge passes one pulse gate and one driver, so set and clear see the same two stages, and the combiner bench holds the skew within ±2 ps. The duty cycle of each output cycle is set by its falling edge, and the fall codes correct it cycle by cycle from the duty decision of the shared detector. The detector takes its windows from the complementary pair of output_buffer, which puts the combiner and the buffer inside the calibration. Both windows open and close on rising edges, of clk_out and of its complement, to keep the rise-to-fall skew of the window gate out of the duty decision (DR-13).
 
 ## Loop bandwidth
 

@@ -1,0 +1,63 @@
+# Control logic
+
+The logic is the SystemVerilog in rtl/, with sendclock_logic as its top. It runs on clk_logic, the reference divided by four (219 to 313 MHz), is reset asynchronously by rst_n and released synchronously. Every input from the analog side passes a two-flop synchronizer, except lost, which also sets an asynchronous latch. The same RTL is Verilated into the loop model and goes through the ASAP7 flow.
+
+## Ports
+
+| Port | Direction | Width | Meaning |
+|---|---|---|---|
+| clk_logic | in | 1 | divider output, reference / 4 |
+| rst_n | in | 1 | asynchronous reset, active low |
+| late | in | 1 | race_detector: the first launched edge left tap 8 after the next reference edge |
+| window | in | 1 | lock_detector: high while the phase error is inside ±25 ps |
+| lost | in | 1 | ref_monitor: high while no reference edge has come for about 4 ns |
+| decision | in | 1 | strongarm: high when the selected cycle (or high phase) is longer than its reference |
+| reg_addr | in | 4 | register address |
+| reg_wdata | in | 8 | register write data |
+| reg_write | in | 1 | write strobe, one clk_logic cycle |
+| reg_rdata | out | 8 | register read data, combinational from reg_addr |
+| en | out | 1 | launch enable, retimed in ref_buffer |
+| arm | out | 1 | race arm, retimed in race_detector |
+| pfd_en | out | 1 | phase detector enable, retimed in pfd |
+| hold_fast | out | 1 | holds vctrl at the test level of the band search |
+| hold_slow | out | 1 | holds vctrl at the slow-end level |
+| band | out | 4 | band code, 15 is the slowest band |
+| codes | out | 40 | trim codes, tap n in bits 5n−1 to 5n−5 (tap 1 in bits 4:0) |
+| align | out | 1 | clears the detector's cycle counter |
+| select | out | 2 | cycle under test |
+| mode | out | 2 | detector mode: 0 period, 1 duty, 2 zero calibration |
+| detector_resetb | out | 1 | precharges both integrator capacitors while low |
+| charge_selected | out | 1 | integrates the selected windows |
+| charge_mean | out | 1 | integrates the reference windows |
+| strobe | out | 1 | fires the comparator |
+| range | out | 2 | integrator current setting |
+| offset | out | 6 | comparator offset trim |
+| locked | out | 1 | status pin |
+| loss_of_lock | out | 1 | status pin, sticky |
+| no_band | out | 1 | status pin |
+| cal_done | out | 1 | status pin |
+| cal_fail | out | 1 | status pin |
+
+The trim taps carry these edges. Rise codes are taps 2, 4, 6 and 8 (rise 0 to 3), fall codes are taps 3, 5, 7 and 1 (fall 0 to 3). Cycle k runs from rise k to rise k+1 and closes on the rise code of rise k+1, so cycle 3 closes on tap 2. A larger code gives a longer trim delay.
+
+## Registers
+
+| Address | Name | Access | Bits |
+|---|---|---|---|
+| 0x0 | control | read/write | 0 enable (reset 1), 1 hold on loss of lock, 2 restart (reads 0, starts a new search), 3 manual band, 4 manual codes, 5 skip calibration |
+| 0x1 | status | read, write 1 to clear bit 1 | 0 locked, 1 loss of lock, 2 no_band, 3 cal_done, 4 cal_fail, 5 searching, 6 calibrating |
+| 0x2 | band | read/write | 3:0 band in use; the written value is used while manual band is set |
+| 0x3 | offset | read/write | 5:0 comparator offset trim; the written value is used while manual codes is set |
+| 0x4 | range | read/write | 1:0 integrator range; the written value is used while manual codes is set |
+| 0x5 | rounds | read | calibration rounds taken, saturating at 255 |
+| 0x8 to 0xF | code of tap 1 to 8 | read/write | 4:0 trim code; the written value is used while manual codes is set |
+
+## Calibration timing
+
+Calibration starts on the first clk_logic cycle after locked rises, with one cycle of align. Every decision slot takes four logic cycles: precharge (detector_resetb low), charge_selected, charge_mean and strobe. strobe stays high through the following cycle while the decision synchronizer samples, and the synchronized decision is read on the third clk_logic rise after strobe rises. Zero calibration takes six slots and a tail of two cycles, 26 cycles in all. A round takes the four period slots (select 0 to 3, mode 0) and the four duty slots (mode 1), then the same tail, 34 cycles in all.
+
+The round's steps, the offset step, re-centring and the settle test are all applied on the clk_logic rise that reads the last duty decision. This rise comes three cycles after the last strobe rose and one cycle after it fell, and it starts the precharge of the next round's first slot. The codes and the offset therefore change one logic cycle before the next charge_selected, and never between a slot's first charge cycle and its strobe. The decisions of a round all come from the codes that held during its charge cycles.
+
+Each round records the move of every code caused by its own decision, and the move of the offset trim in a round whose four period decisions agree. Re-centring is not recorded, because it moves all eight codes alike. The codes are settled when no code and not the offset has moved two steps in the same direction over the last two rounds, which needs at least two rounds. Calibration then ends with cal_done, and every code that stepped up in the last round, or stepped up in the round before and then held, is set one step down to the lower value of its dither. In any round, a code that reaches 0 or 31, also through this step down, ends calibration with cal_fail instead. Without settling or failing, cal_done rises after 48 rounds with the codes as they stand.
+
+In the worst case cal_done rises 1660 logic cycles after locked (2 for start and align, 26 for zero calibration and 48 rounds of 34), which is 7.59 µs at 0.875 GHz.

@@ -1,0 +1,43 @@
+# Loop model
+
+The loop model in model/ is an event-driven C++ simulation of the analog loop around the Verilated logic. Every launched edge stays in flight until it leaves tap 8 after the delay D(band, vctrl) that held at its launch. The pfd is a state machine on the ordered reference and feedback edges, with its reset pulse and retimed enable. Each pfd event moves vctrl by (I_up t_up − I_dn t_dn)/C, and the Verilated logic is clocked on every fourth reference edge. The model can therefore pair edges wrongly and lock at 2T when the search is skipped, as the circuit would.
+
+## Parameters
+
+The model bench measures the blocks at one corner and writes a parameter file of lines `name = value ...`, with `#` starting a comment. Values are in SI units. A missing or unreadable key is an error.
+
+| Key | Values | Meaning |
+|---|---|---|
+| corner | 1 word | corner name |
+| vdd | 1 | supply (V) |
+| vctrl_v | N, rising | control voltages of the tables below |
+| window_v | 2 | slow and fast end of the control window |
+| delay_band0_s to delay_band15_s | N | delay from the line input to tap 8 at each vctrl (the pfd sees fb − refs) |
+| pump_up_a, pump_down_a | N | pump currents at each vctrl, with the line bias setting them |
+| capacitor_f | 1 | capacitance on vctrl |
+| pfd_reset_s | 1 | overlap of up and down at zero phase error |
+| pfd_offset_s | 1 | net pump charge at zero phase error over the pump current |
+| race_threshold_s | 1 | fb − ref at which the race decision flips to late |
+| lock_window_s | 1 | half-width of the lock detector's window |
+| hold_fast_v, hold_slow_v | 1 each | hold levels |
+| hold_tau_s | 1 | time constant of a hold |
+| refmon_trip_s | 1 | time from the last reference edge to lost |
+| trim_rise_s, trim_fall_s | 32 each | trim line delay for each code, rising and falling output |
+| combiner_skew_s | 1 | set path minus clear path of combiner and buffer |
+| detector_slope_v_per_s | 1 | integrated difference per second of one cycle's error, range 1 |
+| detector_offset_v | 1 | input offset of integrator and comparator before the trim |
+| offset_step_v | 1 | threshold change per offset trim code |
+| detector_noise_v | 1 | rms noise of one decision |
+| select_threshold_s | 4 | threshold of each select, in seconds of cycle error |
+| clock_to_output_s | 1 | delay from a clk_logic rise to the logic's outputs |
+
+## Commands
+
+`build/bin/model PARAMETERS COMMAND [OPTIONS]` prints figures as `name = number` and exits non-zero on any error.
+
+| Command | What it runs | Figures |
+|---|---|---|
+| bandwidth | a small phase step in every band that holds lock at each end rate, without the search | bandwidth_min_mhz, bandwidth_max_mhz, gain_max |
+| start | a cold start from reset at both end rates, band search and calibration included | lock_time_us, calibration_time_us, and each rate's figures |
+| calibrate --rate GHZ --out FILE | a cold start at one rate | writes band, vctrl at lock and the eight codes to FILE |
+| step --rate GHZ --band B --vctrl V --enable NS --out FILE | the loop from a preset, pfd enabled at NS, search skipped | writes the phase error of every reference cycle to FILE |
