@@ -3,12 +3,18 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
 .PHONY: all loop behavioural test check signoff pending
-all: build/bin/measure
+all: build/bin/measure build/bin/model build/bin/logic_bench
 
 include make/measure.mk
+include make/model.mk
+include make/rtl.mk
+include make/params.mk
+include make/race_sweep.mk
+include make/crossings.mk
+include make/plots.mk
 
 # the whole loop on transistors at one corner
-loop: build/bin/measure
+loop: build/bin/measure build/bin/model
 	$(SIGNOFF) sim signoff/sendclock.toml loop --corner $(CORNER)
 
 behavioural: build/bin/measure
@@ -18,7 +24,7 @@ behavioural: build/bin/measure
 	build/bin/measure phase build/behavioural/loop.txt --ref 'v(ref)' --fb 'v(fb)' --vdd 0.7 > build/behavioural/phase.txt
 	@head -3 build/behavioural/phase.txt; echo ...; tail -3 build/behavioural/phase.txt
 
-test: measure-test
+test: measure-test model-test params-test race-sweep-test crossings-test rtl-lint rtl-synth
 
 check: all test signoff pending
 

@@ -1,0 +1,87 @@
+#include "analysis.hpp"
+
+#include <cmath>
+
+namespace model {
+
+namespace {
+
+constexpr double pi = 3.14159265358979323846;
+
+}
+
+double decay_per_period(const std::vector<Compare>& compares, double from, double final_error)
+{
+    std::vector<double> deviation;
+    for (const Compare& compare : compares)
+        if (compare.time >= from)
+            deviation.push_back(compare.error - final_error);
+    if (deviation.size() < 3)
+        throw Error("too few compares after the step to fit a decay");
+
+    double floor = 0.1 * std::fabs(deviation.front());
+    double cross = 0.0;
+    double square = 0.0;
+    for (std::size_t n = 0; n + 1 < deviation.size() && std::fabs(deviation[n + 1]) >= floor; ++n) {
+        cross += deviation[n + 1] * deviation[n];
+        square += deviation[n] * deviation[n];
+    }
+    if (!(square > 0.0))
+        throw Error("the step did not decay over any period");
+    return cross / square;
+}
+
+double mean_error(const std::vector<Compare>& compares, double from, double to)
+{
+    double sum = 0.0;
+    int count = 0;
+    for (const Compare& compare : compares)
+        if (compare.time >= from && compare.time <= to) {
+            sum += compare.error;
+            ++count;
+        }
+    if (!count)
+        throw Error("no compares in the averaging interval");
+    return sum / count;
+}
+
+double settle_time(const std::vector<Compare>& compares, double from, double limit)
+{
+    double settled = -1.0;
+    for (const Compare& compare : compares) {
+        if (compare.time < from)
+            continue;
+        if (std::fabs(compare.error) > limit)
+            settled = -1.0;
+        else if (settled < 0.0)
+            settled = compare.time;
+    }
+    return settled;
+}
+
+double bandwidth_hz(double decay, double reference_hz)
+{
+    if (!(decay > 0.0 && decay < 1.0))
+        throw Error("decay per period " + std::to_string(decay) + " is outside (0, 1)");
+    return -std::log(decay) * reference_hz / (2.0 * pi);
+}
+
+Extremes extremes(const std::vector<double>& values)
+{
+    if (values.empty())
+        throw Error("no values to pick from");
+    Extremes result;
+    for (std::size_t i = 0; i < values.size(); ++i) {
+        if (result.min_index < 0 || values[i] < result.min) {
+            result.min = values[i];
+            result.min_index = static_cast<int>(i);
+        }
+        if (result.max_index < 0 || values[i] > result.max) {
+            result.max = values[i];
+            result.max_index = static_cast<int>(i);
+        }
+    }
+    return result;
+}
+
+}

@@ -1,0 +1,680 @@
+#include "analysis.hpp"
+#include "experiments.hpp"
+#include "verilated_logic.hpp"
+
+#include "Vsendclock_logic.h"
+#include "Vsendclock_logic___024root.h"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <deque>
+#include <functional>
+#include <random>
+#include <sstream>
+#include <string>
+#include <vector>
+
+using namespace model;
+
+namespace {
+
+constexpr double ps = 1e-12;
+constexpr double ns = 1e-9;
+constexpr double us = 1e-6;
+
+// registers
+constexpr int control_address = 0x0;
+constexpr int status_address = 0x1;
+constexpr int band_address = 0x2;
+constexpr int offset_address = 0x3;
+constexpr int range_address = 0x4;
+constexpr int code_address = 0x8;
+
+constexpr int enable_bit = 1 << 0;
+constexpr int restart_bit = 1 << 2;
+constexpr int manual_band_bit = 1 << 3;
+constexpr int manual_codes_bit = 1 << 4;
+constexpr int skip_calibration_bit = 1 << 5;
+
+constexpr int status_locked = 1 << 0;
+constexpr int status_loss_of_lock = 1 << 1;
+
+constexpr double lock_time_limit = 1.5e-6;
+constexpr double calibration_time_limit = 8e-6;
+constexpr double at_period = 10e-12;
+constexpr double end_rates[] = {0.875e9, 1.25e9};
+
+struct Corner {
+    std::string name;
+    Parameters parameters;
+};
+
+// holds the round counter at zero, so that neither the settle test nor the round limit ends calibration
+class EndlessCalibration : public VerilatedLogic {
+public:
+    LogicOutputs clock(const LogicInputs& inputs) override
+    {
+        LogicOutputs outputs = VerilatedLogic::clock(inputs);
+        unsigned char& rounds = top().rootp->sendclock_logic__DOT__rounds;
+        if (rounds != 0) {
+            ++total;
+            rounds = 0;
+        }
+        return outputs;
+    }
+
+    int total = 0;
+};
+
+// the loop with the logic, the register port and a record of status changes
+class Bench {
+public:
+    Bench(const Parameters& parameters, const Scenario& scenario, VerilatedLogic* logic = nullptr)
+        : owned_(logic ? nullptr : new VerilatedLogic), logic_(logic ? *logic : *owned_),
+          loop_(parameters, scenario, logic_)
+    {
+        // the first clocks pass the reset synchronizer, which would drop a write
+        loop_.on_clock = [this](Loop& loop, LogicInputs& inputs) {
+            if (writes_.empty() || loop.logic_clocks() < 4)
+                return;
+            inputs.reg_addr = writes_.front().first;
+            inputs.reg_wdata = writes_.front().second;
+            inputs.reg_write = true;
+            writes_.pop_front();
+        };
+        loop_.on_apply = [this](Loop& loop, const LogicOutputs& before, const LogicOutputs& after) {
+            record(loop.now(), before, after);
+        };
+    }
+
+    Loop& loop() { return loop_; }
+    const LogicOutputs& outputs() const { return loop_.outputs(); }
+
+    void write(int address, int data) { writes_.emplace_back(address, data); }
+
+    // read data is combinational, so a read needs no clock
+    int read(int address)
+    {
+        LogicInputs inputs = loop_.inputs();
+        inputs.reg_addr = address;
+        inputs.reg_write = false;
+        return logic_.settle(inputs).reg_rdata;
+    }
+
+    void run_until(double t) { loop_.run_until(t); }
+
+    bool run_until(const std::function<bool()>& done, double limit)
+    {
+        while (loop_.now() < limit) {
+            loop_.run_until(std::min(limit, loop_.now() + 10 * ns));
+            if (done())
+                return true;
+        }
+        return false;
+    }
+
+    bool locked_at_period() const
+    {
+        return outputs().locked && std::fabs(loop_.line_delay() - loop_.period()) < at_period;
+    }
+
+    double first_lock = -1.0;
+    double last_lock = -1.0;
+    double lock_fall = -1.0;
+    double cal_done = -1.0;
+    double cal_fail = -1.0;
+    double no_band = -1.0;
+    double loss_of_lock = -1.0;
+    double last_test = -1.0;
+    int lock_falls = 0;
+    int tests_after_lock = 0;
+    double rise_mean_low = 99.0;
+    double rise_mean_high = -99.0;
+    bool calibrating = false;
+
+private:
+    void record(double t, const LogicOutputs& before, const LogicOutputs& after)
+    {
+        if (after.locked && !before.locked) {
+            if (first_lock < 0.0)
+                first_lock = t;
+            last_lock = t;
+        }
+        if (!after.locked && before.locked) {
+            ++lock_falls;
+            lock_fall = t;
+        }
+        if (after.hold_fast && !before.hold_fast) {
+            last_test = t;
+            if (first_lock >= 0.0)
+                ++tests_after_lock;
+        }
+        if (after.cal_done && !before.cal_done)
+            cal_done = t;
+        if (after.cal_fail && !before.cal_fail && cal_fail < 0.0)
+            cal_fail = t;
+        if (after.no_band && !before.no_band && no_band < 0.0)
+            no_band = t;
+        if (after.loss_of_lock && !before.loss_of_lock && loss_of_lock < 0.0)
+            loss_of_lock = t;
+
+        if (after.detector_resetb)
+            calibrating = true;
+        if (calibrating) {
+            double mean = (after.code(2) + after.code(4) + after.code(6) + after.code(8)) / 4.0;
+            rise_mean_low = std::min(rise_mean_low, mean);
+            rise_mean_high = std::max(rise_mean_high, mean);
+        }
+    }
+
+    std::unique_ptr<VerilatedLogic> owned_;
+    VerilatedLogic& logic_;
+    Loop loop_;
+    std::deque<std::pair<int, int>> writes_;
+};
+
+// the case passes when every requirement holds
+class Checks {
+public:
+    void require(bool ok, const std::string& what)
+    {
+        if (!ok)
+            misses_.push_back(what);
+    }
+
+    void note(const std::string& what) { notes_.push_back(what); }
+
+    bool passed() const { return misses_.empty(); }
+
+    std::string text() const
+    {
+        std::string result;
+        for (const std::string& part : misses_)
+            result += (result.empty() ? "" : "; ") + part;
+        for (const std::string& part : notes_)
+            result += (result.empty() ? "" : "; ") + part;
+        return result;
+    }
+
+private:
+    std::vector<std::string> misses_;
+    std::vector<std::string> notes_;
+};
+
+std::string number(double value, int digits = 3)
+{
+    std::ostringstream text;
+    text.precision(digits);
+    text << value;
+    return text.str();
+}
+
+Scenario at_rate(double rate)
+{
+    Scenario scenario;
+    scenario.reference.period_s = 1.0 / rate;
+    return scenario;
+}
+
+std::string rate_tag(double rate)
+{
+    return std::to_string(static_cast<int>(std::lround(rate / 1e6)));
+}
+
+double trim_step(const Parameters& p)
+{
+    double rise = (p.trim_rise_s[code_count - 1] - p.trim_rise_s[0]) / (code_count - 1);
+    double fall = (p.trim_fall_s[code_count - 1] - p.trim_fall_s[0]) / (code_count - 1);
+    return std::max(rise, fall);
+}
+
+// one offset-trim step and three sigma of noise, as cycle error
+double detector_error(const Parameters& p)
+{
+    return (p.offset_step_v + 3.0 * p.detector_noise_v) / p.detector_slope_v_per_s;
+}
+
+double period_error_limit(const Parameters& p)
+{
+    return 2.0 * trim_step(p) + detector_error(p);
+}
+
+void check_calibration(Checks& checks, const Parameters& p, Bench& bench)
+{
+    const LogicOutputs& outputs = bench.outputs();
+    checks.require(bench.cal_done >= 0.0 && !outputs.cal_fail, "no cal_done");
+    if (bench.cal_done >= 0.0 && bench.last_lock >= 0.0) {
+        double time = bench.cal_done - bench.last_lock;
+        checks.require(time <= calibration_time_limit, "calibration took " + number(time / us) + " us");
+        checks.note("calibration " + number(time / us) + " us");
+    }
+    int low = 31;
+    int high = 0;
+    for (int tap = 1; tap <= 8; ++tap) {
+        low = std::min(low, outputs.code(tap));
+        high = std::max(high, outputs.code(tap));
+    }
+    checks.require(low >= 4 && high <= 27, "codes " + std::to_string(low) + " to " + std::to_string(high));
+    double error = bench.loop().cycles().peak_period_error(bench.loop().period());
+    double limit = period_error_limit(p);
+    checks.require(error <= limit, "period error " + number(error / ps) + " ps over " + number(limit / ps) + " ps");
+    checks.note("period error " + number(error / ps) + " ps");
+}
+
+void check_locked(Checks& checks, Bench& bench, const std::string& when)
+{
+    Loop& loop = bench.loop();
+    checks.require(bench.outputs().locked, "not locked " + when);
+    double offset = loop.line_delay() - loop.period();
+    checks.require(std::fabs(offset) < at_period, "line " + number(offset / ps) + " ps from T " + when);
+}
+
+bool finished(Bench& bench)
+{
+    const LogicOutputs& outputs = bench.outputs();
+    return outputs.cal_done || outputs.cal_fail || outputs.no_band;
+}
+
+// cases
+
+Checks cold_start(const Parameters& p, double rate)
+{
+    Checks checks;
+    Bench bench(p, at_rate(rate));
+    bench.run_until([&] { return finished(bench); }, 20 * us);
+    bench.run_until(bench.loop().now() + 200 * ns);
+
+    check_locked(checks, bench, "at the end");
+    double settled = settle_time(bench.loop().compares, 0.0, lock_limit);
+    double lock_time = settled - bench.loop().reset_release();
+    checks.require(settled >= 0.0 && lock_time <= lock_time_limit, "lock time " + number(lock_time / us) + " us");
+    checks.note("lock " + number(lock_time / us) + " us");
+    check_calibration(checks, p, bench);
+    return checks;
+}
+
+int harmonic_band(const Parameters& p, double period)
+{
+    DelayLine line(p);
+    double middle = 0.5 * (p.window_slow_v + p.window_fast_v);
+    int best = -1;
+    for (int band = 0; band < band_count; ++band) {
+        if (!line.holds(band, 2 * period))
+            continue;
+        if (best < 0 || std::fabs(line.delay(band, middle) - 2 * period)
+                            < std::fabs(line.delay(best, middle) - 2 * period))
+            best = band;
+    }
+    return best;
+}
+
+// a manual band on the second harmonic first, then a search from there
+Checks harmonic_preset(const Parameters& p, int band)
+{
+    Checks checks;
+    double rate = 1.25e9;
+    Bench bench(p, at_rate(rate));
+    bench.write(band_address, band);
+    bench.write(control_address, enable_bit | manual_band_bit | skip_calibration_bit);
+    bench.run_until(3 * us);
+    double preset = bench.loop().line_delay() / bench.loop().period();
+    checks.note("preset band " + std::to_string(band) + " ran at " + number(preset) + " T");
+    checks.require(std::fabs(preset - 2.0) < 0.05, "preset did not run at 2T");
+
+    bench.write(control_address, enable_bit | skip_calibration_bit | restart_bit);
+    bench.run_until(6 * us);
+    check_locked(checks, bench, "after the search");
+    checks.require(DelayLine(p).holds(bench.outputs().band, bench.loop().period()), "band does not hold T");
+    return checks;
+}
+
+Checks no_band_fast(const Parameters& p)
+{
+    Checks checks;
+    double fastest = DelayLine(p).delay(0, p.window_fast_v);
+    Bench bench(p, at_rate(1.1 / fastest));
+    bench.run_until([&] { return bench.outputs().no_band; }, 3 * us);
+    double time = bench.no_band - bench.loop().reset_release();
+    checks.require(bench.no_band >= 0.0 && time <= 2 * us, "no_band after " + number(time / us) + " us");
+    checks.require(!bench.outputs().locked, "locked");
+    checks.note("no_band " + number(time / us) + " us");
+    return checks;
+}
+
+Checks reference_stop(const Parameters& p)
+{
+    Checks checks;
+    Scenario scenario = at_rate(1.25e9);
+    scenario.reference.stop_time_s = 1.0 * us;
+    scenario.reference.stop_length_s = 200 * ns;
+    scenario.reference.jump_periods = 0.3;
+    Bench bench(p, scenario);
+
+    bench.run_until(scenario.reference.stop_time_s);
+    double last_rise = bench.loop().reference_times.back();
+    checks.require(bench.outputs().locked, "not locked before the stop");
+    bench.run_until(scenario.reference.stop_time_s + 100 * ns);
+    double fall = bench.lock_fall - last_rise;
+    checks.require(bench.lock_fall > last_rise && fall <= 10 * ns, "locked fell " + number(fall / ns) + " ns after the last edge");
+    checks.require(!bench.outputs().pfd_en && bench.outputs().hold_fast, "pump not held while stopped");
+    checks.note("locked fell " + number(fall / ns) + " ns after the last edge");
+
+    bench.run_until(6 * us);
+    checks.require(bench.tests_after_lock > 0, "no search after the return");
+    check_locked(checks, bench, "after the return");
+    return checks;
+}
+
+Checks drift(const Parameters& p, double fraction)
+{
+    Checks checks;
+    Scenario scenario = at_rate(1.0e9);
+    scenario.drift_start_s = 1.6 * us;
+    scenario.drift_ramp_s = 2 * us;
+    scenario.drift_fraction = fraction;
+    Bench bench(p, scenario);
+    bench.run_until(scenario.drift_start_s);
+    check_locked(checks, bench, "before the drift");
+    int tests = bench.tests_after_lock;
+    int falls = bench.lock_falls;
+    bench.run_until(5 * us);
+    checks.require(bench.tests_after_lock == tests && bench.lock_falls == falls, "lock lost or band searched again");
+    check_locked(checks, bench, "after the drift");
+    double v = bench.loop().vctrl();
+    checks.require(v >= p.window_slow_v && v <= p.window_fast_v, "vctrl " + number(v) + " V outside the window");
+    return checks;
+}
+
+Checks slip(const Parameters& p)
+{
+    Checks checks;
+    Scenario scenario = at_rate(1.25e9);
+    scenario.slip_time_s = 100 * ns;
+    Bench bench(p, scenario);
+    bench.run_until(scenario.slip_time_s + 10 * ns);
+    checks.require(bench.loop().detector().slips() == 1, "no slip");
+    bench.run_until([&] { return bench.outputs().detector_resetb; }, 5 * us);
+    checks.require(bench.loop().detector().slips() == 0, "counter not aligned before calibration");
+    bench.run_until([&] { return finished(bench); }, 20 * us);
+    check_calibration(checks, p, bench);
+    return checks;
+}
+
+struct SweepPoint {
+    bool ok;
+    std::string why;
+};
+
+SweepPoint sweep_point(const Parameters& p, double rate, double fraction)
+{
+    Scenario scenario = at_rate(rate);
+    scenario.drift_start_s = 1.6 * us;
+    scenario.drift_ramp_s = 1 * us;
+    scenario.drift_fraction = fraction;
+    Bench bench(p, scenario);
+    bench.write(control_address, enable_bit | skip_calibration_bit);
+    bench.run_until(scenario.drift_start_s);
+    if (!bench.locked_at_period())
+        return {false, "no lock at D = T"};
+    int band = bench.outputs().band;
+    int tests = bench.tests_after_lock;
+    bench.run_until(3 * us);
+    double v = bench.loop().vctrl();
+    if (bench.tests_after_lock != tests || bench.outputs().band != band)
+        return {false, "searched again"};
+    if (!bench.locked_at_period())
+        return {false, "lock lost in the drift"};
+    if (v < p.window_slow_v || v > p.window_fast_v)
+        return {false, "vctrl " + number(v) + " V out of the window"};
+    return {true, ""};
+}
+
+Checks sweep(const Parameters& p)
+{
+    Checks checks;
+    int points = 0;
+    int missed = 0;
+    for (double output = 3.5e9; output <= 5.0e9 * 1.0001; output *= 1.01) {
+        for (double fraction : {0.03, -0.03}) {
+            SweepPoint point = sweep_point(p, output / 4.0, fraction);
+            ++points;
+            if (point.ok)
+                continue;
+            if (++missed <= 4)
+                checks.require(false, number(output / 1e9, 4) + " GHz drift " + number(fraction * 100) + "%: " + point.why);
+        }
+    }
+    checks.require(missed == 0, std::to_string(missed) + " of " + std::to_string(points) + " points missed");
+    checks.note(std::to_string(points) + " points");
+    return checks;
+}
+
+std::array<double, 8> mismatch(unsigned seed, double sigma)
+{
+    std::mt19937_64 generator(seed);
+    std::normal_distribution<double> gauss;
+    std::array<double, 8> taps{};
+    for (double& tap : taps)
+        tap = sigma * gauss(generator);
+    return taps;
+}
+
+Parameters noisy(Parameters p)
+{
+    p.detector_noise_v = 0.3 * ps * p.detector_slope_v_per_s;
+    p.detector_offset_v = 3e-3;
+    return p;
+}
+
+Checks calibration(const Parameters& base, double error)
+{
+    Checks checks;
+    Parameters p = noisy(base);
+    for (double rate : end_rates) {
+        Scenario scenario = at_rate(rate);
+        scenario.static_error_s = error;
+        scenario.tap_mismatch_s = mismatch(7, 1 * ps);
+        scenario.seed = 11;
+        Bench bench(p, scenario);
+        bench.run_until([&] { return finished(bench); }, 20 * us);
+        Checks one;
+        check_calibration(one, p, bench);
+        checks.require(one.passed(), rate_tag(rate) + " MHz: " + one.text());
+        if (one.passed())
+            checks.note(rate_tag(rate) + " MHz: " + one.text());
+    }
+    return checks;
+}
+
+Checks extra_rounds(const Parameters& base)
+{
+    Checks checks;
+    Parameters p = noisy(base);
+    Scenario scenario = at_rate(1.25e9);
+    scenario.static_error_s = 8 * ps;
+    scenario.tap_mismatch_s = mismatch(7, 1 * ps);
+    EndlessCalibration logic;
+    Bench bench(p, scenario, &logic);
+    bench.run_until([&] { return logic.total >= 248 || finished(bench); }, 80 * us);
+    checks.require(logic.total >= 248, "calibration ended after " + std::to_string(logic.total) + " rounds");
+    checks.require(!bench.outputs().cal_fail, "cal_fail");
+    checks.require(bench.rise_mean_low >= 13.5 && bench.rise_mean_high <= 17.5,
+                   "mean rise code " + number(bench.rise_mean_low) + " to " + number(bench.rise_mean_high));
+    checks.note(std::to_string(logic.total) + " rounds, mean rise code " + number(bench.rise_mean_low) + " to "
+                + number(bench.rise_mean_high));
+    return checks;
+}
+
+Checks code_at_end(const Parameters& p)
+{
+    Checks checks;
+    Scenario scenario = at_rate(1.25e9);
+    scenario.tap_mismatch_s[3] = 25 * ps;
+    Bench bench(p, scenario);
+    bench.run_until([&] { return finished(bench); }, 20 * us);
+    checks.require(bench.outputs().cal_fail, "no cal_fail");
+    checks.require(!bench.outputs().cal_done, "cal_done with a code at an end");
+    return checks;
+}
+
+Checks launch_delay(const Parameters& base)
+{
+    Checks checks;
+
+    // one Verilated model at a time, because destroying one beside another hangs in Verilator's scope table
+    int nominal_band = 0;
+    {
+        Bench nominal(base, at_rate(1.25e9));
+        nominal.run_until(3 * us);
+        nominal_band = nominal.outputs().band;
+    }
+    for (double delay : {0.23 * ns, 0.6 * ns}) {
+        Parameters p = base;
+        p.clock_to_output_s = delay;
+        Bench bench(p, at_rate(1.25e9));
+        bench.run_until(3 * us);
+        std::string tag = " with " + number(delay / ns) + " ns";
+        check_locked(checks, bench, tag);
+        checks.require(bench.outputs().band == nominal_band, "band " + std::to_string(bench.outputs().band) + tag);
+        const std::vector<double>& references = bench.loop().reference_times;
+        double launch = bench.loop().launch_times.front();
+        checks.require(std::find(references.begin(), references.end(), launch) != references.end(),
+                       "launch off a reference rise" + tag);
+    }
+    return checks;
+}
+
+Checks stuck_vctrl(const Parameters& p)
+{
+    Checks checks;
+    Scenario scenario = at_rate(1.0e9);
+    scenario.force_start_s = 1.0 * us;
+    scenario.force_length_s = 100 * ns;
+    scenario.force_level_v = 0.0;
+    Bench bench(p, scenario);
+    bench.run_until(scenario.force_start_s - 1 * ns);
+    check_locked(checks, bench, "before the force");
+    bench.run_until(8 * us);
+    checks.require(bench.loss_of_lock >= scenario.force_start_s, "loss of lock not flagged");
+    checks.require(bench.tests_after_lock > 0, "no new search");
+    check_locked(checks, bench, "at the end");
+    checks.require(bench.read(status_address) & status_loss_of_lock, "status loss of lock clear");
+    return checks;
+}
+
+Checks registers(const Parameters& p)
+{
+    Checks checks;
+    Bench bench(p, at_rate(1.25e9));
+    bench.run_until([&] { return finished(bench); }, 20 * us);
+    checks.require(bench.outputs().cal_done, "no cal_done before the writes");
+    checks.require(bench.read(status_address) & status_locked, "status does not read locked");
+    int band = bench.outputs().band;
+
+    // manual band and codes, then a restart that keeps them
+    const int codes[8] = {9, 10, 11, 12, 20, 21, 22, 23};
+    bench.write(band_address, band);
+    bench.write(offset_address, 40);
+    bench.write(range_address, 2);
+    for (int tap = 1; tap <= 8; ++tap)
+        bench.write(code_address + tap - 1, codes[tap - 1]);
+    bench.write(control_address, enable_bit | manual_band_bit | manual_codes_bit);
+    bench.run_until(bench.loop().now() + 100 * ns);
+    const LogicOutputs& outputs = bench.outputs();
+    bool codes_out = true;
+    bool codes_read = true;
+    for (int tap = 1; tap <= 8; ++tap) {
+        codes_out = codes_out && outputs.code(tap) == codes[tap - 1];
+        codes_read = codes_read && bench.read(code_address + tap - 1) == codes[tap - 1];
+    }
+    checks.require(codes_out, "manual codes not on the outputs");
+    checks.require(codes_read, "manual codes do not read back");
+    checks.require(outputs.offset == 40 && outputs.range == 2, "manual offset or range not on the outputs");
+    checks.require(bench.read(band_address) == band, "band does not read back");
+
+    bench.write(control_address, enable_bit | manual_band_bit | manual_codes_bit | restart_bit);
+    double restart = bench.loop().now();
+    bench.run_until(restart + 3 * us);
+    checks.require(bench.last_test > restart, "restart started no search");
+    check_locked(checks, bench, "on the manual band");
+    checks.require(bench.outputs().band == band && bench.outputs().code(5) == codes[4], "manual settings lost in the restart");
+
+    // back to the search and calibration
+    bench.write(control_address, enable_bit | restart_bit);
+    double second = bench.loop().now();
+    bench.run_until([&] { return bench.last_lock > second && finished(bench); }, second + 20 * us);
+    check_locked(checks, bench, "after the second restart");
+    check_calibration(checks, p, bench);
+    return checks;
+}
+
+int failures = 0;
+int cases = 0;
+
+void report(const std::string& name, const Checks& checks)
+{
+    ++cases;
+    if (!checks.passed())
+        ++failures;
+    std::printf("%s %s%s%s\n", name.c_str(), checks.passed() ? "pass" : "miss", checks.text().empty() ? "" : ": ",
+                checks.text().c_str());
+    std::fflush(stdout);
+}
+
+}
+
+int main(int argc, char** argv)
+{
+    try {
+        if (argc != 2)
+            throw Error("usage: logic_bench PARAMETER_FOLDER");
+        std::string folder = argv[1];
+        std::vector<Corner> corners;
+        for (const char* name : {"tt", "ss", "ff"})
+            corners.push_back(Corner{name, read_parameters(folder + "/" + name + ".params")});
+
+        for (const Corner& corner : corners)
+            for (double rate : end_rates)
+                report("cold_start_" + rate_tag(rate) + "_" + corner.name, cold_start(corner.parameters, rate));
+
+        for (const Corner& corner : corners) {
+            const Parameters& p = corner.parameters;
+            int band = harmonic_band(p, 0.8 * ns);
+            if (band >= 0)
+                report("harmonic_preset_" + corner.name, harmonic_preset(p, band));
+            else
+                std::printf("note: harmonic_preset_%s is not run, because no band of the set reaches 2T at 1.25 GHz\n",
+                            corner.name.c_str());
+            report("no_band_fast_" + corner.name, no_band_fast(p));
+            report("reference_stop_" + corner.name, reference_stop(p));
+            report("drift_up_" + corner.name, drift(p, 0.03));
+            report("drift_down_" + corner.name, drift(p, -0.03));
+            report("slip_in_search_" + corner.name, slip(p));
+            report("sweep_" + corner.name, sweep(p));
+        }
+
+        for (const Corner& corner : corners) {
+            if (corner.name == "tt")
+                continue;
+            for (double error : {0.0, 4 * ps, -4 * ps, 8 * ps, -8 * ps})
+                report("calibration_" + corner.name + "_" + number(error / ps) + "ps", calibration(corner.parameters, error));
+        }
+
+        for (const Corner& corner : corners) {
+            const Parameters& p = corner.parameters;
+            report("extra_rounds_" + corner.name, extra_rounds(p));
+            report("code_at_end_" + corner.name, code_at_end(p));
+            report("launch_delay_" + corner.name, launch_delay(p));
+            report("stuck_vctrl_" + corner.name, stuck_vctrl(p));
+            report("registers_" + corner.name, registers(p));
+        }
+
+        std::printf("cases = %d\n", cases);
+        std::printf("failures = %d\n", failures);
+        return 0;
+    } catch (const std::exception& error) {
+        std::fprintf(stderr, "logic_bench: %s\n", error.what());
+        return 1;
+    }
+}

@@ -1,0 +1,225 @@
+#include "loop.hpp"
+
+#include <algorithm>
+
+namespace model {
+
+Loop::Loop(const Parameters& parameters, const Scenario& scenario, Logic& logic)
+    : p_(parameters),
+      scenario_(scenario),
+      logic_(logic),
+      line_(parameters),
+      pump_(parameters, scenario.start_vctrl_v >= 0.0 ? scenario.start_vctrl_v : parameters.window_slow_v),
+      race_(parameters.race_threshold_s),
+      lock_(parameters.lock_window_s),
+      refmon_(parameters.refmon_trip_s),
+      detector_(parameters, scenario.seed),
+      reference_(scenario.reference)
+{
+    inputs_.rst_n = false;
+    applied_ = logic_.settle(inputs_);
+    retime();
+
+    schedule(reference_.next(), Kind::reference);
+    schedule(scenario_.reset_release_s, Kind::release);
+    if (scenario_.slip_time_s >= 0.0)
+        schedule(scenario_.slip_time_s, Kind::slip);
+    if (scenario_.force_start_s >= 0.0) {
+        schedule(scenario_.force_start_s, Kind::force_on);
+        schedule(scenario_.force_start_s + scenario_.force_length_s, Kind::force_off);
+    }
+}
+
+void Loop::schedule(double time, Kind kind)
+{
+    events_.push(Event{time, order_++, kind});
+}
+
+double Loop::drift(double t) const
+{
+    if (scenario_.drift_start_s < 0.0 || t <= scenario_.drift_start_s)
+        return 1.0;
+    double ramp = std::min(1.0, (t - scenario_.drift_start_s) / scenario_.drift_ramp_s);
+    return 1.0 + scenario_.drift_fraction * ramp;
+}
+
+double Loop::line_delay() const
+{
+    return line_.delay(applied_.band, pump_.vctrl()) * drift(now_);
+}
+
+OutputCycles Loop::cycles() const
+{
+    return output_cycles(p_, applied_, line_delay() + scenario_.static_error_s, period(), scenario_.tap_mismatch_s);
+}
+
+void Loop::drive(const LogicOutputs& outputs)
+{
+    pending_.push_back(outputs);
+    schedule(now_, Kind::apply);
+}
+
+void Loop::advance(double t)
+{
+    pump_.advance(t - pump_time_);
+    pump_time_ = t;
+}
+
+void Loop::run_until(double end)
+{
+    while (!events_.empty() && events_.top().time <= end) {
+        Event event = events_.top();
+        events_.pop();
+        now_ = event.time;
+        advance(now_);
+
+        switch (event.kind) {
+        case Kind::reference:
+            on_reference(now_);
+            break;
+        case Kind::reference_fall:
+            reference_low_ = true;
+            retime();
+            break;
+        case Kind::feedback:
+            on_feedback(now_);
+            break;
+        case Kind::pfd_reset:
+            pfd_.finish_reset();
+            follow_pfd();
+            break;
+        case Kind::refmon:
+            if (refmon_.check(now_))
+                settle_logic(now_);
+            break;
+        case Kind::apply:
+            apply();
+            break;
+        case Kind::release:
+            inputs_.rst_n = true;
+            released_ = true;
+            settle_logic(now_);
+            break;
+        case Kind::slip:
+            detector_.slip();
+            break;
+        case Kind::force_on:
+            pump_.set_vctrl(scenario_.force_level_v);
+            pump_.set_forced(true);
+            break;
+        case Kind::force_off:
+            pump_.set_forced(false);
+            break;
+        }
+    }
+    now_ = end;
+    advance(now_);
+}
+
+void Loop::on_reference(double t)
+{
+    reference_times.push_back(t);
+
+    bool was_lost = refmon_.lost();
+    refmon_.reference(t);
+    schedule(t + p_.refmon_trip_s, Kind::refmon);
+    if (was_lost)
+        settle_logic(t);
+
+    lock_.reference(t);
+    reference_low_ = false;
+    schedule(t + 0.5 * reference_.period(), Kind::reference_fall);
+
+    race_.reference(t);
+    if (pfd_.reference(t))
+        on_compare(t);
+    follow_pfd();
+
+    if (enable_) {
+        double delay = line_.delay(applied_.band, pump_.vctrl()) * drift(t);
+        schedule(t + delay, Kind::feedback);
+        race_.launch(t);
+        launch_times.push_back(t);
+    }
+
+    if (released_ && ++divider_ % 4 == 0)
+        clock_logic(t);
+
+    schedule(reference_.next(), Kind::reference);
+}
+
+void Loop::on_feedback(double t)
+{
+    feedback_times.push_back(t);
+    lock_.feedback(t);
+    race_.feedback(t);
+    if (pfd_.feedback(t))
+        on_compare(t);
+    follow_pfd();
+}
+
+void Loop::on_compare(double t)
+{
+    compares.push_back(Compare{t, pfd_.error()});
+    pump_.add_charge_time(p_.pfd_offset_s);
+    schedule(t + p_.pfd_reset_s, Kind::pfd_reset);
+}
+
+// the enable latches are transparent while ref is low, so a change then acts at once
+void Loop::retime()
+{
+    enable_ = applied_.en;
+    race_.set_armed(applied_.arm);
+    pfd_.set_enabled(applied_.pfd_en);
+    follow_pfd();
+}
+
+void Loop::follow_pfd()
+{
+    pump_.set_up(pfd_.up());
+    pump_.set_down(pfd_.down());
+}
+
+void Loop::clock_logic(double t)
+{
+    inputs_.late = race_.late();
+    inputs_.window = lock_.window();
+    inputs_.lost = refmon_.lost();
+    inputs_.decision = detector_.decision();
+    inputs_.reg_write = false;
+    if (on_clock)
+        on_clock(*this, inputs_);
+    ++clocks_;
+    pending_.push_back(logic_.clock(inputs_));
+    schedule(t + p_.clock_to_output_s, Kind::apply);
+    inputs_.reg_write = false;
+}
+
+void Loop::settle_logic(double t)
+{
+    inputs_.lost = refmon_.lost();
+    pending_.push_back(logic_.settle(inputs_));
+    schedule(t + p_.clock_to_output_s, Kind::apply);
+}
+
+void Loop::apply()
+{
+    LogicOutputs before = applied_;
+    applied_ = pending_.front();
+    pending_.pop_front();
+
+    if (reference_low_)
+        retime();
+    pump_.set_hold(applied_.hold_fast ? Hold::fast : applied_.hold_slow ? Hold::slow : Hold::none);
+    if (applied_.align)
+        detector_.align();
+    if (applied_.charge_selected || applied_.charge_mean)
+        detector_.charge(applied_);
+    if (applied_.strobe && !before.strobe)
+        detector_.decide(line_delay() + scenario_.static_error_s, period(), scenario_.tap_mismatch_s);
+
+    if (on_apply)
+        on_apply(*this, before, applied_);
+}
+
+}

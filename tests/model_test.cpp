@@ -1,0 +1,343 @@
+#include "analysis.hpp"
+#include "experiments.hpp"
+
+#include <cmath>
+#include <cstdio>
+#include <sstream>
+#include <string>
+#include <vector>
+
+using namespace model;
+
+namespace {
+
+constexpr double ps = 1e-12;
+constexpr double ns = 1e-9;
+
+std::string cases = "tests/cases/model";
+int passed = 0;
+int failed = 0;
+
+void check(bool ok, const std::string& name, const std::string& detail = "")
+{
+    if (ok) {
+        ++passed;
+        return;
+    }
+    ++failed;
+    std::printf("FAIL %s%s%s\n", name.c_str(), detail.empty() ? "" : ": ", detail.c_str());
+}
+
+void check_near(const std::string& name, double got, double want, double tolerance)
+{
+    std::ostringstream detail;
+    detail << "got " << got << ", want " << want << " within " << tolerance;
+    check(std::fabs(got - want) <= tolerance, name, detail.str());
+}
+
+template <typename Action>
+void check_throws(const std::string& name, Action action)
+{
+    try {
+        action();
+    } catch (const Error&) {
+        check(true, name);
+        return;
+    }
+    check(false, name, "no error");
+}
+
+// every band the same straight line from 0.2 V to 0.5 V
+std::string synthetic(double slow, double fast, double current, double capacitor)
+{
+    std::ostringstream text;
+    text << "corner = test\nvdd = 0.7\nvctrl_v = 0.2 0.5\nwindow_v = 0.2 0.5\n";
+    for (int band = 0; band < band_count; ++band)
+        text << "delay_band" << band << "_s = " << slow << " " << fast << "\n";
+    text << "pump_up_a = " << current << " " << current << "\n";
+    text << "pump_down_a = " << current << " " << current << "\n";
+    text << "capacitor_f = " << capacitor << "\n";
+    text << "pfd_reset_s = 5e-11\npfd_offset_s = 0\nrace_threshold_s = 0\nlock_window_s = 2.5e-11\n";
+    text << "hold_fast_v = 0.45\nhold_slow_v = 0.2\nhold_tau_s = 5e-9\nrefmon_trip_s = 4e-9\n";
+    text << "trim_rise_s =";
+    for (int code = 0; code < code_count; ++code)
+        text << " " << (20 + 0.5 * code) * ps;
+    text << "\ntrim_fall_s =";
+    for (int code = 0; code < code_count; ++code)
+        text << " " << (20 + 0.5 * code) * ps;
+    text << "\ncombiner_skew_s = 0\ndetector_slope_v_per_s = 1e9\ndetector_offset_v = 0\noffset_step_v = 0.002\n";
+    text << "detector_noise_v = 0\nselect_threshold_s = 0 0 0 0\nclock_to_output_s = 1.5e-10\n";
+    return text.str();
+}
+
+std::string without(const std::string& text, const std::string& key)
+{
+    std::istringstream lines(text);
+    std::string result;
+    for (std::string line; std::getline(lines, line);)
+        if (line.rfind(key + " ", 0) != 0)
+            result += line + "\n";
+    return result;
+}
+
+std::string replaced(const std::string& text, const std::string& key, const std::string& value)
+{
+    return without(text, key) + key + " = " + value + "\n";
+}
+
+// decay of a first-order loop: a leading step gives e(n+1) = (1 - K) e(n), K = |dD/dv| I / C
+void test_decay()
+{
+    Parameters p = parse_parameters(synthetic(1.15e-9, 0.85e-9, 50e-6, 0.5e-12), "decay");
+    BandwidthPoint point = measure_bandwidth(p, 1 * ns, 0, 3 * ps);
+    check_near("decay with K = 0.1", point.decay, 0.9, 0.003);
+    check_near("bandwidth with K = 0.1 (MHz)", point.bandwidth / 1e6, 16.77, 0.6);
+    check_near("no static error without offset or mismatch (ps)", point.static_error / ps, 0.0, 0.05);
+
+    Parameters doubled = parse_parameters(synthetic(1.15e-9, 0.85e-9, 100e-6, 0.5e-12), "decay doubled");
+    check_near("decay with K = 0.2", measure_bandwidth(doubled, 1 * ns, 0, 3 * ps).decay, 0.8, 0.003);
+
+    Parameters offset = parse_parameters(replaced(synthetic(1.15e-9, 0.85e-9, 50e-6, 0.5e-12), "pfd_offset_s", "2e-12"),
+                                         "offset");
+    check_near("up charge of 2 ps settles 2 ps early (ps)", measure_bandwidth(offset, 1 * ns, 0, 3 * ps).static_error / ps,
+               -2.0, 0.1);
+}
+
+
+void test_race()
+{
+    Parameters p = parse_parameters(synthetic(1.15e-9, 0.85e-9, 50e-6, 0.5e-12), "race");
+    DelayLine line(p);
+    LogicOutputs outputs = closed_loop(0);
+    outputs.pfd_en = false;
+    outputs.arm = true;
+    for (double offset : {-3 * ps, 3 * ps}) {
+        FixedLogic logic(outputs);
+        Scenario scenario;
+        scenario.reference.period_s = 1 * ns;
+        scenario.start_vctrl_v = line.vctrl_for(0, 1 * ns + offset);
+        Loop loop(p, scenario, logic);
+        loop.run_until(5 * ns);
+        check(loop.late() == (offset > 0.0), "race at D = T " + std::string(offset > 0.0 ? "+" : "-") + " 3 ps",
+              loop.late() ? "late" : "early");
+        check_near("race launch on the first reference rise (ns)", loop.race_launch_time() / ns, 0.0, 1e-6);
+    }
+}
+
+// without the search, a line started near 2T pairs each reference with the edge launched two periods before
+void test_harmonic()
+{
+    Parameters p = parse_parameters(synthetic(2.0e-9, 1.4e-9, 25e-6, 0.5e-12), "harmonic");
+    DelayLine line(p);
+    double period = 0.8 * ns;
+    LogicOutputs outputs = closed_loop(0);
+    outputs.pfd_en = false;
+    FixedLogic logic(outputs);
+    Scenario scenario;
+    scenario.reference.period_s = period;
+    scenario.start_vctrl_v = line.vctrl_for(0, 2 * period - 20 * ps);
+    Loop loop(p, scenario, logic);
+    loop.run_until(10 * period);
+    logic.outputs().pfd_en = true;
+    loop.drive(logic.outputs());
+    loop.run_until(3000 * ns);
+    check_near("harmonic start locks at 2T (ps)", loop.line_delay() / ps, 2 * period / ps, 1.0);
+    check_near("harmonic lock shows no phase error (ps)", loop.compares.back().error / ps, 0.0, 1.0);
+}
+
+void test_in_flight()
+{
+    Parameters p = parse_parameters(synthetic(3.0e-9, 2.0e-9, 50e-6, 0.5e-12), "flight");
+    LogicOutputs outputs = closed_loop(0);
+    outputs.pfd_en = false;
+    FixedLogic logic(outputs);
+    Scenario scenario;
+    scenario.reference.period_s = 1 * ns;
+    scenario.start_vctrl_v = 0.35;
+    scenario.force_start_s = 0.5 * ns;
+    scenario.force_length_s = 1.0;
+    scenario.force_level_v = 0.2;
+    Loop loop(p, scenario, logic);
+    loop.run_until(2.4 * ns);
+    check(loop.launch_times.size() == 3 && loop.feedback_times.empty(), "three edges in flight at once");
+    loop.run_until(6 * ns);
+    check(loop.feedback_times.size() >= 2, "edges leave the line");
+    if (loop.feedback_times.size() >= 2) {
+        check_near("edge launched before the change keeps its delay (ns)", loop.feedback_times[0] / ns, 2.5, 1e-6);
+        check_near("edge launched after the change takes the new delay (ns)", loop.feedback_times[1] / ns, 4.0, 1e-6);
+    }
+}
+
+void test_parameters()
+{
+    std::string good = synthetic(1.15e-9, 0.85e-9, 50e-6, 0.5e-12);
+    Parameters p = parse_parameters(good, "good");
+    check_near("capacitor read", p.capacitor_f, 0.5e-12, 1e-18);
+    check_throws("missing key", [&] { parse_parameters(without(good, "capacitor_f"), "missing"); });
+    check_throws("garbled value", [&] { parse_parameters(replaced(good, "capacitor_f", "0.5pF"), "garbled"); });
+    check_throws("short trim table", [&] { parse_parameters(replaced(good, "trim_rise_s", "1e-12 2e-12"), "short"); });
+    check_throws("falling vctrl table", [&] { parse_parameters(replaced(good, "vctrl_v", "0.5 0.2"), "falling"); });
+    check_throws("line without an equals sign", [&] { parse_parameters(good + "capacitor 1\n", "bare"); });
+    check_throws("missing key in a file", [&] { read_parameters(cases + "/missing_key.params"); });
+    check_throws("garbled value in a file", [&] { read_parameters(cases + "/garbled.params"); });
+    check_throws("missing file", [&] { read_parameters(cases + "/no_such.params"); });
+    for (const char* corner : {"tt", "ss", "ff"}) {
+        try {
+            Parameters set = read_parameters(cases + "/" + corner + ".params");
+            check(set.corner == corner, std::string("parameter set ") + corner, set.corner);
+        } catch (const Error& error) {
+            check(false, std::string("parameter set ") + corner, error.what());
+        }
+    }
+}
+
+void test_output_cycles()
+{
+    Parameters p = parse_parameters(synthetic(1.15e-9, 0.85e-9, 50e-6, 0.5e-12), "cycles");
+    LogicOutputs outputs = closed_loop(0);
+    std::array<double, 8> none{};
+    double period = 1 * ns;
+    OutputCycles cycles = output_cycles(p, outputs, period + 8 * ps, period, none);
+    for (int k = 0; k < 3; ++k)
+        check_near("cycle " + std::to_string(k) + " is T/4 + e/4 (ps)", cycles.cycle[k] / ps, 252.0, 1e-6);
+    check_near("wrap cycle is T/4 - 3e/4 (ps)", cycles.cycle[3] / ps, 244.0, 1e-6);
+    check_near("peak period error (ps)", cycles.peak_period_error(period) / ps, 6.0, 1e-6);
+
+    // a longer rise code at rise 1 lengthens cycle 0 and shortens cycle 1
+    outputs.codes = uniform_codes(16) + (std::uint64_t{2} << 15);
+    OutputCycles trimmed = output_cycles(p, outputs, period, period, none);
+    check_near("rise code of tap 4 lengthens cycle 0 (ps)", trimmed.cycle[0] / ps, 251.0, 1e-6);
+    check_near("rise code of tap 4 shortens cycle 1 (ps)", trimmed.cycle[1] / ps, 249.0, 1e-6);
+    check_near("high phase 0 (ps)", trimmed.high[0] / ps, 125.0, 1e-6);
+    check_near("high phase 1 (ps)", trimmed.high[1] / ps, 124.0, 1e-6);
+}
+
+void test_detector()
+{
+    Parameters p = parse_parameters(synthetic(1.15e-9, 0.85e-9, 50e-6, 0.5e-12), "detector");
+    std::array<double, 8> none{};
+    double period = 1 * ns;
+    LogicOutputs outputs = closed_loop(0);
+    CycleDetector detector(p, 1);
+    for (int select = 0; select < 4; ++select) {
+        outputs.select = select;
+        detector.charge(outputs);
+        bool decision = detector.decide(period + 8 * ps, period, none);
+        check(decision == (select != 3), "period decision of select " + std::to_string(select));
+    }
+
+    detector.slip();
+    outputs.select = 2;
+    detector.charge(outputs);
+    check(!detector.decide(period + 8 * ps, period, none), "after a slip select 2 measures the wrap cycle");
+    detector.align();
+    check(detector.decide(period + 8 * ps, period, none), "align restores select 2");
+
+    outputs.mode = zero_mode;
+    outputs.offset = 31;
+    detector.charge(outputs);
+    check(!detector.decide(period + 8 * ps, period, none), "zero mode below mid offset code");
+    outputs.offset = 33;
+    detector.charge(outputs);
+    check(detector.decide(period + 8 * ps, period, none), "zero mode above mid offset code");
+}
+
+void test_ref_monitor()
+{
+    Parameters p = parse_parameters(synthetic(1.15e-9, 0.85e-9, 50e-6, 0.5e-12), "refmon");
+    FixedLogic logic(closed_loop(0));
+    Scenario scenario;
+    scenario.reference.period_s = 1 * ns;
+    scenario.reference.stop_time_s = 10.5 * ns;
+    scenario.reference.stop_length_s = 50 * ns;
+    scenario.start_vctrl_v = 0.35;
+    Loop loop(p, scenario, logic);
+    loop.run_until(13.9 * ns);
+    check(!loop.lost(), "lost stays low before the trip time");
+    loop.run_until(14.1 * ns);
+    check(loop.lost(), "lost rises at the trip time");
+    loop.run_until(61.1 * ns);
+    check(!loop.lost(), "lost falls at the next reference rise");
+    check_near("reference returns on its grid (ns)", loop.reference_times.back() / ns, 61.0, 1e-6);
+}
+
+void test_lock_detector()
+{
+    auto run = [](const std::vector<double>& errors) {
+        LockDetector detector(25 * ps);
+        bool always = true;
+        for (std::size_t n = 0; n < errors.size(); ++n) {
+            double reference = (n + 1) * ns;
+            if (errors[n] < 0.0) {
+                detector.feedback(reference + errors[n]);
+                detector.reference(reference);
+            } else {
+                detector.reference(reference);
+                detector.feedback(reference + errors[n]);
+            }
+            if (n > 0)
+                always = always && detector.window();
+        }
+        return always;
+    };
+    check(run({10 * ps, 10 * ps, 10 * ps}), "window holds 10 ps late");
+    check(run({-10 * ps, -10 * ps, -10 * ps}), "window holds 10 ps early");
+    check(run({-3 * ps, 3 * ps, -3 * ps, 3 * ps, -3 * ps}), "window holds through alternating signs");
+    check(!run({30 * ps, 30 * ps}), "window clear 30 ps late");
+    check(!run({-30 * ps, -30 * ps}), "window clear 30 ps early");
+
+    LockDetector empty(25 * ps);
+    empty.reference(1 * ns);
+    empty.feedback(1 * ns + 5 * ps);
+    check(empty.window(), "window set by one close edge");
+    empty.reference(2 * ns);
+    empty.reference(3 * ns);
+    check(!empty.window(), "window clear when the line is empty");
+}
+
+void test_analysis()
+{
+    std::vector<Compare> geometric;
+    for (int n = 0; n < 40; ++n)
+        geometric.push_back(Compare{n * ns, 1 * ps + 4 * ps * std::pow(0.7, n)});
+    check_near("decay of a known series", decay_per_period(geometric, 0.0, 1 * ps), 0.7, 1e-9);
+
+    std::vector<Compare> settling = {{1 * ns, 9 * ps}, {2 * ns, -6 * ps}, {3 * ns, 4 * ps}, {4 * ns, -3 * ps}};
+    check_near("settle time after the last large error (ns)", settle_time(settling, 0.0, 5 * ps) / ns, 3.0, 1e-9);
+    std::vector<Compare> unsettled = {{1 * ns, 1 * ps}, {2 * ns, 6 * ps}};
+    check(settle_time(unsettled, 0.0, 5 * ps) < 0.0, "no settle time when the last error is large");
+
+    Extremes rising = extremes({10.0, 30.0});
+    Extremes falling = extremes({30.0, 10.0});
+    check(rising.min == 10.0 && rising.max == 30.0 && rising.max_index == 1, "extremes in rising order");
+    check(falling.min == 10.0 && falling.max == 30.0 && falling.max_index == 0, "extremes in falling order");
+    check_throws("no extremes of nothing", [] { extremes({}); });
+    check_throws("a growing step has no bandwidth", [] { bandwidth_hz(1.05, 1e9); });
+}
+
+}
+
+int main(int argc, char** argv)
+{
+    if (argc > 1)
+        cases = argv[1];
+
+    try {
+        test_parameters();
+        test_analysis();
+        test_output_cycles();
+        test_detector();
+        test_race();
+        test_lock_detector();
+        test_in_flight();
+        test_ref_monitor();
+        test_decay();
+        test_harmonic();
+    } catch (const std::exception& error) {
+        ++failed;
+        std::printf("FAIL unexpected error: %s\n", error.what());
+    }
+
+    std::printf("%d passed, %d failed\n", passed, failed);
+    return failed ? 1 : 0;
+}
