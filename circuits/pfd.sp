@@ -1,14 +1,18 @@
-.subckt pfd ref fb en up upb dn dnb vdd vss
+.subckt pfd ref fb clock en up upb dn dnb vdd vss
 
-* enable latch, open while ref is low
+* enable latch on the raw reference
+* en passes only while clock is low, as en does in the launch gate. ref lags clock by the sensed-copy
+* delay, and a latch clocked by ref could release the reset just before a ref edge whose fb had
+* already passed, pairing edges a period apart. The reset can then release while ref and fb are
+* high, which is safe because each flop arms only in a low phase of its own input.
 * clock complement
-Nenable_clock_bar_n enable_clock_bar ref vss vss nmos_rvt nfin=1
-* minimum, light load on ref
-Nenable_clock_bar_p enable_clock_bar ref vdd vdd pmos_rvt nfin=1
-* input stage, open while ref is low
+Nenable_clock_bar_n enable_clock_bar clock vss vss nmos_rvt nfin=1
+* minimum, light load on clock
+Nenable_clock_bar_p enable_clock_bar clock vdd vdd pmos_rvt nfin=1
+* input stage, open while clock is low
 Nenable_in_p enable_in_stack en vdd vdd pmos_rvt nfin=1
 * minimum clocked device
-Nenable_in_clock_p enable_bar ref enable_in_stack vdd pmos_rvt nfin=1
+Nenable_in_clock_p enable_bar clock enable_in_stack vdd pmos_rvt nfin=1
 * minimum clocked device
 Nenable_in_clock_n enable_bar enable_clock_bar enable_in_foot vss nmos_rvt nfin=1
 * minimum input device
@@ -17,40 +21,14 @@ Nenable_in_n enable_in_foot en vss vss nmos_rvt nfin=1
 Nenable_out_n enable_retimed enable_bar vss vss nmos_rvt nfin=1
 * drives the reset nand
 Nenable_out_p enable_retimed enable_bar vdd vdd pmos_rvt nfin=1
-* feedback, closed while ref is high
+* feedback, closed while clock is high
 Nenable_hold_p enable_hold_stack enable_retimed vdd vdd pmos_rvt nfin=1
 * minimum clocked device
 Nenable_hold_clock_p enable_bar enable_clock_bar enable_hold_stack vdd pmos_rvt nfin=1
 * minimum clocked device
-Nenable_hold_clock_n enable_bar ref enable_hold_foot vss nmos_rvt nfin=1
+Nenable_hold_clock_n enable_bar clock enable_hold_foot vss nmos_rvt nfin=1
 * minimum feedback device
 Nenable_hold_n enable_hold_foot enable_retimed vss vss nmos_rvt nfin=1
-
-* the same latch on fb, so both inputs carry the same load
-* as in the enable latch
-Ndummy_clock_bar_n dummy_clock_bar fb vss vss nmos_rvt nfin=1
-* as in the enable latch
-Ndummy_clock_bar_p dummy_clock_bar fb vdd vdd pmos_rvt nfin=1
-* as in the enable latch
-Ndummy_in_p dummy_in_stack vss vdd vdd pmos_rvt nfin=1
-* as in the enable latch
-Ndummy_in_clock_p dummy_bar fb dummy_in_stack vdd pmos_rvt nfin=1
-* as in the enable latch
-Ndummy_in_clock_n dummy_bar dummy_clock_bar dummy_in_foot vss nmos_rvt nfin=1
-* as in the enable latch
-Ndummy_in_n dummy_in_foot vss vss vss nmos_rvt nfin=1
-* as in the enable latch
-Ndummy_out_n fb_load dummy_bar vss vss nmos_rvt nfin=1
-* as in the enable latch
-Ndummy_out_p fb_load dummy_bar vdd vdd pmos_rvt nfin=1
-* as in the enable latch
-Ndummy_hold_p dummy_hold_stack fb_load vdd vdd pmos_rvt nfin=1
-* as in the enable latch
-Ndummy_hold_clock_p dummy_bar dummy_clock_bar dummy_hold_stack vdd pmos_rvt nfin=1
-* as in the enable latch
-Ndummy_hold_clock_n dummy_bar fb dummy_hold_foot vss nmos_rvt nfin=1
-* as in the enable latch
-Ndummy_hold_n dummy_hold_foot fb_load vss vss nmos_rvt nfin=1
 
 * reference flop
 * small precharge, input load on ref
@@ -158,7 +136,6 @@ Cupb upb vss {cwire}
 Cdn dn vss {cwire}
 Cdnb dnb vss {cwire}
 Cenable_retimed enable_retimed vss {cwire}
-Cfb_load fb_load vss {cwire}
 Cdn_early dn_early vss {cwire}
 Cref_stack ref_stack vss {cwire}
 Cref_armed ref_armed vss {cwire}
@@ -183,10 +160,4 @@ Cenable_bar enable_bar vss {cwire}
 Cenable_in_foot enable_in_foot vss {cwire}
 Cenable_hold_stack enable_hold_stack vss {cwire}
 Cenable_hold_foot enable_hold_foot vss {cwire}
-Cdummy_clock_bar dummy_clock_bar vss {cwire}
-Cdummy_in_stack dummy_in_stack vss {cwire}
-Cdummy_bar dummy_bar vss {cwire}
-Cdummy_in_foot dummy_in_foot vss {cwire}
-Cdummy_hold_stack dummy_hold_stack vss {cwire}
-Cdummy_hold_foot dummy_hold_foot vss {cwire}
 .ends

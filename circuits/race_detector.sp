@@ -1,4 +1,28 @@
-.subckt race_detector ref fb arm late vdd vss
+.subckt race_detector ref fb clock arm late vdd vss
+
+* arm latch on the raw reference
+* arm passes only while clock is low, as en does in the launch gate. ref lags clock by the
+* sensed-copy delay, and an arm that moved between the two rises would start the race one edge early.
+* one fin, clocks two transmission gates
+Nclock_in_p clock_b clock vdd vdd pmos_rvt nfin=1
+* one fin, clocks two transmission gates
+Nclock_in_n clock_b clock vss vss nmos_rvt nfin=1
+* minimum, open while clock is low
+Narm_pass_n arm_pass clock_b arm vss nmos_rvt nfin=1
+* minimum, open while clock is low
+Narm_pass_p arm_pass clock arm vdd pmos_rvt nfin=1
+* minimum, internal node
+Narm_forward_p arm_pass_b arm_pass vdd vdd pmos_rvt nfin=1
+* minimum, internal node
+Narm_forward_n arm_pass_b arm_pass vss vss nmos_rvt nfin=1
+* one fin, drives two latch inputs
+Narm_back_p arm_held arm_pass_b vdd vdd pmos_rvt nfin=1
+* one fin, drives two latch inputs
+Narm_back_n arm_held arm_pass_b vss vss nmos_rvt nfin=1
+* minimum, closes the loop while clock is high
+Narm_hold_n arm_pass clock arm_held vss nmos_rvt nfin=1
+* minimum, closes the loop while clock is high
+Narm_hold_p arm_pass clock_b arm_held vdd pmos_rvt nfin=1
 
 * input inverters
 * two fins, drives the ref request and clocks
@@ -27,15 +51,15 @@ Nfb_dummy_n fb_dummy fb_b vss vss nmos_rvt nfin=5
 * arm retiming
 * arm_retimed_b moves while ref is low, launch_seen on the launching edge,
 * and ref_armed_b on the low phase after it, so the next ref edge is the one raced.
-* arm goes straight into the last latch so that both enables clear in the same low phase.
+* arm_held goes straight into the last latch so that both enables clear in the same low phase.
 * one fin, clocked inverter latch
-Nretime_in_p retime_p arm vdd vdd pmos_rvt nfin=1
+Nretime_in_p retime_p arm_held vdd vdd pmos_rvt nfin=1
 * one fin, clocked inverter latch
 Nretime_clock_p arm_retimed_b ref_d retime_p vdd pmos_rvt nfin=1
 * one fin, clocked inverter latch
 Nretime_clock_n arm_retimed_b ref_b retime_n vss nmos_rvt nfin=1
 * one fin, clocked inverter latch
-Nretime_in_n retime_n arm vss vss nmos_rvt nfin=1
+Nretime_in_n retime_n arm_held vss vss nmos_rvt nfin=1
 * one fin, clocked inverter latch
 Nlaunch_in_p launch_p arm_retimed_b vdd vdd pmos_rvt nfin=1
 * one fin, clocked inverter latch
@@ -47,7 +71,7 @@ Nlaunch_in_n launch_n arm_retimed_b vss vss nmos_rvt nfin=1
 * one fin, clocked nand latch
 Narmed_launch_p armed_p launch_seen vdd vdd pmos_rvt nfin=1
 * one fin, clocked nand latch
-Narmed_arm_p armed_p arm vdd vdd pmos_rvt nfin=1
+Narmed_arm_p armed_p arm_held vdd vdd pmos_rvt nfin=1
 * one fin, clocked nand latch
 Narmed_clock_p ref_armed_b ref_d armed_p vdd pmos_rvt nfin=1
 * one fin, clocked nand latch
@@ -55,7 +79,7 @@ Narmed_clock_n ref_armed_b ref_b armed_n1 vss nmos_rvt nfin=1
 * one fin, clocked nand latch
 Narmed_launch_n armed_n1 launch_seen armed_n2 vss nmos_rvt nfin=1
 * one fin, clocked nand latch
-Narmed_arm_n armed_n2 arm vss vss nmos_rvt nfin=1
+Narmed_arm_n armed_n2 arm_held vss vss nmos_rvt nfin=1
 
 * fb request, set by fb and held by its own grant
 * two fins, enable on top of the stack
@@ -114,6 +138,10 @@ Nfb_wins_p fb_wins fb_wins_b vdd vdd pmos_rvt nfin=2
 Nfb_wins_n fb_wins fb_wins_b vss vss nmos_rvt nfin=2
 
 * wire loads
+Cclock_b clock_b vss {cwire}
+Carm_pass arm_pass vss {cwire}
+Carm_pass_b arm_pass_b vss {cwire}
+Carm_held arm_held vss {cwire}
 Cref_b ref_b vss {cwire}
 Cfb_b fb_b vss {cwire}
 Cref_d ref_d vss {cwire}

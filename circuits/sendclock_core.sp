@@ -14,7 +14,7 @@ Xlaunch ref en launch copy vdd vss ref_buffer
 Xline launch copy tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 fb refs vctrl icp band3 band2 band1 band0 vdd vss delay_line
 
 * phase detector and pump
-Xpfd refs fb pfd_en up upb dn dnb vdd vss pfd
+Xpfd refs fb ref pfd_en up upb dn dnb vdd vss pfd
 Xpump up upb dn dnb hold_slow hold_fast icp vctrl vdd vss charge_pump
 
 * trims
@@ -33,7 +33,7 @@ Xout combined clk_out clk_outb vdd vss output_buffer
 
 * logic clock, race, lock and reference monitors
 Xdivider ref rstb clk_logic count1 count0 vdd vss divider
-Xrace refs fb arm late vdd vss race_detector
+Xrace refs fb ref arm late vdd vss race_detector
 Xlock refs fb window vdd vss lock_detector
 Xmonitor ref lost vdd vss ref_monitor
 

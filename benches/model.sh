@@ -1,0 +1,345 @@
+#!/usr/bin/env bash
+set -euo pipefail
+root=$(pwd)
+here=$root/benches/model
+params="python3 $here/params.py"
+start=$(date +%s)
+cd "$SIGNOFF_DIR"
+vdd=$SIGNOFF_VDD
+half=$(python3 -c "print($vdd / 2)")
+
+printf 'set num_threads=1\nset ng_nomodcheck\nosdi %s\n' "$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi" > .spiceinit
+
+title() {
+    echo "$1 at $SIGNOFF_CORNER"
+    echo ".include $SIGNOFF_HEADER"
+    echo ".include $SIGNOFF_NETLIST"
+}
+
+# ASAP7 runs can abort with exit code 0, and a failed meas keeps its old value, so every deck
+# ends on an echo of done and any error or failed measure voids the bench
+run() {
+    ngspice -b "$1.sp" > "$1.log" 2> "$1.err" || true
+    if grep -q "too small" "$1.err"; then
+        # the kit cells can stall trap at ff and -40 C, so the deck runs once more at half the largest step
+        mv "$1.err" "$1.first.err"
+        awk '$1 == "tran" { $5 = ($5 + 0) / 2 "p" } { print }' "$1.sp" > "$1.retry" && mv "$1.retry" "$1.sp"
+        ngspice -b "$1.sp" > "$1.log" 2> "$1.err" || true
+    fi
+    check "$1"
+}
+
+check() {
+    local name=$1
+    if grep -qi "error\|too small\|aborted\|failed!" "$name.log" "$name.err" || ! grep -q "^done$" "$name.log"; then
+        echo "ngspice did not finish $name cleanly, see $SIGNOFF_DIR/$name.log and $name.err" >&2
+        exit 1
+    fi
+}
+
+# line delay: a probe of the slowest point sets the time slots of the sweep
+{
+    title "line probe, band 15 at vctrl 0"
+    cat "$here/chain.cir"
+    echo "Vband3 band_source3 0 0"
+    echo "Vband2 band_source2 0 0"
+    echo "Vband1 band_source1 0 0"
+    echo "Vband0 band_source0 0 0"
+    echo "Vctrl vctrl 0 0"
+    echo "Vsource source 0 pwl(0 {vdd} 1000p {vdd} 1020p 0)"
+    echo ".control"
+    echo "save v(driven) v(first) v(second)"
+    echo "tran 1p 4000p 0 5p uic"
+    echo "meas tran fall trig v(driven) val=$half td=900p rise=1 targ v(first) val=$half td=900p fall=1"
+    echo "meas tran rise trig v(first) val=$half td=900p fall=1 targ v(second) val=$half td=900p rise=1"
+    echo "echo probe \$&fall \$&rise"
+    echo "echo done"
+    echo ".endc"
+    echo ".end"
+} > probe.sp
+run probe
+
+sweep() {
+    $params schedule --probe probe.log --vdd "$vdd" --half "$half" --step "$1" \
+        --sources sweep_sources.cir --measures sweep_measures.txt
+    {
+        title "line delay against vctrl in every band"
+        cat "$here/chain.cir"
+        cat sweep_sources.cir
+        echo ".control"
+        echo "save v(driven) v(first) v(second)"
+        cat sweep_measures.txt
+        echo "echo done"
+        echo ".endc"
+        echo ".end"
+    } > sweep.sp
+}
+
+sweep 10p
+run sweep
+
+# pump currents against vctrl, and the capacitance on vctrl
+{
+    title "pump currents and vctrl capacitance"
+    cat "$here/pump.cir"
+    echo ".control"
+    echo "ac lin 1 1meg 1meg"
+    echo "let capacitance = -imag(i(vidle)) / (2 * pi * 1e6)"
+    echo "echo capacitance 0.35 \$&capacitance"
+    echo "dc vctrl 0 $vdd 0.005"
+    echo "wrdata pump_sweep.txt i(vup_meter) i(vdown_meter)"
+    echo "echo done"
+    echo ".endc"
+    echo ".end"
+} > pump.sp
+run pump
+
+# hold levels and time constant from steps between the two holds
+{
+    title "hold steps"
+    cat "$here/hold.cir"
+    echo ".control"
+    echo "tran 10p 180n 0 50p uic"
+    echo "wrdata hold_wave.txt v(vctrl)"
+    echo "echo done"
+    echo ".endc"
+    echo ".end"
+} > hold.sp
+run hold
+
+# pfd reset pulse and net charge at zero phase error, started from the operating point
+{
+    title "pfd reset pulse and lock offset"
+    cat "$here/pfd.cir"
+    echo ".control"
+    echo "tran 0.2p 1800p 0 1p"
+    echo "meas tran up_rise when v(up)=$half rise=1 td=950p"
+    echo "meas tran down_rise when v(dn)=$half rise=1 td=950p"
+    echo "meas tran up_fall when v(up)=$half fall=1 td=950p"
+    echo "meas tran down_fall when v(dn)=$half fall=1 td=950p"
+    echo "let reset_pulse = min(up_fall, down_fall) - max(up_rise, down_rise)"
+    echo "meas tran charge integ i(vmeter) from=950p to=1750p"
+    echo "echo pfd \$&reset_pulse \$&charge"
+    echo "echo done"
+    echo ".endc"
+    echo ".end"
+} > pfd.sp
+run pfd
+
+# trim delay of every code, rising output on a line loaded by a set input and falling output on
+# one loaded by a clear input, as in the combiner
+{
+    title "trim delay of every code"
+    cat "$here/trim.cir"
+    for code in $(seq 0 31); do
+        bits=""
+        for bit in 4 3 2 1 0; do
+            if (( code >> bit & 1 )); then bits="$bits high"; else bits="$bits low"; fi
+        done
+        for edge in rise fall; do
+            echo "R$edge$code source ${edge}_in$code {2k*rscale}"
+            echo "X$edge$code ${edge}_in$code ${edge}_out$code$bits vdd 0 trim_line"
+            echo "C${edge}_in$code ${edge}_in$code 0 {cwire}"
+            echo "C${edge}_out$code ${edge}_out$code 0 {cwire}"
+        done
+        echo "Xset$code rise_out$code vdd 0 set_input"
+        echo "Xclear$code fall_out$code vdd 0 clear_input"
+    done
+    echo ".control"
+    echo "tran 0.2p 1300p 0 2p uic"
+    for code in $(seq 0 31); do
+        echo "meas tran rise trig v(rise_in$code) val=$half td=700p rise=1 targ v(rise_out$code) val=$half td=700p rise=1"
+        echo "meas tran fall trig v(fall_in$code) val=$half td=1000p fall=1 targ v(fall_out$code) val=$half td=1000p fall=1"
+        echo "echo trim $code \$&rise \$&fall"
+    done
+    echo "echo done"
+    echo ".endc"
+    echo ".end"
+} > trim.sp
+run trim
+
+# race threshold: fb against the raced reference edge at 2.6 ns, finer near zero
+offsets=(-2 -0.5 0 0.5 2)
+{
+    title "race threshold"
+    echo "Vdd vdd 0 pwl(0 0 0.1n {vdd})"
+    echo "* raw reference, ref as the sensed copy 150 ps behind it, arm raised while ref is high"
+    echo "Vclock clock_src 0 pulse({vdd} 0 50p 20p 20p 380p 800p)"
+    echo "Vref ref_src 0 pulse({vdd} 0 200p 20p 20p 380p 800p)"
+    echo "Varm arm_src 0 pwl(0 {vdd} 1150p {vdd} 1170p 0)"
+    echo "Xarm_driver 0 vdd arm_src arm INVx1_ASAP7_75t_R"
+    echo "Carm arm 0 {cwire}"
+    for i in "${!offsets[@]}"; do
+        echo "Vfb$i fb${i}_src 0 pulse({vdd} 0 $(python3 -c "print(2600 + ${offsets[i]})")p 20p 20p 380p 800p)"
+        echo "Xclock$i 0 vdd clock_src clock$i INVx1_ASAP7_75t_R"
+        echo "Xref$i 0 vdd ref_src ref$i INVx1_ASAP7_75t_R"
+        echo "Xfb$i 0 vdd fb${i}_src fb$i INVx1_ASAP7_75t_R"
+        echo "Xdut$i ref$i fb$i clock$i arm late$i vdd 0 race_detector"
+        echo "Cclock$i clock$i 0 {cwire}"
+        echo "Xref${i}_load 0 vdd ref$i ref${i}_far INVx1_ASAP7_75t_R"
+        echo "Xfb${i}_load 0 vdd fb$i fb${i}_far INVx1_ASAP7_75t_R"
+        echo "Xsync$i 0 vdd ref$i late$i late${i}_qn DFFHQNx1_ASAP7_75t_R"
+        echo "Cref${i}_far ref${i}_far 0 {cwire}"
+        echo "Cfb${i}_far fb${i}_far 0 {cwire}"
+        echo "Clate${i}_qn late${i}_qn 0 {cwire}"
+    done
+    echo "* start from a supply ramp, since the dynamic latches have no operating point"
+    echo ".options method=trap klu abstol=1e-10"
+    echo ".control"
+    echo "tran 0.2p 3300p 0 2p uic"
+    for i in "${!offsets[@]}"; do
+        echo "meas tran level find v(late$i) at=3250p"
+        echo "echo race ${offsets[i]} \$&level"
+    done
+    echo "echo done"
+    echo ".endc"
+    echo ".end"
+} > race.sp
+run race
+
+# lock window from copies drifting 3 ps a cycle, early and late, sampled before each next edge
+{
+    title "lock window"
+    cat "$here/lockdet.cir"
+    echo ".control"
+    echo "tran 0.5p 10500p 0 5p uic"
+    for cycle in $(seq 0 11); do
+        at=$(( 1600 + 800 * cycle ))
+        echo "meas tran late find v(window_late) at=${at}p"
+        echo "meas tran early find v(window_early) at=${at}p"
+        echo "echo window $(( 8 + 3 * cycle )) \$&late \$&early"
+    done
+    echo "echo done"
+    echo ".endc"
+    echo ".end"
+} > lockdet.sp
+run lockdet
+
+# reference monitor trip after the fourth and last edge
+{
+    title "reference monitor trip"
+    cat "$here/refmon.cir"
+    echo ".control"
+    echo "tran 1p 11n 0 2p uic"
+    echo "meas tran last when v(ref)=$half rise=4"
+    echo "meas tran running find v(lost) at=3600p"
+    echo "meas tran trip when v(lost)=$half rise=1 td=3600p"
+    echo "echo refmon \$&last \$&running \$&trip"
+    echo "echo done"
+    echo ".endc"
+    echo ".end"
+} > refmon.sp
+run refmon
+
+# detector: integrated difference of a long and a short selected cycle at range 1
+{
+    title "integrator slope and offset"
+    cat "$here/integrator.cir"
+    echo ".control"
+    echo "tran 1p 3900p 0 5p"
+    for side in long short; do
+        echo "meas tran selected find v(selected_$side) at=3800p"
+        echo "meas tran mean find v(mean_$side) at=3800p"
+        echo "echo integrator_$side \$&selected \$&mean"
+    done
+    echo "echo done"
+    echo ".endc"
+    echo ".end"
+} > integrator.sp
+run integrator
+
+# comparator threshold by bisection on the input difference: code 32 after a short and after a
+# long decision, codes 24 and 40 after a short one
+trials="320 321 240 400"
+common=$($params common --integrator integrator.log)
+{
+    title "comparator thresholds"
+    echo ".param common = $common"
+    cat "$here/comparator.cir"
+    echo "* the held decision loads outm and outp unequally, so the threshold depends on the last decision"
+    for trial in $trials; do
+        code=${trial:0:2}
+        bits=""
+        for bit in 5 4 3 2 1 0; do
+            if (( code >> bit & 1 )); then bits="$bits high"; else bits="$bits low"; fi
+        done
+        if [ "${trial:2}" = 1 ]; then last="$vdd 0"; else last="0 $vdd"; fi
+        echo "Xstrobe$trial 0 vdd strobe_in strobe$trial INVx1_ASAP7_75t_R"
+        echo "Cstrobe$trial strobe$trial 0 {cwire}"
+        echo "Vdifference$trial source$trial common 0"
+        echo "Rinp$trial source$trial inp$trial {1meg*rscale}"
+        echo "Rinm$trial common inm$trial {1meg*rscale}"
+        echo "Cinp$trial inp$trial 0 {40f*cscale}"
+        echo "Cinm$trial inm$trial 0 {40f*cscale}"
+        echo "Xcode$trial strobe$trial inp$trial inm$trial$bits decision$trial vdd 0 strongarm"
+        echo ".ic v(xcode$trial.decision)=${last% *} v(xcode$trial.decisionb)=${last#* }"
+    done
+    echo ".control"
+    for trial in $trials; do
+        echo "set low$trial = -0.06"
+        echo "set high$trial = 0.06"
+    done
+    echo "repeat 12"
+    for trial in $trials; do
+        echo "let middle = (\$low$trial + \$high$trial) / 2"
+        echo "set middle$trial = \"\$&middle\""
+        echo "alter vdifference$trial dc = \$middle$trial"
+    done
+    echo "tran 0.5p 200p 0 1p"
+    for trial in $trials; do
+        echo "meas tran level find v(decision$trial) at=190p"
+        echo "if level > $half"
+        echo "set high$trial = \"\$middle$trial\""
+        echo "else"
+        echo "set low$trial = \"\$middle$trial\""
+        echo "end"
+    done
+    echo "destroy all"
+    echo "end"
+    for trial in $trials; do
+        echo "echo threshold ${trial:0:2} ${trial:2} \$low$trial \$high$trial"
+    done
+    echo "echo done"
+    echo ".endc"
+    echo ".end"
+} > comparator.sp
+run comparator
+
+# combiner and buffer, set path from rise 1 against clear path from fall 1
+{
+    title "combiner skew"
+    cat "$here/combiner.cir"
+    echo ".control"
+    echo "tran 0.2p 2250p 0 2p uic"
+    echo "meas tran set trig v(rise1) val=$half td=1950p rise=1 targ v(clock) val=$half td=1950p rise=1"
+    echo "meas tran clear trig v(fall1) val=$half td=2050p fall=1 targ v(clock) val=$half td=2050p fall=1"
+    echo "echo combiner \$&set \$&clear"
+    echo "echo done"
+    echo ".endc"
+    echo ".end"
+} > combiner.sp
+run combiner
+
+# a kit flop's clock to output, standing in for the logic's outputs
+{
+    title "flop clock to output"
+    cat "$here/flop.cir"
+    echo ".control"
+    echo "tran 0.2p 1100p 0 2p"
+    echo "meas tran fall trig v(clock) val=$half rise=1 targ v(output) val=$half fall=1"
+    echo "meas tran rise trig v(clock) val=$half rise=2 targ v(output) val=$half rise=1"
+    echo "echo flop \$&rise \$&fall"
+    echo "echo done"
+    echo ".endc"
+    echo ".end"
+} > flop.sp
+run flop
+
+# parameter file, then the model
+$params assemble --corner "$SIGNOFF_CORNER" --vdd "$vdd" --temperature "$SIGNOFF_TEMP" --cscale "$SIGNOFF_CSCALE" \
+    --directory . --out model.params
+model=$root/build/bin/model
+[ -x "$model" ] || { echo "no $model: run make build/bin/model first" >&2; exit 1; }
+"$model" model.params bandwidth
+"$model" model.params start
+echo "run_seconds = $(( $(date +%s) - start ))"

@@ -1,0 +1,492 @@
+import argparse
+import math
+import os
+import sys
+
+BOLTZMANN = 1.380649e-23
+BANDS = 16
+CODES = 32
+WINDOW = (0.25, 0.45)
+
+# control voltages of every table, denser inside the control window
+# the rails stay 25 mV inside the supply because a pump current falls to leakage there and can change sign
+OUTSIDE_LOW = (0.025, 0.125, 0.2)
+INSIDE = (0.25, 0.29, 0.33, 0.37, 0.41, 0.45)
+OUTSIDE_HIGH = (0.55,)
+
+# windows of one capacitor in a period decision, the integrated difference of the integrator
+# trials, and the drawn integrating capacitor
+WINDOWS = 4
+TRIAL_DIFFERENCE = 40e-12
+INTEGRATING_F = 40e-15
+
+# comparator trials: offset code and last decision
+TRIALS = ((32, 0), (32, 1), (24, 0), (40, 0))
+
+
+class Failure(Exception):
+    pass
+
+
+def control_points(vdd):
+    return list(OUTSIDE_LOW + INSIDE + OUTSIDE_HIGH) + [round(vdd - 0.025, 4)]
+
+
+def records(text, tag, count, source):
+    """Rows of a log that start with tag, as floats, each with exactly count numbers."""
+    rows = []
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0] != tag:
+            continue
+        if len(words) != count + 1:
+            raise Failure("%s: '%s' needs %d numbers: %s" % (source, tag, count, line.strip()))
+        try:
+            values = [float(word) for word in words[1:]]
+        except ValueError:
+            raise Failure("%s: '%s' has a value that is not a number: %s" % (source, tag, line.strip()))
+        if not all(math.isfinite(value) for value in values):
+            raise Failure("%s: '%s' has a value that is not finite: %s" % (source, tag, line.strip()))
+        rows.append(values)
+    if not rows:
+        raise Failure("%s: no '%s' rows" % (source, tag))
+    return rows
+
+
+def single(text, tag, count, source):
+    rows = records(text, tag, count, source)
+    if len(rows) != 1:
+        raise Failure("%s: %d '%s' rows, 1 expected" % (source, len(rows), tag))
+    return rows[0]
+
+
+def interpolate(x, y, at):
+    if not x[0] <= at <= x[-1]:
+        raise Failure("%g lies outside the swept range %g to %g" % (at, x[0], x[-1]))
+    for i in range(1, len(x)):
+        if at <= x[i]:
+            fraction = (at - x[i - 1]) / (x[i] - x[i - 1])
+            return y[i - 1] + fraction * (y[i] - y[i - 1])
+    return y[-1]
+
+
+# line sweep
+
+def schedule(probe_delay, vdd, half, step="10p"):
+    """Time slots, sources and measures of the line sweep.
+
+    Every source edge measures one point, alternately falling and rising, because the two stages of
+    the chain then swap their output edges and four times their sum is the line delay either way.
+    """
+    points = control_points(vdd)
+    time = 1000.0
+    level = "{vdd}"
+    bits = [0, 0, 0, 0]
+    vctrl = ["0 %g" % points[0]]
+    source = ["0 {vdd}"]
+    band_wave = {bit: ["0 {vdd}"] for bit in range(4)}
+    measures = []
+    slots = []
+    previous = points[0]
+    edge = 0
+    for band in range(BANDS):
+        new_bits = [band >> bit & 1 for bit in range(4)]
+        for bit in range(4):
+            if new_bits[bit] != bits[bit]:
+                old = "0" if bits[bit] else "{vdd}"
+                new = "0" if new_bits[bit] else "{vdd}"
+                band_wave[bit] += ["%gp %s" % (time, old), "%gp %s" % (time + 20, new)]
+        bits = new_bits
+        time += 300
+        order = points if band % 2 == 0 else points[::-1]
+        for point in order:
+            # the probe is the slowest stage, band 0 runs at about 0.4 of band 15, and the delay is flat
+            # up to about 0.15 V and falls to about 0.6 at the top of vctrl, so these guesses leave room
+            # and line_table checks every slot
+            flat = max(0.0, point - 0.15) / (vdd - 0.15)
+            stage = probe_delay * (0.5 + 0.5 * band / (BANDS - 1)) * (1 - 0.45 * flat)
+            slot = round(170 + 3.2 * stage * 1e12)
+            if point != previous:
+                vctrl += ["%gp %g" % (time, previous), "%gp %g" % (time + 20, point)]
+                previous = point
+            falling = edge % 2 == 0
+            new = "0" if falling else "{vdd}"
+            source += ["%gp %s" % (time + 150, level), "%gp %s" % (time + 170, new)]
+            level = new
+            start = time + 100
+            first, second = ("rise", "fall") if falling else ("fall", "rise")
+            measures.append("meas tran a trig v(driven) val=%s td=%gp %s=1 targ v(first) val=%s td=%gp %s=1"
+                            % (half, start, first, half, start, second))
+            measures.append("meas tran b trig v(first) val=%s td=%gp %s=1 targ v(second) val=%s td=%gp %s=1"
+                            % (half, start, second, half, start, first))
+            measures.append("meas tran end when v(second)=%s td=%gp %s=1" % (half, start, first))
+            measures.append("echo delay %d %g %g $&a $&b $&end" % (band, point, (time + slot) * 1e-12))
+            slots.append((band, point, time, slot))
+            time += slot
+            edge += 1
+    stop = time + 100
+    lines = ["Vctrl vctrl 0 pwl(" + " ".join(vctrl) + ")",
+             "Vsource source 0 pwl(" + " ".join(source) + ")"]
+    for bit in range(4):
+        lines.append("Vband%d band_source%d 0 pwl(%s)" % (bit, bit, " ".join(band_wave[bit])))
+    commands = ["tran 1p %gp 0 %s uic" % (stop, step)] + measures
+    return lines, commands, slots
+
+
+def line_table(text, vdd, source="sweep.log"):
+    points = control_points(vdd)
+    rows = records(text, "delay", 6, source)
+    table = {}
+    for band, point, slot_end, a, b, end in rows:
+        if band != int(band) or not 0 <= band < BANDS:
+            raise Failure("%s: band %g out of range" % (source, band))
+        band = int(band)
+        if a <= 0 or b <= 0:
+            raise Failure("%s: band %d at %g V has a stage delay that is not positive" % (source, band, point))
+        if end > slot_end:
+            raise Failure("%s: band %d at %g V ran past its time slot" % (source, band, point))
+        key = (band, round(point, 4))
+        if key in table:
+            raise Failure("%s: band %d at %g V measured twice" % (source, band, point))
+        table[key] = 4 * (a + b)
+    delays = []
+    for band in range(BANDS):
+        row = []
+        for point in points:
+            key = (band, round(point, 4))
+            if key not in table:
+                raise Failure("%s: no delay for band %d at %g V" % (source, band, point))
+            row.append(table[key])
+        delays.append(row)
+    return points, delays
+
+
+# pump
+
+def pump_table(text, points, source="pump_sweep.txt"):
+    """Up and down currents at the table points from the DC sweep written by wrdata."""
+    sweep, up, down = [], [], []
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise Failure("%s:%d: not a number: %s" % (source, number, line.strip()))
+        if len(values) != 4 or values[0] != values[2]:
+            raise Failure("%s:%d: expected vctrl, up meter, vctrl, down meter" % (source, number))
+        sweep.append(values[0])
+        up.append(values[1])
+        down.append(-values[3])
+    if len(sweep) < 2 or any(b <= a for a, b in zip(sweep, sweep[1:])):
+        raise Failure("%s: the sweep is empty or does not rise" % source)
+    up_table = [interpolate(sweep, up, point) for point in points]
+    down_table = [interpolate(sweep, down, point) for point in points]
+    for point, up_current, down_current in zip(points, up_table, down_table):
+        if up_current <= 0 or down_current <= 0:
+            raise Failure("%s: pump current not positive at %g V (up %g A, down %g A)"
+                          % (source, point, up_current, down_current))
+    return up_table, down_table
+
+
+def capacitance(text, source="pump.log"):
+    level, value = single(text, "capacitance", 2, source)
+    if level != 0.35 or value <= 0:
+        raise Failure("%s: no positive capacitance at 0.35 V" % source)
+    return value
+
+
+# hold
+
+def waveform(text, source):
+    time, value = [], []
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        try:
+            t, v = float(words[0]), float(words[1])
+        except (ValueError, IndexError):
+            raise Failure("%s:%d: expected time and value: %s" % (source, number, line.strip()))
+        if time and t <= time[-1]:
+            raise Failure("%s:%d: time does not rise" % (source, number))
+        time.append(t)
+        value.append(v)
+    if len(time) < 2:
+        raise Failure("%s: no waveform" % source)
+    return time, value
+
+
+def crossing(time, value, level, after):
+    for i in range(1, len(time)):
+        if time[i] <= after:
+            continue
+        low, high = value[i - 1], value[i]
+        if (low - level) * (high - level) <= 0 and low != high:
+            return time[i - 1] + (level - low) / (high - low) * (time[i] - time[i - 1])
+    raise Failure("the hold step never crosses %g V after %g s" % (level, after))
+
+
+def hold(text, steps=(60e-9, 120e-9, 180e-9), source="hold_wave.txt"):
+    """Hold levels and the slower time constant of the two steps (slow to fast, fast to slow)."""
+    time, value = waveform(text, source)
+
+    def settled(end):
+        final = interpolate(time, value, end - 0.5e-9)
+        if abs(final - interpolate(time, value, end - 5.5e-9)) > 1e-3:
+            raise Failure("%s: vctrl has not settled by %g s" % (source, end))
+        return final
+
+    slow, fast, slow_again = (settled(end) for end in steps)
+    if abs(slow - slow_again) > 2e-3:
+        raise Failure("%s: the slow hold level differs by direction (%g V, %g V)" % (source, slow, slow_again))
+    if fast <= slow:
+        raise Failure("%s: the fast hold level %g V is not above the slow one %g V" % (source, fast, slow))
+    rising = crossing(time, value, slow + (1 - math.exp(-1)) * (fast - slow), steps[0]) - steps[0]
+    falling = crossing(time, value, fast - (1 - math.exp(-1)) * (fast - slow_again), steps[1]) - steps[1]
+    return (slow + slow_again) / 2, fast, max(rising, falling)
+
+
+# timing blocks
+
+def race_threshold(text, half, source="race.log"):
+    """fb - ref at which late flips, midway between the last early and the first late offset (ps)."""
+    rows = sorted(records(text, "race", 2, source))
+    late = [level > half for _, level in rows]
+    flips = [i for i in range(1, len(late)) if late[i] != late[i - 1]]
+    if len(flips) != 1 or late[0] or not late[-1]:
+        raise Failure("%s: the decisions %s do not flip once from early to late" % (source, late))
+    i = flips[0]
+    return (rows[i - 1][0] + rows[i][0]) / 2 * 1e-12
+
+
+def lock_window(text, half, source="lockdet.log"):
+    """Half-width of the window, late and early, from copies drifting out of it (ps rows)."""
+    rows = sorted(records(text, "window", 3, source))
+    widths = []
+    for column, side in ((1, "late"), (2, "early")):
+        inside = [row[column] > half for row in rows]
+        # the first two compares after the supply ramp are not trusted
+        if not inside[2]:
+            raise Failure("%s: the %s copy is outside the window at %g ps" % (source, side, rows[2][0]))
+        outs = [i for i in range(3, len(rows)) if not inside[i]]
+        if not outs or any(inside[i] for i in range(outs[0], len(rows))):
+            raise Failure("%s: the %s copy does not leave the window once" % (source, side))
+        i = outs[0]
+        widths.append((rows[i - 1][0] + rows[i][0]) / 2)
+    return sum(widths) / 2 * 1e-12
+
+
+def refmon_trip(text, half, source="refmon.log"):
+    last, running, trip = single(text, "refmon", 3, source)
+    if running > half:
+        raise Failure("%s: lost was high while the reference ran" % source)
+    if trip <= last:
+        raise Failure("%s: lost rose before the last reference edge" % source)
+    return trip - last
+
+
+def trims(text, source="trim.log"):
+    rows = records(text, "trim", 3, source)
+    codes = sorted(int(row[0]) for row in rows)
+    if codes != list(range(CODES)):
+        raise Failure("%s: codes %s, 0 to 31 expected" % (source, codes))
+    rows.sort()
+    rise = [row[1] for row in rows]
+    fall = [row[2] for row in rows]
+    if min(rise + fall) <= 0:
+        raise Failure("%s: a trim delay is not positive" % source)
+    return rise, fall
+
+
+# detector
+
+def integrator(text, source="integrator.log"):
+    """Slope per second of integrated difference, offset, and the capacitor level at the strobe.
+
+    The long trial integrates 40 ps more onto the selected capacitor than onto the mean one, the short
+    trial 40 ps less, and the comparator sees mean - selected.
+    """
+    long_selected, long_mean = single(text, "integrator_long", 2, source)
+    short_selected, short_mean = single(text, "integrator_short", 2, source)
+    long, short = long_mean - long_selected, short_mean - short_selected
+    if long <= short:
+        raise Failure("%s: the longer selected window does not integrate more" % source)
+    level = (long_selected + long_mean + short_selected + short_mean) / 4
+    return (long - short) / (2 * TRIAL_DIFFERENCE), (long + short) / 2, level
+
+
+def comparator(text, source="comparator.log"):
+    """Input differences (inp - inm) at which the decision flips, keyed by code and last decision."""
+    thresholds = {}
+    for code, last, low, high in records(text, "threshold", 4, source):
+        if not -0.059 < low < high < 0.059 or high - low > 1e-4:
+            raise Failure("%s: code %d has no threshold inside the search (%g to %g V)" % (source, code, low, high))
+        thresholds[int(code), int(last)] = (low + high) / 2
+    if sorted(thresholds) != sorted(TRIALS):
+        raise Failure("%s: thresholds for %s, %s expected" % (source, sorted(thresholds), sorted(TRIALS)))
+    return thresholds
+
+
+def detector(slope, integrator_offset, thresholds, temperature, capacitance):
+    """Slope per second of one cycle's error, offset at mid-code and step per code, in the model's sign.
+
+    The model decides longer when slope * error + offset + step * (code - 32) > 0. The integrator gives
+    mean - selected = 4 * slope * error + its own offset, and the comparator decides longer when that
+    exceeds its threshold. The threshold is the mean over both last decisions, and the trim is far from
+    linear over its whole range, so the step is taken eight codes either side of mid-code.
+    """
+    offset = integrator_offset - (thresholds[32, 0] + thresholds[32, 1]) / 2
+    step = -(thresholds[40, 0] - thresholds[24, 0]) / 16
+    if step <= 0:
+        raise Failure("a larger offset code raises the comparator threshold, against the model's sign")
+    noise = math.sqrt(2 * BOLTZMANN * (temperature + 273.15) / capacitance)
+    return WINDOWS * slope, offset, step, noise
+
+
+def combiner(text, source="combiner.log"):
+    """Set path minus clear path, from the trimmed taps to the buffer output."""
+    set_path, clear_path = single(text, "combiner", 2, source)
+    if set_path <= 0 or clear_path <= 0:
+        raise Failure("%s: combiner delays must be positive" % source)
+    return set_path - clear_path
+
+
+def flop(text, source="flop.log"):
+    rise, fall = single(text, "flop", 2, source)
+    if rise <= 0 or fall <= 0:
+        raise Failure("%s: flop delays must be positive" % source)
+    return max(rise, fall)
+
+
+def pfd(text, up_current, source="pfd.log"):
+    reset, charge = single(text, "pfd", 2, source)
+    if reset <= 0:
+        raise Failure("%s: no overlap of up and down" % source)
+    return reset, charge / up_current
+
+
+# parameter file
+
+def numbers(values):
+    return " ".join("%.6g" % value for value in values)
+
+
+def assemble(directory, corner, vdd, temperature, cscale):
+    def read(name):
+        path = os.path.join(directory, name)
+        try:
+            with open(path) as handle:
+                return handle.read()
+        except OSError:
+            raise Failure("cannot read %s" % path)
+
+    half = vdd / 2
+    points, delays = line_table(read("sweep.log"), vdd)
+    up, down = pump_table(read("pump_sweep.txt"), points)
+    capacitor = capacitance(read("pump.log"))
+    hold_slow, hold_fast, hold_tau = hold(read("hold_wave.txt"))
+    pfd_reset, pfd_offset = pfd(read("pfd.log"), interpolate(points, up, 0.35))
+    rise, fall = trims(read("trim.log"))
+    race = race_threshold(read("race.log"), half)
+    window = lock_window(read("lockdet.log"), half)
+    trip = refmon_trip(read("refmon.log"), half)
+    slope, integrator_offset, _ = integrator(read("integrator.log"))
+    thresholds = comparator(read("comparator.log"))
+    slope, offset, step, noise = detector(slope, integrator_offset, thresholds, temperature, INTEGRATING_F * cscale)
+    skew = combiner(read("combiner.log"))
+    clock_to_output = flop(read("flop.log"))
+
+    lines = [
+        "# measured by benches/model.sh at %s (%g V, %g C) on the schematic" % (corner, vdd, temperature),
+        "corner = %s" % corner,
+        "vdd = %g" % vdd,
+        "vctrl_v = %s" % numbers(points),
+        "window_v = %s" % numbers(WINDOW),
+        "# line input to tap 8, four times two stages of a short chain",
+    ]
+    lines += ["delay_band%d_s = %s" % (band, numbers(delays[band])) for band in range(BANDS)]
+    lines += [
+        "pump_up_a = %s" % numbers(up),
+        "pump_down_a = %s" % numbers(down),
+        "# small-signal capacitance at 0.35 V with the pump idle and the line bias on vctrl",
+        "capacitor_f = %.6g" % capacitor,
+        "pfd_reset_s = %.6g" % pfd_reset,
+        "pfd_offset_s = %.6g" % pfd_offset,
+        "race_threshold_s = %.6g" % race,
+        "lock_window_s = %.6g" % window,
+        "hold_fast_v = %.6g" % hold_fast,
+        "hold_slow_v = %.6g" % hold_slow,
+        "hold_tau_s = %.6g" % hold_tau,
+        "refmon_trip_s = %.6g" % trip,
+        "trim_rise_s = %s" % numbers(rise),
+        "trim_fall_s = %s" % numbers(fall),
+        "# trimmed taps at mid-code to the buffer output",
+        "combiner_skew_s = %.6g" % skew,
+        "# integrator with kit-cell windows in place of the window flop, range 1 at 5 GHz",
+        "detector_slope_v_per_s = %.6g" % slope,
+        "# estimated: the comparator alone on capacitors, mean of both last decisions, disagrees by several mV",
+        "# with the decisions of the detector bench, so the integrator and comparator together are not settled",
+        "detector_offset_v = %.6g" % offset,
+        "offset_step_v = %.6g" % step,
+        "# estimated: kT/C of the two drawn integrating capacitors, comparator noise not included",
+        "detector_noise_v = %.6g" % noise,
+        "# estimated: not measured, the detector bench with four equal cycles for each select is not built",
+        "select_threshold_s = 0 0 0 0",
+        "# estimated: a kit flop into a fanout of four, not the logic's own paths",
+        "clock_to_output_s = %.6g" % clock_to_output,
+    ]
+    estimated = sum(1 for line in lines if line.startswith("# estimated"))
+    return "\n".join(lines) + "\n", estimated
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="params.py")
+    commands = parser.add_subparsers(dest="command", required=True)
+    plan = commands.add_parser("schedule")
+    plan.add_argument("--probe", required=True)
+    plan.add_argument("--vdd", type=float, required=True)
+    plan.add_argument("--half", required=True)
+    plan.add_argument("--sources", required=True)
+    plan.add_argument("--measures", required=True)
+    plan.add_argument("--step", default="10p")
+    level = commands.add_parser("common")
+    level.add_argument("--integrator", required=True)
+    table = commands.add_parser("assemble")
+    table.add_argument("--corner", required=True)
+    table.add_argument("--vdd", type=float, required=True)
+    table.add_argument("--temperature", type=float, required=True)
+    table.add_argument("--cscale", type=float, required=True)
+    table.add_argument("--directory", required=True)
+    table.add_argument("--out", required=True)
+    options = parser.parse_args(arguments)
+
+    try:
+        if options.command == "schedule":
+            with open(options.probe) as handle:
+                probe = single(handle.read(), "probe", 2, options.probe)
+            if min(probe) <= 0:
+                raise Failure("%s: probe delays must be positive" % options.probe)
+            lines, commands, _ = schedule(max(probe), options.vdd, options.half, options.step)
+            with open(options.sources, "w") as handle:
+                handle.write("\n".join(lines) + "\n")
+            with open(options.measures, "w") as handle:
+                handle.write("\n".join(commands) + "\n")
+        elif options.command == "common":
+            with open(options.integrator) as handle:
+                print("%.6g" % integrator(handle.read(), options.integrator)[2])
+        else:
+            text, estimated = assemble(options.directory, options.corner, options.vdd, options.temperature,
+                                       options.cscale)
+            with open(options.out, "w") as handle:
+                handle.write(text)
+            print("estimated_parameters = %d" % estimated)
+    except (Failure, OSError) as error:
+        print("params.py: %s" % error, file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

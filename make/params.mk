@@ -1,0 +1,3 @@
+.PHONY: params-test
+params-test:
+	python3 tests/test_params.py

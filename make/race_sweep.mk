@@ -1,0 +1,3 @@
+.PHONY: race-sweep-test
+race-sweep-test:
+	bash tests/test_race_sweep.sh

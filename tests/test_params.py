@@ -1,0 +1,282 @@
+import math
+import os
+import sys
+import tempfile
+import unittest
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches", "model"))
+import params  # noqa: E402
+
+VDD = 0.7
+
+
+def sweep_log(stage=lambda band, point: (100e-12 + band * 10e-12, 90e-12 + point * 10e-12), skip=None):
+    lines = ["Circuit: line delay against vctrl in every band at tt"]
+    time = 1e-9
+    for band in range(params.BANDS):
+        for point in params.control_points(VDD):
+            if (band, point) == skip:
+                continue
+            a, b = stage(band, point)
+            lines.append("delay %d %g %g %g %g %g" % (band, point, time + 2e-9, a, b, time + a + b))
+            time += 2e-9
+    lines.append("done")
+    return "\n".join(lines) + "\n"
+
+
+def exponential_hold(slow, fast, rising_tau, falling_tau):
+    lines = []
+    for step in range(1801):
+        t = step * 0.1e-9
+        if t <= 60e-9:
+            v = slow * (1 - math.exp(-t / 3e-9))
+        elif t <= 120e-9:
+            v = fast + (slow - fast) * math.exp(-(t - 60e-9) / rising_tau)
+        else:
+            v = slow + (fast - slow) * math.exp(-(t - 120e-9) / falling_tau)
+        lines.append("%.6e %.9e" % (t, v))
+    return "\n".join(lines) + "\n"
+
+
+class Records(unittest.TestCase):
+    def test_garbled_row_fails(self):
+        with self.assertRaises(params.Failure):
+            params.records("probe 1e-10 abc\n", "probe", 2, "probe.log")
+
+    def test_short_row_fails(self):
+        with self.assertRaises(params.Failure):
+            params.records("probe 1e-10\n", "probe", 2, "probe.log")
+
+    def test_missing_rows_fail(self):
+        with self.assertRaises(params.Failure):
+            params.records("Circuit: nothing\n", "probe", 2, "probe.log")
+
+    def test_two_rows_where_one_is_expected_fail(self):
+        with self.assertRaises(params.Failure):
+            params.single("flop 1 2\nflop 1 2\n", "flop", 2, "flop.log")
+
+
+class Line(unittest.TestCase):
+    def test_delay_is_four_times_both_stages(self):
+        points, delays = params.line_table(sweep_log(), VDD)
+        self.assertEqual(points, params.control_points(VDD))
+        self.assertEqual(points[-1], 0.675)
+        self.assertAlmostEqual(delays[0][0], 4 * (100e-12 + 90e-12 + 0.025 * 10e-12), delta=1e-18)
+        self.assertAlmostEqual(delays[15][-1], 4 * (250e-12 + 90e-12 + 0.675 * 10e-12), delta=1e-18)
+
+    def test_points_come_back_in_rising_vctrl_for_a_descending_sweep(self):
+        text = sweep_log()
+        lines = text.splitlines()
+        reordered = "\n".join([lines[0]] + list(reversed(lines[1:-1])) + [lines[-1]])
+        self.assertEqual(params.line_table(reordered, VDD), params.line_table(text, VDD))
+
+    def test_missing_point_fails(self):
+        with self.assertRaises(params.Failure):
+            params.line_table(sweep_log(skip=(7, 0.33)), VDD)
+
+    def test_edge_past_its_slot_fails(self):
+        text = sweep_log(stage=lambda band, point: (1.5e-9, 1.5e-9) if band == 3 else (1e-10, 1e-10))
+        with self.assertRaises(params.Failure):
+            params.line_table(text, VDD)
+
+    def test_schedule_alternates_edges_and_measures_every_point(self):
+        lines, commands, slots = params.schedule(250e-12, VDD, "0.35")
+        self.assertEqual(len(slots), params.BANDS * len(params.control_points(VDD)))
+        self.assertIn("v(driven) val=0.35 td=1400p rise=1 targ v(first) val=0.35 td=1400p fall=1", commands[1])
+        self.assertIn("v(driven) val=0.35", commands[5])
+        self.assertIn("fall=1 targ v(first)", commands[5])
+        self.assertTrue(commands[0].startswith("tran 1p ") and commands[0].endswith(" 0 10p uic"))
+        self.assertTrue(params.schedule(250e-12, VDD, "0.35", "5p")[1][0].endswith(" 0 5p uic"))
+        self.assertTrue(lines[0].startswith("Vctrl vctrl 0 pwl(0 0.025 "))
+        # band 1 runs back down from the top of the table, with slower slots than band 0
+        band1 = [slot for slot in slots if slot[0] == 1]
+        self.assertEqual(band1[0][1], 0.675)
+        self.assertGreater(band1[0][3], slots[10][3])
+        self.assertEqual(slots[10][1], 0.675)
+        self.assertGreater(slots[0][3], slots[10][3])
+        self.assertEqual(len([line for line in lines if line.startswith("Vband")]), 4)
+
+
+class Pump(unittest.TestCase):
+    def sweep(self, up_sign=1.0, down_sign=-1.0):
+        rows = []
+        for step in range(141):
+            v = step * 0.005
+            rows.append("%g %g %g %g" % (v, up_sign * (40e-6 + 1e-4 * v), v, down_sign * (30e-6 + 2e-4 * v)))
+        return "\n".join(rows) + "\n"
+
+    def test_currents_at_the_table_points(self):
+        points = params.control_points(VDD)
+        up, down = params.pump_table(self.sweep(), points)
+        self.assertAlmostEqual(up[5], 40e-6 + 1e-4 * 0.33, delta=1e-12)
+        self.assertAlmostEqual(down[5], 30e-6 + 2e-4 * 0.33, delta=1e-12)
+
+    def test_swapped_meter_sign_fails(self):
+        with self.assertRaises(params.Failure):
+            params.pump_table(self.sweep(up_sign=-1.0), params.control_points(VDD))
+        with self.assertRaises(params.Failure):
+            params.pump_table(self.sweep(down_sign=1.0), params.control_points(VDD))
+
+    def test_garbled_sweep_fails(self):
+        with self.assertRaises(params.Failure):
+            params.pump_table("0 1e-5 0\n", params.control_points(VDD))
+        with self.assertRaises(params.Failure):
+            params.pump_table("", params.control_points(VDD))
+
+    def test_capacitance_at_mid_window(self):
+        self.assertEqual(params.capacitance("capacitance 0.35 3.5e-13\n"), 3.5e-13)
+        with self.assertRaises(params.Failure):
+            params.capacitance("capacitance 0.25 3.4e-13\n")
+        with self.assertRaises(params.Failure):
+            params.capacitance("capacitance 0.35 3.5e-13 3.5e-13\n")
+
+
+class Hold(unittest.TestCase):
+    def test_levels_and_slower_time_constant(self):
+        slow, fast, tau = params.hold(exponential_hold(0.25, 0.45, 5e-9, 7e-9))
+        self.assertAlmostEqual(slow, 0.25, delta=1e-4)
+        self.assertAlmostEqual(fast, 0.45, delta=1e-4)
+        self.assertAlmostEqual(tau, 7e-9, delta=0.05e-9)
+
+    def test_slower_step_first(self):
+        _, _, tau = params.hold(exponential_hold(0.25, 0.45, 7e-9, 5e-9))
+        self.assertAlmostEqual(tau, 7e-9, delta=0.05e-9)
+
+    def test_unsettled_hold_fails(self):
+        with self.assertRaises(params.Failure):
+            params.hold(exponential_hold(0.25, 0.45, 20e-9, 5e-9))
+
+    def test_backwards_time_fails(self):
+        with self.assertRaises(params.Failure):
+            params.hold("0 0.1\n1e-9 0.2\n0.5e-9 0.3\n")
+
+
+class Timing(unittest.TestCase):
+    def test_race_flips_between_offsets(self):
+        text = "race -2 0\nrace -1 0.01\nrace 0 0.02\nrace 1 0.69\nrace 2 0.7\n"
+        self.assertAlmostEqual(params.race_threshold(text, 0.35), 0.5e-12, delta=1e-18)
+        text = "race 2 0.7\nrace 1 0.7\nrace 0 0.7\nrace -1 0.7\nrace -2 0\n"
+        self.assertAlmostEqual(params.race_threshold(text, 0.35), -1.5e-12, delta=1e-18)
+
+    def test_race_without_one_flip_fails(self):
+        with self.assertRaises(params.Failure):
+            params.race_threshold("race -2 0.7\nrace -1 0.7\nrace 0 0\nrace 1 0\nrace 2 0\n", 0.35)
+        with self.assertRaises(params.Failure):
+            params.race_threshold("race -2 0\nrace -1 0.7\nrace 0 0\nrace 1 0.7\nrace 2 0.7\n", 0.35)
+        with self.assertRaises(params.Failure):
+            params.race_threshold("race -2 0\nrace -1 0\nrace 0 0\nrace 1 0\nrace 2 0\n", 0.35)
+
+    def lockdet(self, late_edge, early_edge):
+        rows = []
+        for cycle in range(12):
+            offset = 8 + 3 * cycle
+            late = 0.7 if offset < late_edge else 0.0
+            early = 0.7 if offset < early_edge else 0.0
+            rows.append("window %d %g %g" % (offset, late, early))
+        return "\n".join(rows) + "\n"
+
+    def test_lock_window_is_the_mean_of_both_sides(self):
+        self.assertAlmostEqual(params.lock_window(self.lockdet(25, 22), 0.35), (24.5 + 21.5) / 2 * 1e-12, delta=1e-18)
+        self.assertAlmostEqual(params.lock_window(self.lockdet(22, 25), 0.35), (24.5 + 21.5) / 2 * 1e-12, delta=1e-18)
+
+    def test_narrow_lock_window(self):
+        self.assertAlmostEqual(params.lock_window(self.lockdet(16, 15), 0.35), 15.5e-12, delta=1e-18)
+
+    def test_lock_window_that_never_closes_fails(self):
+        with self.assertRaises(params.Failure):
+            params.lock_window(self.lockdet(99, 25), 0.35)
+        with self.assertRaises(params.Failure):
+            params.lock_window(self.lockdet(12, 25), 0.35)
+
+    def test_refmon_trip_from_the_last_edge(self):
+        self.assertAlmostEqual(params.refmon_trip("refmon 3.65e-9 0.001 7.6e-9\n", 0.35), 3.95e-9, delta=1e-15)
+        with self.assertRaises(params.Failure):
+            params.refmon_trip("refmon 3.65e-9 0.7 7.6e-9\n", 0.35)
+
+    def test_trims_in_code_order(self):
+        text = "".join("trim %d %g %g\n" % (code, 20e-12 + code * 0.5e-12, 21e-12 + code * 0.4e-12)
+                       for code in reversed(range(32)))
+        rise, fall = params.trims(text)
+        self.assertAlmostEqual(rise[31] - rise[0], 15.5e-12, delta=1e-18)
+        self.assertAlmostEqual(fall[1], 21.4e-12, delta=1e-18)
+        with self.assertRaises(params.Failure):
+            params.trims("".join("trim %d 2e-11 2e-11\n" % code for code in range(31)))
+
+    def test_pfd_offset_over_the_up_current(self):
+        reset, offset = params.pfd("pfd 4.8e-11 -3e-17\n", 60e-6)
+        self.assertEqual(reset, 4.8e-11)
+        self.assertAlmostEqual(offset, -0.5e-12, delta=1e-18)
+        with self.assertRaises(params.Failure):
+            params.pfd("pfd -1e-12 0\n", 60e-6)
+
+
+class Detector(unittest.TestCase):
+    def test_integrator_slope_offset_and_level(self):
+        # long: mean - selected = 40 ps * 2.5e8 V/s + 0.1 mV, short: -40 ps * 2.5e8 V/s + 0.1 mV
+        text = "integrator_long 0.48 0.4901\nintegrator_short 0.50 0.4901\n"
+        slope, offset, level = params.integrator(text)
+        self.assertAlmostEqual(slope, 2.5e8, delta=1)
+        self.assertAlmostEqual(offset, 0.0001, delta=1e-9)
+        self.assertAlmostEqual(level, (0.48 + 0.4901 + 0.50 + 0.4901) / 4, delta=1e-12)
+        exact = "integrator_long 0.48 0.49\nintegrator_short 0.50 0.49\n"
+        self.assertAlmostEqual(params.integrator(exact)[0], 0.02 / 80e-12, delta=1)
+
+    def test_swapped_integrator_trials_fail(self):
+        with self.assertRaises(params.Failure):
+            params.integrator("integrator_long 0.50 0.49\nintegrator_short 0.48 0.49\n")
+        with self.assertRaises(params.Failure):
+            params.integrator("integrator_long 0.50 0.49\n")
+
+    def test_slope_offset_and_step_in_the_model_sign(self):
+        thresholds = params.comparator("threshold 24 0 0.01 0.01001\nthreshold 32 0 -0.00201 -0.002\n"
+                                       "threshold 32 1 -0.00601 -0.006\nthreshold 40 0 -0.011 -0.01099\n")
+        slope, offset, step, noise = params.detector(2.5e8, 0.0001, thresholds, 25, 40e-15)
+        self.assertAlmostEqual(slope, 1e9, delta=1)
+        self.assertAlmostEqual(offset, 0.0001 + 0.004005, delta=1e-9)
+        self.assertAlmostEqual(step, 0.021 / 16, delta=1e-9)
+        self.assertAlmostEqual(noise, math.sqrt(2 * 1.380649e-23 * 298.15 / 40e-15), delta=1e-9)
+
+    def test_reversed_trim_fails(self):
+        thresholds = {(24, 0): -0.01, (32, 0): 0.0, (32, 1): 0.0, (40, 0): 0.01}
+        with self.assertRaises(params.Failure):
+            params.detector(2.5e8, 0.0, thresholds, 25, 40e-15)
+
+    def test_search_that_hits_its_end_fails(self):
+        with self.assertRaises(params.Failure):
+            params.comparator("threshold 24 0 0.0599 0.06\nthreshold 32 0 0 0.00001\n"
+                              "threshold 32 1 0 0.00001\nthreshold 40 0 -0.01 -0.00999\n")
+        with self.assertRaises(params.Failure):
+            params.comparator("threshold 24 0 0.01 0.01001\nthreshold 40 0 -0.01 -0.00999\n")
+
+    def test_combiner_skew_is_set_minus_clear(self):
+        self.assertAlmostEqual(params.combiner("combiner 3.1e-11 3.4e-11\n"), -0.3e-11, delta=1e-18)
+        self.assertAlmostEqual(params.combiner("combiner 3.4e-11 3.1e-11\n"), 0.3e-11, delta=1e-18)
+        with self.assertRaises(params.Failure):
+            params.combiner("combiner 3.4e-11\n")
+
+    def test_flop_takes_the_slower_edge(self):
+        self.assertEqual(params.flop("flop 3e-11 2e-11\n"), 3e-11)
+        self.assertEqual(params.flop("flop 2e-11 3e-11\n"), 3e-11)
+
+
+class Assembly(unittest.TestCase):
+    def test_missing_log_fails(self):
+        with tempfile.TemporaryDirectory() as directory:
+            with open(os.path.join(directory, "sweep.log"), "w") as handle:
+                handle.write(sweep_log())
+            with self.assertRaises(params.Failure):
+                params.assemble(directory, "tt", VDD, 25, 1.0)
+
+    def test_command_line_error_exits_non_zero(self):
+        with tempfile.TemporaryDirectory() as directory:
+            status = params.main(["assemble", "--corner", "tt", "--vdd", "0.7", "--temperature", "25", "--cscale", "1",
+                                  "--directory", directory, "--out", os.path.join(directory, "model.params")])
+            self.assertEqual(status, 1)
+            self.assertFalse(os.path.exists(os.path.join(directory, "model.params")))
+
+
+if __name__ == "__main__":
+    result = unittest.main(exit=False, verbosity=1).result
+    failed = len(result.failures) + len(result.errors)
+    print("%d passed, %d failed" % (result.testsRun - failed, failed))
+    sys.exit(1 if failed or not result.testsRun else 0)

@@ -67,3 +67,24 @@ The first loop deck ran at about 15 minutes of CPU per nanosecond with the spars
 
 - In check-1 the ss loop was still settling in its last 20 reference cycles (lock error 6.4 ps), because its bandwidth is about a third of ff's. The ss run now lasts 44 ns.
 - In check-1 the ff preset of 0.275 V gave a start error of 49.1 ps, just under the 50 ps the lock_start row asks for, because the preset came from the line bench's short chain, which reads about 5 mV off the whole line. The ff preset is now 0.265 V (59.7 ps).
+
+## Control logic
+
+- The first calibrator kept two whole snapshots of the codes for its settle test and came to 2873 cells, and its offset history started at 32 rather than at the result of zero calibration. Keeping one move record per code and round brought it to 1599 cells.
+- Verilator flagged the reset as used both asynchronously and synchronously, because the lost latch also took reset as a synchronous clear. The clear register now resets to 1 and is held high during reset, so the latch no longer sees reset.
+- Icarus rejects a conditional operator between enum values, and `before` is a SystemVerilog keyword. Both were rewritten.
+- A round first took 37 logic cycles, with three states to step, re-centre and check after the last decision. 48 rounds then took 8.25 µs at a 0.875 GHz reference, over the 8 µs of the calibration-time row. The steps, the re-centring and the settle test now act on the edge that reads the last decision, so a round takes 34 cycles and the worst case from locked to cal_done is 1660 cycles (7.59 µs).
+- Calibration seldom ends on settled codes. Stepping every closing rise code by the sign of its cycle's decision hands each long decision on to the next cycle, and in a replay of 400 noise-free cases with mismatch and offset the codes settled into limit cycles of period 4 (342 cases), 2, 3, 5 and 6. 360 cases ran to the 48-round end, with a peak period error of up to 2.5 trim steps. Counting only each code's own moves in the settle test, without the common moves of re-centring, changed nothing. Decision noise breaks the cycles (291 of 400 settle with 0.3 ps of noise). The round rule of the plan is kept, and the 48-round end is its fallback. A rule that steps alternate rise codes in alternate rounds settled 304 of 400 cases but left a larger period error.
+
+## Loop model
+
+- The model first let the pfd enable act at the reference rise. It then missed a feedback edge that arrived just before that rise, paired each reference edge with its own launch and pumped vctrl to a rail. The enable latch is transparent while the reference is low, so the enables now act at the reference fall, or at once while the reference is low.
+- Pairing each feedback edge with the pending reference rise placed early edges a period late in the lock detector model, and the window never set. Clearing the window when a period passed without an edge then dropped lock whenever the error crossed zero during drift. The lock detector model now pairs by sign-aware nearest edge and clears only after a period plus the window without one.
+- A phase step of the reference gives no decay in a DLL, because the launch moves with the reference. The bandwidth step is made in the line delay.
+- ref_monitor missed its trip at ss and ff through rounding in `t − last < trip`, so locked never fell. The test is now `t < last + trip`.
+- Register writes in the first clk_logic cycles were lost in the reset synchronizer. The logic bench writes after four clocks.
+- Verilator 5.046 with public signals hangs in its scope teardown when one model is destroyed while another exists. The logic bench keeps one model alive at a time.
+
+## Launch and race retiming
+
+- The launch and race sweep (benches/race_sweep.sh) reported late even at T = 1.1 D at tt, ss, ff and three of the four crossings, with the flip about 95 ps from D = T. race_detector's arm latch was transparent while its ref input was low, and that input is refs, the sensed gate copy, which lags the raw reference by 144 to 156 ps. An arm that the logic changed 65 to 150 ps after the reference rise passed in the same cycle, so the detector took the edge before the launch as the launching edge. The pfd's enable latch had the same hazard, which pairs a reference edge with the edge launched in its own period and drives vctrl to a rail. Both latches are now clocked by the raw reference, as the launch gate's is.
