@@ -2,8 +2,8 @@
 Vdd vdd 0 pwl(0 0 100p {vdd})
 
 * reference behind 100 ohm, one rising edge
-* the edge waits 1 ns because at ss the starved taps take most of that to settle after the supply ramp.
-Vref ref_source 0 pulse(0 {vdd} 1n 20p 20p 4n 8n)
+* tedge comes from the bench's probe of the corner, so the starved taps have settled after the supply ramp.
+Vref ref_source 0 pulse(0 {vdd} {tedge} 20p 20p 20n 40n)
 Rref ref_source ref 100
 
 * band bits and vctrl, altered between the two points

@@ -9,11 +9,11 @@ done
 cd "$SIGNOFF_DIR"
 start=$(date +%s)
 
-# preset of the locked state at this corner
+# preset band and a vctrl about 60 ps slow of lock at 1.25 GHz (lock near 0.41, 0.42 and 0.42 V)
 case "$SIGNOFF_CORNER" in
-    tt) band=3; vctrl=0.30; stop=38n ;;
-    ss) band=1; vctrl=0.35; stop=44n ;;
-    ff) band=7; vctrl=0.265; stop=32n ;;
+    tt) band=4; vctrl=0.354; stop=38n ;;
+    ss) band=2; vctrl=0.345; stop=44n ;;
+    ff) band=8; vctrl=0.365; stop=32n ;;
     *) echo "no preset for corner $SIGNOFF_CORNER" >&2; exit 1 ;;
 esac
 stop=${LOOP_STOP:-$stop}

@@ -3,8 +3,11 @@ charge pump currents against vctrl and icp
 Vdd vdd 0 {vdd}
 
 * static controls
-Xhigh 0 vdd high TIEHIx1_ASAP7_75t_R
-Xlow 0 vdd low TIELOx1_ASAP7_75t_R
+* kit inverters in place of tie cells, whose floating inner gate stalls the first time point next to the hold reference
+Vhigh_source high_source 0 0
+Vlow_source low_source 0 {vdd}
+Xhigh 0 vdd high_source high INVx1_ASAP7_75t_R
+Xlow 0 vdd low_source low INVx1_ASAP7_75t_R
 
 * pumps at 20 uA
 Iicp_up_slow_20 icp_up_slow_20 0 20u
@@ -54,13 +57,44 @@ Xhold_slow low high low high high low icp_hold_slow vctrl_hold_slow vdd 0 charge
 Iicp_hold_fast icp_hold_fast 0 60u
 Xhold_fast low high low high low high icp_hold_fast vctrl_hold_fast vdd 0 charge_pump
 
+* hold levels at both ends of the supply range
+Vdd_low vdd_low 0 0.665
+Xhigh_low 0 vdd_low 0 high_low INVx1_ASAP7_75t_R
+Xlow_low 0 vdd_low vdd_low low_low INVx1_ASAP7_75t_R
+Iicp_fast_low icp_fast_low 0 60u
+Xfast_low low_low high_low low_low high_low low_low high_low icp_fast_low vctrl_fast_low vdd_low 0 charge_pump
+Iicp_slow_low icp_slow_low 0 60u
+Xslow_low low_low high_low low_low high_low high_low low_low icp_slow_low vctrl_slow_low vdd_low 0 charge_pump
+Vdd_high vdd_high 0 0.735
+Xhigh_high 0 vdd_high 0 high_high INVx1_ASAP7_75t_R
+Xlow_high 0 vdd_high vdd_high low_high INVx1_ASAP7_75t_R
+Iicp_fast_high icp_fast_high 0 60u
+Xfast_high low_high high_high low_high high_high low_high high_high icp_fast_high vctrl_fast_high vdd_high 0 charge_pump
+Iicp_slow_high icp_slow_high 0 60u
+Xslow_high low_high high_high low_high high_high high_high low_high icp_slow_high vctrl_slow_high vdd_high 0 charge_pump
+
+* hold change, slow level to fast at 4 ns and back at 19 ns
+Vhold_fast_source hold_fast_source 0 pwl(0 {vdd} 4n {vdd} 4.02n 0 19n 0 19.02n {vdd})
+Xhold_fast_inverter 0 vdd hold_fast_source hold_fast_step INVx1_ASAP7_75t_R
+Xhold_slow_inverter 0 vdd hold_fast_step hold_slow_step INVx1_ASAP7_75t_R
+Iicp_step icp_step 0 60u
+Xstep low high low high hold_slow_step hold_fast_step icp_step vctrl_step vdd 0 charge_pump
+
 Chigh high 0 {cwire}
 Clow low 0 {cwire}
+Chigh_low high_low 0 {cwire}
+Clow_low low_low 0 {cwire}
+Chigh_high high_high 0 {cwire}
+Clow_high low_high 0 {cwire}
+Chold_fast_step hold_fast_step 0 {cwire}
+Chold_slow_step hold_slow_step 0 {cwire}
 
-.option method=trap klu abstol=1e-10
-.tran 1p 3n 0 1p
+* a 10 ps step keeps the 34 ns run for the hold steps short, and every current is averaged at dc
+* the hold reference also rests at zero current, and the 10 Gohm shunt on every node lets its operating point converge
+.option method=trap klu abstol=1e-10 rshunt=1e10
+.tran 1p 34n 0 10p
 
-* currents settled, averaged over the last nanosecond
+* currents settled, averaged from 2 to 3 ns
 .meas tran up_slow_20 avg i(Vctrl_up_slow_20) from=2n to=3n
 .meas tran dn_slow_20 avg i(Vctrl_dn_slow_20) from=2n to=3n
 .meas tran up_fast_20 avg i(Vctrl_up_fast_20) from=2n to=3n
@@ -108,5 +142,21 @@ Clow low 0 {cwire}
 
 .meas tran hold_slow_v avg v(vctrl_hold_slow) from=2n to=3n
 .meas tran hold_fast_v avg v(vctrl_hold_fast) from=2n to=3n
+
+* hold levels against the supply
+.meas tran hold_fast_665_v avg v(vctrl_fast_low) from=2n to=3n
+.meas tran hold_fast_735_v avg v(vctrl_fast_high) from=2n to=3n
+.meas tran hold_slow_665_v avg v(vctrl_slow_low) from=2n to=3n
+.meas tran hold_slow_735_v avg v(vctrl_slow_high) from=2n to=3n
+.meas tran hold_fast_supply_mv param='1000*(hold_fast_735_v-hold_fast_665_v)'
+.meas tran hold_slow_supply_mv param='1000*(hold_slow_735_v-hold_slow_665_v)'
+
+* hold settling, time constant from two samples 2 and 8 ns after each step
+.meas tran step_fast_early find v(vctrl_step) at=6n
+.meas tran step_fast_late find v(vctrl_step) at=12n
+.meas tran step_slow_early find v(vctrl_step) at=21n
+.meas tran step_slow_late find v(vctrl_step) at=27n
+.meas tran hold_fast_tau_ns param='6/ln((hold_fast_v-step_fast_early)/(hold_fast_v-step_fast_late))'
+.meas tran hold_slow_tau_ns param='6/ln((hold_slow_v-step_slow_early)/(hold_slow_v-step_slow_late))'
 
 .end

@@ -13,42 +13,46 @@ Ctop top vss {cwire}
 Cbottom bottom vss {cwire}
 
 * fixed load
-Cfixed out vss {2.8f*cscale}
+* 1.9 fF keeps band 0 at 777 ps or less at the fast end in the slow and cold crossing
+Cfixed out vss {1.9f*cscale}
 Cout out vss {cwire}
 
 * band loads
 * a full transmission gate charges its capacitor to both rails, so the rise and fall delays stay equal in every band.
 * the bleed resistor only defines the capacitor node at dc while its switch is open.
+* switch fins follow the binary weights. Each capacitor sits 0.1 fF under its weight to make up for the fixed
+* parasitic of its switch pair, which keeps the band steps even. Bit 0 sits lower still, because the lowest
+* steps are the largest in relative terms and set the least overlap.
 
-* 1 fin, scaled with the capacitor
+* 1 fin, binary weight
 Nswitch_n0 out band0 load0 vss nmos_slvt nfin=1
-* 1 fin, scaled with the capacitor
+* 1 fin, binary weight
 Nswitch_p0 out bandb0 load0 vdd pmos_slvt nfin=1
-Cload0 load0 vss {0.39f*cscale}
+Cload0 load0 vss {0.31f*cscale}
 Rbleed0 load0 vss {10meg*rscale}
 Cnode0 load0 vss {cwire}
 
-* 1 fin, scaled with the capacitor
-Nswitch_n1 out band1 load1 vss nmos_slvt nfin=1
-* 1 fin, scaled with the capacitor
-Nswitch_p1 out bandb1 load1 vdd pmos_slvt nfin=1
-Cload1 load1 vss {0.78f*cscale}
+* 2 fins, binary weight
+Nswitch_n1 out band1 load1 vss nmos_slvt nfin=2
+* 2 fins, binary weight
+Nswitch_p1 out bandb1 load1 vdd pmos_slvt nfin=2
+Cload1 load1 vss {0.84f*cscale}
 Rbleed1 load1 vss {10meg*rscale}
 Cnode1 load1 vss {cwire}
 
-* 2 fins, scaled with the capacitor
-Nswitch_n2 out band2 load2 vss nmos_slvt nfin=2
-* 2 fins, scaled with the capacitor
-Nswitch_p2 out bandb2 load2 vdd pmos_slvt nfin=2
-Cload2 load2 vss {1.56f*cscale}
+* 4 fins, binary weight
+Nswitch_n2 out band2 load2 vss nmos_slvt nfin=4
+* 4 fins, binary weight
+Nswitch_p2 out bandb2 load2 vdd pmos_slvt nfin=4
+Cload2 load2 vss {1.78f*cscale}
 Rbleed2 load2 vss {10meg*rscale}
 Cnode2 load2 vss {cwire}
 
-* 4 fins, scaled with the capacitor
-Nswitch_n3 out band3 load3 vss nmos_slvt nfin=4
-* 4 fins, scaled with the capacitor
-Nswitch_p3 out bandb3 load3 vdd pmos_slvt nfin=4
-Cload3 load3 vss {3.12f*cscale}
+* 8 fins, binary weight
+Nswitch_n3 out band3 load3 vss nmos_slvt nfin=8
+* 8 fins, binary weight
+Nswitch_p3 out bandb3 load3 vdd pmos_slvt nfin=8
+Cload3 load3 vss {3.66f*cscale}
 Rbleed3 load3 vss {10meg*rscale}
 Cnode3 load3 vss {cwire}
 .ends

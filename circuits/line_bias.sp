@@ -7,8 +7,10 @@ Rdegen source vss {20k*rscale}
 Csource source vss {cwire}
 
 * current floor
-* the floor resistor adds a current that vctrl does not move, so each band spans about 1.3:1 over the window and the pump is never starved at the slow end.
-Rfloor vbp vss {25k*rscale}
+* the floor resistor adds a current that vctrl does not move, so the pump is never starved at the slow end.
+* 29 kohm sets each band's span over the window between 1.22:1 (ss, hot, low passives) and 1.37:1 (ss, cold,
+* high passives), the least span that the band steps need and the most that the bandwidth allows.
+Rfloor vbp vss {29k*rscale}
 
 * pmos diode and mirror
 * 8 fins, low vsg keeps input saturated

@@ -101,25 +101,28 @@ Nboth_na both_b up both_stack vss nmos_lvt nfin=2
 Nboth_nb both_stack dn vss vss nmos_lvt nfin=2
 
 * reset delay
-* the starving gate sits at a third of the supply, below the point where the current stops
-* falling with temperature; the starved stage then runs faster at ss than at ff and offsets the
-* spread of the fixed gates, so keep the divider ratio if the width is retuned
-Rstarve_top vdd starve {130k*rscale}
-Rstarve_bottom starve vss {65k*rscale}
-* steadies the bias against gate kick
-Cstarve starve vss {20f*cscale}
+* the slow fall runs on a mirrored resistor current, which holds against process where the gates
+* around it do not. The kick capacitor takes part of the swing as the fall starts, and takes more
+* when the passives run high and the current low, so the width holds across the passives too.
+Rbias vdd bias {55k*rscale}
+* mirror diode, about 7 uA at tt
+Nbias bias bias vss vss nmos_lvt nfin=2
 * fast release edge
 Ndelay1_n delay1 both_b vss vss nmos_lvt nfin=2
-* input device of the starved rise
-Ndelay1_p delay1 both_b delay1_stack vdd pmos_lvt nfin=2
-* strongly on, the pmos only steadies the rise
-Ndelay1_starve delay1_stack starve vdd vdd pmos_lvt nfin=20
+* drives the starved stage and the kick inverter
+Ndelay1_p delay1 both_b vdd vdd pmos_lvt nfin=2
 * input device of the starved fall
 Ndelay2_n delay2 delay1 delay2_stack vss nmos_lvt nfin=2
-* starved near threshold, sets the pulse width
-Ndelay2_starve delay2_stack starve vss vss nmos_lvt nfin=20
+* one to one with the diode, sets the pulse width
+Ndelay2_starve delay2_stack bias vss vss nmos_lvt nfin=2
 * fast release edge
 Ndelay2_p delay2 delay1 vdd vdd pmos_lvt nfin=2
+* minimum, only drives the kick capacitor
+Nkick_n kick delay1 vss vss nmos_lvt nfin=1
+* minimum, only drives the kick capacitor
+Nkick_p kick delay1 vdd vdd pmos_lvt nfin=1
+* sized with the resistor for equal widths at passives 0.8 and 1.2
+Cdelay2_kick kick delay2 {0.35f*cscale}
 
 * reset gate, held high while disabled
 * short reset path, twelve fins of load
@@ -149,9 +152,9 @@ Cboth_b both_b vss {cwire}
 Cboth_stack both_stack vss {cwire}
 Cdelay1 delay1 vss {cwire}
 Cdelay2 delay2 vss {cwire}
-Cdelay1_stack delay1_stack vss {cwire}
 Cdelay2_stack delay2_stack vss {cwire}
-Cstarve_wire starve vss {cwire}
+Cbias bias vss {cwire}
+Ckick kick vss {cwire}
 Creset reset vss {cwire}
 Creset_stack reset_stack vss {cwire}
 Cenable_clock_bar enable_clock_bar vss {cwire}

@@ -16,7 +16,11 @@ The range is set instead by switched FinFET load bands under a four-bit band cod
 
 In the reference, harmonic locking is avoided through the detection range of the phase detector, which is ±T less the reset-path delay. At 8 GHz the period is 125 ps against a reset delay of about 100 ps, and the divide-by-four ahead of the detector widens the range to ±400 ps (Section II, Fig. 4).
 
-In sendclock the pfd compares the reference with tap 8 at the reference rate, where the phase gives the line delay only modulo one period. The logic therefore chooses the band before the loop closes. With vctrl held at the middle of the control window, the launch gate is closed for four reference periods to empty the line and then reopened. race_detector, an arbiter, reports whether the first launched edge leaves tap 8 before the next reference edge. This gives the sign of T − D for any delay, and a binary search over the sixteen bands takes four tests. The bands are spaced so that the chosen band holds T with room for drift of temperature and supply in both directions (SR-01). When no band reaches the reference period, the logic stops with no_band set. The enables of the launch gate, the arbiter and the pfd are retimed by latches that change only while ref is low, to keep the delay of the logic out of the race decision (DR-01).
+In sendclock the pfd compares the reference with tap 8 at the reference rate, where the phase gives the line delay only modulo one period. The logic therefore chooses the band before the loop closes. vctrl is held at a test level, the launch gate is closed for a logic cycle to empty the line and then reopened, and race_detector, an arbiter, reports whether the first launched edge leaves tap 8 before the next reference edge. This gives the sign of T − D for any delay, and a binary search over the sixteen bands takes four tests.
+
+A search at the middle of the window, as first planned, loses the slow part of every band (LR-01). The test level instead sits 3.5 to 4% in delay from the fast end of the window, and the search keeps the slowest band that is still early there. T then lies at least that far from the band's fast end, and, because the next band is late at the same level and adjacent bands overlap by 6.1% or more, well inside the band's slow end too. The chosen band holds a 3% drift of temperature and supply in both directions after lock. This needs the slowest band to reach 1177 ps and the fastest 777 ps at every corner and crossing, which the band loads of delay_stage give (runs/crossings-line.md). The test level comes from a threshold-referenced current (the difference between the rvt and slvt thresholds across a resistor) mirrored into a resistor, so it moves by only 4 to 8 mV over the supply range, where a divider of vdd moved 45 mV. When band 0 is late at the test level, the logic stops with no_band set. A band that does not lock within 256 logic cycles is followed once by the next slower band, and then no_band is set (DR-09).
+
+The enables of the launch gate, the arbiter and the pfd are retimed by latches that change only while the raw reference is low, so all three take effect from the same reference edge and the delay of the logic stays out of the race decision (DR-01). The arbiter and the pfd first clocked their latches with the sensed copy of the reference, which lags by about 150 ps, so an enable that arrived in that interval acted one edge early. The pfd is enabled only after the search, with the line carrying edges, and it then pairs each reference edge with the edge launched one period before.
 
 ## Cycle calibration
 
@@ -24,7 +28,7 @@ The reference corrects each edge with a first-order loop in which one phase dete
 
 sendclock has one cycle-width detector, shared in time between the four cycles. It is a gated charge-pump integrator followed by a StrongARM comparator. A period decision integrates the window of cycle k once in each of four periods onto one capacitor, and one window of each cycle onto the other, through the same current source and switch. Cycle k is thus compared with the four-cycle mean, with the offset and pedestal of the path common to both sides. A duty decision compares high phase k with low phase k in the same way. Zero calibration first removes the comparator offset with a six-bit trim, and a two-bit range setting keeps the integrator out of saturation at both end rates from ss to ff (SR-04).
 
-The corrections are digital. Each trim line has two inverters with binary switched loads, and its code is latched while the line is idle so that an update cannot cut an edge. A sequencer in the logic, clocked by the reference divided by four, takes four period decisions and four duty decisions from one set of codes and applies their steps together. It keeps the mean rise code near mid-code and ends with cal_done on settled codes, or with cal_fail when a code reaches an end. The codes do not droop, and the model produces them for the mismatch bench and the loop run. The cost is a dither of one trim step on each edge. The detector counter is realigned after each lock, before zero calibration, because it can slip while the line runs at a wrong delay during the band search (SR-03).
+The corrections are digital. Each trim line has two inverters with binary switched loads, and its code is latched while the line is idle so that an update cannot cut an edge. A sequencer in the logic, clocked by the reference divided by four, takes four period decisions and four duty decisions from one set of codes and applies their steps together. It keeps the mean rise code near mid-code and ends with cal_done on settled codes, or with cal_fail when a code reaches an end. The codes do not droop, and the model produces them for the mismatch bench and the loop run. The cost is a dither of one trim step on each edge. Zero calibration sets the offset trim by successive approximation (LR-04), and a round whose four period decisions agree steps the offset trim one code toward disagreement instead of any trim code, because agreement means that a residual offset hides the cycles (LR-02). A round of eight decisions takes 34 logic cycles, so even the 48-round end is reached 7.6 µs after lock at 0.875 GHz. Stepping each closing rise code by the sign of its own cycle hands a long decision on to the next cycle, and without decision noise the codes often fall into a limit cycle of period four that never meets the settle test. Those calibrations end at 48 rounds with up to about 2.5 steps of period error (doc/failures.md). The detector counter is realigned after each lock, before zero calibration, because it can slip while the line runs at a wrong delay during the band search (SR-03).
 
 ## Edge combiner and duty cycle
 
@@ -35,6 +39,12 @@ In sendclock the two output edges come from different taps. The specification de
 ## Loop bandwidth
 
 Each loop of the reference is first-order, as in a conventional DLL (Section II). The sendclock loop is first-order too, but with a fixed pump current its gain would follow the rate, the band and the corner, a spread of 42:1 or more against the 10 to 80 MHz allowed by the specification (DR-11). The pump current is instead the line current from line_bias scaled by α. The loop gain per reference period becomes α (Ds/D) T/(Rv C), where Ds is the starved part of the line delay and C the integrating capacitor. At lock D = T, and the bandwidth α (Ds/D)/(2π Rv C) depends on neither the rate nor the band. Only the corner spread of Rv C, of Ds/D and of the curvature of the V-to-I remains. The pump is replica-biased to keep up and down currents matched across the control window.
+
+## Logic and loop model
+
+The logic (rtl/, doc/logic.md) runs on the reference divided by four and holds the start-up sequencer, the band search, lock and loss-of-lock detection, the cycle calibration and an 8-bit register port. ref_monitor's lost sets an asynchronous latch that clears locked, holds vctrl and stops the pfd without the reference clock, and the latch is cleared only once the next search has started (SR-02, DR-07).
+
+The loop model (model/, doc/model.md) is event-driven and keeps every launched edge in flight, so it can pair edges wrongly and lock at 2T, as the circuit would (LR-03). It steps the Verilated logic on the divided clock. Its parameters come from the model bench, which measures the line delay of every band against vctrl, the pump currents, the pfd, the trims, the race and lock thresholds, the hold levels and the detector at the same corner. The model gives the bandwidth, the lock and calibration times, and the trim codes that the transistor loop starts from, and the loop bench compares its settling with the transistors'.
 
 ## Reference results and sendclock rows
 
