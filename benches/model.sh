@@ -305,20 +305,39 @@ common=$($params common --integrator integrator.log)
 } > comparator.sp
 run comparator
 
-# combiner and buffer, set path from rise 1 against clear path from fall 1
+# output edges of the line at the 1.25 GHz lock point through trims, combiner and buffer; the slow
+# edges of the starved taps move the trim lines' rise and fall apart, which sharp test edges do not show
+read -r lock_band lock_vctrl <<< "$($params lock-point --directory . --vdd "$vdd" --period 800e-12)"
+band_nets=""
+for bit in 3 2 1 0; do
+    if (( lock_band >> bit & 1 )); then band_nets="$band_nets high"; else band_nets="$band_nets low"; fi
+done
 {
-    title "combiner skew"
-    cat "$here/combiner.cir"
+    title "output edges at the lock point, band $lock_band at $lock_vctrl V"
+    echo ".include $root/circuits/delay_line.sp"
+    sed -e "s/@BAND@/${band_nets# }/" -e "s/@VCTRL@/$lock_vctrl/" "$here/edges.cir"
     echo ".control"
-    echo "tran 0.2p 2250p 0 2p uic"
-    echo "meas tran set trig v(rise1) val=$half td=1950p rise=1 targ v(clock) val=$half td=1950p rise=1"
-    echo "meas tran clear trig v(fall1) val=$half td=2050p fall=1 targ v(clock) val=$half td=2050p fall=1"
-    echo "echo combiner \$&set \$&clear"
+    echo "tran 0.5p 5600p 0 1p uic"
+    echo "meas tran t0 when v(xline.tap0)=$half td=4100p rise=1"
+    names="\$&t0 \$&t8"
+    for n in 1 2 3 4 5 6 7 8; do
+        if (( n % 2 )); then edge=fall; else edge=rise; fi
+        echo "meas tran t$n when v(tap$n)=$half td=\$&t$(( n - 1 )) $edge=1"
+    done
+    for n in 1 2 3 4 5 6 7 8; do names="$names \$&t$n"; done
+    for n in 1 2 3 4 5 6 7 8; do
+        if (( n % 2 )); then edge=fall; else edge=rise; fi
+        echo "meas tran e$n when v(edge$n)=$half td=\$&t$n $edge=1"
+        names="$names \$&e$n"
+    done
+    echo "meas tran set trig v(edge4) val=$half td=\$&t4 rise=1 targ v(clock) val=$half td=\$&e4 rise=1"
+    echo "meas tran clear trig v(edge5) val=$half td=\$&t5 fall=1 targ v(clock) val=$half td=\$&e5 fall=1"
+    echo "echo edges $names \$&set \$&clear"
     echo "echo done"
     echo ".endc"
     echo ".end"
-} > combiner.sp
-run combiner
+} > edges.sp
+run edges
 
 # a kit flop's clock to output, standing in for the logic's outputs
 {

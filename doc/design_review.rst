@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before design work by reviewers who had no part in it and who worked concrete cases through it. Findings DR-01 to DR-15 come from the first review and SR-01 to SR-04 from the second. Every finding below was fixed in the plan, and no requirement was eased.
+The plan was reviewed three times by reviewers who had no part in it and who worked concrete cases through it. Findings DR-01 to DR-15 come from the first review, SR-01 to SR-04 from the second, and LR-01 to LR-05 from the review of the logic and model plan. Every finding below was fixed in the plan, and no requirement was eased.
 
 .. list-table::
    :header-rows: 1
@@ -18,13 +18,13 @@ The plan was reviewed twice before design work by reviewers who had no part in i
      - serious
      - The enables are retimed in ref_buffer, race_detector and pfd by latches that change only while ref is low.
      - Transistor bench of ref_buffer, divider, a standard-cell en path, delay_line and race_detector at tt, ss, ff and the crossings, with T swept ±10% around the line delay. The decision must flip within ±10 ps of D = T and the first launched edge must arrive within 2 ps of the reference edge plus the gate delay. Logic-bench case with the launch delayed by t_d in the model.
-     - Fix built in ref_buffer, pfd and race_detector. The race bench decides correctly at ±2 ps at tt, ss and ff (1.25 GHz). The launch and race sweep over T is not built yet.
+     - Fixed further: the race detector's arm latch and the pfd's enable latch first ran on refs, which lags the raw reference by about 150 ps, and an arm or enable arriving in that interval acted one edge early (flip about 95 ps from D = T). Both now run on the raw reference. The launch and race sweep (benches/race_sweep.sh, rows dr01_flip, dr01_early, dr01_late, dr01_launch) flips 3.0 to 4.6 ps from D = T at tt, ss and ff and at the slow-cold and fast-hot crossings, with the launch within 0.004 ps of a static enable. race and pfd benches carry a case with the enable 70 ps after the reference edge (rows race_prompt_late, race_prompt_early, pfd_enable_pairing). The logic bench's launch_delay case passes with the tt, ss and ff parameters. The sweep was not run at the two crossings that set the passives.
    * - DR-02
      - When each decision steps its closing rise code at once, all four rise codes drift down together once the residuals are below a step, and rise 3 pins at 0. None of 400 replayed cases on good parts reached cal_done, and 55% of them ended in cal_fail. A common detector offset has the same effect.
      - serious
      - A round takes all its decisions from one set of codes and applies them together. A round whose four period decisions agree steps nothing, the mean rise code is re-centred after each round, and calibration ends on settled codes at the middle of the dither or after 48 rounds.
      - Logic bench around the model at e = 0, ±4 and ±8 ps, with ss and ff trim steps, with and without 0.3 ps of decision noise and 3 mV of comparator offset, over mismatch seeds. cal_done must rise within 8 µs with every code within 4 to 27 and the peak period error within two steps plus the detector error. A case of 200 extra rounds must keep the mean rise code within ±2 of mid-code.
-     - Not built yet (logic).
+     - Built in the logic (rtl/calibrator.sv): one set of codes a round, steps applied together, offset step on agreement, re-centring, settle test, 48-round end. A round takes 34 logic cycles. The logic bench's calibration cases (static error 0, ±4 and ±8 ps, ss and ff steps, 0.3 ps noise, 3 mV offset, 1 ps tap mismatch) end with cal_done within 8 µs and every code within 4 to 27, and the 200-extra-round case keeps the mean rise code within two steps of mid-code. Open: without noise the codes often fall into a limit cycle and end at 48 rounds (doc/failures.md).
    * - DR-03
      - A window decoded from a binary counter opens and closes through different gate arcs for each cycle (ASAP7 XNOR2 arcs of 10 to 20 ps), giving window errors of about −2, −7, −7 and +3 ps. Zero calibration removes only their mean and leaves a peak period error of 6.4 ps.
      - serious
@@ -54,7 +54,7 @@ The plan was reviewed twice before design work by reviewers who had no part in i
      - serious
      - ref_monitor, an RC timer reset by every reference edge, raises hold, clears the pfd and locked and sets loss of lock without the reference clock. The band search reruns when the reference returns, and locked and loss of lock are pins.
      - Logic-bench case in which the reference stops for 200 ns in lock and returns with a phase jump of 0.3T. locked must fall within 10 ns, the loop must relock at D = T and no output may be unknown. Transistor bench of pfd, charge_pump and ref_monitor with the reference stopped, at ss and ff.
-     - ref_monitor built. The logic is not built yet.
+     - Built: lost sets an asynchronous latch in the logic. The logic bench's reference_stop case (200 ns stop, 0.3T jump) clears locked 4.2, 5.8 and 2.8 ns after the last edge with the tt, ss and ff parameters and relocks at D = T. The case runs on two-state Verilated logic, so it cannot show an unknown output (pending dr07_unknowns). The transistor bench of pfd, pump and ref_monitor with the reference stopped is not built.
    * - DR-08
      - Codes, select and mode change 65 to 255 ps after a reference edge, inside the edges of the trim lines and inside the wrap-cycle window. A carry such as 15 to 16 through skewed flops can put any code on an edge and move one cycle by up to the whole trim range.
      - minor
@@ -66,7 +66,7 @@ The plan was reviewed twice before design work by reviewers who had no part in i
      - minor
      - hold_fast tests band 0 at its fast end, and a lock timeout of 256 logic cycles tries the next band once and then sets no_band.
      - Logic-bench case with the reference 10% faster than the fastest delay of band 0. no_band must be set within 2 µs.
-     - Not built yet (logic).
+     - Built: band 0 is tested, and a lock timeout of 256 logic cycles tries the next band once and then sets no_band. The logic bench's no_band_fast case ends with no_band within 0.1 µs with each parameter set.
    * - DR-10
      - With vctrl on the starving gates, the current changes 14:1 at ss and 855:1 at ff over a 0.3 V window. A band of 1.4:1 at tt becomes 1.06:1 at ss and 5.3:1 at ff, and bands that overlap at tt leave 20% gaps at ss.
      - serious
@@ -78,7 +78,7 @@ The plan was reviewed twice before design work by reviewers who had no part in i
      - serious
      - The pump current is α times the line current, which makes the bandwidth α (Ds/D)/(2π Rv C) independent of rate and band.
      - Model bench printing the bandwidth and the gain per period at the fast end, middle and slow end of every band, at three corners and two rates. All must be within 10 to 80 MHz and under 0.5.
-     - Alpha-scaled pump built. The model bench is not built yet.
+     - Met in the model bench (check-4): bandwidth 31.2 to 40.9 MHz at tt, 19.6 to 23.3 at ss and 59.9 to 78.1 at ff over both end rates and every band that holds lock, gain per period at most 0.19, 0.15 and 0.43.
    * - DR-12
      - Three sigma of eight-stage mismatch plus the 6 ps wrap correction needs a rise-code span of 18.9, 14.9 and 12.0 ps for stages of 4, 8 and 16 fins, while the trim step grows about 2:1 from ff to ss.
      - serious
@@ -90,7 +90,7 @@ The plan was reviewed twice before design work by reviewers who had no part in i
      - serious
      - Both windows open and close on rising edges, of clk_out and of its matched complement from output_buffer. Fall dither is budgeted at one step per edge.
      - Detector bench at ss and ff with an exactly 50% clock at 5 GHz through a real buffer, where the duty decisions must alternate, and the duty rows at every corner.
-     - Not built yet: the detector has no window on clkb, so duty decisions are not possible in the first cut.
+     - The logic takes duty decisions in mode 1 and the model carries them. Not built in the circuit: the detector has no window on clkb and no mode input (pending dr13_duty_window).
    * - DR-14
      - About 80 edges per reference period hold the step near 0.3 to 0.5 ps, or 240,000 to 360,000 points for 120 ns. At 6 to 9 µs per device and point, 700 devices take 17 to 38 minutes, past the default run limit of 30 minutes.
      - minor
@@ -108,22 +108,52 @@ The plan was reviewed twice before design work by reviewers who had no part in i
      - serious
      - The search is made with vctrl at the middle of the window, and the bands are spaced so that the chosen band covers the full drift in both directions.
      - Model run with a drift of temperature and supply after lock.
-     - Not built yet (logic and model).
+     - Superseded by LR-01: the search tests each band 3.5 to 4% in delay from the fast end of the window. The logic bench's drift cases (±3% after lock) hold lock without a new search with the tt, ss and ff parameters.
    * - SR-02
      - With the reference stopped, clk_logic stops as well and the logic never sees lost from ref_monitor. When the reference returns, lost clears before the next logic clock edge.
      - serious
      - lost sets an asynchronous latch that clears locked and sets loss of lock directly. The logic clears the synchronized output of the latch only after the new band search has started.
      - Logic-bench case with the reference stopped for 1 µs.
-     - Not built yet (logic).
+     - Built in the logic: the lost latch clears locked and holds the pump without the reference clock and is cleared once the next search has started. Covered by the logic bench's reference_stop case (see DR-07).
    * - SR-03
      - The 2-bit cycle counter of the detector is aligned once and can slip while the line runs at a wrong delay during the band search (D = 4T/3 gives three output rises per period). Select k then measures cycle k+1 and the codes run to their ends.
      - serious
      - An align input on cycle_detector, pulsed by the logic after every lock and before zero calibration.
      - Model with the counter and its slips.
-     - The detector's counter has an align input (a synchronous clear). The logic that pulses it and the model with its slips are not built yet.
+     - Built: the logic pulses align after every rise of locked, before zero calibration. The logic bench's slip_in_search case, in which the model's counter slips during the search, calibrates correctly with each parameter set.
    * - SR-04
      - The integrator slope follows 1/(RC) and rises about 2.25 times from ss to ff. At 3.5 GHz a 286 ps window gives 0.77 V at ff on a 0.735 V supply and both capacitors saturate, while a slope scaled down for ff leaves ss with only 0.54 mV/ps. The offset trim, whose step must stay at 0.3 ps, then covers ±4 sigma of an offset of only 1.3 mV.
      - serious
      - A two-bit integrator range setting, chosen by the logic before zero calibration.
      - Detector bench at both end rates (3.5 and 5 GHz) at every corner.
      - The integrator has a two-bit range input. The detector bench at 3.5 GHz is not built yet.
+   * - LR-01
+     - Bands span 1.22 to 1.30 and overlap by 7.6 to 14%. At ff the slowest band ends at 1255 ps, so its mid-window delay is about 1090 to 1140 ps and every band tests early for a 1143 ps period, which gives no_band at 3.5 GHz. Elsewhere a period 2 to 3% below a band's fast end goes to that band and vctrl leaves the window.
+     - serious
+     - Each band is tested 3% in from its fast end, at a level that does not follow the supply, and the slowest band that is early there is kept. Adjacent bands overlap by at least 6.1%, the slowest band reaches 1177 ps and the fastest 777 ps at every corner and crossing.
+     - Logic-bench sweep of T in 1% steps over 3.5 to 5 GHz at each corner's parameters with ±3% drift after lock.
+     - Built: new band loads and a threshold-referenced test level (0.417 V at tt, 4 to 8 mV over the supply range). Line bench (check-4, rows band_overlap_search, band_slow_reach, band_fast_reach, band_test_order, hold_distance_low and hold_distance_high) and runs/crossings-line.md: every corner and crossing meets the three band figures. The test level sat 2.9 to 3.4% from the fast end at first, and the sweep missed one point at ss (vctrl at the window's end with +3% drift), so it was moved to 3.6 to 4.1%. The sweep case then passes at every point with the tt, ss and ff parameters.
+   * - LR-02
+     - With a residual comparator offset r, four cycles within r of their mean give four agreeing decisions, the round steps nothing and cal_done rises with one cycle up to 3r off (8 ps at ss with the trim as built).
+     - serious
+     - A round whose period decisions agree steps the offset trim one code toward disagreement, and the model carries the trim's measured step.
+     - Calibration cases that check the peak period error after cal_done, with the ss and ff offset-trim steps.
+     - Built in the logic. The offset step in the model comes from the model bench (codes 24 to 40, because the trim is far from linear). The logic bench's calibration cases check the peak period error in the model after cal_done and pass.
+   * - LR-03
+     - A model that charges the capacitor from D − T always pairs a reference edge with the edge launched one period before, so a harmonic start at 2T − 20 ps, a skipped search or a stopped reference all recover in the model while the circuit locks at 2T or pumps to a rail.
+     - serious
+     - The model keeps edges in flight and drives an edge-ordered pfd with its reset pulse and retimed enable.
+     - A model unit test that locks at 2T when the search is skipped, and logic cases for a harmonic start and a stopped reference.
+     - Built (model/). The unit test locks at 2T from 2T − 20 ps with the search skipped. The logic bench's harmonic_preset case ends at D = T with the tt and ss parameters. With the ff parameters no band reaches 2T, so that case runs as a plain start there and says so. The reference_stop case passes with every set.
+   * - LR-04
+     - Zero calibration by single steps costs a decision and a synchronizer for each step, about 23 ns at 0.875 GHz, so a fine trim of 200 steps takes 4.7 µs.
+     - minor
+     - Successive approximation.
+     - calibration_time row.
+     - Built: six decisions of 4 logic cycles. calibration_time (model bench, check-4) is 1.84, 1.06 and 7.59 µs at tt, ss and ff; the ff figure is the 48-round end at 0.875 GHz.
+   * - LR-05
+     - The hold taps of about 11 kΩ on 0.35 pF give 3.9 to 5.5 ns, so four periods at 1.25 GHz leave half of a hold step and the next race test runs about 6% fast.
+     - minor
+     - Wait at least 30 ns after a hold change.
+     - Model case with the hold's time constant.
+     - Built: the logic waits 12 logic cycles (38 ns at 313 MHz) after every hold change. The hold settles with a time constant of 2.2 to 5.7 ns over the corners and crossings (pump bench, runs/crossings-line.md), which the model carries as hold_tau_s in every case of the logic bench.

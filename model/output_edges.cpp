@@ -16,12 +16,12 @@ double OutputCycles::peak_period_error(double period) const
 OutputCycles output_cycles(const Parameters& parameters, const LogicOutputs& outputs, double line_delay,
                            double period, const std::array<double, 8>& mismatch)
 {
+    // the edge offsets hold each path at mid-code, so a code adds its step from there
     std::array<double, 9> tap{};
     for (int n = 1; n <= 8; ++n) {
-        int code = outputs.code(n);
-        double trim = n % 2 == 0 ? parameters.trim_rise_s[code] + parameters.combiner_skew_s
-                                 : parameters.trim_fall_s[code];
-        tap[n] = n * line_delay / 8.0 + mismatch[n - 1] + trim;
+        const std::array<double, code_count>& trim = n % 2 == 0 ? parameters.trim_rise_s : parameters.trim_fall_s;
+        double step = trim[outputs.code(n)] - trim[code_count / 2];
+        tap[n] = n * line_delay / 8.0 + parameters.edge_offset_s[n - 1] + step + mismatch[n - 1];
     }
 
     std::array<double, 5> rise = {tap[2], tap[4], tap[6], tap[8], tap[2] + period};

@@ -149,7 +149,7 @@ Parameters parse_parameters(const std::string& text, const std::string& source)
     p.refmon_trip_s = reader.number("refmon_trip_s");
     p.trim_rise_s = fixed<code_count>(reader, "trim_rise_s");
     p.trim_fall_s = fixed<code_count>(reader, "trim_fall_s");
-    p.combiner_skew_s = reader.number("combiner_skew_s");
+    p.edge_offset_s = fixed<8>(reader, "edge_offset_s");
     p.detector_slope_v_per_s = reader.number("detector_slope_v_per_s");
     p.detector_offset_v = reader.number("detector_offset_v");
     p.offset_step_v = reader.number("offset_step_v");

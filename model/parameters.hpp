@@ -34,7 +34,7 @@ struct Parameters {
     double refmon_trip_s = 0.0;
     std::array<double, code_count> trim_rise_s{};
     std::array<double, code_count> trim_fall_s{};
-    double combiner_skew_s = 0.0;
+    std::array<double, 8> edge_offset_s{};
     double detector_slope_v_per_s = 0.0;
     double detector_offset_v = 0.0;
     double offset_step_v = 0.0;

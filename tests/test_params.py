@@ -248,11 +248,49 @@ class Detector(unittest.TestCase):
         with self.assertRaises(params.Failure):
             params.comparator("threshold 24 0 0.01 0.01001\nthreshold 40 0 -0.01 -0.00999\n")
 
-    def test_combiner_skew_is_set_minus_clear(self):
-        self.assertAlmostEqual(params.combiner("combiner 3.1e-11 3.4e-11\n"), -0.3e-11, delta=1e-18)
-        self.assertAlmostEqual(params.combiner("combiner 3.4e-11 3.1e-11\n"), 0.3e-11, delta=1e-18)
+    def edges_line(self, taps, trimmed, set_delay=77e-12, clear_delay=77e-12):
+        return "edges %s\n" % " ".join("%g" % value for value in [0.0, taps[-1]] + taps + trimmed + [set_delay, clear_delay])
+
+    def test_edge_offsets_of_an_even_line_are_zero(self):
+        taps = [n * 100e-12 for n in range(1, 9)]
+        trimmed = [tap + 90e-12 for tap in taps]
+        for offset in params.edge_offsets(self.edges_line(taps, trimmed)):
+            self.assertAlmostEqual(offset, 0.0, delta=1e-18)
+
+    def test_edge_offsets_follow_slow_rises_and_clear_path(self):
+        taps = [n * 100e-12 for n in range(1, 9)]
+        trimmed = [tap + (95e-12 if n % 2 == 0 else 88e-12) for n, tap in enumerate(taps, 1)]
+        offsets = params.edge_offsets(self.edges_line(taps, trimmed, set_delay=78e-12, clear_delay=77e-12))
+        # rising edges are 7 ps slower through the trims and 1 ps slower through the combiner
+        for n, offset in enumerate(offsets, 1):
+            self.assertAlmostEqual(offset, 4e-12 if n % 2 == 0 else -4e-12, delta=1e-18)
+        swapped = params.edge_offsets(self.edges_line(taps, trimmed, set_delay=77e-12, clear_delay=78e-12))
+        self.assertAlmostEqual(swapped[1] - swapped[0], 6e-12, delta=1e-18)
+
+    def test_edge_offsets_reject_out_of_order_or_missing(self):
+        taps = [n * 100e-12 for n in range(1, 9)]
+        trimmed = [tap + 90e-12 for tap in taps]
+        disordered = list(taps)
+        disordered[3], disordered[4] = disordered[4], disordered[3]
         with self.assertRaises(params.Failure):
-            params.combiner("combiner 3.4e-11\n")
+            params.edge_offsets(self.edges_line(disordered, trimmed))
+        with self.assertRaises(params.Failure):
+            params.edge_offsets(self.edges_line(taps, trimmed, set_delay=-1e-12))
+        with self.assertRaises(params.Failure):
+            params.edge_offsets("edges 0 8e-10 1e-10\n")
+        with self.assertRaises(params.Failure):
+            params.edge_offsets("edges %s x\n" % " ".join(["1e-10"] * 19))
+
+    def test_lock_point_keeps_the_slowest_early_band(self):
+        points = [0.25, 0.35, 0.45]
+        delays = [[1.25 * d, 1.1 * d, d] for d in (700e-12 + 60e-12 * band for band in range(params.BANDS))]
+        band, vctrl = params.lock_point(points, delays, 0.44, 800e-12)
+        self.assertEqual(band, 1)
+        self.assertGreater(vctrl, 0.35)
+        self.assertLess(vctrl, 0.45)
+        self.assertAlmostEqual(params.interpolate(points, delays[band], vctrl), 800e-12, delta=1e-16)
+        with self.assertRaises(params.Failure):
+            params.lock_point(points, delays, 0.44, 600e-12)
 
     def test_flop_takes_the_slower_edge(self):
         self.assertEqual(params.flop("flop 3e-11 2e-11\n"), 3e-11)

@@ -345,12 +345,41 @@ def detector(slope, integrator_offset, thresholds, temperature, capacitance):
     return WINDOWS * slope, offset, step, noise
 
 
-def combiner(text, source="combiner.log"):
-    """Set path minus clear path, from the trimmed taps to the buffer output."""
-    set_path, clear_path = single(text, "combiner", 2, source)
-    if set_path <= 0 or clear_path <= 0:
-        raise Failure("%s: combiner delays must be positive" % source)
-    return set_path - clear_path
+def lock_point(points, delays, hold_fast, period):
+    """The band that the search keeps (the slowest one early at the test level) and the vctrl where its
+    delay equals the period."""
+    early = [band for band in range(BANDS) if interpolate(points, delays[band], hold_fast) < period]
+    if not early:
+        raise Failure("no band is early at the test level %g V for a period of %g s" % (hold_fast, period))
+    band = max(early)
+    row = delays[band]
+    for i in range(1, len(points)):
+        if (row[i - 1] - period) * (row[i] - period) <= 0 and row[i - 1] != row[i]:
+            fraction = (row[i - 1] - period) / (row[i - 1] - row[i])
+            return band, points[i - 1] + fraction * (points[i] - points[i - 1])
+    raise Failure("band %d never reaches %g s over the swept vctrl" % (band, period))
+
+
+def edge_offsets(text, source="edges.log"):
+    """Offset of each output edge from n/8 of the line delay, from tap n through its trim at mid-code,
+    the combiner and the buffer, less the mean over the eight."""
+    values = single(text, "edges", 20, source)
+    start, end = values[0], values[1]
+    taps, trimmed = values[2:10], values[10:18]
+    set_delay, clear_delay = values[18], values[19]
+    line_delay = end - start
+    if line_delay <= 0 or set_delay <= 0 or clear_delay <= 0:
+        raise Failure("%s: the line, set and clear delays must be positive" % source)
+    previous = start
+    for n, (tap, edge) in enumerate(zip(taps, trimmed), 1):
+        if not previous < tap < edge:
+            raise Failure("%s: tap %d does not follow tap %d, or its trimmed edge does not follow it" %
+                          (source, n, n - 1))
+        previous = tap
+    offsets = [edge - start - n * line_delay / 8 + (set_delay if n % 2 == 0 else clear_delay)
+               for n, edge in enumerate(trimmed, 1)]
+    mean = sum(offsets) / len(offsets)
+    return [offset - mean for offset in offsets]
 
 
 def flop(text, source="flop.log"):
@@ -395,7 +424,7 @@ def assemble(directory, corner, vdd, temperature, cscale):
     slope, integrator_offset, _ = integrator(read("integrator.log"))
     thresholds = comparator(read("comparator.log"))
     slope, offset, step, noise = detector(slope, integrator_offset, thresholds, temperature, INTEGRATING_F * cscale)
-    skew = combiner(read("combiner.log"))
+    offsets = edge_offsets(read("edges.log"))
     clock_to_output = flop(read("flop.log"))
 
     lines = [
@@ -422,8 +451,8 @@ def assemble(directory, corner, vdd, temperature, cscale):
         "refmon_trip_s = %.6g" % trip,
         "trim_rise_s = %s" % numbers(rise),
         "trim_fall_s = %s" % numbers(fall),
-        "# trimmed taps at mid-code to the buffer output",
-        "combiner_skew_s = %.6g" % skew,
+        "# the line at the 1.25 GHz lock point, trims at mid-code, combiner and buffer",
+        "edge_offset_s = %s" % numbers(offsets),
         "# integrator with kit-cell windows in place of the window flop, range 1 at 5 GHz",
         "detector_slope_v_per_s = %.6g" % slope,
         "# estimated: the comparator alone on capacitors, mean of both last decisions, disagrees by several mV",
@@ -453,6 +482,10 @@ def main(arguments=None):
     plan.add_argument("--step", default="10p")
     level = commands.add_parser("common")
     level.add_argument("--integrator", required=True)
+    point = commands.add_parser("lock-point")
+    point.add_argument("--directory", required=True)
+    point.add_argument("--vdd", type=float, required=True)
+    point.add_argument("--period", type=float, required=True)
     table = commands.add_parser("assemble")
     table.add_argument("--corner", required=True)
     table.add_argument("--vdd", type=float, required=True)
@@ -473,6 +506,14 @@ def main(arguments=None):
                 handle.write("\n".join(lines) + "\n")
             with open(options.measures, "w") as handle:
                 handle.write("\n".join(commands) + "\n")
+        elif options.command == "lock-point":
+            def read(name):
+                with open(os.path.join(options.directory, name)) as handle:
+                    return handle.read()
+            points, delays = line_table(read("sweep.log"), options.vdd)
+            _, hold_fast, _ = hold(read("hold_wave.txt"))
+            band, vctrl = lock_point(points, delays, hold_fast, options.period)
+            print("%d %.4f" % (band, vctrl))
         elif options.command == "common":
             with open(options.integrator) as handle:
                 print("%.6g" % integrator(handle.read(), options.integrator)[2])

@@ -37,10 +37,12 @@ Two commands set up and run everything on a fresh machine, from the top of the r
 
 | Command | What it does |
 |---|---|
-| `make loop` | builds the measurement program and runs the main job, the whole loop on transistors at the typical corner, printing its figures |
+| `make loop` | builds the measurement program and the loop model and runs the main job at the typical corner: the block measurements, the model's calibration and the whole loop on transistors with the model's codes, printing its figures |
 | `make check` | builds everything from source, runs the unit tests, runs `signoff run` on every configuration in signoff/ and prints signoff/pending |
 
-`make behavioural` runs the loop on behavioural blocks (benches/loop_behavioural.sp), which is a design aid and not a signoff row. `make loop CORNER=ss` runs the loop at another corner.
+`make behavioural` runs the loop on behavioural blocks (benches/loop_behavioural.sp), which is a design aid and not a signoff row. `make loop CORNER=ss` runs the loop at another corner. `make crossings` runs every block bench at the four crossings of process, supply, temperature and passives and writes runs/crossings.md, and `make plots` installs matplotlib into build/ and redraws the plots from the last whole signoff run.
+
+The project also needs Verilator, Icarus Verilog, Yosys (with read_slang) and python3 3.11 or later, which the kit tools bring. .ci/run checks for every one of them.
 
 The project needs `signoff`, the sign-off command installed with the kit tools, together with ngspice 45 and the ASAP7 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means that every failing item is listed in signoff/pending, which `make check` prints.
 
@@ -51,7 +53,9 @@ The project needs `signoff`, the sign-off command installed with the kit tools, 
 | circuits/ | one subcircuit a file; leaf blocks are the signoff cells, delay_line and sendclock_core are levels |
 | benches/ | ngspice decks and bench scripts |
 | signoff/ | the signoff configuration, its locked limits and the pending list |
+| rtl/ | the control logic in SystemVerilog, one module a file (doc/logic.md) |
+| model/ | the event-driven loop model in C++ around the Verilated logic (doc/model.md) |
 | tools/measure/ | the measurement program that reads ngspice waveforms |
 | tests/ | unit tests and their inputs |
-| doc/ | design review table and design failures |
+| doc/ | design review table, design failures, the logic's ports and registers, the model's parameters |
 | runs/ | recorded runs quoted in this file |

@@ -88,3 +88,7 @@ The first loop deck ran at about 15 minutes of CPU per nanosecond with the spars
 ## Launch and race retiming
 
 - The launch and race sweep (benches/race_sweep.sh) reported late even at T = 1.1 D at tt, ss, ff and three of the four crossings, with the flip about 95 ps from D = T. race_detector's arm latch was transparent while its ref input was low, and that input is refs, the sensed gate copy, which lags the raw reference by 144 to 156 ps. An arm that the logic changed 65 to 150 ps after the reference rise passed in the same cycle, so the detector took the edge before the launch as the launching edge. The pfd's enable latch had the same hazard, which pairs a reference edge with the edge launched in its own period and drives vctrl to a rail. Both latches are now clocked by the raw reference, as the launch gate's is.
+
+## Duty cycle with the model's codes
+
+- The first loop runs with codes from the model's calibration gave duty cycles of 44.9 to 46.5% at ss, under the 46.5% of the duty_low row, where mid-code had given about 47.5%. The model took each output edge as n/8 of the line delay plus its trim delay and a combiner skew, all measured with sharp test edges, and so saw high phases about 1.5 ps long at ss where the transistors give them 4 to 5 ps short. A transistor run of the line at the 1.25 GHz lock point at ss showed why: the slow edges of the starved taps pass the trim lines' rising outputs 5.2 ps later than their falling ones, against 3.2 ps of alternation the other way between falling- and rising-output stages. The model bench now measures the offset of every output edge on the line at its lock point, through the trims at mid-code, the combiner and the buffer, and the model places each edge from that offset and the trim step of its code.

@@ -23,7 +23,7 @@ The model bench measures the blocks at one corner and writes a parameter file of
 | hold_tau_s | 1 | time constant of a hold |
 | refmon_trip_s | 1 | time from the last reference edge to lost |
 | trim_rise_s, trim_fall_s | 32 each | trim line delay for each code, rising and falling output |
-| combiner_skew_s | 1 | set path minus clear path of combiner and buffer |
+| edge_offset_s | 8 | offset of the output edge of taps 1 to 8, through trim at mid-code, combiner and buffer, from n/8 of the line delay, at the 1.25 GHz lock point, less the mean |
 | detector_slope_v_per_s | 1 | integrated difference per second of one cycle's error, range 1 |
 | detector_offset_v | 1 | input offset of integrator and comparator before the trim |
 | offset_step_v | 1 | threshold change per offset trim code |

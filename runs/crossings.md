@@ -18,9 +18,9 @@ signoff refuses an rscale or cscale setting for a deck that never names the para
 | lockdet | none | none |
 | refmon | none | none |
 | detector | detector_short at slow_cold, detector_short at fast_passives | none |
-| line | not run | |
-| pfd | pfd_reset_pulse at slow_cold, pfd_lock_offset at slow_cold, pfd_reset_pulse at fast_hot | none |
-| pump | not run | |
+| line | none | slow_cold, slow_passives |
+| pfd | pfd_lock_offset at slow_cold | none |
+| pump | none | none |
 | trim | none | none |
 | combiner | none | none |
 
@@ -171,30 +171,177 @@ signoff refuses an rscale or cscale setting for a deck that never names the para
 
 ## line
 
-Not run.
+| Figure | slow_cold | fast_hot | slow_passives | fast_passives |
+|---|---|---|---|---|
+| row output_low (GHz, at most 3.5) | 1.2448 met | 3.1864 met | 2.7723 met | 1.5009 met |
+| row output_high (GHz, at least 5) | 5.7149 met | 11.854 met | 10.331 met | 6.6016 met |
+| row band_overlap (%, at least 5) | 18.28 met | 10.756 met | 7.509 met | 17.454 met |
+| row output_low_fast_hot (GHz, at most 3.5) | not measured | 3.1864 met | not measured | 1.8534 met |
+| row band_overlap_fast_hot (%, at least 6.1) | not measured | 10.756 met | not measured | 11.639 met |
+| row band_overlap_search (%, at least 6.1) | 18.28 met | 10.756 met | 7.509 met | 17.454 met |
+| row band_slow_reach (ps, at least 1177) | 3213.4 met | 1255.3 met | 1442.8 met | 2665.1 met |
+| row band_fast_reach (ps, at most 777) | 699.93 met | 337.44 met | 387.18 met | 605.92 met |
+| row band_test_order (at least 0.5) | 1 met | 1 met | 1 met | 1 met |
+| row hold_distance_low (%, at least 2) | 4.388 met | 3.867 met | 3.87 met | 3.266 met |
+| row hold_distance_high (%, at most 4.5) | 4.482 met | 3.968 met | 3.995 met | 3.305 met |
+| wall time (s) | 522 | 531 | 242 | 621 |
+| commit | 958b91a with uncommitted changes | 958b91a with uncommitted changes | 958b91a with uncommitted changes | 958b91a with uncommitted changes |
+| netlist | b1f70538 | b1f70538 | b1f70538 | b1f70538 |
+| corner | ss | ff | ss | ff |
+| fout_min_ghz | 1.2448 | 3.1864 | 2.7723 | 1.5009 |
+| slow_band_delay_ps | 3213.4 | 1255.3 | 1442.8 | 2665.1 |
+| fout_max_ghz | 5.7149 | 11.854 | 10.331 | 6.6016 |
+| fast_band_delay_ps | 699.93 | 337.44 | 387.18 | 605.92 |
+| band_overlap_min_pct | 18.28 | 10.756 | 7.509 | 17.454 |
+| band_span_max_ratio | 1.3662 | 1.2568 | 1.2252 | 1.3481 |
+| band_span_min_ratio | 1.3584 | 1.2506 | 1.2181 | 1.3438 |
+| test_level_monotonic | 1 | 1 | 1 | 1 |
+| hold_distance_min_pct | 4.388 | 3.867 | 3.87 | 3.266 |
+| hold_distance_max_pct | 4.482 | 3.968 | 3.995 | 3.305 |
+| hold_fast_v | 0.419 | 0.4116 | 0.4062 | 0.426 |
+| hold_slow_v | 0.2615 | 0.2589 | 0.2562 | 0.2652 |
+| tap_interval_spread_ps | 2.655 | 1.39 | 3.142 | 6.696 |
+| like_edge_spread_ps | 0.965 | 1.39 | 0.842 | 1.567 |
+| rise_fall_offset_ps | 1.793 | 0.456 | 2.741 | 5.845 |
+| ref_skew_ps | 0.016 | 0.057 | 0.027 | 0.062 |
+| chain_error_pct | 0.929 | 0.615 | 0.748 | 0.749 |
+| icp_slow_ua | 33.12 | 67.46 | 56.98 | 43.56 |
+| icp_fast_ua | 47.21 | 87.86 | 73.57 | 59.89 |
+| delay_band0_fast_ps | 706.43 | 339.52 | 390.08 | 610.45 |
+| delay_band0_slow_ps | 959.61 | 424.62 | 475.16 | 820.3 |
+| delay_band0_test_ps | 737.43 | 352.65 | 405.17 | 630.39 |
+| delay_band1_fast_ps | 806.81 | 383.38 | 441.98 | 695.07 |
+| delay_band1_slow_ps | 1097.5 | 480.16 | 539.24 | 934.66 |
+| delay_band1_test_ps | 842.42 | 398.32 | 459.23 | 717.8 |
+| delay_band2_fast_ps | 927.86 | 430.09 | 497.69 | 795.77 |
+| delay_band2_slow_ps | 1264.2 | 539.29 | 608.04 | 1071 |
+| delay_band2_test_ps | 969.05 | 446.94 | 517.26 | 821.92 |
+| delay_band3_fast_ps | 1029.1 | 474.35 | 550.32 | 880.54 |
+| delay_band3_slow_ps | 1402.5 | 595.09 | 672.69 | 1185.2 |
+| delay_band3_test_ps | 1074.8 | 492.99 | 572.02 | 909.48 |
+| delay_band4_fast_ps | 1147.4 | 515.62 | 599.56 | 978.33 |
+| delay_band4_slow_ps | 1565.7 | 647.33 | 733.49 | 1317.8 |
+| delay_band4_test_ps | 1198.6 | 535.94 | 623.3 | 1010.6 |
+| delay_band5_fast_ps | 1248.9 | 560.05 | 652.45 | 1063.1 |
+| delay_band5_slow_ps | 1703.9 | 703.18 | 798.32 | 1431.8 |
+| delay_band5_test_ps | 1304.6 | 582.15 | 678.32 | 1098.1 |
+| delay_band6_fast_ps | 1371.4 | 607.31 | 709.11 | 1164.2 |
+| delay_band6_slow_ps | 1871.9 | 762.74 | 867.96 | 1568.4 |
+| delay_band6_test_ps | 1432.7 | 631.32 | 737.28 | 1202.6 |
+| delay_band7_fast_ps | 1472.7 | 651.73 | 762.04 | 1248.8 |
+| delay_band7_slow_ps | 2009.7 | 818.46 | 932.7 | 1682 |
+| delay_band7_test_ps | 1538.5 | 677.49 | 792.32 | 1290 |
+| delay_band8_fast_ps | 1588.8 | 687.18 | 804.47 | 1343.9 |
+| delay_band8_slow_ps | 2170.7 | 863.64 | 985.43 | 1811.7 |
+| delay_band8_test_ps | 1660.1 | 714.42 | 836.57 | 1388.3 |
+| delay_band9_fast_ps | 1690.2 | 731.66 | 857.5 | 1428.4 |
+| delay_band9_slow_ps | 2308.4 | 919.39 | 1050.2 | 1925.1 |
+| delay_band9_test_ps | 1765.9 | 760.66 | 891.69 | 1475.6 |
+| delay_band10_fast_ps | 1813.3 | 779.13 | 914.51 | 1529.8 |
+| delay_band10_slow_ps | 2476.9 | 979.09 | 1120.2 | 2061.9 |
+| delay_band10_test_ps | 1894.6 | 810.02 | 951.01 | 1580.3 |
+| delay_band11_fast_ps | 1914.3 | 823.51 | 967.46 | 1614.1 |
+| delay_band11_slow_ps | 2613.9 | 1034.6 | 1184.8 | 2174.9 |
+| delay_band11_test_ps | 2000 | 856.14 | 1006 | 1667.4 |
+| delay_band12_fast_ps | 2034.9 | 865.49 | 1017.8 | 1712.9 |
+| delay_band12_slow_ps | 2780.1 | 1087.7 | 1247 | 2308.9 |
+| delay_band12_test_ps | 2126.1 | 899.83 | 1058.5 | 1769.5 |
+| delay_band13_fast_ps | 2135.7 | 909.82 | 1070.7 | 1797.1 |
+| delay_band13_slow_ps | 2916.7 | 1143.1 | 1311.5 | 2421.6 |
+| delay_band13_test_ps | 2231.4 | 945.87 | 1113.4 | 1856.4 |
+| delay_band14_fast_ps | 2258.9 | 957.32 | 1127.8 | 1898.4 |
+| delay_band14_slow_ps | 3085.1 | 1202.8 | 1381.6 | 2558.3 |
+| delay_band14_test_ps | 2360.1 | 995.26 | 1172.9 | 1961.1 |
+| delay_band15_fast_ps | 2359.4 | 1001.5 | 1180.6 | 1982.3 |
+| delay_band15_slow_ps | 3221 | 1258 | 1445.9 | 2670.6 |
+| delay_band15_test_ps | 2465 | 1041.2 | 1227.7 | 2047.7 |
+| fast_hot_fout_min_ghz |  | 3.1864 |  | 1.8534 |
+| fast_hot_slow_band_delay_ps |  | 1255.3 |  | 2158.2 |
+| fast_hot_band_overlap_min_pct |  | 10.756 |  | 11.639 |
+| fast_hot_band_span_max_ratio |  | 1.2568 |  | 1.2775 |
+| fast_hot_band_span_min_ratio |  | 1.2506 |  | 1.2737 |
+
+At slow_cold, line did not run cleanly (signoff exit 1):
+
+- row output_low_fast_hot, not measured: 1 of 1 runs gave no value: at ss temp=-40.0, no line 'fast_hot_fout_min_ghz = number' was printed (only: fout_min_ghz, slow_band_delay_ps, fout_max_ghz, fast_band_delay_ps, band_overlap_min_pct, band_span_max_ratio, band_span_min_ratio, test_level_monotonic and 59 more); see build/signoff/crossing_slow_cold.sim.line/spec/line/ss_temp_-40.0/command.log
+- row band_overlap_fast_hot, not measured: 1 of 1 runs gave no value: at ss temp=-40.0, no line 'fast_hot_band_overlap_min_pct = number' was printed (only: fout_min_ghz, slow_band_delay_ps, fout_max_ghz, fast_band_delay_ps, band_overlap_min_pct, band_span_max_ratio, band_span_min_ratio, test_level_monotonic and 59 more); see build/signoff/crossing_slow_cold.sim.line/spec/line/ss_temp_-40.0/command.log
+
+At slow_passives, line did not run cleanly (signoff exit 1):
+
+- row output_low_fast_hot, not measured: 1 of 1 runs gave no value: at ss cscale=0.8 rscale=0.8, no line 'fast_hot_fout_min_ghz = number' was printed (only: fout_min_ghz, slow_band_delay_ps, fout_max_ghz, fast_band_delay_ps, band_overlap_min_pct, band_span_max_ratio, band_span_min_ratio, test_level_monotonic and 59 more); see build/signoff/crossing_slow_passives.sim.line/spec/line/ss_cscale_0.8_rscale_0.8/command.log
+- row band_overlap_fast_hot, not measured: 1 of 1 runs gave no value: at ss cscale=0.8 rscale=0.8, no line 'fast_hot_band_overlap_min_pct = number' was printed (only: fout_min_ghz, slow_band_delay_ps, fout_max_ghz, fast_band_delay_ps, band_overlap_min_pct, band_span_max_ratio, band_span_min_ratio, test_level_monotonic and 59 more); see build/signoff/crossing_slow_passives.sim.line/spec/line/ss_cscale_0.8_rscale_0.8/command.log
 
 ## pfd
 
 | Figure | slow_cold | fast_hot | slow_passives | fast_passives |
 |---|---|---|---|---|
-| row pfd_reset_pulse (ps, at least 40, at most 60) | 146.66 missed | 36.943 missed | 51.959 met | 46.647 met |
-| row pfd_lock_offset (ps, at least -1.5, at most 1.5) | -1.5193 missed | 0.24423 met | 1.025 met | -1.2071 met |
-| wall time (s) | 104 | 99 | 83 | 83 |
-| commit | e7de62a with uncommitted changes | e7de62a with uncommitted changes | e7de62a with uncommitted changes | e7de62a with uncommitted changes |
-| netlist | 946c829d | 946c829d | 946c829d | 946c829d |
+| row pfd_reset_pulse (ps, at least 40, at most 60) | 53.928 met | 49.548 met | 56.925 met | 46.336 met |
+| row pfd_lock_offset (ps, at least -1.5, at most 1.5) | -1.6676 missed | 0.50303 met | 1.0656 met | -1.2701 met |
+| row pfd_enable_pairing (ps, at least 42, at most 70) | 59.316 met | 57.821 met | 57.755 met | 57.969 met |
+| wall time (s) | 105 | 100 | 118 | 136 |
+| commit | 958b91a | 958b91a | 958b91a with uncommitted changes | 958b91a with uncommitted changes |
+| netlist | 1126f7e2 | 1126f7e2 | 1126f7e2 | 1126f7e2 |
 | corner | ss | ff | slow_passives | fast_passives |
-| up0_rise | 1.066e-08 | 1.0652e-08 | 1.0664e-08 | 1.0644e-08 |
-| dn0_rise | 1.0656e-08 | 1.065e-08 | 1.0661e-08 | 1.0642e-08 |
-| up0_fall | 1.0808e-08 | 1.069e-08 | 1.0717e-08 | 1.0691e-08 |
-| dn0_fall | 1.0807e-08 | 1.0689e-08 | 1.0716e-08 | 1.0691e-08 |
-| reset_pulse_ps | 146.66 | 36.943 | 51.959 | 46.647 |
-| up_width_ps | 166.09 | 56.701 | 72.427 | 66.064 |
-| dn_width_ps | 148.96 | 37.953 | 53.468 | 47.802 |
-| lock_offset_ps | -1.5193 | 0.24423 | 1.025 | -1.2071 |
+| up0_rise | 1.0659e-08 | 1.0651e-08 | 1.0663e-08 | 1.0643e-08 |
+| dn0_rise | 1.0655e-08 | 1.0649e-08 | 1.066e-08 | 1.0641e-08 |
+| up0_fall | 1.0714e-08 | 1.0702e-08 | 1.0722e-08 | 1.069e-08 |
+| dn0_fall | 1.0713e-08 | 1.0701e-08 | 1.072e-08 | 1.069e-08 |
+| reset_pulse_ps | 53.928 | 49.548 | 56.925 | 46.336 |
+| up_width_ps | 73.433 | 69.326 | 77.398 | 65.738 |
+| dn_width_ps | 56.511 | 50.545 | 58.438 | 47.477 |
+| clock_rise | 1.0475e-08 | 1.0472e-08 | 1.0476e-08 | 1.047e-08 |
+| lead_ref_rise | 1.0625e-08 | 1.0622e-08 | 1.0625e-08 | 1.062e-08 |
+| enable_rise | 1.0544e-08 | 1.0542e-08 | 1.0544e-08 | 1.0541e-08 |
+| ref_lag_ps | 149.32 | 149.34 | 149.17 | 149.52 |
+| enable_delay_ps | 69.011 | 69.676 | 68.174 | 70.977 |
+| enable_up_ps | 53.69 | 48.704 | 55.883 | 45.721 |
+| enable_dn_ps | 113.01 | 106.53 | 113.64 | 103.69 |
+| enable_error_ps | 59.316 | 57.821 | 57.755 | 57.969 |
+| lock_offset_ps | -1.6676 | 0.50303 | 1.0656 | -1.2701 |
 
 ## pump
 
-Not run.
+| Figure | slow_cold | fast_hot | slow_passives | fast_passives |
+|---|---|---|---|---|
+| row pump_mismatch (%, at most 2.5) | 0.27951 met | 0.67778 met | 0.92865 met | 0.051624 met |
+| wall time (s) | 75 | 69 | 71 | 74 |
+| commit | 958b91a with uncommitted changes | 958b91a with uncommitted changes | 958b91a with uncommitted changes | 958b91a with uncommitted changes |
+| netlist | 5646c69b | 5646c69b | 5646c69b | 5646c69b |
+| corner | ss | ff | slow_passives | fast_passives |
+| up_ua_slow_20 | 20.309 | 21.299 | 20.987 | 20.982 |
+| dn_ua_slow_20 | 20.311 | 21.313 | 21.003 | 20.984 |
+| up_ua_fast_20 | 19.288 | 19.945 | 19.571 | 19.871 |
+| dn_ua_fast_20 | 19.283 | 19.825 | 19.439 | 19.872 |
+| up_ua_slow_60 | 59.223 | 61.694 | 60.087 | 61.188 |
+| dn_ua_slow_60 | 59.23 | 61.754 | 60.13 | 61.198 |
+| up_ua_fast_60 | 55.325 | 56.23 | 52.794 | 58.491 |
+| dn_ua_fast_60 | 55.272 | 55.894 | 52.467 | 58.483 |
+| up_ua_slow_120 | 113.28 | 118.16 | 110.19 | 119.79 |
+| dn_ua_slow_120 | 113.22 | 118.2 | 109.75 | 119.82 |
+| up_ua_fast_120 | 100.25 | 101.41 | 87.295 | 113.86 |
+| dn_ua_fast_120 | 99.968 | 100.73 | 86.488 | 113.8 |
+| mismatch_slow_20 | 0.011754 | 0.063791 | 0.075639 | 0.011162 |
+| mismatch_fast_20 | 0.026309 | 0.60222 | 0.67929 | 0.0071933 |
+| mismatch_slow_60 | 0.012961 | 0.098083 | 0.071239 | 0.016464 |
+| mismatch_fast_60 | 0.097614 | 0.60109 | 0.62082 | 0.014123 |
+| mismatch_slow_120 | 0.051298 | 0.038304 | 0.40546 | 0.026176 |
+| mismatch_fast_120 | 0.27951 | 0.67778 | 0.92865 | 0.051624 |
+| mismatch_max_pct | 0.27951 | 0.67778 | 0.92865 | 0.051624 |
+| error_slow_20 | 0.015552 | 0.065629 | 0.050127 | 0.049197 |
+| error_fast_20 | 0.035847 | 0.008747 | 0.028071 | 0.0064724 |
+| error_slow_60 | 0.012955 | 0.029241 | 0.0021686 | 0.019972 |
+| error_fast_60 | 0.078807 | 0.068441 | 0.12555 | 0.025286 |
+| error_slow_120 | 0.05651 | 0.015369 | 0.085458 | 0.0017378 |
+| error_fast_120 | 0.16694 | 0.16062 | 0.27926 | 0.051693 |
+| icp_error_max_pct | 16.694 | 16.062 | 27.926 | 5.1693 |
+| hold_fast_supply_mv | 4.2459 | 6.4909 | 7.5318 | 3.9345 |
+| hold_slow_supply_mv | 1.9296 | 2.5176 | 2.9038 | 1.897 |
+| step_fast_early | 0.31589 | 0.35329 | 0.34136 | 0.32852 |
+| step_fast_late | 0.38321 | 0.40599 | 0.39843 | 0.3972 |
+| step_slow_early | 0.36134 | 0.3202 | 0.324 | 0.36121 |
+| step_slow_late | 0.29326 | 0.26357 | 0.26272 | 0.29112 |
+| hold_fast_tau_ns | 5.6655 | 2.5695 | 2.8222 | 4.9218 |
+| hold_slow_tau_ns | 5.2368 | 2.3307 | 2.559 | 4.5785 |
 
 ## trim
 
@@ -245,3 +392,7 @@ Not run.
 | high_total | 4.0608e-10 | 3.985e-10 | 4.0325e-10 | 3.9756e-10 |
 | duty_pct | 50.76 | 49.813 | 50.406 | 49.696 |
 | period_ps | 200 | 200 | 200 | 200 |
+
+## Benches not in the list
+
+The configuration also holds these benches, which were not run at the crossings: model logic reset race_sweep.
