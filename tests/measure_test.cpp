@@ -1,3 +1,4 @@
+#include "check.hpp"
 #include "edges.hpp"
 #include "loop.hpp"
 #include "settling.hpp"
@@ -29,25 +30,8 @@ constexpr double pi = 3.14159265358979323846;
 std::string program = "build/bin/measure";
 std::string cases = "tests/cases/measure";
 std::string scratch = "build/measure/cases";
-int passed = 0;
-int failed = 0;
-
-void check(bool ok, const std::string& name, const std::string& detail = "")
-{
-    if (ok) {
-        ++passed;
-        return;
-    }
-    ++failed;
-    std::printf("FAIL %s%s%s\n", name.c_str(), detail.empty() ? "" : ": ", detail.c_str());
-}
-
-void check_near(const std::string& name, double got, double want, double tolerance)
-{
-    std::ostringstream detail;
-    detail << "got " << got << ", want " << want << " within " << tolerance;
-    check(std::fabs(got - want) <= tolerance, name, detail.str());
-}
+using checks::check;
+using checks::check_near;
 
 // running the program
 struct Run {
@@ -583,6 +567,5 @@ int main(int argc, char** argv)
     test_waveforms();
     test_settling();
 
-    std::printf("%d passed, %d failed\n", passed, failed);
-    return failed == 0 ? 0 : 1;
+    return checks::report();
 }

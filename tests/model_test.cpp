@@ -1,3 +1,4 @@
+#include "check.hpp"
 #include "analysis.hpp"
 #include "experiments.hpp"
 
@@ -15,25 +16,8 @@ constexpr double ps = 1e-12;
 constexpr double ns = 1e-9;
 
 std::string cases = "tests/cases/model";
-int passed = 0;
-int failed = 0;
-
-void check(bool ok, const std::string& name, const std::string& detail = "")
-{
-    if (ok) {
-        ++passed;
-        return;
-    }
-    ++failed;
-    std::printf("FAIL %s%s%s\n", name.c_str(), detail.empty() ? "" : ": ", detail.c_str());
-}
-
-void check_near(const std::string& name, double got, double want, double tolerance)
-{
-    std::ostringstream detail;
-    detail << "got " << got << ", want " << want << " within " << tolerance;
-    check(std::fabs(got - want) <= tolerance, name, detail.str());
-}
+using checks::check;
+using checks::check_near;
 
 template <typename Action>
 void check_throws(const std::string& name, Action action)
@@ -334,10 +318,9 @@ int main(int argc, char** argv)
         test_decay();
         test_harmonic();
     } catch (const std::exception& error) {
-        ++failed;
+        ++checks::failed;
         std::printf("FAIL unexpected error: %s\n", error.what());
     }
 
-    std::printf("%d passed, %d failed\n", passed, failed);
-    return failed ? 1 : 0;
+    return checks::report();
 }
