@@ -36,13 +36,13 @@ The plan was reviewed three times by reviewers who had no part in it and who wor
      - serious
      - Both output edges pass the same number of stages, with a set-to-clear skew of at most 2 ps counted in the trim range.
      - Combiner bench at tt, ss and ff with evenly spaced edges, printing the skew (at most 2 ps). In the loop run every fall code must be at least 4 steps from an end.
-     - Met on the combiner bench: skew 0.12, -0.26 and 0.29 ps at tt, ss and ff. The loop run with codes from the model is not built yet.
+     - Met on the combiner bench: skew 0.12, -0.26 and 0.29 ps at tt, ss and ff. In the loop run with the model's codes (check-4) every fall code is at least 7 steps from an end (fall codes 10 to 15 at tt, 22 to 24 at ss, 11 to 17 at ff).
    * - DR-05
      - The pfd, race and lock inputs add about 1.3 fF to tap 8 and to the gate copy. Stage 8 runs up to 16 ps slow and the reference reaches the pfd about 5 ps late, an error that the static phase error row cannot see and the trims must absorb.
      - serious
      - One sense_buffer on tap 8 and an identical one on the gate copy feed pfd, race_detector and lock_detector. Dummies load taps 1 to 7 and the launch gate alike.
      - Line bench at lock in the fastest and slowest bands at tt, ss and ff, printing the eight tap intervals (stage 8 within 1 ps of the others) and the skew from the line input to the reference input of the pfd (at most 1 ps).
-     - Line bench: ref skew 0.03 to 0.05 ps. Tap interval spread 1.7 ps at tt, 9.3 ps at ss and 4.7 ps at ff, because falling-output stages run 3.3% slower than rising ones at ss and 2.5% faster at ff. Open: the spread between stages of the same edge is within 1.3 ps, and the rise-fall alternation must be absorbed by the fall codes.
+     - Line bench: ref skew within 0.05 ps. Open: at the ss lock point falling-output stages run 3.2 ps slower than rising ones, and the slow tap edges pass the trim lines' rising outputs 5.2 ps later than their falling ones. The model bench measures both as edge offsets on the line at its lock point, and the model's calibration sets the fall codes 6 to 8 steps above mid-code at ss, which leaves too little range for a static error of +8 ps (two calibration cases of the logic bench end with a code at 28 or 29).
    * - DR-06
      - The integrated difference is at most 1.2 to 1.75 mV/ps at ss, while an 8-fin StrongARM has 7.5 mV sigma of offset. A 4-bit trim over ±3 sigma leaves up to 2.5 ps, and swapping the capacitors between decisions only turns the offset into a dead zone.
      - serious

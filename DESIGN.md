@@ -38,7 +38,7 @@ In sendclock the two output edges come from different taps. The specification de
 
 ## Loop bandwidth
 
-Each loop of the reference is first-order, as in a conventional DLL (Section II). The sendclock loop is first-order too, but with a fixed pump current its gain would follow the rate, the band and the corner, a spread of 42:1 or more against the 10 to 80 MHz allowed by the specification (DR-11). The pump current is instead the line current from line_bias scaled by α. The loop gain per reference period becomes α (Ds/D) T/(Rv C), where Ds is the starved part of the line delay and C the integrating capacitor. At lock D = T, and the bandwidth α (Ds/D)/(2π Rv C) depends on neither the rate nor the band. Only the corner spread of Rv C, of Ds/D and of the curvature of the V-to-I remains. The pump is replica-biased to keep up and down currents matched across the control window.
+Each loop of the reference is first-order, as in a conventional DLL (Section II). The sendclock loop is first-order too, but with a fixed pump current its gain would follow the rate, the band and the corner, a spread of 42:1 or more against the 10 to 80 MHz allowed by the specification (DR-11). The pump current is instead the line current from line_bias scaled by α. The loop gain per reference period becomes α (Ds/D) T/(Rv C), where Ds is the starved part of the line delay and C the integrating capacitor. At lock D = T, and the bandwidth α (Ds/D)/(2π Rv C) depends on neither the rate nor the band. Only the corner spread of Rv C, of Ds/D and of the curvature of the V-to-I remains. The pump is replica-biased to keep up and down currents matched across the control window. The model bench measures 31 to 41 MHz at tt, 19.6 to 23.3 MHz at ss and 60 to 78 MHz at ff over both end rates and every band that holds lock (check-4). The ff end lies 2.3% under the 80 MHz limit, because Rv C is smallest there.
 
 ## Logic and loop model
 
@@ -53,12 +53,12 @@ The reference figures are silicon measurements from Section III of the paper. Th
 | Quantity | Reference, measured (Section III) | sendclock, specification | sendclock, result |
 |---|---|---|---|
 | Process and supply | 90 nm CMOS, 1.2 V | ASAP7 predictive FinFET, 0.7 V ± 5%, −40 to 125 °C | pre-layout simulation |
-| Output | 3 to 8 GHz, figures given at 3 and 8 GHz | 3.5 to 5.0 GHz at all corners | covered at tt, ss and ff; the bands span 1.84 to 5.81 GHz at ss and 3.19 to 9.96 GHz at ff (line bench, check-2, schematic) |
+| Output | 3 to 8 GHz, figures given at 3 and 8 GHz | 3.5 to 5.0 GHz at all corners | covered at tt, ss, ff and the four crossings; the bands span 1.64 to 6.80 GHz at ss and 2.68 to 10.75 GHz at ff (line bench, check-4, schematic) |
 | Jitter before calibration | 2.18 ps rms and 17.78 ps peak-to-peak at 3 GHz, 1.37 ps rms and 11.44 ps peak-to-peak at 8 GHz | peak period error of the four cycles, printed | not measured yet |
 | Jitter after calibration | 1.56 ps rms and 12.89 ps peak-to-peak at 3 GHz, 0.87 ps rms and 6.67 ps peak-to-peak at 8 GHz | peak period error of the four cycles at most 3 ps | not measured yet |
 | Random jitter | not given apart from the total | at most 4 ps rms over 1 to 100 MHz at ss, reference excluded | not estimated yet |
-| Duty cycle | around 50%, error under 3% | 50 ± 3.5% at 5 GHz after calibration | 47.2 to 50.8% over the corners with every trim at mid-code, before calibration (loop bench, check-2, schematic) |
-| Power | 12 mW at 3 GHz and 18 mW at 8 GHz, buffers included | at most 20 mW at tt and 5 GHz | 0.43 mW at tt in lock, the logic not included (loop bench, check-2, schematic) |
+| Duty cycle | around 50%, error under 3% | 50 ± 3.5% at 5 GHz after calibration | 48.9 to 53.3% over the corners with the codes of the model's calibration (loop bench, check-4, schematic) |
+| Power | 12 mW at 3 GHz and 18 mW at 8 GHz, buffers included | at most 20 mW at tt and 5 GHz | 0.47 mW at tt in lock, the logic not included (loop bench, check-4, schematic) |
 | Area | core 320 × 300 µm² | reported, no limit | not reported yet |
 
 The columns do not compare directly. The reference measures total jitter on fabricated silicon. sendclock is simulated on predictive models whose devices are silent in transient, and its jitter is split into the deterministic period error of the four cycles, from a fixed-seed mismatch bench, and random jitter, estimated from the impulse sensitivity function and device noise.

@@ -15,21 +15,27 @@ sendclock is a 3.5 to 5.0 GHz transmit-clock multiplier for the half-rate serial
 
 ## Results
 
-Every figure below is from the schematic (pre-layout, with 0.15 fF on every local net) and comes from check-2, a whole `signoff run` of commit 0cd8fd8 on a clean clone, recorded in runs/check-2.md. The loop rows come from the closed loop on transistors at 1.25 GHz in and 5 GHz out, started from a preset band and vctrl with a phase error, with every trim at mid-code because the model that sets the codes is not built yet.
+Every figure below comes from check-4, a whole `signoff run` of commit 5035ebe on a clean clone, recorded in runs/check-4.md. The circuit rows are from the schematic (pre-layout, with 0.15 fF on every local net). The loop rows come from the closed loop on transistors at 1.25 GHz in and 5 GHz out, started from a preset band and vctrl about 60 ps from lock, with the trim codes of the model's calibration at the same corner. The model rows come from the event-driven model, whose parameters the model bench measures on the schematic at the same corner.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Lowest output of the slowest band (GHz) | at most 3.5 | 2.31 | 1.84 | 3.19 |
-| Highest output of the fastest band (GHz) | at least 5.0 | 7.39 | 5.81 | 9.96 |
-| Least overlap of adjacent bands (%) | at least 5 | 11.7 | 7.6 | 14.0 |
-| Least trim range (ps) | at least 12 | 16.55 | 17.14 | 14.95 |
-| Start error of the loop run (ps) | at least 50 | 61.6 | 59.9 | 59.7 |
-| Lock error over the last 20 reference cycles (ps) | at most 5 | 1.11 | 3.01 | 0.37 |
-| Static phase error (ps) | at most 8 | 3.55 | 1.22 | 1.54 |
-| Duty cycle of the four output cycles (%) | 46.5 to 53.5 | 49.4 to 50.8 | 47.2 to 48.2 | 50.1 to 50.8 |
-| Power in lock at 5 GHz (mW) | at most 20 at tt | 0.43 | | |
+| Lowest output of the slowest band (GHz) | at most 3.5 | 2.01 | 1.64 | 2.68 |
+| Highest output of the fastest band (GHz) | at least 5.0 | 8.33 | 6.80 | 10.75 |
+| Least overlap of adjacent bands (%) | at least 5 | 14.3 | 9.0 | 17.3 |
+| Least trim range (ps) | at least 12 | 16.6 | 17.1 | 14.95 |
+| Start error of the loop run (ps) | at least 50 | 62.7 | 65.6 | 64.2 |
+| Lock error over the last 20 reference cycles (ps) | at most 5 | 1.03 | 2.75 | 0.19 |
+| Static phase error (ps) | at most 8 | 3.31 | 0.87 | 2.20 |
+| Duty cycle of the four output cycles, codes from the model (%) | 46.5 to 53.5 | 48.9 to 50.1 | 52.4 to 53.3 | 50.2 to 50.5 |
+| Power in lock at 5 GHz, core without the logic (mW) | at most 20 at tt | 0.47 | | |
+| Model against transistors, settling of the start error (%) | at most 20 | 11.3 | 14.6 | 14.1 |
+| Loop bandwidth over rates and bands, model (MHz) | 10 to 80 | 31.2 to 40.9 | 19.6 to 23.3 | 59.9 to 78.1 |
+| Lock time from reset, band search included, model (µs) | at most 1.5 | 0.24 | 0.26 | 0.24 |
+| Calibration time from lock, model (µs) | at most 8 | 7.28 | 3.39 | 1.37 |
 
-Rows not met, and every part not built yet (the logic, the loop model, the mismatch, noise and supply benches, the faults), are listed in signoff/pending with their reasons. `make check` prints that list. The lock transient at tt and the tuning curves are in doc/plots/. The loop run takes 23 to 29 minutes of CPU a corner (runs/check-2.md).
+The logic bench runs 51 cases of the Verilated logic around the model, and 2 of them miss: calibration at ss with a static error of 0 or +8 ps leaves a code at 28 or 29, past the 4 to 27 the case asks, because the fall codes at ss sit 6 to 8 steps above mid-code to absorb the slow tap edges (DR-05). The reset test in Icarus checks 79 output bits and finds none unknown. The duty cycle at ss lies 0.18% inside its limit.
+
+Rows not met, and every part not built yet (the mismatch, noise and supply benches, the logic's flow, the faults and the datasheet), are listed in signoff/pending with their reasons. `make check` prints that list. The crossings of process, supply, temperature and passives are in runs/crossings.md and runs/crossings-line.md. The lock transient at tt and the tuning curves are in doc/plots/. The loop bench takes 29 to 35 minutes of CPU a corner, the block measurements and the model included, and the whole of .ci/run 36 minutes on 8 cores (runs/check-4.md).
 
 ## Use
 

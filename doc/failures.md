@@ -33,7 +33,7 @@ The first loop deck ran at about 15 minutes of CPU per nanosecond with the spars
 ## Pfd and charge pump
 
 - With en high the pfd's idle state has no unique DC solution and Newton ended in NaN. The bench starts with `uic`.
-- The en latch on ref slowed the ref edge by about 2.5 ps against fb. An identical dummy latch on fb fixed it.
+- The en latch on ref slowed the ref edge by about 2.5 ps against fb. An identical dummy latch on fb fixed it. Both went when the latch moved to the raw reference (see Launch and race retiming).
 - Driving each switch pair with a pass gate and an inverter gave -5 ps of net charge, because the down side broke before it made at turn-on and the up side at turn-off. One more inversion on the down side, so that each output switch leads its dummy, brought it to -0.4 ps at tt.
 - A plain rvt reset delay gave 36.7 ps at ff and 69.9 ps at ss. An lvt reset path with two stages starved near threshold, whose current rises with temperature, gives 40.0 to 60.6 ps.
 - With 8-fin, 40 nm current sources the up current fell 12% at the fast end at ss. 16 fins with 8-fin switches gives -5%.
@@ -56,7 +56,7 @@ The first loop deck ran at about 15 minutes of CPU per nanosecond with the spars
 - lock_detector with two 40 nm inverters per side put the threshold at 32 ps at tt and about 36 ps at ss. Default-length inverters put it at 24, 33 and 17 ps at tt, ss and ff.
 - A race_detector dummy on fb sized to the fin count of the clock gates on ref left the decision 2 to 4 ps late, because the switching clock gates load ref more than their fins suggest. A 4 and 5-fin dummy centres it within 1 ps at every corner.
 - The divider bench first read a ratio of 5.25, because clk_logic crossed mid-supply during the supply ramp. Its clock measurements start after reset is released.
-- The pfd reset path with rvt starving devices at half the supply still spread from 40 to 61 ps, because the gates outside the starved stage took 37 ps at ss against 21 at ff. A faster reset path, with lvt starving devices biased below the point where their current stops falling with temperature, gives 45.6 to 52.1 ps.
+- The pfd reset path with rvt starving devices at half the supply still spread from 40 to 61 ps, because the gates outside the starved stage took 37 ps at ss against 21 at ff. A faster reset path, with lvt starving devices biased below the point where their current stops falling with temperature, gives 45.6 to 52.1 ps. That held only at the corners (see Crossings).
 - The larger output drivers needed for 16-fin pump switches moved the pfd's lock offset to about -4 ps at tt and -5.6 ps at ff. Cutting the pmos of the down-side inverter from 6 fins to 3 fixed it. The offset is sensitive to that inverter, so the pfd bench must be rerun whenever it or the pump switches change.
 - At 120 uA the pump's up current fell 27% at the fast end at tt and 49% at ss with 16-fin sources and 8-fin switches. Doubling them exposed the matching amplifier's offset (4-fin mirror load, tail in triode, replica 28 mV off vctrl, 4.5% mismatch at ss). A 12-fin mirror load and a 16-fin input pair brought the mismatch to 0.93%.
 - Started from a supply ramp with `uic`, the tie cells in the pump bench came up wrong (down current zero, hold levels 0.07 V). The pump has a DC operating point, so its bench runs from a steady supply.
@@ -92,3 +92,20 @@ The first loop deck ran at about 15 minutes of CPU per nanosecond with the spars
 ## Duty cycle with the model's codes
 
 - The first loop runs with codes from the model's calibration gave duty cycles of 44.9 to 46.5% at ss, under the 46.5% of the duty_low row, where mid-code had given about 47.5%. The model took each output edge as n/8 of the line delay plus its trim delay and a combiner skew, all measured with sharp test edges, and so saw high phases about 1.5 ps long at ss where the transistors give them 4 to 5 ps short. A transistor run of the line at the 1.25 GHz lock point at ss showed why: the slow edges of the starved taps pass the trim lines' rising outputs 5.2 ps later than their falling ones, against 3.2 ps of alternation the other way between falling- and rising-output stages. The model bench now measures the offset of every output edge on the line at its lock point, through the trims at mid-code, the combiner and the buffer, and the model places each edge from that offset and the trim step of its code.
+
+## Crossings
+
+- The pfd reset pulse was 146.7 ps at slow-cold and 36.9 ps at fast-hot. Its starved stage was biased near threshold by a resistor divider and relied on slow transistors coming with heat, as at the three corners, while at the crossings process and temperature push the same way. A divider at half the supply gave 38.7 to 72.2 ps, because in moderate inversion the stage follows process like the gates around it. A resistor-set mirror without a kick gave 51.6 to 72.3 ps, following the passives instead. The reset delay is now a plain inverter and an inverter whose fall is starved from a resistor-set mirror, with a 0.35 fF kick from the first stage, and gives 44.8 to 57.2 ps at every corner and crossing. A 0.5 fF kick left the starved node near the reset gate's threshold and lengthened the pulse to 66 ps at tt.
+- The line bench failed at slow-cold, because its fixed stop time (1300 + 40 band ps) and 800 ps measurement delay cut off the edges. A probe of each case now sets the edge and every stop time, and each point checks that the chain and taps have settled.
+- At fast-hot the slowest band ended at 1082 ps, short of the 1143 ps of 3.5 GHz. Passives at ±20% on both R and C spread the delay 2.25:1 between crossings. The fixed load went from 2.8 to 1.9 fF, the band capacitors grew, and a 29 kΩ floor widened each band's span.
+- The band steps were uneven, because a fixed parasitic per switch pair made the bit weights about 1 : 1.8 : 3.4 : 6.5, and the step from band 7 to 8 was near zero. Binary switch fins with each capacitor 0.1 fF under its weight fixed the steps, and bit 0 went down to 0.31 fF for the overlap of ss with passives 0.8.
+- The first threshold-referenced hold level moved 14 mV over the supply range and rose with temperature. Longer devices, an rvt to slvt density ratio of 0.77, a cascode on the slvt device and degenerated mirrors brought it to 4 to 8 mV with a small negative slope. Its start-up path stayed on at FF, 125 °C and 0.735 V and lifted the level to 0.472 V until an 8-fin pull-down held the start node low.
+- rvt hold switches settled in 8.3 ns at slow-cold, over the 6 ns that the 30 ns wait of the logic allows. 4-fin lvt switches give 5.7 ns. 8 fins stopped the operating point converging at ff.
+- The test level first sat 2.9 to 3.4% in delay from the fast end, and the logic bench's sweep with +3% drift put vctrl past the window's end at one point at ss, since the static phase error took the rest of the margin. An 8.07 kΩ level resistor in place of 8.17 kΩ moved it to 3.6 to 4.1%.
+- The pump bench finds no operating point at ff with passives 1.2. A .nodeset of 0.3 V on the reference gates converges there but stops slow-cold, so the deck carries none (pending).
+
+## Model bench
+
+- The comparator's threshold moves with its previous decision, by 3.2 mV at tt, 5.1 mV at ss and 45.7 mV at ff at offset code 32, most likely because the held-decision latch loads its two nodes unequally. It also moves with the strobe's edge rate and with the cell that drives the offset bits. The model takes the mean of both thresholds, and the detector_short miss at ss is probably the same effect.
+- The offset trim is far from linear (about +10, −15 and −80 mV at codes 0, 32 and 63 at tt), so the model's step comes from codes 24 to 40.
+- trap rang in the StrongARM latch at 1 ps steps and gave random decisions near the threshold, so the comparator deck uses gear. Operating points failed at ff and −40 °C in decks with kit cells until they carried rshunt = 1e10, and the sweep and hold decks stalled at a 10 ps step at ff and retry at half the step.

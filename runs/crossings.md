@@ -24,6 +24,8 @@ signoff refuses an rscale or cscale setting for a deck that never names the para
 | trim | none | none |
 | combiner | none | none |
 
+The line bench's exits at slow_cold and slow_passives come from its two fast-hot rows, which hold at the ff corner only and which `signoff sim` reports as not measured at a crossing built on ss; every other figure of the bench was printed and met. The pfd ran on the reset delay that now holds 44.8 to 57.2 ps at every crossing, and the pump and line on the test level of 8.07 kΩ.
+
 ## divider
 
 | Figure | slow_cold | fast_hot | slow_passives | fast_passives |

@@ -1,6 +1,6 @@
 # Plots
 
-Both plots are generated files, made by the scripts in tools/plots/ from the outputs of check-2 (runs/check-2.md). They need matplotlib.
+Both plots are generated files, made by the scripts in tools/plots/ from the outputs of check-4 (runs/check-4.md). `make plots` installs matplotlib into build/ and redraws both.
 
 | Plot | Generator | Input |
 |---|---|---|
