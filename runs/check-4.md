@@ -78,3 +78,25 @@ The logic bench (no corners) ran 51 cases on the committed tt, ss and ff paramet
 | detector_short | 1 at ss, missed and pending |
 
 Every other block row of signoff/parts/blocks.toml was met at every corner.
+
+## Time of each bench
+
+Wall time of each bench at each corner in this run, one ngspice thread a run, with the benches sharing the 8 cores. Command benches are timed from the header that signoff writes to the end of their output, deck benches by the elapsed time that ngspice reports. The logic bench's Verilator build is part of `make check`'s build step, before signoff.
+
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| loop (block measurements, model, transistor loop) | 1927 s | 2083 s | 1737 s |
+| model | 275 s | 286 s | 287 s |
+| race_sweep | 380 s | 485 s | 393 s |
+| line | 350 s | 398 s | 492 s |
+| trim | 183 s | 193 s | 175 s |
+| race | 155 s | 165 s | 153 s |
+| lockdet | 137 s | 152 s | 149 s |
+| detector | 130 s | 134 s | 127 s |
+| pfd | 111 s | 112 s | 127 s |
+| refmon | 69 s | 73 s | 66 s |
+| pump | 66 s | 65 s | 63 s |
+| combiner | 37 s | 37 s | 43 s |
+| divider | 27 s | 30 s | 22 s |
+| logic (no corners) | 2 s | | |
+| reset (no corners) | under 1 s | | |
