@@ -402,14 +402,18 @@ def numbers(values):
     return " ".join("%.6g" % value for value in values)
 
 
+def read_log(directory, name):
+    path = os.path.join(directory, name)
+    try:
+        with open(path) as handle:
+            return handle.read()
+    except OSError:
+        raise Failure("cannot read %s" % path)
+
+
 def assemble(directory, corner, vdd, temperature, cscale):
     def read(name):
-        path = os.path.join(directory, name)
-        try:
-            with open(path) as handle:
-                return handle.read()
-        except OSError:
-            raise Failure("cannot read %s" % path)
+        return read_log(directory, name)
 
     half = vdd / 2
     points, delays = line_table(read("sweep.log"), vdd)
@@ -507,11 +511,8 @@ def main(arguments=None):
             with open(options.measures, "w") as handle:
                 handle.write("\n".join(commands) + "\n")
         elif options.command == "lock-point":
-            def read(name):
-                with open(os.path.join(options.directory, name)) as handle:
-                    return handle.read()
-            points, delays = line_table(read("sweep.log"), options.vdd)
-            _, hold_fast, _ = hold(read("hold_wave.txt"))
+            points, delays = line_table(read_log(options.directory, "sweep.log"), options.vdd)
+            _, hold_fast, _ = hold(read_log(options.directory, "hold_wave.txt"))
             band, vctrl = lock_point(points, delays, hold_fast, options.period)
             print("%d %.4f" % (band, vctrl))
         elif options.command == "common":
