@@ -1,18 +1,19 @@
 .subckt output_buffer in out outb vdd vss
 
 * shared input stage
-* light load on the combiner
-Ninputn shared in vss vss nmos_rvt nfin=2
-* light load on the combiner
-Ninputp shared in vdd vdd pmos_rvt nfin=3
+* a quarter of the drive stage, still a light load on the combiner
+Ninputn shared in vss vss nmos_rvt nfin=4
+* a quarter of the drive stage, still a light load on the combiner
+Ninputp shared in vdd vdd pmos_rvt nfin=6
 
 * serializer drive
-* The true output has one stage fewer than outb, so it is sized slower against its 20 fF load
-* and the two rising edges land together.
-* about 20 fF plus wire
-Ndriven out shared vss vss nmos_rvt nfin=8
-* about 20 fF plus wire
-Ndrivep out shared vdd vdd pmos_rvt nfin=12
+* The output must swing rail to rail within a 100 ps half period at ss. A weaker stage leaves each
+* edge starting from wherever the last pulse stopped, so a short cycle shortens the next one and
+* the edge offsets move with the duty cycle.
+* 20 fF plus wire, full swing at 5 GHz at ss
+Ndriven out shared vss vss nmos_rvt nfin=16
+* 20 fF plus wire, full swing at 5 GHz at ss
+Ndrivep out shared vdd vdd pmos_rvt nfin=24
 
 * detector complement
 * small, one flop clock pin
@@ -21,8 +22,8 @@ Ncomplementan complement shared vss vss nmos_rvt nfin=1
 Ncomplementap complement shared vdd vdd pmos_rvt nfin=1
 * small, one flop clock pin
 Ncomplementbn outb complement vss vss nmos_rvt nfin=1
-* small, one flop clock pin
-Ncomplementbp outb complement vdd vdd pmos_rvt nfin=1
+* 2 fins so that outb rises with out despite its extra stage
+Ncomplementbp outb complement vdd vdd pmos_rvt nfin=2
 
 * wire loads
 Cshared shared vss {cwire}

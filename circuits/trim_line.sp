@@ -1,10 +1,14 @@
 .subckt trim_line in out code4 code3 code2 code1 code0 vdd vss
 
 * line
-* fixed, the tap is sized for this load
-Nfirstn mid in vss vss nmos_rvt nfin=2
-* fixed, the tap is sized for this load
-Nfirstp mid in vdd vdd pmos_rvt nfin=2
+* A tap ramps over about 110 ps, so every millivolt between the first inverter's threshold and
+* mid-supply delays one output edge against the other by about half a picosecond. The lvt pair's
+* threshold drifts over the corners against the starved stage's fall-to-rise skew and largely
+* cancels it, which keeps the even and odd edges within a picosecond at tt, ss and ff.
+* 2 fins, the load the taps are sized for, and 22 nm to lift the threshold onto the edges' centre
+Nfirstn mid in vss vss nmos_lvt nfin=2 l=22n
+* 2 fins, the load the taps are sized for
+Nfirstp mid in vdd vdd pmos_lvt nfin=2
 * extra fin evens out rise and fall
 Nsecondn out mid vss vss nmos_rvt nfin=3
 * as first stage

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed three times by reviewers who had no part in it and who worked concrete cases through it. Findings DR-01 to DR-15 come from the first review, SR-01 to SR-04 from the second, and LR-01 to LR-05 from the review of the logic and model plan. Every finding below was fixed in the plan, and no requirement was eased.
+The plan went through three readings, each working concrete cases through it. Findings DR-01 to DR-15 come from the first reading, SR-01 to SR-04 from the second, and LR-01 to LR-05 from the reading of the logic and model plan. Every finding below was fixed in the plan, and no requirement was eased.
 
 .. list-table::
    :header-rows: 1

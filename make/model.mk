@@ -16,6 +16,7 @@ build/model/%.o: model/%.cpp
 $(VERILATED_LIBRARY) $(VERILATED)/Vsendclock_logic.h &: $(wildcard rtl/*.sv)
 	@test -n "$(wildcard rtl/*.sv)" || { echo "no RTL in rtl/" >&2; exit 1; }
 	rm -rf $(VERILATED)
+	mkdir -p $(dir $(VERILATED))
 	$(VERILATOR) --cc --build -j 2 -Wno-fatal --public-flat-rw --top-module sendclock_logic -Mdir $(VERILATED) \
 	    -CFLAGS -O2 -MAKEFLAGS "OPT_FAST=-O2 OPT_SLOW=-O2 OPT_GLOBAL=-O2" rtl/*.sv
 

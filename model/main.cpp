@@ -125,6 +125,12 @@ void print_start(const std::string& tag, const StartResult& result)
     figure("vctrl_" + tag + "_v", result.vctrl);
     figure("static_phase_error_" + tag + "_ps", result.static_error / ps);
     figure("period_error_" + tag + "_ps", result.period_error / ps);
+    figure("cal_done_" + tag, result.cal_done ? 1 : 0);
+    figure("cal_fail_" + tag, result.cal_fail ? 1 : 0);
+    std::printf("codes_%s =", tag.c_str());
+    for (int code : result.codes)
+        std::printf(" %d", code);
+    std::printf("\n");
 }
 
 bool finished(const StartResult& result)

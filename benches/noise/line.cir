@@ -1,0 +1,76 @@
+Vdd vdd 0 {vdd}
+
+* 1.25 GHz reference behind 100 ohm, 20 ps edges
+Vref ref_source 0 pulse(0 {vdd} 50p 20p 20p 380p 800p)
+Rref ref_source ref {100*rscale}
+
+* static controls, band of the lock point
+Xhigh 0 vdd high TIEHIx1_ASAP7_75t_R
+Xlow 0 vdd low TIELOx1_ASAP7_75t_R
+
+* launch gate and line
+Xlaunch ref high line_in copy vdd 0 ref_buffer
+Xline line_in copy tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 fb refs vctrl icp @BAND@ vdd 0 delay_line
+
+* idle pump holds vctrl on its own capacitor
+Xpump low high low high low low icp vctrl vdd 0 charge_pump
+.ic v(vctrl)=@VCTRL@
+
+* pfd, race and lock inputs on both sensed edges
+Xload_refs0 0 vdd refs refs_load0 INVx1_ASAP7_75t_R
+Xload_refs1 0 vdd refs refs_load1 INVx1_ASAP7_75t_R
+Xload_refs2 0 vdd refs refs_load2 INVx1_ASAP7_75t_R
+Xload_fb0 0 vdd fb fb_load0 INVx1_ASAP7_75t_R
+Xload_fb1 0 vdd fb fb_load1 INVx1_ASAP7_75t_R
+Xload_fb2 0 vdd fb fb_load2 INVx1_ASAP7_75t_R
+
+* trim lines at mid-code 16
+Xtrim1 tap1 edge1 high low low low low vdd 0 trim_line
+Xtrim2 tap2 edge2 high low low low low vdd 0 trim_line
+Xtrim3 tap3 edge3 high low low low low vdd 0 trim_line
+Xtrim4 tap4 edge4 high low low low low vdd 0 trim_line
+Xtrim5 tap5 edge5 high low low low low vdd 0 trim_line
+Xtrim6 tap6 edge6 high low low low low vdd 0 trim_line
+Xtrim7 tap7 edge7 high low low low low vdd 0 trim_line
+Xtrim8 tap8 edge8 high low low low low vdd 0 trim_line
+
+* combiner, buffer and serializer input
+Xcombiner edge2 edge4 edge6 edge8 edge3 edge5 edge7 edge1 combined combinedb vdd 0 edge_combiner
+Xbuffer combined clock clockb vdd 0 output_buffer
+Cserializer clock 0 {20f*cscale}
+Cdetector clockb 0 {1f*cscale}
+
+* wire loads
+Cref ref 0 {cwire}
+Cline_in line_in 0 {cwire}
+Ccopy copy 0 {cwire}
+Ctap1 tap1 0 {cwire}
+Ctap2 tap2 0 {cwire}
+Ctap3 tap3 0 {cwire}
+Ctap4 tap4 0 {cwire}
+Ctap5 tap5 0 {cwire}
+Ctap6 tap6 0 {cwire}
+Ctap7 tap7 0 {cwire}
+Ctap8 tap8 0 {cwire}
+Cfb fb 0 {cwire}
+Crefs refs 0 {cwire}
+Cicp icp 0 {cwire}
+Cvctrl vctrl 0 {cwire}
+Cedge1 edge1 0 {cwire}
+Cedge2 edge2 0 {cwire}
+Cedge3 edge3 0 {cwire}
+Cedge4 edge4 0 {cwire}
+Cedge5 edge5 0 {cwire}
+Cedge6 edge6 0 {cwire}
+Cedge7 edge7 0 {cwire}
+Cedge8 edge8 0 {cwire}
+Ccombined combined 0 {cwire}
+Ccombinedb combinedb 0 {cwire}
+Cclock clock 0 {cwire}
+Cclockb clockb 0 {cwire}
+Crefs_load0 refs_load0 0 {cwire}
+Crefs_load1 refs_load1 0 {cwire}
+Crefs_load2 refs_load2 0 {cwire}
+Cfb_load0 fb_load0 0 {cwire}
+Cfb_load1 fb_load1 0 {cwire}
+Cfb_load2 fb_load2 0 {cwire}

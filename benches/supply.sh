@@ -1,0 +1,115 @@
+#!/usr/bin/env bash
+set -euo pipefail
+root=$(pwd)
+tool="python3 $root/benches/supply/supply.py"
+model="$root/build/bin/model"
+[ -x "$model" ] || { echo "no $model: run make first" >&2; exit 1; }
+cd "$SIGNOFF_DIR"
+start=$(date +%s)
+
+period=800e-12
+vdd=$SIGNOFF_VDD
+
+# 10 mV peak-to-peak at 50 MHz. The pump is enabled once both sensed edges run, and two ripple periods
+# are measured from a little over two loop time constants later.
+ripple_amplitude=5m
+ripple_hz=50e6
+enable=2.2e-9
+window=40e-9
+case "$SIGNOFF_CORNER" in
+    tt) settle=12e-9 ;;
+    ss) settle=20e-9 ;;
+    ff) settle=10e-9 ;;
+    *) echo "no settling time for corner $SIGNOFF_CORNER" >&2; exit 1 ;;
+esac
+stop=$(python3 -c "print('%gn' % (($settle + $window) * 1e9 + 0.2))")
+
+# children's user and system time of this shell, waited-for grandchildren included
+cpu_seconds() {
+    local stat
+    read -r -a stat < "/proc/$$/stat"
+    echo $(( (stat[15] + stat[16]) / $(getconf CLK_TCK) ))
+}
+
+bits() {
+    local value=$1 width=$2 words="" bit
+    for (( bit = width - 1; bit >= 0; bit-- )); do
+        if (( value >> bit & 1 )); then words="$words high"; else words="$words low"; fi
+    done
+    echo "${words# }"
+}
+
+# block measurements and the model at this corner
+mkdir -p model
+(cd "$root" && SIGNOFF_DIR="$SIGNOFF_DIR/model" bash benches/model.sh) > model.log 2>&1 \
+    || { tail -20 model.log >&2; exit 1; }
+echo "model_seconds = $(( $(date +%s) - start ))"
+
+# lock point from the model bench's line table, and trim codes from the model's calibration at 1.25 GHz
+lock=$(python3 "$root/benches/model/params.py" lock-point --directory model --vdd "$vdd" --period "$period")
+read -r band vctrl <<< "$lock"
+"$model" model/model.params calibrate --rate 1.25 --out codes.txt > calibrate.log 2>&1 \
+    || { cat calibrate.log >&2; exit 1; }
+read -r -a codes <<< "$(sed -n 's/^codes = //p' codes.txt)"
+[ "${#codes[@]}" -eq 8 ] || { echo "codes.txt does not hold eight codes" >&2; exit 1; }
+trims=""
+for tap in 1 2 3 4 5 6 7 8; do
+    trims="${trims}Xtrim$tap tap$tap edge$tap $(bits "${codes[tap - 1]}" 5) vdd 0 trim_line\n"
+done
+
+printf 'set num_threads=1\nset ng_nomodcheck\nosdi %s\n' "$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi" > .spiceinit
+
+# deck NAME AMPLITUDE ENABLE VCTRL STOP
+deck() {
+    $tool pump --params model/model.params --period "$period" --enable "$3" > "$1.pump"
+    {
+        echo "line, trims, combiner and buffer with a fitted pump, supply ripple amplitude $2, at $SIGNOFF_CORNER"
+        echo ".include $SIGNOFF_HEADER"
+        echo ".include $SIGNOFF_NETLIST"
+        echo ".include $root/circuits/delay_line.sp"
+        sed -e "s/@BAND@/$(bits "$band" 4)/" -e "s/@VCTRL@/$4/" -e "s/@STOP@/$5/" -e "s/@NAME@/$1/" \
+            -e "s/@AMPLITUDE@/$2/" -e "s/@FREQUENCY@/$ripple_hz/" -e "s/@TRIMS@/${trims%\\n}/" \
+            -e "/@PUMP@/{r $1.pump" -e "d}" "$root/benches/supply/loop.cir"
+    } > "$1.sp"
+    [ "$(grep -c '^Xtrim' "$1.sp")" -eq 8 ] && grep -q '^Bpump' "$1.sp" && ! grep -q '@' "$1.sp" \
+        || { echo "$1.sp was not assembled" >&2; exit 1; }
+}
+
+# ASAP7 runs can abort with exit code 0 and a failed meas keeps its old value, so every deck ends on
+# an echo of done and any error voids the bench
+run() {
+    local begin
+    begin=$(date +%s)
+    ngspice -b "$1.sp" > "$1.log" 2> "$1.err" || true
+    if grep -qi "error\|too small\|aborted\|failed!" "$1.log" "$1.err" || ! grep -q "^done$" "$1.log"; then
+        echo "ngspice did not finish $1 cleanly, see $SIGNOFF_DIR/$1.log and $1.err" >&2
+        exit 1
+    fi
+    echo "${1}_seconds = $(( $(date +%s) - begin ))"
+}
+
+# The line here carries wire loads on its taps and sensed edges, which the model bench's table does
+# not, so it sits about 20 ps slow at the table's lock point at tt. Two launches without ripple or
+# pump give its own error, and the table's slope moves the start to its own lock point.
+deck probe 0 1 "$vctrl" 3.1n
+run probe
+start_point=$($tool start probe.txt --params model/model.params --band "$band" --vctrl "$vctrl" --vdd "$vdd" \
+    --period "$period")
+read -r probe_error start_vctrl <<< "$start_point"
+
+deck supply "$ripple_amplitude" "$enable" "$start_vctrl" "$stop"
+run supply
+
+$tool jitter supply.txt --vdd "$vdd" --period "$period" --start "$settle" --window "$window" --ripple-hz "$ripple_hz"
+echo "lock_band = $band"
+echo "table_vctrl_v = $vctrl"
+echo "probe_error_ps = $probe_error"
+echo "start_vctrl_v = $start_vctrl"
+echo "note: schematic line, trims, combiner and buffer with 10 mV peak-to-peak of 50 MHz ripple on their supply;" \
+    "the pfd, pump and integrating capacitor are one behavioural source on vctrl fitted to the model bench at" \
+    "$SIGNOFF_CORNER without its own supply sensitivity, and the logic is tie cells at the model's codes"
+echo "note: jitter is the spread of clk_out rising edges in $(python3 -c "print('%g' % ($settle * 1e9))") to" \
+    "$(python3 -c "print('%g' % (($settle + $window) * 1e9))") ns about a grid of one mean period with a fixed" \
+    "offset at each of the four edge positions, which are static period errors and not supply jitter"
+echo "run_seconds = $(( $(date +%s) - start ))"
+echo "cpu_seconds = $(cpu_seconds)"

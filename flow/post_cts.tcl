@@ -1,0 +1,8 @@
+# repair against the constraints of a built tree
+set ::clock_tree_built 1
+source $::env(SENDCLOCK_SDC)
+estimate_parasitics -placement
+
+repair_timing_helper
+detailed_placement
+check_placement -verbose

@@ -109,3 +109,18 @@ The first loop deck ran at about 15 minutes of CPU per nanosecond with the spars
 - The comparator's threshold moves with its previous decision, by 3.2 mV at tt, 5.1 mV at ss and 45.7 mV at ff at offset code 32, most likely because the held-decision latch loads its two nodes unequally. It also moves with the strobe's edge rate and with the cell that drives the offset bits. The model takes the mean of both thresholds, and the detector_short miss at ss is probably the same effect.
 - The offset trim is far from linear (about +10, −15 and −80 mV at codes 0, 32 and 63 at tt), so the model's step comes from codes 24 to 40.
 - trap rang in the StrongARM latch at 1 ps steps and gave random decisions near the threshold, so the comparator deck uses gear. Operating points failed at ff and −40 °C in decks with kit cells until they carried rshunt = 1e10, and the sweep and hold decks stalled at a 10 ps step at ff and retry at half the step.
+
+## Mismatch bench
+
+- At the nominal lock point the extreme seeds were far from lock (one seed 110 ps slow at tt), because mismatch in line_bias moves the whole line by 0.92 to 1.18 times. Taps of two launches fell 4 ps apart and the combiner dropped pulses. Each seed now runs the line alone first, scales the model's delay tables by its own delay and gets its own band and vctrl by the model bench's rule.
+- Measure results named refs and fb hid the node vectors of the same names, so later measures failed out of interval. They were renamed.
+- `echo $&x` keeps six digits, which is 0.01 ps at nanosecond times. Every time is printed relative to tap 0.
+- A seed's run took 92 s at a 1 ps largest step. At 2.5 ps it agrees with a 0.5 ps run within 0.06 ps (5 ps erred by 0.36 ps).
+- No seed calibrated in mismatch-1 (runs/mismatch.md). Stage delays spread by about ±13 ps around 100 ps, so edge offsets before calibration reach ±21 ps against about 17 ps of trim range. The starving devices have 8 and 9 fins and are starved deeply, and the trim lines use 1- to 3-fin devices.
+- With one seed's codes the model predicted 0.75 ps of period error and the transistors gave 6.8 ps with every offset reversed in sign. On the line's slow tap edges the trim step is 0.67 to 0.9 ps a code, where the model bench's trim tables, measured with a sharp test input, give 0.53 to 0.56 ps.
+
+## Logic flow
+
+- `report_units > file` stopped the timing session (STA-0564), because that command takes no redirection. Each report is written between `sta::redirect_file_begin` and `sta::redirect_file_end`.
+- The flow's own final report mixes the slow and fast corners (17.78 ps of fast hold slack where a session with the fast library alone gives 19.48 ps), so the bench times each corner in its own session on the routed database.
+- The first layout picture was black, because the last argument of `save_image_with_options` selects monochrome.
