@@ -42,7 +42,7 @@ The plan went through three readings, each working concrete cases through it. Fi
      - serious
      - One sense_buffer on tap 8 and an identical one on the gate copy feed pfd, race_detector and lock_detector. Dummies load taps 1 to 7 and the launch gate alike.
      - Line bench at lock in the fastest and slowest bands at tt, ss and ff, printing the eight tap intervals (stage 8 within 1 ps of the others) and the skew from the line input to the reference input of the pfd (at most 1 ps).
-     - Line bench: ref skew within 0.05 ps. Open: at the ss lock point falling-output stages run 3.2 ps slower than rising ones, and the slow tap edges pass the trim lines' rising outputs 5.2 ps later than their falling ones. The model bench measures both as edge offsets on the line at its lock point, and the model's calibration sets the fall codes 6 to 8 steps above mid-code at ss, which leaves too little range for a static error of +8 ps (two calibration cases of the logic bench end with a code at 28 or 29).
+     - Line bench: ref skew within 0.05 ps. The stage alternation found later (falling-output stages 3.2 ps slower than rising ones at the ss lock point, and the trim lines' rising outputs 5.2 ps later on the slow tap edges) is cancelled in the trim line, whose first inverter is an lvt pair with a 22 nm nmos so that its threshold sits on the centre of the tap edges. The model bench's edge offsets at the lock point now differ between even and odd taps by 0.4 ps at ss, and every calibration case of the logic bench ends with its codes inside 4 to 27.
    * - DR-06
      - The integrated difference is at most 1.2 to 1.75 mV/ps at ss, while an 8-fin StrongARM has 7.5 mV sigma of offset. A 4-bit trim over ±3 sigma leaves up to 2.5 ps, and swapping the capacitors between decisions only turns the offset into a dead zone.
      - serious
@@ -60,7 +60,7 @@ The plan went through three readings, each working concrete cases through it. Fi
      - minor
      - Each trim line latches its code while it is idle. select, mode and offset are latched at rise 1.
      - Trim and combiner bench with codes from divider-clocked cells stepping from 15 to 16 every logic cycle, at ss and ff and 1.25 GHz. No output cycle may move by more than one step.
-     - Latch built in trim_line. The stepping-code bench is not built yet.
+     - Latch built in trim_line. A first stepping-code bench, not yet in the configuration, moved one output cycle by 20.2 steps at ss and 1.65 steps at ff: the latch is open through the whole low phase, so a code change just before a rising edge is still settling when the edge comes (doc/failures.md). Not met.
    * - DR-09
      - With one hold level at the slow end and no lock timeout, a reference faster than band 0 leaves the sequencer waiting indefinitely, and the no-band case cannot be reached.
      - minor
@@ -84,7 +84,7 @@ The plan went through three readings, each working concrete cases through it. Fi
      - serious
      - Lightly starved stages of at least 16 fins. The trim range is at least 15 ps at ff and the step at most 1 ps at ss.
      - Mismatch bench at ss and ff and 3.5 GHz with eight seeds, printing the span of the rise and fall codes and the least distance of any code from an end (at least 2).
-     - Mismatch bench not built yet.
+     - Mismatch bench built at 1.25 GHz at tt, ss and ff (runs/mismatch.md). It fails the budget: stage delays spread by about ±13 ps, edge offsets before calibration reach ±21 ps against about 17 ps of trim range, and no seed calibrates. A stage four times wider halved the spread but left the codes of an 8.4 ps seed spanning 26 steps. Not met, and the 3.5 GHz point is not run.
    * - DR-13
      - The high window opens on a rise and closes on a fall and the low window the reverse, so a rise-to-fall skew a of the window gate settles the duty cycle a/T off. One kit inverter at ss gives 5.1 ps, or 2.5% at 5 GHz before dither and offset.
      - serious

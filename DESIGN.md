@@ -34,11 +34,13 @@ The corrections are digital. Each trim line has two inverters with binary switch
 
 The edge-combined cell of the reference contains three NAND gates and two voltage-controlled delay cells (Section II-C). The combiner multiplies by four with three such cells. Because the output duty cycle of these cells is not necessarily 50%, a voltage-to-current converter integrates the output duty cycle onto a capacitor and tunes the delay cells of the combiner, one analog loop for the whole output (Section II-D).
 
-In sendclock the two output edges come from different taps. The specification describes a pulse-triggered NAND set-reset combiner, and what is built is its set-reset function with the latch opened up. A pulse generator on the rising edge of each even trimmed tap (a NAND of the edge and its delayed inverse) turns on a pmos driver that pulls the combiner node high, and a pulse generator on the falling edge of each odd trimmed tap (a NOR) turns on an nmos driver that pulls it low. A weak long-channel keeper holds the node between pulses and is overdriven by either driver. In a plain NAND latch the output rises one NAND after set but falls two after clear, about 20 ps of skew at tt and 28 ps at ss (DR-04). Here each output edge passes one pulse gate and one driver, so set and clear see the same two stages, and the combiner bench holds the skew within ±2 ps. The duty cycle of each output cycle is set by its falling edge, and the fall codes correct it cycle by cycle from the duty decision of the shared detector. The detector takes its windows from the complementary pair of output_buffer, which puts the combiner and the buffer inside the calibration. Both windows open and close on rising edges, of clk_out and of its complement, to keep the rise-to-fall skew of the window gate out of the duty decision (DR-13).
+In sendclock the two output edges come from different taps. The specification describes a pulse-triggered NAND set-reset combiner, and what is built is its set-reset function with the latch opened up. A pulse generator on the rising edge of each even trimmed tap (a NAND of the edge and its delayed inverse) turns on a pmos driver that pulls the combiner node high, and a pulse generator on the falling edge of each odd trimmed tap (a NOR) turns on an nmos driver that pulls it low. A weak long-channel keeper holds the node between pulses and is overdriven by either driver. In a plain NAND latch the output rises one NAND after set but falls two after clear, about 20 ps of skew at tt and 28 ps at ss (DR-04). Here each output edge passes one pulse gate and one driver, so set and clear see the same two stages, and the combiner bench holds the skew within ±2 ps. The duty cycle of each output cycle is set by its falling edge, and the fall codes correct it cycle by cycle from the duty decision of the shared detector. The detector is to take its windows from the complementary pair of output_buffer, which puts the combiner and the buffer inside the calibration, with both windows opened and closed by rising edges of clk_out and of its complement to keep the rise-to-fall skew of the window gate out of the duty decision (DR-13). The cycle_window as committed has neither the complement nor a mode input yet, so the duty decisions act only in the model (signoff/pending).
+
+The taps of a starved line ramp slowly, over about 110 ps at the ss lock point, so the threshold of whatever samples them sets when an edge is seen. With a mid-rail threshold in the trim lines, falling-output stages running 3.2 ps slower than rising ones and the trim lines' rising outputs passing 5.2 ps late made the even and odd output edges alternate by about 5 ps at ss, which the fall codes had to absorb 6 to 8 steps above mid-code. The first inverter of each trim line is now an lvt pair with a 22 nm nmos. Its threshold drifts over the corners against the stage's own fall-to-rise skew, and the even and odd edge offsets now agree within 0.4 ps at ss. The output buffer drives the 20 fF serializer load rail to rail within a half period at ss, because a buffer that stops short lets each edge start from where the last pulse stopped and ties the edge offsets to the duty cycle.
 
 ## Loop bandwidth
 
-Each loop of the reference is first-order, as in a conventional DLL (Section II). The sendclock loop is first-order too, but with a fixed pump current its gain would follow the rate, the band and the corner, a spread of 42:1 or more against the 10 to 80 MHz allowed by the specification (DR-11). The pump current is instead the line current from line_bias scaled by α. The loop gain per reference period becomes α (Ds/D) T/(Rv C), where Ds is the starved part of the line delay and C the integrating capacitor. At lock D = T, and the bandwidth α (Ds/D)/(2π Rv C) depends on neither the rate nor the band. Only the corner spread of Rv C, of Ds/D and of the curvature of the V-to-I remains. The pump is replica-biased to keep up and down currents matched across the control window. The model bench measures 31 to 41 MHz at tt, 19.6 to 23.3 MHz at ss and 60 to 78 MHz at ff over both end rates and every band that holds lock (check-4). The ff end lies 2.3% under the 80 MHz limit, because Rv C is smallest there.
+Each loop of the reference is first-order, as in a conventional DLL (Section II). The sendclock loop is first-order too, but with a fixed pump current its gain would follow the rate, the band and the corner, a spread of 42:1 or more against the 10 to 80 MHz allowed by the specification (DR-11). The pump current is instead the line current from line_bias scaled by α. The loop gain per reference period becomes α (Ds/D) T/(Rv C), where Ds is the starved part of the line delay and C the integrating capacitor. At lock D = T, and the bandwidth α (Ds/D)/(2π Rv C) depends on neither the rate nor the band. Only the corner spread of Rv C, of Ds/D and of the curvature of the V-to-I remains. The pump is replica-biased to keep up and down currents matched across the control window. The model bench measures 31 to 41 MHz at tt, 19.6 to 23.3 MHz at ss and 60 to 78 MHz at ff over both end rates and every band that holds lock (check-5). The ff end lies 2.3% under the 80 MHz limit, because Rv C is smallest there.
 
 ## Logic and loop model
 
@@ -54,11 +56,11 @@ The reference figures are silicon measurements from Section III of the paper. Th
 |---|---|---|---|
 | Process and supply | 90 nm CMOS, 1.2 V | ASAP7 predictive FinFET, 0.7 V ± 5%, −40 to 125 °C | pre-layout simulation |
 | Output | 3 to 8 GHz, figures given at 3 and 8 GHz | 3.5 to 5.0 GHz at all corners | covered at tt, ss, ff and the four crossings; the bands span 1.64 to 6.80 GHz at ss and 2.68 to 10.75 GHz at ff (line bench, check-4, schematic) |
-| Jitter before calibration | 2.18 ps rms and 17.78 ps peak-to-peak at 3 GHz, 1.37 ps rms and 11.44 ps peak-to-peak at 8 GHz | peak period error of the four cycles, printed | not measured yet |
-| Jitter after calibration | 1.56 ps rms and 12.89 ps peak-to-peak at 3 GHz, 0.87 ps rms and 6.67 ps peak-to-peak at 8 GHz | peak period error of the four cycles at most 3 ps | not measured yet |
-| Random jitter | not given apart from the total | at most 4 ps rms over 1 to 100 MHz at ss, reference excluded | not estimated yet |
-| Duty cycle | around 50%, error under 3% | 50 ± 3.5% at 5 GHz after calibration | 48.9 to 53.3% over the corners with the codes of the model's calibration (loop bench, check-4, schematic) |
-| Power | 12 mW at 3 GHz and 18 mW at 8 GHz, buffers included | at most 20 mW at tt and 5 GHz | 0.47 mW at tt in lock, the logic not included (loop bench, check-4, schematic) |
-| Area | core 320 × 300 µm² | reported, no limit | not reported yet |
+| Jitter before calibration | 2.18 ps rms and 17.78 ps peak-to-peak at 3 GHz, 1.37 ps rms and 11.44 ps peak-to-peak at 8 GHz | peak period error of the four cycles, printed | 34.3, 30.2 and 37.9 ps at tt, ss and ff, worst of eight mismatch seeds (mismatch bench, check-5, schematic) |
+| Jitter after calibration | 1.56 ps rms and 12.89 ps peak-to-peak at 3 GHz, 0.87 ps rms and 6.67 ps peak-to-peak at 8 GHz | peak period error of the four cycles at most 3 ps | not met: no seed calibrates, because the line's mismatch exceeds the trim range (runs/mismatch.md) |
+| Random jitter | not given apart from the total | at most 4 ps rms over 1 to 100 MHz at ss, reference excluded | 0.57 ps at ss, an estimate, 56% of it from the line stages (noise bench, check-5, schematic) |
+| Duty cycle | around 50%, error under 3% | 50 ± 3.5% at 5 GHz after calibration | 49.0 to 50.4% over the corners with the codes of the model's calibration (loop bench, check-5, schematic) |
+| Power | 12 mW at 3 GHz and 18 mW at 8 GHz, buffers included | at most 20 mW at tt and 5 GHz | 0.48 mW at tt in lock (loop bench, check-5, schematic), and 0.21 mW for the routed logic at a stated activity (flow bench, check-5) |
+| Area | core 320 × 300 µm² | reported, no limit | logic 318.5 µm² of cells (flow bench, check-5); the analog blocks are not estimated yet |
 
 The columns do not compare directly. The reference measures total jitter on fabricated silicon. sendclock is simulated on predictive models whose devices are silent in transient, and its jitter is split into the deterministic period error of the four cycles, from a fixed-seed mismatch bench, and random jitter, estimated from the impulse sensitivity function and device noise.

@@ -124,3 +124,14 @@ The first loop deck ran at about 15 minutes of CPU per nanosecond with the spars
 - `report_units > file` stopped the timing session (STA-0564), because that command takes no redirection. Each report is written between `sta::redirect_file_begin` and `sta::redirect_file_end`.
 - The flow's own final report mixes the slow and fast corners (17.78 ps of fast hold slack where a session with the fast library alone gives 19.48 ps), so the bench times each corner in its own session on the routed database.
 - The first layout picture was black, because the last argument of `save_image_with_options` selects monochrome.
+
+## Even and odd edges at ss
+
+- At ss the model bench's edge offsets alternated between odd and even taps by 4.6 ps, the fall codes sat 6 to 8 steps above mid-code, two calibration cases of the logic bench ended at codes 28 and 29, and the loop's duty cycle reached 52.4 to 53.3%. Three causes added up. The trim lines' rvt first inverter sampled the slow tap ramps (about 110 ps from 20 to 80%) with a threshold 6 mV above mid-supply at ss and 9 mV below at ff, which delayed the rising outputs by 5.2 ps at ss. The starved stages' falls ran slow at ss and fast at ff. The output buffer did not swing fully at 5 GHz at ss, so each edge depended on the pulse before it. The trim input is now an lvt pair with a 22 nm nmos, whose threshold drift cancels the stage's, and the output buffer is twice as strong, with a 2-fin pmos on outb. The alternation is now −0.63, +0.37 and −0.58 ps at tt, ss and ff, the ss fall codes sit at 14 to 18, and the ss loop's duty cycle is 49.0 to 50.0% (run of the loop bench at ss on these circuits, outside CI).
+- An slvt pair at the trim input was flat over the corners but 4.2 ps off. A stronger second trim stage cut the fall range to 8.9 to 11.7 ps, under the 12 ps of trim_range. Changes of the second stage's or the buffer's ratio, or a longer nmos, moved ss about 1.5 times as far as tt and ff.
+- The lvt input slows the line by about 0.4% at the lock point, which the trim stand-ins of the delay line, the line bench's chain and the model bench's chain did not see while they stayed rvt. The ss loop's start error rose from 66.0 to 69.4 ps against the model's 54.5 ps, and model_agreement at ss rose from 14.6 to 18.8%.
+
+## Code steps under an edge
+
+- A first stepping-code bench (codes from divider-clocked kit flops toggling every trim line between 15 and 16 each logic cycle, on the line at its 1.25 GHz lock point) moved one output cycle by 20.2 trim steps (17.2 ps) at ss and 1.65 steps (1.37 ps) at ff, against the one step of DR-08. The trim line's code latch stays open through the whole low phase of its input. A code change shortly before a rising tap edge is still settling when the edge comes, and a change just after the edge starts is partly latched into the following fall: a single trim line with a 40 ps input edge moved its rise up to 7.3 ps early and 2.2 ps late at ss. The eight lines' edges are 100 ps apart, so no timing of the logic's updates avoids them all. A short latch window right after the falling edge, or thermometer-coded loads that switch one unit a step, would remove it. Not fixed.
+- Forty kit flops, one for each code bit, ran at about 100 s per simulated nanosecond at ss, so the first bench shares one flop a bit among the eight lines, each bit with its own route load.
