@@ -39,7 +39,7 @@ Every figure below comes from check-5, a whole `signoff run` of commit d703b36 o
 
 No seed of the mismatch bench calibrates: the line's stage mismatch gives edge offsets of up to ±21 ps before calibration, more than the trim range holds, so every calibration of the model ends with a code at an end (runs/mismatch.md). The supply figure comes from the line, trims, combiner and buffer on transistors with the pump, pfd and capacitor replaced by one behavioural source fitted to the model bench at the same corner. The logic bench runs 51 cases of the Verilated logic around the model and all pass. The reset test in Icarus checks 79 output bits and finds none unknown. The logic meets its flow rows through the asap7 OpenROAD flow with the clock at 3.2 ns and a 5% derate: setup slack 0.69 and 0.97 ns and hold slack 0.064 and 0.019 ns at the slow and fast corners, no routing violation, 318.5 µm² of cells (2903 cells) and 215 µW at tt with a stated activity (flow bench, check-5). The flow's `make lvs` fails as installed and is not run.
 
-Rows not met, and every part not built yet, are listed in signoff/pending with their reasons. `make check` prints that list. The crossings of process, supply, temperature and passives are in runs/crossings.md and runs/crossings-line.md, from the circuits before check-5. The lock transient at tt, the tuning curves, the phase noise by source and the logic's layout are in doc/plots/. The loop bench takes 40 to 50 minutes of CPU a corner, the block measurements and the model included.
+check-5 ended `SIGNOFF FAIL` on its faults check alone: one planted fault (a pump mirror of 2 fins) stopped the model bench at ff instead of failing its row. That fault has since left the configuration for the pending list, and the configuration as it now stands has not been run whole. Rows not met, and every part not built yet, are listed in signoff/pending with their reasons. `make check` prints that list. The crossings of process, supply, temperature and passives are in runs/crossings.md and runs/crossings-line.md, from the circuits before check-5. The lock transient at tt, the tuning curves, the phase noise by source and the logic's layout are in doc/plots/. The loop bench takes 40 to 50 minutes of CPU a corner, the block measurements and the model included.
 
 ## Use
 

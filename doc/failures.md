@@ -135,3 +135,12 @@ The first loop deck ran at about 15 minutes of CPU per nanosecond with the spars
 
 - A first stepping-code bench (codes from divider-clocked kit flops toggling every trim line between 15 and 16 each logic cycle, on the line at its 1.25 GHz lock point) moved one output cycle by 20.2 trim steps (17.2 ps) at ss and 1.65 steps (1.37 ps) at ff, against the one step of DR-08. The trim line's code latch stays open through the whole low phase of its input. A code change shortly before a rising tap edge is still settling when the edge comes, and a change just after the edge starts is partly latched into the following fall: a single trim line with a 40 ps input edge moved its rise up to 7.3 ps early and 2.2 ps late at ss. The eight lines' edges are 100 ps apart, so no timing of the logic's updates avoids them all. A short latch window right after the falling edge, or thermometer-coded loads that switch one unit a step, would remove it. Not fixed.
 - Forty kit flops, one for each code bit, ran at about 100 s per simulated nanosecond at ss, so the first bench shares one flop a bit among the eight lines, each bit with its own route load.
+
+## Noise and supply benches
+
+- Kicks of a few fC were far from small, because a starved tap moves about 54 ps per fC. The noise bench kicks starved and trim nodes with 0.02 fC, gates and clk_out with 0.05 to 0.2 fC and vctrl with 0.5 fC, and checks linearity with one kick at twice the charge (ratio 1.997).
+- Trim kicks seemed to reach far down the line with alternating sign, because at ss the old output buffer swung only 0.05 to 0.58 V at 5 GHz and each clk_out edge moved the next by −0.40 of its own shift. Edge shifts are reduced to each edge's own part before the kicks are separated.
+- Some .noise spectra rise towards 1 GHz, so the white level of each source is the minimum between 100 MHz and 1 GHz.
+- The supply bench's line sat 22 ps slow at the model's lock point, because its deck puts {cwire} on the taps and sensed edges, which the model bench's chain and the loop deck do not. A probe run and the model's delay slope now move the start vctrl.
+- Fitting a straight edge grid over two ripple periods read 2.25 ps for a 2.00 ps sine, because part of the ripple went into the mean period. The 50 MHz sine and cosine are fitted together with the grid.
+- Supply jitter is 9.5 to 10.6 ps peak-to-peak at tt and ss against the 3 ps stretch row. The starved line's delay follows its supply, and 50 MHz lies above the loop bandwidth. Not fixed; a supply-tracking or regulated line bias would be needed.
