@@ -16,6 +16,8 @@ include make/flow.mk
 include make/mismatch.mk
 include make/noise.mk
 include make/supply.mk
+include make/area.mk
+include make/wires2x.mk
 
 # the whole loop on transistors at one corner
 loop: build/bin/measure build/bin/model
@@ -28,7 +30,7 @@ behavioural: build/bin/measure
 	build/bin/measure phase build/behavioural/loop.txt --ref 'v(ref)' --fb 'v(fb)' --vdd 0.7 > build/behavioural/phase.txt
 	@head -3 build/behavioural/phase.txt; echo ...; tail -3 build/behavioural/phase.txt
 
-test: measure-test model-test params-test race-sweep-test crossings-test flow-test mismatch-test noise-test supply-test rtl-lint rtl-synth
+test: measure-test model-test params-test race-sweep-test crossings-test flow-test mismatch-test noise-test supply-test area-test wires2x-test trim-step-test rtl-lint rtl-synth
 
 check: all test signoff pending
 

@@ -14,14 +14,14 @@ Vtap5 source5 0 pulse({vdd} 0 500p 30p 30p 370p 800p)
 Vtap6 source6 0 pulse(0 {vdd} 600p 30p 30p 370p 800p)
 Vtap7 source7 0 pulse({vdd} 0 700p 30p 30p 370p 800p)
 Vtap8 source8 0 pulse(0 {vdd} 800p 30p 30p 370p 800p)
-Rtap1 source1 tap1 1k
-Rtap2 source2 tap2 1k
-Rtap3 source3 tap3 1k
-Rtap4 source4 tap4 1k
-Rtap5 source5 tap5 1k
-Rtap6 source6 tap6 1k
-Rtap7 source7 tap7 1k
-Rtap8 source8 tap8 1k
+Rtap1 source1 tap1 {1k*rscale}
+Rtap2 source2 tap2 {1k*rscale}
+Rtap3 source3 tap3 {1k*rscale}
+Rtap4 source4 tap4 {1k*rscale}
+Rtap5 source5 tap5 {1k*rscale}
+Rtap6 source6 tap6 {1k*rscale}
+Rtap7 source7 tap7 {1k*rscale}
+Rtap8 source8 tap8 {1k*rscale}
 
 * trim lines at code 16
 Xtrim1 tap1 fall3 high low low low low vdd 0 trim_line
@@ -36,8 +36,20 @@ Xtrim8 tap8 rise3 high low low low low vdd 0 trim_line
 * combiner and buffer
 Xcombiner rise0 rise1 rise2 rise3 fall0 fall1 fall2 fall3 combined combinedb vdd 0 edge_combiner
 Xbuffer combined clock clockb vdd 0 output_buffer
-Cserializer clock 0 20f
-Cdetector clockb 0 1f
+Cserializer clock 0 {20f*cscale}
+Cdetector clockb 0 {1f*cscale}
+
+* wire loads on the nets of the kit cells and sources
+Chigh high 0 {cwire}
+Clow low 0 {cwire}
+Ctap1 tap1 0 {cwire}
+Ctap2 tap2 0 {cwire}
+Ctap3 tap3 0 {cwire}
+Ctap4 tap4 0 {cwire}
+Ctap5 tap5 0 {cwire}
+Ctap6 tap6 0 {cwire}
+Ctap7 tap7 0 {cwire}
+Ctap8 tap8 0 {cwire}
 
 * Start from zero node voltages because the operating point of many trim lines in one deck does
 * not converge. Every measure skips the first two periods.

@@ -25,6 +25,18 @@ Xclock_slow 0 vdd clk_slow clk_slow_tree BUFx2_ASAP7_75t_R
 Xcount1_slow 0 vdd count1_slow count1_slow_load INVx1_ASAP7_75t_R
 Xcount0_slow 0 vdd count0_slow count0_slow_load INVx1_ASAP7_75t_R
 
+* wire loads on the nets of the kit cells and sources
+Cref_fast ref_fast 0 {cwire}
+Cref_slow ref_slow 0 {cwire}
+Crstb_fast rstb_fast 0 {cwire}
+Crstb_slow rstb_slow 0 {cwire}
+Cclk_fast_tree clk_fast_tree 0 {cwire}
+Ccount1_fast_load count1_fast_load 0 {cwire}
+Ccount0_fast_load count0_fast_load 0 {cwire}
+Cclk_slow_tree clk_slow_tree 0 {cwire}
+Ccount1_slow_load count1_slow_load 0 {cwire}
+Ccount0_slow_load count0_slow_load 0 {cwire}
+
 * start from a supply ramp, since the dynamic flops have no operating point
 .option method=trap klu abstol=1e-10
 .tran 0.2p 11n 0 1p uic

@@ -47,21 +47,29 @@ Xbias vctrl vbn vbp icp vdd 0 line_bias
 Vpump vdd pump 0
 Npump icp icp pump vdd pmos_slvt nfin=20 l=40n
 
-* band inverses as in delay_line
-Nbandb_p3 bandb3 band3 vdd vdd pmos_rvt nfin=1
-Nbandb_n3 bandb3 band3 0 0 nmos_rvt nfin=1
-Nbandb_p2 bandb2 band2 vdd vdd pmos_rvt nfin=1
-Nbandb_n2 bandb2 band2 0 0 nmos_rvt nfin=1
-Nbandb_p1 bandb1 band1 vdd vdd pmos_rvt nfin=1
-Nbandb_n1 bandb1 band1 0 0 nmos_rvt nfin=1
-Nbandb_p0 bandb0 band0 vdd vdd pmos_rvt nfin=1
-Nbandb_n0 bandb0 band0 0 0 nmos_rvt nfin=1
+* band buffers as in delay_line
+Nbandb_p3 bandb3 band3 vdd vdd pmos_rvt nfin=16
+Nbandb_n3 bandb3 band3 0 0 nmos_rvt nfin=16
+Nbandl_p3 bandl3 bandb3 vdd vdd pmos_rvt nfin=16
+Nbandl_n3 bandl3 bandb3 0 0 nmos_rvt nfin=16
+Nbandb_p2 bandb2 band2 vdd vdd pmos_rvt nfin=16
+Nbandb_n2 bandb2 band2 0 0 nmos_rvt nfin=16
+Nbandl_p2 bandl2 bandb2 vdd vdd pmos_rvt nfin=16
+Nbandl_n2 bandl2 bandb2 0 0 nmos_rvt nfin=16
+Nbandb_p1 bandb1 band1 vdd vdd pmos_rvt nfin=16
+Nbandb_n1 bandb1 band1 0 0 nmos_rvt nfin=16
+Nbandl_p1 bandl1 bandb1 vdd vdd pmos_rvt nfin=16
+Nbandl_n1 bandl1 bandb1 0 0 nmos_rvt nfin=16
+Nbandb_p0 bandb0 band0 vdd vdd pmos_rvt nfin=16
+Nbandb_n0 bandb0 band0 0 0 nmos_rvt nfin=16
+Nbandl_p0 bandl0 bandb0 vdd vdd pmos_rvt nfin=16
+Nbandl_n0 bandl0 bandb0 0 0 nmos_rvt nfin=16
 
 * starving gates of the eight idle stages
 * the chain carries four of the line's twelve stages, so the gate load and the switching kicks on vbn and vbp
 * stay those of the whole line only with the other eight starving devices hung on the bias as well.
-Nidle_n 0 vbn 0 0 nmos_slvt nfin=64 l=40n
-Nidle_p vdd vbp vdd vdd pmos_slvt nfin=72 l=40n
+Nidle_n 0 vbn 0 0 nmos_slvt nfin=1024 l=40n
+Nidle_p vdd vbp vdd vdd pmos_slvt nfin=1152 l=40n
 
 * chain
 * the driver shapes the sharp source edge as the line's shaping stage does; first and second then stand for
@@ -69,21 +77,21 @@ Nidle_p vdd vbp vdd vdd pmos_slvt nfin=72 l=40n
 * their pair predicts the whole line within 1%, which chain_error_pct checks at both ends of the band plan.
 Vsource source 0 pulse({vdd} 0 {tedge} 20p 20p 20n 40n)
 Rsource source driver_in 100
-Xdriver driver_in driven vbn vbp band3 band2 band1 band0 bandb3 bandb2 bandb1 bandb0 vdd 0 delay_stage
-Xfirst driven first vbn vbp band3 band2 band1 band0 bandb3 bandb2 bandb1 bandb0 vdd 0 delay_stage
-Xsecond first second vbn vbp band3 band2 band1 band0 bandb3 bandb2 bandb1 bandb0 vdd 0 delay_stage
-Xload second loaded vbn vbp band3 band2 band1 band0 bandb3 bandb2 bandb1 bandb0 vdd 0 delay_stage
+Xdriver driver_in driven vbn vbp bandl3 bandl2 bandl1 bandl0 bandb3 bandb2 bandb1 bandb0 vdd 0 delay_stage
+Xfirst driven first vbn vbp bandl3 bandl2 bandl1 bandl0 bandb3 bandb2 bandb1 bandb0 vdd 0 delay_stage
+Xsecond first second vbn vbp bandl3 bandl2 bandl1 bandl0 bandb3 bandb2 bandb1 bandb0 vdd 0 delay_stage
+Xload second loaded vbn vbp bandl3 bandl2 bandl1 bandl0 bandb3 bandb2 bandb1 bandb0 vdd 0 delay_stage
 
 * sense and trim loads
 Xsense_driven driven sense_driven vdd 0 sense_buffer
 Xsense_first first sense_first vdd 0 sense_buffer
 Xsense_second second sense_second vdd 0 sense_buffer
-Ntrim_p_driven trim_driven driven vdd vdd pmos_rvt nfin=2
-Ntrim_n_driven trim_driven driven 0 0 nmos_rvt nfin=2
-Ntrim_p_first trim_first first vdd vdd pmos_rvt nfin=2
-Ntrim_n_first trim_first first 0 0 nmos_rvt nfin=2
-Ntrim_p_second trim_second second vdd vdd pmos_rvt nfin=2
-Ntrim_n_second trim_second second 0 0 nmos_rvt nfin=2
+Ntrim_p_driven trim_driven driven vdd vdd pmos_lvt nfin=8
+Ntrim_n_driven trim_driven driven 0 0 nmos_lvt nfin=8 l=22n
+Ntrim_p_first trim_first first vdd vdd pmos_lvt nfin=8
+Ntrim_n_first trim_first first 0 0 nmos_lvt nfin=8 l=22n
+Ntrim_p_second trim_second second vdd vdd pmos_lvt nfin=8
+Ntrim_n_second trim_second second 0 0 nmos_lvt nfin=8 l=22n
 
 .options method=trap klu abstol=1e-10
 END
@@ -94,6 +102,7 @@ END
 # from the operating point. The shunt of 10 Gohm on every node lets the operating point converge at slow and
 # cold, and its 40 pA are far below every current here. Two pumps in one deck stop it converging at ff, so
 # each level has its own deck.
+# KLU finds no operating point here at ff, and the default solver does.
 hold_deck() {
     local set=$1 header=$2 level=$3 hold_slow hold_fast
     if [ "$level" = fast ]; then hold_slow=low; hold_fast=high; else hold_slow=high; hold_fast=low; fi
@@ -110,7 +119,7 @@ Xbias vctrl vbn vbp icp vdd 0 line_bias
 END
     echo "Xpump low high low high $hold_slow $hold_fast icp vctrl vdd 0 charge_pump"
     cat <<'END'
-.options klu abstol=1e-10 rshunt=1e10
+.options abstol=1e-10 rshunt=1e10
 .control
 tran 0.1n 60n 0 0.5n
 meas tran level find v(vctrl) at=60n

@@ -41,6 +41,28 @@ Xref_early_load 0 vdd ref_early ref_early_far INVx1_ASAP7_75t_R
 Xfb_early_load 0 vdd fb_early fb_early_far INVx1_ASAP7_75t_R
 Xsync_early 0 vdd ref_early window_early window_early_qn DFFHQNx1_ASAP7_75t_R
 
+* wire loads on the nets of the kit cells and sources
+Cref_0 ref_0 0 {cwire}
+Cfb_0 fb_0 0 {cwire}
+Cref_0_far ref_0_far 0 {cwire}
+Cfb_0_far fb_0_far 0 {cwire}
+Cwindow_0_qn window_0_qn 0 {cwire}
+Cref_15 ref_15 0 {cwire}
+Cfb_15 fb_15 0 {cwire}
+Cref_15_far ref_15_far 0 {cwire}
+Cfb_15_far fb_15_far 0 {cwire}
+Cwindow_15_qn window_15_qn 0 {cwire}
+Cref_late ref_late 0 {cwire}
+Cfb_late fb_late 0 {cwire}
+Cref_late_far ref_late_far 0 {cwire}
+Cfb_late_far fb_late_far 0 {cwire}
+Cwindow_late_qn window_late_qn 0 {cwire}
+Cref_early ref_early 0 {cwire}
+Cfb_early fb_early 0 {cwire}
+Cref_early_far ref_early_far 0 {cwire}
+Cfb_early_far fb_early_far 0 {cwire}
+Cwindow_early_qn window_early_qn 0 {cwire}
+
 * start from a supply ramp, since the sampling flops are dynamic
 .option method=trap klu abstol=1e-10
 .tran 0.2p 11n 0 1p uic

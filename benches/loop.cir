@@ -18,7 +18,7 @@ Xcore ref clk_out clk_outb
 + high pfd_en low low low @BAND@
 @CODES@
 + high clk_logic count1 count0 late window lost
-+ low low low low low low low low low
++ low low low low low low low low low low low
 + high low low low low low decision
 + vdd 0 sendclock_core
 
@@ -35,5 +35,7 @@ set wr_singlescale
 set wr_vecnames
 run
 wrdata loop.txt v(xcore.refs) v(xcore.fb) v(clk_out) i(vcore) v(xcore.vctrl)
++ i(v.xcore.vmeter_line) i(v.xcore.vmeter_pump) i(v.xcore.vmeter_trims)
++ i(v.xcore.vmeter_output) i(v.xcore.vmeter_control) i(v.xcore.vmeter_detector)
 .endc
 .end

@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 set -euo pipefail
-root=$(pwd)
+source "$(dirname "$0")/common.sh"
 tool="python3 $root/benches/mismatch/mismatch.py"
 model="$root/build/bin/model"
 [ -x "$model" ] || { echo "no $model: run make first" >&2; exit 1; }
@@ -12,25 +12,8 @@ period=800e-12
 vdd=$SIGNOFF_VDD
 half=$(python3 -c "print($vdd / 2)")
 
-# children's user and system time of this shell, waited-for grandchildren included
-cpu_seconds() {
-    local stat
-    read -r -a stat < "/proc/$$/stat"
-    echo $(( (stat[15] + stat[16]) / $(getconf CLK_TCK) ))
-}
-
-bits() {
-    local value=$1 width=$2 words="" bit
-    for (( bit = width - 1; bit >= 0; bit-- )); do
-        if (( value >> bit & 1 )); then words="$words high"; else words="$words low"; fi
-    done
-    echo "${words# }"
-}
-
 # block measurements and the model at this corner
-mkdir -p model
-(cd "$root" && SIGNOFF_DIR="$SIGNOFF_DIR/model" bash benches/model.sh) > model.log 2>&1 \
-    || { tail -20 model.log >&2; exit 1; }
+model_bench
 echo "model_seconds = $(( $(date +%s) - start ))"
 read -r band vctrl <<< "$(python3 "$root/benches/model/params.py" lock-point --directory model --vdd "$vdd" --period "$period")"
 
@@ -46,6 +29,7 @@ body() {
     local tap codes=("${@:3}") script=()
     for tap in 1 2 3 4 5 6 7 8; do
         script+=(-e "s/^(Xtrim$tap +[^ ]+ +[^ ]+)( +(high|low)){5} /\\1 $(bits "${codes[tap - 1]}" 5) /")
+        script+=(-e "s/^\\.ic v\\(xtrim$tap\\.hold4\\).*/$(holds "$tap" "${codes[tap - 1]}")/")
     done
     stimulus "$1" "$2" "${script[@]}"
 }
@@ -57,17 +41,19 @@ check_codes() {
     for tap in 1 2 3 4 5 6 7 8; do
         grep -q "^Xtrim$tap [^ ]* [^ ]* $(bits "${codes[tap - 1]}" 5) " "$file" \
             || { echo "the code of tap $tap did not reach $file" >&2; return 1; }
+        grep -qxF "$(holds "$tap" "${codes[tap - 1]}")" "$file" \
+            || { echo "the hold levels of tap $tap did not reach $file" >&2; return 1; }
     done
 }
 
 # the same deck without trims, combiner and buffer
 line_body() {
-    stimulus "$1" "$2" -e '/^(Xtrim|Xcombiner|Xbuffer|Cserializer|Cdetector)/d'
+    stimulus "$1" "$2" -e '/^(Xtrim|Xcombiner|Xbuffer|Cserializer|Cdetector|\.ic v\(xtrim)/d'
 }
 
 check_line() {
     grep -q "^Vref ref_source 0 pulse(0 {vdd} 1n " "$1" || { echo "the reference of $1 does not start at 1 ns" >&2; return 1; }
-    grep -q "^Xline " "$1" && ! grep -q "^Xtrim\|^Xcombiner\|^Xbuffer" "$1" \
+    grep -q "^Xline " "$1" && ! grep -q "^Xtrim\|^Xcombiner\|^Xbuffer\|^\.ic v(xtrim" "$1" \
         || { echo "$1 does not hold the line alone" >&2; return 1; }
 }
 
@@ -169,7 +155,7 @@ run_all() {
     return $failed
 }
 
-printf 'set num_threads=1\nset ng_nomodcheck\nosdi %s\n' "$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi" > .spiceinit
+spiceinit
 
 # line delay of every seed against the nominal line at the model's lock point. Mismatch in the
 # line bias moves every stage alike, by up to 18% at ff, so each seed gets its own band and vctrl

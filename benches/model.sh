@@ -126,11 +126,40 @@ run hold
 } > pfd.sp
 run pfd
 
-# trim delay of every code, rising output on a line loaded by a set input and falling output on
-# one loaded by a clear input, as in the combiner
+# tap edges of the chain at the 1.25 GHz lock point, for the ramp that drives the trim lines below
+read -r tap_band tap_vctrl <<< "$($params lock-point --directory . --vdd "$vdd" --period 800e-12)"
+{
+    title "tap edges at the lock point, band $tap_band at $tap_vctrl V"
+    cat "$here/chain.cir"
+    for bit in 3 2 1 0; do
+        if (( tap_band >> bit & 1 )); then level=0; else level="{vdd}"; fi
+        echo "Vband$bit band_source$bit 0 $level"
+    done
+    echo "Vctrl vctrl 0 $tap_vctrl"
+    echo "Vsource source 0 pwl(0 0 1000p 0 1020p {vdd} 2000p {vdd} 2020p 0)"
+    echo ".control"
+    echo "save v(first)"
+    echo "tran 1p 2600p 0 2p uic"
+    echo "meas tran rise_low when v(first)=$(python3 -c "print(0.2 * $vdd)") td=900p rise=1"
+    echo "meas tran rise_high when v(first)=$(python3 -c "print(0.8 * $vdd)") td=900p rise=1"
+    echo "meas tran fall_high when v(first)=$(python3 -c "print(0.8 * $vdd)") td=1900p fall=1"
+    echo "meas tran fall_low when v(first)=$(python3 -c "print(0.2 * $vdd)") td=1900p fall=1"
+    echo "echo tap \$&rise_low \$&rise_high \$&fall_high \$&fall_low"
+    echo "echo done"
+    echo ".endc"
+    echo ".end"
+} > tap.sp
+run tap
+
+# trim delay of every code, from a rising input to the set gate of the combiner behind the line and
+# from a falling one to the clear gate. The input ramps as a tap does, because the trim step on a
+# tap's slow edge is about a third larger than on a sharp one, and each delay ends past the first
+# combiner gate, because that gate slows with the trimmed edge and adds about a fifth to the step.
+read -r tap_rise tap_fall tap_high <<< "$($params tap-ramp --log tap.log)"
 {
     title "trim delay of every code"
     cat "$here/trim.cir"
+    echo "Vtap source 0 pulse(0 {vdd} 200p ${tap_rise}p ${tap_fall}p ${tap_high}p 600p)"
     for code in $(seq 0 31); do
         bits=""
         for bit in 4 3 2 1 0; do
@@ -144,12 +173,16 @@ run pfd
         done
         echo "Xset$code rise_out$code vdd 0 set_input"
         echo "Xclear$code fall_out$code vdd 0 clear_input"
+        for bit in 4 3 2 1 0; do
+            if (( code >> bit & 1 )); then level=$vdd; else level=0; fi
+            echo ".ic v(xrise$code.hold$bit)=$level v(xfall$code.hold$bit)=$level"
+        done
     done
     echo ".control"
     echo "tran 0.2p 1300p 0 2p uic"
     for code in $(seq 0 31); do
-        echo "meas tran rise trig v(rise_in$code) val=$half td=700p rise=1 targ v(rise_out$code) val=$half td=700p rise=1"
-        echo "meas tran fall trig v(fall_in$code) val=$half td=1000p fall=1 targ v(fall_out$code) val=$half td=1000p fall=1"
+        echo "meas tran rise trig v(rise_in$code) val=$half td=700p rise=1 targ v(xset$code.set) val=$half td=700p fall=1"
+        echo "meas tran fall trig v(fall_in$code) val=$half td=1000p fall=1 targ v(xclear$code.clear) val=$half td=1000p rise=1"
         echo "echo trim $code \$&rise \$&fall"
     done
     echo "echo done"
@@ -231,27 +264,18 @@ run lockdet
 } > refmon.sp
 run refmon
 
-# detector: integrated difference of a long and a short selected cycle at range 1
-{
-    title "integrator slope and offset"
-    cat "$here/integrator.cir"
-    echo ".control"
-    echo "tran 1p 3900p 0 5p"
-    for side in long short; do
-        echo "meas tran selected find v(selected_$side) at=3800p"
-        echo "meas tran mean find v(mean_$side) at=3800p"
-        echo "echo integrator_$side \$&selected \$&mean"
-    done
-    echo "echo done"
-    echo ".endc"
-    echo ".end"
-} > integrator.sp
-run integrator
+# detector: zero-calibration mode and the four selects with equal cycles at 5 GHz and the logic's
+# range, through the whole detector from the clock buffers on
+python3 "$root/benches/detector.py" model > detector.log 2> detector.err || {
+    cat detector.err >&2
+    echo "the detector slots failed, see $SIGNOFF_DIR/detector.log" >&2
+    exit 1
+}
 
 # comparator threshold by bisection on the input difference: code 32 after a short and after a
 # long decision, codes 24 and 40 after a short one
 trials="320 321 240 400"
-common=$($params common --integrator integrator.log)
+common=$($params common --detector detector.log)
 {
     title "comparator thresholds"
     echo ".param common = $common"
@@ -269,8 +293,7 @@ common=$($params common --integrator integrator.log)
         echo "Vdifference$trial source$trial common 0"
         echo "Rinp$trial source$trial inp$trial {1meg*rscale}"
         echo "Rinm$trial common inm$trial {1meg*rscale}"
-        echo "Cinp$trial inp$trial 0 {40f*cscale}"
-        echo "Cinm$trial inm$trial 0 {40f*cscale}"
+        echo "Xhold$trial low low high low high high nbias low high inm$trial inp$trial vdd 0 cycle_integrator"
         echo "Xcode$trial strobe$trial inp$trial inm$trial$bits decision$trial vdd 0 strongarm"
         echo ".ic v(xcode$trial.decision)=${last% *} v(xcode$trial.decisionb)=${last#* }"
     done
@@ -285,9 +308,9 @@ common=$($params common --integrator integrator.log)
         echo "set middle$trial = \"\$&middle\""
         echo "alter vdifference$trial dc = \$middle$trial"
     done
-    echo "tran 0.5p 200p 0 1p"
+    echo "tran 0.5p 400p 0 1p"
     for trial in $trials; do
-        echo "meas tran level find v(decision$trial) at=190p"
+        echo "meas tran level find v(decision$trial) at=390p"
         echo "if level > $half"
         echo "set high$trial = \"\$middle$trial\""
         echo "else"

@@ -105,6 +105,46 @@ Cclock_early2 clock_early2 0 {cwire}
 Cclock_late2 clock_late2 0 {cwire}
 Cclock_prompt_early2 clock_prompt_early2 0 {cwire}
 Cclock_prompt_late2 clock_prompt_late2 0 {cwire}
+Cref_early30 ref_early30 0 {cwire}
+Cfb_early30 fb_early30 0 {cwire}
+Cref_early30_far ref_early30_far 0 {cwire}
+Cfb_early30_far fb_early30_far 0 {cwire}
+Clate_early30_qn late_early30_qn 0 {cwire}
+Cref_late30 ref_late30 0 {cwire}
+Cfb_late30 fb_late30 0 {cwire}
+Cref_late30_far ref_late30_far 0 {cwire}
+Cfb_late30_far fb_late30_far 0 {cwire}
+Clate_late30_qn late_late30_qn 0 {cwire}
+Cref_early10 ref_early10 0 {cwire}
+Cfb_early10 fb_early10 0 {cwire}
+Cref_early10_far ref_early10_far 0 {cwire}
+Cfb_early10_far fb_early10_far 0 {cwire}
+Clate_early10_qn late_early10_qn 0 {cwire}
+Cref_late10 ref_late10 0 {cwire}
+Cfb_late10 fb_late10 0 {cwire}
+Cref_late10_far ref_late10_far 0 {cwire}
+Cfb_late10_far fb_late10_far 0 {cwire}
+Clate_late10_qn late_late10_qn 0 {cwire}
+Cref_early2 ref_early2 0 {cwire}
+Cfb_early2 fb_early2 0 {cwire}
+Cref_early2_far ref_early2_far 0 {cwire}
+Cfb_early2_far fb_early2_far 0 {cwire}
+Clate_early2_qn late_early2_qn 0 {cwire}
+Cref_late2 ref_late2 0 {cwire}
+Cfb_late2 fb_late2 0 {cwire}
+Cref_late2_far ref_late2_far 0 {cwire}
+Cfb_late2_far fb_late2_far 0 {cwire}
+Clate_late2_qn late_late2_qn 0 {cwire}
+Cref_prompt_early2 ref_prompt_early2 0 {cwire}
+Cfb_prompt_early2 fb_prompt_early2 0 {cwire}
+Cref_prompt_early2_far ref_prompt_early2_far 0 {cwire}
+Cfb_prompt_early2_far fb_prompt_early2_far 0 {cwire}
+Clate_prompt_early2_qn late_prompt_early2_qn 0 {cwire}
+Cref_prompt_late2 ref_prompt_late2 0 {cwire}
+Cfb_prompt_late2 fb_prompt_late2 0 {cwire}
+Cref_prompt_late2_far ref_prompt_late2_far 0 {cwire}
+Cfb_prompt_late2_far fb_prompt_late2_far 0 {cwire}
+Clate_prompt_late2_qn late_prompt_late2_qn 0 {cwire}
 
 * start from a supply ramp, since the dynamic latches have no operating point
 .option method=trap klu abstol=1e-10

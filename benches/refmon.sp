@@ -16,6 +16,12 @@ Xhigh_driver 0 vdd high_src high_run ref_high NAND2xp5_ASAP7_75t_R
 Xhigh ref_high lost_high vdd 0 ref_monitor
 Xhigh_sync 0 vdd ref_high lost_high lost_high_qn DFFHQNx1_ASAP7_75t_R
 
+* wire loads on the nets of the kit cells and sources
+Cref_low ref_low 0 {cwire}
+Clost_low_qn lost_low_qn 0 {cwire}
+Cref_high ref_high 0 {cwire}
+Clost_high_qn lost_high_qn 0 {cwire}
+
 * start from a supply ramp, as the loop run does
 .option method=trap klu abstol=1e-10
 .tran 0.5p 15n 0 1p uic

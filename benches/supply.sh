@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 set -euo pipefail
-root=$(pwd)
+source "$(dirname "$0")/common.sh"
 tool="python3 $root/benches/supply/supply.py"
 model="$root/build/bin/model"
 [ -x "$model" ] || { echo "no $model: run make first" >&2; exit 1; }
@@ -10,39 +10,24 @@ start=$(date +%s)
 period=800e-12
 vdd=$SIGNOFF_VDD
 
-# 10 mV peak-to-peak at 50 MHz. The pump is enabled once both sensed edges run, and two ripple periods
-# are measured from a little over two loop time constants later.
+# 10 mV peak-to-peak at 50 MHz. The pump is enabled once both sensed edges run, and the window starts a
+# little over two loop time constants later. At tt it holds two ripple periods, the second compared
+# whole with the first. At ss and ff it holds one and a quarter, which shortens the deck by 15 ns, and
+# only a quarter period shows that the loop has settled.
 ripple_amplitude=5m
 ripple_hz=50e6
 enable=2.2e-9
-window=40e-9
 case "$SIGNOFF_CORNER" in
-    tt) settle=12e-9 ;;
-    ss) settle=20e-9 ;;
-    ff) settle=10e-9 ;;
+    tt) settle=12e-9; compared=1 ;;
+    ss) settle=20e-9; compared=0.25 ;;
+    ff) settle=10e-9; compared=0.25 ;;
     *) echo "no settling time for corner $SIGNOFF_CORNER" >&2; exit 1 ;;
 esac
+window=$(python3 -c "print('%g' % ((1 + $compared) / $ripple_hz))")
 stop=$(python3 -c "print('%gn' % (($settle + $window) * 1e9 + 0.2))")
 
-# children's user and system time of this shell, waited-for grandchildren included
-cpu_seconds() {
-    local stat
-    read -r -a stat < "/proc/$$/stat"
-    echo $(( (stat[15] + stat[16]) / $(getconf CLK_TCK) ))
-}
-
-bits() {
-    local value=$1 width=$2 words="" bit
-    for (( bit = width - 1; bit >= 0; bit-- )); do
-        if (( value >> bit & 1 )); then words="$words high"; else words="$words low"; fi
-    done
-    echo "${words# }"
-}
-
 # block measurements and the model at this corner
-mkdir -p model
-(cd "$root" && SIGNOFF_DIR="$SIGNOFF_DIR/model" bash benches/model.sh) > model.log 2>&1 \
-    || { tail -20 model.log >&2; exit 1; }
+model_bench
 echo "model_seconds = $(( $(date +%s) - start ))"
 
 # lock point from the model bench's line table, and trim codes from the model's calibration at 1.25 GHz
@@ -57,7 +42,7 @@ for tap in 1 2 3 4 5 6 7 8; do
     trims="${trims}Xtrim$tap tap$tap edge$tap $(bits "${codes[tap - 1]}" 5) vdd 0 trim_line\n"
 done
 
-printf 'set num_threads=1\nset ng_nomodcheck\nosdi %s\n' "$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi" > .spiceinit
+spiceinit
 
 # deck NAME AMPLITUDE ENABLE VCTRL STOP
 deck() {
@@ -75,16 +60,10 @@ deck() {
         || { echo "$1.sp was not assembled" >&2; exit 1; }
 }
 
-# ASAP7 runs can abort with exit code 0 and a failed meas keeps its old value, so every deck ends on
-# an echo of done and any error voids the bench
 run() {
     local begin
     begin=$(date +%s)
-    ngspice -b "$1.sp" > "$1.log" 2> "$1.err" || true
-    if grep -qi "error\|too small\|aborted\|failed!" "$1.log" "$1.err" || ! grep -q "^done$" "$1.log"; then
-        echo "ngspice did not finish $1 cleanly, see $SIGNOFF_DIR/$1.log and $1.err" >&2
-        exit 1
-    fi
+    spice_run "$1" || exit 1
     echo "${1}_seconds = $(( $(date +%s) - begin ))"
 }
 
@@ -100,7 +79,8 @@ read -r probe_error start_vctrl <<< "$start_point"
 deck supply "$ripple_amplitude" "$enable" "$start_vctrl" "$stop"
 run supply
 
-$tool jitter supply.txt --vdd "$vdd" --period "$period" --start "$settle" --window "$window" --ripple-hz "$ripple_hz"
+$tool jitter supply.txt --vdd "$vdd" --period "$period" --start "$settle" --window "$window" --ripple-hz "$ripple_hz" \
+    --compared "$compared"
 echo "lock_band = $band"
 echo "table_vctrl_v = $vctrl"
 echo "probe_error_ps = $probe_error"
@@ -111,5 +91,9 @@ echo "note: schematic line, trims, combiner and buffer with 10 mV peak-to-peak o
 echo "note: jitter is the spread of clk_out rising edges in $(python3 -c "print('%g' % ($settle * 1e9))") to" \
     "$(python3 -c "print('%g' % (($settle + $window) * 1e9))") ns about a grid of one mean period with a fixed" \
     "offset at each of the four edge positions, which are static period errors and not supply jitter"
+if [ "$compared" != 1 ]; then
+    echo "note: estimate over one and a quarter ripple periods at $SIGNOFF_CORNER, with a quarter period compared" \
+        "with the one before to show settling (tt compares a whole period)"
+fi
 echo "run_seconds = $(( $(date +%s) - start ))"
 echo "cpu_seconds = $(cpu_seconds)"

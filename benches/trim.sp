@@ -150,6 +150,73 @@ Xload5 riseout20 riseout21 riseout22 riseout23 fallout20 fallout21 fallout22 fal
 Xload6 riseout24 riseout25 riseout26 riseout27 fallout24 fallout25 fallout26 fallout27 loadout6 loadoutb6 vdd 0 edge_combiner
 Xload7 riseout28 riseout29 riseout30 riseout31 fallout28 fallout29 fallout30 fallout31 loadout7 loadoutb7 vdd 0 edge_combiner
 
+* hold nodes start at their codes, because the minimum latch needs a few periods to charge the gates
+* of the weight-16 devices from zero
+.ic v(xrise0.hold4)=0 v(xrise0.hold3)=0 v(xrise0.hold2)=0 v(xrise0.hold1)=0 v(xrise0.hold0)=0
+.ic v(xrise1.hold4)=0 v(xrise1.hold3)=0 v(xrise1.hold2)=0 v(xrise1.hold1)=0 v(xrise1.hold0)={vdd}
+.ic v(xrise2.hold4)=0 v(xrise2.hold3)=0 v(xrise2.hold2)=0 v(xrise2.hold1)={vdd} v(xrise2.hold0)=0
+.ic v(xrise3.hold4)=0 v(xrise3.hold3)=0 v(xrise3.hold2)=0 v(xrise3.hold1)={vdd} v(xrise3.hold0)={vdd}
+.ic v(xrise4.hold4)=0 v(xrise4.hold3)=0 v(xrise4.hold2)={vdd} v(xrise4.hold1)=0 v(xrise4.hold0)=0
+.ic v(xrise5.hold4)=0 v(xrise5.hold3)=0 v(xrise5.hold2)={vdd} v(xrise5.hold1)=0 v(xrise5.hold0)={vdd}
+.ic v(xrise6.hold4)=0 v(xrise6.hold3)=0 v(xrise6.hold2)={vdd} v(xrise6.hold1)={vdd} v(xrise6.hold0)=0
+.ic v(xrise7.hold4)=0 v(xrise7.hold3)=0 v(xrise7.hold2)={vdd} v(xrise7.hold1)={vdd} v(xrise7.hold0)={vdd}
+.ic v(xrise8.hold4)=0 v(xrise8.hold3)={vdd} v(xrise8.hold2)=0 v(xrise8.hold1)=0 v(xrise8.hold0)=0
+.ic v(xrise9.hold4)=0 v(xrise9.hold3)={vdd} v(xrise9.hold2)=0 v(xrise9.hold1)=0 v(xrise9.hold0)={vdd}
+.ic v(xrise10.hold4)=0 v(xrise10.hold3)={vdd} v(xrise10.hold2)=0 v(xrise10.hold1)={vdd} v(xrise10.hold0)=0
+.ic v(xrise11.hold4)=0 v(xrise11.hold3)={vdd} v(xrise11.hold2)=0 v(xrise11.hold1)={vdd} v(xrise11.hold0)={vdd}
+.ic v(xrise12.hold4)=0 v(xrise12.hold3)={vdd} v(xrise12.hold2)={vdd} v(xrise12.hold1)=0 v(xrise12.hold0)=0
+.ic v(xrise13.hold4)=0 v(xrise13.hold3)={vdd} v(xrise13.hold2)={vdd} v(xrise13.hold1)=0 v(xrise13.hold0)={vdd}
+.ic v(xrise14.hold4)=0 v(xrise14.hold3)={vdd} v(xrise14.hold2)={vdd} v(xrise14.hold1)={vdd} v(xrise14.hold0)=0
+.ic v(xrise15.hold4)=0 v(xrise15.hold3)={vdd} v(xrise15.hold2)={vdd} v(xrise15.hold1)={vdd} v(xrise15.hold0)={vdd}
+.ic v(xrise16.hold4)={vdd} v(xrise16.hold3)=0 v(xrise16.hold2)=0 v(xrise16.hold1)=0 v(xrise16.hold0)=0
+.ic v(xrise17.hold4)={vdd} v(xrise17.hold3)=0 v(xrise17.hold2)=0 v(xrise17.hold1)=0 v(xrise17.hold0)={vdd}
+.ic v(xrise18.hold4)={vdd} v(xrise18.hold3)=0 v(xrise18.hold2)=0 v(xrise18.hold1)={vdd} v(xrise18.hold0)=0
+.ic v(xrise19.hold4)={vdd} v(xrise19.hold3)=0 v(xrise19.hold2)=0 v(xrise19.hold1)={vdd} v(xrise19.hold0)={vdd}
+.ic v(xrise20.hold4)={vdd} v(xrise20.hold3)=0 v(xrise20.hold2)={vdd} v(xrise20.hold1)=0 v(xrise20.hold0)=0
+.ic v(xrise21.hold4)={vdd} v(xrise21.hold3)=0 v(xrise21.hold2)={vdd} v(xrise21.hold1)=0 v(xrise21.hold0)={vdd}
+.ic v(xrise22.hold4)={vdd} v(xrise22.hold3)=0 v(xrise22.hold2)={vdd} v(xrise22.hold1)={vdd} v(xrise22.hold0)=0
+.ic v(xrise23.hold4)={vdd} v(xrise23.hold3)=0 v(xrise23.hold2)={vdd} v(xrise23.hold1)={vdd} v(xrise23.hold0)={vdd}
+.ic v(xrise24.hold4)={vdd} v(xrise24.hold3)={vdd} v(xrise24.hold2)=0 v(xrise24.hold1)=0 v(xrise24.hold0)=0
+.ic v(xrise25.hold4)={vdd} v(xrise25.hold3)={vdd} v(xrise25.hold2)=0 v(xrise25.hold1)=0 v(xrise25.hold0)={vdd}
+.ic v(xrise26.hold4)={vdd} v(xrise26.hold3)={vdd} v(xrise26.hold2)=0 v(xrise26.hold1)={vdd} v(xrise26.hold0)=0
+.ic v(xrise27.hold4)={vdd} v(xrise27.hold3)={vdd} v(xrise27.hold2)=0 v(xrise27.hold1)={vdd} v(xrise27.hold0)={vdd}
+.ic v(xrise28.hold4)={vdd} v(xrise28.hold3)={vdd} v(xrise28.hold2)={vdd} v(xrise28.hold1)=0 v(xrise28.hold0)=0
+.ic v(xrise29.hold4)={vdd} v(xrise29.hold3)={vdd} v(xrise29.hold2)={vdd} v(xrise29.hold1)=0 v(xrise29.hold0)={vdd}
+.ic v(xrise30.hold4)={vdd} v(xrise30.hold3)={vdd} v(xrise30.hold2)={vdd} v(xrise30.hold1)={vdd} v(xrise30.hold0)=0
+.ic v(xrise31.hold4)={vdd} v(xrise31.hold3)={vdd} v(xrise31.hold2)={vdd} v(xrise31.hold1)={vdd} v(xrise31.hold0)={vdd}
+.ic v(xfall0.hold4)=0 v(xfall0.hold3)=0 v(xfall0.hold2)=0 v(xfall0.hold1)=0 v(xfall0.hold0)=0
+.ic v(xfall1.hold4)=0 v(xfall1.hold3)=0 v(xfall1.hold2)=0 v(xfall1.hold1)=0 v(xfall1.hold0)={vdd}
+.ic v(xfall2.hold4)=0 v(xfall2.hold3)=0 v(xfall2.hold2)=0 v(xfall2.hold1)={vdd} v(xfall2.hold0)=0
+.ic v(xfall3.hold4)=0 v(xfall3.hold3)=0 v(xfall3.hold2)=0 v(xfall3.hold1)={vdd} v(xfall3.hold0)={vdd}
+.ic v(xfall4.hold4)=0 v(xfall4.hold3)=0 v(xfall4.hold2)={vdd} v(xfall4.hold1)=0 v(xfall4.hold0)=0
+.ic v(xfall5.hold4)=0 v(xfall5.hold3)=0 v(xfall5.hold2)={vdd} v(xfall5.hold1)=0 v(xfall5.hold0)={vdd}
+.ic v(xfall6.hold4)=0 v(xfall6.hold3)=0 v(xfall6.hold2)={vdd} v(xfall6.hold1)={vdd} v(xfall6.hold0)=0
+.ic v(xfall7.hold4)=0 v(xfall7.hold3)=0 v(xfall7.hold2)={vdd} v(xfall7.hold1)={vdd} v(xfall7.hold0)={vdd}
+.ic v(xfall8.hold4)=0 v(xfall8.hold3)={vdd} v(xfall8.hold2)=0 v(xfall8.hold1)=0 v(xfall8.hold0)=0
+.ic v(xfall9.hold4)=0 v(xfall9.hold3)={vdd} v(xfall9.hold2)=0 v(xfall9.hold1)=0 v(xfall9.hold0)={vdd}
+.ic v(xfall10.hold4)=0 v(xfall10.hold3)={vdd} v(xfall10.hold2)=0 v(xfall10.hold1)={vdd} v(xfall10.hold0)=0
+.ic v(xfall11.hold4)=0 v(xfall11.hold3)={vdd} v(xfall11.hold2)=0 v(xfall11.hold1)={vdd} v(xfall11.hold0)={vdd}
+.ic v(xfall12.hold4)=0 v(xfall12.hold3)={vdd} v(xfall12.hold2)={vdd} v(xfall12.hold1)=0 v(xfall12.hold0)=0
+.ic v(xfall13.hold4)=0 v(xfall13.hold3)={vdd} v(xfall13.hold2)={vdd} v(xfall13.hold1)=0 v(xfall13.hold0)={vdd}
+.ic v(xfall14.hold4)=0 v(xfall14.hold3)={vdd} v(xfall14.hold2)={vdd} v(xfall14.hold1)={vdd} v(xfall14.hold0)=0
+.ic v(xfall15.hold4)=0 v(xfall15.hold3)={vdd} v(xfall15.hold2)={vdd} v(xfall15.hold1)={vdd} v(xfall15.hold0)={vdd}
+.ic v(xfall16.hold4)={vdd} v(xfall16.hold3)=0 v(xfall16.hold2)=0 v(xfall16.hold1)=0 v(xfall16.hold0)=0
+.ic v(xfall17.hold4)={vdd} v(xfall17.hold3)=0 v(xfall17.hold2)=0 v(xfall17.hold1)=0 v(xfall17.hold0)={vdd}
+.ic v(xfall18.hold4)={vdd} v(xfall18.hold3)=0 v(xfall18.hold2)=0 v(xfall18.hold1)={vdd} v(xfall18.hold0)=0
+.ic v(xfall19.hold4)={vdd} v(xfall19.hold3)=0 v(xfall19.hold2)=0 v(xfall19.hold1)={vdd} v(xfall19.hold0)={vdd}
+.ic v(xfall20.hold4)={vdd} v(xfall20.hold3)=0 v(xfall20.hold2)={vdd} v(xfall20.hold1)=0 v(xfall20.hold0)=0
+.ic v(xfall21.hold4)={vdd} v(xfall21.hold3)=0 v(xfall21.hold2)={vdd} v(xfall21.hold1)=0 v(xfall21.hold0)={vdd}
+.ic v(xfall22.hold4)={vdd} v(xfall22.hold3)=0 v(xfall22.hold2)={vdd} v(xfall22.hold1)={vdd} v(xfall22.hold0)=0
+.ic v(xfall23.hold4)={vdd} v(xfall23.hold3)=0 v(xfall23.hold2)={vdd} v(xfall23.hold1)={vdd} v(xfall23.hold0)={vdd}
+.ic v(xfall24.hold4)={vdd} v(xfall24.hold3)={vdd} v(xfall24.hold2)=0 v(xfall24.hold1)=0 v(xfall24.hold0)=0
+.ic v(xfall25.hold4)={vdd} v(xfall25.hold3)={vdd} v(xfall25.hold2)=0 v(xfall25.hold1)=0 v(xfall25.hold0)={vdd}
+.ic v(xfall26.hold4)={vdd} v(xfall26.hold3)={vdd} v(xfall26.hold2)=0 v(xfall26.hold1)={vdd} v(xfall26.hold0)=0
+.ic v(xfall27.hold4)={vdd} v(xfall27.hold3)={vdd} v(xfall27.hold2)=0 v(xfall27.hold1)={vdd} v(xfall27.hold0)={vdd}
+.ic v(xfall28.hold4)={vdd} v(xfall28.hold3)={vdd} v(xfall28.hold2)={vdd} v(xfall28.hold1)=0 v(xfall28.hold0)=0
+.ic v(xfall29.hold4)={vdd} v(xfall29.hold3)={vdd} v(xfall29.hold2)={vdd} v(xfall29.hold1)=0 v(xfall29.hold0)={vdd}
+.ic v(xfall30.hold4)={vdd} v(xfall30.hold3)={vdd} v(xfall30.hold2)={vdd} v(xfall30.hold1)={vdd} v(xfall30.hold0)=0
+.ic v(xfall31.hold4)={vdd} v(xfall31.hold3)={vdd} v(xfall31.hold2)={vdd} v(xfall31.hold1)={vdd} v(xfall31.hold0)={vdd}
+
 * Start from zero node voltages because the operating point of many trim lines in one deck does
 * not converge. Every measure skips the first period.
 .tran 0.2p 1.4n 0 1p uic

@@ -1,100 +1,265 @@
 .subckt strongarm strobe inp inm offset5 offset4 offset3 offset2 offset1 offset0 decision vdd vss
 
+* strobe delay
+* The trim charge reaches the inputs two gates after early, and the pair fires seven gates after
+* it, so the inputs have settled before the latch starts.
+* 1 fin, one gate load
+Nstrobeinn strobeb strobe vss vss nmos_rvt nfin=1
+* 1 fin, one gate load
+Nstrobeinp strobeb strobe vdd vdd pmos_rvt nfin=1
+* 2 fins, trim enable and the delay chain
+Nearlyn early strobeb vss vss nmos_rvt nfin=2
+* 2 fins, trim enable and the delay chain
+Nearlyp early strobeb vdd vdd pmos_rvt nfin=2
+* 1 fin, delay
+Ndelay1n delay1 early vss vss nmos_rvt nfin=1
+* 1 fin, delay
+Ndelay1p delay1 early vdd vdd pmos_rvt nfin=1
+* 1 fin, delay
+Ndelay2n delay2 delay1 vss vss nmos_rvt nfin=1
+* 1 fin, delay
+Ndelay2p delay2 delay1 vdd vdd pmos_rvt nfin=1
+* 1 fin, delay
+Ndelay3n delay3 delay2 vss vss nmos_rvt nfin=1
+* 1 fin, delay
+Ndelay3p delay3 delay2 vdd vdd pmos_rvt nfin=1
+* 1 fin, delay
+Ndelay4n delay4 delay3 vss vss nmos_rvt nfin=1
+* 1 fin, delay
+Ndelay4p delay4 delay3 vdd vdd pmos_rvt nfin=1
+* 2 fins, delay
+Ndelay5n delay5 delay4 vss vss nmos_rvt nfin=2
+* 2 fins, delay
+Ndelay5p delay5 delay4 vdd vdd pmos_rvt nfin=2
+* 4 fins, delay
+Ndelay6n delay6 delay5 vss vss nmos_rvt nfin=4
+* 4 fins, delay
+Ndelay6p delay6 delay5 vdd vdd pmos_rvt nfin=4
+* 8 fins, tail and clears
+Ndelay7n fireb delay6 vss vss nmos_rvt nfin=8
+* 8 fins, tail and clears
+Ndelay7p fireb delay6 vdd vdd pmos_rvt nfin=8
+
 * input pair and tail
-* 8 fins, fast settling of the tail
-Ntail tail strobe vss vss nmos_rvt nfin=8
-* 24 fins, offset sigma near 4 mV
-Ninp fallp inp tail vss nmos_rvt nfin=24
-* 24 fins, matched to inp
-Ninm fallm inm tail vss nmos_rvt nfin=24
+* pmos pair, because the capacitors end 0.3 to 0.45 V below vdd
+* 128 fins, holds the tail near vdd
+Ntail tail fireb vdd vdd pmos_rvt nfin=128
+* 384 fins, pair offset sigma 1.08 mV
+Ninp pairp inp tail vdd pmos_rvt nfin=384
+* 384 fins, matched to inp
+Ninm pairm inm tail vdd pmos_rvt nfin=384
 
 * regenerative latch
-* 4 fins, regeneration well under a cycle
-Nlatchm outm outp fallp vss nmos_rvt nfin=4
-* 4 fins, matched
-Nlatchp outp outm fallm vss nmos_rvt nfin=4
-* 4 fins, balanced with the nmos pair
-Nlatchpmosm outm outp vdd vdd pmos_rvt nfin=4
-* 4 fins, matched
-Nlatchpmosp outp outm vdd vdd pmos_rvt nfin=4
+* 96 fins, keeps its share of the input offset small
+Nlatchpp outm outp pairp vdd pmos_rvt nfin=96
+* 96 fins, matched
+Nlatchpm outp outm pairm vdd pmos_rvt nfin=96
+* 192 fins, keeps its share of the input offset small
+Nlatchnp outm outp vss vss nmos_rvt nfin=192
+* 192 fins, matched
+Nlatchnm outp outm vss vss nmos_rvt nfin=192
 
-* precharge while strobe is low
-* 2 fins, reset within a cycle
-Nresetoutm outm strobe vdd vdd pmos_rvt nfin=2
-* 2 fins, matched
-Nresetoutp outp strobe vdd vdd pmos_rvt nfin=2
-* 2 fins, clears the pair drains
-Nresetfallp fallp strobe vdd vdd pmos_rvt nfin=2
-* 2 fins, matched
-Nresetfallm fallm strobe vdd vdd pmos_rvt nfin=2
-
-* offset trim
-* Each bit held low closes a pmos switch onto a capacitor of the same weight and slows fallp.
-* The offset bits load only gates, so the step does not depend on the cell that drives them.
-* fallm carries the mid-code load and the junctions of the open switches.
-* 32 fins, binary weight 32
-Ntrimswitch5 fallp offset5 trimload5 vdd pmos_rvt nfin=32
-* 32 fins, binary weight 32
-Ntrimload5 vss trimload5 vss vss nmos_rvt nfin=32
-* 16 fins, binary weight 16
-Ntrimswitch4 fallp offset4 trimload4 vdd pmos_rvt nfin=16
-* 16 fins, binary weight 16
-Ntrimload4 vss trimload4 vss vss nmos_rvt nfin=16
-* 8 fins, binary weight 8
-Ntrimswitch3 fallp offset3 trimload3 vdd pmos_rvt nfin=8
-* 8 fins, binary weight 8
-Ntrimload3 vss trimload3 vss vss nmos_rvt nfin=8
-* 4 fins, binary weight 4
-Ntrimswitch2 fallp offset2 trimload2 vdd pmos_rvt nfin=4
-* 4 fins, binary weight 4
-Ntrimload2 vss trimload2 vss vss nmos_rvt nfin=4
-* 2 fins, binary weight 2
-Ntrimswitch1 fallp offset1 trimload1 vdd pmos_rvt nfin=2
-* 2 fins, binary weight 2
-Ntrimload1 vss trimload1 vss vss nmos_rvt nfin=2
-* 1 fin, binary weight 1
-Ntrimswitch0 fallp offset0 trimload0 vdd pmos_rvt nfin=1
-* 1 fin, binary weight 1
-Ntrimload0 vss trimload0 vss vss nmos_rvt nfin=1
-* 32 fins, mid-code switch held closed
-Nbalanceswitch fallm vss balanceload vdd pmos_rvt nfin=32
-* 32 fins, mid-code load
-Nbalanceload vss balanceload vss vss nmos_rvt nfin=32
-* 31 fins, junctions of the open switches
-Nbalanceopen fallm vdd fallm vdd pmos_rvt nfin=31
+* clear while strobe is low
+* every internal node starts each decision from ground, so no decision depends on the last
+* 4 fins, clears within a cycle
+Nclearpairp pairp fireb vss vss nmos_rvt nfin=4
+* 4 fins, clears within a cycle
+Nclearpairm pairm fireb vss vss nmos_rvt nfin=4
+* 4 fins, clears within a cycle
+Nclearoutp outp fireb vss vss nmos_rvt nfin=4
+* 4 fins, clears within a cycle
+Nclearoutm outm fireb vss vss nmos_rvt nfin=4
+* The tail is held at ground too, so both halves of the pair stay off and load the integrating
+* capacitors alike whatever their levels. A floating tail follows the lower input, and the
+* gate load of the side that conducts then differs from the other by several fF.
+* 4 fins, clears within a cycle
+Ncleartail tail fireb vss vss nmos_rvt nfin=4
 
 * decision held through the precharge
-* 2 fins, set side
-Nsetpa decision outm vdd vdd pmos_rvt nfin=2
-* 2 fins, set side
-Nsetpb decision decisionb vdd vdd pmos_rvt nfin=2
-* 2 fins, set side
-Nsetna decision outm setstack vss nmos_rvt nfin=2
-* 2 fins, set side
+* outp rises when inp is above inm. Matched inverters load outp and outm alike whatever the held
+* decision.
+* 1 fin, light load on the latch
+Nsensepn sensep outp vss vss nmos_rvt nfin=1
+* 1 fin, light load on the latch
+Nsensepp sensep outp vdd vdd pmos_rvt nfin=1
+* 1 fin, light load on the latch
+Nsensemn sensem outm vss vss nmos_rvt nfin=1
+* 1 fin, light load on the latch
+Nsensemp sensem outm vdd vdd pmos_rvt nfin=1
+* 2 fins, stack of two
+Nsetna decision sensep setstack vss nmos_rvt nfin=2
+* 2 fins, stack of two
 Nsetnb setstack decisionb vss vss nmos_rvt nfin=2
-* 2 fins, clear side
-Nclearpa decisionb outp vdd vdd pmos_rvt nfin=2
-* 2 fins, clear side
-Nclearpb decisionb decision vdd vdd pmos_rvt nfin=2
-* 2 fins, clear side
-Nclearna decisionb outp clearstack vss nmos_rvt nfin=2
-* 2 fins, clear side
+* 1 fin, light load
+Nsetpa decision sensep vdd vdd pmos_rvt nfin=1
+* 1 fin, light load
+Nsetpb decision decisionb vdd vdd pmos_rvt nfin=1
+* 2 fins, stack of two
+Nclearna decisionb sensem clearstack vss nmos_rvt nfin=2
+* 2 fins, stack of two
 Nclearnb clearstack decision vss vss nmos_rvt nfin=2
+* 1 fin, light load
+Nclearpa decisionb sensem vdd vdd pmos_rvt nfin=1
+* 1 fin, light load
+Nclearpb decisionb decision vdd vdd pmos_rvt nfin=1
 
+* offset trim
+* Every clear offset bit steps its binary-weighted capacitor on inm by vdd while the strobe is high
+* and the latch has not yet decided, against a fixed half-scale step on inp. The trim is linear in
+* the code and independent of the latch, and the plates fall back once the decision is taken, so
+* nothing is left on the integrator's capacitors. Both inputs carry the same trim capacitance.
+* 3 fins, stack of three
+Npulsegatena pulseb early pulsegatestacka vss nmos_rvt nfin=3
+* 3 fins, stack of three
+Npulsegatenb pulsegatestacka sensep pulsegatestackb vss nmos_rvt nfin=3
+* 3 fins, stack of three
+Npulsegatenc pulsegatestackb sensem vss vss nmos_rvt nfin=3
+* 1 fin, light load
+Npulsegatepa pulseb early vdd vdd pmos_rvt nfin=1
+* 1 fin, light load
+Npulsegatepb pulseb sensep vdd vdd pmos_rvt nfin=1
+* 1 fin, light load
+Npulsegatepc pulseb sensem vdd vdd pmos_rvt nfin=1
+* 4 fins, the idle buffer and gate loads
+Npulsen pulse pulseb vss vss nmos_rvt nfin=4
+* 4 fins, the idle buffer and gate loads
+Npulsep pulse pulseb vdd vdd pmos_rvt nfin=4
+* 8 fins, twelve plate drivers
+Nidlen idle pulse vss vss nmos_rvt nfin=8
+* 8 fins, twelve plate drivers
+Nidlep idle pulse vdd vdd pmos_rvt nfin=8
+* Every plate is driven low while idle, so the plates cannot follow the capacitors down and add
+* to the trim step. inp carries half the full scale in the same binary steps on drivers that are
+* always enabled, so both sides ramp alike.
+* sized with its capacitor
+Nplate0pa plate0stack idle vdd vdd pmos_rvt nfin=2
+* sized with its capacitor
+Nplate0pb plate0 offset0 plate0stack vdd pmos_rvt nfin=2
+* sized with its capacitor
+Nplate0na plate0 idle vss vss nmos_rvt nfin=1
+* sized with its capacitor
+Nplate0nb plate0 offset0 vss vss nmos_rvt nfin=1
+Ctrim0 plate0 inm {1*31a*cscale}
+* sized with its capacitor
+Nplate1pa plate1stack idle vdd vdd pmos_rvt nfin=2
+* sized with its capacitor
+Nplate1pb plate1 offset1 plate1stack vdd pmos_rvt nfin=2
+* sized with its capacitor
+Nplate1na plate1 idle vss vss nmos_rvt nfin=1
+* sized with its capacitor
+Nplate1nb plate1 offset1 vss vss nmos_rvt nfin=1
+Ctrim1 plate1 inm {2*31a*cscale}
+* sized with its capacitor
+Nplate2pa plate2stack idle vdd vdd pmos_rvt nfin=2
+* sized with its capacitor
+Nplate2pb plate2 offset2 plate2stack vdd pmos_rvt nfin=2
+* sized with its capacitor
+Nplate2na plate2 idle vss vss nmos_rvt nfin=1
+* sized with its capacitor
+Nplate2nb plate2 offset2 vss vss nmos_rvt nfin=1
+Ctrim2 plate2 inm {4*31a*cscale}
+* sized with its capacitor
+Nplate3pa plate3stack idle vdd vdd pmos_rvt nfin=4
+* sized with its capacitor
+Nplate3pb plate3 offset3 plate3stack vdd pmos_rvt nfin=4
+* sized with its capacitor
+Nplate3na plate3 idle vss vss nmos_rvt nfin=2
+* sized with its capacitor
+Nplate3nb plate3 offset3 vss vss nmos_rvt nfin=2
+Ctrim3 plate3 inm {8*31a*cscale}
+* sized with its capacitor
+Nplate4pa plate4stack idle vdd vdd pmos_rvt nfin=8
+* sized with its capacitor
+Nplate4pb plate4 offset4 plate4stack vdd pmos_rvt nfin=8
+* sized with its capacitor
+Nplate4na plate4 idle vss vss nmos_rvt nfin=4
+* sized with its capacitor
+Nplate4nb plate4 offset4 vss vss nmos_rvt nfin=4
+Ctrim4 plate4 inm {16*31a*cscale}
+* drives 1 fF
+Nplate5pa plate5stack idle vdd vdd pmos_rvt nfin=16
+* drives 1 fF
+Nplate5pb plate5 offset5 plate5stack vdd pmos_rvt nfin=16
+* drives 1 fF
+Nplate5na plate5 idle vss vss nmos_rvt nfin=8
+* drives 1 fF
+Nplate5nb plate5 offset5 vss vss nmos_rvt nfin=8
+Ctrim5 plate5 inm {32*31a*cscale}
+* matched to the inm driver of its size
+Nfixed0n fixed0 idle vss vss nmos_rvt nfin=1
+* matched to the inm driver of its size
+Nfixed0p fixed0 idle vdd vdd pmos_rvt nfin=1
+Chalf0 fixed0 inp {0.5*31a*cscale}
+* matched to the inm driver of its size
+Nfixed1n fixed1 idle vss vss nmos_rvt nfin=1
+* matched to the inm driver of its size
+Nfixed1p fixed1 idle vdd vdd pmos_rvt nfin=1
+Chalf1 fixed1 inp {1*31a*cscale}
+* matched to the inm driver of its size
+Nfixed2n fixed2 idle vss vss nmos_rvt nfin=1
+* matched to the inm driver of its size
+Nfixed2p fixed2 idle vdd vdd pmos_rvt nfin=1
+Chalf2 fixed2 inp {2*31a*cscale}
+* matched to the inm driver of its size
+Nfixed3n fixed3 idle vss vss nmos_rvt nfin=1
+* matched to the inm driver of its size
+Nfixed3p fixed3 idle vdd vdd pmos_rvt nfin=1
+Chalf3 fixed3 inp {4*31a*cscale}
+* matched to the inm driver of its size
+Nfixed4n fixed4 idle vss vss nmos_rvt nfin=2
+* matched to the inm driver of its size
+Nfixed4p fixed4 idle vdd vdd pmos_rvt nfin=2
+Chalf4 fixed4 inp {8*31a*cscale}
+* matched to the inm driver of its size
+Nfixed5n fixed5 idle vss vss nmos_rvt nfin=4
+* matched to the inm driver of its size
+Nfixed5p fixed5 idle vdd vdd pmos_rvt nfin=4
+Chalf5 fixed5 inp {16*31a*cscale}
+* balances the capacitance of the inm side
+Cbalance inp vss {31.5*31a*cscale}
+
+* wire loads
+Cstrobeb strobeb vss {cwire}
+Cearly early vss {cwire}
+Cdelay1 delay1 vss {cwire}
+Cdelay2 delay2 vss {cwire}
+Cdelay3 delay3 vss {cwire}
+Cdelay4 delay4 vss {cwire}
+Cdelay5 delay5 vss {cwire}
+Cdelay6 delay6 vss {cwire}
+Cfireb fireb vss {cwire}
 Ctail tail vss {cwire}
-Cfallp fallp vss {cwire}
-Cfallm fallm vss {cwire}
-Coutp outp vss {cwire}
+Cpairp pairp vss {cwire}
+Cpairm pairm vss {cwire}
 Coutm outm vss {cwire}
-Cdecision decision vss {cwire}
-Cdecisionb decisionb vss {cwire}
+Coutp outp vss {cwire}
+Csensep sensep vss {cwire}
+Csensem sensem vss {cwire}
 Csetstack setstack vss {cwire}
-Ctrimload5 trimload5 vss {cwire}
-Ctrimload4 trimload4 vss {cwire}
-Ctrimload3 trimload3 vss {cwire}
-Ctrimload2 trimload2 vss {cwire}
-Ctrimload1 trimload1 vss {cwire}
-Ctrimload0 trimload0 vss {cwire}
-Cbalanceload balanceload vss {cwire}
+Cdecisionb decisionb vss {cwire}
 Cclearstack clearstack vss {cwire}
+Cpulseb pulseb vss {cwire}
+Cpulsegatestacka pulsegatestacka vss {cwire}
+Cpulsegatestackb pulsegatestackb vss {cwire}
+Cpulse pulse vss {cwire}
+Cidle idle vss {cwire}
+Cplate0stack plate0stack vss {cwire}
+Cplate0 plate0 vss {cwire}
+Cplate1stack plate1stack vss {cwire}
+Cplate1 plate1 vss {cwire}
+Cplate2stack plate2stack vss {cwire}
+Cplate2 plate2 vss {cwire}
+Cplate3stack plate3stack vss {cwire}
+Cplate3 plate3 vss {cwire}
+Cplate4stack plate4stack vss {cwire}
+Cplate4 plate4 vss {cwire}
+Cplate5stack plate5stack vss {cwire}
+Cplate5 plate5 vss {cwire}
+Cfixed0 fixed0 vss {cwire}
+Cfixed1 fixed1 vss {cwire}
+Cfixed2 fixed2 vss {cwire}
+Cfixed3 fixed3 vss {cwire}
+Cfixed4 fixed4 vss {cwire}
+Cfixed5 fixed5 vss {cwire}
+Cdecision decision vss {cwire}
 .ends

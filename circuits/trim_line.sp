@@ -5,14 +5,14 @@
 * mid-supply delays one output edge against the other by about half a picosecond. The lvt pair's
 * threshold drifts over the corners against the starved stage's fall-to-rise skew and largely
 * cancels it, which keeps the even and odd edges within a picosecond at tt, ss and ff.
-* 2 fins, the load the taps are sized for, and 22 nm to lift the threshold onto the edges' centre
-Nfirstn mid in vss vss nmos_lvt nfin=2 l=22n
-* 2 fins, the load the taps are sized for
-Nfirstp mid in vdd vdd pmos_lvt nfin=2
-* extra fin evens out rise and fall
-Nsecondn out mid vss vss nmos_rvt nfin=3
+* 8 fins, sized for matching on slow tap edges, and 22 nm to lift the threshold onto the edges' centre
+Nfirstn mid in vss vss nmos_lvt nfin=8 l=22n
+* 8 fins, as the nmos
+Nfirstp mid in vdd vdd pmos_lvt nfin=8
+* extra fins even out rise and fall
+Nsecondn out mid vss vss nmos_rvt nfin=12
 * as first stage
-Nsecondp out mid vdd vdd pmos_rvt nfin=2
+Nsecondp out mid vdd vdd pmos_rvt nfin=8
 
 * code latch enable
 * The latch is open only while the line rests low (mid high, out low). It shuts a replica and a nor
@@ -47,14 +47,14 @@ Nlatchn4 code4 enable hold4 vss nmos_rvt nfin=1
 * minimum transmission gate
 Nlatchp4 code4 enableb hold4 vdd pmos_rvt nfin=1
 Rleak4 code4 hold4 {100meg*rscale}
-* weight 16, sinks the varactor channels
-Nground4 channel4 hold4 vss vss nmos_rvt nfin=16
-* weight 16, holds the released channel still
-Nrelease4 channel4 hold4 vdd vdd pmos_rvt nfin=16
-* weight 16 doubled, mid has the weaker swing load
-Nmidvaractor4 channel4 mid channel4 vss nmos_lvt nfin=32
-* weight 16, lvt, inverts early in the swing
-Noutvaractor4 channel4 out channel4 vss nmos_lvt nfin=16
+* weight 16, 80 fins, sinks the varactor channels
+Nground4 channel4 hold4 vss vss nmos_rvt nfin=80
+* weight 16, 80 fins, holds the released channel still
+Nrelease4 channel4 hold4 vdd vdd pmos_rvt nfin=80
+* weight 16 doubled, 160 fins, mid has the weaker swing load
+Nmidvaractor4 channel4 mid channel4 vss nmos_lvt nfin=160
+* weight 16, 80 fins, lvt, inverts early in the swing
+Noutvaractor4 channel4 out channel4 vss nmos_lvt nfin=80
 
 * bit 3
 * minimum transmission gate
@@ -62,14 +62,14 @@ Nlatchn3 code3 enable hold3 vss nmos_rvt nfin=1
 * minimum transmission gate
 Nlatchp3 code3 enableb hold3 vdd pmos_rvt nfin=1
 Rleak3 code3 hold3 {100meg*rscale}
-* weight 8, sinks the varactor channels
-Nground3 channel3 hold3 vss vss nmos_rvt nfin=8
-* weight 8, holds the released channel still
-Nrelease3 channel3 hold3 vdd vdd pmos_rvt nfin=8
-* weight 8 doubled, mid has the weaker swing load
-Nmidvaractor3 channel3 mid channel3 vss nmos_lvt nfin=16
-* weight 8, lvt, inverts early in the swing
-Noutvaractor3 channel3 out channel3 vss nmos_lvt nfin=8
+* weight 8, 40 fins, sinks the varactor channels
+Nground3 channel3 hold3 vss vss nmos_rvt nfin=40
+* weight 8, 40 fins, holds the released channel still
+Nrelease3 channel3 hold3 vdd vdd pmos_rvt nfin=40
+* weight 8 doubled, 80 fins, mid has the weaker swing load
+Nmidvaractor3 channel3 mid channel3 vss nmos_lvt nfin=80
+* weight 8, 40 fins, lvt, inverts early in the swing
+Noutvaractor3 channel3 out channel3 vss nmos_lvt nfin=40
 
 * bit 2
 * minimum transmission gate
@@ -77,14 +77,14 @@ Nlatchn2 code2 enable hold2 vss nmos_rvt nfin=1
 * minimum transmission gate
 Nlatchp2 code2 enableb hold2 vdd pmos_rvt nfin=1
 Rleak2 code2 hold2 {100meg*rscale}
-* weight 4, sinks the varactor channels
-Nground2 channel2 hold2 vss vss nmos_rvt nfin=4
-* weight 4, holds the released channel still
-Nrelease2 channel2 hold2 vdd vdd pmos_rvt nfin=4
-* weight 4 doubled, mid has the weaker swing load
-Nmidvaractor2 channel2 mid channel2 vss nmos_lvt nfin=8
-* weight 4, lvt, inverts early in the swing
-Noutvaractor2 channel2 out channel2 vss nmos_lvt nfin=4
+* weight 4, 20 fins, sinks the varactor channels
+Nground2 channel2 hold2 vss vss nmos_rvt nfin=20
+* weight 4, 20 fins, holds the released channel still
+Nrelease2 channel2 hold2 vdd vdd pmos_rvt nfin=20
+* weight 4 doubled, 40 fins, mid has the weaker swing load
+Nmidvaractor2 channel2 mid channel2 vss nmos_lvt nfin=40
+* weight 4, 20 fins, lvt, inverts early in the swing
+Noutvaractor2 channel2 out channel2 vss nmos_lvt nfin=20
 
 * bit 1
 * minimum transmission gate
@@ -92,14 +92,14 @@ Nlatchn1 code1 enable hold1 vss nmos_rvt nfin=1
 * minimum transmission gate
 Nlatchp1 code1 enableb hold1 vdd pmos_rvt nfin=1
 Rleak1 code1 hold1 {100meg*rscale}
-* weight 2, sinks the varactor channels
-Nground1 channel1 hold1 vss vss nmos_rvt nfin=2
-* weight 2, holds the released channel still
-Nrelease1 channel1 hold1 vdd vdd pmos_rvt nfin=2
-* weight 2 doubled, mid has the weaker swing load
-Nmidvaractor1 channel1 mid channel1 vss nmos_lvt nfin=4
-* weight 2, lvt, inverts early in the swing
-Noutvaractor1 channel1 out channel1 vss nmos_lvt nfin=2
+* weight 2, 10 fins, sinks the varactor channels
+Nground1 channel1 hold1 vss vss nmos_rvt nfin=10
+* weight 2, 10 fins, holds the released channel still
+Nrelease1 channel1 hold1 vdd vdd pmos_rvt nfin=10
+* weight 2 doubled, 20 fins, mid has the weaker swing load
+Nmidvaractor1 channel1 mid channel1 vss nmos_lvt nfin=20
+* weight 2, 10 fins, lvt, inverts early in the swing
+Noutvaractor1 channel1 out channel1 vss nmos_lvt nfin=10
 
 * bit 0
 * minimum transmission gate
@@ -107,14 +107,14 @@ Nlatchn0 code0 enable hold0 vss nmos_rvt nfin=1
 * minimum transmission gate
 Nlatchp0 code0 enableb hold0 vdd pmos_rvt nfin=1
 Rleak0 code0 hold0 {100meg*rscale}
-* weight 1, sinks the varactor channels
-Nground0 channel0 hold0 vss vss nmos_rvt nfin=1
-* weight 1, holds the released channel still
-Nrelease0 channel0 hold0 vdd vdd pmos_rvt nfin=1
-* weight 1 doubled, mid has the weaker swing load
-Nmidvaractor0 channel0 mid channel0 vss nmos_lvt nfin=2
-* weight 1, lvt, inverts early in the swing
-Noutvaractor0 channel0 out channel0 vss nmos_lvt nfin=1
+* weight 1, 5 fins, sinks the varactor channels
+Nground0 channel0 hold0 vss vss nmos_rvt nfin=5
+* weight 1, 5 fins, holds the released channel still
+Nrelease0 channel0 hold0 vdd vdd pmos_rvt nfin=5
+* weight 1 doubled, 10 fins, mid has the weaker swing load
+Nmidvaractor0 channel0 mid channel0 vss nmos_lvt nfin=10
+* weight 1, 5 fins, lvt, inverts early in the swing
+Noutvaractor0 channel0 out channel0 vss nmos_lvt nfin=5
 
 * wire loads
 Cmid mid vss {cwire}

@@ -30,7 +30,7 @@ The plan went through three readings, each working concrete cases through it. Fi
      - serious
      - The integrator switch is driven by one flop clocked by clk_out with the decode on its D input.
      - cycle_detector bench with four equal cycles from a real-edge source at 3.5 and 5 GHz at tt, ss and ff, printing the decision threshold of each select. The thresholds must agree within 0.5 ps.
-     - Fix built in cycle_window. The threshold bench of each select is not built yet.
+     - Fix built in cycle_window, with every window opened and closed by flops on rising edges through a window clock mux whose legs are the same for every select. The detector bench prints the threshold of each select with four equal cycles from a real-edge source: the spread is 0.103, 0.243 and 0.062 ps at 5 GHz and 0.099, 0.060 and 0.078 ps at 3.5 GHz at tt, ss and ff (rows detector_select_spread and detector_select_spread_slow, runs/detector.md, detector-1). The model takes the measured thresholds.
    * - DR-04
      - In a NAND set-reset latch the output rises one NAND after set but falls two after clear, and the falling-edge pulse generator needs one more inversion. The clear path is about 20 ps longer at tt and 28 ps at ss, which gives a 60% duty cycle at 5 GHz before trim, more than the fall trims can absorb.
      - serious
@@ -48,7 +48,7 @@ The plan went through three readings, each working concrete cases through it. Fi
      - serious
      - A 6-bit offset trim with a range of ±4 sigma and a step of at most 0.3 ps of difference at every corner, set by zero calibration.
      - cycle_detector mismatch bench with fixed seeds at ss, ff and the crossings, printing the residual threshold after zero calibration. Every seed must be within 1 ps.
-     - Six-bit trim built. Open: one code step at ss moves the threshold by more than the 2.7 ps test difference, so the 0.3 ps step is missed. The mismatch bench is not built yet.
+     - Six-bit charge-step trim on a StrongARM with a 384-fin pmos pair, set by a zero-calibration slot that runs in the bench's own transient. The step is 0.135, 0.157 and 0.130 ps of one cycle's excess at 5 GHz and 0.20 to 0.22 ps at 3.5 GHz, the half span 5.21, 4.27 and 5.45 sigma at tt, ss and ff (rows detector_trim_step, detector_trim_step_slow, detector_trim_range). The detector's mismatch bench (eight fixed seeds) leaves residual thresholds of at most 0.127 ps at tt and 0.30 ps at ss (row detector_mismatch_residual, run at ss and ff in CI). The plan's slope of 1.2 to 1.75 mV/ps counted the whole swing as one window. The slope measured per ps of one cycle's excess is 1.34 to 1.53 mV/ps at 5 GHz, and the rows are set in ps of cycle difference. The crossings are not run on this design (pending crossing_detector).
    * - DR-07
      - With the reference stopped, clk_logic stops too and locked stays at 1 and the status cannot be read, while the pump runs vctrl to a rail within a few nanoseconds. When the reference returns, the loop can settle at D = 2T without a band search.
      - serious
@@ -60,7 +60,7 @@ The plan went through three readings, each working concrete cases through it. Fi
      - minor
      - Each trim line latches its code while it is idle. select, mode and offset are latched at rise 1.
      - Trim and combiner bench with codes from divider-clocked cells stepping from 15 to 16 every logic cycle, at ss and ff and 1.25 GHz. No output cycle may move by more than one step.
-     - Latch built in trim_line. A first stepping-code bench, not yet in the configuration, moved one output cycle by 20.2 steps at ss and 1.65 steps at ff: the latch is open through the whole low phase, so a code change just before a rising edge is still settling when the edge comes (doc/failures.md). Not met.
+     - Latch built in trim_line. The stepping-code bench is in the configuration (row dr08_code_step at ss and ff) and is not met: one output cycle moved 19.9 steps at ss and 1.63 at ff on the first line (runs/trim_step.md, trim_step-1). The latch is open through the whole low phase, so a code change shortly before a rising tap edge is still settling when the edge comes. A latch window after each fall moved 11.5 steps at every corner, because one of the eight windows always shuts while the bits of the binary code change, and was not adopted. The codes need retiming to one safe instant of each line (pending).
    * - DR-09
      - With one hold level at the slow end and no lock timeout, a reference faster than band 0 leaves the sequencer waiting indefinitely, and the no-band case cannot be reached.
      - minor
@@ -84,13 +84,13 @@ The plan went through three readings, each working concrete cases through it. Fi
      - serious
      - Lightly starved stages of at least 16 fins. The trim range is at least 15 ps at ff and the step at most 1 ps at ss.
      - Mismatch bench at ss and ff and 3.5 GHz with eight seeds, printing the span of the rise and fall codes and the least distance of any code from an end (at least 2).
-     - Mismatch bench built at 1.25 GHz at tt, ss and ff (runs/mismatch.md). It fails the budget: stage delays spread by about ±13 ps, edge offsets before calibration reach ±21 ps against about 17 ps of trim range, and no seed calibrates. A stage four times wider halved the spread but left the codes of an 8.4 ps seed spanning 26 steps. Not met, and the 3.5 GHz point is not run.
+     - Stages sixteen times wider (starving devices of 128 and 141 fins) and trim lines with five times the load weights, 24 to 31 ps of range on a tap edge. In mismatch-4 (runs/mismatch.md), with the detector as built in the model, every seed calibrated at tt, ss and ff at 1.25 GHz, with every code at least 5 steps from an end, and the period error fell from 7.3 to 8.5 ps before calibration to 1.64 to 2.16 ps after it. The code margin is a row (dr12_code_margin, at least 2). The 3.5 GHz point is not run.
    * - DR-13
      - The high window opens on a rise and closes on a fall and the low window the reverse, so a rise-to-fall skew a of the window gate settles the duty cycle a/T off. One kit inverter at ss gives 5.1 ps, or 2.5% at 5 GHz before dither and offset.
      - serious
      - Both windows open and close on rising edges, of clk_out and of its matched complement from output_buffer. Fall dither is budgeted at one step per edge.
      - Detector bench at ss and ff with an exactly 50% clock at 5 GHz through a real buffer, where the duty decisions must alternate, and the duty rows at every corner.
-     - The logic takes duty decisions in mode 1 and the model carries them. Not built in the circuit: the detector has no window on clkb and no mode input (pending dr13_duty_window).
+     - Both windows are built in cycle_window, opened and closed by rising edges of clk_out and clk_outb, with a mode input for period, duty and zero calibration. The duty decisions are not usable yet: the duty windows leave the capacitors only 60 to 77 mV below vdd, where the comparator's input pair hardly conducts (runs/detector.md). Rows detector_duty_high and detector_duty_low are pending, and the fall codes come from the model's duty decisions.
    * - DR-14
      - About 80 edges per reference period hold the step near 0.3 to 0.5 ps, or 240,000 to 360,000 points for 120 ns. At 6 to 9 µs per device and point, 700 devices take 17 to 38 minutes, past the default run limit of 30 minutes.
      - minor
@@ -126,7 +126,7 @@ The plan went through three readings, each working concrete cases through it. Fi
      - serious
      - A two-bit integrator range setting, chosen by the logic before zero calibration.
      - Detector bench at both end rates (3.5 and 5 GHz) at every corner.
-     - The integrator has a two-bit range input. The detector bench at 3.5 GHz is not built yet.
+     - The integrator has a two-bit range input set by the logic. The detector benches at 5 and 3.5 GHz hold the lowest capacitor level at least 97 and 105 mV above the level where the integration current falls 10% at tt, ss and ff (rows detector_headroom and detector_headroom_slow, runs/detector.md, detector-1).
    * - LR-01
      - Bands span 1.22 to 1.30 and overlap by 7.6 to 14%. At ff the slowest band ends at 1255 ps, so its mid-window delay is about 1090 to 1140 ps and every band tests early for a 1143 ps period, which gives no_band at 3.5 GHz. Elsewhere a period 2 to 3% below a band's fast end goes to that band and vctrl leaves the window.
      - serious

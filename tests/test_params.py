@@ -211,43 +211,6 @@ class Timing(unittest.TestCase):
 
 
 class Detector(unittest.TestCase):
-    def test_integrator_slope_offset_and_level(self):
-        # long: mean - selected = 40 ps * 2.5e8 V/s + 0.1 mV, short: -40 ps * 2.5e8 V/s + 0.1 mV
-        text = "integrator_long 0.48 0.4901\nintegrator_short 0.50 0.4901\n"
-        slope, offset, level = params.integrator(text)
-        self.assertAlmostEqual(slope, 2.5e8, delta=1)
-        self.assertAlmostEqual(offset, 0.0001, delta=1e-9)
-        self.assertAlmostEqual(level, (0.48 + 0.4901 + 0.50 + 0.4901) / 4, delta=1e-12)
-        exact = "integrator_long 0.48 0.49\nintegrator_short 0.50 0.49\n"
-        self.assertAlmostEqual(params.integrator(exact)[0], 0.02 / 80e-12, delta=1)
-
-    def test_swapped_integrator_trials_fail(self):
-        with self.assertRaises(params.Failure):
-            params.integrator("integrator_long 0.50 0.49\nintegrator_short 0.48 0.49\n")
-        with self.assertRaises(params.Failure):
-            params.integrator("integrator_long 0.50 0.49\n")
-
-    def test_slope_offset_and_step_in_the_model_sign(self):
-        thresholds = params.comparator("threshold 24 0 0.01 0.01001\nthreshold 32 0 -0.00201 -0.002\n"
-                                       "threshold 32 1 -0.00601 -0.006\nthreshold 40 0 -0.011 -0.01099\n")
-        slope, offset, step, noise = params.detector(2.5e8, 0.0001, thresholds, 25, 40e-15)
-        self.assertAlmostEqual(slope, 1e9, delta=1)
-        self.assertAlmostEqual(offset, 0.0001 + 0.004005, delta=1e-9)
-        self.assertAlmostEqual(step, 0.021 / 16, delta=1e-9)
-        self.assertAlmostEqual(noise, math.sqrt(2 * 1.380649e-23 * 298.15 / 40e-15), delta=1e-9)
-
-    def test_reversed_trim_fails(self):
-        thresholds = {(24, 0): -0.01, (32, 0): 0.0, (32, 1): 0.0, (40, 0): 0.01}
-        with self.assertRaises(params.Failure):
-            params.detector(2.5e8, 0.0, thresholds, 25, 40e-15)
-
-    def test_search_that_hits_its_end_fails(self):
-        with self.assertRaises(params.Failure):
-            params.comparator("threshold 24 0 0.0599 0.06\nthreshold 32 0 0 0.00001\n"
-                              "threshold 32 1 0 0.00001\nthreshold 40 0 -0.01 -0.00999\n")
-        with self.assertRaises(params.Failure):
-            params.comparator("threshold 24 0 0.01 0.01001\nthreshold 40 0 -0.01 -0.00999\n")
-
     def edges_line(self, taps, trimmed, set_delay=77e-12, clear_delay=77e-12):
         return "edges %s\n" % " ".join("%g" % value for value in [0.0, taps[-1]] + taps + trimmed + [set_delay, clear_delay])
 
@@ -295,6 +258,25 @@ class Detector(unittest.TestCase):
     def test_flop_takes_the_slower_edge(self):
         self.assertEqual(params.flop("flop 3e-11 2e-11\n"), 3e-11)
         self.assertEqual(params.flop("flop 2e-11 3e-11\n"), 3e-11)
+
+
+class TapRamps(unittest.TestCase):
+    def test_tap_ramps_from_unequal_edges(self):
+        rise, fall, high = params.tap_ramps("tap 1.0e-9 1.06e-9 2.0e-9 2.12e-9\n")
+        self.assertAlmostEqual(rise, 100.0, delta=1e-6)
+        self.assertAlmostEqual(fall, 200.0, delta=1e-6)
+        self.assertAlmostEqual(high, 200.0, delta=1e-6)
+
+    def test_tap_ramps_with_swapped_levels_fail(self):
+        with self.assertRaises(params.Failure):
+            params.tap_ramps("tap 1.06e-9 1.0e-9 2.0e-9 2.12e-9\n")
+        with self.assertRaises(params.Failure):
+            params.tap_ramps("tap 1.0e-9 1.06e-9 2.12e-9 2.0e-9\n")
+
+    def test_tap_ramps_missing_or_garbled_fail(self):
+        for text in ("", "tap 1e-9 1.06e-9 2e-9\n", "tap 1e-9 x 2e-9 2.1e-9\n"):
+            with self.assertRaises(params.Failure):
+                params.tap_ramps(text)
 
 
 class Assembly(unittest.TestCase):

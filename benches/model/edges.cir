@@ -33,6 +33,16 @@ Xtrim5 tap5 edge5 high low low low low vdd 0 trim_line
 Xtrim6 tap6 edge6 high low low low low vdd 0 trim_line
 Xtrim7 tap7 edge7 high low low low low vdd 0 trim_line
 Xtrim8 tap8 edge8 high low low low low vdd 0 trim_line
+* hold nodes start at their codes, because the minimum latch needs a few periods to charge the gates of
+* the weight-16 devices from zero
+.ic v(xtrim1.hold4)={vdd} v(xtrim1.hold3)=0 v(xtrim1.hold2)=0 v(xtrim1.hold1)=0 v(xtrim1.hold0)=0
+.ic v(xtrim2.hold4)={vdd} v(xtrim2.hold3)=0 v(xtrim2.hold2)=0 v(xtrim2.hold1)=0 v(xtrim2.hold0)=0
+.ic v(xtrim3.hold4)={vdd} v(xtrim3.hold3)=0 v(xtrim3.hold2)=0 v(xtrim3.hold1)=0 v(xtrim3.hold0)=0
+.ic v(xtrim4.hold4)={vdd} v(xtrim4.hold3)=0 v(xtrim4.hold2)=0 v(xtrim4.hold1)=0 v(xtrim4.hold0)=0
+.ic v(xtrim5.hold4)={vdd} v(xtrim5.hold3)=0 v(xtrim5.hold2)=0 v(xtrim5.hold1)=0 v(xtrim5.hold0)=0
+.ic v(xtrim6.hold4)={vdd} v(xtrim6.hold3)=0 v(xtrim6.hold2)=0 v(xtrim6.hold1)=0 v(xtrim6.hold0)=0
+.ic v(xtrim7.hold4)={vdd} v(xtrim7.hold3)=0 v(xtrim7.hold2)=0 v(xtrim7.hold1)=0 v(xtrim7.hold0)=0
+.ic v(xtrim8.hold4)={vdd} v(xtrim8.hold3)=0 v(xtrim8.hold2)=0 v(xtrim8.hold1)=0 v(xtrim8.hold0)=0
 
 * combiner, buffer and serializer input
 Xcombiner edge2 edge4 edge6 edge8 edge3 edge5 edge7 edge1 combined combinedb vdd 0 edge_combiner

@@ -14,11 +14,11 @@ OUTSIDE_LOW = (0.025, 0.125, 0.2)
 INSIDE = (0.25, 0.29, 0.33, 0.37, 0.41, 0.45)
 OUTSIDE_HIGH = (0.55,)
 
-# windows of one capacitor in a period decision, the integrated difference of the integrator
-# trials, and the drawn integrating capacitor
-WINDOWS = 4
-TRIAL_DIFFERENCE = 40e-12
-INTEGRATING_F = 40e-15
+# the drawn integrating capacitor, and the share of one cycle's excess over the other three that
+# the model's error (the cycle less a quarter of the reference period) takes
+INTEGRATING_F = 100e-15
+ERROR_SHARE = 0.75
+SELECTS = 4
 
 # comparator trials: offset code and last decision
 TRIALS = ((32, 0), (32, 1), (24, 0), (40, 0))
@@ -300,21 +300,41 @@ def trims(text, source="trim.log"):
     return rise, fall
 
 
+def tap_ramps(text, source="tap.log"):
+    """Full rise and fall times of a linear ramp with the 20-80% times of the chain's tap edges, and the
+    high time that puts the falling ramp 300 ps after the rising one starts, all in ps."""
+    rise_low, rise_high, fall_high, fall_low = single(text, "tap", 4, source)
+    rise = (rise_high - rise_low) / 0.6
+    fall = (fall_low - fall_high) / 0.6
+    for name, ramp in (("rise", rise), ("fall", fall)):
+        if not 10e-12 < ramp < 250e-12:
+            raise Failure("%s: a tap %s ramp of %g s is out of range" % (source, name, ramp))
+    return 1e12 * rise, 1e12 * fall, 300 - 1e12 * rise
+
+
 # detector
 
-def integrator(text, source="integrator.log"):
-    """Slope per second of integrated difference, offset, and the capacitor level at the strobe.
-
-    The long trial integrates 40 ps more onto the selected capacitor than onto the mean one, the short
-    trial 40 ps less, and the comparator sees mean - selected.
-    """
-    long_selected, long_mean = single(text, "integrator_long", 2, source)
-    short_selected, short_mean = single(text, "integrator_short", 2, source)
-    long, short = long_mean - long_selected, short_mean - short_selected
-    if long <= short:
-        raise Failure("%s: the longer selected window does not integrate more" % source)
-    level = (long_selected + long_mean + short_selected + short_mean) / 4
-    return (long - short) / (2 * TRIAL_DIFFERENCE), (long + short) / 2, level
+def detector_slots(text, source="detector.log"):
+    """Figures of the whole detector at 5 GHz from benches/detector.py model, keyed by name."""
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] != ["detector"]:
+            continue
+        if len(words) != 3:
+            raise Failure("%s: garbled line %r" % (source, line))
+        try:
+            found[words[1]] = float(words[2])
+        except ValueError:
+            raise Failure("%s: garbled line %r" % (source, line))
+    names = ["slope_mv_per_ps", "zero_difference_mv", "common_v"]
+    names += ["threshold_select%d_ps" % k for k in range(SELECTS)]
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise Failure("%s: no %s" % (source, ", ".join(missing)))
+    if found["slope_mv_per_ps"] <= 0:
+        raise Failure("%s: a longer cycle does not raise the difference" % source)
+    return found
 
 
 def comparator(text, source="comparator.log"):
@@ -329,20 +349,24 @@ def comparator(text, source="comparator.log"):
     return thresholds
 
 
-def detector(slope, integrator_offset, thresholds, temperature, capacitance):
-    """Slope per second of one cycle's error, offset at mid-code and step per code, in the model's sign.
+def detector(slots, thresholds, temperature, capacitance):
+    """Slope, offset at mid-code, step per code and select thresholds, in the model's sign and units.
 
-    The model decides longer when slope * error + offset + step * (code - 32) > 0. The integrator gives
-    mean - selected = 4 * slope * error + its own offset, and the comparator decides longer when that
-    exceeds its threshold. The threshold is the mean over both last decisions, and the trim is far from
+    The model decides longer when slope * (error - threshold) + offset + step * (code - 32) > 0, where
+    error is the cycle less a quarter of the reference period. The detector's difference (mean -
+    selected) rises by slope_mv_per_ps for each ps that one cycle exceeds the other three, and sits at
+    zero_difference_mv in zero-calibration mode. The comparator decides longer when the difference
+    exceeds its threshold, taken as the mean over both last decisions, and the trim is far from
     linear over its whole range, so the step is taken eight codes either side of mid-code.
     """
-    offset = integrator_offset - (thresholds[32, 0] + thresholds[32, 1]) / 2
+    slope = slots["slope_mv_per_ps"] * 1e9 / ERROR_SHARE
+    offset = slots["zero_difference_mv"] * 1e-3 - (thresholds[32, 0] + thresholds[32, 1]) / 2
     step = -(thresholds[40, 0] - thresholds[24, 0]) / 16
     if step <= 0:
         raise Failure("a larger offset code raises the comparator threshold, against the model's sign")
+    selects = [slots["threshold_select%d_ps" % k] * 1e-12 * ERROR_SHARE for k in range(SELECTS)]
     noise = math.sqrt(2 * BOLTZMANN * (temperature + 273.15) / capacitance)
-    return WINDOWS * slope, offset, step, noise
+    return slope, offset, step, selects, noise
 
 
 def lock_point(points, delays, hold_fast, period):
@@ -425,9 +449,9 @@ def assemble(directory, corner, vdd, temperature, cscale):
     race = race_threshold(read("race.log"), half)
     window = lock_window(read("lockdet.log"), half)
     trip = refmon_trip(read("refmon.log"), half)
-    slope, integrator_offset, _ = integrator(read("integrator.log"))
+    slots = detector_slots(read("detector.log"))
     thresholds = comparator(read("comparator.log"))
-    slope, offset, step, noise = detector(slope, integrator_offset, thresholds, temperature, INTEGRATING_F * cscale)
+    slope, offset, step, selects, noise = detector(slots, thresholds, temperature, INTEGRATING_F * cscale)
     offsets = edge_offsets(read("edges.log"))
     clock_to_output = flop(read("flop.log"))
 
@@ -457,16 +481,15 @@ def assemble(directory, corner, vdd, temperature, cscale):
         "trim_fall_s = %s" % numbers(fall),
         "# the line at the 1.25 GHz lock point, trims at mid-code, combiner and buffer",
         "edge_offset_s = %s" % numbers(offsets),
-        "# integrator with kit-cell windows in place of the window flop, range 1 at 5 GHz",
+        "# whole detector at 5 GHz and the logic's range, slope from the window rates of select 1, offset from the",
+        "# zero-calibration slot against the comparator on a resting integrator",
         "detector_slope_v_per_s = %.6g" % slope,
-        "# estimated: the comparator alone on capacitors, mean of both last decisions, disagrees by several mV",
-        "# with the decisions of the detector bench, so the integrator and comparator together are not settled",
         "detector_offset_v = %.6g" % offset,
         "offset_step_v = %.6g" % step,
         "# estimated: kT/C of the two drawn integrating capacitors, comparator noise not included",
         "detector_noise_v = %.6g" % noise,
-        "# estimated: not measured, the detector bench with four equal cycles for each select is not built",
-        "select_threshold_s = 0 0 0 0",
+        "# four equal cycles, each select against the zero-calibration slot",
+        "select_threshold_s = %s" % numbers(selects),
         "# estimated: a kit flop into a fanout of four, not the logic's own paths",
         "clock_to_output_s = %.6g" % clock_to_output,
     ]
@@ -485,11 +508,13 @@ def main(arguments=None):
     plan.add_argument("--measures", required=True)
     plan.add_argument("--step", default="10p")
     level = commands.add_parser("common")
-    level.add_argument("--integrator", required=True)
+    level.add_argument("--detector", required=True)
     point = commands.add_parser("lock-point")
     point.add_argument("--directory", required=True)
     point.add_argument("--vdd", type=float, required=True)
     point.add_argument("--period", type=float, required=True)
+    ramp = commands.add_parser("tap-ramp")
+    ramp.add_argument("--log", required=True)
     table = commands.add_parser("assemble")
     table.add_argument("--corner", required=True)
     table.add_argument("--vdd", type=float, required=True)
@@ -515,9 +540,12 @@ def main(arguments=None):
             _, hold_fast, _ = hold(read_log(options.directory, "hold_wave.txt"))
             band, vctrl = lock_point(points, delays, hold_fast, options.period)
             print("%d %.4f" % (band, vctrl))
+        elif options.command == "tap-ramp":
+            with open(options.log) as handle:
+                print("%.1f %.1f %.1f" % tap_ramps(handle.read(), options.log))
         elif options.command == "common":
-            with open(options.integrator) as handle:
-                print("%.6g" % integrator(handle.read(), options.integrator)[2])
+            with open(options.detector) as handle:
+                print("%.6g" % detector_slots(handle.read(), options.detector)["common_v"])
         else:
             text, estimated = assemble(options.directory, options.corner, options.vdd, options.temperature,
                                        options.cscale)

@@ -6,9 +6,6 @@ Xlow 0 vdd vdd low INVx1_ASAP7_75t_R
 Chigh high 0 {cwire}
 Clow low 0 {cwire}
 
-* tap edge with the slew of a starved stage
-Vtap source 0 pulse(0 {vdd} 200p 40p 40p 260p 600p)
-
 * the combiner's set input, which loads a rise line: pulse delay inverter and nand input
 .subckt set_input in vdd vss
 Ndelay_n delay in vss vss nmos_rvt nfin=1 l=47.5n
@@ -35,5 +32,6 @@ Cclear clear vss {cwire}
 Cstack stack vss {cwire}
 .ends
 
-* the first period settles the code latches from zero node voltages
+* every hold node starts at its code, because the minimum latch needs a few periods to charge the gates of
+* the weight-16 devices from zero
 .options method=trap klu abstol=1e-10

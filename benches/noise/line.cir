@@ -41,6 +41,8 @@ Cserializer clock 0 {20f*cscale}
 Cdetector clockb 0 {1f*cscale}
 
 * wire loads
+Chigh high 0 {cwire}
+Clow low 0 {cwire}
 Cref ref 0 {cwire}
 Cline_in line_in 0 {cwire}
 Ccopy copy 0 {cwire}

@@ -42,6 +42,8 @@ Cdetector clk_outb 0 {1f*cscale}
 @PUMP@
 
 * wire loads
+Chigh high 0 {cwire}
+Clow low 0 {cwire}
 Cref ref 0 {cwire}
 Cline_in line_in 0 {cwire}
 Ccopy copy 0 {cwire}

@@ -240,8 +240,9 @@ def grid_deviations(edges, spacing, ripple_hz):
     return deviations, index, fitted, [offset - mean_offset for offset in offsets]
 
 
-def figures(wave, vdd, period, start, window, ripple_hz, source="supply.txt"):
-    """Figures of one run, in the order printed."""
+def figures(wave, vdd, period, start, window, ripple_hz, source="supply.txt", compared=1.0):
+    """Figures of one run, in the order printed. The first ripple period of the window is compared with
+    the next over the share COMPARED of a ripple period."""
     time = column(wave, "time", source)
     if time[-1] < start + window:
         raise Failure("%s: the run ends at %.4g s, before the window ends at %.4g s" % (source, time[-1], start + window))
@@ -253,13 +254,15 @@ def figures(wave, vdd, period, start, window, ripple_hz, source="supply.txt"):
 
     # the pattern of one ripple period against the next shows what has not settled
     per_ripple = 1 / (ripple_hz * spacing)
-    if abs(per_ripple - round(per_ripple)) > 1e-6 or window * ripple_hz < 2 - 1e-9:
-        raise Failure("the window must hold two ripple periods of whole output cycles")
+    if not 0 < compared <= 1:
+        raise Failure("the compared share of a ripple period must be above 0 and at most 1, not %g" % compared)
+    if abs(per_ripple - round(per_ripple)) > 1e-6 or window * ripple_hz < 1 + compared - 1e-9:
+        raise Failure("the window must hold %g ripple periods of whole output cycles" % (1 + compared))
     per_ripple = round(per_ripple)
     position = dict(zip(index, deviations))
     repeats = [position[k + per_ripple] - position[k] for k in index if k + per_ripple in position]
-    if len(repeats) < per_ripple:
-        raise Failure("fewer than one ripple period of repeated edges in the window")
+    if len(repeats) < math.floor(compared * per_ripple + 1e-9):
+        raise Failure("fewer than %g of a ripple period of repeated edges in the window" % compared)
 
     jitter = max(deviations) - min(deviations)
     settling = max(repeats) - min(repeats)
@@ -316,6 +319,7 @@ def main(arguments=None):
     jitter.add_argument("--start", type=float, required=True)
     jitter.add_argument("--window", type=float, required=True)
     jitter.add_argument("--ripple-hz", type=float, required=True)
+    jitter.add_argument("--compared", type=float, default=1.0)
     options = parser.parse_args(arguments)
 
     try:
@@ -335,7 +339,7 @@ def main(arguments=None):
             with open(options.waveform) as handle:
                 wave = read_waveform(handle.read(), options.waveform)
             for name, value in figures(wave, options.vdd, options.period, options.start, options.window,
-                                       options.ripple_hz, options.waveform):
+                                       options.ripple_hz, options.waveform, options.compared):
                 print("%s = %s" % (name, value if isinstance(value, int) else "%.4f" % value))
     except (Failure, OSError) as error:
         print("supply.py: %s" % error, file=sys.stderr)

@@ -10,7 +10,7 @@ The technique comes from "A 3–8 GHz Delay-Locked Loop With Cycle Jitter Calibr
 
 Each delay line of the reference has six inverters tuned by PMOS varactors, one control voltage covering the whole range (Section II-B). At 0.7 V, and 0.665 V at the slow corner, there is too little room above threshold for one analog control to span 3.5 to 5.0 GHz over process and temperature. Nor can vctrl drive the starving gates directly, because over a 0.3 V window the starving current changes 14:1 at ss and 855:1 at ff (design review, DR-10).
 
-The range is set instead by switched FinFET load bands under a four-bit band code, and vctrl tunes within a band. vctrl drives line_bias, a source-degenerated V-to-I whose current, I ≈ (vctrl − Vgs)/Rv, is mirrored into both starving devices of each stage. The degeneration keeps the current nearly linear in vctrl at all corners, which holds the span of each band and its overlap with its neighbours. Stages of at least 16 fins, lightly starved, keep tap mismatch and flicker noise low.
+The range is set instead by switched FinFET load bands under a four-bit band code, and vctrl tunes within a band. vctrl drives line_bias, a source-degenerated V-to-I whose current, I ≈ (vctrl − Vgs)/Rv, is mirrored into both starving devices of each stage. The degeneration keeps the current nearly linear in vctrl at all corners, which holds the span of each band and its overlap with its neighbours. Mismatch sets the stage size. A first stage with starving devices of 8 and 9 fins spread each stage delay by about ±13 ps around 100 ps, and the edge offsets before calibration reached ±21 ps, more than the trims hold (runs/mismatch.md). Every fin count and capacitor of the stage is now sixteen times larger at the same current density (128-fin pull devices, starving devices of 128 and 141 fins at 40 nm), so the delays and the band plan stay where they were and the threshold spread falls to a quarter. Local 16-fin buffers drive the band switches of each stage, and line_bias, eight times its first size, feeds the stages through a 2:1 mirror.
 
 ## Lock to one period
 
@@ -26,15 +26,15 @@ The enables of the launch gate, the arbiter and the pfd are retimed by latches t
 
 The reference corrects each edge with a first-order loop in which one phase detector and pump compare a divided output phase with the next divided input phase and drive the control voltage of one line (Section II). Four such loops would each add their own offset and pump mismatch to the cycle that they correct.
 
-sendclock has one cycle-width detector, shared in time between the four cycles. It is a gated charge-pump integrator followed by a StrongARM comparator. A period decision integrates the window of cycle k once in each of four periods onto one capacitor, and one window of each cycle onto the other, through the same current source and switch. Cycle k is thus compared with the four-cycle mean, with the offset and pedestal of the path common to both sides. A duty decision compares high phase k with low phase k in the same way. Zero calibration first removes the comparator offset with a six-bit trim, and a two-bit range setting keeps the integrator out of saturation at both end rates from ss to ff (SR-04).
+sendclock has one cycle-width detector, shared in time between the four cycles. It is a gated charge-pump integrator followed by a StrongARM comparator. A period decision integrates the window of cycle k once in each of four periods onto one capacitor, and one window of each cycle onto the other, through the same current source and switch. Cycle k is thus compared with the four-cycle mean, with the offset and pedestal of the path common to both sides. A duty decision compares high phase k with low phase k in the same way. Zero calibration first removes the comparator offset with a six-bit trim, and a two-bit range setting keeps the integrator out of saturation at both end rates from ss to ff (SR-04). Each window is opened and closed by flops on rising edges, of clk_out for a period window and a high window and of clk_outb for a low window, through a window clock mux whose legs are the same for every select, so no decode arc of a binary counter lands on a window edge (DR-03, DR-13). The StrongARM has a 384-fin pmos input pair, whose offset sigma the six-bit charge-step trim covers over ±4.3 to ±5.5 sigma in steps of 0.13 to 0.22 ps of one cycle's excess (runs/detector.md). The duty windows do not yet work: two half-cycle windows a frame leave the integrating capacitors only 60 to 77 mV below vdd, where the input pair hardly conducts, and about four times the integration current in duty mode is needed.
 
-The corrections are digital. Each trim line has two inverters with binary switched loads, and its code is latched while the line is idle so that an update cannot cut an edge. A sequencer in the logic, clocked by the reference divided by four, takes four period decisions and four duty decisions from one set of codes and applies their steps together. It keeps the mean rise code near mid-code and ends with cal_done on settled codes, or with cal_fail when a code reaches an end. The codes do not droop, and the model produces them for the mismatch bench and the loop run. The cost is a dither of one trim step on each edge. Zero calibration sets the offset trim by successive approximation (LR-04), and a round whose four period decisions agree steps the offset trim one code toward disagreement instead of any trim code, because agreement means that a residual offset hides the cycles (LR-02). A round of eight decisions takes 34 logic cycles, so even the 48-round end is reached 7.6 µs after lock at 0.875 GHz. Stepping each closing rise code by the sign of its own cycle hands a long decision on to the next cycle, and without decision noise the codes often fall into a limit cycle of period four that never meets the settle test. Those calibrations end at 48 rounds with up to about 2.5 steps of period error (doc/failures.md). The detector counter is realigned after each lock, before zero calibration, because it can slip while the line runs at a wrong delay during the band search (SR-03).
+The corrections are digital. Each trim line has two inverters (8 and 12 fins) with binary switched varactor loads, which give 24 to 31 ps of range on a tap edge at 0.6 to 1.3 ps a code. Its code is latched while the line rests low. The latch does not yet keep a code change off the edges: with every code stepping between 15 and 16 each logic cycle, one output cycle moves by up to 20 steps at ss, because a change shortly before a rising tap edge is still settling when the edge comes (DR-08, runs/trim_step.md). A window after each falling edge does not cure it, because the eight lines' windows shut T/8 apart and one always shuts while the bits of a binary code change. The codes need retiming to one safe instant of the line. A sequencer in the logic, clocked by the reference divided by four, takes four period decisions and four duty decisions from one set of codes and applies their steps together. It keeps the mean rise code near mid-code and ends with cal_done on settled codes, or with cal_fail when a code reaches an end. The codes do not droop, and the model produces them for the mismatch bench and the loop run. The cost is a dither of one trim step on each edge. Zero calibration sets the offset trim by successive approximation (LR-04), and a round whose four period decisions agree steps the offset trim one code toward disagreement instead of any trim code, because agreement means that a residual offset hides the cycles (LR-02). A round of eight decisions takes 34 logic cycles, so even the 48-round end is reached 7.6 µs after lock at 0.875 GHz. Stepping each closing rise code by the sign of its own cycle hands a long decision on to the next cycle, and without decision noise the codes often fall into a limit cycle of period four that never meets the settle test. Those calibrations end at 48 rounds with up to about 2.5 steps of period error (doc/failures.md). The detector counter is realigned after each lock, before zero calibration, because it can slip while the line runs at a wrong delay during the band search (SR-03).
 
 ## Edge combiner and duty cycle
 
 The edge-combined cell of the reference contains three NAND gates and two voltage-controlled delay cells (Section II-C). The combiner multiplies by four with three such cells. Because the output duty cycle of these cells is not necessarily 50%, a voltage-to-current converter integrates the output duty cycle onto a capacitor and tunes the delay cells of the combiner, one analog loop for the whole output (Section II-D).
 
-In sendclock the two output edges come from different taps. The specification describes a pulse-triggered NAND set-reset combiner, and what is built is its set-reset function with the latch opened up. A pulse generator on the rising edge of each even trimmed tap (a NAND of the edge and its delayed inverse) turns on a pmos driver that pulls the combiner node high, and a pulse generator on the falling edge of each odd trimmed tap (a NOR) turns on an nmos driver that pulls it low. A weak long-channel keeper holds the node between pulses and is overdriven by either driver. In a plain NAND latch the output rises one NAND after set but falls two after clear, about 20 ps of skew at tt and 28 ps at ss (DR-04). Here each output edge passes one pulse gate and one driver, so set and clear see the same two stages, and the combiner bench holds the skew within ±2 ps. The duty cycle of each output cycle is set by its falling edge, and the fall codes correct it cycle by cycle from the duty decision of the shared detector. The detector is to take its windows from the complementary pair of output_buffer, which puts the combiner and the buffer inside the calibration, with both windows opened and closed by rising edges of clk_out and of its complement to keep the rise-to-fall skew of the window gate out of the duty decision (DR-13). The cycle_window as committed has neither the complement nor a mode input yet, so the duty decisions act only in the model (signoff/pending).
+In sendclock the two output edges come from different taps. The specification describes a pulse-triggered NAND set-reset combiner, and what is built is its set-reset function with the latch opened up. A pulse generator on the rising edge of each even trimmed tap (a NAND of the edge and its delayed inverse) turns on a pmos driver that pulls the combiner node high, and a pulse generator on the falling edge of each odd trimmed tap (a NOR) turns on an nmos driver that pulls it low. A weak long-channel keeper holds the node between pulses and is overdriven by either driver. In a plain NAND latch the output rises one NAND after set but falls two after clear, about 20 ps of skew at tt and 28 ps at ss (DR-04). Here each output edge passes one pulse gate and one driver, so set and clear see the same two stages, and the combiner bench holds the skew within ±2 ps. The duty cycle of each output cycle is set by its falling edge, and the fall codes correct it cycle by cycle from the duty decision of the shared detector. The detector takes its windows from the complementary pair of output_buffer, which puts the combiner and the buffer inside the calibration, and both duty windows are opened and closed by rising edges of clk_out and of its complement to keep the rise-to-fall skew of the window gate out of the duty decision (DR-13). The duty decisions of the circuit are not yet usable (signoff/pending), so the fall codes of the mismatch bench and the loop run come from the model's duty decisions.
 
 The taps of a starved line ramp slowly, over about 110 ps at the ss lock point, so the threshold of whatever samples them sets when an edge is seen. With a mid-rail threshold in the trim lines, falling-output stages running 3.2 ps slower than rising ones and the trim lines' rising outputs passing 5.2 ps late made the even and odd output edges alternate by about 5 ps at ss, which the fall codes had to absorb 6 to 8 steps above mid-code. The first inverter of each trim line is now an lvt pair with a 22 nm nmos. Its threshold drifts over the corners against the stage's own fall-to-rise skew, and the even and odd edge offsets now agree within 0.4 ps at ss. The output buffer drives the 20 fF serializer load rail to rail within a half period at ss, because a buffer that stops short lets each edge start from where the last pulse stopped and ties the edge offsets to the duty cycle.
 
@@ -56,8 +56,8 @@ The reference figures are silicon measurements from Section III of the paper. Th
 |---|---|---|---|
 | Process and supply | 90 nm CMOS, 1.2 V | ASAP7 predictive FinFET, 0.7 V ± 5%, −40 to 125 °C | pre-layout simulation |
 | Output | 3 to 8 GHz, figures given at 3 and 8 GHz | 3.5 to 5.0 GHz at all corners | covered at tt, ss, ff and the four crossings; the bands span 1.64 to 6.80 GHz at ss and 2.68 to 10.75 GHz at ff (line bench, check-4, schematic) |
-| Jitter before calibration | 2.18 ps rms and 17.78 ps peak-to-peak at 3 GHz, 1.37 ps rms and 11.44 ps peak-to-peak at 8 GHz | peak period error of the four cycles, printed | 34.3, 30.2 and 37.9 ps at tt, ss and ff, worst of eight mismatch seeds (mismatch bench, check-5, schematic) |
-| Jitter after calibration | 1.56 ps rms and 12.89 ps peak-to-peak at 3 GHz, 0.87 ps rms and 6.67 ps peak-to-peak at 8 GHz | peak period error of the four cycles at most 3 ps | not met: no seed calibrates, because the line's mismatch exceeds the trim range (runs/mismatch.md) |
+| Jitter before calibration | 2.18 ps rms and 17.78 ps peak-to-peak at 3 GHz, 1.37 ps rms and 11.44 ps peak-to-peak at 8 GHz | peak period error of the four cycles, printed | 7.34, 8.50 and 7.61 ps at tt, ss and ff, worst of eight mismatch seeds (mismatch bench, mismatch-4, schematic) |
+| Jitter after calibration | 1.56 ps rms and 12.89 ps peak-to-peak at 3 GHz, 0.87 ps rms and 6.67 ps peak-to-peak at 8 GHz | peak period error of the four cycles at most 3 ps | 1.74, 1.64 and 2.16 ps at tt, ss and ff, worst of eight mismatch seeds (mismatch bench, mismatch-4, schematic) |
 | Random jitter | not given apart from the total | at most 4 ps rms over 1 to 100 MHz at ss, reference excluded | 0.57 ps at ss, an estimate, 56% of it from the line stages (noise bench, check-5, schematic) |
 | Duty cycle | around 50%, error under 3% | 50 ± 3.5% at 5 GHz after calibration | 49.0 to 50.4% over the corners with the codes of the model's calibration (loop bench, check-5, schematic) |
 | Power | 12 mW at 3 GHz and 18 mW at 8 GHz, buffers included | at most 20 mW at tt and 5 GHz | 0.48 mW at tt in lock (loop bench, check-5, schematic), and 0.21 mW for the routed logic at a stated activity (flow bench, check-5) |

@@ -144,3 +144,30 @@ The first loop deck ran at about 15 minutes of CPU per nanosecond with the spars
 - The supply bench's line sat 22 ps slow at the model's lock point, because its deck puts {cwire} on the taps and sensed edges, which the model bench's chain and the loop deck do not. A probe run and the model's delay slope now move the start vctrl.
 - Fitting a straight edge grid over two ripple periods read 2.25 ps for a 2.00 ps sine, because part of the ripple went into the mean period. The 50 MHz sine and cosine are fitted together with the grid.
 - Supply jitter is 9.5 to 10.6 ps peak-to-peak at tt and ss against the 3 ps stretch row. The starved line's delay follows its supply, and 50 MHz lies above the loop bandwidth. Not fixed; a supply-tracking or regulated line bias would be needed.
+
+## Line against mismatch
+
+- A delay stage sixteen times wider at the same current density came out 7 to 11% faster, because the wire loads and the tap loads did not scale with it. The fixed load is 36.8 fF and each band capacitor carries 2.25 fF more than sixteen times its old value, which matches the old delays within 1% in bands 0, 1, 7 and 15 at tt.
+- The 16-fin band buffers that now drive the switch gates moved the rise and fall balance by −1.7 ps a stage in band 7 at tt. The starving pmos has 141 fins instead of 144.
+- With line_bias sixteen times wide the model bench's pump deck found no operating point at ff and −40 °C. The bias is eight times wide and feeds the stages through a 2:1 mirror. The line bench's hold deck then found no operating point at ff with KLU and runs on the default solver.
+- The trim tables came out non-monotonic (code 16 faster than 15), because the 1-fin latch takes two to three periods to charge the gates of the five-times wider load devices from zero. Every deck that measures trims starts the hold nodes at their codes.
+- The model's trim step was 20 to 25% under the transistors' on real tap edges, because the first combiner gate slows with the trimmed edge. The trim tables now run from a tap-like ramp to that gate, which closes about half the gap.
+- With the wider line and the pump mirror of 20 fins the model's bandwidth at ff rose to 81.05 MHz against 80. The pump mirror has 19 fins, which gave 75.4 MHz at ff in a model bench run.
+
+## Cycle detector, second design
+
+- At ff a 0.3 ps long cycle read short, because the zero-calibration slot stalled at a 5 ps step and reran at 2.5 ps while the period slots ran at 5 ps. At 5 ps one slot's difference was 1.2 mV off a 1 ps reference run. Every slot deck of a bench now shares one largest step of 2.5 ps.
+- With 200 fF on nbias the integrator's bias took about 3 ns to recover from each window, so each window's current depended on the windows before it (0.2 mV between modes at tt, 1.3 mV between a start after 4 and after 84 lead cycles). Cbias is 2 pF, and every slot deck starts from the integrator's resting levels.
+- The model bench's comparator deck, with 40 fF inputs at range 1, sat at 0.47 V at tt, where the kickback of the 384-fin pmos pair lifted the inputs to 0.51 V and the latch did not decide. The deck now loads the comparator with a resting integrator at the logic's range.
+- The duty decisions are stuck. Two half-cycle windows per frame leave the capacitors only 60 to 77 mV below vdd, where the pmos pair hardly conducts, and the difference crosses zero 5 to 35 ps of high minus low away from 50% duty. About four times the integration current in duty mode is needed, through a new output of cycle_window and a new input of cycle_integrator. Not fixed.
+
+## Code latch window
+
+- A latch window that opens when the trim output has fallen and shuts about 80 to 160 ps later (long-channel inverters after the replica) kept every static delay within 0.19 ps of the old latch, but moved one output cycle by 11.5 steps at tt, ss and ff in the stepping-code bench, against 19.9, 1.63 and 1.57 steps with the old latch. The eight lines' windows shut T/8 apart, so one of them always shuts while the bits of a binary code are changing, and the mixed code then lasts a whole period. Bit 4's hold node, with sixteen times bit 0's gate load behind the same 1-fin gate, also settles last. Not adopted. The codes need retiming to one safe instant of the line, or loads that change one unit a step.
+- A first window of three inverters at 40 nm lasted 3 to 5 ps at ss, because out lags midb under the varactor load. The window inverters are 200 nm long.
+
+## Bench plumbing
+
+- A bench load on the pfd's up and dn nets counted the wire load twice, because every block already loads its own outputs, and moved the pfd lock offset at tt from −0.52 to −1.47 ps. Benches load only the nets that their own sources, resistors and kit cells drive.
+- Bash reads a script while it runs it, so an edit of model.sh during a run stopped the run with a syntax error.
+- The transistor loop needs the model's trim codes, so it cannot start before the model unless it starts on preset codes. It now starts on the codes of the last calibration and is stopped and run again when the model's codes differ.

@@ -42,15 +42,7 @@ The trim taps carry these edges. Rise codes are taps 2, 4, 6 and 8 (rise 0 to 3)
 
 ## Registers
 
-| Address | Name | Access | Bits |
-|---|---|---|---|
-| 0x0 | control | read/write | 0 enable (reset 1), 1 hold on loss of lock, 2 restart (reads 0, starts a new search), 3 manual band, 4 manual codes, 5 skip calibration |
-| 0x1 | status | read, write 1 to clear bit 1 | 0 locked, 1 loss of lock, 2 no_band, 3 cal_done, 4 cal_fail, 5 searching, 6 calibrating |
-| 0x2 | band | read/write | 3:0 band in use; the written value is used while manual band is set |
-| 0x3 | offset | read/write | 5:0 comparator offset trim; the written value is used while manual codes is set |
-| 0x4 | range | read/write | 1:0 integrator range; the written value is used while manual codes is set |
-| 0x5 | rounds | read | calibration rounds taken, saturating at 255 |
-| 0x8 to 0xF | code of tap 1 to 8 | read/write | 4:0 trim code; the written value is used while manual codes is set |
+The register map is in doc/datasheet.md.
 
 ## Calibration timing
 

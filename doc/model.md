@@ -22,13 +22,13 @@ The model bench measures the blocks at one corner and writes a parameter file of
 | hold_fast_v, hold_slow_v | 1 each | hold levels |
 | hold_tau_s | 1 | time constant of a hold |
 | refmon_trip_s | 1 | time from the last reference edge to lost |
-| trim_rise_s, trim_fall_s | 32 each | trim line delay for each code, rising and falling output |
+| trim_rise_s, trim_fall_s | 32 each | delay for each code from a tap-like ramp at the trim input (the 20 to 80% time of a chain tap at the 1.25 GHz lock point) to the combiner's set or clear gate, rising and falling output |
 | edge_offset_s | 8 | offset of the output edge of taps 1 to 8, through trim at mid-code, combiner and buffer, from n/8 of the line delay, at the 1.25 GHz lock point, less the mean |
-| detector_slope_v_per_s | 1 | integrated difference per second of one cycle's error, range 1 |
+| detector_slope_v_per_s | 1 | integrated difference per second of one cycle's error, at the range that the logic sets at 5 GHz |
 | detector_offset_v | 1 | input offset of integrator and comparator before the trim |
 | offset_step_v | 1 | threshold change per offset trim code |
 | detector_noise_v | 1 | rms noise of one decision |
-| select_threshold_s | 4 | threshold of each select, in seconds of cycle error |
+| select_threshold_s | 4 | threshold of each select, in seconds of cycle error, measured with four equal cycles at 5 GHz |
 | clock_to_output_s | 1 | delay from a clk_logic rise to the logic's outputs |
 
 ## Commands

@@ -6,7 +6,17 @@ Runs of the mismatch bench (benches/mismatch.sh): line, trim lines, combiner and
 |---|---|---|---|---|---|---|---|
 | mismatch-1 | as committed at b5226ed (stages with 8- and 9-fin starving devices, trim lines of 1- to 3-fin devices) | tt, ss, ff | 36.1, 30.5, 39.5 ps | none: no seed calibrated | none | none | 581, 638, 654 s |
 | mismatch-2 | b5226ed with every fin count and capacitor of delay_stage four times larger, a copy outside the repository | tt | 14.8 ps | none: no seed calibrated | none | none | 446 s |
+| mismatch-3 | delay_stage sixteen times wider (starving devices of 128 and 141 fins) behind 16-fin band buffers in delay_line, line_bias eight times (a 2:1 mirror into the stages), trim lines with 8- and 12-fin inverters and five times the load weights, trim tables from tap-like ramps to the first combiner gate, in a copy of the tree with the model bench's detector decks as committed | tt, ss, ff | 7.33, 8.46, 7.61 ps | 1.58, 3.71, 1.67 ps | 49.41 to 50.47, 49.19 to 51.68, 49.30 to 50.44 % | 6, 7, 5 | 1007, 1051, 1010 s |
+| mismatch-4 | the circuits of mismatch-3 in the repository itself, with the second detector design in the model bench (the model's calibration takes the detector's slope, offset and select thresholds from the transistors) and a pump mirror of 19 fins | tt, ss, ff | 7.34, 8.50, 7.61 ps | 1.74, 1.64, 2.16 ps | 49.12 to 50.89, 49.03 to 51.06, 49.30 to 50.57 % | 6, 6, 5 | 1629, 1360, 1657 s |
 
 In mismatch-1 the model's calibration ended without codes for every seed at every corner, because the edge offsets before calibration reach ±21 ps against a trim range of about 17 ps. Split into its parts for seed 1 at tt, the line alone gives ±20 ps, the trim lines ±4.5 ps, and combiner and buffer ±1.4 ps: each stage delay spreads by about ±13 ps around 100 ps. In a first tt run, before the bench found each seed's own lock point, seed 4 did calibrate, and its codes gave 6.8 ps of period error on transistors where the model predicted 0.75 ps, with every offset reversed in sign. The trim step on the line's slow tap edges is 0.67 to 0.9 ps a code against 0.53 to 0.56 ps in the model's trim tables, which the model bench measures with a sharp test input.
 
 mismatch-2 tried the usual remedy of area: a delay stage four times wider at the same current density keeps every delay and halves the threshold spread. The worst period error before calibration fell from 36.1 to 14.8 ps at tt (8.4 to 14.8 ps over the seeds), as expected for half the sigma, but still no seed calibrated. The model's calibration of seed 2, whose period error before calibration is 8.4 ps, ended with cal_fail and codes 31 17 21 5 15 15 9 31, a spread of 26 codes or about 14 ps. The band plan was not rerun with the wider stage, so it was not committed. The trim range of about 17 ps has to hold three sigma of the line's mismatch plus the wrap correction (DR-12), so the remedy needs both a wider stage, or a lighter starving, and a wider trim range.
+
+In mismatch-3 every seed calibrated at every corner, and the period error after calibration was 1.58 ps at tt and 1.67 ps at ff, inside the 3 ps limit and just over the 1.5 ps stretch. At ss it was 3.71 ps, from seed 6 (2.82 ps before calibration) and seed 5 (3.20 ps). Codes stayed between 6 and 26. The model's own calibration ended those two seeds with 2.92 and 1.87 ps of period error, so at ss the residual is set by the model's calibration of the edges it was given and not by the trim range. The transistor edges moved by the model's trim step within about 10% for falling outputs and about 20% more for rising ones. The stage delay spread fell to about a quarter, and the worst period error before calibration from 36.1, 30.5 and 39.5 ps to 7.3, 8.5 and 7.6 ps.
+
+On a tap edge the trim step, measured to the first combiner gate, is 0.6 to 1.3 ps a code, for ranges of 24 to 31 ps over the corners, where the sharp input of the trim bench gives at most 0.77 ps a code (range_min_ps of 19.1, 21.7 and 17.5 ps at tt, ss and ff). The model bench now drives its trim deck with a linear ramp whose 20 to 80% time is that of a chain tap at the 1.25 GHz lock point (about 110 ps), and ends each delay at the set or clear gate of the combiner. An earlier pass that ended the delays at the trim output, with line_bias sixteen times wide, gave 1.95 and 2.81 ps after calibration at tt and ss, with rising edges moving about a quarter further than the table said.
+
+The trim lines' hold nodes now start at their codes in every deck, because the 1-fin latch takes two to three 600 ps periods to charge the gates of the weight-16 devices from zero. With line_bias sixteen times wide the model bench's pump deck found no operating point at ff (-40 C), so the bias was halved to eight times. Each seed's deck then ran its line 10 to 13 ps from lock, against about 3 ps with the wider bias, which the bench removes by scaling. The CPU time of 1007 to 1051 s a corner, with the machine shared, is over the 15-minute budget, and 390 to 410 s of it is the model bench.
+
+mismatch-4 ran the bench as it stands in the repository, with the model bench's detector section measuring the second detector design, at tt, ss and ff. Every seed calibrated, the period error after calibration is 1.74, 1.64 and 2.16 ps, inside the 3 ps limit at every corner and above the 1.5 ps of the stretch row, and every code is at least 5 steps from an end. The model bench takes about 1200 s of each run with the machine loaded by ten benches, which puts the bench at 23 to 28 minutes of CPU a corner, over its 15-minute budget.

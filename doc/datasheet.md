@@ -1,0 +1,120 @@
+# sendclock datasheet
+
+sendclock is a times-four clock multiplier for the transmit side of a 7 to 10 Gb/s chip-to-chip link with a half-rate serializer. It takes a 0.875 to 1.25 GHz reference and delivers a 3.5 to 5.0 GHz clock and its complement. A delay-locked line of eight current-starved stages is locked to one reference period, and an edge combiner builds four output cycles from its taps, so no oscillator accumulates jitter. Each tap has a five-bit trim, and a shared cycle-width detector with the control logic calibrates the four cycles after lock. The IP contains the analog core (sendclock_core, transistors on ASAP7 at 0.7 V) and the control logic (sendclock_logic, SystemVerilog, synthesised and routed with the kit's OpenROAD flow).
+
+Every figure in this datasheet is from pre-layout simulation on the ASAP7 predictive models and names the recorded run in runs/ that made it. Nothing here is measured on silicon.
+
+## Operation
+
+After reset the logic closes the launch gate, holds vctrl at a test level and searches the sixteen load bands of the line with the race detector, four tests of a binary search. It then enables the phase detector and the loop settles to lock, with locked asserted once the lock detector has seen the phase error inside ±25 ps. The comparator offset of the cycle detector is zeroed and the cycle calibration runs in rounds of eight decisions (four period, four duty) until the trim codes settle. cal_done then rises, or cal_fail when a code reaches an end. With no band that reaches the reference period, no_band is set and the loop stays open. A stopped reference sets loss_of_lock through the reference monitor, holds vctrl and restarts the search when the reference returns. The sequences are given in doc/logic.md.
+
+## Ports
+
+| Port | Direction | Block | Meaning |
+|---|---|---|---|
+| ref | in | core | reference clock, 0.875 to 1.25 GHz, rail to rail |
+| clk_out | out | core | output clock to the serializer, 3.5 to 5.0 GHz, at most 20 fF |
+| clk_outb | out | core | complement of clk_out, drives the cycle detector |
+| rst_n | in | logic | asynchronous reset, active low |
+| reg_addr, reg_wdata, reg_write | in | logic | register port, 4-bit address, 8-bit data, one-cycle write strobe on clk_logic |
+| reg_rdata | out | logic | register read data |
+| locked, loss_of_lock, no_band, cal_done, cal_fail | out | logic | status pins, also in the status register |
+| vdd, vss | supply | both | 0.7 V ± 5% |
+
+clk_logic, the reference divided by four, is made inside the core and clocks the logic. The signals between the logic and the core are listed in doc/logic.md.
+
+## Registers
+
+| Address | Name | Access | Bits |
+|---|---|---|---|
+| 0x0 | control | read/write | 0 enable (reset 1), 1 hold on loss of lock, 2 restart (reads 0, starts a new search), 3 manual band, 4 manual codes, 5 skip calibration |
+| 0x1 | status | read, write 1 to clear bit 1 | 0 locked, 1 loss of lock, 2 no_band, 3 cal_done, 4 cal_fail, 5 searching, 6 calibrating |
+| 0x2 | band | read/write | 3:0 band in use; the written value is used while manual band is set |
+| 0x3 | offset | read/write | 5:0 comparator offset trim; the written value is used while manual codes is set |
+| 0x4 | range | read/write | 1:0 integrator range; the written value is used while manual codes is set |
+| 0x5 | rounds | read | calibration rounds taken, saturating at 255 |
+| 0x8 to 0xF | code of tap 1 to 8 | read/write | 4:0 trim code; the written value is used while manual codes is set |
+
+## Operating conditions
+
+| Condition | Range |
+|---|---|
+| Supply | 0.665 to 0.735 V |
+| Junction temperature | −40 to 125 °C |
+| Reference | 0.875 to 1.25 GHz |
+| Output load | 20 fF |
+| Process | ASAP7 TT, SS and FF models, passives ±20% |
+
+The three signoff corners are tt (TT, 0.7 V, 25 °C), ss (SS, 0.665 V, 125 °C) and ff (FF, 0.735 V, −40 °C), with 0.15 fF of wire load on every local net. The block benches were also run at the four crossings listed in runs/crossings.md.
+
+## Characteristics
+
+Sources: schematic is a transistor simulation of the pre-layout netlist, model is the event-driven loop model with parameters that the model bench measures on the schematic at the same corner, estimate is a figure computed from simulated sensitivities and device noise.
+
+| Row | Limit | tt | ss | ff | Source | Run |
+|---|---|---|---|---|---|---|
+| Lowest output of the slowest band (GHz) | at most 3.5 | 2.00 | 1.64 | 2.67 | schematic, line bench | check-5 |
+| Highest output of the fastest band (GHz) | at least 5.0 | 8.28 | 6.77 | 10.66 | schematic, line bench | check-5 |
+| Least overlap of adjacent bands (%) | at least 5 | 14.3 | 8.97 | 17.3 | schematic, line bench | check-5 |
+| Least trim range (ps) | at least 12 | 14.9 | 14.4 | 13.9 | schematic, trim bench | check-5 |
+| Start error of the loop run (ps) | at least 50 | 66.7 | 69.4 | 67.8 | schematic, loop bench | check-5 |
+| Lock error (ps) | at most 5 | 1.11 | 2.91 | 0.23 | schematic, loop bench | check-5 |
+| Static phase error (ps) | at most 8 | 3.25 | 0.89 | 2.23 | schematic, loop bench | check-5 |
+| Duty cycle at 5 GHz, codes from the model (%) | 46.5 to 53.5 | 49.8 to 50.3 | 49.0 to 50.0 | 49.7 to 50.4 | schematic, loop bench | check-5 |
+| Power at 5 GHz, core (mW) | at most 20 at tt | 0.48 | 0.39 | 0.63 | schematic, loop bench | check-5 |
+| Model against transistors (%) | at most 20 | 15.3 | 18.8 | 16.1 | schematic and model | check-5 |
+| Loop bandwidth (MHz) | 10 to 80 | 31.2 to 40.9 | 19.6 to 23.3 | 59.9 to 78.1 | model | check-5 |
+| Lock time (µs) | at most 1.5 | 0.24 | 0.26 | 0.24 | model | check-5 |
+| Calibration time (µs) | at most 8 | 4.95 | 1.37 | 7.59 | model | check-5 |
+| Period error before calibration (ps) | printed | 34.3 | 30.2 | 37.9 | schematic with mismatch | check-5 |
+| Period error after calibration (ps) | at most 3 (1.5 stretch) | not met | not met | not met | schematic with mismatch | check-5 |
+| Random jitter, 1 to 100 MHz (ps rms) | at most 4 at ss | | 0.57 | | estimate | check-5 |
+| Supply jitter, 10 mV at 50 MHz (ps peak-to-peak) | 3, stretch | 9.46 | 10.6 | 6.79 | schematic with a fitted pump | check-5 |
+
+The loop rows come from the whole loop on transistors at 1.25 GHz in and 5 GHz out, started from a preset band and vctrl with a phase error and with the trim codes of the model's calibration. Random jitter is an estimate, not a simulation of noise in time: ngspice has no periodic noise analysis and its devices are silent in transient. The supply jitter comes from the line, trims, combiner and buffer on transistors with the pfd, pump and capacitor replaced by one behavioural source fitted to the model bench. The rows that are not met are listed in signoff/pending.
+
+## Logic
+
+| Figure | Value | Run |
+|---|---|---|
+| Clock period of the flow | 3.2 ns with a 5% derate | check-5 |
+| Setup slack, slow and fast corner | 0.688 and 0.972 ns | check-5 |
+| Hold slack, slow and fast corner | 0.064 and 0.019 ns | check-5 |
+| Routing violations | 0 | check-5 |
+| Cell area | 318.5 µm², 2903 cells | check-5 |
+| Power at tt | 0.215 mW | check-5 |
+| Logic bench | 51 cases, no failure | check-5 |
+| Reset test in Icarus | 79 output bits, none unknown | check-5 |
+
+The flow's own `make lvs` fails as installed and is not run.
+
+## Power
+
+The loop bench meters the core's supply at 5 GHz in lock and the flow reports the logic's power at tt. The logic's figure comes from static timing of the routed logic with every net toggling once in ten clock cycles, so it is a separate estimate, not part of the loop bench's figure.
+
+| Part | Power at tt (mW) | Run |
+|---|---|---|
+| Analog core, in lock at 5 GHz | 0.48 | check-5, loop bench |
+| Logic, routed | 0.21 | check-5, flow bench |
+| IP | 0.69 | sum of the two |
+
+## Area
+
+The logic's area is the flow's cell area. Nothing analog is drawn on this kit, so the core's area is an estimate from its devices (`make area`, tools/area/area.py). Each FinFET counts one gate pitch (54 nm) for every 20 nm of length by six fin pitches (27 nm) for every four fins, each capacitor counts as a metal finger capacitor of 2 fF/µm², each resistor up to 1 MΩ as a 40 nm strip of 500 Ω/square on a 100 nm pitch, and the block is taken at 50% utilisation. Resistors above 1 MΩ stand for leakage paths and bleeds and count none.
+
+| Part | Area (µm²) |
+|---|---|
+| Cycle integrator (2 pF bias capacitor, two 100 fF integrating capacitors) | 1101 |
+| Delay line, twelve stages | 941 |
+| Charge pump (350 fF integrating capacitor) | 362 |
+| Trim lines, eight | 15.9 |
+| Reference monitor | 15.5 |
+| Comparator | 6.0 |
+| Other blocks | 10.8 |
+| Core devices | 2452 |
+| Core at 50% utilisation | 4903 |
+| Logic cells | 318.5 |
+
+## Plots
+
+doc/plots/ holds the tuning curves of every band (tuning_curves.png), the lock transient at tt (lock_transient.png), the phase noise by source at ss (phase_noise.png) and the routed logic (logic_layout.png). doc/plots/README.md names the run behind each.
