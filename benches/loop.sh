@@ -9,12 +9,12 @@ done
 cd "$SIGNOFF_DIR"
 start=$(date +%s)
 
-# preset band and a vctrl about 60 ps from lock at 1.25 GHz (lock near 0.40, 0.30 and 0.40 V, slow at tt
+# preset band and a vctrl 60 to 65 ps from lock at 1.25 GHz (lock near 0.40, 0.30 and 0.40 V, slow at tt
 # and ff, fast at ss, where the slow side lies under the control window), and
 # the trim codes the model last calibrated at 1.25 GHz
 case "$SIGNOFF_CORNER" in
     tt) band=4; vctrl=0.350; stop=38n; preset_codes="22 18 16 18 16 14 10 14" ;;
-    ss) band=1; vctrl=0.372; stop=44n; preset_codes="20 16 14 16 16 14 12 14" ;;
+    ss) band=1; vctrl=0.399; stop=44n; preset_codes="20 16 14 16 16 14 12 14" ;;
     ff) band=8; vctrl=0.349; stop=32n; preset_codes="22 17 16 16 16 13 10 14" ;;
     *) echo "no preset for corner $SIGNOFF_CORNER" >&2; exit 1 ;;
 esac

@@ -53,12 +53,15 @@ FIRST_KICK_LAUNCH = 1
 LAST_LAUNCH = 14
 LOCK_TOLERANCE = 8e-12
 
-# kick charges, sized for shifts near 1 ps: a starved node moves about 50 ps per fC
+# kick charges, sized for shifts near 1 ps: a minimum starved node moves about 50 ps per fC, and the
+# line stages and trim lines carry 16 and 5 times its capacitance
 STARVED_CHARGE = 0.02e-15
+STAGE_CHARGE = 0.32e-15
+TRIM_CHARGE = 0.1e-15
 GATE_CHARGE = 0.05e-15
 LOAD_CHARGE = 0.2e-15
 VCTRL_CHARGE = 0.5e-15
-PULSE_CURRENT = 100e-9
+PULSE_CURRENT = 800e-9
 
 
 class Failure(Exception):
@@ -218,16 +221,16 @@ def site(kind, edge=None):
     if kind in ("stage_fall", "stage_rise"):
         tap = 5 if kind == "stage_fall" else 6
         return dict(node=tap_node(tap), input="tap%d" % (tap - 1), output="tap%d" % tap, circuit="stage",
-                    held={"in": tap_node(tap - 1), "out": tap_node(tap)}, charge=STARVED_CHARGE)
+                    held={"in": tap_node(tap - 1), "out": tap_node(tap)}, charge=STAGE_CHARGE)
     if kind in ("mid_fall", "mid_rise"):
         tap = 1 if kind == "mid_fall" else 2
         return dict(node="xtrim%d.mid" % tap, input="tap%d" % tap, output="mid%d" % tap, circuit="trim_mid",
                     held={"in": tap_node(tap), "mid": "xtrim%d.mid" % tap, "out": "edge%d" % tap},
-                    charge=STARVED_CHARGE)
+                    charge=TRIM_CHARGE)
     if kind == "trim_out":
         return dict(node="edge%d" % edge, input="mid%d" % edge, output="edge%d" % edge, circuit="trim_out",
                     held={"in": tap_node(edge), "mid": "xtrim%d.mid" % edge, "out": "edge%d" % edge},
-                    charge=STARVED_CHARGE)
+                    charge=TRIM_CHARGE)
     if kind == "select":
         index = int(select_node(edge)[-1])
         pins = {}
@@ -258,7 +261,7 @@ def site(kind, edge=None):
                     held={"ref": "ref", "out": "line_in", "copy": "copy"}, charge=GATE_CHARGE)
     if kind == "copy_tap":
         return dict(node="xline.copy_tap", input="copy", output="copy_tap", circuit="stage",
-                    held={"in": "copy", "out": "xline.copy_tap"}, charge=STARVED_CHARGE)
+                    held={"in": "copy", "out": "xline.copy_tap"}, charge=STAGE_CHARGE)
     if kind == "middle":
         return dict(node="xline.xsense_copy.middle", input="copy_tap", output="middle", circuit="middle",
                     held={"in": "xline.copy_tap", "middle": "xline.xsense_copy.middle", "out": "refs"},

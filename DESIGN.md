@@ -40,7 +40,7 @@ The taps of a starved line ramp slowly, over about 110 ps at the ss lock point, 
 
 ## Loop bandwidth
 
-Each loop of the reference is first-order, as in a conventional DLL (Section II). The sendclock loop is first-order too, but with a fixed pump current its gain would follow the rate, the band and the corner, a spread of 42:1 or more against the 10 to 80 MHz allowed by the specification (DR-11). The pump current is instead the line current from line_bias scaled by α. The loop gain per reference period becomes α (Ds/D) T/(Rv C), where Ds is the starved part of the line delay and C the integrating capacitor. At lock D = T, and the bandwidth α (Ds/D)/(2π Rv C) depends on neither the rate nor the band. Only the corner spread of Rv C, of Ds/D and of the curvature of the V-to-I remains. The pump is replica-biased to keep up and down currents matched across the control window. The model bench measures 31 to 41 MHz at tt, 19.6 to 23.3 MHz at ss and 60 to 78 MHz at ff over both end rates and every band that holds lock (check-5). The ff end lies 2.3% under the 80 MHz limit, because Rv C is smallest there.
+Each loop of the reference is first-order, as in a conventional DLL (Section II). The sendclock loop is first-order too, but with a fixed pump current its gain would follow the rate, the band and the corner, a spread of 42:1 or more against the 10 to 80 MHz allowed by the specification (DR-11). The pump current is instead the line current from line_bias scaled by α. The loop gain per reference period becomes α (Ds/D) T/(Rv C), where Ds is the starved part of the line delay and C the integrating capacitor. At lock D = T, and the bandwidth α (Ds/D)/(2π Rv C) depends on neither the rate nor the band. Only the corner spread of Rv C, of Ds/D and of the curvature of the V-to-I remains. The pump is replica-biased to keep up and down currents matched across the control window. The model gives 29.5 to 39.8 MHz at tt, 17.7 to 23.2 MHz at ss and 58.9 to 75.4 MHz at ff over both end rates and every band that holds lock (design-6). The ff end lies closest to the 80 MHz limit, because Rv C is smallest there. With the wider line it reached 81 MHz, and the pump mirror went from 20 to 19 fins.
 
 ## Logic and loop model
 
@@ -55,12 +55,12 @@ The reference figures are silicon measurements from Section III of the paper. Th
 | Quantity | Reference, measured (Section III) | sendclock, specification | sendclock, result |
 |---|---|---|---|
 | Process and supply | 90 nm CMOS, 1.2 V | ASAP7 predictive FinFET, 0.7 V ± 5%, −40 to 125 °C | pre-layout simulation |
-| Output | 3 to 8 GHz, figures given at 3 and 8 GHz | 3.5 to 5.0 GHz at all corners | covered at tt, ss, ff and the four crossings; the bands span 1.64 to 6.80 GHz at ss and 2.68 to 10.75 GHz at ff (line bench, check-4, schematic) |
+| Output | 3 to 8 GHz, figures given at 3 and 8 GHz | 3.5 to 5.0 GHz at all corners | covered at tt, ss, ff; the bands span 1.60 to 6.63 GHz at ss and 2.71 to 11.12 GHz at ff (line bench, design-6, schematic) |
 | Jitter before calibration | 2.18 ps rms and 17.78 ps peak-to-peak at 3 GHz, 1.37 ps rms and 11.44 ps peak-to-peak at 8 GHz | peak period error of the four cycles, printed | 7.34, 8.50 and 7.61 ps at tt, ss and ff, worst of eight mismatch seeds (mismatch bench, mismatch-4, schematic) |
 | Jitter after calibration | 1.56 ps rms and 12.89 ps peak-to-peak at 3 GHz, 0.87 ps rms and 6.67 ps peak-to-peak at 8 GHz | peak period error of the four cycles at most 3 ps | 1.74, 1.64 and 2.16 ps at tt, ss and ff, worst of eight mismatch seeds (mismatch bench, mismatch-4, schematic) |
-| Random jitter | not given apart from the total | at most 4 ps rms over 1 to 100 MHz at ss, reference excluded | 0.57 ps at ss, an estimate, 56% of it from the line stages (noise bench, check-5, schematic) |
-| Duty cycle | around 50%, error under 3% | 50 ± 3.5% at 5 GHz after calibration | 49.0 to 50.4% over the corners with the codes of the model's calibration (loop bench, check-5, schematic) |
-| Power | 12 mW at 3 GHz and 18 mW at 8 GHz, buffers included | at most 20 mW at tt and 5 GHz | 0.48 mW at tt in lock (loop bench, check-5, schematic), and 0.21 mW for the routed logic at a stated activity (flow bench, check-5) |
-| Area | core 320 × 300 µm² | reported, no limit | logic 318.5 µm² of cells (flow bench, check-5); the analog blocks are not estimated yet |
+| Random jitter | not given apart from the total | at most 4 ps rms over 1 to 100 MHz at ss, reference excluded | 0.233 ps at ss, an estimate, 42% of it from the line stages and 39% from the line bias (noise bench, design-6, schematic) |
+| Duty cycle | around 50%, error under 3% | 50 ± 3.5% at 5 GHz after calibration | 49.4 to 50.9% over the corners with the codes of the model's calibration (loop bench, check-6, schematic), 49.0 to 51.1% over eight mismatch seeds (mismatch-4) |
+| Power | 12 mW at 3 GHz and 18 mW at 8 GHz, buffers included | at most 20 mW at tt and 5 GHz | 1.51 mW at tt in lock, 1.03 mW of it in the line (loop bench, check-6, schematic), and 0.21 mW for the routed logic at a stated activity (flow bench, check-5) |
+| Area | core 320 × 300 µm² | reported, no limit | logic 318.5 µm² of cells (flow bench, check-5); analog core about 4900 µm², an estimate from its devices at 50% utilisation (doc/datasheet.md) |
 
 The columns do not compare directly. The reference measures total jitter on fabricated silicon. sendclock is simulated on predictive models whose devices are silent in transient, and its jitter is split into the deterministic period error of the four cycles, from a fixed-seed mismatch bench, and random jitter, estimated from the impulse sensitivity function and device noise.

@@ -15,31 +15,33 @@ sendclock is a 3.5 to 5.0 GHz transmit-clock multiplier for the half-rate serial
 
 ## Results
 
-Every figure below comes from check-5, a whole `signoff run` of commit d703b36 on a clean clone, recorded in runs/check-5.md. The circuit rows are from the schematic (pre-layout, with 0.15 fF on every local net). The loop rows come from the closed loop on transistors at 1.25 GHz in and 5 GHz out, started from a preset band and vctrl about 60 ps from lock, with the trim codes of the model's calibration at the same corner. The model rows come from the event-driven model, whose parameters the model bench measures on the schematic at the same corner. Random jitter is an estimate from the impulse sensitivity and the device noise of the schematic, not a simulation of noise in time.
+The figures below come from check-6, the whole `signoff run` of commit f66baea on a clean clone (runs/check-6.md), from design-6 (runs/design-6.md), single benches through `signoff sim` on the same circuits, and from the recorded runs that they name. The circuit rows are from the schematic (pre-layout, with 0.15 fF on every local net). The loop rows come from the closed loop on transistors at 1.25 GHz in and 5 GHz out, started from a preset band and vctrl about 60 ps from lock, with the trim codes of the model's calibration at the same corner. The model rows come from the event-driven model, whose parameters the model bench measures on the schematic at the same corner. Random jitter is an estimate from the impulse sensitivity and the device noise of the schematic, not a simulation of noise in time.
 
-| Row | Limit | tt | ss | ff |
-|---|---|---|---|---|
-| Lowest output of the slowest band (GHz) | at most 3.5 | 2.00 | 1.64 | 2.67 |
-| Highest output of the fastest band (GHz) | at least 5.0 | 8.28 | 6.77 | 10.66 |
-| Least overlap of adjacent bands (%) | at least 5 | 14.3 | 8.97 | 17.3 |
-| Least trim range (ps) | at least 12 | 14.9 | 14.4 | 13.9 |
-| Start error of the loop run (ps) | at least 50 | 66.7 | 69.4 | 67.8 |
-| Lock error over the last 20 reference cycles (ps) | at most 5 | 1.11 | 2.91 | 0.23 |
-| Static phase error (ps) | at most 8 | 3.25 | 0.89 | 2.23 |
-| Duty cycle of the four output cycles, codes from the model (%) | 46.5 to 53.5 | 49.8 to 50.3 | 49.0 to 50.0 | 49.7 to 50.4 |
-| Power in lock at 5 GHz, core without the logic (mW) | at most 20 at tt | 0.48 | | |
-| Model against transistors, settling of the start error (%) | at most 20 | 15.3 | 18.8 | 16.1 |
-| Loop bandwidth over rates and bands, model (MHz) | 10 to 80 | 31.2 to 40.9 | 19.6 to 23.3 | 59.9 to 78.1 |
-| Lock time from reset, band search included, model (µs) | at most 1.5 | 0.24 | 0.26 | 0.24 |
-| Calibration time from lock, model (µs) | at most 8 | 4.95 | 1.37 | 7.59 |
-| Period error before calibration, eight mismatch seeds (ps) | printed (3, stretch) | 34.3 | 30.2 | 37.9 |
-| Period error after calibration, eight mismatch seeds (ps) | at most 3 | none | none | none |
-| Random jitter, 1 to 100 MHz, estimate (ps rms) | at most 4 at ss | | 0.57 | |
-| Supply-induced jitter, 10 mV at 50 MHz (ps peak-to-peak) | 3, stretch | 9.46 | 10.6 | 6.79 |
+| Row | Limit | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| Lowest output of the slowest band (GHz) | at most 3.5 | 1.99 | 1.60 | 2.71 | design-6 |
+| Highest output of the fastest band (GHz) | at least 5.0 | 8.32 | 6.63 | 11.12 | design-6 |
+| Least overlap of adjacent bands (%) | at least 5 | 14.2 | 9.15 | 17.4 | design-6 |
+| Least trim range, sharp input (ps) | at least 12 | 19.1 | 21.7 | 17.5 | design-6 |
+| Start error of the loop run (ps) | at least 50 | 67.8 | 41.3 | 62.3 | check-6 |
+| Lock error over the last 20 reference cycles (ps) | at most 5 | 1.71 | 1.46 | 0.15 | check-6 |
+| Static phase error (ps) | at most 8 | 2.20 | 1.72 | 3.73 | check-6 |
+| Duty cycle of the four output cycles, codes from the model (%) | 46.5 to 53.5 | 49.4 to 50.3 | 49.6 to 50.9 | 49.9 to 50.4 | check-6 |
+| Power in lock at 5 GHz, core without the logic (mW) | at most 20 at tt | 1.51 | 1.17 | 2.00 | check-6 |
+| Model against transistors, settling of the start error (%) | at most 20 | 18.6 | 71.7 | 13.0 | check-6 |
+| Loop bandwidth over rates and bands, model (MHz) | 10 to 80 | 29.5 to 39.8 | 17.7 to 23.2 | 58.9 to 75.4 | design-6 |
+| Lock time from reset, band search included, model (µs) | at most 1.5 | 0.24 | 0.26 | 0.23 | design-6 |
+| Calibration time from lock, model (µs) | at most 8 | 7.59 | 7.59 | 1.37 | design-6 |
+| Period error before calibration, eight mismatch seeds (ps) | printed | 7.34 | 8.50 | 7.61 | mismatch-4 |
+| Period error after calibration, eight mismatch seeds (ps) | at most 3 (1.5 stretch) | 1.74 | 1.64 | 2.16 | mismatch-4 |
+| Duty cycle after calibration, eight mismatch seeds (%) | 46.5 to 53.5 | 49.1 to 50.9 | 49.0 to 51.1 | 49.3 to 50.6 | mismatch-4 |
+| Least code distance from an end, eight mismatch seeds | at least 2 | 6 | 6 | 5 | mismatch-4 |
+| Random jitter, 1 to 100 MHz, estimate (ps rms) | at most 4 at ss | | 0.233 | | design-6 |
+| Supply-induced jitter, 10 mV at 50 MHz (ps peak-to-peak) | 3, stretch | 9.13 | | | design-6 |
 
-No seed of the mismatch bench calibrates: the line's stage mismatch gives edge offsets of up to ±21 ps before calibration, more than the trim range holds, so every calibration of the model ends with a code at an end (runs/mismatch.md). The supply figure comes from the line, trims, combiner and buffer on transistors with the pump, pfd and capacitor replaced by one behavioural source fitted to the model bench at the same corner. The logic bench runs 51 cases of the Verilated logic around the model and all pass. The reset test in Icarus checks 79 output bits and finds none unknown. The logic meets its flow rows through the asap7 OpenROAD flow with the clock at 3.2 ns and a 5% derate: setup slack 0.69 and 0.97 ns and hold slack 0.064 and 0.019 ns at the slow and fast corners, no routing violation, 318.5 µm² of cells (2903 cells) and 215 µW at tt with a stated activity (flow bench, check-5). The flow's `make lvs` fails as installed and is not run.
+The calibration times of 7.59 µs are those of calibrations that ran to their 48-round end. The supply figure comes from the line, trims, combiner and buffer on transistors with the pump, pfd and capacitor replaced by one behavioural source fitted to the model bench at the same corner. The cycle detector resolves a 0.3 ps difference of one cycle at 3.5 and 5 GHz at tt, ss and ff, with an offset-trim step of 0.13 to 0.22 ps and select thresholds within 0.25 ps of each other (runs/detector.md, detector-1). Its duty decisions do not work yet, and the stepping-code bench moves one output cycle by 15 to 16 trim steps at ss and ff against one (runs/trim_step.md); both are on the pending list. The logic bench runs 51 cases of the Verilated logic around the model and all pass. The reset test in Icarus checks 79 output bits and finds none unknown. The logic meets its flow rows through the asap7 OpenROAD flow with the clock at 3.2 ns and a 5% derate: setup slack 0.69 and 0.97 ns and hold slack 0.064 and 0.019 ns at the slow and fast corners, no routing violation, 318.5 µm² of cells (2903 cells) and 215 µW at tt with every net toggling once in ten cycles (flow bench, check-5, on the same RTL). The flow's `make lvs` fails as installed and is not run. doc/datasheet.md has every row with its source and the power and area by block.
 
-check-5 ended `SIGNOFF FAIL` on its faults check alone: one planted fault (a pump mirror of 2 fins) stopped the model bench at ff instead of failing its row. That fault has since left the configuration for the pending list, and the configuration as it now stands has not been run whole. Rows not met, and every part not built yet, are listed in signoff/pending with their reasons. `make check` prints that list. The crossings of process, supply, temperature and passives are in runs/crossings.md and runs/crossings-line.md, from the circuits before check-5. The lock transient at tt, the tuning curves, the phase noise by source and the logic's layout are in doc/plots/. The loop bench takes 40 to 50 minutes of CPU a corner, the block measurements and the model included.
+check-6 ended `SIGNOFF FAIL`. Three rows that check-5 met were missed: lock_start at ss (41.3 ps), because the loop's preset came from the model's delay tables, whose chain now runs 10 to 13 ps faster than the whole line, model_agreement at ss (71.7%) for the same reason, and random_jitter, whose noise bench stopped because its kicks were too small for the wider line. The preset and the kicks were mended after check-6 (doc/failures.md, Loop and noise benches on the wider line), and the noise bench then gave 0.233 ps at ss (design-6). model_agreement at ss is on the pending list. Rows not met, and every part not built yet, are listed in signoff/pending with their reasons, and `make check` prints that list. The crossings of process, supply, temperature and passives in runs/crossings.md and runs/crossings-line.md are from the circuits before the line was widened. The lock transient at tt, the tuning curves, the phase noise by source and the logic's layout in doc/plots/ are from earlier runs (doc/plots/README.md). The loop bench takes 40 to 48 minutes of CPU a corner, the block measurements and the model included. The whole of check-6 is timed in runs/check-6.md, over the 45 minutes aimed at.
 
 ## Use
 
@@ -50,7 +52,7 @@ Two commands set up and run everything on a fresh machine, from the top of the r
 | `make loop` | builds the measurement program and the loop model and runs the main job at the typical corner: the block measurements, the model's calibration and the whole loop on transistors with the model's codes, printing its figures |
 | `make check` | builds everything from source, runs the unit tests, runs `signoff run` on every configuration in signoff/ and prints signoff/pending |
 
-`make behavioural` runs the loop on behavioural blocks (benches/loop_behavioural.sp), which is a design aid and not a signoff row. `make flow` runs the logic through the OpenROAD flow alone, and `make logic-layout FLOW_RUN=FOLDER` draws its routed layout. `make loop CORNER=ss` runs the loop at another corner. `make crossings` runs every block bench at the four crossings of process, supply, temperature and passives and writes runs/crossings.md, and `make plots` installs matplotlib into build/ and redraws the plots from the last whole signoff run.
+`make behavioural` runs the loop on behavioural blocks (benches/loop_behavioural.sp), which is a design aid and not a signoff row. `make flow` runs the logic through the OpenROAD flow alone, and `make logic-layout FLOW_RUN=FOLDER` draws its routed layout. `make loop CORNER=ss` runs the loop at another corner. `make wires2x` runs every bench of the configuration with twice the estimated wire loads and writes runs/wires2x.md with each row's margin at both loads, and `make area` prints the device-area estimate of the analog core. `make crossings` runs every block bench at the four crossings of process, supply, temperature and passives and writes runs/crossings.md, and `make plots` installs matplotlib into build/ and redraws the plots from the last whole signoff run.
 
 The project also needs Verilator, Icarus Verilog, Yosys (with read_slang), OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, and python3 3.11 or later, which the kit tools bring. .ci/run checks for every one of them.
 

@@ -53,25 +53,26 @@ Sources: schematic is a transistor simulation of the pre-layout netlist, model i
 
 | Row | Limit | tt | ss | ff | Source | Run |
 |---|---|---|---|---|---|---|
-| Lowest output of the slowest band (GHz) | at most 3.5 | 2.00 | 1.64 | 2.67 | schematic, line bench | check-5 |
-| Highest output of the fastest band (GHz) | at least 5.0 | 8.28 | 6.77 | 10.66 | schematic, line bench | check-5 |
-| Least overlap of adjacent bands (%) | at least 5 | 14.3 | 8.97 | 17.3 | schematic, line bench | check-5 |
-| Least trim range (ps) | at least 12 | 14.9 | 14.4 | 13.9 | schematic, trim bench | check-5 |
-| Start error of the loop run (ps) | at least 50 | 66.7 | 69.4 | 67.8 | schematic, loop bench | check-5 |
-| Lock error (ps) | at most 5 | 1.11 | 2.91 | 0.23 | schematic, loop bench | check-5 |
-| Static phase error (ps) | at most 8 | 3.25 | 0.89 | 2.23 | schematic, loop bench | check-5 |
-| Duty cycle at 5 GHz, codes from the model (%) | 46.5 to 53.5 | 49.8 to 50.3 | 49.0 to 50.0 | 49.7 to 50.4 | schematic, loop bench | check-5 |
-| Power at 5 GHz, core (mW) | at most 20 at tt | 0.48 | 0.39 | 0.63 | schematic, loop bench | check-5 |
-| Model against transistors (%) | at most 20 | 15.3 | 18.8 | 16.1 | schematic and model | check-5 |
-| Loop bandwidth (MHz) | 10 to 80 | 31.2 to 40.9 | 19.6 to 23.3 | 59.9 to 78.1 | model | check-5 |
-| Lock time (µs) | at most 1.5 | 0.24 | 0.26 | 0.24 | model | check-5 |
-| Calibration time (µs) | at most 8 | 4.95 | 1.37 | 7.59 | model | check-5 |
-| Period error before calibration (ps) | printed | 34.3 | 30.2 | 37.9 | schematic with mismatch | check-5 |
-| Period error after calibration (ps) | at most 3 (1.5 stretch) | not met | not met | not met | schematic with mismatch | check-5 |
-| Random jitter, 1 to 100 MHz (ps rms) | at most 4 at ss | | 0.57 | | estimate | check-5 |
-| Supply jitter, 10 mV at 50 MHz (ps peak-to-peak) | 3, stretch | 9.46 | 10.6 | 6.79 | schematic with a fitted pump | check-5 |
+| Lowest output of the slowest band (GHz) | at most 3.5 | 1.99 | 1.60 | 2.71 | schematic, line bench | design-6 |
+| Highest output of the fastest band (GHz) | at least 5.0 | 8.32 | 6.63 | 11.12 | schematic, line bench | design-6 |
+| Least overlap of adjacent bands (%) | at least 5 | 14.2 | 9.15 | 17.4 | schematic, line bench | design-6 |
+| Least trim range, sharp input (ps) | at least 12 | 19.1 | 21.7 | 17.5 | schematic, trim bench | design-6 |
+| Start error of the loop run (ps) | at least 50 | 67.8 | 41.3 | 62.3 | schematic, loop bench | check-6 |
+| Lock error (ps) | at most 5 | 1.71 | 1.46 | 0.15 | schematic, loop bench | check-6 |
+| Static phase error (ps) | at most 8 | 2.20 | 1.72 | 3.73 | schematic, loop bench | check-6 |
+| Duty cycle at 5 GHz, codes from the model (%) | 46.5 to 53.5 | 49.4 to 50.3 | 49.6 to 50.9 | 49.9 to 50.4 | schematic, loop bench | check-6 |
+| Power at 5 GHz, core (mW) | at most 20 at tt | 1.51 | 1.17 | 2.00 | schematic, loop bench | check-6 |
+| Model against transistors (%) | at most 20 | 18.6 | 71.7 | 13.0 | schematic and model | check-6 |
+| Loop bandwidth (MHz) | 10 to 80 | 29.5 to 39.8 | 17.7 to 23.2 | 58.9 to 75.4 | model | design-6 |
+| Lock time (µs) | at most 1.5 | 0.24 | 0.26 | 0.23 | model | design-6 |
+| Calibration time (µs) | at most 8 | 7.59 | 7.59 | 1.37 | model | design-6 |
+| Period error before calibration (ps) | printed | 7.34 | 8.50 | 7.61 | schematic with mismatch | mismatch-4 |
+| Period error after calibration (ps) | at most 3 (1.5 stretch) | 1.74 | 1.64 | 2.16 | schematic with mismatch | mismatch-4 |
+| Duty cycle after calibration (%) | 46.5 to 53.5 | 49.1 to 50.9 | 49.0 to 51.1 | 49.3 to 50.6 | schematic with mismatch | mismatch-4 |
+| Random jitter, 1 to 100 MHz (ps rms) | at most 4 at ss | | 0.233 | | estimate | design-6 |
+| Supply jitter, 10 mV at 50 MHz (ps peak-to-peak) | 3, stretch | 9.13 | | | schematic with a fitted pump | design-6 |
 
-The loop rows come from the whole loop on transistors at 1.25 GHz in and 5 GHz out, started from a preset band and vctrl with a phase error and with the trim codes of the model's calibration. Random jitter is an estimate, not a simulation of noise in time: ngspice has no periodic noise analysis and its devices are silent in transient. The supply jitter comes from the line, trims, combiner and buffer on transistors with the pfd, pump and capacitor replaced by one behavioural source fitted to the model bench. The rows that are not met are listed in signoff/pending.
+The loop rows come from the whole loop on transistors at 1.25 GHz in and 5 GHz out, started from a preset band and vctrl with a phase error and with the trim codes of the model's calibration. Random jitter is an estimate, not a simulation of noise in time: ngspice has no periodic noise analysis and its devices are silent in transient. The supply jitter comes from the line, trims, combiner and buffer on transistors with the pfd, pump and capacitor replaced by one behavioural source fitted to the model bench. The start error and model agreement at ss missed their rows in check-6 because the model's delay tables, from a two-stage chain, run 10 to 13 ps faster than the whole line. The loop's preset at ss has since moved, and model agreement is on the pending list with the other rows that are not met. The cycle detector's duty decisions do not work yet, and a code stepping between 15 and 16 each logic cycle moves one output cycle by 15 to 16 trim steps (runs/trim_step.md).
 
 ## Logic
 
@@ -94,9 +95,17 @@ The loop bench meters the core's supply at 5 GHz in lock and the flow reports th
 
 | Part | Power at tt (mW) | Run |
 |---|---|---|
-| Analog core, in lock at 5 GHz | 0.48 | check-5, loop bench |
-| Logic, routed | 0.21 | check-5, flow bench |
-| IP | 0.69 | sum of the two |
+| Delay line and launch gate | 1.025 | check-6, loop bench |
+| Pfd and charge pump | 0.247 | check-6, loop bench |
+| Trim lines | 0.107 | check-6, loop bench |
+| Combiner and output buffer | 0.076 | check-6, loop bench |
+| Cycle detector, idle | 0.040 | check-6, loop bench |
+| Divider, race and lock detectors, reference monitor | 0.017 | check-6, loop bench |
+| Analog core, in lock at 5 GHz | 1.511 | check-6, loop bench |
+| Logic, routed | 0.215 | check-5, flow bench |
+| IP | 1.73 | sum of the two |
+
+Each group of blocks takes its supply through its own 0 V meter in sendclock_core.
 
 ## Area
 
