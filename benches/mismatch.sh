@@ -12,6 +12,15 @@ period=800e-12
 vdd=$SIGNOFF_VDD
 half=$(python3 -c "print($vdd / 2)")
 
+# .ic line that starts the hold nodes of trim line TAP at CODE
+holds() {
+    local tap=$1 code=$2 line=".ic" bit
+    for (( bit = 4; bit >= 0; bit-- )); do
+        if (( code >> bit & 1 )); then line="$line v(xtrim$tap.hold$bit)={vdd}"; else line="$line v(xtrim$tap.hold$bit)=0"; fi
+    done
+    echo "$line"
+}
+
 # block measurements and the model at this corner
 model_bench
 echo "model_seconds = $(( $(date +%s) - start ))"

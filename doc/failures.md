@@ -177,3 +177,4 @@ The first loop deck ran at about 15 minutes of CPU per nanosecond with the spars
 - The noise bench stopped at ss, because its 100 nA pulse on vbn moved launch 10's last edge by only 89 fs once line_bias was eight times wider and the stages sixteen times. The pulse is 800 nA, and the line stages and trim lines take kicks of 0.32 and 0.1 fC, sized as before for shifts near 1 ps. rj_ps is 0.233 ps at ss with them (runs/design-6.md).
 - At ss the loop run started 41.3 ps from lock against the 50 ps of lock_start (check-6), because its preset vctrl came from the model's delay tables, and the model bench's two-stage chain now runs 10 to 13 ps faster than the whole line at the lock point. The preset is 0.399 V, about 65 ps fast by the tables.
 - The same offset put model_agreement at 71.7% at ss in check-6 (18.6% at tt, 13.0% at ff), although the settling time constants agree within 5% (7.94 ns on transistors, 8.36 ns in the model): the model starts about 20 ps further from its own lock point than the transistors do. The chain deck needs the whole line's bias environment, or a one-point correction of the delay tables from the model bench's own deck of the whole line. Not fixed.
+- check-6 lost every mismatch row, because the mismatch bench stopped on a missing helper: the change that moved its shared helpers into benches/common.sh also cut the trim lines' hold-level helper, which sat between them, and the bench ran only before that change. The helper is back, and a deck built by the bench's own functions passes its code and hold-level checks; the bench itself was not rerun before the stop.
