@@ -36,4 +36,4 @@ The logic bench ran 51 cases with no failure. The flow bench gave setup slack 0.
 
 ## After check-6
 
-Three fixes followed, each checked short of a whole run. The noise kicks were resized for the wider line, and the noise bench then gave rj_ps 0.233 at ss (design-6). The ss preset of the loop moved to 0.399 V, about 65 ps fast by the model's tables. The mismatch bench has its hold-level helper back, and a deck built by its own functions passes its code and hold-level checks. model_agreement at ss went on the pending list.
+Three fixes followed, each checked short of a whole run. The noise kicks were resized for the wider line, and the noise bench then gave rj_ps 0.233 at ss (design-6). The ss preset of the loop moved to 0.399 V, about 65 ps fast by the model's tables, and a loop run at ss with it (design-6) started 59.9 ps from lock and met lock (2.55 ps), the static phase error (2.27 ps) and the duty rows (49.59 to 51.06%), with model_agreement at 46.4%. The mismatch bench has its hold-level helper back, and a deck built by its own functions passes its code and hold-level checks. model_agreement at ss went on the pending list.

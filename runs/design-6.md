@@ -27,3 +27,7 @@ The calibration times of 7.59 µs at tt and ss are those of calibrations that ra
 ## Mismatch and detector
 
 mismatch-4 (runs/mismatch.md): period error 1.74, 1.64 and 2.16 ps after calibration at tt, ss and ff. The detector's mismatch bench gave a worst residual of 0.300 ps at ss and 0.139 ps at ff, in 694 and 928 s of CPU. The duty bench decided 0 and 0 at ss and 1 and 1 at ff for a duty error of +1% and −1%, in 437 and 454 s (runs/detector.md). The stepping-code bench is trim_step-2 (runs/trim_step.md).
+
+## Loop at ss after check-6
+
+With the ss preset at 0.399 V the loop bench at ss gave start_error_ps 59.94, lock_error_ps 2.55, static_phase_error_ps 2.27, duty 49.59 to 51.06%, power 1.166 mW and step_mismatch_pct 46.35 (time constants 8.27 ns on transistors and 8.46 ns in the model), in 3141 s of CPU. A first pair of loop runs at tt and ss in design-6 reached the bench's old 60-minute time-out with the machine loaded, and the ff run gave the same figures as check-6.
