@@ -17,12 +17,11 @@ cpu_seconds() {
     echo $(( (stat[15] + stat[16]) / $(getconf CLK_TCK) ))
 }
 
-# block measurements and the model at this corner into model/, as the model bench runs them. Bash
-# reads a script as it runs, so a copy is run to keep an edit of model.sh from breaking a long bench.
+# block measurements and the model at this corner into model/, as the model bench runs them, for the
+# whole model or its loop part alone
 model_bench() {
     mkdir -p model
-    cp "$root/benches/model.sh" model/model.sh
-    (cd "$root" && SIGNOFF_DIR="$SIGNOFF_DIR/model" bash "$SIGNOFF_DIR/model/model.sh") > model.log 2>&1 \
+    (cd "$root" && SIGNOFF_DIR="$SIGNOFF_DIR/model" bash benches/model.sh "${1:-whole}") > model.log 2>&1 \
         || { tail -20 model.log >&2; return 1; }
 }
 

@@ -19,8 +19,8 @@ title() {
     echo ".include $SIGNOFF_NETLIST"
 }
 
-# line delay in every band, hold levels and the pfd reset pulse from the model bench
-model_bench
+# line delay in every band, hold levels and the pfd reset pulse from the loop part of the model bench
+model_bench loop
 echo "model_seconds = $(( $(date +%s) - start ))"
 spiceinit
 point=$($params lock-point --directory model --vdd "$vdd" --period "$period")

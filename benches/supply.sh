@@ -2,8 +2,6 @@
 set -euo pipefail
 source "$(dirname "$0")/common.sh"
 tool="python3 $root/benches/supply/supply.py"
-model="$root/build/bin/model"
-[ -x "$model" ] || { echo "no $model: run make first" >&2; exit 1; }
 cd "$SIGNOFF_DIR"
 start=$(date +%s)
 
@@ -26,20 +24,17 @@ esac
 window=$(python3 -c "print('%g' % ((1 + $compared) / $ripple_hz))")
 stop=$(python3 -c "print('%gn' % (($settle + $window) * 1e9 + 0.2))")
 
-# block measurements and the model at this corner
-model_bench
+# line, pump and pfd measurements at this corner, the loop part of the model bench
+model_bench loop
 echo "model_seconds = $(( $(date +%s) - start ))"
 
-# lock point from the model bench's line table, and trim codes from the model's calibration at 1.25 GHz
+# lock point from the model bench's line table. The trims sit at mid-code: the figure takes out a fixed
+# offset at each of the four edge positions, so the static codes do not enter it.
 lock=$(python3 "$root/benches/model/params.py" lock-point --directory model --vdd "$vdd" --period "$period")
 read -r band vctrl <<< "$lock"
-"$model" model/model.params calibrate --rate 1.25 --out codes.txt > calibrate.log 2>&1 \
-    || { cat calibrate.log >&2; exit 1; }
-read -r -a codes <<< "$(sed -n 's/^codes = //p' codes.txt)"
-[ "${#codes[@]}" -eq 8 ] || { echo "codes.txt does not hold eight codes" >&2; exit 1; }
 trims=""
 for tap in 1 2 3 4 5 6 7 8; do
-    trims="${trims}Xtrim$tap tap$tap edge$tap $(bits "${codes[tap - 1]}" 5) vdd 0 trim_line\n"
+    trims="${trims}Xtrim$tap tap$tap edge$tap $(bits 16 5) vdd 0 trim_line\n"
 done
 
 spiceinit
@@ -87,7 +82,7 @@ echo "probe_error_ps = $probe_error"
 echo "start_vctrl_v = $start_vctrl"
 echo "note: schematic line, trims, combiner and buffer with 10 mV peak-to-peak of 50 MHz ripple on their supply;" \
     "the pfd, pump and integrating capacitor are one behavioural source on vctrl fitted to the model bench at" \
-    "$SIGNOFF_CORNER without its own supply sensitivity, and the logic is tie cells at the model's codes"
+    "$SIGNOFF_CORNER without its own supply sensitivity, and the trim codes are tie cells at mid-code"
 echo "note: jitter is the spread of clk_out rising edges in $(python3 -c "print('%g' % ($settle * 1e9))") to" \
     "$(python3 -c "print('%g' % (($settle + $window) * 1e9))") ns about a grid of one mean period with a fixed" \
     "offset at each of the four edge positions, which are static period errors and not supply jitter"

@@ -238,7 +238,8 @@ int main(int argc, char** argv)
         if (!allowed.count(command))
             throw Error("unknown command " + command);
         Arguments arguments = parse(argc, argv, allowed[command]);
-        Parameters parameters = read_parameters(argv[1]);
+        // the bandwidth runs the loop on fixed logic, so it needs the loop's parameters only
+        Parameters parameters = read_parameters(argv[1], command == "bandwidth" ? Scope::loop : Scope::whole);
 
         if (command == "bandwidth")
             return run_bandwidth(parameters, arguments);

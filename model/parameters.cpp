@@ -122,7 +122,7 @@ void require(bool ok, const std::string& source, const std::string& message)
 
 }
 
-Parameters parse_parameters(const std::string& text, const std::string& source)
+Parameters parse_parameters(const std::string& text, const std::string& source, Scope scope)
 {
     Reader reader(split(text, source), source);
     Parameters p;
@@ -147,15 +147,17 @@ Parameters parse_parameters(const std::string& text, const std::string& source)
     p.hold_slow_v = reader.number("hold_slow_v");
     p.hold_tau_s = reader.number("hold_tau_s");
     p.refmon_trip_s = reader.number("refmon_trip_s");
-    p.trim_rise_s = fixed<code_count>(reader, "trim_rise_s");
-    p.trim_fall_s = fixed<code_count>(reader, "trim_fall_s");
-    p.edge_offset_s = fixed<8>(reader, "edge_offset_s");
-    p.detector_slope_v_per_s = reader.number("detector_slope_v_per_s");
-    p.detector_offset_v = reader.number("detector_offset_v");
-    p.offset_step_v = reader.number("offset_step_v");
-    p.detector_noise_v = reader.number("detector_noise_v");
-    p.select_threshold_s = fixed<4>(reader, "select_threshold_s");
     p.clock_to_output_s = reader.number("clock_to_output_s");
+    if (scope == Scope::whole) {
+        p.trim_rise_s = fixed<code_count>(reader, "trim_rise_s");
+        p.trim_fall_s = fixed<code_count>(reader, "trim_fall_s");
+        p.edge_offset_s = fixed<8>(reader, "edge_offset_s");
+        p.detector_slope_v_per_s = reader.number("detector_slope_v_per_s");
+        p.detector_offset_v = reader.number("detector_offset_v");
+        p.offset_step_v = reader.number("offset_step_v");
+        p.detector_noise_v = reader.number("detector_noise_v");
+        p.select_threshold_s = fixed<4>(reader, "select_threshold_s");
+    }
 
     // sanity of the measured values
     require(points >= 2, source, "vctrl_v needs at least two points");
@@ -173,21 +175,23 @@ Parameters parse_parameters(const std::string& text, const std::string& source)
     require(p.lock_window_s > 0.0, source, "lock_window_s must be positive");
     require(p.hold_tau_s > 0.0, source, "hold_tau_s must be positive");
     require(p.refmon_trip_s > 0.0, source, "refmon_trip_s must be positive");
-    require(p.detector_slope_v_per_s > 0.0, source, "detector_slope_v_per_s must be positive");
-    require(p.offset_step_v > 0.0, source, "offset_step_v must be positive");
-    require(p.detector_noise_v >= 0.0, source, "detector_noise_v must not be negative");
     require(p.clock_to_output_s >= 0.0, source, "clock_to_output_s must not be negative");
+    if (scope == Scope::whole) {
+        require(p.detector_slope_v_per_s > 0.0, source, "detector_slope_v_per_s must be positive");
+        require(p.offset_step_v > 0.0, source, "offset_step_v must be positive");
+        require(p.detector_noise_v >= 0.0, source, "detector_noise_v must not be negative");
+    }
     return p;
 }
 
-Parameters read_parameters(const std::string& path)
+Parameters read_parameters(const std::string& path, Scope scope)
 {
     std::ifstream file(path);
     if (!file)
         throw Error("cannot read " + path);
     std::stringstream text;
     text << file.rdbuf();
-    return parse_parameters(text.str(), path);
+    return parse_parameters(text.str(), path, scope);
 }
 
 }

@@ -43,7 +43,10 @@ struct Parameters {
     double clock_to_output_s = 0.0;
 };
 
-Parameters read_parameters(const std::string& path);
-Parameters parse_parameters(const std::string& text, const std::string& source);
+// loop: the line, pump, pfd, holds, monitors and logic timing, without trims, edges and detector
+enum class Scope { whole, loop };
+
+Parameters read_parameters(const std::string& path, Scope scope = Scope::whole);
+Parameters parse_parameters(const std::string& text, const std::string& source, Scope scope = Scope::whole);
 
 }

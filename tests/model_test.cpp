@@ -165,6 +165,15 @@ void test_parameters()
     check_throws("missing key in a file", [&] { read_parameters(cases + "/missing_key.params"); });
     check_throws("garbled value in a file", [&] { read_parameters(cases + "/garbled.params"); });
     check_throws("missing file", [&] { read_parameters(cases + "/no_such.params"); });
+
+    // loop scope
+    Parameters loop = parse_parameters(without(without(good, "trim_rise_s"), "detector_slope_v_per_s"), "loop", Scope::loop);
+    check_near("capacitor read in loop scope", loop.capacitor_f, 0.5e-12, 1e-18);
+    check_throws("missing trim table in the whole scope",
+                 [&] { parse_parameters(without(good, "trim_rise_s"), "whole"); });
+    check_throws("missing pump table in loop scope", [&] { parse_parameters(without(good, "pump_up_a"), "loop", Scope::loop); });
+    check_throws("missing refmon trip in loop scope",
+                 [&] { parse_parameters(without(good, "refmon_trip_s"), "loop", Scope::loop); });
     for (const char* corner : {"tt", "ss", "ff"}) {
         try {
             Parameters set = read_parameters(cases + "/" + corner + ".params");

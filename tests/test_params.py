@@ -287,6 +287,19 @@ class Assembly(unittest.TestCase):
             with self.assertRaises(params.Failure):
                 params.assemble(directory, "tt", VDD, 25, 1.0)
 
+    def test_loop_scope_still_needs_the_pump_log(self):
+        with tempfile.TemporaryDirectory() as directory:
+            with open(os.path.join(directory, "sweep.log"), "w") as handle:
+                handle.write(sweep_log())
+            with self.assertRaises(params.Failure):
+                params.assemble(directory, "tt", VDD, 25, 1.0, scope="loop")
+
+    def test_unknown_scope_fails(self):
+        with tempfile.TemporaryDirectory() as directory:
+            with self.assertRaises(SystemExit):
+                params.main(["assemble", "--scope", "detector", "--corner", "tt", "--vdd", "0.7", "--temperature", "25",
+                             "--cscale", "1", "--directory", directory, "--out", os.path.join(directory, "model.params")])
+
     def test_command_line_error_exits_non_zero(self):
         with tempfile.TemporaryDirectory() as directory:
             status = params.main(["assemble", "--corner", "tt", "--vdd", "0.7", "--temperature", "25", "--cscale", "1",

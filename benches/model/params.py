@@ -435,7 +435,7 @@ def read_log(directory, name):
         raise Failure("cannot read %s" % path)
 
 
-def assemble(directory, corner, vdd, temperature, cscale):
+def assemble(directory, corner, vdd, temperature, cscale, scope="whole"):
     def read(name):
         return read_log(directory, name)
 
@@ -445,14 +445,9 @@ def assemble(directory, corner, vdd, temperature, cscale):
     capacitor = capacitance(read("pump.log"))
     hold_slow, hold_fast, hold_tau = hold(read("hold_wave.txt"))
     pfd_reset, pfd_offset = pfd(read("pfd.log"), interpolate(points, up, 0.35))
-    rise, fall = trims(read("trim.log"))
     race = race_threshold(read("race.log"), half)
     window = lock_window(read("lockdet.log"), half)
     trip = refmon_trip(read("refmon.log"), half)
-    slots = detector_slots(read("detector.log"))
-    thresholds = comparator(read("comparator.log"))
-    slope, offset, step, selects, noise = detector(slots, thresholds, temperature, INTEGRATING_F * cscale)
-    offsets = edge_offsets(read("edges.log"))
     clock_to_output = flop(read("flop.log"))
 
     lines = [
@@ -477,22 +472,32 @@ def assemble(directory, corner, vdd, temperature, cscale):
         "hold_slow_v = %.6g" % hold_slow,
         "hold_tau_s = %.6g" % hold_tau,
         "refmon_trip_s = %.6g" % trip,
-        "trim_rise_s = %s" % numbers(rise),
-        "trim_fall_s = %s" % numbers(fall),
-        "# the line at the 1.25 GHz lock point, trims at mid-code, combiner and buffer",
-        "edge_offset_s = %s" % numbers(offsets),
-        "# whole detector at 5 GHz and the logic's range, slope from the window rates of select 1, offset from the",
-        "# zero-calibration slot against the comparator on a resting integrator",
-        "detector_slope_v_per_s = %.6g" % slope,
-        "detector_offset_v = %.6g" % offset,
-        "offset_step_v = %.6g" % step,
-        "# estimated: kT/C of the two drawn integrating capacitors, comparator noise not included",
-        "detector_noise_v = %.6g" % noise,
-        "# four equal cycles, each select against the zero-calibration slot",
-        "select_threshold_s = %s" % numbers(selects),
         "# estimated: a kit flop into a fanout of four, not the logic's own paths",
         "clock_to_output_s = %.6g" % clock_to_output,
     ]
+    if scope == "whole":
+        rise, fall = trims(read("trim.log"))
+        slots = detector_slots(read("detector.log"))
+        thresholds = comparator(read("comparator.log"))
+        slope, offset, step, selects, noise = detector(slots, thresholds, temperature, INTEGRATING_F * cscale)
+        offsets = edge_offsets(read("edges.log"))
+        lines += [
+            "trim_rise_s = %s" % numbers(rise),
+            "trim_fall_s = %s" % numbers(fall),
+            "# the line at the 1.25 GHz lock point, trims at mid-code, combiner and buffer",
+            "edge_offset_s = %s" % numbers(offsets),
+            "# whole detector at 5 GHz and the logic's range, slope from the window rates of select 1, offset from the",
+            "# zero-calibration slot against the comparator on a resting integrator",
+            "detector_slope_v_per_s = %.6g" % slope,
+            "detector_offset_v = %.6g" % offset,
+            "offset_step_v = %.6g" % step,
+            "# estimated: kT/C of the two drawn integrating capacitors, comparator noise not included",
+            "detector_noise_v = %.6g" % noise,
+            "# four equal cycles, each select against the zero-calibration slot",
+            "select_threshold_s = %s" % numbers(selects),
+        ]
+    elif scope != "loop":
+        raise Failure("unknown scope %s" % scope)
     estimated = sum(1 for line in lines if line.startswith("# estimated"))
     return "\n".join(lines) + "\n", estimated
 
@@ -522,6 +527,7 @@ def main(arguments=None):
     table.add_argument("--cscale", type=float, required=True)
     table.add_argument("--directory", required=True)
     table.add_argument("--out", required=True)
+    table.add_argument("--scope", choices=("whole", "loop"), default="whole")
     options = parser.parse_args(arguments)
 
     try:
@@ -548,7 +554,7 @@ def main(arguments=None):
                 print("%.6g" % detector_slots(handle.read(), options.detector)["common_v"])
         else:
             text, estimated = assemble(options.directory, options.corner, options.vdd, options.temperature,
-                                       options.cscale)
+                                       options.cscale, options.scope)
             with open(options.out, "w") as handle:
                 handle.write(text)
             print("estimated_parameters = %d" % estimated)

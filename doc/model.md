@@ -4,7 +4,7 @@ The loop model in model/ is an event-driven C++ simulation of the analog loop ar
 
 ## Parameters
 
-The model bench measures the blocks at one corner and writes a parameter file of lines `name = value ...`, with `#` starting a comment. Values are in SI units. A missing or unreadable key is an error.
+The model bench measures the blocks at one corner and writes a parameter file of lines `name = value ...`, with `#` starting a comment. Values are in SI units. A missing or unreadable key is an error. The bandwidth needs only the loop's part of the file (line, pump, pfd, holds, monitors and the logic's clock-to-output delay), so `model PARAMETERS bandwidth` reads that part alone, and `benches/model.sh loop` measures it without the trims, the output edges and the detector. The bandwidth bench runs that part at each corner, and the benches of supply and noise start from it.
 
 | Key | Values | Meaning |
 |---|---|---|
