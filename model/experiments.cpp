@@ -98,7 +98,7 @@ StartResult run_start(Loop& loop, double end)
     result.band = outputs.band;
     result.vctrl = loop.vctrl();
     for (int tap = 1; tap <= 8; ++tap)
-        result.codes[tap - 1] = outputs.code(tap);
+        result.codes[tap - 1] = loop.line_code(tap);
     result.period_error = loop.cycles().peak_period_error(loop.period());
     if (!loop.compares.empty()) {
         double last = loop.compares.back().time;

@@ -24,6 +24,7 @@ struct LogicOutputs {
     bool hold_slow = false;
     int band = 0;
     std::uint64_t codes = 0;
+    bool apply = false;
     bool align = false;
     int select = 0;
     int mode = 0;
@@ -39,8 +40,10 @@ struct LogicOutputs {
     bool cal_done = false;
     bool cal_fail = false;
 
-    // trim code of tap 1 to 8
-    int code(int tap) const { return static_cast<int>((codes >> (5 * (tap - 1))) & 31); }
+    // staged trim code of tap 1 to 8
+    int code(int tap) const { return code_of(codes, tap); }
+
+    static int code_of(std::uint64_t codes, int tap) { return static_cast<int>((codes >> (5 * (tap - 1))) & 31); }
 };
 
 // the sendclock_logic ports, so the loop can run on the RTL or on a fixed stand-in

@@ -16,6 +16,7 @@ Loop::Loop(const Parameters& parameters, const Scenario& scenario, Logic& logic)
       detector_(parameters, scenario.seed),
       reference_(scenario.reference)
 {
+    fall_launch_.fill(-1.0);
     inputs_.rst_n = false;
     applied_ = logic_.settle(inputs_);
     retime();
@@ -30,9 +31,9 @@ Loop::Loop(const Parameters& parameters, const Scenario& scenario, Logic& logic)
     }
 }
 
-void Loop::schedule(double time, Kind kind)
+void Loop::schedule(double time, Kind kind, int tap)
 {
-    events_.push(Event{time, order_++, kind});
+    events_.push(Event{time, order_++, kind, tap});
 }
 
 double Loop::drift(double t) const
@@ -50,7 +51,15 @@ double Loop::line_delay() const
 
 OutputCycles Loop::cycles() const
 {
-    return output_cycles(p_, applied_, line_delay() + scenario_.static_error_s, period(), scenario_.tap_mismatch_s);
+    return output_cycles(p_, in_place(), line_delay() + scenario_.static_error_s, period(), scenario_.tap_mismatch_s);
+}
+
+// the outputs with the codes that the trim registers hold
+LogicOutputs Loop::in_place() const
+{
+    LogicOutputs outputs = applied_;
+    outputs.codes = line_codes_;
+    return outputs;
 }
 
 void Loop::drive(const LogicOutputs& outputs)
@@ -110,6 +119,9 @@ void Loop::run_until(double end)
         case Kind::force_off:
             pump_.set_forced(false);
             break;
+        case Kind::line_fall:
+            on_line_fall(event.tap);
+            break;
         }
     }
     now_ = end;
@@ -140,6 +152,8 @@ void Loop::on_reference(double t)
         schedule(t + delay, Kind::feedback);
         race_.launch(t);
         launch_times.push_back(t);
+        if (watching())
+            schedule_falls(t);
     }
 
     if (released_ && ++divider_ % 4 == 0)
@@ -214,12 +228,59 @@ void Loop::apply()
     if (applied_.align)
         detector_.align();
     if (applied_.charge_selected || applied_.charge_mean)
-        detector_.charge(applied_);
+        detector_.charge(in_place());
+
+    // falls of edges launched before apply rose can still come after it
+    if (applied_.apply && !before.apply) {
+        auto recent = std::lower_bound(launch_times.begin(), launch_times.end(), now_ - 3.0 * period());
+        for (; recent != launch_times.end(); ++recent)
+            schedule_falls(*recent);
+    }
     if (applied_.strobe && !before.strobe)
         detector_.decide(line_delay() + scenario_.static_error_s, period(), scenario_.tap_mismatch_s);
 
     if (on_apply)
         on_apply(*this, before, applied_);
+}
+
+// the odd lines fall on their trimmed edge, the even lines half a period after their trimmed rise
+double Loop::line_fall_delay(int tap) const
+{
+    double delay = tap * line_delay() / 8.0 + p_.edge_offset_s[tap - 1] + scenario_.tap_mismatch_s[tap - 1];
+    if (tap % 2 == 0)
+        return delay + 0.5 * period();
+    int code = line_code(tap);
+    return delay + p_.trim_fall_s[code] - p_.trim_fall_s[code_count / 2];
+}
+
+bool Loop::watching() const
+{
+    return applied_.apply || std::find(line_apply_.begin(), line_apply_.end(), true) != line_apply_.end();
+}
+
+// one fall a line for each launch, so that no register is clocked twice by the same edge
+void Loop::schedule_falls(double launch)
+{
+    for (int tap = 1; tap <= 8; ++tap) {
+        double fall = launch + line_fall_delay(tap);
+        if (launch > fall_launch_[tap - 1] && fall > now_) {
+            fall_launch_[tap - 1] = launch;
+            schedule(fall, Kind::line_fall, tap);
+        }
+    }
+}
+
+// apply passes one flop on the line's own fall, and the five bits are taken at the next
+void Loop::on_line_fall(int tap)
+{
+    if (line_apply_[tap - 1] && applied_.code(tap) != line_code(tap)) {
+        int shift = 5 * (tap - 1);
+        line_codes_ = (line_codes_ & ~(std::uint64_t{31} << shift))
+                      | (static_cast<std::uint64_t>(applied_.code(tap)) << shift);
+        if (applied_.charge_selected || applied_.charge_mean)
+            ++integration_loads_;
+    }
+    line_apply_[tap - 1] = applied_.apply;
 }
 
 }

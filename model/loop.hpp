@@ -60,6 +60,9 @@ public:
     double drift(double t) const;
     double line_delay() const;
     const LogicOutputs& outputs() const { return applied_; }
+    std::uint64_t line_codes() const { return line_codes_; }
+    int line_code(int tap) const { return LogicOutputs::code_of(line_codes_, tap); }
+    long integration_loads() const { return integration_loads_; }
     const LogicInputs& inputs() const { return inputs_; }
     OutputCycles cycles() const;
     const CycleDetector& detector() const { return detector_; }
@@ -83,12 +86,13 @@ public:
     std::vector<double> launch_times;
 
 private:
-    enum class Kind { reference, reference_fall, feedback, pfd_reset, refmon, apply, release, slip, force_on, force_off };
+    enum class Kind { reference, reference_fall, feedback, pfd_reset, refmon, apply, release, slip, force_on, force_off, line_fall };
 
     struct Event {
         double time;
         long order;
         Kind kind;
+        int tap;
     };
 
     struct Later {
@@ -98,7 +102,7 @@ private:
         }
     };
 
-    void schedule(double time, Kind kind);
+    void schedule(double time, Kind kind, int tap = 0);
     void advance(double t);
     void on_reference(double t);
     void on_feedback(double t);
@@ -108,6 +112,11 @@ private:
     void apply();
     void follow_pfd();
     void retime();
+    LogicOutputs in_place() const;
+    double line_fall_delay(int tap) const;
+    bool watching() const;
+    void schedule_falls(double launch);
+    void on_line_fall(int tap);
 
     const Parameters& p_;
     Scenario scenario_;
@@ -134,6 +143,12 @@ private:
     bool reference_low_ = true;
     long divider_ = 0;
     long clocks_ = 0;
+
+    // trim registers
+    std::uint64_t line_codes_ = uniform_codes(16);
+    std::array<bool, 8> line_apply_{};
+    std::array<double, 8> fall_launch_{};
+    long integration_loads_ = 0;
 };
 
 }

@@ -42,6 +42,7 @@ LogicOutputs VerilatedLogic::sample() const
     outputs.hold_slow = top_->hold_slow;
     outputs.band = top_->band;
     outputs.codes = top_->codes;
+    outputs.apply = top_->apply;
     outputs.align = top_->align;
     outputs.select = top_->select;
     outputs.mode = top_->mode;

@@ -15,7 +15,7 @@ module calibrator (
     output logic        strobe,
     output logic [1:0]  range,
     output logic [5:0]  offset,
-    output logic [39:0] codes,
+    output logic [39:0] next_codes,
     output logic [7:0]  rounds,
     output logic        cal_done,
     output logic        cal_fail,
@@ -26,7 +26,7 @@ module calibrator (
     localparam logic [5:0] OFFSET_START = 6'd32;
     localparam logic [2:0] ZERO_LAST    = 3'd5;
     localparam logic [2:0] ROUND_LAST   = 3'd7;
-    localparam logic [7:0] ROUNDS_LAST  = 8'd47;
+    localparam logic [7:0] ROUNDS_LAST  = 8'd41;
     localparam logic [6:0] RISE_SUM_LOW  = 7'd60;
     localparam logic [6:0] RISE_SUM_HIGH = 7'd68;
     localparam logic [1:0] MODE_PERIOD  = 2'd0;
@@ -47,6 +47,7 @@ module calibrator (
     endfunction
 
     state_t      state;
+    logic [39:0] codes;
     logic [2:0]  slot;
     logic [1:0]  phase;
     logic        tail;
@@ -163,6 +164,15 @@ module calibrator (
         end
     end
 
+    // staged in the same edge as the calibrator's own codes, so apply rises in the tail's last cycle
+    always_comb begin
+        next_codes = codes;
+        if (state == IDLE && start)
+            next_codes = {8{CODE_START}};
+        if (round_end)
+            next_codes = (settled && !at_end) ? middle : centred;
+    end
+
     // next state
     always_comb begin
         next_state = state;
@@ -187,14 +197,15 @@ module calibrator (
                     else
                         next_slot = slot + 3'd1;
                 end
-                if (tail && phase == 2'd1) begin
+                // a round's tail keeps one more cycle, in which the trim lines take the new codes
+                if (tail && (phase == 2'd2 || (phase == 2'd1 && state == ZERO))) begin
                     next_state = ROUND;
                     next_slot  = 3'd0;
                     next_phase = 2'd0;
                     next_tail  = 1'b0;
-                    if (round_end && (at_end || settled || rounds == ROUNDS_LAST))
-                        next_state = IDLE;
                 end
+                if (round_end && (at_end || settled || rounds == ROUNDS_LAST))
+                    next_state = IDLE;
             end
             default:
                 next_state = IDLE;
@@ -238,6 +249,7 @@ module calibrator (
             phase         <= next_phase;
             tail          <= next_tail;
             locked_before <= locked;
+            codes         <= next_codes;
 
             // detector controls, registered from the next state
             align           <= next_state == ALIGN;
@@ -264,7 +276,6 @@ module calibrator (
                 range     <= 2'd3 - band_high;
                 offset    <= OFFSET_START;
                 trial     <= OFFSET_START;
-                codes     <= {8{CODE_START}};
                 up_last   <= 9'd0;
                 down_last <= 9'd0;
                 rounds    <= 8'd0;
@@ -287,22 +298,18 @@ module calibrator (
             end
 
             // round steps, all from one set of codes
-            // the codes change with the next round's precharge, one logic cycle before it integrates
             if (round_end) begin
                 if (rounds != 8'd255)
                     rounds <= rounds + 8'd1;
                 up_last   <= up_now;
                 down_last <= down_now;
                 if (at_end) begin
-                    codes    <= centred;
                     offset   <= offset_stepped;
                     cal_fail <= 1'b1;
                 end else if (settled) begin
-                    codes    <= middle;
                     offset   <= above_middle[8] ? offset_stepped - 6'd1 : offset_stepped;
                     cal_done <= 1'b1;
                 end else begin
-                    codes  <= centred;
                     offset <= offset_stepped;
                     if (rounds == ROUNDS_LAST)
                         cal_done <= 1'b1;

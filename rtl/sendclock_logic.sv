@@ -19,6 +19,7 @@ module sendclock_logic (
     output logic        hold_slow,
     output logic [3:0]  band,
     output logic [39:0] codes,
+    output logic        apply,
     output logic        align,
     output logic [1:0]  select,
     output logic [1:0]  mode,
@@ -67,6 +68,7 @@ module sendclock_logic (
     logic [1:0]  calibrated_range;
     logic [5:0]  calibrated_offset;
     logic [39:0] calibrated_codes;
+    logic [39:0] code_target;
     logic [7:0]  rounds;
     logic        calibrating;
 
@@ -136,7 +138,7 @@ module sendclock_logic (
         .align(align), .select(select), .mode(mode),
         .detector_resetb(detector_resetb), .charge_selected(charge_selected),
         .charge_mean(charge_mean), .strobe(strobe),
-        .range(calibrated_range), .offset(calibrated_offset), .codes(calibrated_codes),
+        .range(calibrated_range), .offset(calibrated_offset), .next_codes(calibrated_codes),
         .rounds(rounds), .cal_done(cal_done), .cal_fail(cal_fail),
         .calibrating(calibrating)
     );
@@ -152,6 +154,12 @@ module sendclock_logic (
     assign band   = manual_band ? band_value : search_band;
     assign range  = manual_codes ? range_value : calibrated_range;
     assign offset = manual_codes ? offset_value : calibrated_offset;
-    assign codes  = manual_codes ? code_values : calibrated_codes;
+    assign code_target = manual_codes ? code_values : calibrated_codes;
+
+    // code staging and apply for the trim registers
+    code_stage staging (
+        .clk(clk_logic), .reset_n(reset_n), .target(code_target), .running(en),
+        .codes(codes), .apply(apply)
+    );
 
 endmodule
