@@ -35,7 +35,9 @@ iverilog -g2012 -o "$work/reset.vvp" -s reset_tb "$root/benches/reset_tb.sv" "$r
 vvp -n "$work/reset.vvp" > "$work/reset.log" 2>&1 || fail "simulation failed"
 checked=$(figure outputs_checked "$work/reset.log")
 unknown=$(figure unknown_outputs "$work/reset.log")
+code_errors=$(figure code_reset_errors "$work/reset.log")
 (( checked == declared )) || fail "checked $checked output bits, the top module declares $declared"
+(( code_errors == 0 )) || fail "codes not at mid-code or apply high in or after reset ($code_errors)"
 
 # the counter must see a forced X and a forced Z on outputs that were known
 vvp -n "$work/reset.vvp" +inject > "$work/inject.log" 2>&1 || fail "self-test simulation failed"
@@ -43,6 +45,8 @@ expected=$(figure injected_expected "$work/inject.log")
 counted=$(figure injected_counted "$work/inject.log")
 (( expected > 0 )) || fail "self-test found both forced outputs already unknown"
 (( counted == expected )) || fail "self-test counted $counted forced outputs, expected $expected"
+forced=$(figure injected_code_errors "$work/inject.log")
+(( forced == 1 )) || fail "self-test counted $forced errors for a forced apply, expected 1"
 
 echo "outputs_checked = $checked"
 echo "unknown_outputs = $unknown"

@@ -20,6 +20,7 @@ module reset_tb;
     wire         hold_slow;
     wire  [3:0]  band;
     wire  [39:0] codes;
+    wire         apply;
     wire         align;
     wire  [1:0]  select;
     wire  [1:0]  mode;
@@ -40,13 +41,23 @@ module reset_tb;
     // 250 MHz logic clock
     always #2 clk_logic = ~clk_logic;
 
-    wire [78:0] outputs = {
-        reg_rdata, en, arm, pfd_en, hold_fast, hold_slow, band, codes, align, select, mode,
+    wire [79:0] outputs = {
+        reg_rdata, en, arm, pfd_en, hold_fast, hold_slow, band, codes, apply, align, select, mode,
         detector_resetb, charge_selected, charge_mean, strobe, range, offset,
         locked, loss_of_lock, no_band, cal_done, cal_fail
     };
 
-    logic [78:0] unknown = '0;
+    logic [79:0] unknown = '0;
+
+    // the trim registers reset to mid-code, so the staged codes must match them with apply low
+    int wrong_values = 0;
+
+    task automatic check_code_reset;
+        if (apply !== 1'b0)
+            wrong_values++;
+        if (codes !== {8{5'd16}})
+            wrong_values++;
+    endtask
 
     task automatic check_outputs;
         for (int i = 0; i < $bits(outputs); i++)
@@ -77,13 +88,16 @@ module reset_tb;
         // reset with the clock running
         repeat (8) @(posedge clk_logic);
         @(negedge clk_logic) check_all_addresses();
+        check_code_reset();
 
         @(negedge clk_logic) rst_n = 1'b1;
         repeat (20) @(posedge clk_logic);
         @(negedge clk_logic) check_all_addresses();
+        check_code_reset();
 
         $display("outputs_checked = %0d", $bits(outputs));
         $display("unknown_outputs = %0d", unknown_count());
+        $display("code_reset_errors = %0d", wrong_values);
 
         // counter self-test: a forced X and a forced Z must each be counted once
         if ($test$plusargs("inject")) begin
@@ -95,6 +109,13 @@ module reset_tb;
             #0.5 check_outputs();
             $display("injected_expected = %0d", known_forced);
             $display("injected_counted = %0d", unknown_count() - unknown_before);
+
+            release strobe;
+            release hold_slow;
+            force apply = 1'b1;
+            wrong_values = 0;
+            check_code_reset();
+            $display("injected_code_errors = %0d", wrong_values);
         end
         $finish;
     end

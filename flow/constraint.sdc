@@ -28,7 +28,7 @@ set_input_delay $port_budget -clock clk_logic $register_inputs
 set_output_delay $port_budget -clock clk_logic [get_ports {reg_rdata[*]}]
 
 # controls to the analog blocks
-set analog_outputs [get_ports {en arm pfd_en hold_fast hold_slow band[*] codes[*]
+set analog_outputs [get_ports {en arm pfd_en hold_fast hold_slow band[*] codes[*] apply
     align select[*] mode[*] detector_resetb charge_selected charge_mean strobe range[*] offset[*]
     locked loss_of_lock no_band cal_done cal_fail}]
 set_output_delay $port_budget -clock clk_logic $analog_outputs

@@ -67,6 +67,28 @@ public:
     int total = 0;
 };
 
+std::string number(double value, int digits = 3)
+{
+    std::ostringstream text;
+    text.precision(digits);
+    text << value;
+    return text.str();
+}
+
+// code protocol record of every bench in a case
+struct Protocol {
+    std::vector<std::string> misses;
+    int applies = 0;
+
+    void miss(const std::string& what)
+    {
+        if (misses.size() < 3)
+            misses.push_back(what);
+    }
+};
+
+Protocol protocol;
+
 // the loop with the logic, the register port and a record of status changes
 class Bench {
 public:
@@ -85,7 +107,14 @@ public:
         };
         loop_.on_apply = [this](Loop& loop, const LogicOutputs& before, const LogicOutputs& after) {
             record(loop.now(), before, after);
+            check_protocol(loop, before, after);
         };
+    }
+
+    ~Bench()
+    {
+        if (loop_.integration_loads() > 0)
+            protocol.miss(std::to_string(loop_.integration_loads()) + " codes taken during an integration");
     }
 
     Loop& loop() { return loop_; }
@@ -168,6 +197,45 @@ private:
         }
     }
 
+    // staged codes hold while apply is high and in the cycle in which it falls, apply rises on the
+    // clock after every change for exactly one cycle, and lines that ran through it hold the codes by its fall
+    void check_protocol(const Loop& loop, const LogicOutputs& before, const LogicOutputs& after)
+    {
+        long clock = loop.logic_clocks();
+        std::string when = " at " + number(loop.now() / us, 4) + " us";
+        bool changed = after.codes != before.codes;
+        bool rise = after.apply && !before.apply;
+        bool fall = before.apply && !after.apply;
+
+        if (changed && (before.apply || after.apply))
+            protocol.miss("staged codes changed with apply high or falling" + when);
+        if (awaiting_apply_ && clock > change_clock_) {
+            if (!rise || clock != change_clock_ + 1)
+                protocol.miss("no apply on the clock after a code change" + when);
+            awaiting_apply_ = false;
+        }
+        if (changed) {
+            change_clock_ = clock;
+            awaiting_apply_ = true;
+        }
+        if (rise) {
+            ++protocol.applies;
+            rise_clock_ = clock;
+            lines_ran_ = before.en && after.en;
+        }
+        if (fall) {
+            if (clock != rise_clock_ + 1)
+                protocol.miss("apply high for " + std::to_string(clock - rise_clock_) + " cycles" + when);
+            if (lines_ran_ && before.en && loop.line_codes() != after.codes)
+                protocol.miss("codes not in place when apply fell" + when);
+        }
+    }
+
+    long change_clock_ = -1;
+    long rise_clock_ = -1;
+    bool awaiting_apply_ = false;
+    bool lines_ran_ = false;
+
     std::unique_ptr<VerilatedLogic> owned_;
     VerilatedLogic& logic_;
     Loop loop_;
@@ -201,14 +269,6 @@ private:
     std::vector<std::string> misses_;
     std::vector<std::string> notes_;
 };
-
-std::string number(double value, int digits = 3)
-{
-    std::ostringstream text;
-    text.precision(digits);
-    text << value;
-    return text.str();
-}
 
 Scenario at_rate(double rate)
 {
@@ -609,11 +669,57 @@ Checks registers(const Parameters& p)
     return checks;
 }
 
+bool codes_are(std::uint64_t codes, const int (&values)[8])
+{
+    for (int tap = 1; tap <= 8; ++tap)
+        if (LogicOutputs::code_of(codes, tap) != values[tap - 1])
+            return false;
+    return true;
+}
+
+// manual codes written on consecutive clocks in lock, then written with the launch disabled
+Checks manual_codes(const Parameters& p)
+{
+    Checks checks;
+    Bench bench(p, at_rate(1.25e9));
+    bench.run_until([&] { return finished(bench); }, 20 * us);
+    checks.require(bench.outputs().cal_done, "no cal_done before the writes");
+
+    const int first[8] = {3, 28, 7, 24, 11, 20, 15, 16};
+    bench.write(control_address, enable_bit | manual_codes_bit);
+    for (int tap = 1; tap <= 8; ++tap)
+        bench.write(code_address + tap - 1, first[tap - 1]);
+    bench.run_until(bench.loop().now() + 200 * ns);
+    checks.require(codes_are(bench.outputs().codes, first), "written codes not staged");
+    checks.require(codes_are(bench.loop().line_codes(), first), "written codes not in the trim registers");
+    check_locked(checks, bench, "after the writes");
+
+    // with no launches the trim outputs never fall, so the codes wait for the lines to run
+    const int second[8] = {12, 13, 14, 15, 17, 18, 19, 20};
+    bench.write(control_address, manual_codes_bit);
+    for (int tap = 1; tap <= 8; ++tap)
+        bench.write(code_address + tap - 1, second[tap - 1]);
+    bench.run_until(bench.loop().now() + 200 * ns);
+    checks.require(!bench.outputs().en, "launch still enabled");
+    checks.require(codes_are(bench.outputs().codes, second), "codes written while disabled not staged");
+    checks.require(codes_are(bench.loop().line_codes(), first), "trim registers took codes with no launches");
+
+    bench.write(control_address, enable_bit | manual_codes_bit);
+    bench.run_until(bench.loop().now() + 3 * us);
+    check_locked(checks, bench, "after the enable");
+    checks.require(codes_are(bench.loop().line_codes(), second), "codes written while disabled never taken");
+    return checks;
+}
+
 int failures = 0;
 int cases = 0;
 
-void report(const std::string& name, const Checks& checks)
+void report(const std::string& name, Checks checks)
 {
+    for (const std::string& miss : protocol.misses)
+        checks.require(false, miss);
+    checks.note(std::to_string(protocol.applies) + " applies");
+    protocol = Protocol();
     ++cases;
     if (!checks.passed())
         ++failures;
@@ -668,6 +774,7 @@ int main(int argc, char** argv)
             report("launch_delay_" + corner.name, launch_delay(p));
             report("stuck_vctrl_" + corner.name, stuck_vctrl(p));
             report("registers_" + corner.name, registers(p));
+            report("manual_codes_" + corner.name, manual_codes(p));
         }
 
         std::printf("cases = %d\n", cases);

@@ -9,8 +9,13 @@ VerilatedLogic::VerilatedLogic()
     : context_(std::make_unique<VerilatedContext>()),
       top_(std::make_unique<Vsendclock_logic>(context_.get()))
 {
+    // Verilator starts every flop at zero and sees no reset edge, so one clock in reset sets the reset values
     top_->clk_logic = 0;
     top_->rst_n = 0;
+    top_->eval();
+    top_->clk_logic = 1;
+    top_->eval();
+    top_->clk_logic = 0;
     top_->eval();
 }
 

@@ -14,7 +14,7 @@ module code_stage (
     logic retry;
     logic ready;
 
-    // never staged in the cycle before apply rises, while it is high or in the cycle in which it falls
+    // codes hold on the edges that raise and drop apply
     assign ready = !pending && !apply;
 
     always_ff @(posedge clk or negedge reset_n) begin
@@ -29,8 +29,8 @@ module code_stage (
             apply          <= pending;
             pending        <= 1'b0;
 
-            // the trim registers are clocked by their own outputs, so a pulse is taken only
-            // if the lines launched through the cycle before it and through its own
+            // the trim registers are clocked by their own outputs, so a pulse is taken only if the
+            // lines launched through it and the cycle before, and a missed pulse is repeated later
             if (apply && !(running && running_before))
                 retry <= 1'b1;
 

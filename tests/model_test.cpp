@@ -152,6 +152,49 @@ void test_in_flight()
     }
 }
 
+// line n falls n/8 of the line after each launch, the even lines half a period later, and takes
+// its code at the second fall after apply rises
+void test_code_timing()
+{
+    Parameters p = parse_parameters(synthetic(1.15e-9, 0.85e-9, 50e-6, 0.5e-12), "code timing");
+    DelayLine line(p);
+    LogicOutputs outputs = closed_loop(0);
+    outputs.pfd_en = false;
+    FixedLogic logic(outputs);
+    Scenario scenario;
+    scenario.reference.period_s = 1 * ns;
+    scenario.start_vctrl_v = line.vctrl_for(0, 1 * ns);
+    Loop loop(p, scenario, logic);
+    loop.run_until(20.3 * ns);
+    check(loop.line_codes() == uniform_codes(16), "trim registers start at mid-code");
+
+    logic.outputs().codes = uniform_codes(24);
+    logic.outputs().apply = true;
+    loop.drive(logic.outputs());
+    struct Load {
+        int tap;
+        double before;
+        double after;
+    };
+    for (Load load : {Load{8, 21.45, 21.55}, Load{2, 21.7, 21.8}, Load{4, 21.95, 22.05}, Load{1, 22.1, 22.15}}) {
+        std::string tap = "tap " + std::to_string(load.tap);
+        loop.run_until(load.before * ns);
+        check(loop.line_code(load.tap) == 16, tap + " holds its code before its second fall", std::to_string(loop.line_code(load.tap)));
+        loop.run_until(load.after * ns);
+        check(loop.line_code(load.tap) == 24, tap + " takes the code at its second fall", std::to_string(loop.line_code(load.tap)));
+    }
+    loop.run_until(24.3 * ns);
+    check(loop.line_codes() == uniform_codes(24), "every line takes the code while apply is high");
+
+    logic.outputs().apply = false;
+    loop.drive(logic.outputs());
+    loop.run_until(25.3 * ns);
+    logic.outputs().codes = uniform_codes(9);
+    loop.drive(logic.outputs());
+    loop.run_until(40 * ns);
+    check(loop.line_codes() == uniform_codes(24), "a code staged with apply low is not taken");
+}
+
 void test_parameters()
 {
     std::string good = synthetic(1.15e-9, 0.85e-9, 50e-6, 0.5e-12);
@@ -314,6 +357,7 @@ int main(int argc, char** argv)
         test_race();
         test_lock_detector();
         test_in_flight();
+        test_code_timing();
         test_ref_monitor();
         test_decay();
         test_harmonic();
