@@ -19,6 +19,7 @@ After reset the logic closes the launch gate, holds vctrl at a test level and se
 | reg_addr, reg_wdata, reg_write | in | logic | register port, 4-bit address, 8-bit data, one-cycle write strobe on clk_logic |
 | reg_rdata | out | logic | register read data |
 | locked, loss_of_lock, no_band, cal_done, cal_fail | out | logic | status pins, also in the status register |
+| apply | internal, logic to core | both | high for one logic cycle from the clk_logic rise after the trim codes change, while every trim line takes its new code into its own register |
 | vdd, vss | supply | both | 0.7 V ± 5% |
 
 clk_logic, the reference divided by four, is made inside the core and clocks the logic. The signals between the logic and the core are listed in doc/logic.md.

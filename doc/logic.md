@@ -22,7 +22,8 @@ The logic is the SystemVerilog in rtl/, with sendclock_logic as its top. It runs
 | hold_fast | out | 1 | holds vctrl at the test level of the band search |
 | hold_slow | out | 1 | holds vctrl at the slow-end level |
 | band | out | 4 | band code, 15 is the slowest band |
-| codes | out | 40 | trim codes, tap n in bits 5n−1 to 5n−5 (tap 1 in bits 4:0) |
+| codes | out | 40 | staged trim codes, tap n in bits 5n−1 to 5n−5 (tap 1 in bits 4:0) |
+| apply | out | 1 | high for one logic cycle from the clk_logic rise after the staged codes change |
 | align | out | 1 | clears the detector's cycle counter |
 | select | out | 2 | cycle under test |
 | mode | out | 2 | detector mode: 0 period, 1 duty, 2 zero calibration |
@@ -40,16 +41,24 @@ The logic is the SystemVerilog in rtl/, with sendclock_logic as its top. It runs
 
 The trim taps carry these edges. Rise codes are taps 2, 4, 6 and 8 (rise 0 to 3), fall codes are taps 3, 5, 7 and 1 (fall 0 to 3). Cycle k runs from rise k to rise k+1 and closes on the rise code of rise k+1, so cycle 3 closes on tap 2. A larger code gives a longer trim delay.
 
+## Code updates
+
+codes is a staging register, and each trim line holds its own code in a static register of its own. A new code is staged on a clk_logic rise, and apply rises on the next rise and falls one logic cycle (four reference periods) later. The staged codes never change on the rise that raises apply or on the one that drops it, so they hold from the staging rise until the cycle after apply falls. Each trim register passes apply through one flop clocked by the fall of its own trim line's output and takes all five bits at the following fall while that flop is high. The new code is therefore in place within three output falls of apply's rise, inside the cycle in which apply is high. rst_n sets both the staged codes and every trim register to mid-code (16).
+
+Every writer of codes goes through the one staging register: the calibrator's steps, re-centring and its start at mid-code, and the manual codes of the register port, including the switch between calibrated and manual codes. The staging register follows its source and takes a new value on the first rise that the protocol allows, so writes on consecutive cycles reach the lines as one or more complete updates, never a half-written code. The calibrator's next codes are staged on the same rise as its own register, with no added cycle.
+
+A trim register is clocked only by its line's own edges, so it takes nothing while the launch gate is shut. A pulse counts only if en was high through the cycle before apply rose and through the cycle in which it was high. Otherwise apply is raised once more, with the codes unchanged, on the first rise that the protocol allows with en high. Codes written while the launch is disabled are therefore taken once the line runs again.
+
 ## Registers
 
 The register map is in doc/datasheet.md.
 
 ## Calibration timing
 
-Calibration starts on the first clk_logic cycle after locked rises, with one cycle of align. Every decision slot takes four logic cycles: precharge (detector_resetb low), charge_selected, charge_mean and strobe. strobe stays high through the following cycle while the decision synchronizer samples, and the synchronized decision is read on the third clk_logic rise after strobe rises. Zero calibration takes six slots and a tail of two cycles, 26 cycles in all. A round takes the four period slots (select 0 to 3, mode 0) and the four duty slots (mode 1), then the same tail, 34 cycles in all.
+Calibration starts on the first clk_logic cycle after locked rises, with one cycle of align. Every decision slot takes four logic cycles: precharge (detector_resetb low), charge_selected, charge_mean and strobe. strobe stays high through the following cycle while the decision synchronizer samples, and the synchronized decision is read on the third clk_logic rise after strobe rises. Zero calibration takes six slots and a tail of two cycles, 26 cycles in all. A round takes the four period slots (select 0 to 3, mode 0) and the four duty slots (mode 1), then a tail of three cycles, 35 cycles in all.
 
-The round's steps, the offset step, re-centring and the settle test are all applied on the clk_logic rise that reads the last duty decision. This rise comes three cycles after the last strobe rose and one cycle after it fell, and it starts the precharge of the next round's first slot. The codes and the offset therefore change one logic cycle before the next charge_selected, and never between a slot's first charge cycle and its strobe. The decisions of a round all come from the codes that held during its charge cycles.
+The round's steps, the offset step, re-centring and the settle test are all applied on the clk_logic rise that reads the last duty decision. This rise comes three cycles after the last strobe rose and one cycle after it fell, and it stages the new codes. A round's tail then keeps one more cycle, in which apply is high and the trim registers take the codes, before the precharge of the next round's first slot. The codes are thus in place a full logic cycle before the next charge_selected, and never change between a slot's first charge cycle and its strobe. The decisions of a round all come from the codes that held during its charge cycles. Zero calibration changes no code, so its tail keeps two cycles.
 
-Each round records the move of every code caused by its own decision, and the move of the offset trim in a round whose four period decisions agree. Re-centring is not recorded, because it moves all eight codes alike. The codes are settled when no code and not the offset has moved two steps in the same direction over the last two rounds, which needs at least two rounds. Calibration then ends with cal_done, and every code that stepped up in the last round, or stepped up in the round before and then held, is set one step down to the lower value of its dither. In any round, a code that reaches 0 or 31, also through this step down, ends calibration with cal_fail instead. Without settling or failing, cal_done rises after 48 rounds with the codes as they stand.
+Each round records the move of every code caused by its own decision, and the move of the offset trim in a round whose four period decisions agree. Re-centring is not recorded, because it moves all eight codes alike. The codes are settled when no code and not the offset has moved two steps in the same direction over the last two rounds, which needs at least two rounds. Calibration then ends with cal_done, and every code that stepped up in the last round, or stepped up in the round before and then held, is set one step down to the lower value of its dither. In any round, a code that reaches 0 or 31, also through this step down, ends calibration with cal_fail instead. Without settling or failing, cal_done rises after 42 rounds with the codes as they stand.
 
-In the worst case cal_done rises 1660 logic cycles after locked (2 for start and align, 26 for zero calibration and 48 rounds of 34), which is 7.59 µs at 0.875 GHz.
+In the worst case cal_done rises 1497 logic cycles after locked (2 for start and align, 26 for zero calibration, 41 rounds of 35 and a last round of 34, whose codes are staged with cal_done), which is 6.84 µs at 0.875 GHz. The limit of 42 rounds keeps this under 7 µs.

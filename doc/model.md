@@ -2,6 +2,8 @@
 
 The loop model in model/ is an event-driven C++ simulation of the analog loop around the Verilated logic. Every launched edge stays in flight until it leaves tap 8 after the delay D(band, vctrl) that held at its launch. The pfd is a state machine on the ordered reference and feedback edges, with its reset pulse and retimed enable. Each pfd event moves vctrl by (I_up t_up − I_dn t_dn)/C, and the Verilated logic is clocked on every fourth reference edge. The model can therefore pair edges wrongly and lock at 2T when the search is skipped, as the circuit would.
 
+The codes that set the output edges are those of the eight trim registers, not the logic's staged codes. Each register starts at mid-code. The model schedules the fall of each trim line's output for every launched edge while apply is high or a line's synchronized apply is high, including edges launched up to three periods before apply rose. An odd line falls on its trimmed edge, n/8 of the line delay after the launch plus its edge offset, mismatch and trim step, and an even line falls half a reference period after its trimmed rise. At each fall the line's synchronized apply takes the value of apply, and a fall that finds it already high copies the line's staged code into its register. A line without launches never falls and so takes no code. The detector integrates with the codes in the registers, and a code taken while charge_selected or charge_mean is high is counted for the logic bench.
+
 ## Parameters
 
 The model bench measures the blocks at one corner and writes a parameter file of lines `name = value ...`, with `#` starting a comment. Values are in SI units. A missing or unreadable key is an error.
@@ -39,5 +41,5 @@ The model bench measures the blocks at one corner and writes a parameter file of
 |---|---|---|
 | bandwidth | a small phase step in every band that holds lock at each end rate, without the search | bandwidth_min_mhz, bandwidth_max_mhz, gain_max |
 | start | a cold start from reset at both end rates, band search and calibration included | lock_time_us, calibration_time_us, and each rate's figures |
-| calibrate --rate GHZ --out FILE | a cold start at one rate | writes band, vctrl at lock and the eight codes to FILE |
+| calibrate --rate GHZ --out FILE | a cold start at one rate | writes band, vctrl at lock and the eight codes in the trim registers to FILE |
 | step --rate GHZ --band B --vctrl V --enable NS --out FILE | the loop from a preset, pfd enabled at NS, search skipped | writes the phase error of every reference cycle to FILE |
