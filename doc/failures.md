@@ -75,8 +75,7 @@ The first loop deck ran at about 15 minutes of CPU per nanosecond with the spars
 - Icarus rejects a conditional operator between enum values, and `before` is a SystemVerilog keyword. Both were rewritten.
 - A round first took 37 logic cycles, with three states to step, re-centre and check after the last decision. 48 rounds then took 8.25 µs at a 0.875 GHz reference, over the 8 µs of the calibration-time row. The steps, the re-centring and the settle test now act on the edge that reads the last decision, so a round takes 34 cycles and the worst case from locked to cal_done is 1660 cycles (7.59 µs).
 - Calibration seldom ends on settled codes. Stepping every closing rise code by the sign of its cycle's decision hands each long decision on to the next cycle, and in a replay of 400 noise-free cases with mismatch and offset the codes settled into limit cycles of period 4 (342 cases), 2, 3, 5 and 6. 360 cases ran to the 48-round end, with a peak period error of up to 2.5 trim steps. Counting only each code's own moves in the settle test, without the common moves of re-centring, changed nothing. Decision noise breaks the cycles (291 of 400 settle with 0.3 ps of noise). The round rule of the plan is kept, and the 48-round end is its fallback. A rule that steps alternate rise codes in alternate rounds settled 304 of 400 cases but left a larger period error.
-- Staging the codes one cycle after the calibrator's own register changed, with apply a cycle later, needed two more cycles a round (36) to have the codes in place before the next integration. The calibrator now hands its next codes to the staging register, so both change on the same rise and the round needs one cycle more (35). With 48 rounds that still gave 7.80 µs in the worst case at 0.875 GHz, so the round limit is 42 (6.84 µs).
-- A first staging register pulsed apply once for every change, also while the launch gate was shut. The trim registers are clocked by their own line's edges, so codes written with the launch disabled were never taken. apply is now raised again with the same codes once en has been high through a whole pulse.
+- A staging register that pulses apply only once for each change leaves codes written with the launch disabled out of the trim registers, because each register is clocked by its own line's edges. With the repeat removed, the manual-codes case of the logic bench fails at every corner. apply is raised again with the same codes once en has been high through a whole pulse.
 
 ## Loop model
 
