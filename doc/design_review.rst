@@ -24,7 +24,7 @@ The plan went through three readings, each working concrete cases through it. Fi
      - serious
      - A round takes all its decisions from one set of codes and applies them together. A round whose four period decisions agree steps nothing, the mean rise code is re-centred after each round, and calibration ends on settled codes at the middle of the dither or after 48 rounds.
      - Logic bench around the model at e = 0, ±4 and ±8 ps, with ss and ff trim steps, with and without 0.3 ps of decision noise and 3 mV of comparator offset, over mismatch seeds. cal_done must rise within 8 µs with every code within 4 to 27 and the peak period error within two steps plus the detector error. A case of 200 extra rounds must keep the mean rise code within ±2 of mid-code.
-     - Built in the logic (rtl/calibrator.sv): one set of codes a round, steps applied together, offset step on agreement, re-centring, settle test, 48-round end. A round takes 34 logic cycles. The logic bench's calibration cases (static error 0, ±4 and ±8 ps, ss and ff steps, 0.3 ps noise, 3 mV offset, 1 ps tap mismatch) end with cal_done within 8 µs and every code within 4 to 27, and the 200-extra-round case keeps the mean rise code within two steps of mid-code. Open: without noise the codes often fall into a limit cycle and end at 48 rounds (doc/failures.md).
+     - Built in the logic (rtl/calibrator.sv): one set of codes a round, steps applied together, offset step on agreement, re-centring, settle test, 42-round end. A round takes 35 logic cycles, one of them for the trim registers to take the new codes. The logic bench's calibration cases (static error 0, ±4 and ±8 ps, ss and ff steps, 0.3 ps noise, 3 mV offset, 1 ps tap mismatch) end with cal_done within 8 µs and every code within 4 to 27, and the 200-extra-round case keeps the mean rise code within two steps of mid-code. Open: without noise the codes often fall into a limit cycle and end at 48 rounds (doc/failures.md).
    * - DR-03
      - A window decoded from a binary counter opens and closes through different gate arcs for each cycle (ASAP7 XNOR2 arcs of 10 to 20 ps), giving window errors of about −2, −7, −7 and +3 ps. Zero calibration removes only their mean and leaves a peak period error of 6.4 ps.
      - serious

@@ -86,7 +86,9 @@ public:
     std::vector<double> launch_times;
 
 private:
-    enum class Kind { reference, reference_fall, feedback, pfd_reset, refmon, apply, release, slip, force_on, force_off, line_fall };
+    enum class Kind {
+        reference, reference_fall, feedback, pfd_reset, refmon, apply, release, slip, force_on, force_off, line_fall
+    };
 
     struct Event {
         double time;

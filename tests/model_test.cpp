@@ -179,9 +179,11 @@ void test_code_timing()
     for (Load load : {Load{8, 21.45, 21.55}, Load{2, 21.7, 21.8}, Load{4, 21.95, 22.05}, Load{1, 22.1, 22.15}}) {
         std::string tap = "tap " + std::to_string(load.tap);
         loop.run_until(load.before * ns);
-        check(loop.line_code(load.tap) == 16, tap + " holds its code before its second fall", std::to_string(loop.line_code(load.tap)));
+        std::string code = std::to_string(loop.line_code(load.tap));
+        check(loop.line_code(load.tap) == 16, tap + " holds its code before its second fall", code);
         loop.run_until(load.after * ns);
-        check(loop.line_code(load.tap) == 24, tap + " takes the code at its second fall", std::to_string(loop.line_code(load.tap)));
+        code = std::to_string(loop.line_code(load.tap));
+        check(loop.line_code(load.tap) == 24, tap + " takes the code at its second fall", code);
     }
     loop.run_until(24.3 * ns);
     check(loop.line_codes() == uniform_codes(24), "every line takes the code while apply is high");
