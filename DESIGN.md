@@ -60,7 +60,7 @@ The reference figures are silicon measurements from Section III of the paper. Th
 | Jitter after calibration | 1.56 ps rms and 12.89 ps peak-to-peak at 3 GHz, 0.87 ps rms and 6.67 ps peak-to-peak at 8 GHz | peak period error of the four cycles at most 3 ps | 1.74, 1.64 and 2.16 ps at tt, ss and ff, worst of eight mismatch seeds (mismatch bench, mismatch-4, schematic) |
 | Random jitter | not given apart from the total | at most 4 ps rms over 1 to 100 MHz at ss, reference excluded | 0.233 ps at ss, an estimate, 42% of it from the line stages and 39% from the line bias (noise bench, design-6, schematic) |
 | Duty cycle | around 50%, error under 3% | 50 ± 3.5% at 5 GHz after calibration | 49.4 to 50.9% over the corners with the codes of the model's calibration (loop bench, check-6, schematic), 49.0 to 51.1% over eight mismatch seeds (mismatch-4) |
-| Power | 12 mW at 3 GHz and 18 mW at 8 GHz, buffers included | at most 20 mW at tt and 5 GHz | 1.51 mW at tt in lock, 1.03 mW of it in the line (loop bench, check-6, schematic), and 0.21 mW for the routed logic at a stated activity (flow bench, check-5) |
-| Area | core 320 × 300 µm² | reported, no limit | logic 318.5 µm² of cells (flow bench, check-5); analog core about 4900 µm², an estimate from its devices at 50% utilisation (doc/datasheet.md) |
+| Power | 12 mW at 3 GHz and 18 mW at 8 GHz, buffers included | at most 20 mW at tt and 5 GHz | 1.51 mW at tt in lock, 1.03 mW of it in the line (loop bench, check-6, schematic), and 0.25 mW for the routed logic at a stated activity (flow bench, logic-1) |
+| Area | core 320 × 300 µm² | reported, no limit | logic 359.7 µm² of cells (flow bench, logic-1); analog core about 4900 µm², an estimate from its devices at 50% utilisation (doc/datasheet.md) |
 
 The columns do not compare directly. The reference measures total jitter on fabricated silicon. sendclock is simulated on predictive models whose devices are silent in transient, and its jitter is split into the deterministic period error of the four cycles, from a fixed-seed mismatch bench, and random jitter, estimated from the impulse sensitivity function and device noise.

@@ -66,7 +66,7 @@ Sources: schematic is a transistor simulation of the pre-layout netlist, model i
 | Model against transistors (%) | at most 20 | 18.6 | 71.7 | 13.0 | schematic and model | check-6 |
 | Loop bandwidth (MHz) | 10 to 80 | 29.5 to 39.8 | 17.7 to 23.2 | 58.9 to 75.4 | model | design-6 |
 | Lock time (µs) | at most 1.5 | 0.24 | 0.26 | 0.23 | model | design-6 |
-| Calibration time (µs) | at most 8 | 7.59 | 7.59 | 1.37 | model | design-6 |
+| Calibration time (µs) | at most 8 | 6.84 | 6.84 | 1.40 | model | logic-1 |
 | Period error before calibration (ps) | printed | 7.34 | 8.50 | 7.61 | schematic with mismatch | mismatch-4 |
 | Period error after calibration (ps) | at most 3 (1.5 stretch) | 1.74 | 1.64 | 2.16 | schematic with mismatch | mismatch-4 |
 | Duty cycle after calibration (%) | 46.5 to 53.5 | 49.1 to 50.9 | 49.0 to 51.1 | 49.3 to 50.6 | schematic with mismatch | mismatch-4 |
@@ -79,14 +79,14 @@ The loop rows come from the whole loop on transistors at 1.25 GHz in and 5 GHz o
 
 | Figure | Value | Run |
 |---|---|---|
-| Clock period of the flow | 3.2 ns with a 5% derate | check-5 |
-| Setup slack, slow and fast corner | 0.688 and 0.972 ns | check-5 |
-| Hold slack, slow and fast corner | 0.064 and 0.019 ns | check-5 |
-| Routing violations | 0 | check-5 |
-| Cell area | 318.5 µm², 2903 cells | check-5 |
-| Power at tt | 0.215 mW | check-5 |
-| Logic bench | 51 cases, no failure | check-5 |
-| Reset test in Icarus | 79 output bits, none unknown | check-5 |
+| Clock period of the flow | 3.2 ns with a 5% derate | logic-1 |
+| Setup slack, slow and fast corner | 0.250 and 0.972 ns | logic-1 |
+| Hold slack, slow and fast corner | 0.064 and 0.018 ns | logic-1 |
+| Routing violations | 0 | logic-1 |
+| Cell area | 359.7 µm², 3200 cells | logic-1 |
+| Power at tt | 0.249 mW | logic-1 |
+| Logic bench | 54 cases, no failure | logic-1 |
+| Reset test in Icarus | 80 output bits, none unknown | logic-1 |
 
 The flow's own `make lvs` fails as installed and is not run.
 
@@ -103,8 +103,8 @@ The loop bench meters the core's supply at 5 GHz in lock and the flow reports th
 | Cycle detector, idle | 0.040 | check-6, loop bench |
 | Divider, race and lock detectors, reference monitor | 0.017 | check-6, loop bench |
 | Analog core, in lock at 5 GHz | 1.511 | check-6, loop bench |
-| Logic, routed | 0.215 | check-5, flow bench |
-| IP | 1.73 | sum of the two |
+| Logic, routed | 0.249 | logic-1, flow bench |
+| IP | 1.76 | sum of the two |
 
 Each group of blocks takes its supply through its own 0 V meter in sendclock_core.
 
@@ -123,7 +123,7 @@ The logic's area is the flow's cell area. Nothing analog is drawn on this kit, s
 | Other blocks | 10.8 |
 | Core devices | 2452 |
 | Core at 50% utilisation | 4903 |
-| Logic cells | 318.5 |
+| Logic cells | 359.7 |
 
 ## Plots
 
