@@ -43,7 +43,7 @@ The trim taps carry these edges. Rise codes are taps 2, 4, 6 and 8 (rise 0 to 3)
 
 ## Code updates
 
-codes is a staging register, and each trim line holds its own code in a static register of its own. A new code is staged on a clk_logic rise, and apply rises on the next rise and falls one logic cycle (four reference periods) later. The staged codes never change on the rise that raises apply or on the one that drops it, so they hold from the staging rise until the cycle after apply falls. Each trim register passes apply through one flop clocked by the fall of its own trim line's output and takes all five bits at the following fall while that flop is high. The new code is therefore in place within three output falls of apply's rise, inside the cycle in which apply is high. rst_n sets both the staged codes and every trim register to mid-code (16).
+codes is a staging register, and each trim line holds its code in a static register of its own. A new code is staged on a clk_logic rise, and apply rises on the next rise and falls one logic cycle (four reference periods) later. The staged codes never change on the rise that raises apply or on the one that drops it, so they hold from the staging rise until the cycle after apply falls. Each trim register passes apply through one flop clocked by the fall of its own trim line's output and takes all five bits at the following fall while that flop is high. The new code is therefore in place within three output falls of apply's rise, inside the cycle in which apply is high. rst_n sets both the staged codes and every trim register to mid-code (16).
 
 Every writer of codes goes through the one staging register: the calibrator's steps, re-centring and its start at mid-code, and the manual codes of the register port, including the switch between calibrated and manual codes. The staging register follows its source and takes a new value on the first rise that the protocol allows, so writes on consecutive cycles reach the lines as one or more complete updates, never a half-written code. The calibrator's next codes are staged on the same rise as its own register, with no added cycle.
 

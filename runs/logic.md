@@ -1,6 +1,6 @@
 # Logic runs
 
-logic-1 is the first set of runs with the staged codes and apply: a round of 35 logic cycles, a limit of 42 rounds, and a loop model whose trim registers take each code at the second fall of their line's output after apply rises. Every bench ran alone through `signoff sim` from the worktree's root. The logic bench, the reset test, the flow bench and the model bench at tt ran on the logic and model of commit b46c384, and the model bench at ss and ff on commit 5c588b8, which changes only documents and the layout of two source lines. The logic bench and the reset test were run once more on commit 0bb3394 with the same figures, in 4.6 and 1.8 CPU seconds. CPU seconds are user and system time of the whole `signoff sim` command. The flow bench runs its tools on two threads, and it overlapped the model bench at tt.
+logic-1 is the first set of runs with the staged codes and apply: a round of 35 logic cycles, a limit of 42 rounds, and a loop model whose trim registers take each code at the second fall of their line's output after apply rises. Each bench ran through its own `signoff sim` command from the worktree's root. The logic bench, the reset test, the flow bench and the model bench at tt ran on the logic and model of commit b46c384, and the model bench at ss and ff on commit 5c588b8, which changes only documents and the layout of two source lines. The logic bench and the reset test were run once more on commit 0bb3394 with the same figures, in 4.6 and 1.8 CPU seconds. CPU seconds are user and system time of the whole `signoff sim` command. The flow bench runs its tools on two threads, and it overlapped the model bench at tt.
 
 ## Logic bench and reset test
 
