@@ -9,8 +9,13 @@ VerilatedLogic::VerilatedLogic()
     : context_(std::make_unique<VerilatedContext>()),
       top_(std::make_unique<Vsendclock_logic>(context_.get()))
 {
+    // Verilator starts every flop at zero and sees no reset edge, so one clock in reset sets the reset values
     top_->clk_logic = 0;
     top_->rst_n = 0;
+    top_->eval();
+    top_->clk_logic = 1;
+    top_->eval();
+    top_->clk_logic = 0;
     top_->eval();
 }
 
@@ -42,6 +47,7 @@ LogicOutputs VerilatedLogic::sample() const
     outputs.hold_slow = top_->hold_slow;
     outputs.band = top_->band;
     outputs.codes = top_->codes;
+    outputs.apply = top_->apply;
     outputs.align = top_->align;
     outputs.select = top_->select;
     outputs.mode = top_->mode;

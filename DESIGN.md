@@ -28,7 +28,7 @@ The reference corrects each edge with a first-order loop in which one phase dete
 
 sendclock has one cycle-width detector, shared in time between the four cycles. It is a gated charge-pump integrator followed by a StrongARM comparator. A period decision integrates the window of cycle k once in each of four periods onto one capacitor, and one window of each cycle onto the other, through the same current source and switch. Cycle k is thus compared with the four-cycle mean, with the offset and pedestal of the path common to both sides. A duty decision compares high phase k with low phase k in the same way. Zero calibration first removes the comparator offset with a six-bit trim, and a two-bit range setting keeps the integrator out of saturation at both end rates from ss to ff (SR-04). Each window is opened and closed by flops on rising edges, of clk_out for a period window and a high window and of clk_outb for a low window, through a window clock mux whose legs are the same for every select, so no decode arc of a binary counter lands on a window edge (DR-03, DR-13). The StrongARM has a 384-fin pmos input pair, whose offset sigma the six-bit charge-step trim covers over ±4.3 to ±5.5 sigma in steps of 0.13 to 0.22 ps of one cycle's excess (runs/detector.md). The duty windows do not yet work: two half-cycle windows a frame leave the integrating capacitors only 60 to 77 mV below vdd, where the input pair hardly conducts, and about four times the integration current in duty mode is needed.
 
-The corrections are digital. Each trim line has two inverters (8 and 12 fins) with binary switched varactor loads, which give 24 to 31 ps of range on a tap edge at 0.6 to 1.3 ps a code. Its code is latched while the line rests low. The latch does not yet keep a code change off the edges: with every code stepping between 15 and 16 each logic cycle, one output cycle moves by up to 20 steps at ss, because a change shortly before a rising tap edge is still settling when the edge comes (DR-08, runs/trim_step.md). A window after each falling edge does not cure it, because the eight lines' windows shut T/8 apart and one always shuts while the bits of a binary code change. The codes need retiming to one safe instant of the line. A sequencer in the logic, clocked by the reference divided by four, takes four period decisions and four duty decisions from one set of codes and applies their steps together. It keeps the mean rise code near mid-code and ends with cal_done on settled codes, or with cal_fail when a code reaches an end. The codes do not droop, and the model produces them for the mismatch bench and the loop run. The cost is a dither of one trim step on each edge. Zero calibration sets the offset trim by successive approximation (LR-04), and a round whose four period decisions agree steps the offset trim one code toward disagreement instead of any trim code, because agreement means that a residual offset hides the cycles (LR-02). A round of eight decisions takes 34 logic cycles, so even the 48-round end is reached 7.6 µs after lock at 0.875 GHz. Stepping each closing rise code by the sign of its own cycle hands a long decision on to the next cycle, and without decision noise the codes often fall into a limit cycle of period four that never meets the settle test. Those calibrations end at 48 rounds with up to about 2.5 steps of period error (doc/failures.md). The detector counter is realigned after each lock, before zero calibration, because it can slip while the line runs at a wrong delay during the band search (SR-03).
+The corrections are digital. Each trim line has two inverters (8 and 12 fins) with binary switched varactor loads, which give 24 to 31 ps of range on a tap edge at 0.6 to 1.3 ps a code. Its code is latched while the line rests low. The latch does not yet keep a code change off the edges: with every code stepping between 15 and 16 each logic cycle, one output cycle moves by up to 20 steps at ss, because a change shortly before a rising tap edge is still settling when the edge comes (DR-08, runs/trim_step.md). A window after each falling edge does not cure it, because the eight lines' windows shut T/8 apart and one always shuts while the bits of a binary code change. The codes need retiming to one safe instant of the line. The logic therefore writes every code into a staging register and raises apply for one logic cycle on the next clk_logic rise, and each trim line is to take its code into a static register clocked by its own output's fall once apply has passed a flop on that fall (RV-03, RR-02). The logic's side and the model follow this protocol, and the trim register itself is the circuit's side. A sequencer in the logic, clocked by the reference divided by four, takes four period decisions and four duty decisions from one set of codes and applies their steps together. It keeps the mean rise code near mid-code and ends with cal_done on settled codes, or with cal_fail when a code reaches an end. The codes do not droop, and the model produces them for the mismatch bench and the loop run. The cost is a dither of one trim step on each edge. Zero calibration sets the offset trim by successive approximation (LR-04), and a round whose four period decisions agree steps the offset trim one code toward disagreement instead of any trim code, because agreement means that a residual offset hides the cycles (LR-02). A round of eight decisions takes 35 logic cycles, one of them for the trim registers to take the new codes before the next integration. The calibration time is budgeted as 28 logic cycles for start, align and zero calibration and at most 42 rounds, 1497 cycles or 6.84 µs after lock at 0.875 GHz in the worst case, which leaves 1.16 µs of the 8 µs row (RR-03). Stepping each closing rise code by the sign of its own cycle hands a long decision on to the next cycle, and without decision noise the codes often fall into a limit cycle of period four that never meets the settle test. Those calibrations end at the round limit with up to about 2.5 steps of period error (doc/failures.md). The detector counter is realigned after each lock, before zero calibration, because it can slip while the line runs at a wrong delay during the band search (SR-03).
 
 ## Edge combiner and duty cycle
 
@@ -60,7 +60,7 @@ The reference figures are silicon measurements from Section III of the paper. Th
 | Jitter after calibration | 1.56 ps rms and 12.89 ps peak-to-peak at 3 GHz, 0.87 ps rms and 6.67 ps peak-to-peak at 8 GHz | peak period error of the four cycles at most 3 ps | 1.74, 1.64 and 2.16 ps at tt, ss and ff, worst of eight mismatch seeds (mismatch bench, mismatch-4, schematic) |
 | Random jitter | not given apart from the total | at most 4 ps rms over 1 to 100 MHz at ss, reference excluded | 0.233 ps at ss, an estimate, 42% of it from the line stages and 39% from the line bias (noise bench, design-6, schematic) |
 | Duty cycle | around 50%, error under 3% | 50 ± 3.5% at 5 GHz after calibration | 49.4 to 50.9% over the corners with the codes of the model's calibration (loop bench, check-6, schematic), 49.0 to 51.1% over eight mismatch seeds (mismatch-4) |
-| Power | 12 mW at 3 GHz and 18 mW at 8 GHz, buffers included | at most 20 mW at tt and 5 GHz | 1.51 mW at tt in lock, 1.03 mW of it in the line (loop bench, check-6, schematic), and 0.21 mW for the routed logic at a stated activity (flow bench, check-5) |
-| Area | core 320 × 300 µm² | reported, no limit | logic 318.5 µm² of cells (flow bench, check-5); analog core about 4900 µm², an estimate from its devices at 50% utilisation (doc/datasheet.md) |
+| Power | 12 mW at 3 GHz and 18 mW at 8 GHz, buffers included | at most 20 mW at tt and 5 GHz | 1.51 mW at tt in lock, 1.03 mW of it in the line (loop bench, check-6, schematic), and 0.25 mW for the routed logic at a stated activity (flow bench, logic-1) |
+| Area | core 320 × 300 µm² | reported, no limit | logic 359.7 µm² of cells (flow bench, logic-1); analog core about 4900 µm², an estimate from its devices at 50% utilisation (doc/datasheet.md) |
 
 The columns do not compare directly. The reference measures total jitter on fabricated silicon. sendclock is simulated on predictive models whose devices are silent in transient, and its jitter is split into the deterministic period error of the four cycles, from a fixed-seed mismatch bench, and random jitter, estimated from the impulse sensitivity function and device noise.
