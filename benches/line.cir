@@ -37,6 +37,32 @@ Xtrim6 tap6 edge6 high low low low low vdd 0 trim_line
 Xtrim7 tap7 edge7 high low low low low vdd 0 trim_line
 Xtrim8 tap8 edge8 high low low low low vdd 0 trim_line
 
+* register clock inputs
+Nregister_clock1n register_clock1 edge1 0 0 nmos_rvt nfin=1
+Nregister_clock1p register_clock1 edge1 vdd vdd pmos_rvt nfin=1
+Nregister_clock2n register_clock2 edge2 0 0 nmos_rvt nfin=1
+Nregister_clock2p register_clock2 edge2 vdd vdd pmos_rvt nfin=1
+Nregister_clock3n register_clock3 edge3 0 0 nmos_rvt nfin=1
+Nregister_clock3p register_clock3 edge3 vdd vdd pmos_rvt nfin=1
+Nregister_clock4n register_clock4 edge4 0 0 nmos_rvt nfin=1
+Nregister_clock4p register_clock4 edge4 vdd vdd pmos_rvt nfin=1
+Nregister_clock5n register_clock5 edge5 0 0 nmos_rvt nfin=1
+Nregister_clock5p register_clock5 edge5 vdd vdd pmos_rvt nfin=1
+Nregister_clock6n register_clock6 edge6 0 0 nmos_rvt nfin=1
+Nregister_clock6p register_clock6 edge6 vdd vdd pmos_rvt nfin=1
+Nregister_clock7n register_clock7 edge7 0 0 nmos_rvt nfin=1
+Nregister_clock7p register_clock7 edge7 vdd vdd pmos_rvt nfin=1
+Nregister_clock8n register_clock8 edge8 0 0 nmos_rvt nfin=1
+Nregister_clock8p register_clock8 edge8 vdd vdd pmos_rvt nfin=1
+Cregister_clock1 register_clock1 0 {cwire}
+Cregister_clock2 register_clock2 0 {cwire}
+Cregister_clock3 register_clock3 0 {cwire}
+Cregister_clock4 register_clock4 0 {cwire}
+Cregister_clock5 register_clock5 0 {cwire}
+Cregister_clock6 register_clock6 0 {cwire}
+Cregister_clock7 register_clock7 0 {cwire}
+Cregister_clock8 register_clock8 0 {cwire}
+
 * pfd, race and lock inputs on both sensed edges
 Xload_refs0 0 vdd refs refs_load0 INVx1_ASAP7_75t_R
 Xload_refs1 0 vdd refs refs_load1 INVx1_ASAP7_75t_R

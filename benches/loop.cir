@@ -17,7 +17,7 @@ Xenable 0 vdd_logic enable_source pfd_en BUFx2_ASAP7_75t_R
 Xcore ref clk_out clk_outb
 + high pfd_en low low low @BAND@
 @CODES@
-+ high clk_logic count1 count0 late window lost
++ high high clk_logic count1 count0 late window lost
 + low low low low low low low low low low low
 + high low low low low low decision
 + vdd 0 sendclock_core

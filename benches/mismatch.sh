@@ -12,15 +12,6 @@ period=800e-12
 vdd=$SIGNOFF_VDD
 half=$(python3 -c "print($vdd / 2)")
 
-# .ic line that starts the hold nodes of trim line TAP at CODE
-holds() {
-    local tap=$1 code=$2 line=".ic" bit
-    for (( bit = 4; bit >= 0; bit-- )); do
-        if (( code >> bit & 1 )); then line="$line v(xtrim$tap.hold$bit)={vdd}"; else line="$line v(xtrim$tap.hold$bit)=0"; fi
-    done
-    echo "$line"
-}
-
 # block measurements and the model at this corner
 model_bench
 echo "model_seconds = $(( $(date +%s) - start ))"
@@ -38,7 +29,6 @@ body() {
     local tap codes=("${@:3}") script=()
     for tap in 1 2 3 4 5 6 7 8; do
         script+=(-e "s/^(Xtrim$tap +[^ ]+ +[^ ]+)( +(high|low)){5} /\\1 $(bits "${codes[tap - 1]}" 5) /")
-        script+=(-e "s/^\\.ic v\\(xtrim$tap\\.hold4\\).*/$(holds "$tap" "${codes[tap - 1]}")/")
     done
     stimulus "$1" "$2" "${script[@]}"
 }
@@ -50,19 +40,17 @@ check_codes() {
     for tap in 1 2 3 4 5 6 7 8; do
         grep -q "^Xtrim$tap [^ ]* [^ ]* $(bits "${codes[tap - 1]}" 5) " "$file" \
             || { echo "the code of tap $tap did not reach $file" >&2; return 1; }
-        grep -qxF "$(holds "$tap" "${codes[tap - 1]}")" "$file" \
-            || { echo "the hold levels of tap $tap did not reach $file" >&2; return 1; }
     done
 }
 
 # the same deck without trims, combiner and buffer
 line_body() {
-    stimulus "$1" "$2" -e '/^(Xtrim|Xcombiner|Xbuffer|Cserializer|Cdetector|\.ic v\(xtrim)/d'
+    stimulus "$1" "$2" -e '/^(Xtrim|Nregister_clock|Cregister_clock|Xcombiner|Xbuffer|Cserializer|Cdetector)/d'
 }
 
 check_line() {
     grep -q "^Vref ref_source 0 pulse(0 {vdd} 1n " "$1" || { echo "the reference of $1 does not start at 1 ns" >&2; return 1; }
-    grep -q "^Xline " "$1" && ! grep -q "^Xtrim\|^Xcombiner\|^Xbuffer\|^\.ic v(xtrim" "$1" \
+    grep -q "^Xline " "$1" && ! grep -q "^Xtrim\|^Nregister_clock\|^Xcombiner\|^Xbuffer" "$1" \
         || { echo "$1 does not hold the line alone" >&2; return 1; }
 }
 

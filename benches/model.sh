@@ -168,15 +168,14 @@ read -r tap_rise tap_fall tap_high <<< "$($params tap-ramp --log tap.log)"
         for edge in rise fall; do
             echo "R$edge$code source ${edge}_in$code {2k*rscale}"
             echo "X$edge$code ${edge}_in$code ${edge}_out$code$bits vdd 0 trim_line"
+            echo "N${edge}_clock${code}n ${edge}_clock$code ${edge}_out$code 0 0 nmos_rvt nfin=1"
+            echo "N${edge}_clock${code}p ${edge}_clock$code ${edge}_out$code vdd vdd pmos_rvt nfin=1"
+            echo "C${edge}_clock$code ${edge}_clock$code 0 {cwire}"
             echo "C${edge}_in$code ${edge}_in$code 0 {cwire}"
             echo "C${edge}_out$code ${edge}_out$code 0 {cwire}"
         done
         echo "Xset$code rise_out$code vdd 0 set_input"
         echo "Xclear$code fall_out$code vdd 0 clear_input"
-        for bit in 4 3 2 1 0; do
-            if (( code >> bit & 1 )); then level=$vdd; else level=0; fi
-            echo ".ic v(xrise$code.hold$bit)=$level v(xfall$code.hold$bit)=$level"
-        done
     done
     echo ".control"
     echo "tran 0.2p 1300p 0 2p uic"

@@ -40,6 +40,9 @@ read -r -a codes <<< "$(sed -n 's/^codes = //p' codes.txt)"
 trims=""
 for tap in 1 2 3 4 5 6 7 8; do
     trims="${trims}Xtrim$tap tap$tap edge$tap $(bits "${codes[tap - 1]}" 5) vdd 0 trim_line\n"
+    trims="${trims}Nregister_clock${tap}n register_clock$tap edge$tap 0 0 nmos_rvt nfin=1\n"
+    trims="${trims}Nregister_clock${tap}p register_clock$tap edge$tap vdd vdd pmos_rvt nfin=1\n"
+    trims="${trims}Cregister_clock$tap register_clock$tap 0 {cwire}\n"
 done
 
 spiceinit

@@ -74,6 +74,104 @@ Xrise30 risein30 riseout30 high high high high low vdd 0 trim_line
 Rrise31 source risein31 {2k*rscale}
 Xrise31 risein31 riseout31 high high high high high vdd 0 trim_line
 
+* register clock inputs of the rise lines
+Nregister_clock_rise0n register_clock_rise0 riseout0 0 0 nmos_rvt nfin=1
+Nregister_clock_rise0p register_clock_rise0 riseout0 vdd vdd pmos_rvt nfin=1
+Nregister_clock_rise1n register_clock_rise1 riseout1 0 0 nmos_rvt nfin=1
+Nregister_clock_rise1p register_clock_rise1 riseout1 vdd vdd pmos_rvt nfin=1
+Nregister_clock_rise2n register_clock_rise2 riseout2 0 0 nmos_rvt nfin=1
+Nregister_clock_rise2p register_clock_rise2 riseout2 vdd vdd pmos_rvt nfin=1
+Nregister_clock_rise3n register_clock_rise3 riseout3 0 0 nmos_rvt nfin=1
+Nregister_clock_rise3p register_clock_rise3 riseout3 vdd vdd pmos_rvt nfin=1
+Nregister_clock_rise4n register_clock_rise4 riseout4 0 0 nmos_rvt nfin=1
+Nregister_clock_rise4p register_clock_rise4 riseout4 vdd vdd pmos_rvt nfin=1
+Nregister_clock_rise5n register_clock_rise5 riseout5 0 0 nmos_rvt nfin=1
+Nregister_clock_rise5p register_clock_rise5 riseout5 vdd vdd pmos_rvt nfin=1
+Nregister_clock_rise6n register_clock_rise6 riseout6 0 0 nmos_rvt nfin=1
+Nregister_clock_rise6p register_clock_rise6 riseout6 vdd vdd pmos_rvt nfin=1
+Nregister_clock_rise7n register_clock_rise7 riseout7 0 0 nmos_rvt nfin=1
+Nregister_clock_rise7p register_clock_rise7 riseout7 vdd vdd pmos_rvt nfin=1
+Nregister_clock_rise8n register_clock_rise8 riseout8 0 0 nmos_rvt nfin=1
+Nregister_clock_rise8p register_clock_rise8 riseout8 vdd vdd pmos_rvt nfin=1
+Nregister_clock_rise9n register_clock_rise9 riseout9 0 0 nmos_rvt nfin=1
+Nregister_clock_rise9p register_clock_rise9 riseout9 vdd vdd pmos_rvt nfin=1
+Nregister_clock_rise10n register_clock_rise10 riseout10 0 0 nmos_rvt nfin=1
+Nregister_clock_rise10p register_clock_rise10 riseout10 vdd vdd pmos_rvt nfin=1
+Nregister_clock_rise11n register_clock_rise11 riseout11 0 0 nmos_rvt nfin=1
+Nregister_clock_rise11p register_clock_rise11 riseout11 vdd vdd pmos_rvt nfin=1
+Nregister_clock_rise12n register_clock_rise12 riseout12 0 0 nmos_rvt nfin=1
+Nregister_clock_rise12p register_clock_rise12 riseout12 vdd vdd pmos_rvt nfin=1
+Nregister_clock_rise13n register_clock_rise13 riseout13 0 0 nmos_rvt nfin=1
+Nregister_clock_rise13p register_clock_rise13 riseout13 vdd vdd pmos_rvt nfin=1
+Nregister_clock_rise14n register_clock_rise14 riseout14 0 0 nmos_rvt nfin=1
+Nregister_clock_rise14p register_clock_rise14 riseout14 vdd vdd pmos_rvt nfin=1
+Nregister_clock_rise15n register_clock_rise15 riseout15 0 0 nmos_rvt nfin=1
+Nregister_clock_rise15p register_clock_rise15 riseout15 vdd vdd pmos_rvt nfin=1
+Nregister_clock_rise16n register_clock_rise16 riseout16 0 0 nmos_rvt nfin=1
+Nregister_clock_rise16p register_clock_rise16 riseout16 vdd vdd pmos_rvt nfin=1
+Nregister_clock_rise17n register_clock_rise17 riseout17 0 0 nmos_rvt nfin=1
+Nregister_clock_rise17p register_clock_rise17 riseout17 vdd vdd pmos_rvt nfin=1
+Nregister_clock_rise18n register_clock_rise18 riseout18 0 0 nmos_rvt nfin=1
+Nregister_clock_rise18p register_clock_rise18 riseout18 vdd vdd pmos_rvt nfin=1
+Nregister_clock_rise19n register_clock_rise19 riseout19 0 0 nmos_rvt nfin=1
+Nregister_clock_rise19p register_clock_rise19 riseout19 vdd vdd pmos_rvt nfin=1
+Nregister_clock_rise20n register_clock_rise20 riseout20 0 0 nmos_rvt nfin=1
+Nregister_clock_rise20p register_clock_rise20 riseout20 vdd vdd pmos_rvt nfin=1
+Nregister_clock_rise21n register_clock_rise21 riseout21 0 0 nmos_rvt nfin=1
+Nregister_clock_rise21p register_clock_rise21 riseout21 vdd vdd pmos_rvt nfin=1
+Nregister_clock_rise22n register_clock_rise22 riseout22 0 0 nmos_rvt nfin=1
+Nregister_clock_rise22p register_clock_rise22 riseout22 vdd vdd pmos_rvt nfin=1
+Nregister_clock_rise23n register_clock_rise23 riseout23 0 0 nmos_rvt nfin=1
+Nregister_clock_rise23p register_clock_rise23 riseout23 vdd vdd pmos_rvt nfin=1
+Nregister_clock_rise24n register_clock_rise24 riseout24 0 0 nmos_rvt nfin=1
+Nregister_clock_rise24p register_clock_rise24 riseout24 vdd vdd pmos_rvt nfin=1
+Nregister_clock_rise25n register_clock_rise25 riseout25 0 0 nmos_rvt nfin=1
+Nregister_clock_rise25p register_clock_rise25 riseout25 vdd vdd pmos_rvt nfin=1
+Nregister_clock_rise26n register_clock_rise26 riseout26 0 0 nmos_rvt nfin=1
+Nregister_clock_rise26p register_clock_rise26 riseout26 vdd vdd pmos_rvt nfin=1
+Nregister_clock_rise27n register_clock_rise27 riseout27 0 0 nmos_rvt nfin=1
+Nregister_clock_rise27p register_clock_rise27 riseout27 vdd vdd pmos_rvt nfin=1
+Nregister_clock_rise28n register_clock_rise28 riseout28 0 0 nmos_rvt nfin=1
+Nregister_clock_rise28p register_clock_rise28 riseout28 vdd vdd pmos_rvt nfin=1
+Nregister_clock_rise29n register_clock_rise29 riseout29 0 0 nmos_rvt nfin=1
+Nregister_clock_rise29p register_clock_rise29 riseout29 vdd vdd pmos_rvt nfin=1
+Nregister_clock_rise30n register_clock_rise30 riseout30 0 0 nmos_rvt nfin=1
+Nregister_clock_rise30p register_clock_rise30 riseout30 vdd vdd pmos_rvt nfin=1
+Nregister_clock_rise31n register_clock_rise31 riseout31 0 0 nmos_rvt nfin=1
+Nregister_clock_rise31p register_clock_rise31 riseout31 vdd vdd pmos_rvt nfin=1
+Cregister_clock_rise0 register_clock_rise0 0 {cwire}
+Cregister_clock_rise1 register_clock_rise1 0 {cwire}
+Cregister_clock_rise2 register_clock_rise2 0 {cwire}
+Cregister_clock_rise3 register_clock_rise3 0 {cwire}
+Cregister_clock_rise4 register_clock_rise4 0 {cwire}
+Cregister_clock_rise5 register_clock_rise5 0 {cwire}
+Cregister_clock_rise6 register_clock_rise6 0 {cwire}
+Cregister_clock_rise7 register_clock_rise7 0 {cwire}
+Cregister_clock_rise8 register_clock_rise8 0 {cwire}
+Cregister_clock_rise9 register_clock_rise9 0 {cwire}
+Cregister_clock_rise10 register_clock_rise10 0 {cwire}
+Cregister_clock_rise11 register_clock_rise11 0 {cwire}
+Cregister_clock_rise12 register_clock_rise12 0 {cwire}
+Cregister_clock_rise13 register_clock_rise13 0 {cwire}
+Cregister_clock_rise14 register_clock_rise14 0 {cwire}
+Cregister_clock_rise15 register_clock_rise15 0 {cwire}
+Cregister_clock_rise16 register_clock_rise16 0 {cwire}
+Cregister_clock_rise17 register_clock_rise17 0 {cwire}
+Cregister_clock_rise18 register_clock_rise18 0 {cwire}
+Cregister_clock_rise19 register_clock_rise19 0 {cwire}
+Cregister_clock_rise20 register_clock_rise20 0 {cwire}
+Cregister_clock_rise21 register_clock_rise21 0 {cwire}
+Cregister_clock_rise22 register_clock_rise22 0 {cwire}
+Cregister_clock_rise23 register_clock_rise23 0 {cwire}
+Cregister_clock_rise24 register_clock_rise24 0 {cwire}
+Cregister_clock_rise25 register_clock_rise25 0 {cwire}
+Cregister_clock_rise26 register_clock_rise26 0 {cwire}
+Cregister_clock_rise27 register_clock_rise27 0 {cwire}
+Cregister_clock_rise28 register_clock_rise28 0 {cwire}
+Cregister_clock_rise29 register_clock_rise29 0 {cwire}
+Cregister_clock_rise30 register_clock_rise30 0 {cwire}
+Cregister_clock_rise31 register_clock_rise31 0 {cwire}
+
 * fall lines
 Rfall0 source fallin0 {2k*rscale}
 Xfall0 fallin0 fallout0 low low low low low vdd 0 trim_line
@@ -140,6 +238,104 @@ Xfall30 fallin30 fallout30 high high high high low vdd 0 trim_line
 Rfall31 source fallin31 {2k*rscale}
 Xfall31 fallin31 fallout31 high high high high high vdd 0 trim_line
 
+* register clock inputs of the fall lines
+Nregister_clock_fall0n register_clock_fall0 fallout0 0 0 nmos_rvt nfin=1
+Nregister_clock_fall0p register_clock_fall0 fallout0 vdd vdd pmos_rvt nfin=1
+Nregister_clock_fall1n register_clock_fall1 fallout1 0 0 nmos_rvt nfin=1
+Nregister_clock_fall1p register_clock_fall1 fallout1 vdd vdd pmos_rvt nfin=1
+Nregister_clock_fall2n register_clock_fall2 fallout2 0 0 nmos_rvt nfin=1
+Nregister_clock_fall2p register_clock_fall2 fallout2 vdd vdd pmos_rvt nfin=1
+Nregister_clock_fall3n register_clock_fall3 fallout3 0 0 nmos_rvt nfin=1
+Nregister_clock_fall3p register_clock_fall3 fallout3 vdd vdd pmos_rvt nfin=1
+Nregister_clock_fall4n register_clock_fall4 fallout4 0 0 nmos_rvt nfin=1
+Nregister_clock_fall4p register_clock_fall4 fallout4 vdd vdd pmos_rvt nfin=1
+Nregister_clock_fall5n register_clock_fall5 fallout5 0 0 nmos_rvt nfin=1
+Nregister_clock_fall5p register_clock_fall5 fallout5 vdd vdd pmos_rvt nfin=1
+Nregister_clock_fall6n register_clock_fall6 fallout6 0 0 nmos_rvt nfin=1
+Nregister_clock_fall6p register_clock_fall6 fallout6 vdd vdd pmos_rvt nfin=1
+Nregister_clock_fall7n register_clock_fall7 fallout7 0 0 nmos_rvt nfin=1
+Nregister_clock_fall7p register_clock_fall7 fallout7 vdd vdd pmos_rvt nfin=1
+Nregister_clock_fall8n register_clock_fall8 fallout8 0 0 nmos_rvt nfin=1
+Nregister_clock_fall8p register_clock_fall8 fallout8 vdd vdd pmos_rvt nfin=1
+Nregister_clock_fall9n register_clock_fall9 fallout9 0 0 nmos_rvt nfin=1
+Nregister_clock_fall9p register_clock_fall9 fallout9 vdd vdd pmos_rvt nfin=1
+Nregister_clock_fall10n register_clock_fall10 fallout10 0 0 nmos_rvt nfin=1
+Nregister_clock_fall10p register_clock_fall10 fallout10 vdd vdd pmos_rvt nfin=1
+Nregister_clock_fall11n register_clock_fall11 fallout11 0 0 nmos_rvt nfin=1
+Nregister_clock_fall11p register_clock_fall11 fallout11 vdd vdd pmos_rvt nfin=1
+Nregister_clock_fall12n register_clock_fall12 fallout12 0 0 nmos_rvt nfin=1
+Nregister_clock_fall12p register_clock_fall12 fallout12 vdd vdd pmos_rvt nfin=1
+Nregister_clock_fall13n register_clock_fall13 fallout13 0 0 nmos_rvt nfin=1
+Nregister_clock_fall13p register_clock_fall13 fallout13 vdd vdd pmos_rvt nfin=1
+Nregister_clock_fall14n register_clock_fall14 fallout14 0 0 nmos_rvt nfin=1
+Nregister_clock_fall14p register_clock_fall14 fallout14 vdd vdd pmos_rvt nfin=1
+Nregister_clock_fall15n register_clock_fall15 fallout15 0 0 nmos_rvt nfin=1
+Nregister_clock_fall15p register_clock_fall15 fallout15 vdd vdd pmos_rvt nfin=1
+Nregister_clock_fall16n register_clock_fall16 fallout16 0 0 nmos_rvt nfin=1
+Nregister_clock_fall16p register_clock_fall16 fallout16 vdd vdd pmos_rvt nfin=1
+Nregister_clock_fall17n register_clock_fall17 fallout17 0 0 nmos_rvt nfin=1
+Nregister_clock_fall17p register_clock_fall17 fallout17 vdd vdd pmos_rvt nfin=1
+Nregister_clock_fall18n register_clock_fall18 fallout18 0 0 nmos_rvt nfin=1
+Nregister_clock_fall18p register_clock_fall18 fallout18 vdd vdd pmos_rvt nfin=1
+Nregister_clock_fall19n register_clock_fall19 fallout19 0 0 nmos_rvt nfin=1
+Nregister_clock_fall19p register_clock_fall19 fallout19 vdd vdd pmos_rvt nfin=1
+Nregister_clock_fall20n register_clock_fall20 fallout20 0 0 nmos_rvt nfin=1
+Nregister_clock_fall20p register_clock_fall20 fallout20 vdd vdd pmos_rvt nfin=1
+Nregister_clock_fall21n register_clock_fall21 fallout21 0 0 nmos_rvt nfin=1
+Nregister_clock_fall21p register_clock_fall21 fallout21 vdd vdd pmos_rvt nfin=1
+Nregister_clock_fall22n register_clock_fall22 fallout22 0 0 nmos_rvt nfin=1
+Nregister_clock_fall22p register_clock_fall22 fallout22 vdd vdd pmos_rvt nfin=1
+Nregister_clock_fall23n register_clock_fall23 fallout23 0 0 nmos_rvt nfin=1
+Nregister_clock_fall23p register_clock_fall23 fallout23 vdd vdd pmos_rvt nfin=1
+Nregister_clock_fall24n register_clock_fall24 fallout24 0 0 nmos_rvt nfin=1
+Nregister_clock_fall24p register_clock_fall24 fallout24 vdd vdd pmos_rvt nfin=1
+Nregister_clock_fall25n register_clock_fall25 fallout25 0 0 nmos_rvt nfin=1
+Nregister_clock_fall25p register_clock_fall25 fallout25 vdd vdd pmos_rvt nfin=1
+Nregister_clock_fall26n register_clock_fall26 fallout26 0 0 nmos_rvt nfin=1
+Nregister_clock_fall26p register_clock_fall26 fallout26 vdd vdd pmos_rvt nfin=1
+Nregister_clock_fall27n register_clock_fall27 fallout27 0 0 nmos_rvt nfin=1
+Nregister_clock_fall27p register_clock_fall27 fallout27 vdd vdd pmos_rvt nfin=1
+Nregister_clock_fall28n register_clock_fall28 fallout28 0 0 nmos_rvt nfin=1
+Nregister_clock_fall28p register_clock_fall28 fallout28 vdd vdd pmos_rvt nfin=1
+Nregister_clock_fall29n register_clock_fall29 fallout29 0 0 nmos_rvt nfin=1
+Nregister_clock_fall29p register_clock_fall29 fallout29 vdd vdd pmos_rvt nfin=1
+Nregister_clock_fall30n register_clock_fall30 fallout30 0 0 nmos_rvt nfin=1
+Nregister_clock_fall30p register_clock_fall30 fallout30 vdd vdd pmos_rvt nfin=1
+Nregister_clock_fall31n register_clock_fall31 fallout31 0 0 nmos_rvt nfin=1
+Nregister_clock_fall31p register_clock_fall31 fallout31 vdd vdd pmos_rvt nfin=1
+Cregister_clock_fall0 register_clock_fall0 0 {cwire}
+Cregister_clock_fall1 register_clock_fall1 0 {cwire}
+Cregister_clock_fall2 register_clock_fall2 0 {cwire}
+Cregister_clock_fall3 register_clock_fall3 0 {cwire}
+Cregister_clock_fall4 register_clock_fall4 0 {cwire}
+Cregister_clock_fall5 register_clock_fall5 0 {cwire}
+Cregister_clock_fall6 register_clock_fall6 0 {cwire}
+Cregister_clock_fall7 register_clock_fall7 0 {cwire}
+Cregister_clock_fall8 register_clock_fall8 0 {cwire}
+Cregister_clock_fall9 register_clock_fall9 0 {cwire}
+Cregister_clock_fall10 register_clock_fall10 0 {cwire}
+Cregister_clock_fall11 register_clock_fall11 0 {cwire}
+Cregister_clock_fall12 register_clock_fall12 0 {cwire}
+Cregister_clock_fall13 register_clock_fall13 0 {cwire}
+Cregister_clock_fall14 register_clock_fall14 0 {cwire}
+Cregister_clock_fall15 register_clock_fall15 0 {cwire}
+Cregister_clock_fall16 register_clock_fall16 0 {cwire}
+Cregister_clock_fall17 register_clock_fall17 0 {cwire}
+Cregister_clock_fall18 register_clock_fall18 0 {cwire}
+Cregister_clock_fall19 register_clock_fall19 0 {cwire}
+Cregister_clock_fall20 register_clock_fall20 0 {cwire}
+Cregister_clock_fall21 register_clock_fall21 0 {cwire}
+Cregister_clock_fall22 register_clock_fall22 0 {cwire}
+Cregister_clock_fall23 register_clock_fall23 0 {cwire}
+Cregister_clock_fall24 register_clock_fall24 0 {cwire}
+Cregister_clock_fall25 register_clock_fall25 0 {cwire}
+Cregister_clock_fall26 register_clock_fall26 0 {cwire}
+Cregister_clock_fall27 register_clock_fall27 0 {cwire}
+Cregister_clock_fall28 register_clock_fall28 0 {cwire}
+Cregister_clock_fall29 register_clock_fall29 0 {cwire}
+Cregister_clock_fall30 register_clock_fall30 0 {cwire}
+Cregister_clock_fall31 register_clock_fall31 0 {cwire}
+
 * each line loads the combiner input it drives in the loop
 Xload0 riseout0 riseout1 riseout2 riseout3 fallout0 fallout1 fallout2 fallout3 loadout0 loadoutb0 vdd 0 edge_combiner
 Xload1 riseout4 riseout5 riseout6 riseout7 fallout4 fallout5 fallout6 fallout7 loadout1 loadoutb1 vdd 0 edge_combiner
@@ -150,72 +346,9 @@ Xload5 riseout20 riseout21 riseout22 riseout23 fallout20 fallout21 fallout22 fal
 Xload6 riseout24 riseout25 riseout26 riseout27 fallout24 fallout25 fallout26 fallout27 loadout6 loadoutb6 vdd 0 edge_combiner
 Xload7 riseout28 riseout29 riseout30 riseout31 fallout28 fallout29 fallout30 fallout31 loadout7 loadoutb7 vdd 0 edge_combiner
 
-* hold nodes start at their codes, because the minimum latch needs a few periods to charge the gates
-* of the weight-16 devices from zero
-.ic v(xrise0.hold4)=0 v(xrise0.hold3)=0 v(xrise0.hold2)=0 v(xrise0.hold1)=0 v(xrise0.hold0)=0
-.ic v(xrise1.hold4)=0 v(xrise1.hold3)=0 v(xrise1.hold2)=0 v(xrise1.hold1)=0 v(xrise1.hold0)={vdd}
-.ic v(xrise2.hold4)=0 v(xrise2.hold3)=0 v(xrise2.hold2)=0 v(xrise2.hold1)={vdd} v(xrise2.hold0)=0
-.ic v(xrise3.hold4)=0 v(xrise3.hold3)=0 v(xrise3.hold2)=0 v(xrise3.hold1)={vdd} v(xrise3.hold0)={vdd}
-.ic v(xrise4.hold4)=0 v(xrise4.hold3)=0 v(xrise4.hold2)={vdd} v(xrise4.hold1)=0 v(xrise4.hold0)=0
-.ic v(xrise5.hold4)=0 v(xrise5.hold3)=0 v(xrise5.hold2)={vdd} v(xrise5.hold1)=0 v(xrise5.hold0)={vdd}
-.ic v(xrise6.hold4)=0 v(xrise6.hold3)=0 v(xrise6.hold2)={vdd} v(xrise6.hold1)={vdd} v(xrise6.hold0)=0
-.ic v(xrise7.hold4)=0 v(xrise7.hold3)=0 v(xrise7.hold2)={vdd} v(xrise7.hold1)={vdd} v(xrise7.hold0)={vdd}
-.ic v(xrise8.hold4)=0 v(xrise8.hold3)={vdd} v(xrise8.hold2)=0 v(xrise8.hold1)=0 v(xrise8.hold0)=0
-.ic v(xrise9.hold4)=0 v(xrise9.hold3)={vdd} v(xrise9.hold2)=0 v(xrise9.hold1)=0 v(xrise9.hold0)={vdd}
-.ic v(xrise10.hold4)=0 v(xrise10.hold3)={vdd} v(xrise10.hold2)=0 v(xrise10.hold1)={vdd} v(xrise10.hold0)=0
-.ic v(xrise11.hold4)=0 v(xrise11.hold3)={vdd} v(xrise11.hold2)=0 v(xrise11.hold1)={vdd} v(xrise11.hold0)={vdd}
-.ic v(xrise12.hold4)=0 v(xrise12.hold3)={vdd} v(xrise12.hold2)={vdd} v(xrise12.hold1)=0 v(xrise12.hold0)=0
-.ic v(xrise13.hold4)=0 v(xrise13.hold3)={vdd} v(xrise13.hold2)={vdd} v(xrise13.hold1)=0 v(xrise13.hold0)={vdd}
-.ic v(xrise14.hold4)=0 v(xrise14.hold3)={vdd} v(xrise14.hold2)={vdd} v(xrise14.hold1)={vdd} v(xrise14.hold0)=0
-.ic v(xrise15.hold4)=0 v(xrise15.hold3)={vdd} v(xrise15.hold2)={vdd} v(xrise15.hold1)={vdd} v(xrise15.hold0)={vdd}
-.ic v(xrise16.hold4)={vdd} v(xrise16.hold3)=0 v(xrise16.hold2)=0 v(xrise16.hold1)=0 v(xrise16.hold0)=0
-.ic v(xrise17.hold4)={vdd} v(xrise17.hold3)=0 v(xrise17.hold2)=0 v(xrise17.hold1)=0 v(xrise17.hold0)={vdd}
-.ic v(xrise18.hold4)={vdd} v(xrise18.hold3)=0 v(xrise18.hold2)=0 v(xrise18.hold1)={vdd} v(xrise18.hold0)=0
-.ic v(xrise19.hold4)={vdd} v(xrise19.hold3)=0 v(xrise19.hold2)=0 v(xrise19.hold1)={vdd} v(xrise19.hold0)={vdd}
-.ic v(xrise20.hold4)={vdd} v(xrise20.hold3)=0 v(xrise20.hold2)={vdd} v(xrise20.hold1)=0 v(xrise20.hold0)=0
-.ic v(xrise21.hold4)={vdd} v(xrise21.hold3)=0 v(xrise21.hold2)={vdd} v(xrise21.hold1)=0 v(xrise21.hold0)={vdd}
-.ic v(xrise22.hold4)={vdd} v(xrise22.hold3)=0 v(xrise22.hold2)={vdd} v(xrise22.hold1)={vdd} v(xrise22.hold0)=0
-.ic v(xrise23.hold4)={vdd} v(xrise23.hold3)=0 v(xrise23.hold2)={vdd} v(xrise23.hold1)={vdd} v(xrise23.hold0)={vdd}
-.ic v(xrise24.hold4)={vdd} v(xrise24.hold3)={vdd} v(xrise24.hold2)=0 v(xrise24.hold1)=0 v(xrise24.hold0)=0
-.ic v(xrise25.hold4)={vdd} v(xrise25.hold3)={vdd} v(xrise25.hold2)=0 v(xrise25.hold1)=0 v(xrise25.hold0)={vdd}
-.ic v(xrise26.hold4)={vdd} v(xrise26.hold3)={vdd} v(xrise26.hold2)=0 v(xrise26.hold1)={vdd} v(xrise26.hold0)=0
-.ic v(xrise27.hold4)={vdd} v(xrise27.hold3)={vdd} v(xrise27.hold2)=0 v(xrise27.hold1)={vdd} v(xrise27.hold0)={vdd}
-.ic v(xrise28.hold4)={vdd} v(xrise28.hold3)={vdd} v(xrise28.hold2)={vdd} v(xrise28.hold1)=0 v(xrise28.hold0)=0
-.ic v(xrise29.hold4)={vdd} v(xrise29.hold3)={vdd} v(xrise29.hold2)={vdd} v(xrise29.hold1)=0 v(xrise29.hold0)={vdd}
-.ic v(xrise30.hold4)={vdd} v(xrise30.hold3)={vdd} v(xrise30.hold2)={vdd} v(xrise30.hold1)={vdd} v(xrise30.hold0)=0
-.ic v(xrise31.hold4)={vdd} v(xrise31.hold3)={vdd} v(xrise31.hold2)={vdd} v(xrise31.hold1)={vdd} v(xrise31.hold0)={vdd}
-.ic v(xfall0.hold4)=0 v(xfall0.hold3)=0 v(xfall0.hold2)=0 v(xfall0.hold1)=0 v(xfall0.hold0)=0
-.ic v(xfall1.hold4)=0 v(xfall1.hold3)=0 v(xfall1.hold2)=0 v(xfall1.hold1)=0 v(xfall1.hold0)={vdd}
-.ic v(xfall2.hold4)=0 v(xfall2.hold3)=0 v(xfall2.hold2)=0 v(xfall2.hold1)={vdd} v(xfall2.hold0)=0
-.ic v(xfall3.hold4)=0 v(xfall3.hold3)=0 v(xfall3.hold2)=0 v(xfall3.hold1)={vdd} v(xfall3.hold0)={vdd}
-.ic v(xfall4.hold4)=0 v(xfall4.hold3)=0 v(xfall4.hold2)={vdd} v(xfall4.hold1)=0 v(xfall4.hold0)=0
-.ic v(xfall5.hold4)=0 v(xfall5.hold3)=0 v(xfall5.hold2)={vdd} v(xfall5.hold1)=0 v(xfall5.hold0)={vdd}
-.ic v(xfall6.hold4)=0 v(xfall6.hold3)=0 v(xfall6.hold2)={vdd} v(xfall6.hold1)={vdd} v(xfall6.hold0)=0
-.ic v(xfall7.hold4)=0 v(xfall7.hold3)=0 v(xfall7.hold2)={vdd} v(xfall7.hold1)={vdd} v(xfall7.hold0)={vdd}
-.ic v(xfall8.hold4)=0 v(xfall8.hold3)={vdd} v(xfall8.hold2)=0 v(xfall8.hold1)=0 v(xfall8.hold0)=0
-.ic v(xfall9.hold4)=0 v(xfall9.hold3)={vdd} v(xfall9.hold2)=0 v(xfall9.hold1)=0 v(xfall9.hold0)={vdd}
-.ic v(xfall10.hold4)=0 v(xfall10.hold3)={vdd} v(xfall10.hold2)=0 v(xfall10.hold1)={vdd} v(xfall10.hold0)=0
-.ic v(xfall11.hold4)=0 v(xfall11.hold3)={vdd} v(xfall11.hold2)=0 v(xfall11.hold1)={vdd} v(xfall11.hold0)={vdd}
-.ic v(xfall12.hold4)=0 v(xfall12.hold3)={vdd} v(xfall12.hold2)={vdd} v(xfall12.hold1)=0 v(xfall12.hold0)=0
-.ic v(xfall13.hold4)=0 v(xfall13.hold3)={vdd} v(xfall13.hold2)={vdd} v(xfall13.hold1)=0 v(xfall13.hold0)={vdd}
-.ic v(xfall14.hold4)=0 v(xfall14.hold3)={vdd} v(xfall14.hold2)={vdd} v(xfall14.hold1)={vdd} v(xfall14.hold0)=0
-.ic v(xfall15.hold4)=0 v(xfall15.hold3)={vdd} v(xfall15.hold2)={vdd} v(xfall15.hold1)={vdd} v(xfall15.hold0)={vdd}
-.ic v(xfall16.hold4)={vdd} v(xfall16.hold3)=0 v(xfall16.hold2)=0 v(xfall16.hold1)=0 v(xfall16.hold0)=0
-.ic v(xfall17.hold4)={vdd} v(xfall17.hold3)=0 v(xfall17.hold2)=0 v(xfall17.hold1)=0 v(xfall17.hold0)={vdd}
-.ic v(xfall18.hold4)={vdd} v(xfall18.hold3)=0 v(xfall18.hold2)=0 v(xfall18.hold1)={vdd} v(xfall18.hold0)=0
-.ic v(xfall19.hold4)={vdd} v(xfall19.hold3)=0 v(xfall19.hold2)=0 v(xfall19.hold1)={vdd} v(xfall19.hold0)={vdd}
-.ic v(xfall20.hold4)={vdd} v(xfall20.hold3)=0 v(xfall20.hold2)={vdd} v(xfall20.hold1)=0 v(xfall20.hold0)=0
-.ic v(xfall21.hold4)={vdd} v(xfall21.hold3)=0 v(xfall21.hold2)={vdd} v(xfall21.hold1)=0 v(xfall21.hold0)={vdd}
-.ic v(xfall22.hold4)={vdd} v(xfall22.hold3)=0 v(xfall22.hold2)={vdd} v(xfall22.hold1)={vdd} v(xfall22.hold0)=0
-.ic v(xfall23.hold4)={vdd} v(xfall23.hold3)=0 v(xfall23.hold2)={vdd} v(xfall23.hold1)={vdd} v(xfall23.hold0)={vdd}
-.ic v(xfall24.hold4)={vdd} v(xfall24.hold3)={vdd} v(xfall24.hold2)=0 v(xfall24.hold1)=0 v(xfall24.hold0)=0
-.ic v(xfall25.hold4)={vdd} v(xfall25.hold3)={vdd} v(xfall25.hold2)=0 v(xfall25.hold1)=0 v(xfall25.hold0)={vdd}
-.ic v(xfall26.hold4)={vdd} v(xfall26.hold3)={vdd} v(xfall26.hold2)=0 v(xfall26.hold1)={vdd} v(xfall26.hold0)=0
-.ic v(xfall27.hold4)={vdd} v(xfall27.hold3)={vdd} v(xfall27.hold2)=0 v(xfall27.hold1)={vdd} v(xfall27.hold0)={vdd}
-.ic v(xfall28.hold4)={vdd} v(xfall28.hold3)={vdd} v(xfall28.hold2)={vdd} v(xfall28.hold1)=0 v(xfall28.hold0)=0
-.ic v(xfall29.hold4)={vdd} v(xfall29.hold3)={vdd} v(xfall29.hold2)={vdd} v(xfall29.hold1)=0 v(xfall29.hold0)={vdd}
-.ic v(xfall30.hold4)={vdd} v(xfall30.hold3)={vdd} v(xfall30.hold2)={vdd} v(xfall30.hold1)={vdd} v(xfall30.hold0)=0
-.ic v(xfall31.hold4)={vdd} v(xfall31.hold3)={vdd} v(xfall31.hold2)={vdd} v(xfall31.hold1)={vdd} v(xfall31.hold0)={vdd}
+* code nets start at their levels, because the tie inverters need nanoseconds to charge the
+* switch gates of 64 lines from zero
+.ic v(high)={vdd} v(low)=0
 
 * Start from zero node voltages because the operating point of many trim lines in one deck does
 * not converge. Every measure skips the first period.

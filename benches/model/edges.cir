@@ -33,16 +33,35 @@ Xtrim5 tap5 edge5 high low low low low vdd 0 trim_line
 Xtrim6 tap6 edge6 high low low low low vdd 0 trim_line
 Xtrim7 tap7 edge7 high low low low low vdd 0 trim_line
 Xtrim8 tap8 edge8 high low low low low vdd 0 trim_line
-* hold nodes start at their codes, because the minimum latch needs a few periods to charge the gates of
-* the weight-16 devices from zero
-.ic v(xtrim1.hold4)={vdd} v(xtrim1.hold3)=0 v(xtrim1.hold2)=0 v(xtrim1.hold1)=0 v(xtrim1.hold0)=0
-.ic v(xtrim2.hold4)={vdd} v(xtrim2.hold3)=0 v(xtrim2.hold2)=0 v(xtrim2.hold1)=0 v(xtrim2.hold0)=0
-.ic v(xtrim3.hold4)={vdd} v(xtrim3.hold3)=0 v(xtrim3.hold2)=0 v(xtrim3.hold1)=0 v(xtrim3.hold0)=0
-.ic v(xtrim4.hold4)={vdd} v(xtrim4.hold3)=0 v(xtrim4.hold2)=0 v(xtrim4.hold1)=0 v(xtrim4.hold0)=0
-.ic v(xtrim5.hold4)={vdd} v(xtrim5.hold3)=0 v(xtrim5.hold2)=0 v(xtrim5.hold1)=0 v(xtrim5.hold0)=0
-.ic v(xtrim6.hold4)={vdd} v(xtrim6.hold3)=0 v(xtrim6.hold2)=0 v(xtrim6.hold1)=0 v(xtrim6.hold0)=0
-.ic v(xtrim7.hold4)={vdd} v(xtrim7.hold3)=0 v(xtrim7.hold2)=0 v(xtrim7.hold1)=0 v(xtrim7.hold0)=0
-.ic v(xtrim8.hold4)={vdd} v(xtrim8.hold3)=0 v(xtrim8.hold2)=0 v(xtrim8.hold1)=0 v(xtrim8.hold0)=0
+
+* code nets start at their levels, because the tie cells charge the switch gates slowly
+.ic v(high)={vdd} v(low)=0
+
+* register clock inputs
+Nregister_clock1n register_clock1 edge1 0 0 nmos_rvt nfin=1
+Nregister_clock1p register_clock1 edge1 vdd vdd pmos_rvt nfin=1
+Nregister_clock2n register_clock2 edge2 0 0 nmos_rvt nfin=1
+Nregister_clock2p register_clock2 edge2 vdd vdd pmos_rvt nfin=1
+Nregister_clock3n register_clock3 edge3 0 0 nmos_rvt nfin=1
+Nregister_clock3p register_clock3 edge3 vdd vdd pmos_rvt nfin=1
+Nregister_clock4n register_clock4 edge4 0 0 nmos_rvt nfin=1
+Nregister_clock4p register_clock4 edge4 vdd vdd pmos_rvt nfin=1
+Nregister_clock5n register_clock5 edge5 0 0 nmos_rvt nfin=1
+Nregister_clock5p register_clock5 edge5 vdd vdd pmos_rvt nfin=1
+Nregister_clock6n register_clock6 edge6 0 0 nmos_rvt nfin=1
+Nregister_clock6p register_clock6 edge6 vdd vdd pmos_rvt nfin=1
+Nregister_clock7n register_clock7 edge7 0 0 nmos_rvt nfin=1
+Nregister_clock7p register_clock7 edge7 vdd vdd pmos_rvt nfin=1
+Nregister_clock8n register_clock8 edge8 0 0 nmos_rvt nfin=1
+Nregister_clock8p register_clock8 edge8 vdd vdd pmos_rvt nfin=1
+Cregister_clock1 register_clock1 0 {cwire}
+Cregister_clock2 register_clock2 0 {cwire}
+Cregister_clock3 register_clock3 0 {cwire}
+Cregister_clock4 register_clock4 0 {cwire}
+Cregister_clock5 register_clock5 0 {cwire}
+Cregister_clock6 register_clock6 0 {cwire}
+Cregister_clock7 register_clock7 0 {cwire}
+Cregister_clock8 register_clock8 0 {cwire}
 
 * combiner, buffer and serializer input
 Xcombiner edge2 edge4 edge6 edge8 edge3 edge5 edge7 edge1 combined combinedb vdd 0 edge_combiner

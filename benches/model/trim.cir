@@ -32,6 +32,7 @@ Cclear clear vss {cwire}
 Cstack stack vss {cwire}
 .ends
 
-* every hold node starts at its code, because the minimum latch needs a few periods to charge the gates of
-* the weight-16 devices from zero
+* code nets start at their levels, because the tie inverters need nanoseconds to charge the switch
+* gates of 64 lines from zero
+.ic v(high)={vdd} v(low)=0
 .options method=trap klu abstol=1e-10
