@@ -3,101 +3,100 @@ set -euo pipefail
 source "$(dirname "$0")/common.sh"
 here=$root/benches/trim_step
 measure="python3 $here/measure.py"
-trim_line=${TRIM_LINE:-}
-if [ -n "$trim_line" ]; then
-    trim_line=$(realpath "$trim_line")
-fi
 cd "$SIGNOFF_DIR"
 vdd=$SIGNOFF_VDD
-half=$(python3 -c "print($vdd / 2)")
-period=800e-12
-
-# band that the search keeps at 1.25 GHz, and the vctrl of its lock point
-case "$SIGNOFF_CORNER" in
-    tt) band=4; vctrl=0.4150 ;;
-    ss) band=1; vctrl=0.3170 ;;
-    ff) band=8; vctrl=0.4115 ;;
-    *) echo "no band for corner $SIGNOFF_CORNER" >&2; exit 1 ;;
-esac
 lock_limit_ps=10
 
-# clock_tree rises near 4.5, 7.7, 10.9 and 14.1 ns and the codes toggle after each. The held windows
-# start 1.6 ns after a rise, when every line has taken the new code, and the stepping window covers
-# the changes after 7.7 and 10.9 ns. Slow nodes of the line still move the output cycles by about
-# 0.03 ps/ns at ss there, which is small against the step.
-held_starts="9.3e-9 12.5e-9"
-held_periods=2
-start=7.3e-9
-logic_cycles=2
-stop=14.6n
+# band and vctrl of the lock point at each rate. The 875 MHz points come from runs of the line with
+# its trim lines alone, within 2 ps of lock.
+lock_point() {
+    case "$SIGNOFF_CORNER $1" in
+        "ss 1250") echo "1 0.3170" ;;
+        "ff 1250") echo "8 0.4115" ;;
+        "ss 875") echo "4 0.3050" ;;
+        "ff 875") echo "15 0.4300" ;;
+        *) echo "no lock point for corner $SIGNOFF_CORNER at $1 MHz" >&2; return 1 ;;
+    esac
+}
+
+# Each change takes three logic cycles of the protocol. The run holds the first take after reset,
+# then CHANGES changes, each followed by a window of held codes. The logic's reference slips by a
+# sixty-fourth of a period every change, which moves apply's arrival across a tap spacing in eight
+# changes.
+rates=${TRIM_STEP_RATES:-"1250 875"}
+changes=${TRIM_STEP_CHANGES:-2}
 
 spiceinit
 
-# trim line under design in place of the one in the netlist
-netlist=$SIGNOFF_NETLIST
-if [ -n "$trim_line" ]; then
-    netlist=$SIGNOFF_DIR/cells_trim_line.spice
-    awk '/^\.subckt trim_line /{ skip = 1 } !skip { print } /^\.ends trim_line/{ skip = 0 }' "$SIGNOFF_NETLIST" > "$netlist"
-    if grep -qi "subckt trim_line" "$netlist" || ! grep -qi "^\.subckt trim_line " "$trim_line"; then
-        echo "cannot put $trim_line in place of the trim_line of $SIGNOFF_NETLIST" >&2
+total_cpu=0
+worst_move=0
+least_cycles=1000
+for rate in $rates; do
+    point=$(lock_point "$rate")
+    read -r band vctrl <<< "$point"
+    period=$(python3 -c "print(1e-6 / $rate)")
+    read -r start high logic_period stop <<< "$(python3 -c "
+p = 1e-6 / $rate
+print('%.6g %.6g %.8g %.6g' % (p / 2, p / 2 - 20e-12, p * (1 + 1 / 768), (4 * (2 + 3 * $changes) + 3.5) * p + 0.72e-9))")"
+
+    trims=""
+    waves="v(code4) v(code3) v(code2) v(code1) v(code0) v(apply)"
+    for line in 1 2 3 4 5 6 7 8; do
+        held="held${line}c4 held${line}c3 held${line}c2 held${line}c1 held${line}c0"
+        trims="${trims}Xregister$line edge$line apply rstb code4 code3 code2 code1 code0 $held vdd 0 trim_register\n"
+        trims="${trims}Xtrim$line tap$line edge$line $held vdd 0 trim_line\n"
+        waves="$waves v(tap$line) v(edge$line)"
+        for bit in 4 3 2 1 0; do
+            waves="$waves v(held${line}c$bit)"
+        done
+    done
+    {
+        echo "trim code steps through the registers at $SIGNOFF_CORNER and $rate MHz"
+        echo ".include $SIGNOFF_HEADER"
+        echo ".include $SIGNOFF_NETLIST"
+        echo ".include $root/circuits/delay_line.sp"
+        sed -e "s/@BAND@/$(bits "$band" 4)/" -e "s/@VCTRL@/$vctrl/" -e "s/@TRIMS@/${trims%\\n}/" \
+            -e "s/@START@/$start/" -e "s/@HIGH@/$high/" -e "s/@PERIOD@/$period/" "$here/line.cir"
+        cat "$here/output.cir"
+        sed -e "s/@START@/$start/" -e "s/@HIGH@/$high/" -e "s/@LOGIC_PERIOD@/$logic_period/" \
+            -e "s|@SLIP@|1/768|" "$here/codes.cir"
+        echo ".control"
+        echo "save v(clock) v(refs) v(fb) $waves"
+        echo "tran 1p $stop 0 1p uic"
+        echo "set wr_singlescale"
+        echo "set wr_vecnames"
+        echo "wrdata step.txt v(clock) v(refs) v(fb)"
+        echo "linearize $waves"
+        echo "wrdata codes.txt $waves"
+        echo "echo done"
+        echo ".endc"
+        echo ".end"
+    } > step$rate.sp
+
+    # ASAP7 runs can abort with exit code 0, so the deck ends on an echo of done and any error voids
+    # the bench
+    rm -f step.txt codes.txt
+    TIMEFORMAT="%U %S"
+    { time ngspice -b step$rate.sp > step$rate.log 2> step$rate.err || true; } 2> step$rate.cpu
+    if grep -qi "error\|too small\|aborted\|failed!" step$rate.log step$rate.err || ! grep -q "^done$" step$rate.log; then
+        echo "ngspice did not finish step$rate cleanly, see $SIGNOFF_DIR/step$rate.log and step$rate.err" >&2
         exit 1
     fi
-    cat "$trim_line" >> "$netlist"
-    echo "trim line from $trim_line" >&2
-fi
+    mv step.txt step$rate.txt
+    mv codes.txt codes$rate.txt
+    cpu=$(awk '{ printf "%.0f", $1 + $2 }' step$rate.cpu)
+    total_cpu=$((total_cpu + cpu))
+    echo "step_cpu_seconds_$rate = $cpu"
 
-trims=""
-for line in 1 2 3 4 5 6 7 8; do
-    trims="${trims}Xtrim$line tap$line edge$line code4 code3 code2 code1 code0 vdd 0 trim_line\n"
+    $measure registers step$rate.txt --codes codes$rate.txt --vdd "$vdd" --period "$period" \
+        --lock-limit "$lock_limit_ps" > figures$rate.txt
+    sed "s/^\([a-z_]*\) = /\1_$rate = /" figures$rate.txt
+    move=$(sed -n 's/^move_max_steps = //p' figures$rate.txt)
+    cycles=$(sed -n 's/^logic_cycles = //p' figures$rate.txt)
+    worst_move=$(python3 -c "print(max($worst_move, $move))")
+    least_cycles=$(python3 -c "print(min($least_cycles, $cycles))")
 done
-waves="v(code4) v(code3) v(code2) v(code1) v(code0)"
-for line in 1 2 3 4 5 6 7 8; do
-    waves="$waves v(tap$line) v(xtrim$line.enable)"
-done
-{
-    echo "trim code steps at $SIGNOFF_CORNER"
-    echo ".include $SIGNOFF_HEADER"
-    echo ".include $netlist"
-    echo ".include $root/circuits/delay_line.sp"
-    sed -e "s/@BAND@/$(bits "$band" 4)/" -e "s/@VCTRL@/$vctrl/" -e "s/@TRIMS@/${trims%\\n}/" "$here/line.cir"
-    cat "$here/output.cir" "$here/codes.cir"
-    echo ".control"
-    echo "save v(clock) v(refs) v(fb) $waves"
-    echo "tran 1p $stop 0 1p uic"
-    echo "meas tran reference1 when v(refs)=$half rise=1 td=${held_starts%% *}"
-    echo "let after = reference1 + $period / 2"
-    echo "meas tran feedback1 when v(fb)=$half rise=1 td=\$&after"
-    echo "meas tran reference2 when v(refs)=$half rise=1 td=\$&after"
-    echo "let after = reference2 + $period / 2"
-    echo "meas tran feedback2 when v(fb)=$half rise=1 td=\$&after"
-    echo "echo lock \$&reference1 \$&feedback1 \$&reference2 \$&feedback2"
-    echo "set wr_singlescale"
-    echo "set wr_vecnames"
-    echo "wrdata step.txt v(clock)"
-    echo "linearize $waves"
-    echo "wrdata codes.txt $waves"
-    echo "echo done"
-    echo ".endc"
-    echo ".end"
-} > step.sp
 
-# ASAP7 runs can abort with exit code 0 and a failed meas keeps its old value, so the deck ends on
-# an echo of done and any error voids the bench
-rm -f step.txt codes.txt
-TIMEFORMAT="%U %S"
-{ time ngspice -b step.sp > step.log 2> step.err || true; } 2> step.cpu
-if grep -qi "error\|too small\|aborted\|failed!" step.log step.err || ! grep -q "^done$" step.log; then
-    echo "ngspice did not finish step cleanly, see $SIGNOFF_DIR/step.log and step.err" >&2
-    exit 1
-fi
-echo "step_cpu_seconds = $(awk '{ printf "%.0f", $1 + $2 }' step.cpu)"
-
-lock_error=$($measure lock-error step.log --period "$period")
-echo "lock_error_ps = $(awk -v error="$lock_error" 'BEGIN { printf "%.3g", error * 1e12 }')"
-if awk -v error="$lock_error" -v limit="$lock_limit_ps" 'BEGIN { exit !(error * 1e12 > limit || error * 1e12 < -limit) }'; then
-    echo "the line is more than $lock_limit_ps ps from lock at vctrl $vctrl, so its preset for $SIGNOFF_CORNER is out of date" >&2
-    exit 1
-fi
-
-$measure moves step.txt --codes codes.txt --vdd "$vdd" --period "$period" --held "$held_starts" \
-    --held-periods "$held_periods" --start "$start" --logic-cycles "$logic_cycles" --settle 0.1e-12
+echo "step_cpu_seconds = $total_cpu"
+echo "move_max_steps = $worst_move"
+echo "logic_cycles = $least_cycles"

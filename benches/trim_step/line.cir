@@ -1,8 +1,8 @@
 * supply ramps up from zero
 Vdd vdd 0 pwl(0 0 100p {vdd})
 
-* 1.25 GHz reference behind 100 ohm, 20 ps edges
-Vref ref_source 0 pulse(0 {vdd} 400p 20p 20p 380p 800p)
+* reference behind 100 ohm, 20 ps edges
+Vref ref_source 0 pulse(0 {vdd} @START@ 20p 20p @HIGH@ @PERIOD@)
 Rref ref_source ref {100*rscale}
 
 * static controls and the band of the lock point
@@ -25,7 +25,7 @@ Xload_fb0 0 vdd fb fb_load0 INVx1_ASAP7_75t_R
 Xload_fb1 0 vdd fb fb_load1 INVx1_ASAP7_75t_R
 Xload_fb2 0 vdd fb fb_load2 INVx1_ASAP7_75t_R
 
-* trim lines
+* trim lines and their registers
 @TRIMS@
 
 * wire loads

@@ -167,48 +167,6 @@ def largest_move(cycles, spans):
     return worst
 
 
-def code_checks(wave, path, vdd, start, stop, logic_cycles):
-    """Every code bit must toggle once a logic cycle. Returns, for the tap rises and for the moments
-    each line's code latch shuts, the least time to a change of a code bit and how many of them found
-    a code other than 15 or 16."""
-    time = wave["time"]
-    bits = {}
-    changes = []
-    for bit in BITS:
-        values = column(wave, "v(code%d)" % bit, path)
-        up, down = crossings(time, values, vdd)
-        toggles = [t for t in up + down if start <= t <= stop]
-        if len(toggles) < logic_cycles:
-            raise Failure("%s: code bit %d changed %d times in %d logic cycles" %
-                          (path, bit, len(toggles), logic_cycles))
-        changes += toggles
-        bits[bit] = values
-
-    def probe(moments):
-        nearest = min(min(abs(t - change) for change in changes) for t in moments)
-        mixed = 0
-        for t in moments:
-            code = 0
-            for bit in BITS:
-                code |= (sample(time, bits[bit], t) > 0.5 * vdd) << bit
-            if code not in (15, 16):
-                mixed += 1
-        return nearest, mixed
-
-    rises, shuts = [], []
-    for line in range(1, LINES + 1):
-        tap_rises, _ = crossings(time, column(wave, "v(tap%d)" % line, path), vdd)
-        tap_rises = [t for t in tap_rises if start <= t <= stop]
-        if not tap_rises:
-            raise Failure("%s: tap %d has no rising edge after %.4g s" % (path, line, start))
-        _, enable_falls = crossings(time, column(wave, "v(xtrim%d.enable)" % line, path), vdd)
-        enable_falls = [t for t in enable_falls if start <= t <= stop]
-        if not enable_falls:
-            raise Failure("%s: the code latch of line %d never shuts after %.4g s" % (path, line, start))
-        rises += tap_rises
-        shuts += enable_falls
-    return probe(rises) + probe(shuts)
-
 
 def sample(time, values, at):
     low, high = 0, len(time) - 1
@@ -240,23 +198,147 @@ def held_code(wave, path, vdd, start, stop):
     return code
 
 
-def measure(waveform, codes, vdd, period, held_starts, held_periods, start, logic_cycles, settle):
-    """Figures of the stepping window against the two windows where the codes hold."""
+
+def apply_edges(wave, path, vdd):
+    return crossings(wave["time"], column(wave, "v(apply)", path), vdd)
+
+
+def taken_code(wave, path, vdd, line, at):
+    code = 0
+    for bit in BITS:
+        code |= (sample(wave["time"], column(wave, "v(held%dc%d)" % (line, bit), path), at) > 0.5 * vdd) << bit
+    return code
+
+
+def held_windows(wave, path, vdd, period, periods):
+    """Windows that start a period after each fall of apply, where the staged code and every line's
+    taken code must agree, with the code they hold."""
+    rises, falls = apply_edges(wave, path, vdd)
+    if not falls:
+        raise Failure("%s: apply never falls" % path)
+    windows = []
+    for fall in falls:
+        start = fall + period
+        stop = start + periods * period
+        if stop > wave["time"][-1]:
+            break
+        code = held_code(wave, path, vdd, start, stop)
+        for line in range(1, LINES + 1):
+            for at in (start, stop):
+                taken = taken_code(wave, path, vdd, line, at)
+                if taken != code:
+                    raise Failure("%s: line %d holds %d at %.4g s where the staged code is %d" %
+                                  (path, line, taken, at, code))
+        windows.append((start, code))
+    return windows
+
+
+def staged_checks(wave, path, vdd, start, stop):
+    """Least time from a tap rise to a change of a staged code bit, and the tap rises that find a
+    staged code other than 15 or 16. The registers must hide both from the lines."""
+    time = wave["time"]
+    changes = []
+    bits = {}
+    for bit in BITS:
+        bits[bit] = column(wave, "v(code%d)" % bit, path)
+        up, down = crossings(time, bits[bit], vdd)
+        changes += [t for t in up + down if start <= t <= stop]
+    if not changes:
+        raise Failure("%s: no staged code bit changes between %.4g and %.4g s" % (path, start, stop))
+    nearest = math.inf
+    mixed = 0
+    for line in range(1, LINES + 1):
+        rises, _ = crossings(time, column(wave, "v(tap%d)" % line, path), vdd)
+        for t in [t for t in rises if start <= t <= stop]:
+            nearest = min(nearest, min(abs(t - change) for change in changes))
+            code = 0
+            for bit in BITS:
+                code |= (sample(time, bits[bit], t) > 0.5 * vdd) << bit
+            if code not in (15, 16):
+                mixed += 1
+    return nearest, mixed
+
+
+def register_checks(wave, path, vdd, period, start, stop):
+    """Per line, the latest settling of a taken code after the line's output fell, the codes other than
+    15 or 16 found at the line's input edges, and the changes each way."""
+    time = wave["time"]
+    settle_max = 0.0
+    mixed = 0
+    ups, downs = [], []
+    for line in range(1, LINES + 1):
+        _, output_falls = crossings(time, column(wave, "v(edge%d)" % line, path), vdd)
+        changes = []
+        for bit in BITS:
+            up, down = crossings(time, column(wave, "v(held%dc%d)" % (line, bit), path), vdd)
+            changes += [t for t in up + down if start <= t <= stop]
+        changes.sort()
+        groups = []
+        for t in changes:
+            if groups and t - groups[-1][-1] < period / 2:
+                groups[-1].append(t)
+            else:
+                groups.append([t])
+        up_count = down_count = 0
+        for group in groups:
+            before = [t for t in output_falls if t <= group[0]]
+            if not before:
+                raise Failure("%s: line %d takes a code at %.6g s before its output ever fell" % (path, line, group[0]))
+            settle_max = max(settle_max, group[-1] - before[-1])
+            old = taken_code(wave, path, vdd, line, group[0] - period / 8)
+            new = taken_code(wave, path, vdd, line, group[-1] + period / 8)
+            if (old, new) == (15, 16):
+                up_count += 1
+            elif (old, new) == (16, 15):
+                down_count += 1
+            else:
+                raise Failure("%s: line %d takes %d after %d at %.6g s" % (path, line, new, old, group[0]))
+        ups.append(up_count)
+        downs.append(down_count)
+        rises, falls = crossings(time, column(wave, "v(tap%d)" % line, path), vdd)
+        for t in rises + falls:
+            if start <= t <= stop and taken_code(wave, path, vdd, line, t) not in (15, 16):
+                mixed += 1
+    return settle_max, mixed, min(ups), min(downs)
+
+
+def lock_error(wave, path, vdd, period, at):
+    """Phase error of the sensed edges in the two reference periods after at."""
+    refs, _ = crossings(wave["time"], column(wave, "v(refs)", path), vdd)
+    feedback, _ = crossings(wave["time"], column(wave, "v(fb)", path), vdd)
+    errors = []
+    for reference in [t for t in refs if t >= at][:2]:
+        later = [t for t in feedback if t > reference + period / 2]
+        if not later:
+            raise Failure("%s: no feedback edge after the reference edge at %.6g s" % (path, reference))
+        errors.append(later[0] - reference - period)
+    if len(errors) != 2:
+        raise Failure("%s: fewer than two reference edges after %.6g s" % (path, at))
+    if abs(errors[1] - errors[0]) > 0.5e-12:
+        raise Failure("%s: the phase error moves from %.3g to %.3g ps in one period, so the line has not settled" %
+                      (path, errors[0] * 1e12, errors[1] * 1e12))
+    return errors[1]
+
+
+def registers(waveform, codes, vdd, period, held_periods=2):
+    """Figures of a run in which the registers take a staged code every third logic cycle."""
     wave = read_waveform(waveform)
     rising, falling = crossings(wave["time"], column(wave, "v(clock)", waveform), vdd)
     code_wave = read_waveform(codes)
-    centres = first_rises(rising, held_starts[0], period, waveform)
+    windows = held_windows(code_wave, codes, vdd, period, held_periods)
+    if sorted({code for _, code in windows}) != [15, 16]:
+        raise Failure("%s: the held windows hold codes %s, 15 and 16 expected" %
+                      (codes, sorted({code for _, code in windows})))
+    centres = first_rises(rising, windows[0][0], period, waveform)
 
-    held = {}
-    for held_start in held_starts:
-        held_stop = held_start + held_periods * period
-        code = held_code(code_wave, codes, vdd, held_start, held_stop)
-        held[code] = output_cycles(rising, falling, held_start, held_stop, centres, period, waveform)
-    if sorted(held) != [15, 16]:
-        raise Failure("%s: the held windows hold codes %s, 15 and 16 expected" % (codes, sorted(held)))
-    spans = held_spans([("%s, code %d" % (waveform, code), cycles) for code, cycles in held.items()], settle)
-
-    phases = {code: edge_phases(cycles, period) for code, cycles in held.items()}
+    held = {15: [], 16: []}
+    for held_start, code in windows:
+        held[code].append(("%s, code %d at %.4g s" % (waveform, code, held_start),
+                           output_cycles(rising, falling, held_start, held_start + held_periods * period,
+                                         centres, period, waveform)))
+    spans = held_spans(held[15] + held[16], 0.1e-12)
+    phases = {code: edge_phases([cycle for _, cycles in runs for cycle in cycles], period)
+              for code, runs in held.items()}
     steps = [signed_difference(phases[16][kind][k], phases[15][kind][k], period)
              for kind in (0, 1) for k in range(CYCLES_PER_PERIOD)]
     step = max(abs(s) for s in steps)
@@ -264,16 +346,23 @@ def measure(waveform, codes, vdd, period, held_starts, held_periods, start, logi
         raise Failure("codes 15 and 16 move no output edge by more than %.3g ps, so the trim step is about zero" %
                       (step * 1e12))
 
-    # the window runs half a period past the logic cycles, so its output cycles span all of them
-    stop = start + logic_cycles * PERIODS_PER_LOGIC_CYCLE * period + period / 2
-    if wave["time"][-1] < stop + period / 2:
-        raise Failure("%s: ends at %.4g s, before %d logic cycles after %.4g s" %
-                      (waveform, wave["time"][-1], logic_cycles, start))
+    start = windows[0][0]
+    stop = windows[-1][0] + held_periods * period
     cycles = output_cycles(rising, falling, start, stop, centres, period, waveform)
     move, where = largest_move(cycles, spans)
-    nearest, mixed, nearest_shut, mixed_shut = code_checks(code_wave, codes, vdd, start, stop, logic_cycles)
+    settle, mixed, ups, downs = register_checks(code_wave, codes, vdd, period, start, stop)
+    nearest, staged_mixed = staged_checks(code_wave, codes, vdd, start, stop)
+
+    apply_rises, _ = apply_edges(code_wave, codes, vdd)
+    refs, _ = crossings(wave["time"], column(wave, "v(refs)", waveform), vdd)
+    arrivals = []
+    for rise in [t for t in apply_rises if start <= t <= stop]:
+        before = [t for t in refs if t <= rise]
+        if before:
+            arrivals.append(rise - before[-1])
 
     figures = [
+        ("lock_error_ps", lock_error(wave, waveform, vdd, period, windows[0][0]) * 1e12),
         ("move_max_steps", move / step),
         ("move_max_ps", move * 1e12),
         ("step_max_ps", step * 1e12),
@@ -281,36 +370,18 @@ def measure(waveform, codes, vdd, period, held_starts, held_periods, start, logi
         ("logic_cycles", (cycles[-1][1] + cycles[-1][2] - cycles[0][1]) / (PERIODS_PER_LOGIC_CYCLE * period)),
         ("output_cycles", len(cycles)),
         ("code_to_edge_min_ps", nearest * 1e12),
-        ("mixed_codes", mixed),
-        ("code_to_shut_min_ps", nearest_shut * 1e12),
-        ("mixed_codes_at_shut", mixed_shut),
+        ("mixed_codes", staged_mixed),
+        ("take_after_fall_max_ps", settle * 1e12),
+        ("mixed_codes_at_edges", mixed),
+        ("changes_up_min", ups),
+        ("changes_down_min", downs),
+        ("apply_arrivals", len(arrivals)),
+        ("apply_arrival_span_ps", (max(arrivals) - min(arrivals)) * 1e12 if arrivals else 0.0),
     ]
     if where is not None:
         figures.append(("move_max_at_ns", where[2] * 1e9))
     return figures
 
-
-def lock_error(path, period):
-    """Phase error of the two sensed edges at lock from a log's 'lock REF1 FB1 REF2 FB2' line."""
-    try:
-        with open(path) as handle:
-            rows = [line.split() for line in handle if line.startswith("lock ")]
-    except OSError as error:
-        raise Failure("%s: %s" % (path, error.strerror))
-    if len(rows) != 1 or len(rows[0]) != 5:
-        raise Failure("%s: needs one line 'lock REF1 FB1 REF2 FB2'" % path)
-    try:
-        reference1, feedback1, reference2, feedback2 = (float(word) for word in rows[0][1:])
-    except ValueError:
-        raise Failure("%s: the lock line holds a value that is not a number" % path)
-    first = feedback1 - reference1 - period
-    second = feedback2 - reference2 - period
-    if not (math.isfinite(first) and math.isfinite(second)):
-        raise Failure("%s: the lock line holds a value that is not finite" % path)
-    if abs(second - first) > 0.5e-12:
-        raise Failure("%s: the phase error moves from %.3g to %.3g ps in one period, so the line has not settled" %
-                      (path, first * 1e12, second * 1e12))
-    return second
 
 
 def next_vctrl(history, tolerance, probe=0.005, largest_step=0.03, runs=6):
@@ -347,40 +418,28 @@ def read_history(path):
 def main(arguments):
     parser = argparse.ArgumentParser(prog="measure.py")
     commands = parser.add_subparsers(dest="command", required=True)
-    lock = commands.add_parser("lock-error")
-    lock.add_argument("log")
-    lock.add_argument("--period", type=float, required=True)
     search = commands.add_parser("next-vctrl")
     search.add_argument("history")
     search.add_argument("--tolerance", type=float, required=True)
-    moves = commands.add_parser("moves")
-    moves.add_argument("waveform")
-    moves.add_argument("--codes", required=True)
-    moves.add_argument("--vdd", type=float, required=True)
-    moves.add_argument("--period", type=float, required=True)
-    moves.add_argument("--held", required=True, help="start times of the two held windows")
-    moves.add_argument("--held-periods", type=int, required=True)
-    moves.add_argument("--start", type=float, required=True)
-    moves.add_argument("--logic-cycles", type=int, required=True)
-    moves.add_argument("--settle", type=float, required=True)
+    checked = commands.add_parser("registers")
+    checked.add_argument("waveform")
+    checked.add_argument("--codes", required=True)
+    checked.add_argument("--vdd", type=float, required=True)
+    checked.add_argument("--period", type=float, required=True)
+    checked.add_argument("--lock-limit", type=float, required=True, help="ps")
     options = parser.parse_args(arguments)
 
     try:
-        if options.command == "lock-error":
-            print("%.6g" % lock_error(options.log, options.period))
-        elif options.command == "next-vctrl":
+        if options.command == "next-vctrl":
             vctrl = next_vctrl(read_history(options.history), options.tolerance)
             print("done" if vctrl is None else "%.5f" % vctrl)
         else:
-            try:
-                held = [float(word) for word in options.held.split()]
-            except ValueError:
-                raise Failure("--held needs start times, not '%s'" % options.held)
-            if len(held) != 2:
-                raise Failure("--held needs two start times, not '%s'" % options.held)
-            for name, value in measure(options.waveform, options.codes, options.vdd, options.period, held,
-                                       options.held_periods, options.start, options.logic_cycles, options.settle):
+            figures = registers(options.waveform, options.codes, options.vdd, options.period)
+            for name, value in figures:
                 print("%s = %.6g" % (name, value))
+            error = dict(figures)["lock_error_ps"]
+            if abs(error) > options.lock_limit:
+                raise Failure("the line is %.3g ps from lock, so its preset is out of date" % error)
     except Failure as error:
         print("measure.py: %s" % error, file=sys.stderr)
         return 1

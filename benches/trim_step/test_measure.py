@@ -63,26 +63,26 @@ def output_edges(periods, code_of, disturb=None):
     return edges
 
 
-# held at 15 over periods 2 to 7 and at 16 over 10 to 15, then stepping every four periods from 16
-PERIODS = 26
-HELD = (2 * PERIOD, 10 * PERIOD)
-HELD_PERIODS = 5
-START = 15.5 * PERIOD
-CHANGES = (8, 16, 20, 24)
+# staged codes change at periods 9 and 21, apply is high over periods 13 to 17 and 25 to 29, and the
+# lines take each code at period 15 and 27, so the held windows start at periods 6, 18 and 30
+PERIODS = 33
+STAGED = (9, 21)
+APPLY = ((1, 5), (13, 17), (25, 29))
+TAKEN = (15, 27)
+TAP_PHASES = (0, 100, 200, 300, 400, 500, 600, 700)
+# the trim output falls this long after its tap, and the register's bits settle this long after that
+OUTPUT_DELAY = 30
+TAKE_DELAY = 40
+REFERENCE = 50
 
 
 def schedule(period):
-    if period < 8:
-        return 15
-    if period < 16:
-        return 16
-    return 15 if ((period - 16) // 4) % 2 == 0 else 16
+    return 15 if period < TAKEN[0] or period >= TAKEN[1] else 16
 
 
 class Case(unittest.TestCase):
     def setUp(self):
         self.directory = tempfile.TemporaryDirectory()
-        self.logic_cycles = 2
 
     def tearDown(self):
         self.directory.cleanup()
@@ -90,37 +90,42 @@ class Case(unittest.TestCase):
     def path(self, name):
         return os.path.join(self.directory.name, name)
 
-    def waveform(self, disturb=None, drop=(), code_of=schedule):
+    def waveform(self, disturb=None, drop=(), code_of=schedule, lock_error=2.0, columns=None):
         edges = output_edges(PERIODS, code_of, disturb)
         for time in drop:
             edges.remove(min(edges, key=lambda edge: abs(edge - time)))
+        references = [period * PERIOD + REFERENCE * PS for period in range(PERIODS)]
+        feedback = [time + PERIOD + lock_error * PS for time in references[:-1]]
         path = self.path("step.txt")
-        write(path, {"v(clock)": square(edges)}, PERIODS * PERIOD)
+        waves = {"v(clock)": square(edges), "v(refs)": square(sorted(references + [t + 100 * PS for t in references])),
+                 "v(fb)": square(sorted(feedback + [t + 100 * PS for t in feedback]))}
+        write(path, columns or waves, PERIODS * PERIOD)
         return path
 
-    def codes(self, bit_delays=(0, 0, 0, 0, 0), tap_phases=(0, 100, 200, 300, 400, 500, 600, 700),
-              changes=CHANGES, first=15, enables=True):
+    def codes(self, bit_delays=(0, 0, 0, 0, 0), staged=STAGED, taken=TAKEN, first=15, take_delays=(0,) * 5,
+              tap_phases=TAP_PHASES, apply=APPLY, drop_column=None):
         columns = {}
+        for bit, delay in zip(measure.BITS, bit_delays):
+            times = [period * PERIOD + (150 + delay) * PS for period in staged]
+            columns["v(code%d)" % bit] = square(times, VDD if (first >> bit) & 1 else 0.0)
+        columns["v(apply)"] = square([period * PERIOD + 120 * PS for pulse in apply for period in pulse])
         for line, tap_phase in enumerate(tap_phases, 1):
             rises = [period * PERIOD + tap_phase * PS for period in range(1, PERIODS)]
             edges = sorted(rises + [rise + PERIOD / 2 for rise in rises])
             columns["v(tap%d)" % line] = square(edges)
-            if enables:
-                # latch open from 20 to 120 ps after each tap fall
-                falls = [rise + PERIOD / 2 for rise in rises]
-                windows = sorted([fall + 20 * PS for fall in falls] + [fall + 120 * PS for fall in falls])
-                columns["v(xtrim%d.enable)" % line] = square(windows)
-        for bit, delay in zip(measure.BITS, bit_delays):
-            times = [period * PERIOD + (150 + delay) * PS for period in changes]
-            columns["v(code%d)" % bit] = square(times, VDD if (first >> bit) & 1 else 0.0)
+            columns["v(edge%d)" % line] = square([edge + OUTPUT_DELAY * PS for edge in edges])
+            for bit, delay in zip(measure.BITS, take_delays):
+                fall = (tap_phase + OUTPUT_DELAY + TAKE_DELAY + delay) * PS + PERIOD / 2
+                times = [period * PERIOD + fall for period in taken]
+                columns["v(held%dc%d)" % (line, bit)] = square(times, VDD if (first >> bit) & 1 else 0.0)
+        if drop_column:
+            del columns[drop_column]
         path = self.path("codes.txt")
         write(path, columns, PERIODS * PERIOD)
         return path
 
     def figures(self, waveform, codes=None):
-        values = measure.measure(waveform, codes or self.codes(), VDD, PERIOD, HELD, HELD_PERIODS, START,
-                                 self.logic_cycles, 0.1 * PS)
-        return dict(values)
+        return dict(measure.registers(waveform, codes or self.codes(), VDD, PERIOD))
 
 
 class Moves(Case):
@@ -131,32 +136,33 @@ class Moves(Case):
         # the wrap cycle closes on rise 0 (step 0.5) and opens on rise 3 (step 0.4)
         self.assertAlmostEqual(figures["move_max_ps"], 0.4, places=6)
         self.assertAlmostEqual(figures["move_max_steps"], 0.4 / 0.6, places=6)
-        self.assertEqual(figures["output_cycles"], 33)
-        self.assertGreaterEqual(figures["logic_cycles"], self.logic_cycles)
+        self.assertEqual(figures["output_cycles"], 103)
+        self.assertGreaterEqual(figures["logic_cycles"], 6)
 
     def test_late_rise_gives_its_delay(self):
         figures = self.figures(self.waveform({(21, 1): 2.0}))
         self.assertAlmostEqual(figures["move_max_ps"], 2.0, places=6)
         self.assertAlmostEqual(figures["move_max_steps"], 2.0 / 0.6, places=6)
-        # the cycle that opens on the code-16 rise 0 before it
-        self.assertAlmostEqual(figures["move_max_at_ns"], (21 * PERIOD + (RISES[0] + RISE_STEPS[0]) * PS) * 1e9,
-                               places=6)
+        # the cycle that closes on the late rise or the one that opens on it
+        opening = (21 * PERIOD + (RISES[0] + RISE_STEPS[0]) * PS) * 1e9
+        late = (21 * PERIOD + (RISES[1] + RISE_STEPS[1] + 2.0) * PS) * 1e9
+        self.assertTrue(any(abs(figures["move_max_at_ns"] - time) < 1e-6 for time in (opening, late)))
 
     def test_early_rise_counts_below_the_span(self):
-        figures = self.figures(self.waveform({(18, 2): -1.5}))
+        figures = self.figures(self.waveform({(12, 2): -1.5}))
         self.assertAlmostEqual(figures["move_max_ps"], 1.5, places=6)
 
     def test_larger_of_two_moves_in_either_order(self):
         # rise 3 of period 22 runs at code 16, where the span of the cycles it closes and opens reaches
         # 0.1 ps toward the move
-        self.assertAlmostEqual(self.figures(self.waveform({(18, 1): 1.0, (22, 3): 2.5}))["move_max_ps"], 2.4,
+        self.assertAlmostEqual(self.figures(self.waveform({(12, 1): 1.0, (22, 3): 2.5}))["move_max_ps"], 2.4,
                                places=6)
-        self.assertAlmostEqual(self.figures(self.waveform({(18, 3): 2.5, (22, 1): 1.0}))["move_max_ps"], 2.5,
+        self.assertAlmostEqual(self.figures(self.waveform({(12, 3): 2.5, (22, 1): 1.0}))["move_max_ps"], 2.5,
                                places=6)
 
-    def test_move_in_a_held_window_is_no_move_of_the_stepping(self):
+    def test_move_in_a_held_window_fails_as_unsettled(self):
         with self.assertRaisesRegex(measure.Failure, "not settled"):
-            self.figures(self.waveform({(4, 1): 0.3}))
+            self.figures(self.waveform({(6, 1): 0.3}))
 
     def test_missing_output_pulse_fails(self):
         rise = 19 * PERIOD + RISES[2] * PS
@@ -164,18 +170,13 @@ class Moves(Case):
             self.figures(self.waveform(drop=(rise, rise + HIGHS[2] * PS)))
 
     def test_merged_output_pulses_fail(self):
-        fall = 19 * PERIOD + (RISES[1] + HIGHS[1]) * PS
+        fall = 23 * PERIOD + (RISES[1] + HIGHS[1]) * PS
         with self.assertRaisesRegex(measure.Failure, "missing or extra"):
-            self.figures(self.waveform(drop=(fall, 19 * PERIOD + RISES[2] * PS)))
+            self.figures(self.waveform(drop=(fall, 23 * PERIOD + RISES[2] * PS)))
 
     def test_single_lost_edge_fails(self):
         with self.assertRaises(measure.Failure):
             self.figures(self.waveform(drop=(19 * PERIOD + (RISES[2] + HIGHS[2]) * PS,)))
-
-    def test_short_stepping_run_fails(self):
-        self.logic_cycles = 3
-        with self.assertRaisesRegex(measure.Failure, "before 3 logic cycles"):
-            self.figures(self.waveform())
 
     def test_equal_codes_fail(self):
         with self.assertRaisesRegex(measure.Failure, "trim step is about zero"):
@@ -199,75 +200,82 @@ class Moves(Case):
             self.figures(path)
 
 
-class Codes(Case):
-    def test_nearest_change_and_no_mixed_code(self):
-        figures = self.figures(self.waveform(), self.codes())
-        self.assertAlmostEqual(figures["code_to_edge_min_ps"], 50.0, places=6)
-        self.assertEqual(figures["mixed_codes"], 0)
-        # the nearest latch to shut, on the line rising at 400 ps, shuts at 120 ps
-        self.assertAlmostEqual(figures["code_to_shut_min_ps"], 30.0, places=6)
-        self.assertEqual(figures["mixed_codes_at_shut"], 0)
+class Registers(Case):
+    def test_take_settling_changes_and_no_mixed_code(self):
+        figures = self.figures(self.waveform(), self.codes(take_delays=(0, 5, 10, 5, 0)))
+        self.assertAlmostEqual(figures["take_after_fall_max_ps"], TAKE_DELAY + 10.0, places=6)
+        self.assertEqual(figures["mixed_codes_at_edges"], 0)
+        self.assertEqual(figures["changes_up_min"], 1)
+        self.assertEqual(figures["changes_down_min"], 1)
+        self.assertEqual(figures["apply_arrivals"], 2)
+        self.assertAlmostEqual(figures["apply_arrival_span_ps"], 0.0, places=6)
+        self.assertAlmostEqual(figures["lock_error_ps"], 2.0, places=6)
 
-    def test_latch_shutting_between_bits_finds_a_mixed_code(self):
-        # the line rising at 440 ps shuts its latch at 160 ps, between bit 4 at 150 and the rest at 170
-        tap_phases = (440, 100, 200, 300, 400, 500, 600, 700)
-        figures = self.figures(self.waveform(), self.codes(bit_delays=(0, 20, 20, 20, 20), tap_phases=tap_phases))
-        self.assertAlmostEqual(figures["code_to_shut_min_ps"], 10.0, places=6)
-        self.assertEqual(figures["mixed_codes_at_shut"], 2)
-        self.assertEqual(figures["mixed_codes"], 0)
-
-    def test_missing_latch_enable_fails(self):
-        with self.assertRaisesRegex(measure.Failure, "no column 'v\\(xtrim1.enable\\)'"):
-            self.figures(self.waveform(), self.codes(enables=False))
-
-    def test_tap_rise_between_bits_finds_a_mixed_code(self):
-        tap_phases = (160, 100, 200, 300, 400, 500, 600, 700)
-        figures = self.figures(self.waveform(), self.codes(bit_delays=(0, 20, 20, 20, 20), tap_phases=tap_phases))
+    def test_staged_change_near_a_tap_rise(self):
+        # bit 4 changes at 150 ps and the others at 170 ps, around the rise of a line at 160 ps
+        phases = (160, 100, 200, 300, 400, 500, 600, 700)
+        figures = self.figures(self.waveform(), self.codes(bit_delays=(0, 20, 20, 20, 20), tap_phases=phases))
         self.assertAlmostEqual(figures["code_to_edge_min_ps"], 10.0, places=6)
-        # the stepping window holds the code changes of periods 16 and 20
         self.assertEqual(figures["mixed_codes"], 2)
+        self.assertEqual(figures["mixed_codes_at_edges"], 0)
 
-    def test_codes_that_never_step_fail(self):
-        with self.assertRaisesRegex(measure.Failure, "changed 0 times"):
-            self.figures(self.waveform(), self.codes(changes=(8,)))
+    def test_bits_taken_across_an_edge_give_mixed_codes(self):
+        # bit 4 settles after the next tap rise of every line, the others before it
+        figures = self.figures(self.waveform(), self.codes(take_delays=(340, 0, 0, 0, 0)))
+        self.assertEqual(figures["mixed_codes_at_edges"], 16)
+        self.assertAlmostEqual(figures["take_after_fall_max_ps"], TAKE_DELAY + 340.0, places=6)
 
-    def test_code_change_inside_a_held_window_fails(self):
-        with self.assertRaisesRegex(measure.Failure, "where the codes should hold"):
-            self.figures(self.waveform(), self.codes(changes=(5, 8, 16, 20, 24)))
+    def test_late_line_fails_its_held_window(self):
+        with self.assertRaisesRegex(measure.Failure, "line 1 holds 15"):
+            self.figures(self.waveform(), self.codes(taken=(19, 27)))
 
-    def test_held_windows_with_one_code_fail(self):
-        with self.assertRaisesRegex(measure.Failure, "15 and 16 expected"):
-            self.figures(self.waveform(), self.codes(changes=(16, 20, 24)))
+    def test_later_apply_is_a_later_arrival(self):
+        # the second apply of the stepping window rises 30 ps later than the first
+        codes = self.codes()
+        wave = measure.read_waveform(codes)
+        shifted = [(t, v) for t, v in zip(wave["time"], wave["v(apply)"])]
+        columns = {}
+        for name in wave:
+            if name != "time":
+                columns[name] = list(zip(wave["time"], wave[name]))
+        late = 25 * PERIOD + 120 * PS
+        columns["v(apply)"] = [(t + 30 * PS if abs(t - late) < RAMP else t, v) for t, v in shifted]
+        write(codes, columns, PERIODS * PERIOD)
+        figures = self.figures(self.waveform(), codes)
+        self.assertEqual(figures["apply_arrivals"], 2)
+        self.assertAlmostEqual(figures["apply_arrival_span_ps"], 30.0, places=3)
 
     def test_held_code_other_than_15_or_16_fails(self):
         with self.assertRaisesRegex(measure.Failure, "the codes hold 31"):
             self.figures(self.waveform(), self.codes(first=31))
 
+    def test_staged_change_inside_a_held_window_fails(self):
+        with self.assertRaisesRegex(measure.Failure, "where the codes should hold"):
+            self.figures(self.waveform(), self.codes(staged=(7, 9, 21)))
+
+    def test_one_code_only_fails(self):
+        with self.assertRaisesRegex(measure.Failure, "15 and 16 expected"):
+            self.figures(self.waveform(), self.codes(staged=(), taken=()))
+
+    def test_missing_register_output_fails(self):
+        with self.assertRaisesRegex(measure.Failure, "no column 'v\\(held3c2\\)'"):
+            self.figures(self.waveform(), self.codes(drop_column="v(held3c2)"))
+
+    def test_missing_apply_fails(self):
+        with self.assertRaisesRegex(measure.Failure, "no column 'v\\(apply\\)'"):
+            self.figures(self.waveform(), self.codes(drop_column="v(apply)"))
+
 
 class Lock(Case):
-    def log(self, text):
-        path = self.path("lock.log")
-        with open(path, "w") as handle:
-            handle.write(text)
-        return path
+    def test_late_and_early_feedback(self):
+        self.assertAlmostEqual(self.figures(self.waveform(lock_error=5.2))["lock_error_ps"], 5.2, places=6)
+        self.assertAlmostEqual(self.figures(self.waveform(lock_error=-5.1))["lock_error_ps"], -5.1, places=6)
 
-    def test_error_of_the_second_pair(self):
-        path = self.log("x\nlock 1e-9 1.8050e-9 1.8e-9 2.6052e-9\n")
-        self.assertAlmostEqual(measure.lock_error(path, PERIOD) / PS, 5.2, places=6)
-
-    def test_early_feedback_is_negative(self):
-        path = self.log("lock 1e-9 1.7949e-9 1.8e-9 2.5949e-9\n")
-        self.assertAlmostEqual(measure.lock_error(path, PERIOD) / PS, -5.1, places=6)
-
-    def test_moving_error_fails(self):
-        with self.assertRaisesRegex(measure.Failure, "not settled"):
-            measure.lock_error(self.log("lock 1e-9 1.805e-9 1.8e-9 2.607e-9\n"), PERIOD)
-
-    def test_missing_or_garbled_line_fails(self):
-        with self.assertRaises(measure.Failure):
-            measure.lock_error(self.log("done\n"), PERIOD)
-        with self.assertRaises(measure.Failure):
-            measure.lock_error(self.log("lock 1e-9 x 1.8e-9 2.6e-9\n"), PERIOD)
+    def test_missing_feedback_fails(self):
+        edges = square(output_edges(PERIODS, schedule))
+        path = self.waveform(columns={"v(clock)": edges, "v(refs)": edges})
+        with self.assertRaisesRegex(measure.Failure, "no column 'v\\(fb\\)'"):
+            self.figures(path)
 
 
 class Search(unittest.TestCase):
