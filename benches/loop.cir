@@ -14,6 +14,8 @@ Xlow 0 vdd_logic low TIELOx1_ASAP7_75t_R
 Venable enable_source 0 pwl(0 0 3.9n 0 3.92n {vdd})
 Xenable 0 vdd_logic enable_source pfd_en BUFx2_ASAP7_75t_R
 
+* apply and rstb are tied high, so each line's register takes the tied codes at the second fall of
+* its line's output, before the pfd is enabled
 Xcore ref clk_out clk_outb
 + high pfd_en low low low @BAND@
 @CODES@

@@ -34,8 +34,12 @@ def read_waveform(path):
             raise Failure("%s:%d: a field is not a number" % (path, number))
         if not all(math.isfinite(value) for value in values):
             raise Failure("%s:%d: a field is not finite" % (path, number))
-        if columns[0] and values[0] <= columns[0][-1]:
-            raise Failure("%s:%d: time does not increase" % (path, number))
+        if columns[0] and values[0] < columns[0][-1]:
+            raise Failure("%s:%d: time goes back" % (path, number))
+        # ngspice writes a point twice where it cuts a step at a breakpoint, and the later one holds
+        if columns[0] and values[0] == columns[0][-1]:
+            for column in columns:
+                column.pop()
         for column, value in zip(columns, values):
             column.append(value)
     if len(columns[0]) < 2:
@@ -320,6 +324,15 @@ def lock_error(wave, path, vdd, period, at):
     return errors[1]
 
 
+def arrival_span(arrivals, period):
+    """Shortest arc of the period that holds every arrival phase."""
+    if not arrivals:
+        return 0.0
+    phases = sorted(value % period for value in arrivals)
+    gaps = [b - a for a, b in zip(phases, phases[1:])] + [phases[0] + period - phases[-1]]
+    return period - max(gaps)
+
+
 def registers(waveform, codes, vdd, period, held_periods=2):
     """Figures of a run in which the registers take a staged code every third logic cycle."""
     wave = read_waveform(waveform)
@@ -376,7 +389,7 @@ def registers(waveform, codes, vdd, period, held_periods=2):
         ("changes_up_min", ups),
         ("changes_down_min", downs),
         ("apply_arrivals", len(arrivals)),
-        ("apply_arrival_span_ps", (max(arrivals) - min(arrivals)) * 1e12 if arrivals else 0.0),
+        ("apply_arrival_span_ps", arrival_span(arrivals, period) * 1e12),
     ]
     if where is not None:
         figures.append(("move_max_at_ns", where[2] * 1e9))

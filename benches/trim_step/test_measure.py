@@ -245,6 +245,27 @@ class Registers(Case):
         self.assertEqual(figures["apply_arrivals"], 2)
         self.assertAlmostEqual(figures["apply_arrival_span_ps"], 30.0, places=3)
 
+    def test_arrival_span_across_the_reference_edge(self):
+        self.assertAlmostEqual(measure.arrival_span([790 * PS, 5 * PS], PERIOD) / PS, 15.0, places=6)
+        self.assertAlmostEqual(measure.arrival_span([5 * PS, 790 * PS, 20 * PS], PERIOD) / PS, 30.0, places=6)
+        self.assertAlmostEqual(measure.arrival_span([100 * PS, 300 * PS], PERIOD) / PS, 200.0, places=6)
+        self.assertEqual(measure.arrival_span([], PERIOD), 0.0)
+
+    def test_repeated_time_point_keeps_the_later_row(self):
+        path = self.path("repeat.txt")
+        with open(path, "w") as handle:
+            handle.write("time v(clock)\n0 0\n1e-12 0.1\n1e-12 0.2\n2e-12 0.3\n")
+        wave = measure.read_waveform(path)
+        self.assertEqual(wave["time"], [0.0, 1e-12, 2e-12])
+        self.assertEqual(wave["v(clock)"], [0.0, 0.2, 0.3])
+
+    def test_time_going_back_fails(self):
+        path = self.path("back.txt")
+        with open(path, "w") as handle:
+            handle.write("time v(clock)\n0 0\n2e-12 0.1\n1e-12 0.2\n")
+        with self.assertRaisesRegex(measure.Failure, "time goes back"):
+            measure.read_waveform(path)
+
     def test_held_code_other_than_15_or_16_fails(self):
         with self.assertRaisesRegex(measure.Failure, "the codes hold 31"):
             self.figures(self.waveform(), self.codes(first=31))
