@@ -15,8 +15,8 @@ Nresetn reset rstb vss vss nmos_rvt nfin=1
 Nresetp reset rstb vdd vdd pmos_rvt nfin=1
 
 * apply synchronizer
-* Both halves regenerate through their own feedback, so a sample taken as apply changes has the
-* low half period to resolve before the enable latch passes it on.
+* Both halves regenerate through their own feedback, and a sample taken as apply changes has a
+* whole period to resolve before the enable latch shuts on it.
 * 1 fin, minimum pass gate
 Nmasterinn apply clockd master vss nmos_rvt nfin=1
 * 1 fin, minimum pass gate

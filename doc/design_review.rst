@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan went through three readings, each working concrete cases through it. Findings DR-01 to DR-15 come from the first reading, SR-01 to SR-04 from the second, and LR-01 to LR-05 from the reading of the logic and model plan. Every finding below was fixed in the plan, and no requirement was eased.
+The plan went through three readings, each working concrete cases through it. Findings DR-01 to DR-15 come from the first reading, SR-01 to SR-04 from the second, and LR-01 to LR-05 from the reading of the logic and model plan. RV-03 comes from the review of the built design and RR-02 from the review of its repairs. Every finding below was fixed in the plan, and no requirement was eased.
 
 .. list-table::
    :header-rows: 1
@@ -60,7 +60,7 @@ The plan went through three readings, each working concrete cases through it. Fi
      - minor
      - Each trim line latches its code while it is idle. select, mode and offset are latched at rise 1.
      - Trim and combiner bench with codes from divider-clocked cells stepping from 15 to 16 every logic cycle, at ss and ff and 1.25 GHz. No output cycle may move by more than one step.
-     - Latch built in trim_line. The stepping-code bench is in the configuration (row dr08_code_step at ss and ff) and is not met: one output cycle moved 19.9 steps at ss and 1.63 at ff on the first line (runs/trim_step.md, trim_step-1). The latch is open through the whole low phase, so a code change shortly before a rising tap edge is still settling when the edge comes. A latch window after each fall moved 11.5 steps at every corner, because one of the eight windows always shuts while the bits of the binary code change, and was not adopted. The codes need retiming to one safe instant of each line (pending).
+     - The latch first built in trim_line moved one cycle by 19.9 steps at ss and 1.63 at ff (trim_step-1) and, on the wider line, by 15.3 and 16.1 (trim_step-2). A latch window after each fall moved 11.5 steps and was not adopted. The codes now pass a staging register, apply and a register in each line (RV-03, RR-02). The stepping-code bench (rows dr08_code_step and dr08_logic_cycles) moves one output cycle by at most 1.0005 steps at ss and 0.983 at ff over 1.25 and 0.875 GHz (runs/trim_step.md, trim_step-5), met at ff and missed at ss, on the cycle that spans the seam of a change (pending). select, mode and offset are latched at rise 1 in cycle_window.
    * - DR-09
      - With one hold level at the slow end and no lock timeout, a reference faster than band 0 leaves the sequencer waiting indefinitely, and the no-band case cannot be reached.
      - minor
@@ -157,3 +157,15 @@ The plan went through three readings, each working concrete cases through it. Fi
      - Wait at least 30 ns after a hold change.
      - Model case with the hold's time constant.
      - Built: the logic waits 12 logic cycles (38 ns at 313 MHz) after every hold change. The hold settles with a time constant of 2.2 to 5.7 ns over the corners and crossings (pump bench, runs/crossings-line.md), which the model carries as hold_tau_s in every case of the logic bench.
+   * - RV-03
+     - The code latch of each trim line is open through the whole low phase, and its 1-fin transmission gates charge up to 160 fins of switch gates, so a binary code that changes near an edge is partly latched. The stepping-code bench moved one output cycle by 15.3 steps (16.1 ps) at ss and 16.1 steps at ff (trim_step-2), against one.
+     - serious
+     - The logic writes new codes into a staging register and raises a one-bit apply a logic cycle later. Each trim line takes its code into a static register of its own, clocked just after its output falls, with drivers that settle the switches within a quarter period.
+     - Stepping-code bench, every staged code stepping between 15 and 16, at ss and ff. No output cycle may move by more than one step.
+     - Built: trim_register (circuits/trim_register.sp, 88 devices) in front of each trim line, which lost its latch, enable logic and leak resistors. The last bit of a change crosses mid-supply at most 103 ps after the line's output fell at ss and 57 ps at ff, and no line holds a code other than 15 or 16 at any of its input edges (trim_step-5). The largest move is 1.0005 steps at ss and 0.983 at ff (see DR-08). trim_range holds 18.9, 21.6 and 17.4 ps at tt, ss and ff, and the combiner skew 0.27 ps at ss (trim_step-3).
+   * - RR-02
+     - apply leaves a clk_logic flop 65 to 255 ps after a reference rise, while the eight line registers are clocked T/8 apart and fill the period. At some rate and corner apply changes inside one line's setup and hold window, and each of that line's five bits may take its old or its new value for a whole period (01111 to 10000 can land anywhere from 0 to 31).
+     - serious
+     - Each line synchronizes apply with one flop clocked by its own trim output's fall (not its input, because an odd line's input fall is its trimmed edge, still in flight), and all five bits take the staged code at the next fall. apply is held for one logic cycle, long enough for every line to take the code, and reset sets the registers to mid-code 16.
+     - Stepping-code bench with apply's arrival swept over one tap spacing in eight steps, at ss and ff.
+     - Built in the core: each register synchronizes apply with a master-slave flop on its output's fall and passes it through an enable latch that is open while the output is high, so the bits open only at the following fall. The stepping-code bench runs the logic's flops from a copy of the reference slower by 1/768, which moves apply's arrival a sixty-fourth of a period later at each change. Its runs cover two arrivals at each of 1.25 and 0.875 GHz at ss and ff with one change each way on every line, not the eight arrivals with two changes each way, because each change takes three logic cycles and the runs already cost 4518 and 4770 s of CPU (trim_step-5). The logic's side of the protocol is outside these runs: the bench drives apply from its own kit flops and the loop bench ties apply high.

@@ -56,7 +56,7 @@ Sources: schematic is a transistor simulation of the pre-layout netlist, model i
 | Lowest output of the slowest band (GHz) | at most 3.5 | 1.99 | 1.60 | 2.71 | schematic, line bench | design-6 |
 | Highest output of the fastest band (GHz) | at least 5.0 | 8.32 | 6.63 | 11.12 | schematic, line bench | design-6 |
 | Least overlap of adjacent bands (%) | at least 5 | 14.2 | 9.15 | 17.4 | schematic, line bench | design-6 |
-| Least trim range, sharp input (ps) | at least 12 | 19.1 | 21.7 | 17.5 | schematic, trim bench | design-6 |
+| Least trim range, sharp input (ps) | at least 12 | 18.9 | 21.6 | 17.4 | schematic, trim bench | trim_step-3 |
 | Start error of the loop run (ps) | at least 50 | 67.8 | 41.3 | 62.3 | schematic, loop bench | check-6 |
 | Lock error (ps) | at most 5 | 1.71 | 1.46 | 0.15 | schematic, loop bench | check-6 |
 | Static phase error (ps) | at most 8 | 2.20 | 1.72 | 3.73 | schematic, loop bench | check-6 |
@@ -72,7 +72,7 @@ Sources: schematic is a transistor simulation of the pre-layout netlist, model i
 | Random jitter, 1 to 100 MHz (ps rms) | at most 4 at ss | | 0.233 | | estimate | design-6 |
 | Supply jitter, 10 mV at 50 MHz (ps peak-to-peak) | 3, stretch | 9.13 | | | schematic with a fitted pump | design-6 |
 
-The loop rows come from the whole loop on transistors at 1.25 GHz in and 5 GHz out, started from a preset band and vctrl with a phase error and with the trim codes of the model's calibration. Random jitter is an estimate, not a simulation of noise in time: ngspice has no periodic noise analysis and its devices are silent in transient. The supply jitter comes from the line, trims, combiner and buffer on transistors with the pfd, pump and capacitor replaced by one behavioural source fitted to the model bench. The start error and model agreement at ss missed their rows in check-6 because the model's delay tables, from a two-stage chain, run 10 to 13 ps faster than the whole line. The loop's preset at ss has since moved, and model agreement is on the pending list with the other rows that are not met. The cycle detector's duty decisions do not work yet, and a code stepping between 15 and 16 each logic cycle moves one output cycle by 15 to 16 trim steps (runs/trim_step.md).
+The loop rows come from the whole loop on transistors at 1.25 GHz in and 5 GHz out, started from a preset band and vctrl with a phase error and with the trim codes of the model's calibration. Random jitter is an estimate, not a simulation of noise in time: ngspice has no periodic noise analysis and its devices are silent in transient. The supply jitter comes from the line, trims, combiner and buffer on transistors with the pfd, pump and capacitor replaced by one behavioural source fitted to the model bench. The start error and model agreement at ss missed their rows in check-6 because the model's delay tables, from a two-stage chain, run 10 to 13 ps faster than the whole line. The loop's preset at ss has since moved, and model agreement is on the pending list with the other rows that are not met. The cycle detector's duty decisions do not work yet, and a code change through the trim registers moves one output cycle by at most 1.0005 trim steps at ss and 0.983 at ff, against one (runs/trim_step.md, trim_step-5).
 
 ## Logic
 
@@ -116,12 +116,12 @@ The logic's area is the flow's cell area. Nothing analog is drawn on this kit, s
 | Cycle integrator (2 pF bias capacitor, two 100 fF integrating capacitors) | 1101 |
 | Delay line, twelve stages | 941 |
 | Charge pump (350 fF integrating capacitor) | 362 |
-| Trim lines, eight | 15.9 |
+| Trim lines and their registers, eight | 21.3 |
 | Reference monitor | 15.5 |
 | Comparator | 6.0 |
 | Other blocks | 10.8 |
-| Core devices | 2452 |
-| Core at 50% utilisation | 4903 |
+| Core devices | 2457 |
+| Core at 50% utilisation | 4914 |
 | Logic cells | 318.5 |
 
 ## Plots

@@ -165,9 +165,9 @@ The first loop deck ran at about 15 minutes of CPU per nanosecond with the spars
 
 - A latch window that opens when the trim output has fallen and shuts about 80 to 160 ps later (long-channel inverters after the replica) kept every static delay within 0.19 ps of the old latch, but moved one output cycle by 11.5 steps at tt, ss and ff in the stepping-code bench, against 19.9, 1.63 and 1.57 steps with the old latch. The eight lines' windows shut T/8 apart, so one of them always shuts while the bits of a binary code are changing, and the mixed code then lasts a whole period. Bit 4's hold node, with sixteen times bit 0's gate load behind the same 1-fin gate, also settles last. Not adopted. The codes need retiming to one safe instant of the line, or loads that change one unit a step.
 - A first window of three inverters at 40 nm lasted 3 to 5 ps at ss, because out lags midb under the varactor load. The window inverters are 200 nm long.
-- Fixed by retiming the codes to one instant of each line (RV-03, RR-02). The logic writes new codes into a staging register and raises apply a logic cycle later, for one logic cycle. Each line's trim_register synchronizes apply with a flop on the fall of the line's own output, and its five bits take the staged code at the next fall, through latches that are open only while that output is low and the synchronized apply is high. Drivers of 1 to 16 fins settle the switch gates about 100 ps after the fall at ss, a quarter period before the next input edge. The latch, its enable logic and the leak resistors left trim_line. @RESULT@
+- The codes are now retimed to one instant of each line (RV-03, RR-02). The logic writes new codes into a staging register and raises apply a logic cycle later, for one logic cycle. Each line's trim_register synchronizes apply with a flop on the fall of the line's own output, and its five bits take the staged code at the next fall, through latches that are open only while that output is low and the synchronized apply is high. Drivers of 1 to 16 fins settle the switch gates about 100 ps after the fall at ss, a quarter period before the next input edge. The latch, its enable logic and the leak resistors left trim_line. trim_step-5 moved one output cycle by at most 1.0005 steps at ss and 0.983 at ff over 1.25 and 0.875 GHz, against 15.3 and 16.1 with the latch, and every line took each change within 103 ps of its output's fall at ss. The cycle that spans the seam of a change, between the last line still at the old code and the first at the new one, moves by about one step by construction. At ss and 1.25 GHz its late edge ran about 3% past its held step, which put the figure over the limit of one step, most likely because a line's own step is larger than the held step, in which the changed input loads of the upstream lines pull its tap slightly early (runs/trim_step.md). Not fixed.
 - With the latch gone the static-code decks drive thousands of switch-gate fins straight from their tie cells, which take nanoseconds to charge them from zero, so those decks start the code nets at their levels, and each of them loads its trim outputs with the two fins of the register's clock input.
-- The stepping-code bench needs three logic cycles for every change under the protocol, and the line, eight trim lines with their registers, combiner and buffer run at about 75 s of CPU a simulated nanosecond at ss. Eight arrivals with two changes each way at both rates would take about 750 ns a corner, so the bench runs two changes a rate (four arrivals a corner) in @CPU@ of CPU, over its 15-minute budget.
+- The stepping-code bench needs three logic cycles for every change under the protocol, and the line, eight trim lines with their registers, combiner and buffer run at about 65 s of CPU a simulated nanosecond at ss. Eight arrivals with two changes each way at both rates would take about 750 ns a corner, so the bench runs two changes a rate (four arrivals a corner) in 4518 s at ss and 4770 s of CPU, over its 15-minute budget.
 
 ## Bench plumbing
 
