@@ -1,0 +1,18 @@
+# design-7
+
+Runs of single benches through `signoff sim` on commit 1b17afd and its working tree before it, on the circuits of check-6, while up to seven other simulations shared the machine's 8 cores. They check the model bench split into its loop part and the rest, with its decks in three lanes, and the benches that now start from the loop part.
+
+| Bench | Corner | Figures | Run seconds | CPU seconds |
+|---|---|---|---|---|
+| bandwidth (loop part of the model bench) | tt | bandwidth_min_mhz 29.52, bandwidth_max_mhz 39.79 | 111 | 178 |
+| bandwidth | ss | bandwidth_min_mhz 17.70, bandwidth_max_mhz 23.23 | 87 | 155 |
+| model (whole, three lanes) | tt | bandwidth 29.52 to 39.79 MHz, lock_time_us 0.244, calibration_time_us 7.59, codes at 1.25 GHz 22 18 16 18 16 14 10 14 | 947 | 1036 |
+| supply (loop part, trims at mid-code) | tt | jitter_pp_ps 9.14 (9.13 with the model's codes in check-6) | 1030 | 1008 |
+| noise (loop part) | ss | rj_ps 0.233, largest share the line stages (42.3%) | 865 | 847 |
+| flow | none | setup slack 0.688 and 0.972 ns, hold slack 0.064 and 0.019 ns, 0 route violations, 318.5 µm², 214.6 µW | 1385 | 1586 |
+
+The bandwidth figures agree with those of the whole model bench in design-6 to the printed digit. Its first run at tt ran the model binary of the commit before the split, which asked for the trim table that the loop part does not measure, so its figures above come from the same parameter file run again by the rebuilt binary. The supply bench's CPU time fell from 1736 s (check-6) to 1008 s and the noise bench's to 847 s, because neither runs the detector, trim and edge decks any more. The flow bench spent 950 s of its 1385 s in detailed routing.
+
+With the pump-mirror fault (9 fins for 19) planted in a copy of the tree, the bandwidth bench gave bandwidth_min_mhz 8.85 at ss, under the 10 MHz of its row, and 26.7 MHz at ff, in about 120 s a corner.
+
+The model bench's decks took, in seconds of wall time under that load: edges 244, sweep 218 (its first attempt at a 10 ps largest step stops at tt, and it runs again at 5 ps), detector slots 196, 190, 168, 139 and 130, trim 141, comparator 121, race 63, lockdet 41, refmon 27, the others under 20.
