@@ -18,6 +18,7 @@ include make/noise.mk
 include make/supply.mk
 include make/area.mk
 include make/wires2x.mk
+include make/trim_step.mk
 
 # the whole loop on transistors at one corner
 loop: build/bin/measure build/bin/model

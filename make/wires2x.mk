@@ -13,7 +13,7 @@ WIRES2X_SET = $(foreach name,WIRES2X_CONFIG WIRES2X_CORNERS WIRES2X_BENCHES NOMI
     $(filter command line environment,$(origin $(name))),$(name)="$($(name))"))
 WIRES2X_COMMAND = $(strip make wires2x $(WIRES2X_SET))
 
-.PHONY: wires2x wires2x-report wires2x-test trim-step-test
+.PHONY: wires2x wires2x-report wires2x-test
 
 # A failed run only leaves its status, so make goes on with the others and the report is written
 # before the target fails.
@@ -28,6 +28,3 @@ wires2x-report:
 
 wires2x-test:
 	python3 tests/test_wires2x.py
-
-trim-step-test:
-	python3 benches/trim_step/test_measure.py
