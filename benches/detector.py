@@ -18,7 +18,17 @@ RANGES = {
     (3.5e9, "tt"): 1, (3.5e9, "ss"): 2, (3.5e9, "ff"): 0,
 }
 EXCESS_PS = 0.3
-DUTY_PS = 2.0
+
+# duty cases of the duty bench, high phase longer than half the cycle by a share of the cycle, in
+# the order run; the sign alternates so that a stuck decision shows
+DUTY_CASES = ("high", "low", "high_half", "low_half")
+DUTY_PCT = {"high": 1.0, "low": -1.0, "high_half": 0.5, "low_half": -0.5}
+DUTY_SELECT = 2
+
+# Each rate's duty cases share one transient with their zero calibration, so one step serves all of
+# them. 5 ps keeps the bench near the CPU time of the others, and its 1.2 mV error on one slot's
+# difference is small beside the 7 mV that half a percent of duty gives.
+DUTY_STEP = "5p"
 LEAD_CYCLES = 4
 TAIL_CYCLES = 2
 RAMP = 20e-12
@@ -31,7 +41,8 @@ SEARCH_ENABLE = 450e-12
 
 # integrator nodes that the slot decks start from their resting levels, because a kick on nbias
 # through the legs' drains at the start would take tens of ns to settle on its 2 pF
-RESTING = ("sink", "lega", "legb", "legc", "legcstack", "common", "windowb", "resetselectedmid", "resetmeanmid")
+RESTING = ("sink", "lega", "legb", "legc", "legcstack", "boostlegs", "legaduty", "legbduty", "legcduty", "legcdutystack",
+           "common", "windowb", "resetselectedmid", "resetmeanmid")
 
 
 class BenchError(RuntimeError):
@@ -123,13 +134,14 @@ class Bench:
             raise BenchError("no bias level")
         return level[0]
 
-    def resting(self, range_code):
+    def resting(self, range_code, boost=0):
         """Levels of the integrator at rest, precharging with every window shut, by instance node."""
         deck = self.top("resting integrator") + [
             "Vdd vdd 0 {vdd}", "Xbias nbias vdd 0 bias",
             "Xlow 0 vdd low TIELOx1_ASAP7_75t_R", "Xhigh 0 vdd high TIEHIx1_ASAP7_75t_R",
             f"Xrange1 0 vdd range1 {tie(range_code >> 1 & 1)}", f"Xrange0 0 vdd range0 {tie(range_code & 1)}",
-            "Xintegrator low low high low high low nbias range1 range0 selected mean vdd 0 cycle_integrator",
+            f"Xboost 0 vdd boost {tie(boost)}",
+            "Xintegrator low low high low high low nbias range1 range0 boost selected mean vdd 0 cycle_integrator",
             ".options rshunt=1e10", ".control", "op"]
         for node in ("nbias",) + RESTING:
             name = node if node == "nbias" else f"xintegrator.{node}"
@@ -158,12 +170,13 @@ def ramps(start, changes):
     return points
 
 
-def clock(cycle, count, high_shift=None, long_cycle=None, excess=0.0):
-    """Rise and fall times; long_cycle (0..3) is longer by excess, high_shift moves every fall."""
+def clock(cycle, count, high_shift=None, long_cycle=None, excess=0.0, shifts=None):
+    """Rise and fall times; long_cycle (0..3) is longer by excess, high_shift moves every fall, or
+    shifts[n] the fall of cycle n."""
     rises, falls, t = [], [], 200e-12
     for n in range(count):
         length = cycle + (excess if long_cycle is not None and (n - LEAD_CYCLES) % 4 == long_cycle else 0)
-        high = length / 2 + (high_shift or 0.0)
+        high = length / 2 + (shifts[n] if shifts else high_shift or 0.0)
         rises.append(t)
         falls.append(t + high)
         t += length
@@ -180,20 +193,34 @@ def search_schedule(first_strobe):
     return steps
 
 
-def detector_deck(bench, title, cycle, select, mode, range_code, code, rest, search=False, **shape):
+def detector_deck(bench, title, cycle, select, mode, range_code, code, rest, search=False, cases=(), **shape):
     """One slot of the whole detector: align, charge_selected, charge_mean, then the strobe.
 
     The logic's outputs change at the source's rise 3 of each frame, so behind the clock buffers
     they reach the detector a little ahead of rise 3, as the logic's own delay does. With search
     the slot is a zero-calibration slot followed by the six decisions of the search, each taken by
-    kit flops into the offset code as the logic does.
+    kit flops into the offset code as the logic does. cases then adds one duty slot for each high
+    phase shift given, on the code that the search left.
     """
     steps = []
     count = LEAD_CYCLES + 32 + TAIL_CYCLES
     if search:
         count += int(round(6 * SEARCH_PERIOD / cycle))
+    if cases and not search:
+        raise BenchError("duty cases follow a zero calibration only")
+
+    # each case realigns the counter and precharges for LEAD_CYCLES - 1 cycles, as the first slot
+    # does, and its strobe ends at the next case's start
+    starts = [count - 1 + n * (LEAD_CYCLES + 31 + TAIL_CYCLES) for n in range(len(cases))]
+    if cases:
+        count = starts[-1] + LEAD_CYCLES + 32 + TAIL_CYCLES
+        shape["shifts"] = [0.0] * count
+        for start, shift in zip(starts, cases):
+            shape["shifts"][start:] = [shift] * (count - start)
     rises, falls, stop = clock(cycle, count, **shape)
     frame = [rises[LEAD_CYCLES - 1], rises[LEAD_CYCLES + 15], rises[LEAD_CYCLES + 31]]
+    case_frames = [[rises[start + LEAD_CYCLES - 1], rises[start + LEAD_CYCLES + 15], rises[start + LEAD_CYCLES + 31],
+                    rises[start + LEAD_CYCLES + 31 + TAIL_CYCLES]] for start in starts]
     strobes = [(frame[2], 1)]
     if search:
         steps = search_schedule(frame[2])
@@ -214,6 +241,21 @@ def detector_deck(bench, title, cycle, select, mode, range_code, code, rest, sea
             logic[f"capture{bit}"] = (0, [(step["capture"], 1)])
             logic[f"pending{bit}"] = (1, [(step["release"], 0)])
 
+    # duty slots after the search
+    statics = {"select1": select >> 1 & 1, "select0": select & 1, "mode1": mode >> 1 & 1, "mode0": mode & 1}
+    if cases:
+        first = rises[starts[0]]
+        duty = {"select1": DUTY_SELECT >> 1 & 1, "select0": DUTY_SELECT & 1, "mode1": 0, "mode0": 1}
+        for name, value in statics.items():
+            logic[name] = (value, [(first, duty[name])])
+        statics = {}
+        for start, (opened, middle, closed, ended) in zip(starts, case_frames):
+            logic["align"][1].extend([(rises[start], 1), (opened, 0)])
+            logic["resetb"][1].extend([(rises[start], 0), (opened, 1)])
+            logic["charge_selected"][1].extend([(opened, 1), (middle, 0)])
+            logic["charge_mean"][1].extend([(middle, 1), (closed, 0)])
+            logic["strobe"][1].extend([(closed, 1), (ended, 0)])
+
     lines = bench.top(title) + ["Vdd vdd 0 {vdd}", "", "* clock through kit inverters and the output buffer"]
     edges = []
     for rise, fall in zip(rises, falls):
@@ -228,8 +270,7 @@ def detector_deck(bench, title, cycle, select, mode, range_code, code, rest, sea
                   f"R{name} {name}source {name}in 100", f"X{name} 0 vdd {name}in {name} INVx1_ASAP7_75t_R"]
 
     lines += ["", "* static controls from tie cells"]
-    ties = {"select1": select >> 1 & 1, "select0": select & 1, "mode1": mode >> 1 & 1, "mode0": mode & 1,
-            "range1": range_code >> 1 & 1, "range0": range_code & 1}
+    ties = dict(statics, range1=range_code >> 1 & 1, range0=range_code & 1)
     if not search:
         ties.update({f"offset{b}": code >> b & 1 for b in range(6)})
     for name, value in ties.items():
@@ -245,9 +286,9 @@ def detector_deck(bench, title, cycle, select, mode, range_code, code, rest, sea
 
     lines += ["", "Xbias nbias vdd 0 bias",
               "Xwindow clk clkb align select1 select0 mode1 mode0 charge_selected charge_mean window "
-              "steer_selected steer_selectedb steer_mean steer_meanb vdd 0 cycle_window",
+              "steer_selected steer_selectedb steer_mean steer_meanb boost vdd 0 cycle_window",
               "Xintegrator window steer_selected steer_selectedb steer_mean steer_meanb resetb nbias range1 range0 "
-              "selected mean vdd 0 cycle_integrator",
+              "boost selected mean vdd 0 cycle_integrator",
               "Xcompare strobe mean selected offset5 offset4 offset3 offset2 offset1 offset0 decision vdd 0 strongarm",
               "Xsynchronizer 0 vdd decision decisionb INVx1_ASAP7_75t_R", "",
               "* dynamic flops leave the operating point undefined, so the deck starts from set levels",
@@ -271,6 +312,14 @@ def detector_deck(bench, title, cycle, select, mode, range_code, code, rest, sea
         for bit in range(6):
             lines += [f"meas tran code{bit} find v(offset{bit}) at={(stop - 20e-12) * 1e12:.1f}p",
                       f"echo bit {bit} $&code{bit}"]
+    for index, (opened, _, closed, ended) in enumerate(case_frames):
+        at = {"start": opened - 10e-12, "end": closed - 10e-12}
+        for side in ("selected", "mean"):
+            for when, time in at.items():
+                lines.append(f"meas tran case{side}{when}{index} find v({side}) at={time * 1e12:.1f}p")
+        lines += [f"meas tran casedecided{index} find v(decision) at={(ended - 20e-12) * 1e12:.1f}p",
+                  f"echo case {index} $&caseselectedend{index} $&casemeanend{index} $&casedecided{index} "
+                  f"$&caseselectedstart{index} $&casemeanstart{index}"]
     lines += [f"meas tran decided find v(decision) at={(stop - 20e-12) * 1e12:.1f}p",
               "echo slot $&selectedlevel $&meanlevel $&decided $&clockrise $&strobed",
               "set wr_singlescale", f"wrdata {title}.txt v(window) v(selected) v(mean)",
@@ -290,13 +339,17 @@ def read_wave(name, columns):
     return [list(column) for column in zip(*rows)]
 
 
-def slot(bench, name, *args, **kwargs):
-    log = bench.run(name, detector_deck(bench, name, *args, **kwargs))
+def slot(bench, name, *args, step=None, **kwargs):
+    log = bench.run(name, detector_deck(bench, name, *args, **kwargs), step=step)
     found = None
-    steps, bits = {}, {}
+    steps, bits, cases = {}, {}, {}
     for line in log.splitlines():
         words = line.split()
-        if words[:1] == ["slot"]:
+        if words[:1] == ["case"]:
+            if len(words) != 7:
+                raise BenchError(f"{name}: garbled case line {line}")
+            cases[int(words[1])] = [float(x) for x in words[2:]]
+        elif words[:1] == ["slot"]:
             if len(words) != 6:
                 raise BenchError(f"{name}: garbled slot line {line}")
             found = [float(x) for x in words[1:]]
@@ -313,9 +366,17 @@ def slot(bench, name, *args, **kwargs):
     selected, mean, decision, clock_rise, strobed = found
     result = {"selected": selected, "mean": mean, "decision": 1 if decision > bench.vdd / 2 else 0,
               "lead_ps": (clock_rise - strobed) * 1e12}
-    times, window, selected_wave, mean_wave = read_wave(f"{name}.txt", 4)
-    first_frame = 200e-12 + (LEAD_CYCLES - 1) * args[0]
-    result["windows"] = figures.window_rates(times, window, selected_wave, mean_wave, bench.vdd, after=first_frame)
+    if kwargs.get("cases"):
+        if sorted(cases) != list(range(len(kwargs["cases"]))):
+            raise BenchError(f"{name}: {len(kwargs['cases']) - len(cases)} duty cases missing")
+        result["cases"] = [{"selected": cases[i][0], "mean": cases[i][1],
+                            "decision": 1 if cases[i][2] > bench.vdd / 2 else 0,
+                            "start_selected": cases[i][3], "start_mean": cases[i][4]} for i in sorted(cases)]
+    else:
+        times, window, selected_wave, mean_wave = read_wave(f"{name}.txt", 4)
+        first_frame = 200e-12 + (LEAD_CYCLES - 1) * args[0]
+        result["windows"] = figures.window_rates(times, window, selected_wave, mean_wave, bench.vdd,
+                                                 after=first_frame)
     if kwargs.get("search"):
         if sorted(steps) != list(range(6)) or sorted(bits) != list(range(6)):
             raise BenchError(f"{name}: {6 - len(steps)} steps and {6 - len(bits)} code bits missing")
@@ -356,7 +417,7 @@ def strobe_deck(bench, title, copies, range_code, level):
     for index, (selected, mean, code, subcircuit) in enumerate(copies):
         bits = " ".join("high" if code >> b & 1 else "low" for b in (5, 4, 3, 2, 1, 0))
         lines += [f"Xstrobe{index} 0 vdd strobein strobe{index} INVx1_ASAP7_75t_R",
-                  f"Xintegrator{index} low low high low high high nbias range1 range0 selected{index} mean{index} "
+                  f"Xintegrator{index} low low high low high high nbias range1 range0 low selected{index} mean{index} "
                   "vdd 0 cycle_integrator",
                   f"Xcompare{index} strobe{index} mean{index} selected{index} {bits} decision{index} vdd 0 {subcircuit}",
                   f"Xsynchronizer{index} 0 vdd decision{index} decisionb{index} INVx1_ASAP7_75t_R"]
@@ -414,15 +475,15 @@ def thresholds(bench, name, level, common, copies, range_code=0, extra="", itera
     return found
 
 
-def integrator_floor(bench, range_code, level):
+def integrator_floor(bench, range_code, level, boost=0):
     """Sweep of one capacitor's level with its window open: the current against the level."""
     lines = bench.top("integrator floor") + [
         "Vdd vdd 0 {vdd}", "Xbias nbias vdd 0 bias",
         "Xlow 0 vdd low TIELOx1_ASAP7_75t_R", "Xhigh 0 vdd high TIEHIx1_ASAP7_75t_R",
         f"Xrange1 0 vdd range1 {tie(range_code >> 1 & 1)}",
         f"Xrange0 0 vdd range0 {tie(range_code & 1)}",
-        "Vlevel level 0 {vdd}",
-        "Xintegrator high high low low high high nbias range1 range0 level mean vdd 0 cycle_integrator",
+        f"Xboost 0 vdd boost {tie(boost)}", "Vlevel level 0 {vdd}",
+        "Xintegrator high high low low high high nbias range1 range0 boost level mean vdd 0 cycle_integrator",
         ".options rshunt=1e10", ".control", f"dc vlevel {bench.vdd} 0.05 -0.01",
         "let current = -i(vlevel)", "set wr_singlescale", "wrdata floor.txt v(level) current", "echo done",
         ".endc", ".end"]
@@ -437,9 +498,9 @@ def integrator_floor(bench, range_code, level):
     return figures.floor(levels, currents)
 
 
-def calibrate(bench, tag, cycle, range_code, rest):
+def calibrate(bench, tag, cycle, range_code, rest, **kwargs):
     """Zero-calibration slot in mode 2 with the search run by its own decisions."""
-    zero = slot(bench, f"{tag}_zero", cycle, 0, 2, range_code, 0, rest, search=True)
+    zero = slot(bench, f"{tag}_zero", cycle, 0, 2, range_code, 0, rest, search=True, **kwargs)
     answers = iter(zero["decisions"])
     replayed = figures.search(lambda code: next(answers))
     if replayed != zero["code"]:
@@ -502,30 +563,40 @@ def period_bench(rate):
 
 
 def duty_bench():
+    """Duty decisions of cycle 2 at both end rates, the cases of each rate after one zero calibration."""
     bench = Bench()
-    rate = 5e9
-    if (rate, bench.corner) not in RANGES:
-        raise BenchError(f"no band and range at corner {bench.corner}")
-    range_code, cycle = RANGES[rate, bench.corner], 1 / rate
-    rest = bench.resting(range_code)
+    for rate, suffix in ((5e9, ""), (3.5e9, "_slow")):
+        if (rate, bench.corner) not in RANGES:
+            raise BenchError(f"no band and range for {rate / 1e9:g} GHz at corner {bench.corner}")
+        range_code, cycle = RANGES[rate, bench.corner], 1 / rate
+        rest = bench.resting(range_code)
+        tag = f"duty{rate / 1e9:g}".replace(".", "")
+        shifts = [DUTY_PCT[label] / 100 * cycle for label in DUTY_CASES]
+        zero = calibrate(bench, tag, cycle, range_code, rest, cases=shifts, step=DUTY_STEP)
 
-    zero = calibrate(bench, "duty", cycle, range_code, rest)
-    runs = {}
-    for label, shift in (("high", DUTY_PS), ("low", -DUTY_PS)):
-        runs[label] = slot(bench, f"duty_{label}", cycle, 2, 1, range_code, zero["code"], rest,
-                           high_shift=shift * 1e-12)
+        difference = figures.difference
+        zero_difference = difference(zero["selected"], zero["mean"])
+        found = dict(zip(DUTY_CASES, zero["cases"]))
+        high, low = (difference(found[label]["selected"], found[label]["mean"]) for label in ("high", "low"))
+        width = 2 * DUTY_PCT["high"] / 100 * cycle * 1e12
+        crossing = figures.crossing(-width, low, width, high, zero_difference)
+        common = (zero["selected"] + zero["mean"]) / 2
+        shift = figures.common_shift(common, [(case["selected"] + case["mean"]) / 2 for case in zero["cases"]])
+        lowest = min(min(case["selected"], case["mean"]) for case in zero["cases"])
+        floor = integrator_floor(bench, range_code, rest["nbias"], boost=1)
+        residual = max(abs(difference(case["start_selected"], case["start_mean"])) for case in zero["cases"])
 
-    difference = figures.difference
-    high, low = (difference(runs[label]["selected"], runs[label]["mean"]) for label in ("high", "low"))
-    crossing = figures.crossing(-2 * DUTY_PS, low, 2 * DUTY_PS, high, difference(zero["selected"], zero["mean"]))
-    lowest = min(min(s["selected"], s["mean"]) for s in runs.values())
-
-    for label, result in runs.items():
-        print(f"decision_duty_{label} = {result['decision']}")
-    print(f"duty_threshold_ps = {crossing:.3f}")
-    print(f"duty_swing_mv = {(bench.vdd - lowest) * 1e3:.2f}")
-    report_zero(zero)
-    print(f"range_code = {range_code}")
+        for label in DUTY_CASES:
+            print(f"decision_duty_{label}{suffix} = {found[label]['decision']}")
+        print(f"duty_threshold{suffix}_ps = {crossing:.3f}")
+        print(f"duty_slope{suffix}_mv_per_ps = {(high - low) / (2 * width):.4f}")
+        print(f"duty_common_shift{suffix}_mv = {shift * 1e3:.2f}")
+        print(f"duty_swing{suffix}_mv = {(bench.vdd - lowest) * 1e3:.2f}")
+        print(f"duty_headroom{suffix}_mv = {(lowest - floor) * 1e3:.2f}")
+        print(f"precharge_residual{suffix}_mv = {residual:.3f}")
+        print(f"offset_code{suffix} = {zero['code']}")
+        print(f"zero_difference{suffix}_mv = {zero_difference:.4f}")
+        print(f"range_code{suffix} = {range_code}")
     print(f"cpu_s = {bench.cpu():.0f}")
 
 
@@ -653,7 +724,7 @@ def mismatch_deck(bench, title, copies, range_code, rest):
         logic[f"pending{bit}"] = (1, [(step["release"], 0)])
     lines = bench.top(title) + ["Vdd vdd 0 {vdd}",
                                 f"Xrange1 0 vdd range1 {tie(range_code >> 1 & 1)}",
-                                f"Xrange0 0 vdd range0 {tie(range_code & 1)}"]
+                                f"Xrange0 0 vdd range0 {tie(range_code & 1)}", f"Xboost 0 vdd boost {tie(0)}"]
     for name, (start, changes) in logic.items():
         lines.append(f"V{name} {name}source 0 {pwl(ramps(1 - start, [(t, 1 - v) for t, v in changes]))}")
     ics = []
@@ -666,7 +737,7 @@ def mismatch_deck(bench, title, copies, range_code, rest):
                   f"Xsteer_meanb{index} 0 vdd steer_mean{index} steer_meanb{index} INVx1_ASAP7_75t_R",
                   f"Xbias{index} nbias{index} vdd 0 bias",
                   f"Xintegrator{index} window{index} steer_selected{index} steer_selectedb{index} steer_mean{index} "
-                  f"steer_meanb{index} resetb{index} nbias{index} range1 range0 selected{index} mean{index} vdd 0 "
+                  f"steer_meanb{index} resetb{index} nbias{index} range1 range0 boost selected{index} mean{index} vdd 0 "
                   f"{integrator}",
                   f"Xcompare{index} strobe{index} mean{index} selected{index} "
                   + " ".join(f"offset{b}_{index}" for b in (5, 4, 3, 2, 1, 0))

@@ -222,3 +222,11 @@ def slope_from_windows(windows):
     if value <= 0 or min(selected + mean) <= 0:
         raise FigureError("a window charged its capacitor up")
     return value
+
+
+def common_shift(reference, levels):
+    """Largest move in V of a slot's common mode from the reference level, with its sign."""
+    if not levels:
+        raise FigureError("no levels")
+    finite(reference, *levels)
+    return max((level - reference for level in levels), key=abs)

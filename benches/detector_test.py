@@ -163,6 +163,23 @@ class SearchReadout(unittest.TestCase):
             f.drift([])
 
 
+
+class CommonShift(unittest.TestCase):
+    def test_largest_move_keeps_its_sign(self):
+        self.assertAlmostEqual(f.common_shift(0.40, [0.41, 0.37, 0.42]), -0.03)
+        self.assertAlmostEqual(f.common_shift(0.40, [0.42, 0.37, 0.41]), -0.03)
+        self.assertAlmostEqual(f.common_shift(0.40, [0.39, 0.43]), 0.03)
+        self.assertAlmostEqual(f.common_shift(0.40, [0.43, 0.39]), 0.03)
+
+    def test_missing_level_fails(self):
+        with self.assertRaises(f.FigureError):
+            f.common_shift(0.40, [])
+        with self.assertRaises(f.FigureError):
+            f.common_shift(0.40, [0.41, float("nan")])
+        with self.assertRaises(f.FigureError):
+            f.common_shift(None, [0.41])
+
+
 class Windows(unittest.TestCase):
     vdd = 0.7
 
