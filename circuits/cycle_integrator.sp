@@ -25,9 +25,10 @@ Nenablec0 legcstack range0 legc vss nmos_rvt nfin=16
 
 * duty legs
 * A duty window lasts half a cycle and there are two a frame on each side, so boost (duty mode)
-* adds three more units to every unit of the range. The windows then take the charge of four
-* whole cycles, and every mode ends at the common mode where zero calibration trimmed the
-* comparator. Each duty leg copies its range leg three times, enable included.
+* adds three more units to every unit of the range, to give the duty windows the charge of four
+* whole cycles. Each duty leg copies its range leg three times, enable included. The shared
+* switch and pass gates keep their period-mode sizes, because wider ones moved the period slots
+* off zero calibration at ss, so in duty mode the legs starve below about 0.54 V at ss.
 * 21 units, three times the base
 Nbaseduty boostlegs nbias vss vss nmos_rvt nfin=42 l=40n
 * 12 units, three times leg a
@@ -52,15 +53,14 @@ Nboost sink boost boostlegs vss nmos_rvt nfin=96
 * shared window switch
 * Between windows the current flows from vdd through the dump switch, so the source and its drain
 * stay near their window levels and each window starts alike whatever the gap before it.
-* 32 fins, drop small at 240 uA (96 units in duty mode) and ss; a 64-fin switch slowed the
-* window edges enough to cut half-cycle windows short
-Nwindow common window sink vss nmos_rvt nfin=32
-* 8 fins, one switch gate
-Nwindowinvn windowb window vss vss nmos_rvt nfin=8
-* 8 fins, one switch gate
-Nwindowinvp windowb window vdd vdd pmos_rvt nfin=8
-* 32 fins, matched to the window switch
-Ndump vdd windowb sink vss nmos_rvt nfin=32
+* 16 fins, drop small at 80 uA and ss
+Nwindow common window sink vss nmos_rvt nfin=16
+* 4 fins, one switch gate
+Nwindowinvn windowb window vss vss nmos_rvt nfin=4
+* 4 fins, one switch gate
+Nwindowinvp windowb window vdd vdd pmos_rvt nfin=4
+* 16 fins, matched to the window switch
+Ndump vdd windowb sink vss nmos_rvt nfin=16
 
 * steering
 * Steering is static through each frame, so the common node follows its capacitor between
@@ -85,39 +85,6 @@ Nmeann common steer_mean mean vss nmos_rvt nfin=12
 * 12 fins, matched to the selected side
 Nmeanp common steer_meanb mean vdd pmos_rvt nfin=12
 
-* duty steering
-* In duty mode a wide nmos joins each side's pass gate, because at four times the current the
-* pass gate alone starves the legs below about 0.5 V. Its gate stays low in the other modes: a
-* 96-fin pass gate that switched with every frame moved the period slots 1.9 mV off zero
-* calibration at ss, and an off nmos here sees a negative gate drive and leaks almost nothing.
-* 48 fins, drop small at the lowest level in duty mode
-Nselectedduty common dutyselected selected vss nmos_rvt nfin=48
-* 48 fins, matched to the selected side
-Nmeanduty common dutymean mean vss nmos_rvt nfin=48
-* 2 fins, stack of two
-Ndutyselectednanda dutyselectedb steer_selected dutyselectedstack vss nmos_rvt nfin=2
-* 2 fins, stack of two
-Ndutyselectednandb dutyselectedstack boost vss vss nmos_rvt nfin=2
-* 1 fin, light load
-Ndutyselectednandc dutyselectedb steer_selected vdd vdd pmos_rvt nfin=1
-* 1 fin, light load
-Ndutyselectednandd dutyselectedb boost vdd vdd pmos_rvt nfin=1
-* 4 fins, one 48-fin gate within a quarter cycle
-Ndutyselectedinvn dutyselected dutyselectedb vss vss nmos_rvt nfin=4
-* 4 fins, one 48-fin gate within a quarter cycle
-Ndutyselectedinvp dutyselected dutyselectedb vdd vdd pmos_rvt nfin=4
-* 2 fins, stack of two
-Ndutymeannanda dutymeanb steer_mean dutymeanstack vss nmos_rvt nfin=2
-* 2 fins, stack of two
-Ndutymeannandb dutymeanstack boost vss vss nmos_rvt nfin=2
-* 1 fin, light load
-Ndutymeannandc dutymeanb steer_mean vdd vdd pmos_rvt nfin=1
-* 1 fin, light load
-Ndutymeannandd dutymeanb boost vdd vdd pmos_rvt nfin=1
-* 4 fins, one 48-fin gate within a quarter cycle
-Ndutymeaninvn dutymean dutymeanb vss vss nmos_rvt nfin=4
-* 4 fins, one 48-fin gate within a quarter cycle
-Ndutymeaninvp dutymean dutymeanb vdd vdd pmos_rvt nfin=4
 
 * precharge to vdd
 * 8 fins, full precharge within a cycle
@@ -147,12 +114,6 @@ Clegcduty legcduty vss {cwire}
 Clegcdutystack legcdutystack vss {cwire}
 Ccommon common vss {cwire}
 Cwindowb windowb vss {cwire}
-Cdutyselectedb dutyselectedb vss {cwire}
-Cdutyselectedstack dutyselectedstack vss {cwire}
-Cdutyselected dutyselected vss {cwire}
-Cdutymeanb dutymeanb vss {cwire}
-Cdutymeanstack dutymeanstack vss {cwire}
-Cdutymean dutymean vss {cwire}
 Cresetselectedmid resetselectedmid vss {cwire}
 Cresetmeanmid resetmeanmid vss {cwire}
 Cselectedwire selected vss {cwire}

@@ -814,18 +814,18 @@ Ncloseflopspc closed closeflopclockb closeflopsa vdd pmos_rvt nfin=1
 Ncloseflopsnc closed closeclock closeflopsb vss nmos_rvt nfin=1
 * 1 fin, slave stack
 Ncloseflopsnd closeflopsb closeflopmaster vss vss nmos_rvt nfin=1
-* 2 fins, one nor input
-Nopenedinvn openedb opened vss vss nmos_rvt nfin=2
-* 2 fins, one nor input
-Nopenedinvp openedb opened vdd vdd pmos_rvt nfin=2
-* 16 fins, the integrator's 32-fin window switch and its inverter
-Nwindowgatepa windowgatestack openedb vdd vdd pmos_rvt nfin=16
-* 16 fins, the integrator's 32-fin window switch and its inverter
-Nwindowgatepb window closed windowgatestack vdd pmos_rvt nfin=16
-* 8 fins, the integrator's 32-fin window switch and its inverter
-Nwindowgatena window openedb vss vss nmos_rvt nfin=8
-* 8 fins, the integrator's 32-fin window switch and its inverter
-Nwindowgatenb window closed vss vss nmos_rvt nfin=8
+* 1 fin, one nor input
+Nopenedinvn openedb opened vss vss nmos_rvt nfin=1
+* 1 fin, one nor input
+Nopenedinvp openedb opened vdd vdd pmos_rvt nfin=1
+* window switch gate and its inverter
+Nwindowgatepa windowgatestack openedb vdd vdd pmos_rvt nfin=8
+* window switch gate and its inverter
+Nwindowgatepb window closed windowgatestack vdd pmos_rvt nfin=8
+* window switch gate and its inverter
+Nwindowgatena window openedb vss vss nmos_rvt nfin=4
+* window switch gate and its inverter
+Nwindowgatenb window closed vss vss nmos_rvt nfin=4
 
 * wire loads
 Cwindowclkb windowclkb vss {cwire}
