@@ -26,8 +26,8 @@ DUTY_PCT = {"high": 1.0, "low": -1.0, "high_half": 0.5, "low_half": -0.5}
 DUTY_SELECT = 2
 
 # Each rate's duty cases share one transient with their zero calibration, so one step serves all of
-# them. 5 ps keeps the bench near the CPU time of the others, and its 1.2 mV error on one slot's
-# difference is small beside the 7 mV that half a percent of duty gives.
+# them. 5 ps halves the CPU time of the eight cases, and its 1.2 mV error on one slot's difference
+# is small beside the 6 mV that half a percent of duty gives.
 DUTY_STEP = "5p"
 LEAD_CYCLES = 4
 TAIL_CYCLES = 2
@@ -134,14 +134,13 @@ class Bench:
             raise BenchError("no bias level")
         return level[0]
 
-    def resting(self, range_code, boost=0):
+    def resting(self, range_code):
         """Levels of the integrator at rest, precharging with every window shut, by instance node."""
         deck = self.top("resting integrator") + [
             "Vdd vdd 0 {vdd}", "Xbias nbias vdd 0 bias",
             "Xlow 0 vdd low TIELOx1_ASAP7_75t_R", "Xhigh 0 vdd high TIEHIx1_ASAP7_75t_R",
             f"Xrange1 0 vdd range1 {tie(range_code >> 1 & 1)}", f"Xrange0 0 vdd range0 {tie(range_code & 1)}",
-            f"Xboost 0 vdd boost {tie(boost)}",
-            "Xintegrator low low high low high low nbias range1 range0 boost selected mean vdd 0 cycle_integrator",
+            "Xintegrator low low high low high low nbias range1 range0 low selected mean vdd 0 cycle_integrator",
             ".options rshunt=1e10", ".control", "op"]
         for node in ("nbias",) + RESTING:
             name = node if node == "nbias" else f"xintegrator.{node}"
