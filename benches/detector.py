@@ -31,6 +31,10 @@ DUTY_SELECT = 2
 DUTY_STEP = "5p"
 LEAD_CYCLES = 4
 TAIL_CYCLES = 2
+
+# a duty case after the search precharges for CASE_LEAD_CYCLES - 1 cycles; three left the sides up
+# to 9 mV apart at ss, where the precharge settles with about 0.27 ns
+CASE_LEAD_CYCLES = 9
 RAMP = 20e-12
 
 # zero calibration strobes, one every three cycles at 5 GHz, with the logic's code update between
@@ -208,18 +212,18 @@ def detector_deck(bench, title, cycle, select, mode, range_code, code, rest, sea
     if cases and not search:
         raise BenchError("duty cases follow a zero calibration only")
 
-    # each case realigns the counter and precharges for LEAD_CYCLES - 1 cycles, as the first slot
-    # does, and its strobe ends at the next case's start
-    starts = [count - 1 + n * (LEAD_CYCLES + 31 + TAIL_CYCLES) for n in range(len(cases))]
+    # each case realigns the counter while it precharges, and its strobe ends at the next case's start
+    starts = [count - 1 + n * (CASE_LEAD_CYCLES + 31 + TAIL_CYCLES) for n in range(len(cases))]
     if cases:
-        count = starts[-1] + LEAD_CYCLES + 32 + TAIL_CYCLES
+        count = starts[-1] + CASE_LEAD_CYCLES + 32 + TAIL_CYCLES
         shape["shifts"] = [0.0] * count
         for start, shift in zip(starts, cases):
             shape["shifts"][start:] = [shift] * (count - start)
     rises, falls, stop = clock(cycle, count, **shape)
     frame = [rises[LEAD_CYCLES - 1], rises[LEAD_CYCLES + 15], rises[LEAD_CYCLES + 31]]
-    case_frames = [[rises[start + LEAD_CYCLES - 1], rises[start + LEAD_CYCLES + 15], rises[start + LEAD_CYCLES + 31],
-                    rises[start + LEAD_CYCLES + 31 + TAIL_CYCLES]] for start in starts]
+    case_frames = [[rises[start + CASE_LEAD_CYCLES - 1], rises[start + CASE_LEAD_CYCLES + 15],
+                    rises[start + CASE_LEAD_CYCLES + 31], rises[start + CASE_LEAD_CYCLES + 31 + TAIL_CYCLES]]
+                   for start in starts]
     strobes = [(frame[2], 1)]
     if search:
         steps = search_schedule(frame[2])

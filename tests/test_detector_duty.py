@@ -47,7 +47,7 @@ class DutyCases(unittest.TestCase):
         ends = [measured(deck, f"caseselectedend{index}") for index in range(4)]
         last_capture = max(t for t, _ in source(deck, "capture0"))
         self.assertGreater(ends[0], last_capture)
-        slot = (detector.LEAD_CYCLES + 31 + detector.TAIL_CYCLES) * self.cycle
+        slot = (detector.CASE_LEAD_CYCLES + 31 + detector.TAIL_CYCLES) * self.cycle
         for first, second in zip(decided, decided[1:]):
             self.assertAlmostEqual(second - first, slot, delta=1e-15)
         for end, decision in zip(ends, decided):
