@@ -33,7 +33,7 @@ LEAD_CYCLES = 4
 TAIL_CYCLES = 2
 
 # a duty case after the search precharges for CASE_LEAD_CYCLES - 1 cycles; three left the sides up
-# to 9 mV apart at ss, where the precharge settles with about 0.27 ns
+# to 8.3 mV apart at ss, where the precharge settles with about 0.27 ns
 CASE_LEAD_CYCLES = 9
 RAMP = 20e-12
 

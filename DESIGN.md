@@ -26,7 +26,7 @@ The enables of the launch gate, the arbiter and the pfd are retimed by latches t
 
 The reference corrects each edge with a first-order loop in which one phase detector and pump compare a divided output phase with the next divided input phase and drive the control voltage of one line (Section II). Four such loops would each add their own offset and pump mismatch to the cycle that they correct.
 
-sendclock has one cycle-width detector, shared in time between the four cycles. It is a gated charge-pump integrator followed by a StrongARM comparator. A period decision integrates the window of cycle k once in each of four periods onto one capacitor, and one window of each cycle onto the other, through the same current source and switch. Cycle k is thus compared with the four-cycle mean, with the offset and pedestal of the path common to both sides. A duty decision compares high phase k with low phase k in the same way. Zero calibration first removes the comparator offset with a six-bit trim, and a two-bit range setting keeps the integrator out of saturation at both end rates from ss to ff (SR-04). Each window is opened and closed by flops on rising edges, of clk_out for a period window and a high window and of clk_outb for a low window, through a window clock mux whose legs are the same for every select, so no decode arc of a binary counter lands on a window edge (DR-03, DR-13). The StrongARM has a 384-fin pmos input pair, whose offset sigma the six-bit charge-step trim covers over ±4.3 to ±5.5 sigma in steps of 0.13 to 0.22 ps of one cycle's excess (runs/detector.md). The duty windows do not yet work: two half-cycle windows a frame leave the integrating capacitors only 60 to 77 mV below vdd, where the input pair hardly conducts, and about four times the integration current in duty mode is needed.
+sendclock has one cycle-width detector, shared in time between the four cycles. It is a gated charge-pump integrator followed by a StrongARM comparator. A period decision integrates the window of cycle k once in each of four periods onto one capacitor, and one window of each cycle onto the other, through the same current source and switch. Cycle k is thus compared with the four-cycle mean, with the offset and pedestal of the path common to both sides. A duty decision compares high phase k with low phase k in the same way. Zero calibration first removes the comparator offset with a six-bit trim, and a two-bit range setting keeps the integrator out of saturation at both end rates from ss to ff (SR-04). Each window is opened and closed by flops on rising edges, of clk_out for a period window and a high window and of clk_outb for a low window, through a window clock mux whose legs are the same for every select, so no decode arc of a binary counter lands on a window edge (DR-03, DR-13). The StrongARM has a 384-fin pmos input pair, whose offset sigma the six-bit charge-step trim covers over ±4.3 to ±5.5 sigma in steps of 0.13 to 0.22 ps of one cycle's excess (runs/detector.md). In duty mode boost, decoded from the latched mode, adds three more units to every unit of the range current, so that two half-cycle windows a frame can take the charge of four whole ones. The duty decisions still do not work. With an exact 50% clock the window clocks read the high phase of clk_out 8.7 to 30.3 ps short of its own, because clk_outb rises ahead of clk_out's fall and clk_out's edge under the serializer load is slower, and the window switch and pass gates, kept at their period-mode sizes, starve the larger current at the lower levels (runs/detector.md, detector-2).
 
 The corrections are digital. Each trim line has two inverters (8 and 12 fins) with binary switched varactor loads, which give 24 to 31 ps of range on a tap edge at 0.6 to 1.3 ps a code. Its code is latched while the line rests low. The latch does not yet keep a code change off the edges: with every code stepping between 15 and 16 each logic cycle, one output cycle moves by up to 20 steps at ss, because a change shortly before a rising tap edge is still settling when the edge comes (DR-08, runs/trim_step.md). A window after each falling edge does not cure it, because the eight lines' windows shut T/8 apart and one always shuts while the bits of a binary code change. The codes need retiming to one safe instant of the line. A sequencer in the logic, clocked by the reference divided by four, takes four period decisions and four duty decisions from one set of codes and applies their steps together. It keeps the mean rise code near mid-code and ends with cal_done on settled codes, or with cal_fail when a code reaches an end. The codes do not droop, and the model produces them for the mismatch bench and the loop run. The cost is a dither of one trim step on each edge. Zero calibration sets the offset trim by successive approximation (LR-04), and a round whose four period decisions agree steps the offset trim one code toward disagreement instead of any trim code, because agreement means that a residual offset hides the cycles (LR-02). A round of eight decisions takes 34 logic cycles, so even the 48-round end is reached 7.6 µs after lock at 0.875 GHz. Stepping each closing rise code by the sign of its own cycle hands a long decision on to the next cycle, and without decision noise the codes often fall into a limit cycle of period four that never meets the settle test. Those calibrations end at 48 rounds with up to about 2.5 steps of period error (doc/failures.md). The detector counter is realigned after each lock, before zero calibration, because it can slip while the line runs at a wrong delay during the band search (SR-03).
 

@@ -39,7 +39,7 @@ The figures below come from check-6, the whole `signoff run` of commit f66baea o
 | Random jitter, 1 to 100 MHz, estimate (ps rms) | at most 4 at ss | | 0.233 | | design-6 |
 | Supply-induced jitter, 10 mV at 50 MHz (ps peak-to-peak) | 3, stretch | 9.13 | | | design-6 |
 
-The calibration times of 7.59 µs are those of calibrations that ran to their 48-round end. The supply figure comes from the line, trims, combiner and buffer on transistors with the pump, pfd and capacitor replaced by one behavioural source fitted to the model bench at the same corner. The cycle detector resolves a 0.3 ps difference of one cycle at 3.5 and 5 GHz at tt, ss and ff, with an offset-trim step of 0.13 to 0.22 ps and select thresholds within 0.25 ps of each other (runs/detector.md, detector-1). Its duty decisions do not work yet, and the stepping-code bench moves one output cycle by 15 to 16 trim steps at ss and ff against one (runs/trim_step.md); both are on the pending list. The logic bench runs 51 cases of the Verilated logic around the model and all pass. The reset test in Icarus checks 79 output bits and finds none unknown. The logic meets its flow rows through the asap7 OpenROAD flow with the clock at 3.2 ns and a 5% derate: setup slack 0.69 and 0.97 ns and hold slack 0.064 and 0.019 ns at the slow and fast corners, no routing violation, 318.5 µm² of cells (2903 cells) and 215 µW at tt with every net toggling once in ten cycles (flow bench, check-5, on the same RTL). The flow's `make lvs` fails as installed and is not run. doc/datasheet.md has every row with its source and the power and area by block.
+The calibration times of 7.59 µs are those of calibrations that ran to their 48-round end. The supply figure comes from the line, trims, combiner and buffer on transistors with the pump, pfd and capacitor replaced by one behavioural source fitted to the model bench at the same corner. The cycle detector resolves a 0.3 ps difference of one cycle at 3.5 and 5 GHz at tt, ss and ff, with an offset-trim step of 0.13 to 0.22 ps and select thresholds within 0.25 ps of each other (runs/detector.md, detector-1). Its duty decisions do not work yet, because its window clocks read clk_out's high phase 8.7 to 30.3 ps short of its own (runs/detector.md, detector-2), and the stepping-code bench moves one output cycle by 15 to 16 trim steps at ss and ff against one (runs/trim_step.md); both are on the pending list. The logic bench runs 51 cases of the Verilated logic around the model and all pass. The reset test in Icarus checks 79 output bits and finds none unknown. The logic meets its flow rows through the asap7 OpenROAD flow with the clock at 3.2 ns and a 5% derate: setup slack 0.69 and 0.97 ns and hold slack 0.064 and 0.019 ns at the slow and fast corners, no routing violation, 318.5 µm² of cells (2903 cells) and 215 µW at tt with every net toggling once in ten cycles (flow bench, check-5, on the same RTL). The flow's `make lvs` fails as installed and is not run. doc/datasheet.md has every row with its source and the power and area by block.
 
 check-6 failed its spec check, 65 of 75 items passed. The mismatch bench stopped on a helper that a change of the shared bench helpers had cut after the bench's last run, so its rows gave no value in check-6, and the period-error figures above come from mismatch-4, the same bench before that change. Three rows that check-5 met were missed as well: lock_start at ss (41.3 ps), because the loop's preset came from the model's delay tables, whose chain now runs 10 to 13 ps faster than the whole line, model_agreement at ss (71.7%) for the same reason, and random_jitter, whose noise bench stopped because its kicks were too small for the wider line. The preset and the kicks were mended after check-6 (doc/failures.md, Loop and noise benches on the wider line). The noise bench then gave 0.233 ps at ss, and the loop at ss started 59.9 ps from lock and met its other rows (design-6). model_agreement at ss, 46.4% in that run, is on the pending list. Rows not met, and every part not built yet, are listed in signoff/pending with their reasons, and `make check` prints that list. The crossings of process, supply, temperature and passives in runs/crossings.md and runs/crossings-line.md are from the circuits before the line was widened. The lock transient at tt, the tuning curves, the phase noise by source and the logic's layout in doc/plots/ are from earlier runs (doc/plots/README.md). The loop bench takes 40 to 48 minutes of CPU a corner, the block measurements and the model included. The spec check of check-6 alone took 86 minutes on 8 cores, far over the 45 minutes aimed at.
 

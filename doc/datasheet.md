@@ -72,7 +72,7 @@ Sources: schematic is a transistor simulation of the pre-layout netlist, model i
 | Random jitter, 1 to 100 MHz (ps rms) | at most 4 at ss | | 0.233 | | estimate | design-6 |
 | Supply jitter, 10 mV at 50 MHz (ps peak-to-peak) | 3, stretch | 9.13 | | | schematic with a fitted pump | design-6 |
 
-The loop rows come from the whole loop on transistors at 1.25 GHz in and 5 GHz out, started from a preset band and vctrl with a phase error and with the trim codes of the model's calibration. Random jitter is an estimate, not a simulation of noise in time: ngspice has no periodic noise analysis and its devices are silent in transient. The supply jitter comes from the line, trims, combiner and buffer on transistors with the pfd, pump and capacitor replaced by one behavioural source fitted to the model bench. The start error and model agreement at ss missed their rows in check-6 because the model's delay tables, from a two-stage chain, run 10 to 13 ps faster than the whole line. The loop's preset at ss has since moved, and model agreement is on the pending list with the other rows that are not met. The cycle detector's duty decisions do not work yet, and a code stepping between 15 and 16 each logic cycle moves one output cycle by 15 to 16 trim steps (runs/trim_step.md).
+The loop rows come from the whole loop on transistors at 1.25 GHz in and 5 GHz out, started from a preset band and vctrl with a phase error and with the trim codes of the model's calibration. Random jitter is an estimate, not a simulation of noise in time: ngspice has no periodic noise analysis and its devices are silent in transient. The supply jitter comes from the line, trims, combiner and buffer on transistors with the pfd, pump and capacitor replaced by one behavioural source fitted to the model bench. The start error and model agreement at ss missed their rows in check-6 because the model's delay tables, from a two-stage chain, run 10 to 13 ps faster than the whole line. The loop's preset at ss has since moved, and model agreement is on the pending list with the other rows that are not met. The cycle detector's duty decisions do not work yet, because its window clocks read the high phase 8.7 to 30.3 ps short of clk_out's own (runs/detector.md, detector-2), and a code stepping between 15 and 16 each logic cycle moves one output cycle by 15 to 16 trim steps (runs/trim_step.md).
 
 ## Logic
 

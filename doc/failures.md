@@ -159,7 +159,11 @@ The first loop deck ran at about 15 minutes of CPU per nanosecond with the spars
 - At ff a 0.3 ps long cycle read short, because the zero-calibration slot stalled at a 5 ps step and reran at 2.5 ps while the period slots ran at 5 ps. At 5 ps one slot's difference was 1.2 mV off a 1 ps reference run. Every slot deck of a bench now shares one largest step of 2.5 ps.
 - With 200 fF on nbias the integrator's bias took about 3 ns to recover from each window, so each window's current depended on the windows before it (0.2 mV between modes at tt, 1.3 mV between a start after 4 and after 84 lead cycles). Cbias is 2 pF, and every slot deck starts from the integrator's resting levels.
 - The model bench's comparator deck, with 40 fF inputs at range 1, sat at 0.47 V at tt, where the kickback of the 384-fin pmos pair lifted the inputs to 0.51 V and the latch did not decide. The deck now loads the comparator with a resting integrator at the logic's range.
-- The duty decisions are stuck. Two half-cycle windows per frame leave the capacitors only 60 to 77 mV below vdd, where the pmos pair hardly conducts, and the difference crosses zero 5 to 35 ps of high minus low away from 50% duty. About four times the integration current in duty mode is needed, through a new output of cycle_window and a new input of cycle_integrator. Not fixed.
+- The duty decisions are stuck. Two half-cycle windows per frame leave the capacitors only 60 to 77 mV below vdd, where the pmos pair hardly conducts, and the difference crosses zero 5 to 35 ps of high minus low away from 50% duty. Boost, a new output of cycle_window decoded from the latched mode like the window controls, now switches on three more units of every range leg in cycle_integrator in duty mode. The decisions still stick, for the three causes below (runs/detector.md, detector-2). Not fixed.
+- Four times the range current does not pass the shared path at low levels. In duty mode the 16-fin window switch and the 12-fin pass gates starve the legs below 0.54 V at ss and 0.43 V at tt, against 0.25 and 0.19 V at the range current. Wider ones disturbed the period slots at ss. With a 64-fin switch and 48-fin pass gates, zero calibration's difference sat 1.1 mV off the period slots' with equal cycles, because an off 48-fin pmos pass gate leaks 39 nA into the held capacitor at ss. With 96-fin nmos and 12-fin pmos pass gates it sat 1.9 mV off the other way, for a reason not found. A 32-fin switch with a 48-fin nmos beside each pass gate, held off outside duty mode, still read the 0.3 ps long cycle as short at ss. The shared path keeps its period-mode sizes.
+- Half-cycle windows are cut short. Between windows the switch's source sits a threshold below vdd, so the switch conducts only near the top of the window gate's rise, and the open path (flop, inverter and stacked pmos) is about 30 ps slower than the close path. In the trial with the 32-fin switch and a window gate of twice the drive, a duty window of 100 ps at tt was 61 to 77 ps wide at half swing and took 56 mV instead of about 120 mV. Not fixed.
+- The window clocks do not match clk_out. With an exact 50% clock at 5 GHz, clk_outb rises 6.3, 13.4 and 2.2 ps before clk_out falls at tt, ss and ff, and clk_out's slower edge (20 fF of serializer) reaches the window flops later, so the windows read the high phase 16.8, 30.3 and 8.7 ps shorter than clk_out's own. A decision on half a percent of duty needs this below about 1 ps. Not fixed: output_buffer needs a complement matched to clk_out in delay and edge rate, or the detector a window scheme that does not rest on two paths.
+- With three cycles of precharge before each duty case, the sides started a case up to 8.3 mV apart at ss, because the precharge settles with a time constant of about 0.27 ns there. The duty bench now precharges for eight cycles.
 
 ## Code latch window
 

@@ -23,3 +23,53 @@ Runs of the detector benches (benches/detector.py) on the second detector design
 The duty bench with a 1% duty error each way decided 0 for both at tt (2.5 ps step, 425 s), and with an earlier 5 ps step 0, 0 at tt and ss and 1, 1 at ff (224, 215 and 311 s). The duty windows leave the integrating capacitors only 60 to 77 mV below vdd, where the comparator's pmos pair hardly conducts, so the duty rows are not met (doc/failures.md, Cycle detector, second design).
 
 The detector's own mismatch bench (integrator and comparator, delvtrand on every FinFET for seeds 1 to 8) gave residual thresholds after zero calibration of 0.019 to 0.127 ps at tt, with trim codes 27 to 40, in 745 s. It was not run at ss or ff in detector-1.
+
+## detector-2, duty current
+
+Runs at commits 6af50e6 and 544199a, which differ only in how the duty bench's resting deck ties boost low. cycle_integrator has duty legs (three more units for every unit of the range, each leg with its own enables) that join the sink through a 96-fin switch while boost is high, and cycle_window drives boost from the latched mode as it does its window controls. The window switch, dump switch, pass gates and window gate keep their detector-1 sizes (doc/failures.md, Cycle detector, second design). The duty bench runs each rate as one transient: the zero-calibration slot with its search, then four duty slots on the code that the search left, with every high phase 1% longer, 1% shorter, 0.5% longer and 0.5% shorter than half the cycle. Each duty slot realigns the counter and precharges for eight cycles (three in the run at tt, at 6af50e6), and the transient runs at a largest step of 5 ps. Each run went through `signoff sim` with its own output folder while other benches shared the machine's cores.
+
+### Period and trim benches
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| 5 GHz: decision on a 0.3 ps long cycle, on a 0.3 ps short cycle | @P5TT_DEC@ | 1, 0 | 1, 0 |
+| 5 GHz: spread of the four select thresholds (ps) | @P5TT_SPREAD@ | 0.235 | 0.063 |
+| 5 GHz: offset-trim step (ps) | @P5TT_TRIM@ | 0.158 | 0.138 |
+| 5 GHz: headroom at the strobe (mV) | @P5TT_HEAD@ | 99.4 | 180.0 |
+| 5 GHz: slope (mV/ps of one cycle's excess) | @P5TT_SLOPE@ | 1.339 | 1.526 |
+| 3.5 GHz: decision on a 0.3 ps long cycle, on a 0.3 ps short cycle | @P35TT_DEC@ | 1, 0 | 1, 0 |
+| 3.5 GHz: spread of the four select thresholds (ps) | @P35TT_SPREAD@ | 0.063 | 0.080 |
+| 3.5 GHz: offset-trim step (ps) | @P35TT_TRIM@ | 0.219 | 0.203 |
+| 3.5 GHz: headroom at the strobe (mV) | @P35TT_HEAD@ | 107.1 | 213.2 |
+| Offset-trim half span over the comparator's offset sigma | @TRTT@ | 4.29 | @TRFF@ |
+| CPU seconds: 5 GHz, 3.5 GHz, trim | @CPUTT@ | 706, 780, 214 | 746, 793, @CPUTRFF@ |
+
+### Duty bench
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| 5 GHz: decisions at +1%, −1%, +0.5%, −0.5% (1, 0, 1, 0 expected) | 1, 1, 1, 1 | @D5SS@ | @D5FF@ |
+| 5 GHz: high minus low at which the decision flips (ps) | 19.8 | @T5SS@ | @T5FF@ |
+| 5 GHz: duty slots' common mode above zero calibration's (mV) | 144 | @C5SS@ | @C5FF@ |
+| 5 GHz: headroom of the lowest duty level over the duty-mode floor (mV) | 21.1 | @H5SS@ | @H5FF@ |
+| 3.5 GHz: decisions at +1%, −1%, +0.5%, −0.5% | 1, 0, 0, 0 | @D35SS@ | @D35FF@ |
+| 3.5 GHz: high minus low at which the decision flips (ps) | 19.1 | @T35SS@ | @T35FF@ |
+| 3.5 GHz: duty slots' common mode above zero calibration's (mV) | 93 | @C35SS@ | @C35FF@ |
+| 3.5 GHz: headroom of the lowest duty level over the duty-mode floor (mV) | 131.4 | @H35SS@ | @H35FF@ |
+| CPU seconds | 1240 | @DCPUSS@ | @DCPUFF@ |
+
+@DUTYTEXT@
+
+### Trials
+
+The first configurations of this pass, and the window clocks on their own. The bench runs went through `signoff sim` at ss. The other decks were built with the bench's own functions and a header like signoff's, at a 2.5 ps largest step unless stated, and their CPU time was not recorded.
+
+| Trial | Result |
+|---|---|
+| 64-fin window switch and dump, 48-fin pass gates (nmos and pmos), detector bench at ss | zero calibration's difference −3.66 mV against −2.55 mV for select 0 with equal cycles; the 0.3 ps short cycle decided 1 (threshold of select 2 at −0.556 ps), 623 s |
+| Off pass gates with 0.3 V across at ss, operating point | 12-fin pmos and nmos 9.7 nA, 48-fin pair 38.7 nA, 96-fin nmos alone 0.44 nA |
+| Zero-calibration and select-0 slots at ss, code 32, difference of select 0 less that of zero calibration | detector-1 sizes −0.15 mV; 64-fin switch and 48-fin pass gates +1.15 mV; 12-fin pass gates with a 64-fin switch −0.18 mV; 96-fin nmos and 12-fin pmos pass gates −1.92 mV (16-fin switch) and −1.96 mV (64-fin switch); 32-fin switch, window gate of twice the drive and a 48-fin nmos beside each pass gate −0.30 mV |
+| The last of these, detector bench at ss | the 0.3 ps long cycle decided 0 (threshold of select 0 at 0.226 ps, spread 0.279 ps), 635 s |
+| The same with one +1% duty slot at tt | duty windows of 100 ps were 61 ps (high) and 77 ps (low) wide at half swing, and the first high window took 56 mV |
+| Duty bench at ss with three cycles of precharge before each case, stopped after the 5 GHz transient | the sides started the cases up to 8.3 mV apart; every 5 GHz decision was 1 |
+| Window clocks: a 50% clock at 5 GHz through the kit inverters, output_buffer with 20 fF on clk_out and cycle_window, 1 ps step | high phase seen by the window clocks less half the cycle −14.5, −25.8 and −7.8 ps at tt, ss and ff, against +2.3, +4.5 and +1.0 ps for clk_out itself; clk_outb rises 6.3, 13.4 and 2.2 ps before clk_out falls |
