@@ -90,7 +90,7 @@ The plan went through three readings, each working concrete cases through it. Fi
      - serious
      - Both windows open and close on rising edges, of clk_out and of its matched complement from output_buffer. Fall dither is budgeted at one step per edge.
      - Detector bench at ss and ff with an exactly 50% clock at 5 GHz through a real buffer, where the duty decisions must alternate, and the duty rows at every corner.
-     - Both windows are built in cycle_window, opened and closed by rising edges of clk_out and clk_outb, with a mode input for period, duty and zero calibration. In duty mode boost switches on three more units of every range leg of cycle_integrator. The duty bench decides high phases 1% and 0.5% longer and shorter than half the cycle at 3.5 and 5 GHz after zero calibration (rows detector_duty_high, detector_duty_low, detector_duty_high_half, detector_duty_low_half and their _slow forms at 3.5 GHz). The decisions are not usable yet. With an exact 50% clock the window clocks read clk_out's high phase 8.7 to 30.3 ps short of its own, because clk_outb rises ahead of clk_out's fall and clk_out's edge is slower, and the window switch and pass gates starve the duty current (runs/detector.md, detector-2). The eight duty rows are pending, the output buffer needs a complement matched to clk_out within about 1 ps, and the fall codes come from the model's duty decisions. The exactly-50% case at ss and ff is not built as a row.
+     - Both windows are built in cycle_window, opened and closed by rising edges of clk_out and clk_outb, with a mode input for period, duty and zero calibration. In duty mode boost switches on three more units of every range leg of cycle_integrator. The duty bench decides high phases 1% and 0.5% longer and shorter than half the cycle at 3.5 and 5 GHz after zero calibration (rows detector_duty_high, detector_duty_low, detector_duty_high_half, detector_duty_low_half and their _slow forms at 3.5 GHz). The decisions are not usable yet. With an exact 50% clock the window clocks read clk_out's high phase 8.7 to 30.3 ps short of its own, because clk_outb rises ahead of clk_out's fall and clk_out's edge is slower, and the window switch and pass gates starve the duty current (runs/detector.md, detector-2). Six of the eight duty rows are pending, and detector_duty_high and detector_duty_high_half hold only because every 5 GHz decision sticks at 1. The output buffer needs a complement matched to clk_out within about 1 ps, and the fall codes come from the model's duty decisions. The exactly-50% case at ss and ff is not built as a row.
    * - DR-14
      - About 80 edges per reference period hold the step near 0.3 to 0.5 ps, or 240,000 to 360,000 points for 120 ns. At 6 to 9 µs per device and point, 700 devices take 17 to 38 minutes, past the default run limit of 30 minutes.
      - minor

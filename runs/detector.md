@@ -26,39 +26,39 @@ The detector's own mismatch bench (integrator and comparator, delvtrand on every
 
 ## detector-2, duty current
 
-Runs at commits 6af50e6 and 544199a, which differ only in how the duty bench's resting deck ties boost low. cycle_integrator has duty legs (three more units for every unit of the range, each leg with its own enables) that join the sink through a 96-fin switch while boost is high, and cycle_window drives boost from the latched mode as it does its window controls. The window switch, dump switch, pass gates and window gate keep their detector-1 sizes (doc/failures.md, Cycle detector, second design). The duty bench runs each rate as one transient: the zero-calibration slot with its search, then four duty slots on the code that the search left, with every high phase 1% longer, 1% shorter, 0.5% longer and 0.5% shorter than half the cycle. Each duty slot realigns the counter and precharges for eight cycles (three in the run at tt, at 6af50e6), and the transient runs at a largest step of 5 ps. Each run went through `signoff sim` with its own output folder while other benches shared the machine's cores.
+Runs at commits 6af50e6 to 553c51b, which share one set of circuits. cycle_integrator has duty legs (three more units for every unit of the range, each leg with its own enables) that join the sink through a 96-fin switch while boost is high, and cycle_window drives boost from the latched mode as it does its window controls. The window switch, dump switch, pass gates and window gate keep their detector-1 sizes (doc/failures.md, Cycle detector, second design). The duty bench runs each rate as one transient: the zero-calibration slot with its search, then four duty slots on the code that the search left, with every high phase 1% longer, 1% shorter, 0.5% longer and 0.5% shorter than half the cycle. Each duty slot realigns the counter and precharges for eight cycles (three in the run at tt, at 6af50e6, and eight from f8a1903 in the runs at ss and ff), and the transient runs at a largest step of 5 ps. Each run went through `signoff sim` with its own output folder while other benches shared the machine's cores.
 
 ### Period and trim benches
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| 5 GHz: decision on a 0.3 ps long cycle, on a 0.3 ps short cycle | @P5TT_DEC@ | 1, 0 | 1, 0 |
-| 5 GHz: spread of the four select thresholds (ps) | @P5TT_SPREAD@ | 0.235 | 0.063 |
-| 5 GHz: offset-trim step (ps) | @P5TT_TRIM@ | 0.158 | 0.138 |
-| 5 GHz: headroom at the strobe (mV) | @P5TT_HEAD@ | 99.4 | 180.0 |
-| 5 GHz: slope (mV/ps of one cycle's excess) | @P5TT_SLOPE@ | 1.339 | 1.526 |
-| 3.5 GHz: decision on a 0.3 ps long cycle, on a 0.3 ps short cycle | @P35TT_DEC@ | 1, 0 | 1, 0 |
-| 3.5 GHz: spread of the four select thresholds (ps) | @P35TT_SPREAD@ | 0.063 | 0.080 |
-| 3.5 GHz: offset-trim step (ps) | @P35TT_TRIM@ | 0.219 | 0.203 |
-| 3.5 GHz: headroom at the strobe (mV) | @P35TT_HEAD@ | 107.1 | 213.2 |
-| Offset-trim half span over the comparator's offset sigma | @TRTT@ | 4.29 | @TRFF@ |
-| CPU seconds: 5 GHz, 3.5 GHz, trim | @CPUTT@ | 706, 780, 214 | 746, 793, @CPUTRFF@ |
+| 5 GHz: decision on a 0.3 ps long cycle, on a 0.3 ps short cycle | 1, 0 | 1, 0 | 1, 0 |
+| 5 GHz: spread of the four select thresholds (ps) | 0.112 | 0.235 | 0.063 |
+| 5 GHz: offset-trim step (ps) | 0.147 | 0.158 | 0.138 |
+| 5 GHz: headroom at the strobe (mV) | 155.5 | 99.4 | 180.0 |
+| 5 GHz: slope (mV/ps of one cycle's excess) | 1.432 | 1.339 | 1.526 |
+| 3.5 GHz: decision on a 0.3 ps long cycle, on a 0.3 ps short cycle | 1, 0 | 1, 0 | 1, 0 |
+| 3.5 GHz: spread of the four select thresholds (ps) | 0.092 | 0.063 | 0.080 |
+| 3.5 GHz: offset-trim step (ps) | 0.207 | 0.219 | 0.203 |
+| 3.5 GHz: headroom at the strobe (mV) | 186.5 | 107.1 | 213.2 |
+| Offset-trim half span over the comparator's offset sigma | 5.21 | 4.29 | 5.48 |
+| CPU seconds: 5 GHz, 3.5 GHz, trim | 742, 897, 205 | 706, 780, 214 | 746, 793, 203 |
 
 ### Duty bench
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| 5 GHz: decisions at +1%, −1%, +0.5%, −0.5% (1, 0, 1, 0 expected) | 1, 1, 1, 1 | @D5SS@ | @D5FF@ |
-| 5 GHz: high minus low at which the decision flips (ps) | 19.8 | @T5SS@ | @T5FF@ |
-| 5 GHz: duty slots' common mode above zero calibration's (mV) | 144 | @C5SS@ | @C5FF@ |
-| 5 GHz: headroom of the lowest duty level over the duty-mode floor (mV) | 21.1 | @H5SS@ | @H5FF@ |
-| 3.5 GHz: decisions at +1%, −1%, +0.5%, −0.5% | 1, 0, 0, 0 | @D35SS@ | @D35FF@ |
-| 3.5 GHz: high minus low at which the decision flips (ps) | 19.1 | @T35SS@ | @T35FF@ |
-| 3.5 GHz: duty slots' common mode above zero calibration's (mV) | 93 | @C35SS@ | @C35FF@ |
-| 3.5 GHz: headroom of the lowest duty level over the duty-mode floor (mV) | 131.4 | @H35SS@ | @H35FF@ |
-| CPU seconds | 1240 | @DCPUSS@ | @DCPUFF@ |
+| 5 GHz: decisions at +1%, −1%, +0.5%, −0.5% (1, 0, 1, 0 expected) | 1, 1, 1, 1 | 1, 1, 1, 1 | 1, 1, 1, 1 (deck log) |
+| 5 GHz: high minus low at which the difference equals zero calibration's (ps) | 19.8 | 36.7 | not finished |
+| 5 GHz: duty slots' common mode above zero calibration's (mV) | 144 | 203 | not finished |
+| 5 GHz: headroom of the lowest duty level over the duty-mode floor (mV) | 21.1 | −39.0 | not finished |
+| 3.5 GHz: decisions at +1%, −1%, +0.5%, −0.5% | 1, 0, 0, 0 | 0, 0, 0, 0 | not finished |
+| 3.5 GHz: high minus low at which the difference equals zero calibration's (ps) | 19.1 | 39.7 | not finished |
+| 3.5 GHz: duty slots' common mode above zero calibration's (mV) | 93 | 156 | not finished |
+| 3.5 GHz: headroom of the lowest duty level over the duty-mode floor (mV) | 131.4 | −38.5 | not finished |
+| CPU seconds | 1240 | 1344 | over 1700, not finished |
 
-@DUTYTEXT@
+No corner decides all eight cases right. The duty slots end 144 to 203 mV above zero calibration's common mode at 5 GHz and 93 to 156 mV above it at 3.5 GHz, where the comparator's offset is not the one that the search trimmed, and at ss the lowest duty level sits 39 mV below the floor of the four-times current, so the decisions stick at 1 or at 0. The integrated differences also equal zero calibration's only at 19.8 and 19.1 ps of high minus low at tt and 36.7 and 39.7 ps at ss, against ±4 ps at 5 GHz and ±5.7 ps at 3.5 GHz for 1% of duty, in line with the window clocks' short reading of the high phase (trials below). The slope of 3.26 and 2.40 mV per ps of high minus low at 5 GHz (tt, ss) puts half a percent of duty at 6.5 and 4.8 mV. The run at ff was still in its 3.5 GHz transient at the stop, after more than 1700 s, and its 5 GHz decisions come from the deck's log. The bench took 1240 and 1344 s at tt and ss, against 425 s for the two cases of detector-1 and 600 to 850 s for the other detector benches.
 
 ### Trials
 
