@@ -48,17 +48,17 @@ Runs at commits 6af50e6 to 553c51b, which share one set of circuits. cycle_integ
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| 5 GHz: decisions at +1%, −1%, +0.5%, −0.5% (1, 0, 1, 0 expected) | 1, 1, 1, 1 | 1, 1, 1, 1 | 1, 1, 1, 1 (deck log) |
-| 5 GHz: high minus low at which the difference equals zero calibration's (ps) | 19.8 | 36.7 | not finished |
-| 5 GHz: duty slots' common mode above zero calibration's (mV) | 144 | 203 | not finished |
-| 5 GHz: headroom of the lowest duty level over the duty-mode floor (mV) | 21.1 | −39.0 | not finished |
-| 3.5 GHz: decisions at +1%, −1%, +0.5%, −0.5% | 1, 0, 0, 0 | 0, 0, 0, 0 | not finished |
-| 3.5 GHz: high minus low at which the difference equals zero calibration's (ps) | 19.1 | 39.7 | not finished |
-| 3.5 GHz: duty slots' common mode above zero calibration's (mV) | 93 | 156 | not finished |
-| 3.5 GHz: headroom of the lowest duty level over the duty-mode floor (mV) | 131.4 | −38.5 | not finished |
-| CPU seconds | 1240 | 1344 | over 1700, not finished |
+| 5 GHz: decisions at +1%, −1%, +0.5%, −0.5% (1, 0, 1, 0 expected) | 1, 1, 1, 1 | 1, 1, 1, 1 | 1, 1, 1, 1 |
+| 5 GHz: high minus low at which the difference equals zero calibration's (ps) | 19.8 | 36.7 | 8.2 |
+| 5 GHz: duty slots' common mode above zero calibration's (mV) | 144 | 203 | 108 |
+| 5 GHz: headroom of the lowest duty level over the duty-mode floor (mV) | 21.1 | −39.0 | 170.2 |
+| 3.5 GHz: decisions at +1%, −1%, +0.5%, −0.5% | 1, 0, 0, 0 | 0, 0, 0, 0 | 1, 1, 1, 1 |
+| 3.5 GHz: high minus low at which the difference equals zero calibration's (ps) | 19.1 | 39.7 | 8.1 |
+| 3.5 GHz: duty slots' common mode above zero calibration's (mV) | 93 | 156 | 71 |
+| 3.5 GHz: headroom of the lowest duty level over the duty-mode floor (mV) | 131.4 | −38.5 | 219.1 |
+| CPU seconds | 1240 | 1344 | 2201 |
 
-No corner decides all eight cases right. The duty slots end 144 to 203 mV above zero calibration's common mode at 5 GHz and 93 to 156 mV above it at 3.5 GHz, where the comparator's offset is not the one that the search trimmed, and at ss the lowest duty level sits 39 mV below the floor of the four-times current, so the decisions stick at 1 or at 0. The integrated differences also equal zero calibration's only at 19.8 and 19.1 ps of high minus low at tt and 36.7 and 39.7 ps at ss, against ±4 ps at 5 GHz and ±5.7 ps at 3.5 GHz for 1% of duty, in line with the window clocks' short reading of the high phase (trials below). The slope of 3.26 and 2.40 mV per ps of high minus low at 5 GHz (tt, ss) puts half a percent of duty at 6.5 and 4.8 mV. The run at ff was still in its 3.5 GHz transient at the stop, after more than 1700 s, and its 5 GHz decisions come from the deck's log. The bench took 1240 and 1344 s at tt and ss, against 425 s for the two cases of detector-1 and 600 to 850 s for the other detector benches.
+No corner decides all eight cases right. The duty slots end 108 to 203 mV above zero calibration's common mode at 5 GHz and 71 to 156 mV above it at 3.5 GHz, where the comparator's offset is not the one that the search trimmed, and at ss the lowest duty level sits 39 mV below the floor of the four-times current, so the decisions stick at 1 or at 0. The integrated differences also equal zero calibration's only at 8.1 to 39.7 ps of high minus low (ff to ss), against ±4 ps at 5 GHz and ±5.7 ps at 3.5 GHz for 1% of duty, in line with the window clocks' short reading of the high phase (trials below). The slope of 3.26 and 2.40 mV per ps of high minus low at 5 GHz (tt, ss) puts half a percent of duty at 6.5 and 4.8 mV. The bench took 1240, 1344 and 2201 s at tt, ss and ff, against 425 s for the two cases of detector-1 and 600 to 850 s for the other detector benches.
 
 ### Trials
 
