@@ -52,7 +52,7 @@ Two commands set up and run everything on a fresh machine, from the top of the r
 | `make loop` | builds the measurement program and the loop model and runs the main job at the typical corner: the block measurements, the model's calibration and the whole loop on transistors with the model's codes, printing its figures |
 | `make check` | builds everything from source, runs the unit tests, runs `signoff run` on every configuration in signoff/ and prints signoff/pending |
 
-`make behavioural` runs the loop on behavioural blocks (benches/loop_behavioural.sp), which is a design aid and not a signoff row. `make flow` runs the logic through the OpenROAD flow alone, and `make logic-layout FLOW_RUN=FOLDER` draws its routed layout. `make loop CORNER=ss` runs the loop at another corner. `make wires2x` runs every bench of the configuration with twice the estimated wire loads and writes runs/wires2x.md with each row's margin at both loads, and `make area` prints the device-area estimate of the analog core. `make crossings` runs every block bench at the four crossings of process, supply, temperature and passives and writes runs/crossings.md, and `make plots` installs matplotlib into build/ and redraws the plots from the last whole signoff run.
+`make behavioural` runs the loop on behavioural blocks (benches/loop_behavioural.sp), which is a design aid and not a signoff row. `make flow` runs the logic through the OpenROAD flow alone, and `make logic-layout FLOW_RUN=FOLDER` draws its routed layout. `make loop CORNER=ss` runs the loop at another corner. `make wires2x` runs every bench of the configuration with twice the estimated wire loads and writes runs/wires2x.md with each row's margin at both loads, and `make area` prints the device-area estimate of the analog core. `make trim-step` runs the stepping-code bench (every trim code stepping between 15 and 16 through the code registers) at ss and ff, outside the signoff configuration because it takes 75 to 80 minutes of CPU a corner. `make crossings` runs every block bench at the four crossings of process, supply, temperature and passives and writes runs/crossings.md, and `make plots` installs matplotlib into build/ and redraws the plots from the last whole signoff run.
 
 The project also needs Verilator, Icarus Verilog, Yosys (with read_slang), OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, and python3 3.11 or later, which the kit tools bring. .ci/run checks for every one of them.
 

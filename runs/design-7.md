@@ -16,3 +16,16 @@ The bandwidth figures agree with those of the whole model bench in design-6 to t
 With the pump-mirror fault (9 fins for 19) planted in a copy of the tree, the bandwidth bench gave bandwidth_min_mhz 8.85 at ss, under the 10 MHz of its row, and 26.7 MHz at ff, in about 120 s a corner.
 
 The model bench's decks took, in seconds of wall time under that load: edges 244, sweep 218 (its first attempt at a 10 ps largest step stops at tt, and it runs again at 5 ps), detector slots 196, 190, 168, 139 and 130, trim 141, comparator 121, race 63, lockdet 41, refmon 27, the others under 20.
+
+## integ-1
+
+Runs through `signoff sim` in a scratch tree: commit 1b17afd merged with the trim registers (commits 3f3a467 to ead0fe2) and the first form of the logic's code update protocol (commits up to 5c588b8), the circuits and the round of 35 logic cycles with 42 rounds that check-7 then ran. Up to eight other simulations shared the machine.
+
+| Bench | Corner | Figures | Run seconds | CPU seconds |
+|---|---|---|---|---|
+| loop | tt | start_error_ps 67.65, lock_error_ps 1.71, static_phase_error_ps 2.20, duty 49.02 to 50.71%, power_mw 1.52, step_mismatch_pct 18.46 (time constants 5.10 ns on transistors, 4.32 ns in the model) | 4205 | 4447 |
+| mismatch | tt | period_error_before_ps 7.34, period_error_ps 1.94, duty 49.33 to 50.73%, code_margin_min 7 | 1061 | 1421 |
+| mismatch | ss | period_error_before_ps 8.55, period_error_ps 2.38, duty 48.88 to 51.20%, code_margin_min 7 | 1159 | 1376 |
+| mismatch | ff | period_error_before_ps 7.59, period_error_ps 1.64, duty 49.27 to 50.51%, code_margin_min 4 | 1112 | 1471 |
+
+The model's codes at tt (20 18 16 16 18 14 12 16) were not the loop's preset, so the transistor loop ran again after the model bench (816 s), and its own run took 3385 s against 2481 s in check-6. The eight trim registers, 88 devices each, add about a third to the loop deck's devices. The loop presets now hold the codes of this calibration at tt and ss (ff's are unchanged). The period error after calibration rose at ss from 1.64 ps (mismatch-4) to 2.38 ps, because the calibrations there run to the round limit in a limit cycle of period four and now stop at round 42, not 48.
