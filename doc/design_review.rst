@@ -90,7 +90,7 @@ The plan went through three readings, each working concrete cases through it. Fi
      - serious
      - Both windows open and close on rising edges, of clk_out and of its matched complement from output_buffer. Fall dither is budgeted at one step per edge.
      - Detector bench at ss and ff with an exactly 50% clock at 5 GHz through a real buffer, where the duty decisions must alternate, and the duty rows at every corner.
-     - Both windows are built in cycle_window, opened and closed by rising edges of clk_out and clk_outb, with a mode input for period, duty and zero calibration. The duty decisions are not usable yet: the duty windows leave the capacitors only 60 to 77 mV below vdd, where the comparator's input pair hardly conducts (runs/detector.md). Rows detector_duty_high and detector_duty_low are pending, and the fall codes come from the model's duty decisions.
+     - Both windows are built in cycle_window, opened and closed by rising edges of clk_out and clk_outb, with a mode input for period, duty and zero calibration. The duty decisions are not usable yet: the duty windows leave the capacitors only 60 to 77 mV below vdd, where the comparator's input pair hardly conducts (runs/detector.md). Four times the duty current (detector-2) did not free them, because with an exact 50% clock the windows read clk_out's high phase 16.8, 30.3 and 8.7 ps short at tt, ss and ff: clk_outb rises ahead of clk_out's fall and clk_out's slower edge reaches the window flops later. The complement from output_buffer is not matched closely enough for the fix as planned, and it needs matching within about 1 ps (doc/failures.md). Rows detector_duty_high and detector_duty_low are pending, and the fall codes come from the model's duty decisions.
    * - DR-14
      - About 80 edges per reference period hold the step near 0.3 to 0.5 ps, or 240,000 to 360,000 points for 120 ns. At 6 to 9 µs per device and point, 700 devices take 17 to 38 minutes, past the default run limit of 30 minutes.
      - minor
