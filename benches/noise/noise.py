@@ -382,9 +382,7 @@ def noise_circuit(circuit, band_bits):
     if circuit == "trim_mid":
         return (["Xdut h_in h_out vdd 0 0 0 0 vdd 0 trim_line"], ["in", "out"], "xdut.mid", "mid")
     if circuit == "trim_out":
-        return (["Xdut h_in sensed vdd 0 0 0 0 vdd 0 trim_line", "Vhold_mid xdut.mid h_mid 0",
-                 "Nregister_clockn register_clock sensed 0 0 nmos_rvt nfin=1",
-                 "Nregister_clockp register_clock sensed vdd vdd pmos_rvt nfin=1"],
+        return (["Xdut h_in sensed vdd 0 0 0 0 vdd 0 trim_line", "Vhold_mid xdut.mid h_mid 0"],
                 ["in", "mid"], "sensed", "out")
     if circuit.startswith("set") or circuit.startswith("clear"):
         index = int(circuit[-1])

@@ -188,3 +188,8 @@ The first loop deck ran at about 15 minutes of CPU per nanosecond with the spars
 - At ss the loop run started 41.3 ps from lock against the 50 ps of lock_start (check-6), because its preset vctrl came from the model's delay tables, and the model bench's two-stage chain now runs 10 to 13 ps faster than the whole line at the lock point. The preset is 0.399 V, about 65 ps fast by the tables.
 - The same offset put model_agreement at 71.7% at ss in check-6 (18.6% at tt, 13.0% at ff), although the settling time constants agree within 5% (7.94 ns on transistors, 8.36 ns in the model): the model starts about 20 ps further from its own lock point than the transistors do. The chain deck needs the whole line's bias environment, or a one-point correction of the delay tables from the model bench's own deck of the whole line. Not fixed.
 - check-6 lost every mismatch row, because the mismatch bench stopped on a missing helper: the change that moved its shared helpers into benches/common.sh also cut the trim lines' hold-level helper, which sat between them, and the bench ran only before that change. The helper is back, and a deck built by the bench's own functions passes its code and hold-level checks; the bench itself was not rerun before the stop.
+
+## Benches after the trim registers
+
+- With the trim registers in, the noise bench gave rj_ps of 8.7e9 at ss, all of it from the trim lines (check-7). Its .noise deck of a trim line's output stage had gained the register's 1-fin clock input on the output, and one bias point of that deck gave a flat 7.08 in place of about 2.6e-12, so that point's sensitivity times its noise swamped every other source. The deck's output stage is back without the dummy clock input, whose load on the output is a small part of the varactors', and the bench gave 0.232 ps at ss again (noise-fix-1 in runs/design-7.md). The transient decks keep the dummy.
+- The stepping-code bench with the trim registers takes 75 to 80 minutes of CPU a corner, so it left the signoff configuration for make trim-step (runs/trim_step.md).

@@ -29,3 +29,7 @@ Runs through `signoff sim` in a scratch tree: commit 1b17afd merged with the tri
 | mismatch | ff | period_error_before_ps 7.59, period_error_ps 1.64, duty 49.27 to 50.51%, code_margin_min 4 | 1112 | 1471 |
 
 The model's codes at tt (20 18 16 16 18 14 12 16) were not the loop's preset, so the transistor loop ran again after the model bench (816 s), and its own run took 3385 s against 2481 s in check-6. The eight trim registers, 88 devices each, add about a third to the loop deck's devices. The loop presets now hold the codes of this calibration at tt and ss (ff's are unchanged). The period error after calibration rose at ss from 1.64 ps (mismatch-4) to 2.38 ps, because the calibrations there run to the round limit in a limit cycle of period four and now stop at round 42, not 48.
+
+## noise-fix-1
+
+The noise bench at ss on commit 9b9bb32 with the .noise deck of the trim output stage as it was before the trim registers (no dummy clock input on the output), through `signoff sim` while check-7 ran: rj_ps 0.2324, shares line stages 42.3%, line bias 38.6%, pump 15.8%, trims 0.92%, combiner 1.97%, buffer 0.36%, in 824 s of wall time and 762 s of CPU.
