@@ -49,4 +49,4 @@ The logic bench ran 54 cases with no failure, and the reset test checked 80 outp
 
 ## Time
 
-The spec check took 5314 s (88.6 minutes) of wall time. The three loop runs set it: they started first and took 63 to 76 minutes each with the machine loaded, while the other benches ran beside them. The faults check then ran the five faults, of which the pump-mirror fault now reruns the bandwidth bench (about 3 minutes a corner) in place of the whole model bench. It was still running, on the route fault's flow, 103 minutes after the start, when this record was written, so its result and the run's last line are not recorded here.
+The spec check took 5314 s (88.6 minutes) of wall time. The three loop runs set it: they started first and took 63 to 76 minutes each with the machine loaded, while the other benches ran beside them. The faults check then caught all five faults (pfd_reset_resistor, calibration_opening_rise, route_one_iteration, pump_mirror_fins on the bandwidth bench, code_change_in_apply) in 825 s, where check-6's four took 1124 s with the pump-mirror fault rerunning the whole model bench. The run ended SIGNOFF FAIL, on the spec check alone, and .ci/run exited 2 after 6250 s (104 minutes) of wall time, over the 90 minutes aimed at and under CI's 120.
