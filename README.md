@@ -15,13 +15,13 @@ sendclock is a 3.5 to 5.0 GHz transmit-clock multiplier for the half-rate serial
 
 ## Results
 
-The figures below come from check-7, the whole `signoff run` of commit 6e788b8 on a clean clone (runs/check-7.md), and from the single-bench runs that they name. check-7 failed on two things that later commits mend: the noise bench's .noise deck of the trim output stage (random jitter 8.7e9 ps, 0.232 ps after the mend in noise-fix-1) and the line bench's 20-minute time-out at ff, whose rows at ff below come from design-6 on the circuits before the trim registers. The configuration with those mends was not run whole. The circuit rows are from the schematic (pre-layout, with 0.15 fF on every local net). The loop rows come from the closed loop on transistors at 1.25 GHz in and 5 GHz out, started from a preset band and vctrl about 60 ps from lock, with the trim codes of the model's calibration at the same corner. The model rows come from the event-driven model, whose parameters the model bench measures on the schematic at the same corner. Random jitter is an estimate from the impulse sensitivity and the device noise of the schematic, not a simulation of noise in time.
+The figures below come from check-7, the whole `signoff run` of commit 6e788b8 on a clean clone (runs/check-7.md), and from the single-bench runs that they name. check-7 failed on two things that later commits mend: the noise bench's .noise deck of the trim output stage (random jitter 8.7e9 ps, 0.232 ps after the mend in noise-fix-1) and the line bench's 20-minute time-out at ff, whose rows at ff below come from line-ff-1 (runs/design-7.md). The configuration with those mends was not run whole. The circuit rows are from the schematic (pre-layout, with 0.15 fF on every local net). The loop rows come from the closed loop on transistors at 1.25 GHz in and 5 GHz out, started from a preset band and vctrl about 60 ps from lock, with the trim codes of the model's calibration at the same corner. The model rows come from the event-driven model, whose parameters the model bench measures on the schematic at the same corner. Random jitter is an estimate from the impulse sensitivity and the device noise of the schematic, not a simulation of noise in time.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| Lowest output of the slowest band (GHz) | at most 3.5 | 1.99 | 1.60 | 2.71 | check-7, ff design-6 |
-| Highest output of the fastest band (GHz) | at least 5.0 | 8.32 | 6.63 | 11.12 | check-7, ff design-6 |
-| Least overlap of adjacent bands (%) | at least 5 | 14.2 | 9.15 | 17.4 | check-7, ff design-6 |
+| Lowest output of the slowest band (GHz) | at most 3.5 | 1.99 | 1.60 | 2.71 | check-7, ff line-ff-1 |
+| Highest output of the fastest band (GHz) | at least 5.0 | 8.32 | 6.63 | 11.12 | check-7, ff line-ff-1 |
+| Least overlap of adjacent bands (%) | at least 5 | 14.2 | 9.15 | 17.4 | check-7, ff line-ff-1 |
 | Least trim range, sharp input (ps) | at least 12 | 18.9 | 21.6 | 17.4 | check-7 |
 | Start error of the loop run (ps) | at least 50 | 67.7 | 60.5 | 62.0 | check-7 |
 | Lock error over the last 20 reference cycles (ps) | at most 5 | 1.71 | 2.56 | 0.15 | check-7 |

@@ -33,3 +33,7 @@ The model's codes at tt (20 18 16 16 18 14 12 16) were not the loop's preset, so
 ## noise-fix-1
 
 The noise bench at ss on commit 9b9bb32 with the .noise deck of the trim output stage as it was before the trim registers (no dummy clock input on the output), through `signoff sim` while check-7 ran: rj_ps 0.2324, shares line stages 42.3%, line bias 38.6%, pump 15.8%, trims 0.92%, combiner 1.97%, buffer 0.36%, in 824 s of wall time and 762 s of CPU.
+
+## line-ff-1
+
+The line bench at ff on commit 4e0601b through `signoff sim`, while check-7 ran its faults: fout_min_ghz 2.713, fout_max_ghz 11.124, band_overlap_min_pct 17.44, fast-hot lowest output 3.234 GHz and overlap 10.79%, slowest band 1474.2 ps, fastest band 359.6 ps, hold distances 3.64 and 3.73%, every line row met, in about 9.5 minutes of wall time. The figures equal design-6's on the circuits before the trim registers.
