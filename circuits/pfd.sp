@@ -34,11 +34,11 @@ Nenable_hold_n enable_hold_foot enable_retimed vss vss nmos_rvt nfin=1
 * small precharge, input load on ref
 Nref_precharge ref_stack ref vdd vdd pmos_rvt nfin=2
 * series reset keeps precharge off during reset
-Nref_reset_stack ref_armed reset ref_stack vdd pmos_rvt nfin=2
+Nref_reset_stack ref_armed reset ref_stack vdd pmos_rvt nfin=4
 * short reset path, clears the armed node
-Nref_reset ref_armed reset vss vss nmos_lvt nfin=4
+Nref_reset ref_armed reset vss vss nmos_lvt nfin=8
 * short reset path, drives the output stage
-Nref_release ref_state ref_armed vdd vdd pmos_lvt nfin=6
+Nref_release ref_state ref_armed vdd vdd pmos_lvt nfin=12
 * evaluate stack, sized for the set edge
 Nref_evaluate ref_state ref_armed ref_foot vss nmos_rvt nfin=3
 * evaluate stack, sized for the set edge
@@ -60,11 +60,11 @@ Nupb_pass_p ref_state vss upb vdd pmos_lvt nfin=6
 * small precharge, input load on fb
 Nfb_precharge fb_stack fb vdd vdd pmos_rvt nfin=2
 * series reset keeps precharge off during reset
-Nfb_reset_stack fb_armed reset fb_stack vdd pmos_rvt nfin=2
+Nfb_reset_stack fb_armed reset fb_stack vdd pmos_rvt nfin=4
 * short reset path, clears the armed node
-Nfb_reset fb_armed reset vss vss nmos_lvt nfin=4
+Nfb_reset fb_armed reset vss vss nmos_lvt nfin=8
 * short reset path, drives the output stage
-Nfb_release fb_state fb_armed vdd vdd pmos_lvt nfin=6
+Nfb_release fb_state fb_armed vdd vdd pmos_lvt nfin=12
 * evaluate stack, sized for the set edge
 Nfb_evaluate fb_state fb_armed fb_foot vss nmos_rvt nfin=3
 * evaluate stack, sized for the set edge
@@ -91,48 +91,50 @@ Ndnb_n dnb dn_early vss vss nmos_lvt nfin=6
 Ndnb_p dnb dn_early vdd vdd pmos_lvt nfin=6
 
 * coincidence gate
-* two fins keep the fixed delay short
-Nboth_pa both_b up vdd vdd pmos_lvt nfin=2
-* two fins keep the fixed delay short
-Nboth_pb both_b dn vdd vdd pmos_lvt nfin=2
-* two fins keep the fixed delay short
-Nboth_na both_b up both_stack vss nmos_lvt nfin=2
-* two fins keep the fixed delay short
-Nboth_nb both_stack dn vss vss nmos_lvt nfin=2
+* the reset path runs on four fins or more a device, so doubled wire loads move the
+* pulse by less than 8 ps at ss
+* four fins keep the fixed delay short
+Nboth_pa both_b up vdd vdd pmos_lvt nfin=4
+* four fins keep the fixed delay short
+Nboth_pb both_b dn vdd vdd pmos_lvt nfin=4
+* four fins keep the fixed delay short
+Nboth_na both_b up both_stack vss nmos_lvt nfin=4
+* four fins keep the fixed delay short
+Nboth_nb both_stack dn vss vss nmos_lvt nfin=4
 
 * reset delay
 * the slow fall runs on a mirrored resistor current, which holds against process where the gates
 * around it do not. The kick capacitor takes part of the swing as the fall starts, and takes more
 * when the passives run high and the current low, so the width holds across the passives too.
-Rbias vdd bias {55k*rscale}
-* mirror diode, about 7 uA at tt
-Nbias bias bias vss vss nmos_lvt nfin=2
+Rbias vdd bias {29k*rscale}
+* mirror diode, about 13 uA at tt
+Nbias bias bias vss vss nmos_lvt nfin=4
 * fast release edge
-Ndelay1_n delay1 both_b vss vss nmos_lvt nfin=2
+Ndelay1_n delay1 both_b vss vss nmos_lvt nfin=4
 * drives the starved stage and the kick inverter
-Ndelay1_p delay1 both_b vdd vdd pmos_lvt nfin=2
+Ndelay1_p delay1 both_b vdd vdd pmos_lvt nfin=4
 * input device of the starved fall
-Ndelay2_n delay2 delay1 delay2_stack vss nmos_lvt nfin=2
+Ndelay2_n delay2 delay1 delay2_stack vss nmos_lvt nfin=4
 * one to one with the diode, sets the pulse width
-Ndelay2_starve delay2_stack bias vss vss nmos_lvt nfin=2
+Ndelay2_starve delay2_stack bias vss vss nmos_lvt nfin=4
 * fast release edge
-Ndelay2_p delay2 delay1 vdd vdd pmos_lvt nfin=2
-* minimum, only drives the kick capacitor
-Nkick_n kick delay1 vss vss nmos_lvt nfin=1
-* minimum, only drives the kick capacitor
-Nkick_p kick delay1 vdd vdd pmos_lvt nfin=1
+Ndelay2_p delay2 delay1 vdd vdd pmos_lvt nfin=4
+* light, only drives the kick capacitor
+Nkick_n kick delay1 vss vss nmos_lvt nfin=2
+* light, only drives the kick capacitor
+Nkick_p kick delay1 vdd vdd pmos_lvt nfin=2
 * sized with the resistor for equal widths at passives 0.8 and 1.2
-Cdelay2_kick kick delay2 {0.35f*cscale}
+Cdelay2_kick kick delay2 {0.7f*cscale}
 
 * reset gate, held high while disabled
-* short reset path, twelve fins of load
-Nreset_pa reset enable_retimed vdd vdd pmos_lvt nfin=4
-* short reset path, twelve fins of load
-Nreset_pb reset delay2 vdd vdd pmos_lvt nfin=4
-* short reset path, twelve fins of load
-Nreset_na reset delay2 reset_stack vss nmos_lvt nfin=4
-* short reset path, twelve fins of load
-Nreset_nb reset_stack enable_retimed vss vss nmos_lvt nfin=4
+* short reset path, 24 fins of load
+Nreset_pa reset enable_retimed vdd vdd pmos_lvt nfin=8
+* short reset path, 24 fins of load
+Nreset_pb reset delay2 vdd vdd pmos_lvt nfin=8
+* short reset path, 24 fins of load
+Nreset_na reset delay2 reset_stack vss nmos_lvt nfin=8
+* short reset path, 24 fins of load
+Nreset_nb reset_stack enable_retimed vss vss nmos_lvt nfin=8
 
 Cup up vss {cwire}
 Cupb upb vss {cwire}
