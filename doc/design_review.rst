@@ -102,7 +102,7 @@ The plan went through three readings, each working concrete cases through it. Fi
      - minor
      - A reset pulse of 40 to 60 ps, with up and down currents within 2.5%.
      - pfd bench printing the reset pulse, pump bench printing the mismatch at both ends of the control window, and the static_phase_error row at ss and ff.
-     - Met on the pfd and pump benches: reset pulse 48.3, 52.1 and 45.6 ps at tt, ss and ff; up and down within 0.93% for icp 20 to 120 uA at both window ends.
+     - Met on the pfd and pump benches: reset pulse 44.5, 50.7 and 41.7 ps at tt, ss and ff, and 49.9, 58.5 and 45.4 ps with twice the wire loads (pfd-2x-1, runs/design-8.md); up and down within 0.93% for icp 20 to 120 uA at both window ends.
    * - SR-01
      - The band search can choose a band whose slow end is barely past T, and the loop then locks at the very end of the control window. A 3% drift of temperature or supply after lock drives vctrl out of the window, where the pump currents no longer match, or forces a new search.
      - serious

@@ -38,6 +38,7 @@ The first loop deck ran at about 15 minutes of CPU per nanosecond with the spars
 - A plain rvt reset delay gave 36.7 ps at ff and 69.9 ps at ss. An lvt reset path with two stages starved near threshold, whose current rises with temperature, gives 40.0 to 60.6 ps.
 - With 8-fin, 40 nm current sources the up current fell 12% at the fast end at ss. 16 fins with 8-fin switches gives -5%.
 - A single amplifier whose replica node was also the dummy node drove the down current wrong whenever one switch was held on. A matching amplifier on a separate replica branch and a follower for the dummy node fixed it.
+- With twice the wire loads the reset pulse rose from 57.2 to 71.0 ps at ss, and the lock offset from 1.05 to 2.18 ps, because the reset path ran on two-fin gates whose own load is close to a wire load, and every one of its seven stages slowed by 1 to 2 ps. The coincidence gate, both delay stages, the reset gate and the flops' reset devices are now twice as wide, with half the bias resistor and twice the kick capacitor. The pulse holds 41.7 to 50.7 ps with the estimated wire loads and 45.4 to 58.5 ps with twice them (pfd-2x-1). Three times the width with a third of the resistor cut the wire term further but left ff at 32.4 ps, because the starved fall became a smaller part of the pulse and the kick capacitor's compensation went with it.
 
 ## Divider and detectors
 

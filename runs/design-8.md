@@ -1,0 +1,30 @@
+# design-8
+
+Runs of single benches through `signoff sim` on commit 4964e5a, whose pfd has its reset path on four fins or more a device, with up to seven other simulations sharing the machine's 8 cores.
+
+## pfd-2x-1
+
+The pfd bench at tt, ss and ff, each with the estimated wire loads (cwire 0.15 fF) and with twice them (`--at cwire=0.3e-15`).
+
+| Corner | Wire load | reset_pulse_ps (40 to 60) | lock_offset_ps (±1.5) | enable_error_ps (42 to 70) | CPU seconds |
+|---|---|---|---|---|---|
+| tt | estimated | 44.48 | −0.74 | 58.87 | 137 |
+| tt | doubled | 49.88 | −0.23 | 58.79 | 142 |
+| ss | estimated | 50.68 | 0.59 | 58.78 | 141 |
+| ss | doubled | 58.52 | 1.34 | 58.51 | 142 |
+| ff | estimated | 41.69 | −1.07 | 58.70 | 136 |
+| ff | doubled | 45.40 | −0.71 | 58.63 | 143 |
+
+Before the change (commit 8bd39e9) the same bench gave 58.77, 71.01 and 51.44 ps of reset pulse with twice the wire loads at tt, ss and ff, and a lock offset of 2.18 ps at ss, so two pfd rows failed there. With the fault pfd_reset_resistor planted in a copy (2.9 kohm for 29 kohm) the bench gave 30.64 ps at tt, under the row's 40 ps.
+
+## bandwidth-pfd-1
+
+The bandwidth bench (loop part of the model bench) on the same commit at tt, ss and ff, because the model takes the pfd's reset pulse and offset from its own pfd deck.
+
+| Corner | bandwidth_min_mhz | bandwidth_max_mhz | gain_max | CPU seconds |
+|---|---|---|---|---|
+| tt | 29.44 | 39.62 | 0.181 | 202 |
+| ss | 17.71 | 23.22 | 0.154 | 145 |
+| ff | 59.68 | 78.80 | 0.432 | 170 |
+
+Only pfd_reset_s and pfd_offset_s differ from check-7's parameter file at ff (41.8 against 44.8 ps, −0.78 against −1.17 ps), and the highest bandwidth at ff rose from 75.44 to 78.80 MHz against the row's 80. The rise therefore comes from those two parameters alone. How the model's settling fit at ff and 0.875 GHz, where the gain per period is 0.43, depends on them was not traced.
