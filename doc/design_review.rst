@@ -84,7 +84,7 @@ The plan went through three readings, each working concrete cases through it. Fi
      - serious
      - Lightly starved stages of at least 16 fins. The trim range is at least 15 ps at ff and the step at most 1 ps at ss.
      - Mismatch bench at ss and ff and 3.5 GHz with eight seeds, printing the span of the rise and fall codes and the least distance of any code from an end (at least 2).
-     - Stages sixteen times wider (starving devices of 128 and 141 fins) and trim lines with five times the load weights, 24 to 31 ps of range on a tap edge. In mismatch-4 (runs/mismatch.md), with the detector as built in the model, every seed calibrated at tt, ss and ff at 1.25 GHz, with every code at least 5 steps from an end, and the period error fell from 7.3 to 8.5 ps before calibration to 1.64 to 2.16 ps after it. The code margin is a row (dr12_code_margin, at least 2). The 3.5 GHz point is not run.
+     - Stages sixteen times wider (starving devices of 128 and 141 fins) and trim lines with five times the load weights, 24 to 31 ps of range on a tap edge. In check-8 (runs/check-8.md), with the detector as built in the model, every seed calibrated at tt, ss and ff at 1.25 GHz, with every code at least 5 steps from an end, and the period error fell from 7.2 to 8.2 ps before calibration to 1.61 to 2.27 ps after it. The duty cycle after calibration stayed within 48.95 to 51.19%, so the fall codes absorb the slower falling-output stages at ss (DR-05) with mismatch on top. The code margin is a row (dr12_code_margin, at least 2). The 3.5 GHz point is not run.
    * - DR-13
      - The high window opens on a rise and closes on a fall and the low window the reverse, so a rise-to-fall skew a of the window gate settles the duty cycle a/T off. One kit inverter at ss gives 5.1 ps, or 2.5% at 5 GHz before dither and offset.
      - serious

@@ -15,33 +15,35 @@ sendclock is a 3.5 to 5.0 GHz transmit-clock multiplier for the half-rate serial
 
 ## Results
 
-The figures below come from check-7, the whole `signoff run` of commit 6e788b8 on a clean clone (runs/check-7.md), and from the single-bench runs that they name. check-7 failed on two things that later commits mend: the noise bench's .noise deck of the trim output stage (random jitter 8.7e9 ps, 0.232 ps after the mend in noise-fix-1) and the line bench's 20-minute time-out at ff, whose rows at ff below come from line-ff-1 (runs/design-7.md). The configuration with those mends was not run whole. The circuit rows are from the schematic (pre-layout, with 0.15 fF on every local net). The loop rows come from the closed loop on transistors at 1.25 GHz in and 5 GHz out, started from a preset band and vctrl about 60 ps from lock, with the trim codes of the model's calibration at the same corner. The model rows come from the event-driven model, whose parameters the model bench measures on the schematic at the same corner. Random jitter is an estimate from the impulse sensitivity and the device noise of the schematic, not a simulation of noise in time.
+The figures below come from check-8, the whole `signoff run` of commit fd717fe on a clean clone (runs/check-8.md), which ended SIGNOFF OPEN. The circuit rows are from the schematic (pre-layout, with 0.15 fF on every local net). The loop rows come from the closed loop on transistors at 1.25 GHz in and 5 GHz out, started from a preset band and vctrl about 60 ps from lock, with the trim codes of the model's calibration at the same corner. The model rows come from the event-driven model, whose parameters the model bench measures on the schematic at the same corner. Random jitter is an estimate from the impulse sensitivity and the device noise of the schematic, not a simulation of noise in time.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| Lowest output of the slowest band (GHz) | at most 3.5 | 1.99 | 1.60 | 2.71 | check-7, ff line-ff-1 |
-| Highest output of the fastest band (GHz) | at least 5.0 | 8.32 | 6.63 | 11.12 | check-7, ff line-ff-1 |
-| Least overlap of adjacent bands (%) | at least 5 | 14.2 | 9.15 | 17.4 | check-7, ff line-ff-1 |
-| Least trim range, sharp input (ps) | at least 12 | 18.9 | 21.6 | 17.4 | check-7 |
-| Start error of the loop run (ps) | at least 50 | 67.7 | 60.5 | 62.0 | check-7 |
-| Lock error over the last 20 reference cycles (ps) | at most 5 | 1.71 | 2.56 | 0.15 | check-7 |
-| Static phase error (ps) | at most 8 | 2.20 | 2.27 | 3.73 | check-7 |
-| Duty cycle of the four output cycles, codes from the model (%) | 46.5 to 53.5 | 49.0 to 50.7 | 49.0 to 50.7 | 49.9 to 50.4 | check-7 |
-| Power in lock at 5 GHz, core without the logic (mW) | at most 20 at tt | 1.52 | | 2.01 | check-7 |
-| Model against transistors, settling of the start error (%) | at most 20 | 18.5 | 45.6 | 12.9 | check-7 |
-| Loop bandwidth over rates and bands, model (MHz) | 10 to 80 | 29.5 to 39.8 | 17.7 to 23.2 | 58.9 to 75.4 | check-7 |
-| Lock time from reset, band search included, model (µs) | at most 1.5 | 0.24 | 0.26 | 0.23 | check-7 |
-| Calibration time from lock, model (µs) | at most 8 | 6.84 | 6.84 | 1.24 | check-7 |
-| Period error before calibration, eight mismatch seeds (ps) | printed | 7.34 | 8.55 | 7.59 | check-7 |
-| Period error after calibration, eight mismatch seeds (ps) | at most 3 (1.5 stretch) | 1.94 | 2.38 | 1.64 | check-7 |
-| Duty cycle after calibration, eight mismatch seeds (%) | 46.5 to 53.5 | 49.3 to 50.7 | 48.9 to 51.2 | 49.3 to 50.5 | check-7 |
-| Least code distance from an end, eight mismatch seeds | at least 2 | 7 | 7 | 4 | check-7 |
-| Random jitter, 1 to 100 MHz, estimate (ps rms) | at most 4 at ss | | 0.232 | | noise-fix-1 |
-| Supply-induced jitter, 10 mV at 50 MHz (ps peak-to-peak) | 3, stretch | 9.14 | 10.16 | 6.66 | check-7 |
+| Lowest output of the slowest band (GHz) | at most 3.5 | 1.99 | 1.60 | 2.71 | check-8 |
+| Highest output of the fastest band (GHz) | at least 5.0 | 8.32 | 6.63 | 11.12 | check-8 |
+| Least overlap of adjacent bands (%) | at least 5 | 14.2 | 9.15 | 17.4 | check-8 |
+| Least trim range, sharp input (ps) | at least 12 | 18.9 | 21.6 | 17.4 | check-8 |
+| Start error of the loop run (ps) | at least 50 | 67.7 | 60.8 | 62.0 | check-8 |
+| Lock error over the last 20 reference cycles (ps) | at most 5 | 1.66 | 2.56 | 0.14 | check-8 |
+| Static phase error (ps) | at most 8 | 2.32 | 2.06 | 3.65 | check-8 |
+| Duty cycle of the four output cycles, codes from the model (%) | 46.5 to 53.5 | 49.0 to 50.7 | 49.0 to 50.7 | 49.3 to 50.9 | check-8 |
+| Power in lock at 5 GHz, core without the logic (mW) | at most 20 at tt | 1.53 | | | check-8 |
+| Model against transistors, settling of the start error (%) | at most 20 | 18.3 | 45.2 | 12.8 | check-8 |
+| Loop bandwidth over rates and bands, model (MHz) | 10 to 80 | 29.4 to 39.6 | 17.7 to 23.2 | 59.7 to 78.8 | check-8 |
+| Lock time from reset, band search included, model (µs) | at most 1.5 | 0.24 | 0.25 | 0.23 | check-8 |
+| Calibration time from lock, model (µs) | at most 8 | 6.84 | 6.84 | 6.84 | check-8 |
+| Period error before calibration, eight mismatch seeds (ps) | printed | 7.22 | 8.18 | 7.68 | check-8 |
+| Period error after calibration, eight mismatch seeds (ps) | at most 3 (1.5 stretch) | 2.10 | 2.27 | 1.61 | check-8 |
+| Duty cycle after calibration, eight mismatch seeds (%) | 46.5 to 53.5 | 49.2 to 50.7 | 49.0 to 51.2 | 49.6 to 50.5 | check-8 |
+| Least code distance from an end, eight mismatch seeds | at least 2 | 7 | 5 | 5 | check-8 |
+| Random jitter, 1 to 100 MHz, estimate (ps rms) | at most 4 at ss | | 0.230 | | check-8 |
+| Supply-induced jitter, 10 mV at 50 MHz (ps peak-to-peak) | 3, stretch | 9.13 | 10.18 | 6.65 | check-8 |
 
-The calibration times of 6.84 µs are those of calibrations that ran to their 42-round end. A round now takes 35 logic cycles, one of them for the trim registers to take the new codes (doc/logic.md), and with 42 rounds the calibrations that end in a limit cycle leave up to 2.38 ps of period error at ss, where 48 rounds left 1.64 ps. The supply figure comes from the line, trims at mid-code, combiner and buffer on transistors with the pump, pfd and capacitor replaced by one behavioural source fitted to the loop part of the model bench at the same corner. The cycle detector resolves a 0.3 ps difference of one cycle at 3.5 and 5 GHz at tt, ss and ff, with an offset-trim step of 0.13 to 0.22 ps and select thresholds within 0.25 ps of each other (check-7). Its duty decisions do not work yet: four times the duty current was tried (detector-2 in runs/detector.md) and taken out again, because the window clocks read clk_out's high phase 8.7 to 30.3 ps short with an exact 50% clock. Each trim line now takes its code from a register clocked by its own output's fall, and with every staged code stepping between 15 and 16 one output cycle moves by at most 1.0005 trim steps at ss and 0.983 at ff against one (runs/trim_step.md, trim_step-5). That bench takes 75 to 80 minutes of CPU a corner, so it runs as make trim-step outside CI. The logic bench runs 54 cases of the Verilated logic around the model and all pass. The reset test in Icarus checks 80 output bits and finds none unknown. The logic meets its flow rows through the asap7 OpenROAD flow with the clock at 3.2 ns and a 5% derate: setup slack 0.250 and 0.972 ns and hold slack 0.064 and 0.018 ns at the slow and fast corners, no routing violation, 359.7 µm² of cells and 249 µW at tt with every net toggling once in ten cycles (check-7). The flow's `make lvs` fails as installed and is not run. doc/datasheet.md has every row with its source and the power and area by block.
+The calibration times of 6.84 µs are those of calibrations that ran to their 42-round end, now at ff too. A round takes 35 logic cycles, one of them for the trim registers to take the new codes (doc/logic.md). The supply figure comes from the line, trims at mid-code, combiner and buffer on transistors with the pump, pfd and capacitor replaced by one behavioural source fitted to the loop part of the model bench at the same corner. The cycle detector resolves a 0.3 ps difference of one cycle at 3.5 and 5 GHz at tt, ss and ff, with an offset-trim step of 0.13 to 0.22 ps and select thresholds within 0.25 ps of each other (check-8). Its duty decisions do not work yet: four times the duty current was tried (detector-2 in runs/detector.md) and taken out again, because the window clocks read clk_out's high phase 8.7 to 30.3 ps short with an exact 50% clock. Each trim line takes its code from a register clocked by its own output's fall, and with every staged code stepping between 15 and 16 one output cycle moves by at most 1.0005 trim steps at ss and 0.983 at ff against one (runs/trim_step.md, trim_step-5). That bench takes 75 to 80 minutes of CPU a corner, so it runs as make trim-step outside CI. The logic bench runs 54 cases of the Verilated logic around the model and all pass. The reset test in Icarus checks 80 output bits and finds none unknown. The logic meets its flow rows through the asap7 OpenROAD flow with the clock at 3.2 ns and a 5% derate: setup slack 0.250 and 0.972 ns and hold slack 0.064 and 0.018 ns at the slow and fast corners, no routing violation, 359.7 µm² of cells and 249 µW at tt with every net toggling once in ten cycles (check-8). The flow's `make lvs` fails as installed and is not run. doc/datasheet.md has every row with its source and the power and area by block.
 
-Rows not met, and every part not built yet, are listed in signoff/pending with their reasons, and `make check` prints that list. The crossings of process, supply, temperature and passives in runs/crossings.md and runs/crossings-line.md are from the circuits before the line was widened. The lock transient at tt, the tuning curves, the phase noise by source and the logic's layout in doc/plots/ are from earlier runs (doc/plots/README.md). The spec check of check-7 took 88.6 minutes on 8 cores, set by the three loop runs (63 to 76 minutes each with the machine loaded), and the whole of .ci/run 104 minutes with the faults, over the 90 minutes aimed at (runs/check-7.md).
+WIRES2X_PARAGRAPH
+
+Rows not met, and every part not built yet, are listed in signoff/pending with their reasons, and `make check` prints that list. The crossings of process, supply, temperature and passives in runs/crossings.md and runs/crossings-line.md are from the circuits before the line was widened. The lock transient at tt, the tuning curves, the phase noise by source and the logic's layout in doc/plots/ are from earlier runs (doc/plots/README.md). The spec check of check-8 took 87.3 minutes on 8 cores, set by the three loop runs (65 to 75 minutes each), and the whole of .ci/run 101 minutes with the faults, over the 90 minutes aimed at (runs/check-8.md).
 
 ## Use
 

@@ -6,7 +6,7 @@ Every figure in this datasheet is from pre-layout simulation on the ASAP7 predic
 
 ## Operation
 
-After reset the logic closes the launch gate, holds vctrl at a test level and searches the sixteen load bands of the line with the race detector, four tests of a binary search. It then enables the phase detector and the loop settles to lock, with locked asserted once the lock detector has seen the phase error inside ±25 ps. The comparator offset of the cycle detector is zeroed and the cycle calibration runs in rounds of eight decisions (four period, four duty) until the trim codes settle. cal_done then rises, or cal_fail when a code reaches an end. With no band that reaches the reference period, no_band is set and the loop stays open. A stopped reference sets loss_of_lock through the reference monitor, holds vctrl and restarts the search when the reference returns. The sequences are given in doc/logic.md.
+After reset the logic closes the launch gate, holds vctrl at a test level and searches the sixteen load bands of the line with the race detector, four tests of a binary search. It then enables the phase detector and the loop settles to lock, with locked asserted once the lock detector has seen the phase error inside ±25 ps. The comparator offset of the cycle detector is zeroed and the cycle calibration runs in rounds of eight decisions (four period, four duty) until the trim codes settle or 42 rounds have passed. cal_done rises at either end, and cal_fail when a code reaches 0 or 31. With no band that reaches the reference period, no_band is set and the loop stays open. A stopped reference sets loss_of_lock through the reference monitor, holds vctrl and restarts the search when the reference returns. The sequences are given in doc/logic.md.
 
 ## Ports
 
@@ -54,39 +54,41 @@ Sources: schematic is a transistor simulation of the pre-layout netlist, model i
 
 | Row | Limit | tt | ss | ff | Source | Run |
 |---|---|---|---|---|---|---|
-| Lowest output of the slowest band (GHz) | at most 3.5 | 1.99 | 1.60 | 2.71 | schematic, line bench | design-6 |
-| Highest output of the fastest band (GHz) | at least 5.0 | 8.32 | 6.63 | 11.12 | schematic, line bench | design-6 |
-| Least overlap of adjacent bands (%) | at least 5 | 14.2 | 9.15 | 17.4 | schematic, line bench | design-6 |
-| Least trim range, sharp input (ps) | at least 12 | 18.9 | 21.6 | 17.4 | schematic, trim bench | trim_step-3 |
-| Start error of the loop run (ps) | at least 50 | 67.8 | 41.3 | 62.3 | schematic, loop bench | check-6 |
-| Lock error (ps) | at most 5 | 1.71 | 1.46 | 0.15 | schematic, loop bench | check-6 |
-| Static phase error (ps) | at most 8 | 2.20 | 1.72 | 3.73 | schematic, loop bench | check-6 |
-| Duty cycle at 5 GHz, codes from the model (%) | 46.5 to 53.5 | 49.4 to 50.3 | 49.6 to 50.9 | 49.9 to 50.4 | schematic, loop bench | check-6 |
-| Power at 5 GHz, core (mW) | at most 20 at tt | 1.51 | 1.17 | 2.00 | schematic, loop bench | check-6 |
-| Model against transistors (%) | at most 20 | 18.6 | 71.7 | 13.0 | schematic and model | check-6 |
-| Loop bandwidth (MHz) | 10 to 80 | 29.5 to 39.8 | 17.7 to 23.2 | 58.9 to 75.4 | model | design-6 |
-| Lock time (µs) | at most 1.5 | 0.24 | 0.26 | 0.23 | model | design-6 |
-| Calibration time (µs) | at most 8 | 6.84 | 6.84 | 1.40 | model | logic-1 |
-| Period error before calibration (ps) | printed | 7.34 | 8.50 | 7.61 | schematic with mismatch | mismatch-4 |
-| Period error after calibration (ps) | at most 3 (1.5 stretch) | 1.74 | 1.64 | 2.16 | schematic with mismatch | mismatch-4 |
-| Duty cycle after calibration (%) | 46.5 to 53.5 | 49.1 to 50.9 | 49.0 to 51.1 | 49.3 to 50.6 | schematic with mismatch | mismatch-4 |
-| Random jitter, 1 to 100 MHz (ps rms) | at most 4 at ss | | 0.233 | | estimate | design-6 |
-| Supply jitter, 10 mV at 50 MHz (ps peak-to-peak) | 3, stretch | 9.13 | | | schematic with a fitted pump | design-6 |
+| Lowest output of the slowest band (GHz) | at most 3.5 | 1.99 | 1.60 | 2.71 | schematic, line bench | check-8 |
+| Highest output of the fastest band (GHz) | at least 5.0 | 8.32 | 6.63 | 11.12 | schematic, line bench | check-8 |
+| Least overlap of adjacent bands (%) | at least 5 | 14.2 | 9.15 | 17.4 | schematic, line bench | check-8 |
+| Least trim range, sharp input (ps) | at least 12 | 18.9 | 21.6 | 17.4 | schematic, trim bench | check-8 |
+| Start error of the loop run (ps) | at least 50 | 67.7 | 60.8 | 62.0 | schematic, loop bench | check-8 |
+| Lock error (ps) | at most 5 | 1.66 | 2.56 | 0.14 | schematic, loop bench | check-8 |
+| Static phase error (ps) | at most 8 | 2.32 | 2.06 | 3.65 | schematic, loop bench | check-8 |
+| Duty cycle at 5 GHz, codes from the model (%) | 46.5 to 53.5 | 49.0 to 50.7 | 49.0 to 50.7 | 49.3 to 50.9 | schematic, loop bench | check-8 |
+| Power at 5 GHz, core (mW) | at most 20 at tt | 1.53 | | | schematic, loop bench | check-8 |
+| Model against transistors (%) | at most 20 | 18.3 | 45.2 | 12.8 | schematic and model | check-8 |
+| Loop bandwidth (MHz) | 10 to 80 | 29.4 to 39.6 | 17.7 to 23.2 | 59.7 to 78.8 | model | check-8 |
+| Lock time (µs) | at most 1.5 | 0.24 | 0.25 | 0.23 | model | check-8 |
+| Calibration time (µs) | at most 8 | 6.84 | 6.84 | 6.84 | model | check-8 |
+| Period error before calibration (ps) | printed | 7.22 | 8.18 | 7.68 | schematic with mismatch | check-8 |
+| Period error after calibration (ps) | at most 3 (1.5 stretch) | 2.10 | 2.27 | 1.61 | schematic with mismatch | check-8 |
+| Duty cycle after calibration (%) | 46.5 to 53.5 | 49.2 to 50.7 | 49.0 to 51.2 | 49.6 to 50.5 | schematic with mismatch | check-8 |
+| Least code distance from an end | at least 2 | 7 | 5 | 5 | schematic with mismatch | check-8 |
+| Reset pulse of the pfd (ps) | 40 to 60 | 44.5 | 50.7 | 41.7 | schematic, pfd bench | check-8 |
+| Random jitter, 1 to 100 MHz (ps rms) | at most 4 at ss | | 0.230 | | estimate | check-8 |
+| Supply jitter, 10 mV at 50 MHz (ps peak-to-peak) | 3, stretch | 9.13 | 10.18 | 6.65 | schematic with a fitted pump | check-8 |
 
-The loop rows come from the whole loop on transistors at 1.25 GHz in and 5 GHz out, started from a preset band and vctrl with a phase error and with the trim codes of the model's calibration. Random jitter is an estimate, not a simulation of noise in time: ngspice has no periodic noise analysis and its devices are silent in transient. The supply jitter comes from the line, trims, combiner and buffer on transistors with the pfd, pump and capacitor replaced by one behavioural source fitted to the model bench. The start error and model agreement at ss missed their rows in check-6 because the model's delay tables, from a two-stage chain, run 10 to 13 ps faster than the whole line. The loop's preset at ss has since moved, and model agreement is on the pending list with the other rows that are not met. The cycle detector's duty decisions do not work yet, and a code change through the trim registers moves one output cycle by at most 1.0005 trim steps at ss and 0.983 at ff, against one (runs/trim_step.md, trim_step-5).
+The loop rows come from the whole loop on transistors at 1.25 GHz in and 5 GHz out, started from a preset band and vctrl with a phase error and with the trim codes of the model's calibration. Random jitter is an estimate, not a simulation of noise in time: ngspice has no periodic noise analysis and its devices are silent in transient. The supply jitter comes from the line, trims, combiner and buffer on transistors with the pfd, pump and capacitor replaced by one behavioural source fitted to the model bench. Model agreement at ss misses its row (45.2% in check-8) because the model's delay tables, from a two-stage chain, run 10 to 13 ps faster than the whole line, so the model starts about 20 ps further from its lock point than the transistors do. It is on the pending list with the other rows that are not met. The cycle detector's duty decisions do not work yet, and a code change through the trim registers moves one output cycle by at most 1.0005 trim steps at ss and 0.983 at ff, against one (runs/trim_step.md, trim_step-5).
 
 ## Logic
 
 | Figure | Value | Run |
 |---|---|---|
-| Clock period of the flow | 3.2 ns with a 5% derate | logic-1 |
-| Setup slack, slow and fast corner | 0.250 and 0.972 ns | logic-1 |
-| Hold slack, slow and fast corner | 0.064 and 0.018 ns | logic-1 |
-| Routing violations | 0 | logic-1 |
-| Cell area | 359.7 µm², 3200 cells | logic-1 |
-| Power at tt | 0.249 mW | logic-1 |
-| Logic bench | 54 cases, no failure | logic-1 |
-| Reset test in Icarus | 80 output bits, none unknown | logic-1 |
+| Clock period of the flow | 3.2 ns with a 5% derate | check-8 |
+| Setup slack, slow and fast corner | 0.250 and 0.972 ns | check-8 |
+| Hold slack, slow and fast corner | 0.064 and 0.018 ns | check-8 |
+| Routing violations | 0 | check-8 |
+| Cell area | 359.7 µm², 3200 cells | check-8 |
+| Power at tt | 0.249 mW | check-8 |
+| Logic bench | 54 cases, no failure | check-8 |
+| Reset test in Icarus | 80 output bits, none unknown | check-8 |
 
 The flow's own `make lvs` fails as installed and is not run.
 
@@ -96,15 +98,15 @@ The loop bench meters the core's supply at 5 GHz in lock and the flow reports th
 
 | Part | Power at tt (mW) | Run |
 |---|---|---|
-| Delay line and launch gate | 1.025 | check-6, loop bench |
-| Pfd and charge pump | 0.247 | check-6, loop bench |
-| Trim lines | 0.107 | check-6, loop bench |
-| Combiner and output buffer | 0.076 | check-6, loop bench |
-| Cycle detector, idle | 0.040 | check-6, loop bench |
-| Divider, race and lock detectors, reference monitor | 0.017 | check-6, loop bench |
-| Analog core, in lock at 5 GHz | 1.511 | check-6, loop bench |
-| Logic, routed | 0.249 | logic-1, flow bench |
-| IP | 1.76 | sum of the two |
+| Delay line and launch gate | 1.025 | check-8, loop bench |
+| Pfd and charge pump | 0.254 | check-8, loop bench |
+| Trim lines and their registers | 0.116 | check-8, loop bench |
+| Combiner and output buffer | 0.076 | check-8, loop bench |
+| Cycle detector, idle | 0.040 | check-8, loop bench |
+| Divider, race and lock detectors, reference monitor | 0.017 | check-8, loop bench |
+| Analog core, in lock at 5 GHz | 1.527 | check-8, loop bench |
+| Logic, routed | 0.249 | check-8, flow bench |
+| IP | 1.78 | sum of the two |
 
 Each group of blocks takes its supply through its own 0 V meter in sendclock_core.
 
