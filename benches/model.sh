@@ -254,8 +254,9 @@ lockdet_deck() {
         title "lock window"
         cat "$here/lockdet.cir"
         echo ".control"
-        echo "tran 0.5p 10500p 0 5p uic"
-        for cycle in $(seq 0 11); do
+        # out to 65 ps, because twice the wire loads widen the window past 41 ps at ss
+        echo "tran 0.5p 17300p 0 5p uic"
+        for cycle in $(seq 0 19); do
             at=$(( 1600 + 800 * cycle ))
             echo "meas tran late find v(window_late) at=${at}p"
             echo "meas tran early find v(window_early) at=${at}p"
