@@ -194,7 +194,8 @@ trim_deck() {
             echo "Xclear$code fall_out$code vdd 0 clear_input"
         done
         echo ".control"
-        echo "tran 0.2p 1300p 0 2p uic"
+        # the slowest fall codes end past 1.3 ns at ss with twice the wire loads
+        echo "tran 0.2p 1500p 0 2p uic"
         for code in $(seq 0 31); do
             echo "meas tran rise trig v(rise_in$code) val=$half td=700p rise=1 targ v(xset$code.set) val=$half td=700p fall=1"
             echo "meas tran fall trig v(fall_in$code) val=$half td=1000p fall=1 targ v(xclear$code.clear) val=$half td=1000p rise=1"
