@@ -28,3 +28,7 @@ The bandwidth bench (loop part of the model bench) on the same commit at tt, ss 
 | ff | 59.68 | 78.80 | 0.432 | 170 |
 
 Only pfd_reset_s and pfd_offset_s differ from check-7's parameter file at ff (41.8 against 44.8 ps, −0.78 against −1.17 ps), and the highest bandwidth at ff rose from 75.44 to 78.80 MHz against the row's 80. The rise therefore comes from those two parameters alone. How the model's settling fit at ff and 0.875 GHz, where the gain per period is 0.43, depends on them was not traced.
+
+## deck-length-1
+
+With twice the wire loads at ss, two decks of the model bench stopped short of their edges, so every bench that runs the model bench failed there: the lock-window deck, whose drifting copies reached 41 ps while the window at ss had grown to about 48 ps, and the trim deck, whose slowest fall codes (27 to 31) reached the combiner's clear input after the 1.3 ns run ended. Commits 4bd87f1 and 82fb710 run the lock-window deck out to 65 ps and the trim deck to 1.5 ns. The decks of check-8's model bench at ss, run again by hand with only those lengths changed, gave every window sample and all 32 trim delays as in check-8, to the printed digit, in about 100 s of CPU together. The decks at tt and ff were not run again this way. At ss with twice the wire loads the longer lock-window deck gave the late copy leaving the window between 50 and 53 ps and the early copy between 44 and 47 ps.
