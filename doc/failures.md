@@ -194,3 +194,9 @@ The first loop deck ran at about 15 minutes of CPU per nanosecond with the spars
 
 - With the trim registers in, the noise bench gave rj_ps of 8.7e9 at ss, all of it from the trim lines (check-7). Its .noise deck of a trim line's output stage had gained the register's 1-fin clock input on the output, and one bias point of that deck gave a flat 7.08 in place of about 2.6e-12, so that point's sensitivity times its noise swamped every other source. The deck's output stage is back without the dummy clock input, whose load on the output is a small part of the varactors', and the bench gave 0.232 ps at ss again (noise-fix-1 in runs/design-7.md). The transient decks keep the dummy.
 - The stepping-code bench with the trim registers takes 75 to 80 minutes of CPU a corner, so it left the signoff configuration for make trim-step (runs/trim_step.md).
+
+## Doubled wire loads
+
+- With twice the wire loads at ss the model bench stopped in two decks before any circuit figure was lost: the lock-window deck's copies drifted only to 41 ps, and the trim deck's slowest fall codes reached the combiner after its 1.3 ns run ended. The decks now run to 65 ps and 1.5 ns, which leaves every figure with the estimated loads as it was (deck-length-1, runs/design-8.md).
+- The lock detector's window is set by two one-fin inverters a side, whose load is mostly wire. With twice the wire loads at ss its half-width grows from about 33.5 to about 48.5 ps, so a 40 ps phase error still reads as inside and the lockdet bench finds no edge of the window in its sweep (runs/wires2x.md). Not mended. The window delay needs devices whose own load dominates the wire's.
+- The cycle detector's window sequence fails at ss and 5 GHz with twice the wire loads: in the mean frame of a period slot one window opens 600 ps after the one before, in place of 800 ps, and another integrates on neither capacitor, so the detector bench and every model bench at ss stop with "four windows a side expected, 6 and 3 found". At ff and 3.5 GHz the zero calibration's search ends at code 0 while its flops hold 32. Neither is mended, so the loop, mismatch and model rows at ss have no figure with twice the wire loads (runs/wires2x.md).
