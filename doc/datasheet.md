@@ -46,7 +46,7 @@ clk_logic, the reference divided by four, is made inside the core and clocks the
 | Output load | 20 fF |
 | Process | ASAP7 TT, SS and FF models, passives ±20% |
 
-The three signoff corners are tt (TT, 0.7 V, 25 °C), ss (SS, 0.665 V, 125 °C) and ff (FF, 0.735 V, −40 °C), with 0.15 fF of wire load on every local net. The block benches were also run at the four crossings listed in runs/crossings.md.
+The three signoff corners are tt (TT, 0.7 V, 25 °C), ss (SS, 0.665 V, 125 °C) and ff (FF, 0.735 V, −40 °C), with 0.15 fF of wire load on every local net. runs/wires2x.md gives every row's margin with twice that load, in place of extraction, and the blocks that fail there (the lock detector's window at ss and the cycle detector's window sequence) are listed in signoff/pending. The block benches were also run at the four crossings listed in runs/crossings.md, on earlier circuits.
 
 ## Characteristics
 
