@@ -38,7 +38,7 @@ The first loop deck ran at about 15 minutes of CPU per nanosecond with the spars
 - A plain rvt reset delay gave 36.7 ps at ff and 69.9 ps at ss. An lvt reset path with two stages starved near threshold, whose current rises with temperature, gives 40.0 to 60.6 ps.
 - With 8-fin, 40 nm current sources the up current fell 12% at the fast end at ss. 16 fins with 8-fin switches gives -5%.
 - A single amplifier whose replica node was also the dummy node drove the down current wrong whenever one switch was held on. A matching amplifier on a separate replica branch and a follower for the dummy node fixed it.
-- With twice the wire loads the reset pulse rose from 57.2 to 71.0 ps at ss, and the lock offset from 1.05 to 2.18 ps, because the reset path ran on two-fin gates whose own load is close to a wire load, and every one of its seven stages slowed by 1 to 2 ps. The coincidence gate, both delay stages, the reset gate and the flops' reset devices are now twice as wide, with half the bias resistor and twice the kick capacitor. The pulse holds 41.7 to 50.7 ps with the estimated wire loads and 45.4 to 58.5 ps with twice them (pfd-2x-1). Three times the width with a third of the resistor cut the wire term further but left ff at 32.4 ps, because the starved fall became a smaller part of the pulse and the kick capacitor's compensation went with it.
+- With twice the wire loads the reset pulse rose from 57.2 to 71.0 ps at ss, and the lock offset from 1.05 to 2.18 ps, because the reset path's seven stages ran on two-fin gates, whose own load is close to a wire load. The coincidence gate, both delay stages, the reset gate and the flops' reset devices are now twice as wide, with half the bias resistor and twice the kick capacitor. The pulse holds 41.7 to 50.7 ps with the estimated wire loads and 45.4 to 58.5 ps with twice them (pfd-2x-1). A further step, with the pulse-forming stages three to four times their first width and a quarter of the resistor, cut the wire term further but left ff at 32.4 ps, most likely because the starved fall, which carries the kick capacitor's compensation, became a smaller part of the pulse.
 
 ## Divider and detectors
 
@@ -198,5 +198,5 @@ The first loop deck ran at about 15 minutes of CPU per nanosecond with the spars
 ## Doubled wire loads
 
 - With twice the wire loads at ss the model bench stopped in two decks before any circuit figure was lost: the lock-window deck's copies drifted only to 41 ps, and the trim deck's slowest fall codes reached the combiner after its 1.3 ns run ended. The decks now run to 65 ps and 1.5 ns, which leaves every figure with the estimated loads as it was (deck-length-1, runs/design-8.md).
-- The lock detector's window is set by two one-fin inverters a side, whose load is mostly wire. With twice the wire loads at ss its half-width grows from about 33.5 to about 48.5 ps, so a 40 ps phase error still reads as inside and the lockdet bench finds no edge of the window in its sweep (runs/wires2x.md). Not mended. The window delay needs devices whose own load dominates the wire's.
-- The cycle detector's window sequence fails at ss and 5 GHz with twice the wire loads: in the mean frame of a period slot one window opens 600 ps after the one before, in place of 800 ps, and another integrates on neither capacitor, so the detector bench and every model bench at ss stop with "four windows a side expected, 6 and 3 found". At ff and 3.5 GHz the zero calibration's search ends at code 0 while its flops hold 32. Neither is mended, so the loop, mismatch and model rows at ss have no figure with twice the wire loads (runs/wires2x.md).
+- The lock detector's window is set by two one-fin inverters a side, whose load is largely the wire's. With twice the wire loads at ss its half-width grows from about 33.5 to about 48.5 ps, so a 40 ps phase error still reads as inside and the lockdet bench finds no edge of the window in its sweep (runs/wires2x.md). Not mended. The window delay needs devices whose own load dominates the wire's.
+- The cycle detector's window sequence fails at ss and 5 GHz with twice the wire loads: in the mean frame of a period slot one window opens 600 ps after the one before, in place of 800 ps, and another integrates on neither capacitor, so the detector bench and every model bench at ss stop with "four windows a side expected, 6 and 3 found". At 3.5 GHz it decides a 0.3 ps long cycle short at ss, and at ff the zero calibration's search ends at code 0 while its flops hold 32. Neither is mended, so the loop, mismatch and model rows at ss have no figure with twice the wire loads (runs/wires2x.md).
