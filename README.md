@@ -41,7 +41,7 @@ The figures below come from check-8, the whole `signoff run` of commit fd717fe o
 
 The calibration times of 6.84 µs are those of calibrations that ran to their 42-round end, now at ff too. A round takes 35 logic cycles, one of them for the trim registers to take the new codes (doc/logic.md). The supply figure comes from the line, trims at mid-code, combiner and buffer on transistors with the pump, pfd and capacitor replaced by one behavioural source fitted to the loop part of the model bench at the same corner. The cycle detector resolves a 0.3 ps difference of one cycle at 3.5 and 5 GHz at tt, ss and ff, with an offset-trim step of 0.13 to 0.22 ps and select thresholds within 0.25 ps of each other (check-8). Its duty decisions do not work yet: four times the duty current was tried (detector-2 in runs/detector.md) and taken out again, because the window clocks read clk_out's high phase 8.7 to 30.3 ps short with an exact 50% clock. Each trim line takes its code from a register clocked by its own output's fall, and with every staged code stepping between 15 and 16 one output cycle moves by at most 1.0005 trim steps at ss and 0.983 at ff against one (runs/trim_step.md, trim_step-5). That bench takes 75 to 80 minutes of CPU a corner, so it runs as make trim-step outside CI. The logic bench runs 54 cases of the Verilated logic around the model and all pass. The reset test in Icarus checks 80 output bits and finds none unknown. The logic meets its flow rows through the asap7 OpenROAD flow with the clock at 3.2 ns and a 5% derate: setup slack 0.250 and 0.972 ns and hold slack 0.064 and 0.018 ns at the slow and fast corners, no routing violation, 359.7 µm² of cells and 249 µW at tt with every net toggling once in ten cycles (check-8). The flow's `make lvs` fails as installed and is not run. doc/datasheet.md has every row with its source and the power and area by block.
 
-`make wires2x` ran every bench of the configuration except the flow, logic and reset benches, on which the wire load does not bear, at tt, ss and ff with twice the estimated wire loads (runs/wires2x.md, commit 82fb710, whose model bench decks run longer than check-8's and give the same figures with the estimated loads). Set against check-8, every row at tt and ff holds apart from the cycle detector's below and the duty rows already pending, and model agreement at tt, which rises from 18.3 to 22.5% against its 20%. The next largest margins lost are the lowest duty cycle after calibration at ff (49.60 to 49.01%), the highest bandwidth at ff (78.8 to 79.3 MHz against 80), the static phase error at ff (3.65 to 4.10 ps) and the combiner skew at ss (0.27 to −1.15 ps). Three blocks fail with twice the wire loads. The lock detector's window at ss grows from about 33.5 to 48.5 ps, past its 40 ps test. The cycle detector's window sequence misfires at ss and 5 GHz, so the detector, model, mismatch and loop benches at ss give no figure, and at 3.5 GHz it decides a 0.3 ps long cycle short at ss and its zero calibration ends on an inconsistent code at ff. None of these is mended yet (signoff/pending, wires2x_rows). The runs took 67 minutes of wall time and 26131 s of CPU on 8 cores.
+`make wires2x` ran every bench of the configuration except the flow, logic and reset benches, on which the wire load does not bear, at tt, ss and ff with twice the estimated wire loads (runs/wires2x.md, commit 82fb710, whose model bench decks run longer than check-8's and, run by hand at ss, give its figures with the estimated loads). Set against check-8, every row at tt and ff holds apart from the cycle detector's below and the duty rows already pending, and model agreement at tt, which rises from 18.3 to 22.5% against its 20%. The next largest margins lost are the lowest duty cycle after calibration at ff (49.60 to 49.01%), the highest bandwidth at ff (78.8 to 79.3 MHz against 80), the static phase error at ff (3.65 to 4.10 ps) and the combiner skew at ss (0.27 to −1.15 ps). Two blocks fail with twice the wire loads. The lock detector's window at ss grows from about 33.5 to 48.5 ps, past its 40 ps test. The cycle detector's window sequence misfires at ss and 5 GHz, so the detector, model, mismatch and loop benches at ss give no figure, and at 3.5 GHz it decides a 0.3 ps long cycle short at ss and its zero calibration ends on an inconsistent code at ff. None of these is mended yet (signoff/pending, wires2x_rows). The runs took 67 minutes of wall time and 26131 s of CPU on 8 cores.
 
 Rows not met, and every part not built yet, are listed in signoff/pending with their reasons, and `make check` prints that list. The crossings of process, supply, temperature and passives in runs/crossings.md and runs/crossings-line.md are from the circuits before the line was widened. The lock transient at tt, the tuning curves, the phase noise by source and the logic's layout in doc/plots/ are from earlier runs (doc/plots/README.md). The spec check of check-8 took 87.3 minutes on 8 cores, set by the three loop runs (65 to 75 minutes each), and the whole of .ci/run 101 minutes with the faults, over the 90 minutes aimed at (runs/check-8.md).
 
