@@ -32,3 +32,7 @@ Only pfd_reset_s and pfd_offset_s differ from check-7's parameter file at ff (41
 ## deck-length-1
 
 With twice the wire loads at ss, two decks of the model bench stopped short of their edges, so every bench that runs the model bench failed there: the lock-window deck, whose drifting copies reached 41 ps while the window at ss had grown to about 48 ps, and the trim deck, whose slowest fall codes (27 to 31) reached the combiner's clear input after the 1.3 ns run ended. Commits 4bd87f1 and 82fb710 run the lock-window deck out to 65 ps and the trim deck to 1.5 ns. The decks of check-8's model bench at ss, run again by hand with only those lengths changed, gave every window sample and all 32 trim delays as in check-8, to the printed digit, in about 100 s of CPU together. The decks at tt and ff were not run again this way. At ss with twice the wire loads the longer lock-window deck gave the late copy leaving the window between 50 and 53 ps and the early copy between 44 and 47 ps.
+
+## post-8
+
+The model bench at tt and ss on commit 82fb710's decks (the working tree of commit 0293739 and later, which change only documents after it), through `signoff sim` with the machine shared by one other bench. Both wrote parameter files equal line for line to check-8's, so the longer lock-window and trim decks change no figure with the estimated wire loads: bandwidth 29.44 to 39.62 MHz at tt and 17.71 to 23.22 MHz at ss, lock time 0.244 and 0.254 µs, calibration time 6.84 µs at both. CPU time 942 and 885 s, wall time 588 and 585 s.
