@@ -36,3 +36,5 @@ With twice the wire loads at ss, two decks of the model bench stopped short of t
 ## post-8
 
 The model bench at tt and ss on commit 82fb710's decks (the working tree of commit 0293739 and later, which change only documents after it), through `signoff sim` with the machine shared by one other bench. Both wrote parameter files equal line for line to check-8's, so the longer lock-window and trim decks change no figure with the estimated wire loads: bandwidth 29.44 to 39.62 MHz at tt and 17.71 to 23.22 MHz at ss, lock time 0.244 and 0.254 µs, calibration time 6.84 µs at both. CPU time 942 and 885 s, wall time 588 and 585 s.
+
+The loop bench at ff on the same tree, with the ff preset now holding the model's codes of check-8 (21 17 15 15 17 13 11 15), used its preset (preset_codes_used 1) and ran beside the model, so it took 2230 s of wall time against 4477 s in check-8, for 3143 s of CPU. Its figures equal check-8's: lock error 0.136 ps, start error 61.96 ps, static phase error 3.65 ps, duty 49.31 to 50.91%, power 2.016 mW, model agreement 12.76%.
