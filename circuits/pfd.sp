@@ -91,7 +91,7 @@ Ndnb_n dnb dn_early vss vss nmos_lvt nfin=6
 Ndnb_p dnb dn_early vdd vdd pmos_lvt nfin=6
 
 * coincidence gate
-* the reset path runs on four fins or more a device, so doubled wire loads move the
+* the gates along the reset path have four fins or more, so doubled wire loads move the
 * pulse by less than 8 ps at ss
 * four fins keep the fixed delay short
 Nboth_pa both_b up vdd vdd pmos_lvt nfin=4
