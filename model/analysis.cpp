@@ -1,6 +1,8 @@
 #include "analysis.hpp"
 
+#include <algorithm>
 #include <cmath>
+#include <random>
 
 namespace model {
 
@@ -82,6 +84,33 @@ Extremes extremes(const std::vector<double>& values)
         }
     }
     return result;
+}
+
+std::array<double, 8> stage_spread(unsigned seed, double sigma)
+{
+    std::mt19937_64 generator(seed);
+    std::normal_distribution<double> gauss;
+    std::array<double, 8> taps{};
+    double sum = 0.0;
+    for (double& tap : taps) {
+        sum += sigma * gauss(generator);
+        tap = sum;
+    }
+    for (int n = 0; n < 8; ++n)
+        taps[n] -= sum * (n + 1) / 8.0;
+    return taps;
+}
+
+double median_of_worst(const std::vector<double>& values, std::size_t group)
+{
+    if (group == 0 || values.size() < group)
+        throw Error("fewer values than one group");
+    std::vector<double> worst;
+    for (std::size_t first = 0; first + group <= values.size(); first += group)
+        worst.push_back(*std::max_element(values.begin() + first, values.begin() + first + group));
+    std::sort(worst.begin(), worst.end());
+    std::size_t middle = worst.size() / 2;
+    return worst.size() % 2 == 1 ? worst[middle] : 0.5 * (worst[middle - 1] + worst[middle]);
 }
 
 }

@@ -2,6 +2,7 @@
 
 #include "loop.hpp"
 
+#include <array>
 #include <vector>
 
 namespace model {
@@ -24,5 +25,11 @@ struct Extremes {
 };
 
 Extremes extremes(const std::vector<double>& values);
+
+// tap offsets of a line whose stage delays spread by sigma, locked on tap 8
+std::array<double, 8> stage_spread(unsigned seed, double sigma);
+
+// median over consecutive groups of the worst value of each group
+double median_of_worst(const std::vector<double>& values, std::size_t group);
 
 }

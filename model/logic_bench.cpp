@@ -39,10 +39,19 @@ constexpr int skip_calibration_bit = 1 << 5;
 
 constexpr int status_locked = 1 << 0;
 constexpr int status_loss_of_lock = 1 << 1;
+constexpr int status_cal_done = 1 << 3;
+constexpr int status_cal_fail = 1 << 4;
+constexpr int status_cal_limit = 1 << 7;
+
+constexpr int rounds_address = 0x5;
+constexpr int round_limit = 42;
 
 constexpr double lock_time_limit = 1.5e-6;
 constexpr double calibration_time_limit = 8e-6;
+constexpr double calibration_budget = 7e-6;
+constexpr double slowest_rate = 0.875e9;
 constexpr double at_period = 10e-12;
+constexpr int statistic_draws = 200;
 constexpr double end_rates[] = {0.875e9, 1.25e9};
 
 struct Corner {
@@ -65,6 +74,26 @@ public:
     }
 
     int total = 0;
+};
+
+// forces the duty decisions of falls 0 and 1 into move patterns of period four that never net to zero
+// in the same pair of rounds, so calibration can only end at its round limit
+class UnsettledDuty : public VerilatedLogic {
+public:
+    LogicOutputs clock(const LogicInputs& inputs) override
+    {
+        auto& root = *top().rootp;
+        bool round_end = root.sendclock_logic__DOT__calibration__DOT__state == 3
+                         && root.sendclock_logic__DOT__calibration__DOT__tail
+                         && root.sendclock_logic__DOT__calibration__DOT__phase == 1;
+        if (round_end) {
+            // fall 0 moves +1 +1 -1 -1, fall 1 moves -1 +1 +1 -1, and a duty decision of 1 moves down
+            int turn = root.sendclock_logic__DOT__rounds % 4;
+            unsigned char& duty = root.sendclock_logic__DOT__calibration__DOT__duty;
+            duty = (duty & 4) | (turn >= 2 ? 1 : 0) | (turn == 0 || turn == 3 ? 2 : 0);
+        }
+        return VerilatedLogic::clock(inputs);
+    }
 };
 
 std::string number(double value, int digits = 3)
@@ -711,6 +740,188 @@ Checks manual_codes(const Parameters& p)
     return checks;
 }
 
+// trim tables rescaled about mid-code to an exact step
+Parameters with_step(Parameters p, double step)
+{
+    for (std::array<double, code_count>* trim : {&p.trim_rise_s, &p.trim_fall_s}) {
+        double middle = (*trim)[code_count / 2];
+        double scale = step * (code_count - 1) / ((*trim)[code_count - 1] - (*trim)[0]);
+        for (double& delay : *trim)
+            delay = middle + (delay - middle) * scale;
+    }
+    return p;
+}
+
+// taps placed so that the four cycles start at the given errors, each fall in the middle of its cycle
+std::array<double, 8> placed_cycles(const Parameters& p, const std::array<double, 4>& error)
+{
+    std::array<double, 5> rise = {0.0, error[0], error[0] + error[1], error[0] + error[1] + error[2], 0.0};
+    std::array<double, 8> taps{};
+    for (int m = 0; m < 4; ++m) {
+        taps[2 * m + 1] = rise[m];
+        taps[(2 * m + 2) % 8] = 0.5 * (rise[m] + rise[m + 1]);
+    }
+    for (int n = 0; n < 8; ++n)
+        taps[n] -= p.edge_offset_s[n];
+    return taps;
+}
+
+// cycle errors that a settle test on same-way moves ends after two rounds, 3.8 ps off, with exact
+// decisions at 0.70 ps a step
+Checks rotation(const Parameters& base)
+{
+    Checks checks;
+    const double step = 0.70 * ps;
+    Parameters p = with_step(base, step);
+    p.detector_noise_v = 0.0;
+    p.detector_offset_v = 0.0;
+    p.offset_step_v = 0.2 * ps * p.detector_slope_v_per_s;
+    for (double rate : end_rates) {
+        Scenario scenario = at_rate(rate);
+        scenario.tap_mismatch_s = placed_cycles(p, {0.5 * step, 6.2 * step, 0.5 * step, -7.2 * step});
+        Bench bench(p, scenario);
+        bench.run_until([&] { return finished(bench); }, 20 * us);
+        bench.run_until(bench.loop().now() + 20 * ns);
+        Checks one;
+        check_calibration(one, p, bench);
+        int rounds = bench.read(rounds_address);
+        bool limit = bench.read(status_address) & status_cal_limit;
+        one.note(std::to_string(rounds) + " rounds" + (limit ? " to the limit" : ""));
+        checks.require(one.passed(), rate_tag(rate) + " MHz: " + one.text());
+        if (one.passed())
+            checks.note(rate_tag(rate) + " MHz: " + one.text());
+    }
+    return checks;
+}
+
+// a calibration held off its settle test ends at the round limit within the time budget
+Checks round_limit_end(const Parameters& base)
+{
+    Checks checks;
+    Parameters p = noisy(base);
+    Scenario scenario = at_rate(slowest_rate);
+    scenario.tap_mismatch_s = mismatch(7, 1 * ps);
+    UnsettledDuty logic;
+    Bench bench(p, scenario, &logic);
+    bench.run_until([&] { return finished(bench); }, 20 * us);
+    bench.run_until(bench.loop().now() + 20 * ns);
+
+    int status = bench.read(status_address);
+    int rounds = bench.read(rounds_address);
+    checks.require((status & status_cal_done) && (status & status_cal_limit), "status " + std::to_string(status));
+    checks.require(!(status & status_cal_fail), "cal_fail");
+    checks.require(rounds == round_limit, std::to_string(rounds) + " rounds");
+    checks.require(bench.outputs().code(3) == 18 && bench.outputs().code(5) == 16,
+                   "fall codes " + std::to_string(bench.outputs().code(3)) + " and " + std::to_string(bench.outputs().code(5))
+                       + " against 18 and 16");
+    if (bench.cal_done >= 0.0 && bench.last_lock >= 0.0) {
+        double time = bench.cal_done - bench.last_lock;
+        long cycles = std::lround(time / (4.0 * bench.loop().period()));
+        checks.require(time < calibration_budget, "lock to cal_done " + number(time / us) + " us");
+        checks.note(std::to_string(cycles) + " logic cycles, " + number(time / us) + " us");
+    } else {
+        checks.require(false, "no time from lock to cal_done");
+    }
+
+    // a restart clears the status with the calibration
+    bench.write(control_address, enable_bit | restart_bit);
+    bench.run_until(bench.loop().now() + 100 * ns);
+    checks.require(!(bench.read(status_address) & status_cal_limit), "cal_limit held through a restart");
+    return checks;
+}
+
+// stage spread per corner, so that the worst period error of eight draws before calibration sits near
+// the 7.34, 8.50 and 7.61 ps of the mismatch bench at tt, ss and ff
+double stage_sigma(const std::string& corner)
+{
+    return corner == "ss" ? 3.06 * ps : corner == "ff" ? 2.74 * ps : 2.64 * ps;
+}
+
+struct Statistic {
+    int draws = 0;
+    int settled = 0;
+    int at_limit = 0;
+    int failed = 0;
+    int over_limit = 0;
+    double worst_error = -1.0;
+    double worst_limit_error = -1.0;
+    long worst_cycles = -1;
+    std::vector<double> before;
+};
+
+Statistic calibration_statistic(const Corner& corner, int draws)
+{
+    Statistic statistic;
+    for (int draw = 0; draw < draws; ++draw) {
+        Parameters p = noisy(corner.parameters);
+        p.detector_offset_v = draw % 2 == 0 ? 3e-3 : -3e-3;
+        Scenario scenario = at_rate(end_rates[(draw / 2) % 2]);
+        scenario.tap_mismatch_s = stage_spread(1000 + draw, stage_sigma(corner.name));
+        scenario.seed = 5000 + draw;
+        LogicOutputs middle;
+        middle.codes = uniform_codes(16);
+        double period = scenario.reference.period_s;
+        statistic.before.push_back(
+            output_cycles(p, middle, period, period, scenario.tap_mismatch_s).peak_period_error(period));
+
+        Bench bench(p, scenario);
+        bench.run_until([&] { return finished(bench); }, 20 * us);
+        bench.run_until(bench.loop().now() + 20 * ns);
+
+        ++statistic.draws;
+        const LogicOutputs& outputs = bench.outputs();
+        bool limit = bench.read(status_address) & status_cal_limit;
+        if (!outputs.cal_done || outputs.cal_fail) {
+            ++statistic.failed;
+        } else {
+            if (limit)
+                ++statistic.at_limit;
+            else
+                ++statistic.settled;
+            double error = bench.loop().cycles().peak_period_error(bench.loop().period());
+            double& worst = limit ? statistic.worst_limit_error : statistic.worst_error;
+            worst = std::max(worst, error);
+            if (error > period_error_limit(p))
+                ++statistic.over_limit;
+        }
+        double end = outputs.cal_done ? bench.cal_done : bench.cal_fail;
+        if (end >= 0.0 && bench.last_lock >= 0.0)
+            statistic.worst_cycles = std::max(statistic.worst_cycles,
+                                              std::lround((end - bench.last_lock) / (4.0 * bench.loop().period())));
+    }
+    return statistic;
+}
+
+std::string picoseconds(double value)
+{
+    return value < 0.0 ? "none" : number(value / ps) + " ps";
+}
+
+void print_statistic(const Corner& corner, const Statistic& statistic)
+{
+    double worst_time = statistic.worst_cycles * 4.0 / slowest_rate;
+    std::printf("statistic_%s: %d draws, %d settled, %d at the round limit, %d failed; period error before calibration "
+                "%s (median of the worst of eight); at cal_done at most %s settled and %s at the limit, %d over two "
+                "steps and the detector error; lock to the end at most %ld logic cycles, %s us at 0.875 GHz\n",
+                corner.name.c_str(), statistic.draws, statistic.settled, statistic.at_limit, statistic.failed,
+                picoseconds(median_of_worst(statistic.before, 8)).c_str(), picoseconds(statistic.worst_error).c_str(),
+                picoseconds(statistic.worst_limit_error).c_str(), statistic.over_limit, statistic.worst_cycles,
+                number(worst_time / us).c_str());
+
+    // a figure with no draw behind it is left out
+    auto figure = [&](const std::string& name, double value) {
+        if (value >= 0.0)
+            std::printf("statistic_%s_%s = %s\n", corner.name.c_str(), name.c_str(), number(value, 4).c_str());
+    };
+    figure("settled", statistic.settled);
+    figure("round_limit", statistic.at_limit);
+    figure("failed", statistic.failed);
+    figure("period_error_ps", std::max(statistic.worst_error, statistic.worst_limit_error) / ps);
+    if (statistic.worst_cycles >= 0)
+        figure("time_875_us", worst_time / us);
+    std::fflush(stdout);
+}
+
 int failures = 0;
 int cases = 0;
 
@@ -776,6 +987,13 @@ int main(int argc, char** argv)
             report("registers_" + corner.name, registers(p));
             report("manual_codes_" + corner.name, manual_codes(p));
         }
+
+        report("rotation_ss", rotation(corners[1].parameters));
+        report("round_limit_end_ss", round_limit_end(corners[1].parameters));
+
+        // printed, not gated
+        for (const Corner& corner : corners)
+            print_statistic(corner, calibration_statistic(corner, statistic_draws));
 
         std::printf("cases = %d\n", cases);
         std::printf("failures = %d\n", failures);

@@ -19,6 +19,7 @@ module calibrator (
     output logic [7:0]  rounds,
     output logic        cal_done,
     output logic        cal_fail,
+    output logic        cal_limit,
     output logic        calibrating
 );
 
@@ -29,6 +30,7 @@ module calibrator (
     localparam logic [7:0] ROUNDS_LAST  = 8'd41;
     localparam logic [6:0] RISE_SUM_LOW  = 7'd60;
     localparam logic [6:0] RISE_SUM_HIGH = 7'd68;
+    localparam logic [8:0] RISE_MOVES   = 9'b010101010;
     localparam logic [1:0] MODE_PERIOD  = 2'd0;
     localparam logic [1:0] MODE_ZERO    = 2'd2;
 
@@ -59,6 +61,7 @@ module calibrator (
     // own moves of the last round, bit n - 1 for tap n and bit 8 for the offset
     logic [8:0]  up_last;
     logic [8:0]  down_last;
+    logic        agree_last;
 
     // decision slots
     // slot i precharges in its phase 0, integrates in phases 1 and 2 and strobes in phase 3.
@@ -99,6 +102,9 @@ module calibrator (
     logic        centre_down;
     logic        centre_up;
     logic [39:0] centred;
+    logic [8:0]  up_record;
+    logic [8:0]  down_record;
+    logic [8:0]  judged;
     logic [8:0]  above_middle;
     logic [39:0] middle;
     logic        settled;
@@ -114,17 +120,23 @@ module calibrator (
         stepped  = codes;
         up_now   = 9'd0;
         down_now = 9'd0;
-        for (int k = 0; k < 4; k++) begin
-            // cycle k closes on rise k + 1 (tap 2k + 4, wrapping to tap 2), fall k is tap 2k + 3
-            if (!agree) begin
-                stepped[10*((k+1)%4)+5 +: 5] = step_code(codes[10*((k+1)%4)+5 +: 5], period[k]);
-                up_now[2*((k+1)%4)+1]   = !period[k];
-                down_now[2*((k+1)%4)+1] = period[k];
+
+        // rise m (tap 2m + 2) closes cycle m - 1 and opens cycle m
+        for (int m = 0; m < 4; m++) begin
+            if (period[(m+3)%4] != period[m]) begin
+                stepped[10*m+5 +: 5] = step_code(codes[10*m+5 +: 5], period[(m+3)%4]);
+                up_now[2*m+1]   = period[m];
+                down_now[2*m+1] = period[(m+3)%4];
             end
+        end
+
+        // fall k (tap 2k + 3, wrapping to tap 1) splits cycle k
+        for (int k = 0; k < 4; k++) begin
             stepped[10*((k+1)%4) +: 5] = step_code(codes[10*((k+1)%4) +: 5], duty_round[k]);
             up_now[2*((k+1)%4)]   = !duty_round[k];
             down_now[2*((k+1)%4)] = duty_round[k];
         end
+
         up_now[8]   = offset_up;
         down_now[8] = offset_down;
     end
@@ -144,13 +156,18 @@ module calibrator (
 
     assign offset_stepped = offset_down ? offset - 6'd1 : offset_up ? offset + 6'd1 : offset;
 
-    // settled: no own net move of two steps over the last two rounds
-    // the middle of a dither is its lower value, so a code that has just stepped up, or that
-    // stepped up and then stayed, ends one step down
-    assign above_middle = up_now | (up_last & ~down_now);
+    // settled: no own net move over the last two rounds, and a code that went down and then up ends
+    // on the lower of its two values
+    // a round whose period decisions agree moves no rise code and keeps their record, so that the
+    // next round is judged against the rise moves before it. Only two such rounds in a row hold
+    // every rise code still.
+    assign up_record    = agree ? (up_now & ~RISE_MOVES) | (up_last & RISE_MOVES) : up_now;
+    assign down_record  = agree ? (down_now & ~RISE_MOVES) | (down_last & RISE_MOVES) : down_now;
+    assign judged       = (agree && agree_last) ? ~RISE_MOVES : 9'h1ff;
+    assign above_middle = down_last & up_now;
 
     always_comb begin
-        settled = rounds != 8'd0 && ((up_last & up_now) | (down_last & down_now)) == 9'd0;
+        settled = rounds != 8'd0 && (((up_now ^ down_last) | (down_now ^ up_last)) & judged) == 9'd0;
         middle  = centred;
         for (int n = 0; n < 8; n++)
             if (above_middle[n])
@@ -238,11 +255,13 @@ module calibrator (
             codes           <= {8{CODE_START}};
             up_last         <= 9'd0;
             down_last       <= 9'd0;
+            agree_last      <= 1'b0;
             period          <= 4'd0;
             duty            <= 3'd0;
             rounds          <= 8'd0;
             cal_done        <= 1'b0;
             cal_fail        <= 1'b0;
+            cal_limit       <= 1'b0;
         end else begin
             state         <= next_state;
             slot          <= next_slot;
@@ -267,8 +286,9 @@ module calibrator (
             end
 
             if (clear) begin
-                cal_done <= 1'b0;
-                cal_fail <= 1'b0;
+                cal_done  <= 1'b0;
+                cal_fail  <= 1'b0;
+                cal_limit <= 1'b0;
             end
 
             // start, range for the rate
@@ -276,11 +296,13 @@ module calibrator (
                 range     <= 2'd3 - band_high;
                 offset    <= OFFSET_START;
                 trial     <= OFFSET_START;
-                up_last   <= 9'd0;
-                down_last <= 9'd0;
-                rounds    <= 8'd0;
+                up_last    <= 9'd0;
+                down_last  <= 9'd0;
+                agree_last <= 1'b0;
+                rounds     <= 8'd0;
                 cal_done  <= 1'b0;
                 cal_fail  <= 1'b0;
+                cal_limit <= 1'b0;
             end
 
             // zero calibration by successive approximation
@@ -301,8 +323,9 @@ module calibrator (
             if (round_end) begin
                 if (rounds != 8'd255)
                     rounds <= rounds + 8'd1;
-                up_last   <= up_now;
-                down_last <= down_now;
+                up_last    <= up_record;
+                down_last  <= down_record;
+                agree_last <= agree;
                 if (at_end) begin
                     offset   <= offset_stepped;
                     cal_fail <= 1'b1;
@@ -311,8 +334,10 @@ module calibrator (
                     cal_done <= 1'b1;
                 end else begin
                     offset <= offset_stepped;
-                    if (rounds == ROUNDS_LAST)
-                        cal_done <= 1'b1;
+                    if (rounds == ROUNDS_LAST) begin
+                        cal_done  <= 1'b1;
+                        cal_limit <= 1'b1;
+                    end
                 end
             end
         end

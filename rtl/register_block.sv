@@ -9,6 +9,7 @@ module register_block (
     input  logic        no_band,
     input  logic        cal_done,
     input  logic        cal_fail,
+    input  logic        cal_limit,
     input  logic        searching,
     input  logic        calibrating,
     input  logic [3:0]  band,
@@ -87,7 +88,7 @@ module register_block (
         case (address)
             CONTROL: read_data = {2'b00, skip_calibration, manual_codes, manual_band, 1'b0,
                                   hold_on_loss, enable};
-            STATUS:  read_data = {1'b0, calibrating, searching, cal_fail, cal_done, no_band,
+            STATUS:  read_data = {cal_limit, calibrating, searching, cal_fail, cal_done, no_band,
                                   loss_of_lock, locked};
             BAND:    read_data = {4'd0, band};
             OFFSET:  read_data = {2'b00, offset};

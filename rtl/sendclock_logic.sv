@@ -70,6 +70,7 @@ module sendclock_logic (
     logic [39:0] calibrated_codes;
     logic [39:0] code_target;
     logic [7:0]  rounds;
+    logic        cal_limit;
     logic        calibrating;
 
     // reset and synchronizers
@@ -107,7 +108,7 @@ module sendclock_logic (
         .clk(clk_logic), .reset_n(reset_n),
         .address(reg_addr), .write_data(reg_wdata), .write(reg_write),
         .locked(locked), .loss_of_lock(loss_of_lock), .no_band(no_band),
-        .cal_done(cal_done), .cal_fail(cal_fail), .searching(searching),
+        .cal_done(cal_done), .cal_fail(cal_fail), .cal_limit(cal_limit), .searching(searching),
         .calibrating(calibrating),
         .band(band), .offset(offset), .range(range), .rounds(rounds), .codes(codes),
         .enable(enable), .hold_on_loss(hold_on_loss), .manual_band(manual_band),
@@ -139,7 +140,7 @@ module sendclock_logic (
         .detector_resetb(detector_resetb), .charge_selected(charge_selected),
         .charge_mean(charge_mean), .strobe(strobe),
         .range(calibrated_range), .offset(calibrated_offset), .next_codes(calibrated_codes),
-        .rounds(rounds), .cal_done(cal_done), .cal_fail(cal_fail),
+        .rounds(rounds), .cal_done(cal_done), .cal_fail(cal_fail), .cal_limit(cal_limit),
         .calibrating(calibrating)
     );
 

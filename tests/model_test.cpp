@@ -351,6 +351,20 @@ void test_analysis()
     check(falling.min == 10.0 && falling.max == 30.0 && falling.max_index == 0, "extremes in falling order");
     check_throws("no extremes of nothing", [] { extremes({}); });
     check_throws("a growing step has no bandwidth", [] { bandwidth_hz(1.05, 1e9); });
+
+    std::array<double, 8> one = stage_spread(3, 1 * ps);
+    std::array<double, 8> two = stage_spread(3, 2 * ps);
+    check_near("stage spread locked on tap 8 (ps)", one[7] / ps, 0.0, 1e-9);
+    check_near("stage spread scales with sigma (ps)", two[2] / ps, 2 * one[2] / ps, 1e-9);
+    bool moved = false;
+    for (double tap : one)
+        moved = moved || std::fabs(tap) > 0.01 * ps;
+    check(moved, "stage spread moves the taps");
+
+    check_near("median of the worst of two", median_of_worst({1.0, 5.0, 9.0, 2.0, 3.0, 4.0}, 2), 5.0, 1e-12);
+    check_near("median of the worst, other order", median_of_worst({5.0, 1.0, 2.0, 9.0, 4.0, 3.0}, 2), 5.0, 1e-12);
+    check_near("median of an even count of groups", median_of_worst({1.0, 7.0, 3.0, 2.0}, 1), 2.5, 1e-12);
+    check_throws("no median of fewer values than a group", [] { median_of_worst({1.0}, 2); });
 }
 
 }
