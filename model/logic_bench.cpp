@@ -231,16 +231,16 @@ private:
     void check_protocol(const Loop& loop, const LogicOutputs& before, const LogicOutputs& after)
     {
         long clock = loop.logic_clocks();
-        std::string when = " at " + number(loop.now() / us, 4) + " us";
+        auto when = [&] { return " at " + number(loop.now() / us, 4) + " us"; };
         bool changed = after.codes != before.codes;
         bool rise = after.apply && !before.apply;
         bool fall = before.apply && !after.apply;
 
         if (changed && (before.apply || after.apply))
-            protocol.miss("staged codes changed with apply high or falling" + when);
+            protocol.miss("staged codes changed with apply high or falling" + when());
         if (awaiting_apply_ && clock > change_clock_) {
             if (!rise || clock != change_clock_ + 1)
-                protocol.miss("no apply on the clock after a code change" + when);
+                protocol.miss("no apply on the clock after a code change" + when());
             awaiting_apply_ = false;
         }
         if (changed) {
@@ -254,9 +254,9 @@ private:
         }
         if (fall) {
             if (clock != rise_clock_ + 1)
-                protocol.miss("apply high for " + std::to_string(clock - rise_clock_) + " cycles" + when);
+                protocol.miss("apply high for " + std::to_string(clock - rise_clock_) + " cycles" + when());
             if (lines_ran_ && before.en && loop.line_codes() != after.codes)
-                protocol.miss("codes not in place when apply fell" + when);
+                protocol.miss("codes not in place when apply fell" + when());
         }
     }
 
