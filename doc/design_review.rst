@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan went through three readings, each working concrete cases through it. Findings DR-01 to DR-15 come from the first reading, SR-01 to SR-04 from the second, and LR-01 to LR-05 from the reading of the logic and model plan. RV-03 comes from the review of the built design and RR-02 from the review of its repairs. Every finding below was fixed in the plan, and no requirement was eased.
+The plan went through three readings, each working concrete cases through it. Findings DR-01 to DR-15 come from the first reading, SR-01 to SR-04 from the second, and LR-01 to LR-05 from the reading of the logic and model plan. RV-02 and RV-03 come from the review of the built design, and RR-01, RR-02 and RR-03 from the review of its repairs. Every finding below was fixed in the plan, and no requirement was eased.
 
 .. list-table::
    :header-rows: 1
@@ -24,7 +24,7 @@ The plan went through three readings, each working concrete cases through it. Fi
      - serious
      - A round takes all its decisions from one set of codes and applies them together. A round whose four period decisions agree steps nothing, the mean rise code is re-centred after each round, and calibration ends on settled codes at the middle of the dither or after 48 rounds.
      - Logic bench around the model at e = 0, ±4 and ±8 ps, with ss and ff trim steps, with and without 0.3 ps of decision noise and 3 mV of comparator offset, over mismatch seeds. cal_done must rise within 8 µs with every code within 4 to 27 and the peak period error within two steps plus the detector error. A case of 200 extra rounds must keep the mean rise code within ±2 of mid-code.
-     - Built in the logic (rtl/calibrator.sv): one set of codes a round, steps applied together, offset step on agreement, re-centring, settle test, 42-round end. A round takes 35 logic cycles, one of them for the trim registers to take the new codes. The logic bench's calibration cases (static error 0, ±4 and ±8 ps, ss and ff steps, 0.3 ps noise, 3 mV offset, 1 ps tap mismatch) end with cal_done within 8 µs and every code within 4 to 27, and the 200-extra-round case keeps the mean rise code within two steps of mid-code. Open: without noise the codes often fall into a limit cycle and end at 48 rounds (doc/failures.md).
+     - Built in the logic (rtl/calibrator.sv): one set of codes a round, steps applied together, offset step on agreement, re-centring, settle test, 42-round end. A round takes 35 logic cycles, one of them for the trim registers to take the new codes. The logic bench's calibration cases (static error 0, ±4 and ±8 ps, ss and ff steps, 0.3 ps noise, 3 mV offset, 1 ps tap mismatch) end with cal_done within 8 µs and every code within 4 to 27, and the 200-extra-round case keeps the mean rise code within two steps of mid-code. The round's rise law was replaced by RV-02, and the settle test by RR-01.
    * - DR-03
      - A window decoded from a binary counter opens and closes through different gate arcs for each cycle (ASAP7 XNOR2 arcs of 10 to 20 ps), giving window errors of about −2, −7, −7 and +3 ps. Zero calibration removes only their mean and leaves a peak period error of 6.4 ps.
      - serious
@@ -169,3 +169,21 @@ The plan went through three readings, each working concrete cases through it. Fi
      - Each line synchronizes apply with one flop clocked by its own trim output's fall (not its input, because an odd line's input fall is its trimmed edge, still in flight), and all five bits take the staged code at the next fall. apply is held for one logic cycle, long enough for every line to take the code, and reset sets the registers to mid-code 16.
      - Stepping-code bench with apply's arrival swept over one tap spacing in eight steps, at ss and ff.
      - Built in the core: each register synchronizes apply with a master-slave flop on its output's fall and passes it through an enable latch that is open while the output is high, so the bits open only at the following fall. The stepping-code bench runs the logic's flops from a copy of the reference slower by 1/768, which moves apply's arrival a sixty-fourth of a period later at each change. Its runs cover two arrivals at each of 1.25 and 0.875 GHz at ss and ff with one change each way on every line, not the eight arrivals with two changes each way, because each change takes three logic cycles and the runs already cost 4518 and 4770 s of CPU (trim_step-5). The logic's side of the protocol is outside these runs: the bench drives apply from its own kit flops and the loop bench ties apply high.
+   * - RV-02
+     - Stepping the closing rise of cycle k by cycle k's sign hands each error to cycle k + 1, and in a replay of 400 noise-free cases 360 ran to the 48-round end. A round whose four period decisions agree records no rise move, so the next round can pass the settle test falsely, and cal_done also rose at the round limit.
+     - serious
+     - Each rise code steps by the difference of the decisions of the two cycles it separates. The rise codes' move record is kept through rounds whose period decisions agree. A round-limit end raises its own status bit, cal_limit.
+     - Logic-bench statistic of at least 200 fixed-seed draws at each corner's parameters, with the mismatch bench's stage spread, 3 mV of comparator offset and 0.3 ps of decision noise, printing the settled, round-limit and failed counts, the worst period error at cal_done and the worst time.
+     - Built (rtl/calibrator.sv). The statistic (logic-2) settled 179, 189 and 162 draws at tt, ss and ff, ended 11, 0 and 20 at the round limit and 10, 11 and 18 in cal_fail, with at most 1.21 ps of period error at cal_done. The model carries no comparator memory, so the statistic has none. Case round_limit_end_ss checks cal_limit.
+   * - RR-01
+     - Under the new rise law different codes move in successive rounds, so a settle test that rejects only a code moved the same way twice ends the case of cycle errors +0.5, +6.2, +0.5 and −7.2 steps at 0.70 ps a step after two rounds, about 4 ps off.
+     - serious
+     - A code is settled only when its net move over the last two rounds is zero, and only a code that moved both ways is set to the lower of its two values.
+     - This case in the logic bench.
+     - Built. Case rotation_ss ends after 9 rounds with 0.61 ps of period error against a limit of 1.6 ps, where the old settle test left 3.72 and 3.82 ps (logic-2). Two agreeing rounds in a row count as no rise move, because the kept record would otherwise hold a calibration whose offset trim dithers off its settle test (doc/failures.md).
+   * - RR-03
+     - A round is 34 logic cycles and the limit 48 rounds, so the calibration-time row is held by the round limit at 7.58 µs, and a longer round would pass 8 µs.
+     - serious
+     - A round limit sized so that the worst case is under 7 µs, and the budget corrected.
+     - The calibration statistic's worst time at 0.875 GHz.
+     - Built: rounds of 35 logic cycles and a limit of 42 rounds, 1497 logic cycles or 6.84 µs from lock to cal_done at 0.875 GHz, which is the statistic's worst time at tt and ff and the time of case round_limit_end_ss (logic-2). A 43rd round would pass 7 µs.

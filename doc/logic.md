@@ -51,7 +51,20 @@ A trim register is clocked only by its line's own edges, so it takes nothing whi
 
 ## Registers
 
-The register map is in doc/datasheet.md.
+The register map is in doc/datasheet.md. The status register (address 0x1) reads as follows.
+
+| Bit | Name | Meaning |
+|---|---|---|
+| 0 | locked | loop in lock |
+| 1 | loss_of_lock | sticky, cleared by writing 1 |
+| 2 | no_band | no band reaches the reference period |
+| 3 | cal_done | calibration ended, settled or at its round limit |
+| 4 | cal_fail | a code reached 0 or 31 |
+| 5 | searching | band search running |
+| 6 | calibrating | calibration running |
+| 7 | cal_limit | calibration ended at its round limit without settling |
+
+cal_done, cal_fail and cal_limit clear when a calibration starts and when a band search starts.
 
 ## Calibration timing
 
@@ -59,6 +72,8 @@ Calibration starts on the first clk_logic cycle after locked rises, with one cyc
 
 The round's steps, the offset step, re-centring and the settle test are all applied on the clk_logic rise that reads the last duty decision. This rise comes three cycles after the last strobe rose and one cycle after it fell, and it stages the new codes. A round's tail then keeps one more cycle, in which apply is high and the trim registers take the codes, before the precharge of the next round's first slot. The codes are thus in place a full logic cycle before the next charge_selected, and never change between a slot's first charge cycle and its strobe. The decisions of a round all come from the codes that held during its charge cycles. Zero calibration changes no code, so its tail keeps two cycles.
 
-Each round records the move of every code caused by its own decision, and the move of the offset trim in a round whose four period decisions agree. Re-centring is not recorded, because it moves all eight codes alike. The codes are settled when no code and not the offset has moved two steps in the same direction over the last two rounds, which needs at least two rounds. Calibration then ends with cal_done, and every code that stepped up in the last round, or stepped up in the round before and then held, is set one step down to the lower value of its dither. In any round, a code that reaches 0 or 31, also through this step down, ends calibration with cal_fail instead. Without settling or failing, cal_done rises after 42 rounds with the codes as they stand.
+Each rise code is stepped by the period decisions of the two cycles it separates. Rise m closes cycle m − 1 and opens cycle m (rise 0 closes cycle 3), and it steps one code earlier when cycle m − 1 reads long and cycle m short, one code later in the opposite case, and not at all when the two agree. This is the sign of the gradient of the summed magnitudes of the cycle errors, so the rise moves of a round always add up to zero and the codes settle to a dither of one step. Each fall code steps every round by its own duty decision, one code earlier when the high phase reads long. A round whose four period decisions agree moves no rise code and steps the offset trim one code toward disagreement instead.
 
-In the worst case cal_done rises 1497 logic cycles after locked (2 for start and align, 26 for zero calibration, 41 rounds of 35 and a last round of 34, whose codes are staged with cal_done), which is 6.84 µs at 0.875 GHz. The limit of 42 rounds keeps this under 7 µs.
+Each round records the move of every code and of the offset trim. A round whose period decisions agree keeps the rise codes' record of the round before it, so the next round is judged against the rise moves that came before the agreement. Re-centring is not recorded, because it moves all eight codes alike. The codes are settled when every code and the offset trim has a net move of zero over the last two rounds, which needs at least two rounds. Two agreeing rounds in a row count as no rise move. Calibration then ends with cal_done, and every code or offset that stepped down and then up is set one step down, to the lower value of its dither. In any round, a code that reaches 0 or 31, also through this step down, ends calibration with cal_fail instead. Without settling or failing, calibration ends after 42 rounds with cal_done and cal_limit, and the codes are left as the last round stepped them.
+
+In the worst case cal_done rises 1497 logic cycles after locked (2 for start and align, 26 for zero calibration, 41 rounds of 35 and a last round of 34, whose codes are staged with cal_done), which is 6.84 µs at 0.875 GHz. The trim registers take these codes in the next cycle, 6.85 µs after locked. A 43rd round would end 7.00 µs after locked, so 42 rounds is the limit that keeps calibration under 7 µs.
