@@ -44,3 +44,45 @@ Both rates ran to the 42-round limit at tt and ss, so 6.843 µs is the worst cas
 | CPU seconds | 1765 |
 
 All seven flow rows hold. The slow-corner setup slack fell from 0.688 ns (check-5) to 0.250 ns, because the staging register takes the calibrator's next codes. The round arithmetic now also passes the manual-codes multiplexer and the 40-bit comparison that starts apply, and the worst path runs from the calibrator's period decisions to the staging register's repeat flag. The staging register adds 44 flops to the 238 of commit 4e4ff76 in the generic synthesis (make rtl-synth).
+
+## logic-2
+
+logic-2 runs the calibration law in which each rise code steps by the difference of the decisions of the two cycles it separates, with the settle test on net moves, the rise record kept through agreeing rounds, and the cal_limit status bit. A round still takes 35 logic cycles and the limit is still 42 rounds. The logic bench and the reset test ran through their own `signoff sim` commands on commit c42d3bf, one at a time, with a full CI run sharing the machine. CPU seconds are user and system time of the whole `signoff sim` command.
+
+| Figure | Value |
+|---|---|
+| logic.cases | 56 |
+| logic.failures | 0 |
+| logic: CPU seconds | 9.0 |
+| reset.outputs_checked | 80 |
+| reset.unknown_outputs | 0 |
+| reset: CPU seconds | 2.0 |
+
+Every case of logic-1 passes. The two new cases are rotation_ss and round_limit_end_ss. rotation_ss places the cycle errors at +0.5, +6.2, +0.5 and −7.2 steps, with the ss trim tables rescaled to 0.70 ps a step and exact decisions (no noise, no comparator offset, an offset-trim step of 0.2 ps), and requires cal_done with the period error within two steps and the detector error (1.6 ps). It settles after 9 rounds with 0.609 ps at both end rates. round_limit_end_ss forces the duty decisions of falls 0 and 1 into move patterns that never net to zero together, and requires cal_done, cal_limit, no cal_fail, 42 rounds, the two fall codes where the last round left them, lock to cal_done under 7 µs at 0.875 GHz and cal_limit clear after a restart. It ends 1497 logic cycles (6.84 µs) after lock.
+
+With the new law the cold starts at 0.875 GHz calibrate in 6.68, 1.08 and 4.60 µs at tt, ss and ff with period errors of 0.70, 0.63 and 0.22 ps, where the logic of commit fd717fe took 5.08, 1.40 and 6.84 µs (the last at the round limit) with 0.47, 0.80 and 0.42 ps. The 200-extra-round cases now hold the mean rise code at exactly 16, because the rise moves of a round always add up to zero.
+
+### Calibration statistic
+
+200 fixed-seed draws at each parameter set of the logic bench, alternating 0.875 and 1.25 GHz and a comparator offset of +3 and −3 mV, with 0.3 ps of decision noise. Each stage delay of the line is drawn with a sigma of 2.64, 3.06 and 2.74 ps at tt, ss and ff, which puts the median over groups of eight draws of the worst period error before calibration at 7.55, 8.47 and 7.64 ps, against 7.34, 8.50 and 7.61 ps in the mismatch bench (mismatch-4). The model has no term for the comparator's memory of its previous decision, so the statistic has none. The statistic is printed and not gated.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| settled | 179 | 189 | 162 |
+| at the round limit (cal_done and cal_limit) | 11 | 0 | 20 |
+| failed (cal_fail) | 10 | 11 | 18 |
+| worst period error at cal_done, settled (ps) | 1.02 | 1.21 | 0.93 |
+| worst period error at cal_done, round limit (ps) | 0.77 | none | 1.01 |
+| draws over two steps and the detector error | 0 | 0 | 0 |
+| worst time from lock to the end (logic cycles) | 1497 | 1322 | 1497 |
+| worst time from lock to the end at 0.875 GHz (µs) | 6.84 | 6.04 | 6.84 |
+
+The same bench was run once outside signoff on two other forms of the logic, built in copies of the tree. With the law and settle test of commit fd717fe no draw can be told apart at the round limit, because there is no cal_limit, and the worst period errors at cal_done were 1.58, 2.64 and 1.69 ps (5.4 CPU seconds for the whole bench). The new law with the old settle test failed rotation_ss with 3.82 and 3.72 ps at 0.875 and 1.25 GHz after two rounds, and ended one draw at ss and three at ff with cal_done over the limit, up to 4.73 ps.
+
+The logic bench alone took 5.3 CPU seconds of the 9.0. It took 6.9 s before the protocol check stopped building its message text on every change of the outputs.
+
+### Unit tests and planted faults
+
+make model-test passed 84 checks, with new ones for the stage spread and the median of the worst of each group. make rtl-lint found nothing, and make rtl-synth gave 2485 generic cells with 284 flops, one of them the lost latch's set flop, against 2413 cells at commit fd717fe. The fault code_change_in_apply still applies and failed the three manual_codes cases. The fault calibration_opening_rise no longer applied, so it was made again against the new law: the decisions around rise m step rise m − 1 instead, and 27 of 56 cases failed, among them every cold start with codes at 1 and 31. Each fault was applied to a copy of the tree and its logic bench run there outside signoff, without timing.
+
+The flow bench was not run. The round arithmetic grew by 72 generic cells, and the slow-corner setup slack of the flow was 0.250 ns in check-7.
