@@ -48,7 +48,8 @@ constexpr int round_limit = 42;
 
 constexpr double lock_time_limit = 1.5e-6;
 constexpr double calibration_time_limit = 8e-6;
-constexpr double calibration_budget = 7e-6;
+// 7 us at 0.875 GHz
+constexpr long calibration_budget_cycles = 1531;
 constexpr double slowest_rate = 0.875e9;
 constexpr double at_period = 10e-12;
 constexpr int statistic_draws = 200;
@@ -817,7 +818,7 @@ Checks round_limit_end(const Parameters& base)
     if (bench.cal_done >= 0.0 && bench.last_lock >= 0.0) {
         double time = bench.cal_done - bench.last_lock;
         long cycles = std::lround(time / (4.0 * bench.loop().period()));
-        checks.require(time < calibration_budget, "lock to cal_done " + number(time / us) + " us");
+        checks.require(cycles <= calibration_budget_cycles, "lock to cal_done " + std::to_string(cycles) + " logic cycles");
         checks.note(std::to_string(cycles) + " logic cycles, " + number(time / us) + " us");
     } else {
         checks.require(false, "no time from lock to cal_done");

@@ -156,11 +156,10 @@ module calibrator (
 
     assign offset_stepped = offset_down ? offset - 6'd1 : offset_up ? offset + 6'd1 : offset;
 
-    // settled: no own net move over the last two rounds, and a code that went down and then up ends
-    // on the lower of its two values
-    // a round whose period decisions agree moves no rise code and keeps their record, so that the
-    // next round is judged against the rise moves before it. Only two such rounds in a row hold
-    // every rise code still.
+    // settle test, lower value of each dither
+    // a round whose period decisions agree moves no rise code, so it keeps the rise record of the
+    // round before for the next round to be judged against. Two agreeing rounds in a row have moved
+    // no rise code at all.
     assign up_record    = agree ? (up_now & ~RISE_MOVES) | (up_last & RISE_MOVES) : up_now;
     assign down_record  = agree ? (down_now & ~RISE_MOVES) | (down_last & RISE_MOVES) : down_now;
     assign judged       = (agree && agree_last) ? ~RISE_MOVES : 9'h1ff;
@@ -293,16 +292,16 @@ module calibrator (
 
             // start, range for the rate
             if (state == IDLE && start) begin
-                range     <= 2'd3 - band_high;
-                offset    <= OFFSET_START;
-                trial     <= OFFSET_START;
+                range      <= 2'd3 - band_high;
+                offset     <= OFFSET_START;
+                trial      <= OFFSET_START;
                 up_last    <= 9'd0;
                 down_last  <= 9'd0;
                 agree_last <= 1'b0;
                 rounds     <= 8'd0;
-                cal_done  <= 1'b0;
-                cal_fail  <= 1'b0;
-                cal_limit <= 1'b0;
+                cal_done   <= 1'b0;
+                cal_fail   <= 1'b0;
+                cal_limit  <= 1'b0;
             end
 
             // zero calibration by successive approximation
