@@ -847,6 +847,8 @@ struct Statistic {
     double worst_error = -1.0;
     double worst_limit_error = -1.0;
     long worst_cycles = -1;
+    int protocol_misses = 0;
+    int applies = 0;
     std::vector<double> before;
 };
 
@@ -865,30 +867,38 @@ Statistic calibration_statistic(const Corner& corner, int draws)
         statistic.before.push_back(
             output_cycles(p, middle, period, period, scenario.tap_mismatch_s).peak_period_error(period));
 
-        Bench bench(p, scenario);
-        bench.run_until([&] { return finished(bench); }, 20 * us);
-        bench.run_until(bench.loop().now() + 20 * ns);
+        {
+            Bench bench(p, scenario);
+            bench.run_until([&] { return finished(bench); }, 20 * us);
+            bench.run_until(bench.loop().now() + 20 * ns);
 
-        ++statistic.draws;
-        const LogicOutputs& outputs = bench.outputs();
-        bool limit = bench.read(status_address) & status_cal_limit;
-        if (!outputs.cal_done || outputs.cal_fail) {
-            ++statistic.failed;
-        } else {
-            if (limit)
-                ++statistic.at_limit;
-            else
-                ++statistic.settled;
-            double error = bench.loop().cycles().peak_period_error(bench.loop().period());
-            double& worst = limit ? statistic.worst_limit_error : statistic.worst_error;
-            worst = std::max(worst, error);
-            if (error > period_error_limit(p))
-                ++statistic.over_limit;
+            ++statistic.draws;
+            const LogicOutputs& outputs = bench.outputs();
+            bool limit = bench.read(status_address) & status_cal_limit;
+            if (!outputs.cal_done || outputs.cal_fail) {
+                ++statistic.failed;
+            } else {
+                if (limit)
+                    ++statistic.at_limit;
+                else
+                    ++statistic.settled;
+                double error = bench.loop().cycles().peak_period_error(bench.loop().period());
+                double& worst = limit ? statistic.worst_limit_error : statistic.worst_error;
+                worst = std::max(worst, error);
+                if (error > period_error_limit(p))
+                    ++statistic.over_limit;
+            }
+            double end = outputs.cal_done ? bench.cal_done : bench.cal_fail;
+            if (end >= 0.0 && bench.last_lock >= 0.0)
+                statistic.worst_cycles = std::max(statistic.worst_cycles,
+                                                  std::lround((end - bench.last_lock) / (4.0 * bench.loop().period())));
         }
-        double end = outputs.cal_done ? bench.cal_done : bench.cal_fail;
-        if (end >= 0.0 && bench.last_lock >= 0.0)
-            statistic.worst_cycles = std::max(statistic.worst_cycles,
-                                              std::lround((end - bench.last_lock) / (4.0 * bench.loop().period())));
+
+        // the bench adds its integration loads to the protocol record as it goes out of scope
+        if (!protocol.misses.empty())
+            ++statistic.protocol_misses;
+        statistic.applies += protocol.applies;
+        protocol = Protocol();
     }
     return statistic;
 }
@@ -903,11 +913,12 @@ void print_statistic(const Corner& corner, const Statistic& statistic)
     double worst_time = statistic.worst_cycles * 4.0 / slowest_rate;
     std::printf("statistic_%s: %d draws, %d settled, %d at the round limit, %d failed; period error before calibration "
                 "%s (median of the worst of eight); at cal_done at most %s settled and %s at the limit, %d over two "
-                "steps and the detector error; lock to the end at most %ld logic cycles, %s us at 0.875 GHz\n",
+                "steps and the detector error; lock to the end at most %ld logic cycles, %s us at 0.875 GHz; %d draws "
+                "with a code protocol miss\n",
                 corner.name.c_str(), statistic.draws, statistic.settled, statistic.at_limit, statistic.failed,
                 picoseconds(median_of_worst(statistic.before, 8)).c_str(), picoseconds(statistic.worst_error).c_str(),
                 picoseconds(statistic.worst_limit_error).c_str(), statistic.over_limit, statistic.worst_cycles,
-                number(worst_time / us).c_str());
+                number(worst_time / us).c_str(), statistic.protocol_misses);
 
     // a figure with no draw behind it is left out
     auto figure = [&](const std::string& name, double value) {
@@ -992,9 +1003,18 @@ int main(int argc, char** argv)
         report("rotation_ss", rotation(corners[1].parameters));
         report("round_limit_end_ss", round_limit_end(corners[1].parameters));
 
-        // printed, not gated
-        for (const Corner& corner : corners)
-            print_statistic(corner, calibration_statistic(corner, statistic_draws));
+        // the counts are printed, not gated, and only the code protocol must hold in every draw
+        Checks statistic_protocol;
+        int applies = 0;
+        for (const Corner& corner : corners) {
+            Statistic statistic = calibration_statistic(corner, statistic_draws);
+            print_statistic(corner, statistic);
+            statistic_protocol.require(statistic.protocol_misses == 0, corner.name + ": "
+                                       + std::to_string(statistic.protocol_misses) + " draws with a code protocol miss");
+            applies += statistic.applies;
+        }
+        protocol.applies = applies;
+        report("statistic_protocol", statistic_protocol);
 
         std::printf("cases = %d\n", cases);
         std::printf("failures = %d\n", failures);
