@@ -47,18 +47,18 @@ All seven flow rows hold. The slow-corner setup slack fell from 0.688 ns (check-
 
 ## logic-2
 
-logic-2 runs the calibration law in which each rise code steps by the difference of the decisions of the two cycles it separates, with the settle test on net moves, the rise record kept through agreeing rounds, and the cal_limit status bit. A round still takes 35 logic cycles and the limit is still 42 rounds. The logic bench and the reset test ran through their own `signoff sim` commands on commit ead4fe5, one at a time, with a full CI run sharing the machine, and gave the same figures as a first pass on commit c42d3bf (9.0 and 2.0 CPU seconds), which differs only in a comment and in how the round-limit case states its budget. CPU seconds are user and system time of the whole `signoff sim` command.
+logic-2 runs the calibration law in which each rise code steps by the difference of the decisions of the two cycles it separates, with the settle test on net moves, the rise record kept through agreeing rounds, and the cal_limit status bit. A round still takes 35 logic cycles and the limit is still 42 rounds. The logic bench and the reset test ran through their own `signoff sim` commands on commit c474a85, one at a time, with a full CI run sharing the machine. Two earlier passes on commits c42d3bf and ead4fe5, before the statistic_protocol case, gave the same figures with 56 cases, in 9.0 and 9.6 CPU seconds for the logic bench and 2.0 and 2.1 for the reset test. CPU seconds are user and system time of the whole `signoff sim` command.
 
 | Figure | Value |
 |---|---|
-| logic.cases | 56 |
+| logic.cases | 57 |
 | logic.failures | 0 |
-| logic: CPU seconds | 9.6 |
+| logic: CPU seconds | 9.2 |
 | reset.outputs_checked | 80 |
 | reset.unknown_outputs | 0 |
-| reset: CPU seconds | 2.1 |
+| reset: CPU seconds | 1.9 |
 
-Every case of logic-1 passes. The two new cases are rotation_ss and round_limit_end_ss. rotation_ss places the cycle errors at +0.5, +6.2, +0.5 and −7.2 steps, with the ss trim tables rescaled to 0.70 ps a step and exact decisions (no noise, no comparator offset, an offset-trim step of 0.2 ps), and requires cal_done with the period error within two steps and the detector error (1.6 ps). It settles after 9 rounds with 0.609 ps at both end rates. round_limit_end_ss forces the duty decisions of falls 0 and 1 into move patterns that never net to zero together, and requires cal_done, cal_limit, no cal_fail, 42 rounds, the two fall codes where the last round left them, lock to cal_done within 1531 logic cycles (7 µs at 0.875 GHz) and cal_limit clear after a restart. It ends 1497 logic cycles (6.84 µs) after lock.
+Every case of logic-1 passes. The three new cases are rotation_ss, round_limit_end_ss and statistic_protocol. rotation_ss places the cycle errors at +0.5, +6.2, +0.5 and −7.2 steps, with the ss trim tables rescaled to 0.70 ps a step and exact decisions (no noise, no comparator offset, an offset-trim step of 0.2 ps), and requires cal_done with the period error within two steps and the detector error (1.6 ps). It settles after 9 rounds with 0.609 ps at both end rates. round_limit_end_ss forces the duty decisions of falls 0 and 1 into move patterns that never net to zero together, and requires cal_done, cal_limit, no cal_fail, 42 rounds, the two fall codes where the last round left them, lock to cal_done within 1531 logic cycles (7 µs at 0.875 GHz) and cal_limit clear after a restart. It ends 1497 logic cycles (6.84 µs) after lock. statistic_protocol requires the code protocol to hold in every draw of the statistic below, and it held through 12099 applies.
 
 With the new law the cold starts at 0.875 GHz calibrate in 6.68, 1.08 and 4.60 µs at tt, ss and ff with period errors of 0.70, 0.63 and 0.22 ps, where the logic of commit fd717fe took 5.08, 1.40 and 6.84 µs (the last at the round limit) with 0.47, 0.80 and 0.42 ps. The 200-extra-round cases now hold the mean rise code at exactly 16, because the rise moves of a round always add up to zero.
 
@@ -79,10 +79,10 @@ With the new law the cold starts at 0.875 GHz calibrate in 6.68, 1.08 and 4.60 �
 
 The same bench was run once outside signoff on two other forms of the logic, built in copies of the tree. With the law and settle test of commit fd717fe no draw can be told apart at the round limit, because there is no cal_limit, and the worst period errors at cal_done were 1.58, 2.64 and 1.69 ps (5.4 CPU seconds for the whole bench). The new law with the old settle test failed rotation_ss with 3.82 and 3.72 ps at 0.875 and 1.25 GHz after two rounds, and ended one draw at ss and three at ff with cal_done over the limit, up to 4.73 ps.
 
-The logic bench alone took 5.3 to 6.2 CPU seconds of the 9.6, against 6.9 s before the protocol check stopped building its message text on every change of the outputs.
+The logic bench alone took 5.3 to 6.2 CPU seconds, against 6.9 s before the protocol check stopped building its message text on every change of the outputs.
 
 ### Unit tests and planted faults
 
-make model-test passed 84 checks, with new ones for the stage spread and the median of the worst of each group. make rtl-lint found nothing, and make rtl-synth gave 2485 generic cells with 284 flops, one of them the lost latch's set flop, against 2413 cells at commit fd717fe. The fault code_change_in_apply still applies and failed the three manual_codes cases. The fault calibration_opening_rise no longer applied, so it was made again against the new law: the decisions around rise m step rise m − 1 instead, and 27 of 56 cases failed, among them every cold start with codes at 1 and 31, rotation_ss and round_limit_end_ss. Each fault was applied to a copy of the tree at commit ead4fe5 and its logic bench run there outside signoff, in 5.1 and 6.6 CPU seconds.
+make model-test, make rtl-lint and make rtl-synth ran on commit c474a85 in 4.6 CPU seconds together. make model-test passed 84 checks, with new ones for the stage spread and the median of the worst of each group. make rtl-lint found nothing, and make rtl-synth gave 2485 generic cells with 284 flops, one of them the lost latch's set flop, against 2413 cells at commit fd717fe. The fault code_change_in_apply still applies and failed the three manual_codes cases. The fault calibration_opening_rise no longer applied, so it was made again against the new law: the decisions around rise m step rise m − 1 instead, and 27 of 57 cases failed, among them every cold start with codes at 1 and 31, rotation_ss and round_limit_end_ss. Each fault was applied to a copy of the tree at commit c474a85 and its logic bench run there outside signoff, in 4.6 and 5.8 CPU seconds.
 
 The flow bench was not run. The round arithmetic grew by 72 generic cells, and the slow-corner setup slack of the flow was 0.250 ns in check-7.
