@@ -77,8 +77,8 @@ The first loop deck ran at about 15 minutes of CPU per nanosecond with the spars
 - A round first took 37 logic cycles, with three states to step, re-centre and check after the last decision. 48 rounds then took 8.25 µs at a 0.875 GHz reference, over the 8 µs of the calibration-time row. The steps, the re-centring and the settle test now act on the edge that reads the last decision, so a round takes 34 cycles and the worst case from locked to cal_done is 1660 cycles (7.59 µs).
 - Calibration seldom ends on settled codes. Stepping every closing rise code by the sign of its cycle's decision hands each long decision on to the next cycle, and in a replay of 400 noise-free cases with mismatch and offset the codes settled into limit cycles of period 4 (342 cases), 2, 3, 5 and 6. 360 cases ran to the 48-round end, with a peak period error of up to 2.5 trim steps. Counting only each code's own moves in the settle test, without the common moves of re-centring, changed nothing. Decision noise breaks the cycles (291 of 400 settle with 0.3 ps of noise). The round rule of the plan is kept, and the 48-round end is its fallback. A rule that steps alternate rise codes in alternate rounds settled 304 of 400 cases but left a larger period error.
 - The rise codes now step by the difference of the decisions of the two cycles they separate. With the old settle test, which rejected only a code that moved the same way in two rounds, cycle errors of +0.5, +6.2, +0.5 and −7.2 steps at 0.70 ps a step ended after two rounds with 3.72 and 3.82 ps of period error at 1.25 and 0.875 GHz, because different codes move in successive rounds. In the statistic of 200 draws a corner that settle test left one draw at ss and three at ff with cal_done over two steps and the detector error (up to 4.73 ps). A code is now settled only when its net move over the last two rounds is zero, and the case ends after 9 rounds with 0.61 ps (rotation_ss).
-- Keeping the rise codes' move record through rounds whose period decisions agree stopped ss calibrations from settling: 178 of 200 draws of the statistic ran to the round limit. The logic bench's ss parameter set has an offset-trim step of 1.78 ps of a cycle, so once the cycles sat within one offset step the offset trim dithered and every round agreed, and the kept record of the last rise moves never cleared. Two agreeing rounds in a row now count as no rise move, because the offset then moved both ways with every rise code still. 189 of 200 ss draws settle.
-- In the statistic 10, 11 and 18 of 200 draws at tt, ss and ff end with cal_fail, mostly on a fall code. The logic bench's parameter sets carry trim tables of 0.45 to 0.54 ps a code, 14 to 17 ps of range, against a stage spread that puts the worst cycle of eight draws near 8 ps before calibration. The model bench now measures 0.6 to 1.3 ps a code on a tap edge. Not fixed: the parameter sets of the logic bench come from an earlier model bench.
+- Keeping the rise codes' move record through rounds whose period decisions agree stopped ss calibrations from settling, and 178 of 200 ss draws of the statistic ran to the round limit. The logic bench's ss parameter set has an offset-trim step of 1.78 ps of a cycle, so once the cycles sat within one offset step the offset trim dithered and every round agreed, and the kept record of the last rise moves never cleared. Two agreeing rounds in a row now count as no rise move, because the offset then moved both ways with every rise code still. 189 of 200 ss draws settle.
+- In the statistic 10, 11 and 18 of 200 draws at tt, ss and ff end with cal_fail, mostly on a fall code. The logic bench's parameter sets carry trim tables of 0.45 to 0.54 ps a code, 14 to 17 ps of range, against a stage spread that puts the worst cycle of eight draws near 8 ps before calibration. The model bench now measures 0.6 to 1.3 ps a code on a tap edge, and the logic bench's parameter sets were generated on the circuits of commit b5226ed. Not fixed.
 - A staging register that pulses apply only once for each change leaves codes written with the launch disabled out of the trim registers, because each register is clocked by its own line's edges. With the repeat removed, the manual-codes case of the logic bench fails at every corner. apply is raised again with the same codes once en has been high through a whole pulse.
 
 ## Loop model
