@@ -23,6 +23,12 @@ LEAD_CYCLES = 4
 TAIL_CYCLES = 2
 RAMP = 20e-12
 
+# a previous decision is forced by a strobe on capacitors held this far apart below vdd, and the
+# precharge that follows gets as long as the logic's phase 0 at 5 GHz
+PREVIOUS_MV = 60.0
+PREVIOUS_LEVEL = 0.35
+PREVIOUS_CYCLES = 12
+
 # zero calibration strobes, one every three cycles at 5 GHz, with the logic's code update between
 SEARCH_PERIOD = 600e-12
 SEARCH_CAPTURE = 400e-12
@@ -158,11 +164,11 @@ def ramps(start, changes):
     return points
 
 
-def clock(cycle, count, high_shift=None, long_cycle=None, excess=0.0):
+def clock(cycle, count, high_shift=None, long_cycle=None, excess=0.0, lead=LEAD_CYCLES):
     """Rise and fall times; long_cycle (0..3) is longer by excess, high_shift moves every fall."""
     rises, falls, t = [], [], 200e-12
     for n in range(count):
-        length = cycle + (excess if long_cycle is not None and (n - LEAD_CYCLES) % 4 == long_cycle else 0)
+        length = cycle + (excess if long_cycle is not None and (n - lead) % 4 == long_cycle else 0)
         high = length / 2 + (high_shift or 0.0)
         rises.append(t)
         falls.append(t + high)
@@ -180,21 +186,26 @@ def search_schedule(first_strobe):
     return steps
 
 
-def detector_deck(bench, title, cycle, select, mode, range_code, code, rest, search=False, **shape):
+def detector_deck(bench, title, cycle, select, mode, range_code, code, rest, search=False, previous=None, **shape):
     """One slot of the whole detector: align, charge_selected, charge_mean, then the strobe.
 
     The logic's outputs change at the source's rise 3 of each frame, so behind the clock buffers
     they reach the detector a little ahead of rise 3, as the logic's own delay does. With search
     the slot is a zero-calibration slot followed by the six decisions of the search, each taken by
-    kit flops into the offset code as the logic does.
+    kit flops into the offset code as the logic does. With previous (0 or 1) the slot follows a
+    strobe on capacitors held PREVIOUS_MV apart that way, and that strobe stays high through the
+    precharge and falls as the integration starts, as the logic's strobe does.
     """
     steps = []
-    count = LEAD_CYCLES + 32 + TAIL_CYCLES
+    lead = LEAD_CYCLES + (PREVIOUS_CYCLES if previous is not None else 0)
+    count = lead + 32 + TAIL_CYCLES
     if search:
         count += int(round(6 * SEARCH_PERIOD / cycle))
-    rises, falls, stop = clock(cycle, count, **shape)
-    frame = [rises[LEAD_CYCLES - 1], rises[LEAD_CYCLES + 15], rises[LEAD_CYCLES + 31]]
+    rises, falls, stop = clock(cycle, count, lead=lead, **shape)
+    frame = [rises[lead - 1], rises[lead + 15], rises[lead + 31]]
     strobes = [(frame[2], 1)]
+    if previous is not None:
+        strobes = [(rises[1], 1), (frame[0], 0), (frame[2], 1)]
     if search:
         steps = search_schedule(frame[2])
         strobes = []
@@ -202,7 +213,7 @@ def detector_deck(bench, title, cycle, select, mode, range_code, code, rest, sea
             strobes += [(step["strobe"], 1), (step["strobe"] + SEARCH_PERIOD / 2, 0)]
     logic = {
         "align": (1, [(frame[0], 0)]),
-        "resetb": (0, [(frame[0], 1)]),
+        "resetb": (0, [(frame[0], 1)]) if previous is None else (1, [(rises[4], 0), (frame[0], 1)]),
         "charge_selected": (0, [(frame[0], 1), (frame[1], 0)]),
         "charge_mean": (0, [(frame[1], 1), (frame[2], 0)]),
         "strobe": (0, strobes),
@@ -243,6 +254,11 @@ def detector_deck(bench, title, cycle, select, mode, range_code, code, rest, sea
             lines += [f"Xflop{bit} 0 vdd capture{bit} decisionbuffered kept{bit} DFFHQNx1_ASAP7_75t_R",
                       f"Xcode{bit} pending{bit} 0 vdd kept{bit} enable{bit} offset{bit} OA21x2_ASAP7_75t_R"]
 
+    held = (bench.vdd, bench.vdd)
+    if previous is not None:
+        apart = (PREVIOUS_MV if previous else -PREVIOUS_MV) * 1e-3 / 2
+        held = (bench.vdd - PREVIOUS_LEVEL - apart, bench.vdd - PREVIOUS_LEVEL + apart)
+
     lines += ["", "Xbias nbias vdd 0 bias",
               "Xwindow clk clkb align select1 select0 mode1 mode0 charge_selected charge_mean window "
               "steer_selected steer_selectedb steer_mean steer_meanb vdd 0 cycle_window",
@@ -251,7 +267,7 @@ def detector_deck(bench, title, cycle, select, mode, range_code, code, rest, sea
               "Xcompare strobe mean selected offset5 offset4 offset3 offset2 offset1 offset0 decision vdd 0 strongarm",
               "Xsynchronizer 0 vdd decision decisionb INVx1_ASAP7_75t_R", "",
               "* dynamic flops leave the operating point undefined, so the deck starts from set levels",
-              f".ic v(selected)={bench.vdd} v(mean)={bench.vdd} "
+              f".ic v(selected)={held[0]:.6g} v(mean)={held[1]:.6g} "
               + " ".join(f"v({node})={value:.6g}" for node, value in rest.items()),
               ".options method=trap klu",
               ".control", "save v(selected) v(mean) v(decision) v(clk) v(strobe) v(window)"
@@ -271,6 +287,9 @@ def detector_deck(bench, title, cycle, select, mode, range_code, code, rest, sea
         for bit in range(6):
             lines += [f"meas tran code{bit} find v(offset{bit}) at={(stop - 20e-12) * 1e12:.1f}p",
                       f"echo bit {bit} $&code{bit}"]
+    if previous is not None:
+        lines += [f"meas tran earlier find v(decision) at={(frame[0] - 20e-12) * 1e12:.1f}p",
+                  "echo previous $&earlier"]
     lines += [f"meas tran decided find v(decision) at={(stop - 20e-12) * 1e12:.1f}p",
               "echo slot $&selectedlevel $&meanlevel $&decided $&clockrise $&strobed",
               "set wr_singlescale", f"wrdata {title}.txt v(window) v(selected) v(mean)",
@@ -292,11 +311,15 @@ def read_wave(name, columns):
 
 def slot(bench, name, *args, **kwargs):
     log = bench.run(name, detector_deck(bench, name, *args, **kwargs))
-    found = None
+    found = previous = None
     steps, bits = {}, {}
     for line in log.splitlines():
         words = line.split()
-        if words[:1] == ["slot"]:
+        if words[:1] == ["previous"]:
+            if len(words) != 2:
+                raise BenchError(f"{name}: garbled previous line {line}")
+            previous = float(words[1])
+        elif words[:1] == ["slot"]:
             if len(words) != 6:
                 raise BenchError(f"{name}: garbled slot line {line}")
             found = [float(x) for x in words[1:]]
@@ -313,8 +336,13 @@ def slot(bench, name, *args, **kwargs):
     selected, mean, decision, clock_rise, strobed = found
     result = {"selected": selected, "mean": mean, "decision": 1 if decision > bench.vdd / 2 else 0,
               "lead_ps": (clock_rise - strobed) * 1e12}
+    if kwargs.get("previous") is not None:
+        if previous is None:
+            raise BenchError(f"{name}: no previous decision")
+        result["previous"] = 1 if previous > bench.vdd / 2 else 0
     times, window, selected_wave, mean_wave = read_wave(f"{name}.txt", 4)
-    first_frame = 200e-12 + (LEAD_CYCLES - 1) * args[0]
+    lead = LEAD_CYCLES + (PREVIOUS_CYCLES if kwargs.get("previous") is not None else 0)
+    first_frame = 200e-12 + (lead - 1) * args[0]
     result["windows"] = figures.window_rates(times, window, selected_wave, mean_wave, bench.vdd, after=first_frame)
     if kwargs.get("search"):
         if sorted(steps) != list(range(6)) or sorted(bits) != list(range(6)):
@@ -330,7 +358,8 @@ def slot(bench, name, *args, **kwargs):
 # unsolved at ff and -40 C
 COMPARATOR_IDLE = {"strobeb": 1, "early": 0, "delay1": 1, "delay2": 0, "delay3": 1, "delay4": 0, "delay5": 1,
                    "delay6": 0, "fireb": 1, "tail": 0, "pairp": 0, "pairm": 0, "outp": 0, "outm": 0,
-                   "sensep": 1, "sensem": 1, "pulseb": 1, "pulse": 0, "idle": 1,
+                   "sensep": 1, "sensem": 1, "sensepb": 0, "sensemb": 0, "armed": 1, "finished": 0, "ready": 1,
+                   "pulseb": 1, "pulse": 0, "idle": 1,
                    **{f"plate{b}": 0 for b in range(6)}, **{f"fixed{b}": 0 for b in range(6)}}
 INTEGRATOR_IDLE = {"common": 1, "windowb": 1}
 

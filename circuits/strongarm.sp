@@ -35,10 +35,19 @@ Ndelay5p delay5 delay4 vdd vdd pmos_rvt nfin=2
 Ndelay6n delay6 delay5 vss vss nmos_rvt nfin=4
 * 4 fins, delay
 Ndelay6p delay6 delay5 vdd vdd pmos_rvt nfin=4
+* fire gate
+* The pair fires while delay6 and ready are both high, so it clears itself once the held latch has
+* the decision, long before the strobe falls. The logic keeps the strobe high until the
+* integration after the precharge has begun, and a clear at that fall kicked the floating
+* capacitors by about 70 mV, and by 8 mV more on the side of the last decision.
+* 16 fins, stack of two with the drive of the 8-fin inverter it replaces
+Nfirena fireb delay6 firestack vss nmos_rvt nfin=16
+* 16 fins, stack of two with the drive of the 8-fin inverter it replaces
+Nfirenb firestack ready vss vss nmos_rvt nfin=16
 * 8 fins, tail and clears
-Ndelay7n fireb delay6 vss vss nmos_rvt nfin=8
+Nfirepa fireb delay6 vdd vdd pmos_rvt nfin=8
 * 8 fins, tail and clears
-Ndelay7p fireb delay6 vdd vdd pmos_rvt nfin=8
+Nfirepb fireb ready vdd vdd pmos_rvt nfin=8
 
 * input pair and tail
 * pmos pair, because the capacitors end 0.3 to 0.45 V below vdd
@@ -103,23 +112,57 @@ Nclearpa decisionb sensem vdd vdd pmos_rvt nfin=1
 * 1 fin, light load
 Nclearpb decisionb decision vdd vdd pmos_rvt nfin=1
 
+* end of the decision
+* armed is set while delay6 is low and cleared when exactly one sense node is low, so a common
+* rise of both outputs before the latch splits them does not end the decision. A weak keeper holds
+* it between.
+* 1 fin, light load on the sense node
+Nsensepinvn sensepb sensep vss vss nmos_rvt nfin=1
+* 1 fin, light load on the sense node
+Nsensepinvp sensepb sensep vdd vdd pmos_rvt nfin=1
+* 1 fin, matched to the sensep side
+Nsenseminvn sensemb sensem vss vss nmos_rvt nfin=1
+* 1 fin, matched to the sensep side
+Nsenseminvp sensemb sensem vdd vdd pmos_rvt nfin=1
+* 2 fins, stack of two against the keeper
+Ndonepa armed sensepb donepstack vss nmos_rvt nfin=2
+* 2 fins, stack of two against the keeper
+Ndonepb donepstack sensem vss vss nmos_rvt nfin=2
+* 2 fins, matched to the sensep side
+Ndonema armed sensemb donemstack vss nmos_rvt nfin=2
+* 2 fins, matched to the sensep side
+Ndonemb donemstack sensep vss vss nmos_rvt nfin=2
+* 2 fins, sets armed against the keeper within two gates
+Narm armed delay6 vdd vdd pmos_rvt nfin=2
+* 1 fin, one keeper and the buffer
+Nfinishedn finished armed vss vss nmos_rvt nfin=1
+* 1 fin, one keeper and the buffer
+Nfinishedp finished armed vdd vdd pmos_rvt nfin=1
+* 1 fin at 40 nm, weak keeper
+Nkeepn armed finished vss vss nmos_rvt nfin=1 l=40n
+* 1 fin at 40 nm, weak keeper
+Nkeepp armed finished vdd vdd pmos_rvt nfin=1 l=40n
+* 4 fins, fire gate and trim gate
+Nreadyn ready finished vss vss nmos_rvt nfin=4
+* 4 fins, fire gate and trim gate
+Nreadyp ready finished vdd vdd pmos_rvt nfin=4
+
 * offset trim
-* Every clear offset bit steps its binary-weighted capacitor on inm by vdd while the strobe is high
-* and the latch has not yet decided, against a fixed half-scale step on inp. The trim is linear in
-* the code and independent of the latch, and the plates fall back once the decision is taken, so
-* nothing is left on the integrator's capacitors. Both inputs carry the same trim capacitance.
-* 3 fins, stack of three
-Npulsegatena pulseb early pulsegatestacka vss nmos_rvt nfin=3
-* 3 fins, stack of three
-Npulsegatenb pulsegatestacka sensep pulsegatestackb vss nmos_rvt nfin=3
-* 3 fins, stack of three
-Npulsegatenc pulsegatestackb sensem vss vss nmos_rvt nfin=3
+* Every clear offset bit steps its binary-weighted capacitor on inm by vdd two gates after the strobe
+* rises, against a fixed half-scale step on inp, and the plates fall back when the decision has
+* ended, while the strobe is still high. A step moves its input by the capacitor's share of that
+* node, with the integrating capacitor and the pair's gates, so the trim in mV follows the corner
+* and the input level. The steps stay on the inputs while the pair fires and the latch
+* regenerates, so each code's threshold also carries the pair's kickback, and the search trims
+* both together. Both inputs carry the same trim capacitance.
+* 2 fins, stack of two
+Npulsegatena pulseb early pulsegatestack vss nmos_rvt nfin=2
+* 2 fins, stack of two
+Npulsegatenb pulsegatestack ready vss vss nmos_rvt nfin=2
 * 1 fin, light load
 Npulsegatepa pulseb early vdd vdd pmos_rvt nfin=1
 * 1 fin, light load
-Npulsegatepb pulseb sensep vdd vdd pmos_rvt nfin=1
-* 1 fin, light load
-Npulsegatepc pulseb sensem vdd vdd pmos_rvt nfin=1
+Npulsegatepb pulseb ready vdd vdd pmos_rvt nfin=1
 * 4 fins, the idle buffer and gate loads
 Npulsen pulse pulseb vss vss nmos_rvt nfin=4
 * 4 fins, the idle buffer and gate loads
@@ -228,6 +271,14 @@ Cdelay4 delay4 vss {cwire}
 Cdelay5 delay5 vss {cwire}
 Cdelay6 delay6 vss {cwire}
 Cfireb fireb vss {cwire}
+Cfirestack firestack vss {cwire}
+Csensepb sensepb vss {cwire}
+Csensemb sensemb vss {cwire}
+Cdonepstack donepstack vss {cwire}
+Cdonemstack donemstack vss {cwire}
+Carmed armed vss {cwire}
+Cfinished finished vss {cwire}
+Cready ready vss {cwire}
 Ctail tail vss {cwire}
 Cpairp pairp vss {cwire}
 Cpairm pairm vss {cwire}
@@ -239,8 +290,7 @@ Csetstack setstack vss {cwire}
 Cdecisionb decisionb vss {cwire}
 Cclearstack clearstack vss {cwire}
 Cpulseb pulseb vss {cwire}
-Cpulsegatestacka pulsegatestacka vss {cwire}
-Cpulsegatestackb pulsegatestackb vss {cwire}
+Cpulsegatestack pulsegatestack vss {cwire}
 Cpulse pulse vss {cwire}
 Cidle idle vss {cwire}
 Cplate0stack plate0stack vss {cwire}
