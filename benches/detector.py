@@ -373,7 +373,8 @@ def idle(bench, comparator, integrator):
 def strobe_deck(bench, title, copies, range_code, level):
     """Integrators at rest holding given levels, each with a comparator strobed once.
 
-    copies holds (selected level, mean level, offset code, comparator subcircuit).
+    copies holds (selected level, mean level, offset code, comparator subcircuit), and optionally
+    the decision that the held latch starts from (0 unless given).
     """
     lines = bench.top(title) + ["Vdd vdd 0 {vdd}", "Xbias nbias vdd 0 bias",
                                 "Xlow 0 vdd low TIELOx1_ASAP7_75t_R", "Xhigh 0 vdd high TIEHIx1_ASAP7_75t_R",
@@ -382,14 +383,16 @@ def strobe_deck(bench, title, copies, range_code, level):
                                 "Vstrobe strobesource 0 pwl(0 {vdd} 290p {vdd} 310p 0)",
                                 "Rstrobe strobesource strobein 100"]
     ics = [f"v(nbias)={level} v(high)={bench.vdd} v(low)=0"]
-    for index, (selected, mean, code, subcircuit) in enumerate(copies):
+    for index, (selected, mean, code, subcircuit, *last) in enumerate(copies):
+        held = last[0] if last else 0
         bits = " ".join("high" if code >> b & 1 else "low" for b in (5, 4, 3, 2, 1, 0))
         lines += [f"Xstrobe{index} 0 vdd strobein strobe{index} INVx1_ASAP7_75t_R",
                   f"Xintegrator{index} low low high low high high nbias range1 range0 selected{index} mean{index} "
                   "vdd 0 cycle_integrator",
                   f"Xcompare{index} strobe{index} mean{index} selected{index} {bits} decision{index} vdd 0 {subcircuit}",
                   f"Xsynchronizer{index} 0 vdd decision{index} decisionb{index} INVx1_ASAP7_75t_R"]
-        ics.append(f"v(selected{index})={selected} v(mean{index})={mean} v(decision{index})=0 "
+        ics.append(f"v(selected{index})={selected} v(mean{index})={mean} "
+                   f"v(decision{index})={bench.vdd if held else 0} v(xcompare{index}.decisionb)={0 if held else bench.vdd} "
                    + idle(bench, f"xcompare{index}", f"xintegrator{index}"))
     lines += [".ic " + line for line in ics]
     lines += [".options method=trap klu", ".control", "save " + " ".join(f"v(decision{i})" for i in range(len(copies))),
@@ -422,13 +425,14 @@ def strobe(bench, name, copies, range_code, level, extra=""):
 def thresholds(bench, name, level, common, copies, range_code=0, extra="", iterations=10, span=0.012):
     """Comparator thresholds in V by bisection on the input difference, one copy for each entry.
 
-    copies holds (label, code, subcircuit); the difference is applied to the mean side.
+    copies holds (label, code, subcircuit) and optionally the last decision; the difference is applied
+    to the mean side.
     """
     low = [-span] * len(copies)
     high = [span] * len(copies)
     for step in range(iterations):
         middle = [(a + b) / 2 for a, b in zip(low, high)]
-        runs = [(common, common + m, code, subcircuit) for m, (_, code, subcircuit) in zip(middle, copies)]
+        runs = [(common, common + m, code, subcircuit, *last) for m, (_, code, subcircuit, *last) in zip(middle, copies)]
         decisions = strobe(bench, f"{name}{step}", runs, range_code, level, extra)
         for index, decision in enumerate(decisions):
             if decision:
@@ -436,7 +440,7 @@ def thresholds(bench, name, level, common, copies, range_code=0, extra="", itera
             else:
                 low[index] = middle[index]
     found = {}
-    for index, (label, _, _) in enumerate(copies):
+    for index, (label, *_) in enumerate(copies):
         if max(abs(low[index]), abs(high[index])) >= span * 0.999:
             raise BenchError(f"{name}: threshold of {label} outside the search")
         found[label] = (low[index] + high[index]) / 2
@@ -496,10 +500,19 @@ def period_bench(rate):
     zero = calibrate(bench, tag, cycle, range_code, rest)
     code = zero["code"]
     excess = {0: 0.0, 1: EXCESS_PS, 2: -EXCESS_PS, 3: 0.0}
-    runs = {}
+    runs, after = {}, {}
     for select, value in excess.items():
         shape = {"long_cycle": select, "excess": value * 1e-12} if value else {}
-        runs[select] = slot(bench, f"{tag}_select{select}", cycle, select, 0, range_code, code, rest, **shape)
+        previous = 0 if value else None
+        runs[select] = slot(bench, f"{tag}_select{select}", cycle, select, 0, range_code, code, rest,
+                            previous=previous, **shape)
+        if value:
+            after[select, 0] = runs[select]
+            after[select, 1] = slot(bench, f"{tag}_select{select}_after1", cycle, select, 0, range_code, code, rest,
+                                    previous=1, **shape)
+    for (select, previous), result in after.items():
+        if result["previous"] != previous:
+            raise BenchError(f"{tag}: the strobe before select {select} decided {result['previous']}, not {previous}")
 
     difference = figures.difference
     zero_difference = difference(zero["selected"], zero["mean"])
@@ -509,14 +522,25 @@ def period_bench(rate):
 
     common = (zero["selected"] + zero["mean"]) / 2
     trims = thresholds(bench, f"{tag}_trim", level, common,
-                       [(str(c), c, "strongarm") for c in (0, 31, 32, 63)], range_code)
-    step_mv = figures.trim_step({int(label): value for label, value in trims.items()})
+                       [(str(c), c, "strongarm") for c in (0, 31, 32, 63)]
+                       + [(f"after{last}", code, "strongarm", last) for last in (0, 1)], range_code)
+    step_mv = figures.trim_step({int(label): trims[label] for label in ("0", "31", "32", "63")})
+    cases = {}
+    for select in (1, 2):
+        cases[select] = [difference(after[select, last]["selected"], after[select, last]["mean"]) for last in (0, 1)]
+        cases[select] += [trims[f"after{last}"] * 1e3 for last in (0, 1)]
+    shift = figures.memory_shift(cases, slope)
 
     lowest = min(min(s["selected"], s["mean"]) for s in [zero] + list(runs.values()))
     headroom = (lowest - integrator_floor(bench, range_code, level)) * 1e3
 
     print(f"decision_long = {runs[1]['decision']}")
     print(f"decision_short = {runs[2]['decision']}")
+    for last in (0, 1):
+        print(f"decision_long_after{last} = {after[1, last]['decision']}")
+        print(f"decision_short_after{last} = {after[2, last]['decision']}")
+    print(f"memory_shift_ps = {shift:.4f}")
+    print(f"comparator_memory_mv = {(trims['after1'] - trims['after0']) * 1e3:.4f}")
     for k, value in enumerate(selects):
         print(f"threshold_select{k}_ps = {value:.4f}")
     print(f"threshold_spread_ps = {figures.spread(selects):.4f}")

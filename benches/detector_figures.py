@@ -222,3 +222,25 @@ def slope_from_windows(windows):
     if value <= 0 or min(selected + mean) <= 0:
         raise FigureError("a window charged its capacitor up")
     return value
+
+
+def memory_shift(cases, slope_mv_per_ps):
+    """Largest move in ps of the cycle excess at which the decision flips, between the two previous decisions.
+
+    cases maps a case to (difference after 0, difference after 1, comparator threshold after 0,
+    threshold after 1), all in mV, so that both the integrated difference and the comparator may carry
+    the last decision.
+    """
+    if not cases:
+        raise FigureError("no cases")
+    finite(slope_mv_per_ps)
+    if slope_mv_per_ps <= 0:
+        raise FigureError("the slope must be positive")
+    shifts = []
+    for name, values in cases.items():
+        if len(values) != 4:
+            raise FigureError(f"case {name}: four values expected, {len(values)} given")
+        finite(*values)
+        difference0, difference1, threshold0, threshold1 = values
+        shifts.append(abs((threshold1 - threshold0) - (difference1 - difference0)) / slope_mv_per_ps)
+    return max(shifts)

@@ -225,5 +225,28 @@ class Windows(unittest.TestCase):
             f.window_rates(times, window[:-1], selected, mean, self.vdd)
 
 
+class Memory(unittest.TestCase):
+    def test_difference_alone(self):
+        # 1.5 mV more difference after a high decision at 1.5 mV/ps moves the flip by 1 ps
+        self.assertAlmostEqual(f.memory_shift({1: (0.0, 1.5, 0.2, 0.2)}, 1.5), 1.0)
+
+    def test_comparator_alone_and_cancelling(self):
+        self.assertAlmostEqual(f.memory_shift({1: (0.0, 0.0, -0.3, 0.3)}, 1.5), 0.4)
+        self.assertAlmostEqual(f.memory_shift({1: (0.0, 0.6, -0.3, 0.3)}, 1.5), 0.0)
+        self.assertAlmostEqual(f.memory_shift({1: (0.0, -0.6, -0.3, 0.3)}, 1.5), 0.8)
+
+    def test_largest_case_in_both_orders(self):
+        small, large = (0.0, 0.3, 0.0, 0.0), (0.0, -0.9, 0.0, 0.0)
+        self.assertAlmostEqual(f.memory_shift({1: small, 2: large}, 1.5), 0.6)
+        self.assertAlmostEqual(f.memory_shift({1: large, 2: small}, 1.5), 0.6)
+
+    def test_missing_or_garbled_fails(self):
+        for cases, slope in (({}, 1.5), ({1: (0.0, 0.1, 0.0)}, 1.5), ({1: (0.0, None, 0.0, 0.0)}, 1.5),
+                             ({1: (0.0, math.nan, 0.0, 0.0)}, 1.5), ({1: (0.0, 0.1, 0.0, 0.0)}, 0.0),
+                             ({1: (0.0, 0.1, 0.0, 0.0)}, None)):
+            with self.assertRaises(f.FigureError):
+                f.memory_shift(cases, slope)
+
+
 if __name__ == "__main__":
     unittest.main()
