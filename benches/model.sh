@@ -297,15 +297,15 @@ detector_deck() {
 }
 
 # comparator threshold by bisection on the input difference: code 32 after a short and after a
-# long decision, codes 24 and 40 after a short one
+# long decision, codes 0, 24, 40 and 63 after a short one for the trim's characteristic
 comparator_deck() {
-    trials="320 321 240 400"
+    trials="320 321 000 240 400 630"
     common=$($params common --detector detector.log)
     {
         title "comparator thresholds"
         echo ".param common = $common"
         cat "$here/comparator.cir"
-        echo "* the held decision loads outm and outp unequally, so the threshold depends on the last decision"
+        echo "* each comparator starts from the decision that its latch holds"
         for trial in $trials; do
             code=${trial:0:2}
             bits=""

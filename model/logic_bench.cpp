@@ -524,6 +524,7 @@ Parameters noisy(Parameters p)
 {
     p.detector_noise_v = 0.3 * ps * p.detector_slope_v_per_s;
     p.detector_offset_v = 3e-3;
+    p.detector_offset_after_high_v = 3e-3;
     return p;
 }
 

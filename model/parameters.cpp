@@ -154,6 +154,7 @@ Parameters parse_parameters(const std::string& text, const std::string& source, 
         p.edge_offset_s = fixed<8>(reader, "edge_offset_s");
         p.detector_slope_v_per_s = reader.number("detector_slope_v_per_s");
         p.detector_offset_v = reader.number("detector_offset_v");
+        p.detector_offset_after_high_v = reader.number("detector_offset_after_high_v");
         p.offset_step_v = reader.number("offset_step_v");
         p.detector_noise_v = reader.number("detector_noise_v");
         p.select_threshold_s = fixed<4>(reader, "select_threshold_s");

@@ -37,6 +37,7 @@ struct Parameters {
     std::array<double, 8> edge_offset_s{};
     double detector_slope_v_per_s = 0.0;
     double detector_offset_v = 0.0;
+    double detector_offset_after_high_v = 0.0;
     double offset_step_v = 0.0;
     double detector_noise_v = 0.0;
     std::array<double, 4> select_threshold_s{};

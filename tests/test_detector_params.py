@@ -9,8 +9,8 @@ import params  # noqa: E402
 SLOTS = ("detector slope_mv_per_ps 1.5\ndetector zero_difference_mv -1.0\ndetector common_v 0.35\n"
          "detector threshold_select0_ps 0.2\ndetector threshold_select1_ps -0.1\n"
          "detector threshold_select2_ps 0.4\ndetector threshold_select3_ps 0\ndone\n")
-THRESHOLDS = ("threshold 24 0 0.0017 0.00171\nthreshold 32 0 -0.00031 -0.0003\n"
-              "threshold 32 1 -0.00011 -0.0001\nthreshold 40 0 -0.0023 -0.00229\n")
+THRESHOLDS = ("threshold 00 0 0.0063 0.00631\nthreshold 24 0 0.0017 0.00171\nthreshold 32 0 -0.00031 -0.0003\n"
+              "threshold 32 1 -0.00011 -0.0001\nthreshold 40 0 -0.0023 -0.00229\nthreshold 63 0 -0.0063 -0.00629\n")
 
 
 class Slots(unittest.TestCase):
@@ -33,21 +33,39 @@ class Model(unittest.TestCase):
     def test_units_and_sign(self):
         slots = params.detector_slots(SLOTS)
         thresholds = params.comparator(THRESHOLDS)
-        slope, offset, step, selects, noise = params.detector(slots, thresholds, 25, 100e-15)
+        slope, offsets, step, bend, selects, noise = params.detector(slots, thresholds, 25, 100e-15)
         # 1.5 mV for each ps one cycle exceeds the other three is 2 mV for each ps of cycle error
         self.assertAlmostEqual(slope, 2e9, delta=1)
-        # zero mode reads -1 mV against a comparator that flips at -0.2 mV
-        self.assertAlmostEqual(offset, -1e-3 + 0.000205, delta=1e-9)
-        self.assertAlmostEqual(step, 0.004 / 16, delta=1e-9)
+        # zero mode reads -1 mV against a comparator that flips at -0.305 mV after a low decision
+        # and at -0.105 mV after a high one
+        self.assertAlmostEqual(offsets[0], -1e-3 + 0.000305, delta=1e-9)
+        self.assertAlmostEqual(offsets[1], -1e-3 + 0.000105, delta=1e-9)
+        self.assertAlmostEqual(step, 0.0126 / 63, delta=1e-9)
+        # code 40 sits 0.6 mV under the line through codes 0 and 63, three steps of 0.2 mV
+        self.assertAlmostEqual(bend, 3.0, delta=1e-6)
         for value, expected in zip(selects, (0.15e-12, -0.075e-12, 0.3e-12, 0.0)):
             self.assertAlmostEqual(value, expected, delta=1e-18)
         self.assertAlmostEqual(noise, math.sqrt(2 * 1.380649e-23 * 298.15 / 100e-15), delta=1e-9)
 
     def test_reversed_trim_fails(self):
         slots = params.detector_slots(SLOTS)
-        thresholds = {(24, 0): -0.002, (32, 0): 0.0, (32, 1): 0.0, (40, 0): 0.002}
+        thresholds = {(0, 0): -0.006, (24, 0): -0.002, (32, 0): 0.0, (32, 1): 0.0, (40, 0): 0.002, (63, 0): 0.006}
         with self.assertRaises(params.Failure):
             params.detector(slots, thresholds, 25, 100e-15)
+
+
+    def test_bend_in_both_directions(self):
+        slots = params.detector_slots(SLOTS)
+        straight = {(0, 0): 0.0063, (32, 0): 0.0063 - 0.0002 * 32, (32, 1): 0.0, (63, 0): 0.0063 - 0.0002 * 63}
+        for sign in (1, -1):
+            bent = dict(straight)
+            bent[24, 0] = 0.0063 - 0.0002 * 24 + sign * 0.0006
+            bent[40, 0] = 0.0063 - 0.0002 * 40 - sign * 0.0002
+            self.assertAlmostEqual(params.detector(slots, bent, 25, 100e-15)[3], 3.0, delta=1e-6)
+
+    def test_missing_code_fails(self):
+        with self.assertRaises(params.Failure):
+            params.comparator(THRESHOLDS.replace("threshold 63 0 -0.0063 -0.00629\n", ""))
 
 
 if __name__ == "__main__":

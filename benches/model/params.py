@@ -21,7 +21,7 @@ ERROR_SHARE = 0.75
 SELECTS = 4
 
 # comparator trials: offset code and last decision
-TRIALS = ((32, 0), (32, 1), (24, 0), (40, 0))
+TRIALS = ((32, 0), (32, 1), (0, 0), (24, 0), (40, 0), (63, 0))
 
 
 class Failure(Exception):
@@ -350,23 +350,26 @@ def comparator(text, source="comparator.log"):
 
 
 def detector(slots, thresholds, temperature, capacitance):
-    """Slope, offset at mid-code, step per code and select thresholds, in the model's sign and units.
+    """Slope, offsets after a low and a high last decision, step per code, the trim's bend, select
+    thresholds and noise, in the model's sign and units.
 
     The model decides longer when slope * (error - threshold) + offset + step * (code - 32) > 0, where
     error is the cycle less a quarter of the reference period. The detector's difference (mean -
     selected) rises by slope_mv_per_ps for each ps that one cycle exceeds the other three, and sits at
     zero_difference_mv in zero-calibration mode. The comparator decides longer when the difference
-    exceeds its threshold, taken as the mean over both last decisions, and the trim is far from
-    linear over its whole range, so the step is taken eight codes either side of mid-code.
+    exceeds its threshold, which is measured after each last decision, so the model keeps one offset
+    for each. The step is the straight line from code 0 to code 63, and the bend is the largest
+    distance of codes 24, 32 and 40 from that line, in steps.
     """
     slope = slots["slope_mv_per_ps"] * 1e9 / ERROR_SHARE
-    offset = slots["zero_difference_mv"] * 1e-3 - (thresholds[32, 0] + thresholds[32, 1]) / 2
-    step = -(thresholds[40, 0] - thresholds[24, 0]) / 16
+    offsets = tuple(slots["zero_difference_mv"] * 1e-3 - thresholds[32, last] for last in (0, 1))
+    step = (thresholds[0, 0] - thresholds[63, 0]) / 63
     if step <= 0:
         raise Failure("a larger offset code raises the comparator threshold, against the model's sign")
+    bend = max(abs(thresholds[code, 0] - (thresholds[0, 0] - step * code)) for code in (24, 32, 40)) / step
     selects = [slots["threshold_select%d_ps" % k] * 1e-12 * ERROR_SHARE for k in range(SELECTS)]
     noise = math.sqrt(2 * BOLTZMANN * (temperature + 273.15) / capacitance)
-    return slope, offset, step, selects, noise
+    return slope, offsets, step, bend, selects, noise
 
 
 def lock_point(points, delays, hold_fast, period):
@@ -479,7 +482,7 @@ def assemble(directory, corner, vdd, temperature, cscale, scope="whole"):
         rise, fall = trims(read("trim.log"))
         slots = detector_slots(read("detector.log"))
         thresholds = comparator(read("comparator.log"))
-        slope, offset, step, selects, noise = detector(slots, thresholds, temperature, INTEGRATING_F * cscale)
+        slope, offsets, step, bend, selects, noise = detector(slots, thresholds, temperature, INTEGRATING_F * cscale)
         offsets = edge_offsets(read("edges.log"))
         lines += [
             "trim_rise_s = %s" % numbers(rise),
@@ -487,9 +490,11 @@ def assemble(directory, corner, vdd, temperature, cscale, scope="whole"):
             "# the line at the 1.25 GHz lock point, trims at mid-code, combiner and buffer",
             "edge_offset_s = %s" % numbers(offsets),
             "# whole detector at 5 GHz and the logic's range, slope from the window rates of select 1, offset from the",
-            "# zero-calibration slot against the comparator on a resting integrator",
+            "# zero-calibration slot against the comparator on a resting integrator after a low and a high decision",
             "detector_slope_v_per_s = %.6g" % slope,
-            "detector_offset_v = %.6g" % offset,
+            "detector_offset_v = %.6g" % offsets[0],
+            "detector_offset_after_high_v = %.6g" % offsets[1],
+            "# straight line from code 0 to code 63, codes 24, 32 and 40 within %.3g steps of it" % bend,
             "offset_step_v = %.6g" % step,
             "# estimated: kT/C of the two drawn integrating capacitors, comparator noise not included",
             "detector_noise_v = %.6g" % noise,

@@ -27,7 +27,8 @@ The model bench measures the blocks at one corner and writes a parameter file of
 | trim_rise_s, trim_fall_s | 32 each | delay for each code from a tap-like ramp at the trim input (the 20 to 80% time of a chain tap at the 1.25 GHz lock point) to the combiner's set or clear gate, rising and falling output |
 | edge_offset_s | 8 | offset of the output edge of taps 1 to 8, through trim at mid-code, combiner and buffer, from n/8 of the line delay, at the 1.25 GHz lock point, less the mean |
 | detector_slope_v_per_s | 1 | integrated difference per second of one cycle's error, at the range that the logic sets at 5 GHz |
-| detector_offset_v | 1 | input offset of integrator and comparator before the trim |
+| detector_offset_v | 1 | input offset of integrator and comparator before the trim, after a low decision |
+| detector_offset_after_high_v | 1 | the same after a high decision, which the comparator's latch still holds |
 | offset_step_v | 1 | threshold change per offset trim code |
 | detector_noise_v | 1 | rms noise of one decision |
 | select_threshold_s | 4 | threshold of each select, in seconds of cycle error, measured with four equal cycles at 5 GHz |
