@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan went through three readings, each working concrete cases through it. Findings DR-01 to DR-15 come from the first reading, SR-01 to SR-04 from the second, and LR-01 to LR-05 from the reading of the logic and model plan. RV-03 comes from the review of the built design and RR-02 from the review of its repairs. Every finding below was fixed in the plan, and no requirement was eased.
+The plan went through three readings, each working concrete cases through it. Findings DR-01 to DR-15 come from the first reading, SR-01 to SR-04 from the second, and LR-01 to LR-05 from the reading of the logic and model plan. RV-03 and RV-04 come from the review of the built design and RR-02 from the review of its repairs. Every finding below was fixed in the plan, and no requirement was eased.
 
 .. list-table::
    :header-rows: 1
@@ -138,7 +138,7 @@ The plan went through three readings, each working concrete cases through it. Fi
      - serious
      - A round whose period decisions agree steps the offset trim one code toward disagreement, and the model carries the trim's measured step.
      - Calibration cases that check the peak period error after cal_done, with the ss and ff offset-trim steps.
-     - Built in the logic. The offset step in the model comes from the model bench (codes 24 to 40, because the trim is far from linear). The logic bench's calibration cases check the peak period error in the model after cal_done and pass.
+     - Built in the logic. The offset step in the model comes from the model bench (the straight line from code 0 to code 63). The logic bench's calibration cases check the peak period error in the model after cal_done and pass.
    * - LR-03
      - A model that charges the capacitor from D − T always pairs a reference edge with the edge launched one period before, so a harmonic start at 2T − 20 ps, a skipped search or a stopped reference all recover in the model while the circuit locks at 2T or pumps to a rail.
      - serious
@@ -169,3 +169,9 @@ The plan went through three readings, each working concrete cases through it. Fi
      - Each line synchronizes apply with one flop clocked by its own trim output's fall (not its input, because an odd line's input fall is its trimmed edge, still in flight), and all five bits take the staged code at the next fall. apply is held for one logic cycle, long enough for every line to take the code, and reset sets the registers to mid-code 16.
      - Stepping-code bench with apply's arrival swept over one tap spacing in eight steps, at ss and ff.
      - Built in the core: each register synchronizes apply with a master-slave flop on its output's fall and passes it through an enable latch that is open while the output is high, so the bits open only at the following fall. The stepping-code bench runs the logic's flops from a copy of the reference slower by 1/768, which moves apply's arrival a sixty-fourth of a period later at each change. Its runs cover two arrivals at each of 1.25 and 0.875 GHz at ss and ff with one change each way on every line, not the eight arrivals with two changes each way, because each change takes three logic cycles and the runs already cost 4518 and 4770 s of CPU (trim_step-5). The logic's side of the protocol is outside these runs: the bench drives apply from its own kit flops and the loop bench ties apply high.
+   * - RV-04
+     - The comparator's threshold moves with its previous decision, and the detector bench's 0.3 ps decisions follow one history only.
+     - serious
+     - Find the cause in the logic's sequence and remove it in the circuits; the model carries both thresholds.
+     - Detector benches deciding a 0.3 ps long and short cycle after each previous decision, at both end rates and every corner, with the threshold's move printed.
+     - Built: the comparator clears itself once exactly one sense node is low, so the clear no longer lands on the capacitors when the strobe falls at the start of the next integration, after the precharge. Before the change four equal cycles read +6.92 and −7.63 mV after a low and a high decision at ff, and after it −0.369 mV after either (detector-3, detector-4 in runs/detector.md). The detector benches decide the long and short cycles after each previous decision (rows detector_long_after0 to detector_short_after1 and detector_memory, with their 3.5 GHz twins); runs/detector.md lists the corners that were run. The model keeps an offset for each held decision.

@@ -279,6 +279,16 @@ void test_detector()
     outputs.offset = 33;
     detector.charge(outputs);
     check(detector.decide(period + 8 * ps, period, none), "zero mode above mid offset code");
+
+    // offsets of opposite sign after a low and a high decision make the decisions alternate
+    p.detector_offset_v = 1e-3;
+    p.detector_offset_after_high_v = -1e-3;
+    CycleDetector held(p, 1);
+    outputs.offset = 32;
+    held.charge(outputs);
+    for (int round = 0; round < 4; ++round)
+        check(held.decide(period, period, none) == (round % 2 == 0), "offset follows the held decision, round "
+              + std::to_string(round));
 }
 
 void test_ref_monitor()

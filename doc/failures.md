@@ -167,6 +167,8 @@ The first loop deck ran at about 15 minutes of CPU per nanosecond with the spars
 - Half-cycle windows are cut short. Between windows the switch's source sits a threshold below vdd, so the switch conducts only near the top of the window gate's rise, and the open path (flop, inverter and stacked pmos) is about 30 ps slower than the close path. In the trial with the 32-fin switch and a window gate of twice the drive, a duty window of 100 ps at tt was 61 to 77 ps wide at half swing and took 56 mV instead of about 120 mV. Not fixed.
 - The window clocks do not match clk_out. With an exact 50% clock at 5 GHz, clk_outb rises 6.3, 13.4 and 2.2 ps before clk_out falls at tt, ss and ff, and clk_out's slower edge (20 fF of serializer) reaches the window flops later, so the windows read the high phase 16.8, 30.3 and 8.7 ps shorter than clk_out's own. A decision on half a percent of duty needs this below about 1 ps. Not fixed: output_buffer needs a complement matched to clk_out in delay and edge rate, or the detector a window scheme that does not rest on two paths.
 - With three cycles of precharge before each duty case, the sides started a case up to 8.3 mV apart at ss, because the precharge settles with a time constant of about 0.27 ns there. The duty bench now precharges for eight cycles.
+- The decision on equal cycles followed the last decision. The logic keeps the strobe high through the precharge and drops it as the next integration starts, and the comparator cleared its pair, tail and latch only at that fall, after the precharge had let go of the capacitors. The clear took both capacitors 60 to 71 mV down through the 384-fin pair, and one side 8.1 mV further according to the latch's last state, so at ff four equal cycles read +6.92 mV after a low decision and −7.63 mV after a high one, 9.5 ps of one cycle apart, where the benches, which strobe an idle comparator, read −0.32 mV (runs/detector.md, detector-3). The comparator now ends its own decision once exactly one sense node is low, so its clear and the plates' fall land while the strobe is high, before the precharge, and the strobe's late fall moves nothing. Both histories then read −0.369 mV (detector-4). The detector benches decide the long and short cycles after each previous decision.
+- The threshold shift of 3.2 to 45.7 mV and the bent trim recorded under Model bench belong to the first comparator. The built comparator's deck gives the same threshold at code 32 after either decision and +6.22 and −6.25 mV at codes 0 and 63 at ff (detector-3), so the model's step now comes from codes 0 and 63 and the model carries the offset after each decision.
 
 ## Code latch window
 

@@ -75,3 +75,28 @@ The first configurations of this pass, and the window clocks on their own. The b
 | The same with one +1% duty slot at tt | duty windows of 100 ps were 61 ps (high) and 77 ps (low) wide at half swing, and the first high window took 56 mV |
 | Duty bench at ss with three cycles of precharge before each case, stopped after the 5 GHz transient | the sides started the cases up to 8.3 mV apart; every 5 GHz decision was 1 |
 | Window clocks: a 50% clock at 5 GHz through the kit inverters, output_buffer with 20 fF on clk_out and cycle_window, 1 ps step | high phase seen by the window clocks less half the cycle −14.5, −25.8 and −7.8 ps at tt, ss and ff, against +2.3, +4.5 and +1.0 ps for clk_out itself; clk_outb rises 6.3, 13.4 and 2.2 ps before clk_out falls |
+
+## detector-3, the previous decision before the fix
+
+Runs at fd717fe at ff, one core. The bench run went through `signoff sim`. The other decks were built with the bench's own functions (benches/detector.py) from a scratch script, on a header like signoff's and the netlist of that bench run, and their CPU time is that of ngspice.
+
+| Run | Result | CPU s |
+|---|---|---|
+| Detector bench at 5 GHz | decisions 1, 0 on the 0.3 ps long and short cycles; spread 0.0623 ps; slope 1.529 mV/ps; trim step 0.130 ps; offset code 32; search drift 0.0176 mV; headroom 177.8 mV | 691 |
+| Model bench's comparator deck, common level 0.348 V | threshold at code 32 −0.10 mV after a low and after a high decision; codes 0 and 63 at +6.22 and −6.25 mV after either | 53, 96 |
+| Comparator strobed once on a resting integrator, code 32, no input difference, both held decisions | both decide 1; the pair fires 50 ps after the strobe, the latch splits 200 ps later, and the plates fall after one sense node is low | 11 |
+| Slot at 5 GHz, code 32, four equal cycles, after a strobe that decided 0 and one that decided 1 | difference at the strobe +6.92 mV (decision 1) after 0 and −7.63 mV (decision 0) after 1, against −0.32 mV for the bench's select 0; 9.5 ps of one cycle between the two | 126, 134 |
+
+The comparator deck finds no memory and a straight trim in the built comparator. The memory is in the sequence. The slot decks after a previous decision hold the capacitors 60 mV apart around 0.35 V below vdd for a strobe at the second clock rise, precharge from the fifth rise, and drop the strobe as the integration starts, 12 cycles later than the bench's usual start, as the logic does in its phase 0. The clear of the comparator at that fall took both capacitors 60 to 71 mV down after the precharge had let go, with 8.1 mV more on one side, of the sign of the last decision.
+
+## detector-4, the comparator clears itself
+
+Runs after the comparator's change at ca6fc84 (scratch decks) and at 94fdebb (bench, the same circuits) at ff.
+
+| Run | Result | CPU s |
+|---|---|---|
+| Comparator strobed once, as in detector-3 | decides 1 after either held decision; the pair clears 20 ps after the first sense node is low, and the held decision stays | 12 |
+| Slot at 5 GHz, code 32, four equal cycles, after 0 and after 1 | −0.369 mV after either (decision 0); the capacitors start the integration at vdd | 275 |
+| Detector bench at 5 GHz with the previous-decision cases | decisions on the long and short cycles 1, 0 after 0 and 1, 0 after 1; memory shift 0 ps (the integrated differences agree to the printed microvolt, the thresholds after either decision to the bisection's 23 µV); spread 0.0294 ps; slope 1.529 mV/ps; trim step 0.131 ps; offset code 32; search drift 0.0005 mV; headroom 177.8 mV | 998 |
+
+The two slots after a high decision and the 12 more lead cycles on the long and short slots add 307 s of CPU to the 5 GHz bench at ff (691 s before).
