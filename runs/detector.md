@@ -100,3 +100,22 @@ Runs after the comparator's change at ca6fc84 (scratch decks) and at 94fdebb (be
 | Detector bench at 5 GHz with the previous-decision cases | decisions on the long and short cycles 1, 0 after 0 and 1, 0 after 1; memory shift 0 ps (the integrated differences agree to the printed microvolt, the thresholds after either decision to the bisection's 23 µV); spread 0.0294 ps; slope 1.529 mV/ps; trim step 0.131 ps; offset code 32; search drift 0.0005 mV; headroom 177.8 mV | 998 |
 
 The two slots after a high decision and the 12 more lead cycles on the long and short slots add 307 s of CPU to the 5 GHz bench at ff (691 s before).
+
+## detector-5, corners after the fix
+
+Detector bench at 5 GHz through `signoff sim` at 872b071 (tt) and e347333 (ss), and the model bench's comparator deck at ff with the trials that the model bench now runs, built by hand on the detector-3 header at e347333. The circuits are those of ca6fc84.
+
+| Figure | tt | ss | ff (detector-4) |
+|---|---|---|---|
+| Decisions on the 0.3 ps long and short cycles after a low decision | 1, 0 | 1, 0 | 1, 0 |
+| Decisions on the 0.3 ps long and short cycles after a high decision | 1, 0 | 1, 0 | 1, 0 |
+| Memory shift (ps) | 0 | 0.0007 | 0 |
+| Comparator threshold after a high less after a low decision (mV) | 0 | 0 | 0 |
+| Spread of the four select thresholds (ps) | 0.0427 | 0.2336 | 0.0294 |
+| Slope (mV/ps of one cycle's excess) | 1.434 | 1.340 | 1.529 |
+| Offset-trim step (ps) | 0.136 | 0.157 | 0.131 |
+| Offset code, search drift (mV) | 33, 0.0011 | 37, 0.0029 | 32, 0.0005 |
+| Headroom at the strobe (mV) | 153.3 | 97.5 | 177.8 |
+| CPU seconds | 816 | 797 | 998 |
+
+The comparator deck at ff, common level 0.348 V, gave −0.103 mV at code 32 after either decision and +6.226, +1.479, −1.685 and −6.255 mV at codes 0, 24, 40 and 63, 0.198 mV a code and within 0.07 steps of the straight line through codes 0 and 63, in 167 s.
