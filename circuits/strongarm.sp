@@ -37,9 +37,9 @@ Ndelay6n delay6 delay5 vss vss nmos_rvt nfin=4
 Ndelay6p delay6 delay5 vdd vdd pmos_rvt nfin=4
 * fire gate
 * The pair fires while delay6 and ready are both high, so it clears itself once the held latch has
-* the decision, long before the strobe falls. The logic keeps the strobe high until the
-* integration after the precharge has begun, and a clear at that fall kicked the floating
-* capacitors by about 70 mV, and by 8 mV more on the side of the last decision.
+* the decision, long before the strobe falls. The logic keeps the strobe high until the next
+* integration has begun, after the precharge, and a clear at that fall kicked both floating
+* capacitors down, the side of the last decision further.
 * 16 fins, stack of two with the drive of the 8-fin inverter it replaces
 Nfirena fireb delay6 firestack vss nmos_rvt nfin=16
 * 16 fins, stack of two with the drive of the 8-fin inverter it replaces
@@ -68,7 +68,7 @@ Nlatchnp outm outp vss vss nmos_rvt nfin=192
 * 192 fins, matched
 Nlatchnm outp outm vss vss nmos_rvt nfin=192
 
-* clear while strobe is low
+* clear between decisions
 * every internal node starts each decision from ground, so no decision depends on the last
 * 4 fins, clears within a cycle
 Nclearpairp pairp fireb vss vss nmos_rvt nfin=4

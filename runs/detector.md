@@ -119,3 +119,23 @@ Detector bench at 5 GHz through `signoff sim` at 872b071 (tt) and e347333 (ss), 
 | CPU seconds | 816 | 797 | 998 |
 
 The comparator deck at ff, common level 0.348 V, gave −0.103 mV at code 32 after either decision and +6.226, +1.479, −1.685 and −6.255 mV at codes 0, 24, 40 and 63, 0.198 mV a code and within 0.07 steps of the straight line through codes 0 and 63, in 167 s.
+
+## detector-6, 3.5 GHz and the trim range after the fix
+
+Runs through `signoff sim` at 9deca62, with the circuits of ca6fc84.
+
+| Figure | 3.5 GHz at ff |
+|---|---|
+| Decisions on the 0.3 ps long and short cycles after a low decision | 1, 0 |
+| Decisions on the 0.3 ps long and short cycles after a high decision | 1, 0 |
+| Memory shift (ps) | 0 |
+| Comparator threshold after a high less after a low decision (mV) | 0 |
+| Spread of the four select thresholds (ps) | 0.0335 |
+| Slope (mV/ps of one cycle's excess) | 0.984 |
+| Offset-trim step (ps) | 0.203 |
+| Offset code, search drift (mV) | 32, 0.0007 |
+| Headroom at the strobe (mV) | 211.6 |
+| CPU seconds | 934 |
+
+The trim bench at ss gave a half span of 5.824 mV against an offset sigma of 1.360 mV, 4.281 sigma (row detector_trim_range, at least 4), and a step of 0.234 mV, in 177 s. The new devices that end the decision act only after a sense node has fallen and are not among the devices whose sensitivity the bench takes.
+
