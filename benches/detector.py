@@ -23,8 +23,8 @@ LEAD_CYCLES = 4
 TAIL_CYCLES = 2
 RAMP = 20e-12
 
-# a previous decision is forced by a strobe on capacitors held this far apart below vdd, and the
-# precharge that follows gets as long as the logic's phase 0 at 5 GHz
+# a previous decision is forced by a strobe on capacitors held PREVIOUS_MV apart, PREVIOUS_LEVEL
+# below vdd, and the precharge that follows lasts 11 of the logic's 16 cycles of phase 0
 PREVIOUS_MV = 60.0
 PREVIOUS_LEVEL = 0.35
 PREVIOUS_CYCLES = 12
