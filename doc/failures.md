@@ -169,6 +169,7 @@ The first loop deck ran at about 15 minutes of CPU per nanosecond with the spars
 - With three cycles of precharge before each duty case, the sides started a case up to 8.3 mV apart at ss, because the precharge settles with a time constant of about 0.27 ns there. The duty bench now precharges for eight cycles.
 - The decision on equal cycles followed the last decision. The logic keeps the strobe high through the precharge and drops it as the next integration starts, and the comparator cleared its pair, tail and latch only at that fall, after the precharge had let go of the capacitors. The clear took both capacitors 60 to 71 mV down through the 384-fin pair, and one side 8.1 mV further according to the latch's last state, so at ff four equal cycles read +6.92 mV after a low decision and −7.63 mV after a high one, 9.5 ps of one cycle apart, where the benches, which strobe an idle comparator, read −0.32 mV (runs/detector.md, detector-3). The comparator now ends its own decision once exactly one sense node is low, so its clear and the plates' fall land while the strobe is high, before the precharge, and the strobe's late fall moves nothing. Both histories then read −0.369 mV (detector-4). The detector benches decide the long and short cycles after each previous decision.
 - The threshold shift of 3.2 to 45.7 mV and the bent trim recorded under Model bench belong to the first comparator. The built comparator's deck gives the same threshold at code 32 after either decision and +6.22 and −6.25 mV at codes 0 and 63 at ff (detector-3), so the model's step now comes from codes 0 and 63 and the model carries the offset after each decision.
+- At ss and 3.5 GHz, after the fix, the 0.3 ps long cycle on select 1 read short after either previous decision (detector-7). The search leaves the comparator's threshold up to one trim step (0.21 mV, 0.22 ps there) above zero calibration's difference, and select 1's slot sat 0.167 ps of its threshold away from it, which the select-threshold figures do not count. Not fixed.
 
 ## Code latch window
 

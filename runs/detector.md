@@ -139,3 +139,23 @@ Runs through `signoff sim` at 9deca62, with the circuits of ca6fc84.
 
 The trim bench at ss gave a half span of 5.824 mV against an offset sigma of 1.360 mV, 4.281 sigma (row detector_trim_range, at least 4), and a step of 0.234 mV, in 177 s. The new devices that end the decision act only after a sense node has fallen and are not among the devices whose sensitivity the bench takes.
 
+
+## detector-7, 3.5 GHz at ss after the fix
+
+Run through `signoff sim` at 9deca62 (circuits of ca6fc84), 1146 s of CPU.
+
+| Figure | 3.5 GHz at ss |
+|---|---|
+| Decisions on the 0.3 ps long and short cycles after a low decision | 0, 0 |
+| Decisions on the 0.3 ps long and short cycles after a high decision | 0, 0 |
+| Memory shift (ps) | 0 |
+| Spread of the four select thresholds (ps) | 0.086 (select 1 at 0.167) |
+| Slope (mV/ps of one cycle's excess) | 0.963 |
+| Offset-trim step (ps) | 0.219 |
+| Offset code, search drift (mV) | 37, 0.0026 |
+| Headroom at the strobe (mV) | 105.3 |
+
+The long cycle reads short after either previous decision, so rows detector_long_slow, detector_long_after0_slow and detector_long_after1_slow are missed at ss. The search ended at code 37 with a low decision there and a high one at code 38, so the comparator's threshold sits up to one step (0.21 mV) above zero calibration's difference, while the long slot's difference sits only 0.128 mV above it (select 1's threshold of 0.167 ps at 0.963 mV/ps). The select thresholds leave out this residual of the trim, and 0.167 ps plus up to 0.219 ps is more than the 0.3 ps of the case.
+
+The same long slot built by hand without the previous strobe, on code 37 at 9deca62, read −1.051 mV against −1.076 mV after a previous decision and also decided 0, in 118 s, so the miss does not come from the new sequence. The 3.5 GHz bench at ss was not run at fd717fe, so whether the comparator's change moved select 1's threshold or the search's residual there is not known. The 3.5 GHz bench at tt, the mismatch bench and the duty bench were not run after the change.
+
