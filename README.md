@@ -39,7 +39,7 @@ The figures below come from check-7, the whole `signoff run` of commit 6e788b8 o
 | Random jitter, 1 to 100 MHz, estimate (ps rms) | at most 4 at ss | | 0.232 | | noise-fix-1 |
 | Supply-induced jitter, 10 mV at 50 MHz (ps peak-to-peak) | 3, stretch | 9.14 | 10.16 | 6.66 | check-7 |
 
-The calibration times of 6.84 µs are those of calibrations that ran to their 42-round end. A round now takes 35 logic cycles, one of them for the trim registers to take the new codes (doc/logic.md), and with 42 rounds the calibrations that end in a limit cycle leave up to 2.38 ps of period error at ss, where 48 rounds left 1.64 ps. The supply figure comes from the line, trims at mid-code, combiner and buffer on transistors with the pump, pfd and capacitor replaced by one behavioural source fitted to the loop part of the model bench at the same corner. The cycle detector resolves a 0.3 ps difference of one cycle at 3.5 and 5 GHz at tt, ss and ff, with an offset-trim step of 0.13 to 0.22 ps and select thresholds within 0.25 ps of each other (check-7). At 5 GHz it decides the same 0.3 ps cycles right after either previous decision at tt, ss and ff, now that the comparator ends its own decision before the precharge (detector-4 and detector-5 in runs/detector.md). Its duty decisions do not work yet: four times the duty current was tried (detector-2 in runs/detector.md) and taken out again, because the window clocks read clk_out's high phase 8.7 to 30.3 ps short with an exact 50% clock. Each trim line now takes its code from a register clocked by its own output's fall, and with every staged code stepping between 15 and 16 one output cycle moves by at most 1.0005 trim steps at ss and 0.983 at ff against one (runs/trim_step.md, trim_step-5). That bench takes 75 to 80 minutes of CPU a corner, so it runs as make trim-step outside CI. The logic bench runs 54 cases of the Verilated logic around the model and all pass. The reset test in Icarus checks 80 output bits and finds none unknown. The logic meets its flow rows through the asap7 OpenROAD flow with the clock at 3.2 ns and a 5% derate: setup slack 0.250 and 0.972 ns and hold slack 0.064 and 0.018 ns at the slow and fast corners, no routing violation, 359.7 µm² of cells and 249 µW at tt with every net toggling once in ten cycles (check-7). The flow's `make lvs` fails as installed and is not run. doc/datasheet.md has every row with its source and the power and area by block.
+The calibration times of 6.84 µs are those of calibrations that ran to their 42-round end. A round now takes 35 logic cycles, one of them for the trim registers to take the new codes (doc/logic.md), and with 42 rounds the calibrations that end in a limit cycle leave up to 2.38 ps of period error at ss, where 48 rounds left 1.64 ps. The supply figure comes from the line, trims at mid-code, combiner and buffer on transistors with the pump, pfd and capacitor replaced by one behavioural source fitted to the loop part of the model bench at the same corner. The cycle detector resolves a 0.3 ps difference of one cycle at 3.5 and 5 GHz at tt, ss and ff, with an offset-trim step of 0.13 to 0.22 ps and select thresholds within 0.25 ps of each other (check-7). At 5 GHz it decides the same 0.3 ps cycles right after either previous decision at tt, ss and ff, now that the comparator ends its own decision before the precharge (detector-4 and detector-5 in runs/detector.md). At 3.5 GHz and ss the long cycle now reads short after either decision, because the trim's residual after zero calibration and select 1's threshold together exceed 0.3 ps there (detector-7, pending). Its duty decisions do not work yet: four times the duty current was tried (detector-2 in runs/detector.md) and taken out again, because the window clocks read clk_out's high phase 8.7 to 30.3 ps short with an exact 50% clock. Each trim line now takes its code from a register clocked by its own output's fall, and with every staged code stepping between 15 and 16 one output cycle moves by at most 1.0005 trim steps at ss and 0.983 at ff against one (runs/trim_step.md, trim_step-5). That bench takes 75 to 80 minutes of CPU a corner, so it runs as make trim-step outside CI. The logic bench runs 54 cases of the Verilated logic around the model and all pass. The reset test in Icarus checks 80 output bits and finds none unknown. The logic meets its flow rows through the asap7 OpenROAD flow with the clock at 3.2 ns and a 5% derate: setup slack 0.250 and 0.972 ns and hold slack 0.064 and 0.018 ns at the slow and fast corners, no routing violation, 359.7 µm² of cells and 249 µW at tt with every net toggling once in ten cycles (check-7). The flow's `make lvs` fails as installed and is not run. doc/datasheet.md has every row with its source and the power and area by block.
 
 Rows not met, and every part not built yet, are listed in signoff/pending with their reasons, and `make check` prints that list. The crossings of process, supply, temperature and passives in runs/crossings.md and runs/crossings-line.md are from the circuits before the line was widened. The lock transient at tt, the tuning curves, the phase noise by source and the logic's layout in doc/plots/ are from earlier runs (doc/plots/README.md). The spec check of check-7 took 88.6 minutes on 8 cores, set by the three loop runs (63 to 76 minutes each with the machine loaded), and the whole of .ci/run 104 minutes with the faults, over the 90 minutes aimed at (runs/check-7.md).
 
