@@ -23,6 +23,12 @@ LEAD_CYCLES = 4
 TAIL_CYCLES = 2
 RAMP = 20e-12
 
+# a previous decision is forced by a strobe on capacitors held PREVIOUS_MV apart, PREVIOUS_LEVEL
+# below vdd, and the precharge that follows lasts 11 of the logic's 16 cycles of phase 0
+PREVIOUS_MV = 60.0
+PREVIOUS_LEVEL = 0.35
+PREVIOUS_CYCLES = 12
+
 # zero calibration strobes, one every three cycles at 5 GHz, with the logic's code update between
 SEARCH_PERIOD = 600e-12
 SEARCH_CAPTURE = 400e-12
@@ -158,11 +164,11 @@ def ramps(start, changes):
     return points
 
 
-def clock(cycle, count, high_shift=None, long_cycle=None, excess=0.0):
+def clock(cycle, count, high_shift=None, long_cycle=None, excess=0.0, lead=LEAD_CYCLES):
     """Rise and fall times; long_cycle (0..3) is longer by excess, high_shift moves every fall."""
     rises, falls, t = [], [], 200e-12
     for n in range(count):
-        length = cycle + (excess if long_cycle is not None and (n - LEAD_CYCLES) % 4 == long_cycle else 0)
+        length = cycle + (excess if long_cycle is not None and (n - lead) % 4 == long_cycle else 0)
         high = length / 2 + (high_shift or 0.0)
         rises.append(t)
         falls.append(t + high)
@@ -180,21 +186,26 @@ def search_schedule(first_strobe):
     return steps
 
 
-def detector_deck(bench, title, cycle, select, mode, range_code, code, rest, search=False, **shape):
+def detector_deck(bench, title, cycle, select, mode, range_code, code, rest, search=False, previous=None, **shape):
     """One slot of the whole detector: align, charge_selected, charge_mean, then the strobe.
 
     The logic's outputs change at the source's rise 3 of each frame, so behind the clock buffers
     they reach the detector a little ahead of rise 3, as the logic's own delay does. With search
     the slot is a zero-calibration slot followed by the six decisions of the search, each taken by
-    kit flops into the offset code as the logic does.
+    kit flops into the offset code as the logic does. With previous (0 or 1) the slot follows a
+    strobe on capacitors held PREVIOUS_MV apart that way, and that strobe stays high through the
+    precharge and falls as the integration starts, as the logic's strobe does.
     """
     steps = []
-    count = LEAD_CYCLES + 32 + TAIL_CYCLES
+    lead = LEAD_CYCLES + (PREVIOUS_CYCLES if previous is not None else 0)
+    count = lead + 32 + TAIL_CYCLES
     if search:
         count += int(round(6 * SEARCH_PERIOD / cycle))
-    rises, falls, stop = clock(cycle, count, **shape)
-    frame = [rises[LEAD_CYCLES - 1], rises[LEAD_CYCLES + 15], rises[LEAD_CYCLES + 31]]
+    rises, falls, stop = clock(cycle, count, lead=lead, **shape)
+    frame = [rises[lead - 1], rises[lead + 15], rises[lead + 31]]
     strobes = [(frame[2], 1)]
+    if previous is not None:
+        strobes = [(rises[1], 1), (frame[0], 0), (frame[2], 1)]
     if search:
         steps = search_schedule(frame[2])
         strobes = []
@@ -202,7 +213,7 @@ def detector_deck(bench, title, cycle, select, mode, range_code, code, rest, sea
             strobes += [(step["strobe"], 1), (step["strobe"] + SEARCH_PERIOD / 2, 0)]
     logic = {
         "align": (1, [(frame[0], 0)]),
-        "resetb": (0, [(frame[0], 1)]),
+        "resetb": (0, [(frame[0], 1)]) if previous is None else (1, [(rises[4], 0), (frame[0], 1)]),
         "charge_selected": (0, [(frame[0], 1), (frame[1], 0)]),
         "charge_mean": (0, [(frame[1], 1), (frame[2], 0)]),
         "strobe": (0, strobes),
@@ -243,6 +254,11 @@ def detector_deck(bench, title, cycle, select, mode, range_code, code, rest, sea
             lines += [f"Xflop{bit} 0 vdd capture{bit} decisionbuffered kept{bit} DFFHQNx1_ASAP7_75t_R",
                       f"Xcode{bit} pending{bit} 0 vdd kept{bit} enable{bit} offset{bit} OA21x2_ASAP7_75t_R"]
 
+    held = (bench.vdd, bench.vdd)
+    if previous is not None:
+        apart = (PREVIOUS_MV if previous else -PREVIOUS_MV) * 1e-3 / 2
+        held = (bench.vdd - PREVIOUS_LEVEL - apart, bench.vdd - PREVIOUS_LEVEL + apart)
+
     lines += ["", "Xbias nbias vdd 0 bias",
               "Xwindow clk clkb align select1 select0 mode1 mode0 charge_selected charge_mean window "
               "steer_selected steer_selectedb steer_mean steer_meanb vdd 0 cycle_window",
@@ -251,7 +267,7 @@ def detector_deck(bench, title, cycle, select, mode, range_code, code, rest, sea
               "Xcompare strobe mean selected offset5 offset4 offset3 offset2 offset1 offset0 decision vdd 0 strongarm",
               "Xsynchronizer 0 vdd decision decisionb INVx1_ASAP7_75t_R", "",
               "* dynamic flops leave the operating point undefined, so the deck starts from set levels",
-              f".ic v(selected)={bench.vdd} v(mean)={bench.vdd} "
+              f".ic v(selected)={held[0]:.6g} v(mean)={held[1]:.6g} "
               + " ".join(f"v({node})={value:.6g}" for node, value in rest.items()),
               ".options method=trap klu",
               ".control", "save v(selected) v(mean) v(decision) v(clk) v(strobe) v(window)"
@@ -271,6 +287,9 @@ def detector_deck(bench, title, cycle, select, mode, range_code, code, rest, sea
         for bit in range(6):
             lines += [f"meas tran code{bit} find v(offset{bit}) at={(stop - 20e-12) * 1e12:.1f}p",
                       f"echo bit {bit} $&code{bit}"]
+    if previous is not None:
+        lines += [f"meas tran earlier find v(decision) at={(frame[0] - 20e-12) * 1e12:.1f}p",
+                  "echo previous $&earlier"]
     lines += [f"meas tran decided find v(decision) at={(stop - 20e-12) * 1e12:.1f}p",
               "echo slot $&selectedlevel $&meanlevel $&decided $&clockrise $&strobed",
               "set wr_singlescale", f"wrdata {title}.txt v(window) v(selected) v(mean)",
@@ -292,11 +311,15 @@ def read_wave(name, columns):
 
 def slot(bench, name, *args, **kwargs):
     log = bench.run(name, detector_deck(bench, name, *args, **kwargs))
-    found = None
+    found = previous = None
     steps, bits = {}, {}
     for line in log.splitlines():
         words = line.split()
-        if words[:1] == ["slot"]:
+        if words[:1] == ["previous"]:
+            if len(words) != 2:
+                raise BenchError(f"{name}: garbled previous line {line}")
+            previous = float(words[1])
+        elif words[:1] == ["slot"]:
             if len(words) != 6:
                 raise BenchError(f"{name}: garbled slot line {line}")
             found = [float(x) for x in words[1:]]
@@ -313,8 +336,13 @@ def slot(bench, name, *args, **kwargs):
     selected, mean, decision, clock_rise, strobed = found
     result = {"selected": selected, "mean": mean, "decision": 1 if decision > bench.vdd / 2 else 0,
               "lead_ps": (clock_rise - strobed) * 1e12}
+    if kwargs.get("previous") is not None:
+        if previous is None:
+            raise BenchError(f"{name}: no previous decision")
+        result["previous"] = 1 if previous > bench.vdd / 2 else 0
     times, window, selected_wave, mean_wave = read_wave(f"{name}.txt", 4)
-    first_frame = 200e-12 + (LEAD_CYCLES - 1) * args[0]
+    lead = LEAD_CYCLES + (PREVIOUS_CYCLES if kwargs.get("previous") is not None else 0)
+    first_frame = 200e-12 + (lead - 1) * args[0]
     result["windows"] = figures.window_rates(times, window, selected_wave, mean_wave, bench.vdd, after=first_frame)
     if kwargs.get("search"):
         if sorted(steps) != list(range(6)) or sorted(bits) != list(range(6)):
@@ -330,7 +358,8 @@ def slot(bench, name, *args, **kwargs):
 # unsolved at ff and -40 C
 COMPARATOR_IDLE = {"strobeb": 1, "early": 0, "delay1": 1, "delay2": 0, "delay3": 1, "delay4": 0, "delay5": 1,
                    "delay6": 0, "fireb": 1, "tail": 0, "pairp": 0, "pairm": 0, "outp": 0, "outm": 0,
-                   "sensep": 1, "sensem": 1, "pulseb": 1, "pulse": 0, "idle": 1,
+                   "sensep": 1, "sensem": 1, "sensepb": 0, "sensemb": 0, "armed": 1, "finished": 0, "ready": 1,
+                   "pulseb": 1, "pulse": 0, "idle": 1,
                    **{f"plate{b}": 0 for b in range(6)}, **{f"fixed{b}": 0 for b in range(6)}}
 INTEGRATOR_IDLE = {"common": 1, "windowb": 1}
 
@@ -344,7 +373,8 @@ def idle(bench, comparator, integrator):
 def strobe_deck(bench, title, copies, range_code, level):
     """Integrators at rest holding given levels, each with a comparator strobed once.
 
-    copies holds (selected level, mean level, offset code, comparator subcircuit).
+    copies holds (selected level, mean level, offset code, comparator subcircuit), and optionally
+    the decision that the held latch starts from (0 unless given).
     """
     lines = bench.top(title) + ["Vdd vdd 0 {vdd}", "Xbias nbias vdd 0 bias",
                                 "Xlow 0 vdd low TIELOx1_ASAP7_75t_R", "Xhigh 0 vdd high TIEHIx1_ASAP7_75t_R",
@@ -353,14 +383,16 @@ def strobe_deck(bench, title, copies, range_code, level):
                                 "Vstrobe strobesource 0 pwl(0 {vdd} 290p {vdd} 310p 0)",
                                 "Rstrobe strobesource strobein 100"]
     ics = [f"v(nbias)={level} v(high)={bench.vdd} v(low)=0"]
-    for index, (selected, mean, code, subcircuit) in enumerate(copies):
+    for index, (selected, mean, code, subcircuit, *last) in enumerate(copies):
+        held = last[0] if last else 0
         bits = " ".join("high" if code >> b & 1 else "low" for b in (5, 4, 3, 2, 1, 0))
         lines += [f"Xstrobe{index} 0 vdd strobein strobe{index} INVx1_ASAP7_75t_R",
                   f"Xintegrator{index} low low high low high high nbias range1 range0 selected{index} mean{index} "
                   "vdd 0 cycle_integrator",
                   f"Xcompare{index} strobe{index} mean{index} selected{index} {bits} decision{index} vdd 0 {subcircuit}",
                   f"Xsynchronizer{index} 0 vdd decision{index} decisionb{index} INVx1_ASAP7_75t_R"]
-        ics.append(f"v(selected{index})={selected} v(mean{index})={mean} v(decision{index})=0 "
+        ics.append(f"v(selected{index})={selected} v(mean{index})={mean} "
+                   f"v(decision{index})={bench.vdd if held else 0} v(xcompare{index}.decisionb)={0 if held else bench.vdd} "
                    + idle(bench, f"xcompare{index}", f"xintegrator{index}"))
     lines += [".ic " + line for line in ics]
     lines += [".options method=trap klu", ".control", "save " + " ".join(f"v(decision{i})" for i in range(len(copies))),
@@ -393,13 +425,14 @@ def strobe(bench, name, copies, range_code, level, extra=""):
 def thresholds(bench, name, level, common, copies, range_code=0, extra="", iterations=10, span=0.012):
     """Comparator thresholds in V by bisection on the input difference, one copy for each entry.
 
-    copies holds (label, code, subcircuit); the difference is applied to the mean side.
+    copies holds (label, code, subcircuit) and optionally the last decision; the difference is applied
+    to the mean side.
     """
     low = [-span] * len(copies)
     high = [span] * len(copies)
     for step in range(iterations):
         middle = [(a + b) / 2 for a, b in zip(low, high)]
-        runs = [(common, common + m, code, subcircuit) for m, (_, code, subcircuit) in zip(middle, copies)]
+        runs = [(common, common + m, code, subcircuit, *last) for m, (_, code, subcircuit, *last) in zip(middle, copies)]
         decisions = strobe(bench, f"{name}{step}", runs, range_code, level, extra)
         for index, decision in enumerate(decisions):
             if decision:
@@ -407,7 +440,7 @@ def thresholds(bench, name, level, common, copies, range_code=0, extra="", itera
             else:
                 low[index] = middle[index]
     found = {}
-    for index, (label, _, _) in enumerate(copies):
+    for index, (label, *_) in enumerate(copies):
         if max(abs(low[index]), abs(high[index])) >= span * 0.999:
             raise BenchError(f"{name}: threshold of {label} outside the search")
         found[label] = (low[index] + high[index]) / 2
@@ -467,10 +500,19 @@ def period_bench(rate):
     zero = calibrate(bench, tag, cycle, range_code, rest)
     code = zero["code"]
     excess = {0: 0.0, 1: EXCESS_PS, 2: -EXCESS_PS, 3: 0.0}
-    runs = {}
+    runs, after = {}, {}
     for select, value in excess.items():
         shape = {"long_cycle": select, "excess": value * 1e-12} if value else {}
-        runs[select] = slot(bench, f"{tag}_select{select}", cycle, select, 0, range_code, code, rest, **shape)
+        previous = 0 if value else None
+        runs[select] = slot(bench, f"{tag}_select{select}", cycle, select, 0, range_code, code, rest,
+                            previous=previous, **shape)
+        if value:
+            after[select, 0] = runs[select]
+            after[select, 1] = slot(bench, f"{tag}_select{select}_after1", cycle, select, 0, range_code, code, rest,
+                                    previous=1, **shape)
+    for (select, previous), result in after.items():
+        if result["previous"] != previous:
+            raise BenchError(f"{tag}: the strobe before select {select} decided {result['previous']}, not {previous}")
 
     difference = figures.difference
     zero_difference = difference(zero["selected"], zero["mean"])
@@ -480,14 +522,25 @@ def period_bench(rate):
 
     common = (zero["selected"] + zero["mean"]) / 2
     trims = thresholds(bench, f"{tag}_trim", level, common,
-                       [(str(c), c, "strongarm") for c in (0, 31, 32, 63)], range_code)
-    step_mv = figures.trim_step({int(label): value for label, value in trims.items()})
+                       [(str(c), c, "strongarm") for c in (0, 31, 32, 63)]
+                       + [(f"after{last}", code, "strongarm", last) for last in (0, 1)], range_code)
+    step_mv = figures.trim_step({int(label): trims[label] for label in ("0", "31", "32", "63")})
+    cases = {}
+    for select in (1, 2):
+        cases[select] = [difference(after[select, last]["selected"], after[select, last]["mean"]) for last in (0, 1)]
+        cases[select] += [trims[f"after{last}"] * 1e3 for last in (0, 1)]
+    shift = figures.memory_shift(cases, slope)
 
     lowest = min(min(s["selected"], s["mean"]) for s in [zero] + list(runs.values()))
     headroom = (lowest - integrator_floor(bench, range_code, level)) * 1e3
 
     print(f"decision_long = {runs[1]['decision']}")
     print(f"decision_short = {runs[2]['decision']}")
+    for last in (0, 1):
+        print(f"decision_long_after{last} = {after[1, last]['decision']}")
+        print(f"decision_short_after{last} = {after[2, last]['decision']}")
+    print(f"memory_shift_ps = {shift:.4f}")
+    print(f"comparator_memory_mv = {(trims['after1'] - trims['after0']) * 1e3:.4f}")
     for k, value in enumerate(selects):
         print(f"threshold_select{k}_ps = {value:.4f}")
     print(f"threshold_spread_ps = {figures.spread(selects):.4f}")

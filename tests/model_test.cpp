@@ -49,7 +49,8 @@ std::string synthetic(double slow, double fast, double current, double capacitor
     text << "\ntrim_fall_s =";
     for (int code = 0; code < code_count; ++code)
         text << " " << (20 + 0.5 * code) * ps;
-    text << "\nedge_offset_s = 0 0 0 0 0 0 0 0\ndetector_slope_v_per_s = 1e9\ndetector_offset_v = 0\noffset_step_v = 0.002\n";
+    text << "\nedge_offset_s = 0 0 0 0 0 0 0 0\ndetector_slope_v_per_s = 1e9\ndetector_offset_v = 0\n";
+    text << "detector_offset_after_high_v = 0\noffset_step_v = 0.002\n";
     text << "detector_noise_v = 0\nselect_threshold_s = 0 0 0 0\nclock_to_output_s = 1.5e-10\n";
     return text.str();
 }
@@ -278,6 +279,16 @@ void test_detector()
     outputs.offset = 33;
     detector.charge(outputs);
     check(detector.decide(period + 8 * ps, period, none), "zero mode above mid offset code");
+
+    // offsets of opposite sign after a low and a high decision make the decisions alternate
+    p.detector_offset_v = 1e-3;
+    p.detector_offset_after_high_v = -1e-3;
+    CycleDetector held(p, 1);
+    outputs.offset = 32;
+    held.charge(outputs);
+    for (int round = 0; round < 4; ++round)
+        check(held.decide(period, period, none) == (round % 2 == 0), "offset follows the held decision, round "
+              + std::to_string(round));
 }
 
 void test_ref_monitor()

@@ -75,3 +75,87 @@ The first configurations of this pass, and the window clocks on their own. The b
 | The same with one +1% duty slot at tt | duty windows of 100 ps were 61 ps (high) and 77 ps (low) wide at half swing, and the first high window took 56 mV |
 | Duty bench at ss with three cycles of precharge before each case, stopped after the 5 GHz transient | the sides started the cases up to 8.3 mV apart; every 5 GHz decision was 1 |
 | Window clocks: a 50% clock at 5 GHz through the kit inverters, output_buffer with 20 fF on clk_out and cycle_window, 1 ps step | high phase seen by the window clocks less half the cycle −14.5, −25.8 and −7.8 ps at tt, ss and ff, against +2.3, +4.5 and +1.0 ps for clk_out itself; clk_outb rises 6.3, 13.4 and 2.2 ps before clk_out falls |
+
+## detector-3, the previous decision before the fix
+
+Runs at fd717fe at ff, one core. The bench run went through `signoff sim`. The other decks were built with the bench's own functions (benches/detector.py) from a scratch script, on a header like signoff's and the netlist of that bench run, and their CPU time is that of ngspice.
+
+| Run | Result | CPU s |
+|---|---|---|
+| Detector bench at 5 GHz | decisions 1, 0 on the 0.3 ps long and short cycles; spread 0.0623 ps; slope 1.529 mV/ps; trim step 0.130 ps; offset code 32; search drift 0.0176 mV; headroom 177.8 mV | 691 |
+| Model bench's comparator deck, common level 0.348 V | threshold at code 32 −0.10 mV after a low and after a high decision; codes 0 and 63 at +6.22 and −6.25 mV after either | 53, 96 |
+| Comparator strobed once on a resting integrator, code 32, no input difference, both held decisions | both decide 1; the pair fires 50 ps after the strobe, the latch splits 200 ps later, and the plates fall after one sense node is low | 11 |
+| Slot at 5 GHz, code 32, four equal cycles, after a strobe that decided 0 and one that decided 1 | difference at the strobe +6.92 mV (decision 1) after 0 and −7.63 mV (decision 0) after 1, against −0.32 mV for the bench's select 0; 9.5 ps of one cycle between the two | 126, 134 |
+
+The comparator deck finds no memory and a straight trim in the built comparator. The memory is in the sequence. The slot decks after a previous decision hold the capacitors 60 mV apart around 0.35 V below vdd for a strobe at the second clock rise, precharge from the fifth rise, and drop the strobe as the integration starts, 12 cycles later than the bench's usual start, as the logic does in its phase 0. The clear of the comparator at that fall took both capacitors 60 to 71 mV down after the precharge had let go, with 8.1 mV more on one side, of the sign of the last decision.
+
+## detector-4, the comparator clears itself
+
+Runs after the comparator's change at ca6fc84 (scratch decks) and at 94fdebb (bench, the same circuits) at ff.
+
+| Run | Result | CPU s |
+|---|---|---|
+| Comparator strobed once, as in detector-3 | decides 1 after either held decision; the pair clears 20 ps after the first sense node is low, and the held decision stays | 12 |
+| Slot at 5 GHz, code 32, four equal cycles, after 0 and after 1 | −0.369 mV after either (decision 0); the capacitors start the integration at vdd | 275 |
+| Detector bench at 5 GHz with the previous-decision cases | decisions on the long and short cycles 1, 0 after 0 and 1, 0 after 1; memory shift 0 ps (the integrated differences agree to the printed microvolt, the thresholds after either decision to the bisection's 23 µV); spread 0.0294 ps; slope 1.529 mV/ps; trim step 0.131 ps; offset code 32; search drift 0.0005 mV; headroom 177.8 mV | 998 |
+
+The two slots after a high decision and the 12 more lead cycles on the long and short slots add 307 s of CPU to the 5 GHz bench at ff (691 s before).
+
+## detector-5, corners after the fix
+
+Detector bench at 5 GHz through `signoff sim` at 872b071 (tt) and e347333 (ss), and the model bench's comparator deck at ff with the trials that the model bench now runs, built by hand on the detector-3 header at e347333. The circuits are those of ca6fc84.
+
+| Figure | tt | ss | ff (detector-4) |
+|---|---|---|---|
+| Decisions on the 0.3 ps long and short cycles after a low decision | 1, 0 | 1, 0 | 1, 0 |
+| Decisions on the 0.3 ps long and short cycles after a high decision | 1, 0 | 1, 0 | 1, 0 |
+| Memory shift (ps) | 0 | 0.0007 | 0 |
+| Comparator threshold after a high less after a low decision (mV) | 0 | 0 | 0 |
+| Spread of the four select thresholds (ps) | 0.0427 | 0.2336 | 0.0294 |
+| Slope (mV/ps of one cycle's excess) | 1.434 | 1.340 | 1.529 |
+| Offset-trim step (ps) | 0.136 | 0.157 | 0.131 |
+| Offset code, search drift (mV) | 33, 0.0011 | 37, 0.0029 | 32, 0.0005 |
+| Headroom at the strobe (mV) | 153.3 | 97.5 | 177.8 |
+| CPU seconds | 816 | 797 | 998 |
+
+The comparator deck at ff, common level 0.348 V, gave −0.103 mV at code 32 after either decision and +6.226, +1.479, −1.685 and −6.255 mV at codes 0, 24, 40 and 63, 0.198 mV a code and within 0.07 steps of the straight line through codes 0 and 63, in 167 s.
+
+## detector-6, 3.5 GHz and the trim range after the fix
+
+Runs through `signoff sim` at 9deca62, with the circuits of ca6fc84.
+
+| Figure | 3.5 GHz at ff |
+|---|---|
+| Decisions on the 0.3 ps long and short cycles after a low decision | 1, 0 |
+| Decisions on the 0.3 ps long and short cycles after a high decision | 1, 0 |
+| Memory shift (ps) | 0 |
+| Comparator threshold after a high less after a low decision (mV) | 0 |
+| Spread of the four select thresholds (ps) | 0.0335 |
+| Slope (mV/ps of one cycle's excess) | 0.984 |
+| Offset-trim step (ps) | 0.203 |
+| Offset code, search drift (mV) | 32, 0.0007 |
+| Headroom at the strobe (mV) | 211.6 |
+| CPU seconds | 934 |
+
+The trim bench at ss gave a half span of 5.824 mV against an offset sigma of 1.360 mV, 4.281 sigma (row detector_trim_range, at least 4), and a step of 0.234 mV, in 177 s. The new devices that end the decision act only after a sense node has fallen and are not among the devices whose sensitivity the bench takes.
+
+
+## detector-7, 3.5 GHz at ss after the fix
+
+Run through `signoff sim` at 9deca62 (circuits of ca6fc84), 1146 s of CPU.
+
+| Figure | 3.5 GHz at ss |
+|---|---|
+| Decisions on the 0.3 ps long and short cycles after a low decision | 0, 0 |
+| Decisions on the 0.3 ps long and short cycles after a high decision | 0, 0 |
+| Memory shift (ps) | 0 |
+| Spread of the four select thresholds (ps) | 0.086 (select 1 at 0.167) |
+| Slope (mV/ps of one cycle's excess) | 0.963 |
+| Offset-trim step (ps) | 0.219 |
+| Offset code, search drift (mV) | 37, 0.0026 |
+| Headroom at the strobe (mV) | 105.3 |
+
+The long cycle reads short after either previous decision, so rows detector_long_slow, detector_long_after0_slow and detector_long_after1_slow are missed at ss. The search ended at code 37 with a low decision there and a high one at code 38, so the comparator's threshold sits up to one step (0.21 mV) above zero calibration's difference, while the long slot's difference sits only 0.128 mV above it (select 1's threshold of 0.167 ps at 0.963 mV/ps). The select thresholds leave out this residual of the trim, and 0.167 ps plus up to 0.219 ps is more than the 0.3 ps of the case.
+
+The same long slot built by hand without the previous strobe, on code 37 at 9deca62, read −1.051 mV against −1.076 mV after a previous decision and also decided 0, in 118 s, so the miss does not come from the new sequence. The 3.5 GHz bench at ss was not run at fd717fe, so whether the comparator's change moved select 1's threshold or the search's residual there is not known. The 3.5 GHz bench at tt, the mismatch bench and the duty bench were not run after the change.
+
