@@ -550,11 +550,23 @@ std::array<double, 8> mismatch(unsigned seed, double sigma)
     return taps;
 }
 
+// comparator threshold after a high decision less that after a low one, as the detector bench measures it
+double memory(const Parameters& p)
+{
+    return p.detector_offset_after_high_v - p.detector_offset_v;
+}
+
+void set_offset(Parameters& p, double offset)
+{
+    double shift = memory(p);
+    p.detector_offset_v = offset;
+    p.detector_offset_after_high_v = offset + shift;
+}
+
 Parameters noisy(Parameters p)
 {
     p.detector_noise_v = 0.3 * ps * p.detector_slope_v_per_s;
-    p.detector_offset_v = 3e-3;
-    p.detector_offset_after_high_v = 3e-3;
+    set_offset(p, 3e-3);
     return p;
 }
 
@@ -776,7 +788,7 @@ Checks rotation(const Parameters& base)
     const double step = 0.70 * ps;
     Parameters p = with_step(base, step);
     p.detector_noise_v = 0.0;
-    p.detector_offset_v = 0.0;
+    set_offset(p, 0.0);
     p.offset_step_v = 0.2 * ps * p.detector_slope_v_per_s;
     for (double rate : end_rates) {
         Scenario scenario = at_rate(rate);
@@ -858,7 +870,7 @@ Statistic calibration_statistic(const Corner& corner, int draws)
     Statistic statistic;
     for (int draw = 0; draw < draws; ++draw) {
         Parameters p = noisy(corner.parameters);
-        p.detector_offset_v = draw % 2 == 0 ? 3e-3 : -3e-3;
+        set_offset(p, draw % 2 == 0 ? 3e-3 : -3e-3);
         Scenario scenario = at_rate(end_rates[(draw / 2) % 2]);
         scenario.tap_mismatch_s = stage_spread(1000 + draw, stage_sigma(corner.name));
         scenario.seed = 5000 + draw;
@@ -912,11 +924,11 @@ std::string picoseconds(double value)
 void print_statistic(const Corner& corner, const Statistic& statistic)
 {
     double worst_time = statistic.worst_cycles * 4.0 / slowest_rate;
-    std::printf("statistic_%s: %d draws, %d settled, %d at the round limit, %d failed; period error before calibration "
+    std::printf("statistic_%s: %d draws, comparator memory %s mV, %d settled, %d at the round limit, %d failed; period error before calibration "
                 "%s (median of the worst of eight); at cal_done at most %s settled and %s at the limit, %d over two "
                 "steps and the detector error; lock to the end at most %ld logic cycles, %s us at 0.875 GHz; %d draws "
                 "with a code protocol miss\n",
-                corner.name.c_str(), statistic.draws, statistic.settled, statistic.at_limit, statistic.failed,
+                corner.name.c_str(), statistic.draws, number(memory(corner.parameters) * 1e3, 3).c_str(), statistic.settled, statistic.at_limit, statistic.failed,
                 picoseconds(median_of_worst(statistic.before, 8)).c_str(), picoseconds(statistic.worst_error).c_str(),
                 picoseconds(statistic.worst_limit_error).c_str(), statistic.over_limit, statistic.worst_cycles,
                 number(worst_time / us).c_str(), statistic.protocol_misses);
