@@ -924,11 +924,11 @@ std::string picoseconds(double value)
 void print_statistic(const Corner& corner, const Statistic& statistic)
 {
     double worst_time = statistic.worst_cycles * 4.0 / slowest_rate;
-    std::printf("statistic_%s: %d draws, comparator memory %s mV, %d settled, %d at the round limit, %d failed; period error before calibration "
+    std::printf("statistic_%s: %d draws, comparator memory %.3f mV, %d settled, %d at the round limit, %d failed; period error before calibration "
                 "%s (median of the worst of eight); at cal_done at most %s settled and %s at the limit, %d over two "
                 "steps and the detector error; lock to the end at most %ld logic cycles, %s us at 0.875 GHz; %d draws "
                 "with a code protocol miss\n",
-                corner.name.c_str(), statistic.draws, number(memory(corner.parameters) * 1e3, 3).c_str(), statistic.settled, statistic.at_limit, statistic.failed,
+                corner.name.c_str(), statistic.draws, memory(corner.parameters) * 1e3, statistic.settled, statistic.at_limit, statistic.failed,
                 picoseconds(median_of_worst(statistic.before, 8)).c_str(), picoseconds(statistic.worst_error).c_str(),
                 picoseconds(statistic.worst_limit_error).c_str(), statistic.over_limit, statistic.worst_cycles,
                 number(worst_time / us).c_str(), statistic.protocol_misses);

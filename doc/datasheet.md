@@ -6,7 +6,7 @@ Every figure in this datasheet is from pre-layout simulation on the ASAP7 predic
 
 ## Operation
 
-After reset the logic closes the launch gate, holds vctrl at a test level and searches the sixteen load bands of the line with the race detector, four tests of a binary search. It then enables the phase detector and the loop settles to lock, with locked asserted once the lock detector has seen the phase error inside ±25 ps. The comparator offset of the cycle detector is zeroed and the cycle calibration runs in rounds of eight decisions (four period, four duty) until the trim codes settle or 42 rounds have passed. cal_done rises at either end, and cal_fail when a code reaches 0 or 31. With no band that reaches the reference period, no_band is set and the loop stays open. A stopped reference sets loss_of_lock through the reference monitor, holds vctrl and restarts the search when the reference returns. The sequences are given in doc/logic.md.
+After reset the logic closes the launch gate, holds vctrl at a test level and searches the sixteen load bands of the line with the race detector, four tests of a binary search. It then enables the phase detector and the loop settles to lock, with locked asserted once the lock detector has seen the phase error inside ±25 ps. The comparator offset of the cycle detector is zeroed and the cycle calibration runs in rounds of eight decisions (four period, four duty) until the trim codes settle or 42 rounds have passed. Each rise code steps by the difference of the period decisions of the two cycles it separates, and each fall code by its duty decision. The codes are settled when every code and the offset trim has a net move of zero over the last two rounds. cal_done rises when they settle, and also at the 42nd round, where cal_limit rises with it and the codes stay as the last round left them. cal_fail rises instead when a code reaches 0 or 31. With no band that reaches the reference period, no_band is set and the loop stays open. A stopped reference sets loss_of_lock through the reference monitor, holds vctrl and restarts the search when the reference returns. The sequences are given in doc/logic.md.
 
 ## Ports
 
@@ -29,7 +29,7 @@ clk_logic, the reference divided by four, is made inside the core and clocks the
 | Address | Name | Access | Bits |
 |---|---|---|---|
 | 0x0 | control | read/write | 0 enable (reset 1), 1 hold on loss of lock, 2 restart (reads 0, starts a new search), 3 manual band, 4 manual codes, 5 skip calibration |
-| 0x1 | status | read, write 1 to clear bit 1 | 0 locked, 1 loss of lock, 2 no_band, 3 cal_done, 4 cal_fail, 5 searching, 6 calibrating |
+| 0x1 | status | read, write 1 to clear bit 1 | 0 locked, 1 loss of lock, 2 no_band, 3 cal_done, 4 cal_fail, 5 searching, 6 calibrating, 7 cal_limit (calibration ended at its round limit) |
 | 0x2 | band | read/write | 3:0 band in use; the written value is used while manual band is set |
 | 0x3 | offset | read/write | 5:0 comparator offset trim; the written value is used while manual codes is set |
 | 0x4 | range | read/write | 1:0 integrator range; the written value is used while manual codes is set |
