@@ -38,6 +38,10 @@ unknown=$(figure unknown_outputs "$work/reset.log")
 code_errors=$(figure code_reset_errors "$work/reset.log")
 (( checked == declared )) || fail "checked $checked output bits, the top module declares $declared"
 (( code_errors == 0 )) || fail "codes not at mid-code or apply high in or after reset ($code_errors)"
+stopped=$(figure stopped_checks "$work/reset.log")
+stop_errors=$(figure stop_errors "$work/reset.log")
+(( stopped > 0 )) || fail "no check made with the reference stopped"
+(( stop_errors == 0 )) || fail "no lock around the stop, or the stop left locked, loss_of_lock, pfd_en or hold_fast wrong ($stop_errors)"
 
 # the counter must see a forced X and a forced Z on outputs that were known
 vvp -n "$work/reset.vvp" +inject > "$work/inject.log" 2>&1 || fail "self-test simulation failed"

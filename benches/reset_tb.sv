@@ -4,7 +4,7 @@ module reset_tb;
 
     logic        clk_logic = 1'b0;
     logic        rst_n     = 1'b0;
-    logic        late      = 1'b0;
+    logic        late;
     logic        window    = 1'b0;
     logic        lost      = 1'b0;
     logic        decision  = 1'b0;
@@ -38,8 +38,12 @@ module reset_tb;
 
     sendclock_logic dut (.*);
 
-    // 250 MHz logic clock
-    always #2 clk_logic = ~clk_logic;
+    // bands 8 to 15 and the slow level read late, so the search settles on band 7
+    assign late = hold_slow || band[3];
+
+    // 250 MHz logic clock, stopped with the reference
+    logic clock_running = 1'b1;
+    always #2 if (clock_running) clk_logic = ~clk_logic;
 
     wire [79:0] outputs = {
         reg_rdata, en, arm, pfd_en, hold_fast, hold_slow, band, codes, apply, align, select, mode,
@@ -84,6 +88,30 @@ module reset_tb;
     int unknown_before;
     int known_forced;
 
+    // stopped reference: clk_logic stops low and ref_monitor raises lost about 4 ns after the last edge
+    int stopped_checks = 0;
+    int stop_errors = 0;
+
+    task automatic wait_for_lock;
+        for (int cycle = 0; cycle < 400 && locked !== 1'b1; cycle++)
+            @(posedge clk_logic);
+        @(negedge clk_logic) if (locked !== 1'b1)
+            stop_errors++;
+    endtask
+
+    task automatic stop_reference;
+        @(negedge clk_logic) clock_running = 1'b0;
+        #4 lost = 1'b1;
+        for (int step = 0; step < 10; step++) begin
+            #12 check_all_addresses();
+            stopped_checks++;
+            if (locked !== 1'b0 || loss_of_lock !== 1'b1 || pfd_en !== 1'b0 || hold_fast !== 1'b1)
+                stop_errors++;
+        end
+        lost = 1'b0;
+        #2 clock_running = 1'b1;
+    endtask
+
     initial begin
         // reset with the clock running
         repeat (8) @(posedge clk_logic);
@@ -95,9 +123,20 @@ module reset_tb;
         @(negedge clk_logic) check_all_addresses();
         check_code_reset();
 
+        // lock, stop the reference for 200 ns, and lock again after the search it starts
+        window = 1'b1;
+        wait_for_lock();
+        stop_reference();
+        repeat (4) @(posedge clk_logic);
+        @(negedge clk_logic) check_all_addresses();
+        wait_for_lock();
+        check_all_addresses();
+
         $display("outputs_checked = %0d", $bits(outputs));
         $display("unknown_outputs = %0d", unknown_count());
         $display("code_reset_errors = %0d", wrong_values);
+        $display("stopped_checks = %0d", stopped_checks);
+        $display("stop_errors = %0d", stop_errors);
 
         // counter self-test: a forced X and a forced Z must each be counted once
         if ($test$plusargs("inject")) begin

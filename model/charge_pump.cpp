@@ -44,7 +44,7 @@ void ChargePump::advance(double dt)
         return;
 
     if (hold_ != Hold::none) {
-        double level = hold_ == Hold::fast ? p_.hold_fast_v : p_.hold_slow_v;
+        double level = !levels_up_ ? 0.0 : hold_ == Hold::fast ? p_.hold_fast_v : p_.hold_slow_v;
         vctrl_ = level + (vctrl_ - level) * std::exp(-dt / p_.hold_tau_s);
         return;
     }

@@ -19,6 +19,9 @@ public:
     void set_hold(Hold hold) { hold_ = hold; }
     void set_forced(bool forced) { forced_ = forced; }
 
+    // hold levels at 0 V, as before the supply has brought them up
+    void set_levels_up(bool up) { levels_up_ = up; }
+
     double up_current(double vctrl) const;
     double down_current(double vctrl) const;
 
@@ -36,6 +39,7 @@ private:
     bool up_ = false;
     bool down_ = false;
     bool forced_ = false;
+    bool levels_up_ = true;
     Hold hold_ = Hold::none;
 };
 

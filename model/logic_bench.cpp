@@ -32,6 +32,7 @@ constexpr int range_address = 0x4;
 constexpr int code_address = 0x8;
 
 constexpr int enable_bit = 1 << 0;
+constexpr int hold_on_loss_bit = 1 << 1;
 constexpr int restart_bit = 1 << 2;
 constexpr int manual_band_bit = 1 << 3;
 constexpr int manual_codes_bit = 1 << 4;
@@ -42,6 +43,10 @@ constexpr int status_loss_of_lock = 1 << 1;
 constexpr int status_cal_done = 1 << 3;
 constexpr int status_cal_fail = 1 << 4;
 constexpr int status_cal_limit = 1 << 7;
+
+constexpr int search_address = 0x6;
+constexpr int search_band_refused = 1 << 0;
+constexpr int search_held = 1 << 1;
 
 constexpr int rounds_address = 0x5;
 constexpr int round_limit = 42;
@@ -128,6 +133,8 @@ public:
     {
         // the first clocks pass the reset synchronizer, which would drop a write
         loop_.on_clock = [this](Loop& loop, LogicInputs& inputs) {
+            if (on_clock)
+                on_clock(loop, inputs);
             if (writes_.empty() || loop.logic_clocks() < 4)
                 return;
             inputs.reg_addr = writes_.front().first;
@@ -178,6 +185,9 @@ public:
         return outputs().locked && std::fabs(loop_.line_delay() - loop_.period()) < at_period;
     }
 
+    // a case can watch the loop or change the analog inputs before each clk_logic rise
+    std::function<void(Loop&, LogicInputs&)> on_clock;
+
     double first_lock = -1.0;
     double last_lock = -1.0;
     double lock_fall = -1.0;
@@ -188,6 +198,8 @@ public:
     double last_test = -1.0;
     int lock_falls = 0;
     int tests_after_lock = 0;
+    int slow_tests = 0;
+    std::uint64_t codes_at_lock = 0;
     double rise_mean_low = 99.0;
     double rise_mean_high = -99.0;
     bool calibrating = false;
@@ -199,7 +211,10 @@ private:
             if (first_lock < 0.0)
                 first_lock = t;
             last_lock = t;
+            codes_at_lock = after.codes;
         }
+        if (after.hold_slow && !before.hold_slow)
+            ++slow_tests;
         if (!after.locked && before.locked) {
             ++lock_falls;
             lock_fall = t;
@@ -405,9 +420,18 @@ Checks harmonic_preset(const Parameters& p, int band)
     Checks checks;
     double rate = 1.25e9;
     Bench bench(p, at_rate(rate));
+
+    // the logic refuses a manual band that tests late, so the preset needs a race detector that
+    // reads early at the test level and late at the slow level
+    bool forced = true;
+    bench.on_clock = [&](Loop& loop, LogicInputs& inputs) {
+        if (forced)
+            inputs.late = loop.outputs().hold_slow;
+    };
     bench.write(band_address, band);
     bench.write(control_address, enable_bit | manual_band_bit | skip_calibration_bit);
     bench.run_until(3 * us);
+    forced = false;
     double preset = bench.loop().line_delay() / bench.loop().period();
     checks.note("preset band " + std::to_string(band) + " ran at " + number(preset) + " T");
     checks.require(std::fabs(preset - 2.0) < 0.05, "preset did not run at 2T");
@@ -754,6 +778,191 @@ Checks manual_codes(const Parameters& p)
     return checks;
 }
 
+// recovery cases
+
+// race test outcome as the model's race detector gives it with vctrl settled at a hold level
+bool early_at(const Parameters& p, int band, double level, double period)
+{
+    return DelayLine(p).delay(band, level) - period <= p.race_threshold_s;
+}
+
+// a reference 1% slower than band 15's slow end gives no_band, one inside band 15 locks there
+Checks beyond_slowest(const Parameters& p)
+{
+    Checks checks;
+    double slow_end = DelayLine(p).delay(band_count - 1, p.window_slow_v);
+    {
+        Bench bench(p, at_rate(1.0 / (1.01 * slow_end)));
+        bench.write(control_address, enable_bit | skip_calibration_bit);
+        bench.run_until([&] { return bench.outputs().no_band; }, 3 * us);
+        double time = bench.no_band - bench.loop().reset_release();
+        checks.require(bench.no_band >= 0.0 && time <= 2 * us, "no_band after " + number(time / us) + " us");
+        checks.note("no_band " + number(time / us) + " us");
+
+        // three retries 256 logic cycles apart, then the sequencer stops
+        double cycle = 4.0 * bench.loop().period();
+        bench.run_until(bench.loop().now() + 4 * 400 * cycle);
+        int search = bench.read(search_address);
+        checks.require(bench.first_lock < 0.0, "locked beyond the slowest band");
+        checks.require(bench.outputs().no_band, "no_band cleared");
+        checks.require(bench.slow_tests == 4, std::to_string(bench.slow_tests) + " slow-level tests of band 15 against 4");
+        checks.require(((search >> 2) & 3) == 0, std::to_string((search >> 2) & 3) + " retries left at the end");
+        checks.require(bench.outputs().band == band_count - 1, "band " + std::to_string(bench.outputs().band));
+    }
+    {
+        double middle = 0.5 * (p.hold_fast_v + p.hold_slow_v);
+        Bench bench(p, at_rate(1.0 / DelayLine(p).delay(band_count - 1, middle)));
+        bench.write(control_address, enable_bit | skip_calibration_bit);
+        bench.run_until(4 * us);
+        check_locked(checks, bench, "inside band 15");
+        checks.require(bench.outputs().band == band_count - 1, "inside band 15 locked in band " + std::to_string(bench.outputs().band));
+        checks.require(bench.no_band < 0.0, "no_band inside band 15");
+        checks.require(bench.slow_tests == 1, std::to_string(bench.slow_tests) + " slow-level tests inside band 15");
+    }
+    return checks;
+}
+
+// a manual band written in lock is race-tested, and one that the tests refuse leaves the loop at T
+Checks manual_band(const Parameters& p, int distance)
+{
+    Checks checks;
+    double rate = 1.0e9;
+    double period = 1.0 / rate;
+    Bench bench(p, at_rate(rate));
+    bench.write(control_address, enable_bit | skip_calibration_bit);
+    bench.run_until(3 * us);
+    check_locked(checks, bench, "before the write");
+    int searched = bench.outputs().band;
+    int target = searched + distance < band_count ? searched + distance : searched - distance;
+    bool accept = early_at(p, target, p.hold_fast_v, period) && !early_at(p, target, p.hold_slow_v, period);
+    checks.note("band " + std::to_string(searched) + " to " + std::to_string(target) + (accept ? " accepted" : " refused"));
+
+    double written = bench.loop().now();
+    bench.write(band_address, target);
+    bench.write(control_address, enable_bit | skip_calibration_bit | manual_band_bit);
+    bench.run_until(written + 4 * us);
+    checks.require(bench.last_test > written, "no race test after the write");
+    bool refused = bench.read(search_address) & search_band_refused;
+    checks.require(refused == !accept, refused ? "refused a band that tests early and late" : "took a band that fails its race test");
+    check_locked(checks, bench, "after the write");
+    int band = bench.outputs().band;
+    checks.require(bench.read(band_address) == band, "band reads " + std::to_string(bench.read(band_address)));
+    if (accept)
+        checks.require(band == target, "band " + std::to_string(band) + " against " + std::to_string(target));
+    else
+        checks.require(band != target && DelayLine(p).holds(band, period), "band " + std::to_string(band) + " after the refusal");
+
+    // another manual value clears the refusal
+    bench.write(band_address, band);
+    bench.run_until(bench.loop().now() + 100 * ns);
+    checks.require(!(bench.read(search_address) & search_band_refused), "refusal held after a new manual band");
+    check_locked(checks, bench, "at the end");
+    return checks;
+}
+
+// two reference edges missing in lock, under ref_monitor's trip
+Checks gap_in_lock(const Parameters& p, bool hold)
+{
+    Checks checks;
+    Scenario scenario = at_rate(1.25e9);
+    double period = scenario.reference.period_s;
+    scenario.reference.stop_time_s = 12 * us + 0.5 * period;
+    scenario.reference.stop_length_s = 2 * period;
+    Bench bench(p, scenario);
+    if (hold)
+        bench.write(control_address, enable_bit | hold_on_loss_bit);
+
+    // first clock out of the window, the pump frozen, and the search after it
+    long out_clock = -1;
+    long frozen_clock = -1;
+    long held_clock = -1;
+    long search_clock = -1;
+    double frozen_vctrl = -1.0;
+    double drift_vctrl = 0.0;
+    bool pulled = false;
+    bench.on_clock = [&](Loop& loop, LogicInputs&) {
+        if (loop.now() < scenario.reference.stop_time_s)
+            return;
+        const LogicOutputs& outputs = loop.outputs();
+        long clock = loop.logic_clocks();
+        if (out_clock < 0 && !loop.window())
+            out_clock = clock;
+        if (search_clock >= 0)
+            return;
+        if (outputs.hold_fast || outputs.hold_slow) {
+            search_clock = clock;
+            return;
+        }
+        if (frozen_clock < 0 && out_clock >= 0 && !outputs.pfd_en) {
+            frozen_clock = clock;
+            frozen_vctrl = loop.vctrl();
+        }
+        if (frozen_clock >= 0 && !outputs.pfd_en)
+            drift_vctrl = std::max(drift_vctrl, std::fabs(loop.vctrl() - frozen_vctrl));
+        if (held_clock < 0 && !outputs.locked && bench.first_lock >= 0.0)
+            held_clock = clock;
+        pulled = pulled || outputs.hold_fast || outputs.hold_slow;
+    };
+
+    bench.run_until([&] { return finished(bench); }, scenario.reference.stop_time_s);
+    checks.require(bench.outputs().cal_done, "no cal_done before the gap");
+    check_locked(checks, bench, "before the gap");
+    int band = bench.outputs().band;
+    std::uint64_t calibrated = bench.outputs().codes;
+    int falls = bench.lock_falls;
+
+    // cal_done stays high through a hold, so the end is looked for after the hold and a relock
+    bench.run_until(scenario.reference.stop_time_s + 2 * us);
+    bench.run_until([&] { return bench.outputs().cal_done || bench.outputs().cal_fail || bench.outputs().no_band; },
+                    scenario.reference.stop_time_s + 12 * us);
+    bench.run_until(bench.loop().now() + 20 * ns);
+    bool lost = bench.lock_falls > falls;
+    checks.note(out_clock < 0 ? "window kept" : lost ? "lock lost" : "window lost, lock kept");
+    checks.require(!bench.loop().lost(), "ref_monitor tripped");
+
+    if (hold && out_clock >= 0) {
+        // the window input passes two synchronizer flops and the sequencer's own register
+        long delay = frozen_clock - out_clock;
+        checks.require(frozen_clock >= 0 && delay <= 4, "pump frozen " + std::to_string(delay) + " logic cycles after the window fell");
+        checks.require(!pulled, "hold switch on while held");
+        checks.require(drift_vctrl < 1e-3, "vctrl moved " + number(drift_vctrl * 1e3) + " mV while frozen");
+        if (lost) {
+            long hold_time = search_clock - held_clock;
+            checks.require(search_clock >= 0 && hold_time <= 132, "band search " + std::to_string(hold_time) + " logic cycles after the hold");
+            checks.note("held " + std::to_string(hold_time) + " logic cycles");
+        }
+    }
+    if (!hold && out_clock >= 0 && lost)
+        checks.require(search_clock >= 0, "no band search after the loss");
+    checks.require(bench.outputs().loss_of_lock == lost, "loss_of_lock does not follow locked");
+
+    check_locked(checks, bench, "after the gap");
+    if (lost && bench.outputs().band == band)
+        checks.require(bench.codes_at_lock == calibrated, "calibrated codes not kept on relocking in band " + std::to_string(band));
+    check_calibration(checks, p, bench);
+    return checks;
+}
+
+// the hold levels stay at 0 V for the first searches, so no_band rises and a retry finds the band
+Checks hold_levels_zero(const Parameters& p)
+{
+    Checks checks;
+    Scenario scenario = at_rate(1.0e9);
+    scenario.hold_levels_up_s = 2 * us;
+    Bench bench(p, scenario);
+    bench.run_until([&] { return bench.outputs().cal_done || bench.outputs().cal_fail; }, 30 * us);
+    bench.run_until(bench.loop().now() + 20 * ns);
+    checks.require(bench.no_band >= 0.0 && bench.no_band < scenario.hold_levels_up_s, "no_band not raised before the levels came up");
+    checks.require(bench.first_lock < 0.0 || bench.first_lock > scenario.hold_levels_up_s, "locked with the levels at 0 V");
+    checks.require(!bench.outputs().no_band, "no_band still set after the lock");
+    double relock = bench.last_lock - scenario.hold_levels_up_s;
+    checks.require(bench.last_lock >= 0.0 && relock <= 2 * us, "lock " + number(relock / us) + " us after the levels came up");
+    checks.note("no_band at " + number(bench.no_band / us) + " us, lock " + number(relock / us) + " us after the levels");
+    check_locked(checks, bench, "at the end");
+    check_calibration(checks, p, bench);
+    return checks;
+}
+
 // trim tables rescaled about mid-code to an exact step
 Parameters with_step(Parameters p, double step)
 {
@@ -1011,6 +1220,16 @@ int main(int argc, char** argv)
             report("stuck_vctrl_" + corner.name, stuck_vctrl(p));
             report("registers_" + corner.name, registers(p));
             report("manual_codes_" + corner.name, manual_codes(p));
+        }
+
+        for (const Corner& corner : corners) {
+            const Parameters& p = corner.parameters;
+            report("beyond_slowest_" + corner.name, beyond_slowest(p));
+            report("manual_band_2_" + corner.name, manual_band(p, 2));
+            report("manual_band_8_" + corner.name, manual_band(p, 8));
+            report("gap_in_lock_" + corner.name, gap_in_lock(p, false));
+            report("gap_in_lock_held_" + corner.name, gap_in_lock(p, true));
+            report("hold_levels_zero_" + corner.name, hold_levels_zero(p));
         }
 
         report("rotation_ss", rotation(corners[1].parameters));

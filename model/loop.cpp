@@ -29,6 +29,10 @@ Loop::Loop(const Parameters& parameters, const Scenario& scenario, Logic& logic)
         schedule(scenario_.force_start_s, Kind::force_on);
         schedule(scenario_.force_start_s + scenario_.force_length_s, Kind::force_off);
     }
+    if (scenario_.hold_levels_up_s > 0.0) {
+        pump_.set_levels_up(false);
+        schedule(scenario_.hold_levels_up_s, Kind::levels_up);
+    }
 }
 
 void Loop::schedule(double time, Kind kind, int tap)
@@ -121,6 +125,9 @@ void Loop::run_until(double end)
             break;
         case Kind::line_fall:
             on_line_fall(event.tap);
+            break;
+        case Kind::levels_up:
+            pump_.set_levels_up(true);
             break;
         }
     }

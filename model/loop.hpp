@@ -37,6 +37,9 @@ struct Scenario {
     double force_start_s = -1.0;
     double force_length_s = 0.0;
     double force_level_v = 0.0;
+
+    // both hold levels sit at 0 V until this time
+    double hold_levels_up_s = -1.0;
 };
 
 struct Compare {
@@ -87,7 +90,8 @@ public:
 
 private:
     enum class Kind {
-        reference, reference_fall, feedback, pfd_reset, refmon, apply, release, slip, force_on, force_off, line_fall
+        reference, reference_fall, feedback, pfd_reset, refmon, apply, release, slip, force_on, force_off, line_fall,
+        levels_up
     };
 
     struct Event {

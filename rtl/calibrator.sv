@@ -4,7 +4,8 @@ module calibrator (
     input  logic        locked,
     input  logic        allowed,
     input  logic        clear,
-    input  logic [1:0]  band_high,
+    input  logic        closing,
+    input  logic [3:0]  band,
     input  logic        decision,
     output logic        align,
     output logic [1:0]  select,
@@ -57,6 +58,9 @@ module calibrator (
     logic [5:0]  trial;
     logic [3:0]  period;
     logic [2:0]  duty;
+    logic        calibrated;
+    logic [3:0]  calibrated_band;
+    logic        keep;
 
     // own moves of the last round, bit n - 1 for tap n and bit 8 for the offset
     logic [8:0]  up_last;
@@ -86,6 +90,9 @@ module calibrator (
     assign captured_slot = tail ? last_slot : slot - 3'd1;
     assign start         = locked && !locked_before && allowed;
     assign calibrating   = state != IDLE;
+
+    // codes calibrated on the band that the loop closes on are kept, others go back to mid-code
+    assign keep          = calibrated && calibrated_band == band;
 
     // the last duty decision is used as it arrives, so the round closes in its tail
     assign round_end     = state == ROUND && tail && phase == 2'd1;
@@ -183,7 +190,7 @@ module calibrator (
     // staged in the same edge as the calibrator's own codes, so apply rises in the tail's last cycle
     always_comb begin
         next_codes = codes;
-        if (state == IDLE && start)
+        if (closing && !keep)
             next_codes = {8{CODE_START}};
         if (round_end)
             next_codes = (settled && !at_end) ? middle : centred;
@@ -252,6 +259,8 @@ module calibrator (
             offset          <= OFFSET_START;
             trial           <= 6'd0;
             codes           <= {8{CODE_START}};
+            calibrated      <= 1'b0;
+            calibrated_band <= 4'd0;
             up_last         <= 9'd0;
             down_last       <= 9'd0;
             agree_last      <= 1'b0;
@@ -268,6 +277,8 @@ module calibrator (
             tail          <= next_tail;
             locked_before <= locked;
             codes         <= next_codes;
+            if (closing && !keep)
+                calibrated <= 1'b0;
 
             // detector controls, registered from the next state
             align           <= next_state == ALIGN;
@@ -292,7 +303,7 @@ module calibrator (
 
             // start, range for the rate
             if (state == IDLE && start) begin
-                range      <= 2'd3 - band_high;
+                range      <= 2'd3 - band[3:2];
                 offset     <= OFFSET_START;
                 trial      <= OFFSET_START;
                 up_last    <= 9'd0;
@@ -337,6 +348,12 @@ module calibrator (
                         cal_done  <= 1'b1;
                         cal_limit <= 1'b1;
                     end
+                end
+                if (at_end) begin
+                    calibrated <= 1'b0;
+                end else if (settled || rounds == ROUNDS_LAST) begin
+                    calibrated      <= 1'b1;
+                    calibrated_band <= band;
                 end
             end
         end

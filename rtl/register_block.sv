@@ -12,6 +12,9 @@ module register_block (
     input  logic        cal_limit,
     input  logic        searching,
     input  logic        calibrating,
+    input  logic        band_refused,
+    input  logic        held,
+    input  logic [1:0]  retries,
     input  logic [3:0]  band,
     input  logic [5:0]  offset,
     input  logic [1:0]  range,
@@ -37,6 +40,7 @@ module register_block (
     localparam logic [3:0] OFFSET  = 4'h3;
     localparam logic [3:0] RANGE   = 4'h4;
     localparam logic [3:0] ROUNDS  = 4'h5;
+    localparam logic [3:0] SEARCH  = 4'h6;
 
     logic       code_address;
     logic [2:0] code_index;
@@ -94,6 +98,7 @@ module register_block (
             OFFSET:  read_data = {2'b00, offset};
             RANGE:   read_data = {6'd0, range};
             ROUNDS:  read_data = rounds;
+            SEARCH:  read_data = {4'd0, retries, held, band_refused};
             default: read_data = code_address ? {3'b000, codes[5*code_index +: 5]} : 8'd0;
         endcase
     end

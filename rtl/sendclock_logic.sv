@@ -60,10 +60,13 @@ module sendclock_logic (
     logic        pfd_enable;
     logic        hold_fast_level;
     logic        hold_slow_level;
-    logic [3:0]  search_band;
     logic        locked_state;
     logic        loss_state;
     logic        searching;
+    logic        closing;
+    logic        band_refused;
+    logic        held;
+    logic [1:0]  retries;
 
     logic [1:0]  calibrated_range;
     logic [5:0]  calibrated_offset;
@@ -109,7 +112,7 @@ module sendclock_logic (
         .address(reg_addr), .write_data(reg_wdata), .write(reg_write),
         .locked(locked), .loss_of_lock(loss_of_lock), .no_band(no_band),
         .cal_done(cal_done), .cal_fail(cal_fail), .cal_limit(cal_limit), .searching(searching),
-        .calibrating(calibrating),
+        .calibrating(calibrating), .band_refused(band_refused), .held(held), .retries(retries),
         .band(band), .offset(offset), .range(range), .rounds(rounds), .codes(codes),
         .enable(enable), .hold_on_loss(hold_on_loss), .manual_band(manual_band),
         .manual_codes(manual_codes), .skip_calibration(skip_calibration),
@@ -126,16 +129,16 @@ module sendclock_logic (
         .late(late_sync), .window(window_sync), .lost(lost_sync),
         .lost_latched(lost_latched_sync),
         .en(en), .arm(arm), .pfd_en(pfd_enable), .hold_fast(hold_fast_level),
-        .hold_slow(hold_slow_level), .band(search_band), .locked(locked_state),
-        .loss_of_lock(loss_state), .no_band(no_band), .searching(searching),
-        .lost_clear(lost_clear)
+        .hold_slow(hold_slow_level), .band(band), .locked(locked_state),
+        .loss_of_lock(loss_state), .no_band(no_band), .band_refused(band_refused), .held(held),
+        .retries(retries), .searching(searching), .closing(closing), .lost_clear(lost_clear)
     );
 
     // cycle calibration
     calibrator calibration (
         .clk(clk_logic), .reset_n(reset_n),
         .locked(locked_state), .allowed(!skip_calibration && !manual_codes),
-        .clear(searching), .band_high(band[3:2]), .decision(decision_sync),
+        .clear(searching), .closing(closing), .band(band), .decision(decision_sync),
         .align(align), .select(select), .mode(mode),
         .detector_resetb(detector_resetb), .charge_selected(charge_selected),
         .charge_mean(charge_mean), .strobe(strobe),
@@ -152,7 +155,6 @@ module sendclock_logic (
     assign loss_of_lock = loss_state || lost_latched;
 
     // manual overrides
-    assign band   = manual_band ? band_value : search_band;
     assign range  = manual_codes ? range_value : calibrated_range;
     assign offset = manual_codes ? offset_value : calibrated_offset;
     assign code_target = manual_codes ? code_values : calibrated_codes;

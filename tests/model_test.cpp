@@ -310,6 +310,49 @@ void test_ref_monitor()
     check_near("reference returns on its grid (ns)", loop.reference_times.back() / ns, 61.0, 1e-6);
 }
 
+void test_hold_levels()
+{
+    Parameters p = parse_parameters(synthetic(1.15e-9, 0.85e-9, 50e-6, 0.5e-12), "hold levels");
+    LogicOutputs held = closed_loop(0);
+    held.pfd_en = false;
+    held.hold_fast = true;
+    FixedLogic logic(held);
+    Scenario scenario;
+    scenario.reference.period_s = 1 * ns;
+    scenario.start_vctrl_v = 0.3;
+    scenario.hold_levels_up_s = 100 * ns;
+    Loop loop(p, scenario, logic);
+    loop.run_until(99 * ns);
+    check(loop.vctrl() < 0.01, "fast hold pulls to 0 V before the levels are up", std::to_string(loop.vctrl()));
+    loop.run_until(200 * ns);
+    check_near("fast hold pulls to its level after (V)", loop.vctrl(), 0.45, 1e-3);
+
+    ChargePump pump(p, 0.3);
+    pump.set_hold(Hold::slow);
+    pump.set_levels_up(false);
+    pump.advance(5e-9);
+    check_near("one time constant toward 0 V (V)", pump.vctrl(), 0.3 * std::exp(-1.0), 1e-6);
+    pump.set_levels_up(true);
+    pump.advance(5e-9);
+    check_near("one time constant toward the slow level (V)", pump.vctrl(),
+               0.2 + (0.3 * std::exp(-1.0) - 0.2) * std::exp(-1.0), 1e-6);
+}
+
+void test_missing_edges()
+{
+    ReferenceSettings settings;
+    settings.period_s = 1 * ns;
+    settings.stop_time_s = 10.5 * ns;
+    settings.stop_length_s = 2 * ns;
+    Reference reference(settings);
+    std::vector<double> times;
+    for (int n = 0; n < 14; ++n)
+        times.push_back(reference.next());
+    check_near("edge before the gap (ns)", times[10] / ns, 10.0, 1e-9);
+    check_near("first edge after two missing (ns)", times[11] / ns, 13.0, 1e-9);
+    check_near("grid kept after the gap (ns)", times[13] / ns, 15.0, 1e-9);
+}
+
 void test_lock_detector()
 {
     auto run = [](const std::vector<double>& errors) {
@@ -395,6 +438,8 @@ int main(int argc, char** argv)
         test_in_flight();
         test_code_timing();
         test_ref_monitor();
+        test_hold_levels();
+        test_missing_edges();
         test_decay();
         test_harmonic();
     } catch (const std::exception& error) {
