@@ -889,10 +889,13 @@ Checks gap_in_lock(const Parameters& p, bool hold)
             out_clock = clock;
         if (search_clock >= 0)
             return;
-        if (outputs.hold_fast || outputs.hold_slow) {
+
+        // a search empties the line as it sets the hold, a hold switch in lock leaves it running
+        if (outputs.hold_fast && !outputs.en) {
             search_clock = clock;
             return;
         }
+        pulled = pulled || outputs.hold_fast || outputs.hold_slow;
         if (frozen_clock < 0 && out_clock >= 0 && !outputs.pfd_en) {
             frozen_clock = clock;
             frozen_vctrl = loop.vctrl();
@@ -901,7 +904,6 @@ Checks gap_in_lock(const Parameters& p, bool hold)
             drift_vctrl = std::max(drift_vctrl, std::fabs(loop.vctrl() - frozen_vctrl));
         if (held_clock < 0 && !outputs.locked && bench.first_lock >= 0.0)
             held_clock = clock;
-        pulled = pulled || outputs.hold_fast || outputs.hold_slow;
     };
 
     bench.run_until([&] { return finished(bench); }, scenario.reference.stop_time_s);
