@@ -860,6 +860,26 @@ Checks manual_band(const Parameters& p, int distance)
     return checks;
 }
 
+// a manual band written before the enable, with T in the middle of its race-test levels, is taken
+Checks manual_band_start(const Parameters& p)
+{
+    Checks checks;
+    const int band = 7;
+    double period = DelayLine(p).delay(band, 0.5 * (p.hold_fast_v + p.hold_slow_v));
+    bool accept = early_at(p, band, p.hold_fast_v, period) && !early_at(p, band, p.hold_slow_v, period);
+    checks.require(accept, "band " + std::to_string(band) + " fails its own race tests in the model");
+    Bench bench(p, at_rate(1.0 / period));
+    bench.write(control_address, 0);
+    bench.write(band_address, band);
+    bench.write(control_address, enable_bit | skip_calibration_bit | manual_band_bit);
+    bench.run_until(3 * us);
+    checks.require(bench.slow_tests >= 1, "no race test at the slow level");
+    checks.require(!(bench.read(search_address) & search_band_refused), "manual band refused");
+    checks.require(bench.outputs().band == band, "band " + std::to_string(bench.outputs().band));
+    check_locked(checks, bench, "on the manual band");
+    return checks;
+}
+
 // two reference edges missing in lock, under ref_monitor's trip
 Checks gap_in_lock(const Parameters& p, bool hold)
 {
@@ -1227,6 +1247,7 @@ int main(int argc, char** argv)
         for (const Corner& corner : corners) {
             const Parameters& p = corner.parameters;
             report("beyond_slowest_" + corner.name, beyond_slowest(p));
+            report("manual_band_start_" + corner.name, manual_band_start(p));
             report("manual_band_2_" + corner.name, manual_band(p, 2));
             report("manual_band_8_" + corner.name, manual_band(p, 8));
             report("gap_in_lock_" + corner.name, gap_in_lock(p, false));
