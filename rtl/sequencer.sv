@@ -108,7 +108,6 @@ module sequencer (
     assign found         = late ? result : band;
 
     // race test outcomes
-    // a harmonic reads late at the test level too
     assign single        = !testing_slow && (testing_zero || testing_manual || testing_next);
     assign stepping      = !testing_slow && !single && trial_bit != 4'b0001;
     assign last_trial    = !testing_slow && !single && trial_bit == 4'b0001;

@@ -206,3 +206,9 @@ The first loop deck ran at about 15 minutes of CPU per nanosecond with the spars
 - With twice the wire loads at ss the model bench stopped in two decks before any circuit figure was lost: the lock-window deck's copies drifted only to 41 ps, and the trim deck's slowest fall codes reached the combiner after its 1.3 ns run ended. The decks now run to 65 ps and 1.5 ns, which leaves every figure with the estimated loads as it was (deck-length-1, runs/design-8.md).
 - The lock detector's window is set by two one-fin inverters a side, whose load is largely the wire's. With twice the wire loads at ss its half-width grows from about 33.5 to about 48.5 ps, so a 40 ps phase error still reads as inside and the lockdet bench finds no edge of the window in its sweep (runs/wires2x.md). Not mended. The window delay needs devices whose own load dominates the wire's.
 - The cycle detector's window sequence fails at ss and 5 GHz with twice the wire loads: in the mean frame of a period slot one window opens 600 ps after the one before, in place of 800 ps, and another integrates on neither capacitor, so the detector bench and every model bench at ss stop with "four windows a side expected, 6 and 3 found". At 3.5 GHz it decides a 0.3 ps long cycle short at ss, and at ff the zero calibration's search ends at code 0 while its flops hold 32. Neither is mended, so the loop, mismatch and model rows at ss have no figure with twice the wire loads (runs/wires2x.md).
+
+## Recovery modes
+
+- With the hold levels held at 0 V for the first 2 µs, the search picked a band that could not reach the period, because every band reads slower at 0 V. At ss and 1 GHz band 1 closed 14 ps early at 0 V, and the pump drove vctrl up to 0.067 V, where the up current at the rail outweighs the down current and the loop settled 29.5 ps early, inside the 33.5 ps window, so locked rose and calibration ended in cal_fail. At tt and ff the loop locked 1.6 µs after reset, once the lock timeout had moved it to the next band, which at tt reaches 1 ns only with vctrl under the window. Every band the loop closes on, the next band after a lock timeout and a manual band included, must now read late at the slow level as well as early at the test level, so both starts end in no_band and a retry finds the band once the levels are up. The extra test costs 29 logic cycles of lock time (0.26 µs in place of 0.17 µs at 1.25 GHz). The model's band tables leave the slow level at least 3.7% (ss, bands 1 and 2) above the test level of the next band, so a correct search always passes it.
+- The stuck-vctrl case now relocks through a retry. The search after the loss runs while vctrl is still forced to 0 V, so the chosen band fails at the slow level and no_band is set, and the retry 256 cycles later locks. Without retries the case fails at tt and ff.
+- A manual band on the second harmonic, the preset of the harmonic_preset cases, is now refused at the test level. Those cases reach their 2T start by a race detector forced to read early at the test level and late at the slow level until the search from 2T begins.

@@ -41,6 +41,22 @@ The logic is the SystemVerilog in rtl/, with sendclock_logic as its top. It runs
 
 The trim taps carry these edges. Rise codes are taps 2, 4, 6 and 8 (rise 0 to 3), fall codes are taps 3, 5, 7 and 1 (fall 0 to 3). Cycle k runs from rise k to rise k+1 and closes on the rise code of rise k+1, so cycle 3 closes on tap 2. A larger code gives a longer trim delay.
 
+## Band search and lock
+
+Out of reset, and after every restart, the sequencer holds vctrl at the test level (hold_fast), waits 12 logic cycles for the hold to settle, and runs a binary search of four race tests with the launch gate emptied between tests. The search picks the slowest band that reads early at the test level. Before the loop closes on it, that band is tested once more at the slow level (hold_slow), where it must read late, so the race test brackets the period inside the band. Band 0 is first tested on its own at the test level when the search ends there. The loop then closes from the test level: the line is launched with the hold on, the hold is released, and pfd_en rises 12 cycles later. locked rises after 64 consecutive logic cycles with window high. In the logic bench's cold starts the loop settles 0.26 µs after reset at 1.25 GHz and 0.37 to 0.39 µs at 0.875 GHz.
+
+Four consecutive samples without window clear locked and set loss_of_lock. Without hold on loss of lock a new search starts at once. The codes that the calibrator has settled on a band are kept when the loop closes again on the same band, and calibration starts from them. A loop that closes on another band, or whose last calibration ended in cal_fail, starts from mid-code, which is staged while the loop is closing and never while locked is high.
+
+With hold on loss of lock set, pfd_en falls on the first sample without window, so the pump neither moves vctrl nor pulls it to a hold level, and the line keeps its delay. If window returns within four samples the pfd is enabled again and locked never falls. Otherwise the sequencer stays in its hold with the pump frozen and the line launching. It returns to lock if window is high for 64 consecutive cycles, and it starts a band search 128 cycles after the hold began. The hold is twice the lock count so that a window that returns early in the hold can still be counted to lock, and the hold with the search after it stays within the 1.5 µs of the lock time (about 0.96 µs at 0.875 GHz).
+
+### No band
+
+no_band is set when band 0 reads late at the test level, when the chosen band reads early at the slow level, or when the loop has not locked 256 cycles after closing and the next slower band fails its two race tests or has already been tried. A reference 1% beyond the slow end of band 15 therefore sets no_band after its first search (0.41 µs at tt). The sequencer then retries the whole search three times, 256 logic cycles apart, and stops after the third. The retries span at least 2.45 µs (at 313 MHz), longer than the lock time, so that a start-up transient such as hold levels that are not yet up does not stop the sequencer. no_band stays set until locked rises. A restart also starts the retries afresh.
+
+### Manual band
+
+A manual band goes through the same two race tests before the loop closes on it, whether it is written before the search or while the loop is locked or held. A write that changes the manual band in lock or in a hold starts a new search on it. A band that reads late at the test level (as a harmonic does) or early at the slow level, or that does not lock within 256 cycles, is refused: band_refused is set and the sequencer searches the bands itself. band then reads the band in use. The refusal holds while the refused value stays written and manual band is set, and a restart or a new value tests the manual band again.
+
 ## Code updates
 
 codes is a staging register, and each trim line holds its code in a static register of its own. A new code is staged on a clk_logic rise, and apply rises on the next rise and falls one logic cycle (four reference periods) later. The staged codes never change on the rise that raises apply or on the one that drops it, so they hold from the staging rise until the cycle after apply falls. Each trim register passes apply through one flop clocked by the fall of its own trim line's output and takes all five bits at the following fall while that flop is high. The new code is therefore in place within three output falls of apply's rise, inside the cycle in which apply is high. rst_n sets both the staged codes and every trim register to mid-code (16).
@@ -64,7 +80,13 @@ The register map is in doc/datasheet.md. The status register (address 0x1) reads
 | 6 | calibrating | calibration running |
 | 7 | cal_limit | calibration ended at its round limit without settling |
 
-cal_done, cal_fail and cal_limit clear when a calibration starts and when a band search starts.
+cal_done, cal_fail and cal_limit clear when a calibration starts and when a band search starts. The status register has no free bit, so the sequencer's own status is read at address 0x6.
+
+| Bit | Name | Meaning |
+|---|---|---|
+| 0 | band_refused | the written manual band failed its race tests or did not lock |
+| 1 | held | pump frozen after a loss of lock with hold on loss set |
+| 3:2 | retries | searches left after no_band, 3 after a lock or a restart |
 
 ## Calibration timing
 
