@@ -193,3 +193,27 @@ The plan went through three readings, each working concrete cases through it. Fi
      - Find the cause in the logic's sequence and remove it in the circuits; the model carries both thresholds.
      - Detector benches deciding a 0.3 ps long and short cycle after each previous decision, at both end rates and every corner, with the threshold's move printed.
      - Built: the comparator clears itself once exactly one sense node is low, so the clear no longer lands on the capacitors when the strobe falls at the start of the next integration, after the precharge. Before the change four equal cycles read +6.92 and −7.63 mV after a low and a high decision at ff, and after it −0.369 mV after either (detector-3, detector-4 in runs/detector.md). The detector benches decide the long and short cycles after each previous decision (rows detector_long_after0 to detector_short_after1 and detector_memory, with their 3.5 GHz twins); runs/detector.md lists the corners that were run. The model keeps an offset for each held decision.
+   * - RV-05
+     - With hold on loss of lock set, the sequencer sets hold_fast on a loss and drives vctrl to the search's test level instead of freezing it, and only a restart leaves the hold. no_band stops the sequencer for good, also when it came from a start-up transient such as hold levels not yet up.
+     - moderate
+     - The hold freezes the pump (pfd off, no hold switch). After no_band the search is retried a bounded number of times. The hold levels start from a supply ramp.
+     - Logic-bench cases of a loss with hold on loss and of a start with the hold levels at 0 V. A ramp run of the pump at every corner and crossing.
+     - Built in the logic (rtl/sequencer.sv): pfd_en falls on the first sample without window and no hold switch closes (see RR-05). After no_band the whole search is retried three times, 256 logic cycles apart, which spans at least 2.45 µs, longer than the lock time, and no_band stays set until locked rises. The cases hold_levels_zero_tt, _ss and _ff hold both levels at 0 V for 2 µs, set no_band 0.21 µs after reset and lock about 1.03 µs after the levels come up (logic-3). The ramp run of the pump is not built.
+   * - RV-08
+     - With the reference 1% slower than band 15's slow end the loop locks in band 15 with vctrl at 0.242 V, under the 0.25 to 0.45 V window, and no_band rises only beyond 17% and after 2.86 µs. A manual band write can lock at 2T, or with vctrl at a rail and 19 to 28 ps of error, with locked high.
+     - minor
+     - The race test is rerun on a manual band, and a reference beyond the slowest band is caught by the race test at the slow level (RR-04), with no window-end detector.
+     - Logic-bench cases of the reference 1% beyond band 15 and of a manual band written two and eight bands away.
+     - Built: every band the loop closes on, a manual band included, must read early at the test level and late at the slow level. A manual band that fails, or does not lock within 256 cycles, is refused with band_refused (bit 0 of the search register at 0x6) and the sequencer searches itself. beyond_slowest sets no_band after 0.41, 0.50 and 0.31 µs at tt, ss and ff and never locks, and the manual_band_2 and manual_band_8 cases refuse every band they write and end locked at D = T, as the band tables predict, while manual_band_start takes band 7 written before the search (logic-3). The harmonic_preset cases now need a forced race detector to reach 2T.
+   * - RR-04
+     - The test level sits 2.55% (ff, passives 1.2) to 2.93% (ff) in delay from the fast end, under the 3% of drift room that the search promises, so a window-end detector would count a loop that drifts by 3% out of lock. At the slow end the RV-08 case sits only 8 mV outside the window, about 1.5 sigma of a 16-fin comparator.
+     - serious
+     - No window-end detector. A reference beyond the slowest band is caught by a race test of band 15 at the slow hold level, where still early means that no band reaches the period. The test level moves so that every corner and crossing keeps at least 3% in delay from the fast end.
+     - The logic case of RV-08, and the ±3% drift sweep at the crossings' parameters.
+     - Built in the logic for every chosen band, not only band 15, because a search with the hold levels still at 0 V otherwise closed on a band that cannot reach the period (doc/failures.md, Recovery modes). The slow level of each band lies at least 3.7% in delay above the test level of the next band in the model's tables (ss, bands 1 and 2). The sweep cases pass at tt, ss and ff. The test level is not moved and the sweep was not run at the crossings' parameters, for which the logic bench has no parameter sets.
+   * - RR-05
+     - The pump runs through the four out-of-window cycles and the synchronizer, so a freeze keeps the error of the disturbance. Two missing reference edges (3.4 ns, under ref_monitor's trip) move the delay by about 164 ps, and 27 ns later about 38 ps is frozen, outside the lock window, so the hold never ends by itself. On resuming, the calibrator would also reset the codes to mid-code while locked is high.
+     - serious
+     - Freeze on the first out-of-window sample, leave the hold for a band search after a bounded time without the window, and keep the calibrated codes when the loop resumes in the same band.
+     - Logic-bench cases of a two-edge gap in lock with and without hold on loss.
+     - Built: pfd_en falls on the first sample without window, and the pfd is enabled again if window returns within four samples. After four samples the sequencer holds with the pump frozen, returns to lock after 64 cycles with window, and starts a band search 128 cycles after the hold began. The calibrator keeps the codes it settled on a band when the loop closes on that band again and stages mid-code only while the loop is closing on another. In gap_in_lock_held_ss 38.7 ps was frozen, the search came 128 cycles into the hold and the loop relocked in band 2 with the calibrated codes. At tt and ff the window returned within four samples (logic-3).

@@ -51,7 +51,7 @@ With hold on loss of lock set, pfd_en falls on the first sample without window, 
 
 ### No band
 
-no_band is set when band 0 reads late at the test level, when the chosen band reads early at the slow level, or when the loop has not locked 256 cycles after closing and the next slower band fails its two race tests or has already been tried. A reference 1% beyond the slow end of band 15 therefore sets no_band after its first search (0.41 µs at tt). The sequencer then retries the whole search three times, 256 logic cycles apart, and stops after the third. The retries span at least 2.45 µs (at 313 MHz), longer than the lock time, so that a start-up transient such as hold levels that are not yet up does not stop the sequencer. no_band stays set until locked rises. A restart also starts the retries afresh.
+no_band is set when band 0 reads late at the test level, when the chosen band reads early at the slow level, or when the loop has not locked 256 cycles after closing and the next slower band fails its two race tests, has already been tried or does not exist. A reference 1% beyond the slow end of band 15 therefore sets no_band after its first search (0.41 µs at tt). The sequencer then retries the whole search three times, 256 logic cycles apart, and stops after the third. The retries span at least 2.45 µs (at 313 MHz), longer than the lock time, so that a start-up transient such as hold levels that are not yet up does not stop the sequencer. no_band stays set until locked rises. A restart also starts the retries afresh.
 
 ### Manual band
 

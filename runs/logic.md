@@ -86,3 +86,54 @@ The logic bench alone took 5.3 to 6.2 CPU seconds, against 6.9 s before the prot
 make model-test, make rtl-lint and make rtl-synth ran on commit c474a85 in 4.6 CPU seconds together. make model-test passed 84 checks, with new ones for the stage spread and the median of the worst of each group. make rtl-lint found nothing, and make rtl-synth gave 2485 generic cells with 284 flops, one of them the lost latch's set flop, against 2413 cells at commit fd717fe. The fault code_change_in_apply still applies and failed the three manual_codes cases. The fault calibration_opening_rise no longer applied, so it was made again against the new law: the decisions around rise m step rise m − 1 instead, and 27 of 57 cases failed, among them every cold start with codes at 1 and 31, rotation_ss and round_limit_end_ss. Each fault was applied to a copy of the tree at commit c474a85 and its logic bench run there outside signoff, in 4.6 and 5.8 CPU seconds.
 
 The flow bench was not run. The round arithmetic grew by 72 generic cells, and the slow-corner setup slack of the flow was 0.250 ns in check-7.
+
+## logic-3
+
+logic-3 runs the recovery modes of the sequencer: the pump frozen on the first sample without window when hold on loss of lock is set, a band search 128 logic cycles into a hold, three retries of the search 256 cycles apart after no_band, and two race tests (early at the test level, late at the slow level) for every band the loop closes on, a manual band included. The calibrator keeps its settled codes when the loop closes again on the same band. The logic bench and the reset test ran through their own `signoff sim` commands on commit d5827e4, one at a time, with transistor benches of other work sharing the machine. CPU seconds are user and system time of the whole `signoff sim` command.
+
+| Figure | Value |
+|---|---|
+| logic.cases | 78 |
+| logic.failures | 0 |
+| logic: CPU seconds | 8.9 |
+| reset.outputs_checked | 80 |
+| reset.unknown_outputs | 0 |
+| reset: CPU seconds | 1.2 |
+
+Every case of logic-2 passes, and the calibration statistic is unchanged (179, 189 and 162 draws settled at tt, ss and ff). The harmonic_preset cases now reach their 2T preset through a race detector forced to pass the harmonic band, because the logic refuses it. The stuck_vctrl cases relock through a retry, because the search after the loss runs while vctrl is still forced. The second race test of the chosen band adds 29 logic cycles to every search, and the cold starts settle 0.26 µs after reset at 1.25 GHz (0.17 µs in logic-2) and 0.37 to 0.39 µs at 0.875 GHz (0.24 to 0.26 µs).
+
+The 21 new cases run at the tt, ss and ff parameter sets.
+
+| Case | Pass condition | tt | ss | ff |
+|---|---|---|---|---|
+| beyond_slowest | reference 1% slower than band 15's slow end: no_band within 2 µs, never locked, four slow-level tests of band 15 and no retry left; a reference in the middle of band 15 locks there at D = T | no_band 0.41 µs | 0.50 µs | 0.31 µs |
+| manual_band_start | band 7, written before the search with T in the middle of its test levels, is taken and locked at D = T | taken | taken | taken |
+| manual_band_2, manual_band_8 | a band written two and eight bands from the searched one in lock is race-tested, taken or refused as the model's band tables predict, and the loop ends locked at D = T in a band that holds T; writing the band in use clears band_refused | 6 to 8 and 6 to 14, refused | 4 to 6 and 4 to 12, refused | 11 to 13 and 11 to 3, refused |
+| gap_in_lock | two reference edges missing at 1.25 GHz after cal_done, without hold on loss: locked at D = T at the end, loss_of_lock set exactly when locked fell, a search after a loss, the calibrated codes kept on a relock in the same band, and cal_done within the calibration limits | window lost, lock kept | lock lost, relocked in band 2 with the calibrated codes | window lost, lock kept |
+| gap_in_lock_held | as gap_in_lock with hold on loss: pfd_en low within 4 logic cycles of the window falling, no hold switch and vctrl within 1 mV while frozen, and a search at most 132 cycles after locked fell | window lost, pump frozen and enabled again, lock kept | held 128 cycles, relocked in band 2 with the calibrated codes | as tt |
+| hold_levels_zero | both hold levels at 0 V for the first 2 µs at 1 GHz: no_band before the levels come up, no lock before them, lock within 2 µs after them with no_band clear, and calibration within its limits | no_band 0.21 µs, lock 1.04 µs after the levels | 0.21 µs, 1.03 µs | 0.21 µs, 1.03 µs |
+
+The reset test now also locks the logic (bands 8 to 15 and the slow level read late, window high), stops clk_logic low, raises lost 4 ns later and checks every output bit at all 16 read addresses every 20 ns for 200 ns, with locked low, loss_of_lock high, pfd_en low and hold_fast high. It then drops lost, restarts the clock and requires the logic to lock again after its search. Every output stays known, and reset.sh fails unless those checks ran without an error.
+
+At ss the recalibration after the relock in the gap cases ran to the round limit (4.79 µs), as the second calibration of registers_ss did in logic-2 from mid-code. With the codes set to mid-code on the relock (below) it ran to the limit too.
+
+### Unit tests, synthesis and planted faults
+
+make all -j1 rebuilt the model, the Verilated logic and the benches on commit d5827e4 in 41.9 CPU seconds, and make model-test, make rtl-lint and make rtl-synth ran there in 4.8 CPU seconds together. make model-test passed 95 checks, with new ones for the hold levels at 0 V and for two missing reference edges. make rtl-lint found nothing. make rtl-synth gave 2649 generic cells with 299 flops, against 2485 cells and 284 flops in logic-2 (164 cells or 6.6% more). The flow bench was not run.
+
+Both logic faults still apply on commit d5827e4 (calibration_opening_rise with an offset of 7 lines, so its patch was not made again) and were caught by the logic bench run in a copy of the tree outside signoff: calibration_opening_rise failed 36 of 78 cases, among them every cold start, rotation_ss, round_limit_end_ss and the gap and hold-level cases, in 5.7 CPU seconds, and code_change_in_apply failed the three manual_codes cases in 6.2 CPU seconds.
+
+Planted errors, each built and run once outside signoff in a copy of the tree and then dropped:
+
+| Planted error | Commit | Cases failed |
+|---|---|---|
+| hold switch on in the hold | ab19d83 | gap_in_lock_held_ss (hold switch on, vctrl moved 50.6 mV) |
+| no search out of the hold | 616ecf5 | gap_in_lock_held_ss |
+| codes back to mid-code on every closing | 616ecf5 | gap_in_lock_ss, gap_in_lock_held_ss |
+| no retry after no_band | 616ecf5 | beyond_slowest at every corner, hold_levels_zero at every corner, stuck_vctrl_tt and _ff |
+| slow-level test always passed | ab19d83 | beyond_slowest at every corner, hold_levels_zero_ss |
+| manual band closed on without its tests | ab19d83 | manual_band_2 at every corner, manual_band_8 at tt and ss |
+| every manual band refused | 579f41b | manual_band_start at every corner, harmonic_preset_ss |
+| locked not cleared by the lost latch (reset test) | 616ecf5 | reset.sh failed with 10 stop errors |
+
+Each planted run of the logic bench took 5.5 to 8.1 CPU seconds.
