@@ -898,6 +898,7 @@ Checks gap_in_lock(const Parameters& p, bool hold)
     long held_clock = -1;
     long search_clock = -1;
     double frozen_vctrl = -1.0;
+    bool held_read = false;
     double drift_vctrl = 0.0;
     bool pulled = false;
     bench.on_clock = [&](Loop& loop, LogicInputs&) {
@@ -922,8 +923,10 @@ Checks gap_in_lock(const Parameters& p, bool hold)
         }
         if (frozen_clock >= 0 && !outputs.pfd_en)
             drift_vctrl = std::max(drift_vctrl, std::fabs(loop.vctrl() - frozen_vctrl));
-        if (held_clock < 0 && !outputs.locked && bench.first_lock >= 0.0)
+        if (held_clock < 0 && !outputs.locked && bench.first_lock >= 0.0) {
             held_clock = clock;
+            held_read = bench.read(search_address) & search_held;
+        }
     };
 
     bench.run_until([&] { return finished(bench); }, scenario.reference.stop_time_s);
@@ -952,10 +955,13 @@ Checks gap_in_lock(const Parameters& p, bool hold)
             long hold_time = search_clock - held_clock;
             checks.require(search_clock >= 0 && hold_time <= 132, "band search " + std::to_string(hold_time) + " logic cycles after the hold");
             checks.note("held " + std::to_string(hold_time) + " logic cycles");
+            checks.require(held_read, "held status clear in the hold");
         }
     }
-    if (!hold && out_clock >= 0 && lost)
+    if (!hold && out_clock >= 0 && lost) {
         checks.require(search_clock >= 0, "no band search after the loss");
+        checks.require(!held_read, "held status set without hold on loss");
+    }
     checks.require(bench.outputs().loss_of_lock == lost, "loss_of_lock does not follow locked");
 
     check_locked(checks, bench, "after the gap");
