@@ -109,8 +109,8 @@ The 21 new cases run at the tt, ss and ff parameter sets.
 | beyond_slowest | reference 1% slower than band 15's slow end: no_band within 2 µs, never locked, four slow-level tests of band 15 and no retry left; a reference in the middle of band 15 locks there at D = T | no_band 0.41 µs | 0.50 µs | 0.31 µs |
 | manual_band_start | band 7, written before the search with T in the middle of its test levels, is taken and locked at D = T | taken | taken | taken |
 | manual_band_2, manual_band_8 | a band written two and eight bands from the searched one in lock is race-tested, taken or refused as the model's band tables predict, and the loop ends locked at D = T in a band that holds T; writing the band in use clears band_refused | 6 to 8 and 6 to 14, refused | 4 to 6 and 4 to 12, refused | 11 to 13 and 11 to 3, refused |
-| gap_in_lock | two reference edges missing at 1.25 GHz after cal_done, without hold on loss: locked at D = T at the end, loss_of_lock set exactly when locked fell, a search after a loss, the calibrated codes kept on a relock in the same band, and cal_done within the calibration limits | window lost, lock kept | lock lost, relocked in band 2 with the calibrated codes | window lost, lock kept |
-| gap_in_lock_held | as gap_in_lock with hold on loss: pfd_en low within 4 logic cycles of the window falling, no hold switch and vctrl within 1 mV while frozen, and a search at most 132 cycles after locked fell, with the held bit read high in the hold and low without hold on loss | window lost, pump frozen and enabled again, lock kept | held 128 cycles, relocked in band 2 with the calibrated codes | as tt |
+| gap_in_lock | two reference edges missing at 1.25 GHz after cal_done, without hold on loss: locked at D = T at the end, loss_of_lock set exactly when locked fell, a search after a loss, the calibrated codes kept on a relock in the same band, the held bit low after a loss, and cal_done within the calibration limits | window lost, lock kept | lock lost, relocked in band 2 with the calibrated codes | window lost, lock kept |
+| gap_in_lock_held | as gap_in_lock with hold on loss: pfd_en low within 4 logic cycles of the window falling, no hold switch and vctrl within 1 mV while frozen, and a search at most 132 cycles after locked fell, and the held bit high in the hold | window lost, pump frozen and enabled again, lock kept | held 128 cycles, relocked in band 2 with the calibrated codes | as tt |
 | hold_levels_zero | both hold levels at 0 V for the first 2 µs at 1 GHz: no_band before the levels come up, no lock before them, lock within 2 µs after them with no_band clear, and calibration within its limits | no_band 0.21 µs, lock 1.04 µs after the levels | 0.21 µs, 1.03 µs | 0.21 µs, 1.03 µs |
 
 The reset test now also locks the logic (bands 8 to 15 and the slow level read late, window high), stops clk_logic low, raises lost 4 ns later and checks every output bit at all 16 read addresses every 20 ns for 200 ns, with locked low, loss_of_lock high, pfd_en low and hold_fast high. It then drops lost, restarts the clock and requires the logic to lock again after its search. Every output stays known, and reset.sh fails unless those checks ran without an error.
@@ -119,7 +119,7 @@ At ss the recalibration after the relock in the gap cases ran to the round limit
 
 ### Unit tests, synthesis and planted faults
 
-make all -j1 rebuilt the model, the Verilated logic and the benches on commit d5827e4, whose RTL and model are those of 2590c30, in 41.9 CPU seconds, and make model-test, make rtl-lint and make rtl-synth ran there in 4.8 CPU seconds together. make model-test passed 95 checks, with new ones for the hold levels at 0 V and for two missing reference edges. make rtl-lint found nothing. make rtl-synth gave 2649 generic cells with 299 flops, against 2485 cells and 284 flops in logic-2 (164 cells or 6.6% more). The flow bench was not run.
+make all -j1 rebuilt the model, the Verilated logic and the benches on commit d5827e4, whose RTL and loop model are those of 2590c30 (only the logic bench's gap cases differ), in 41.9 CPU seconds, and make model-test, make rtl-lint and make rtl-synth ran there in 4.8 CPU seconds together. make model-test passed 95 checks, with new ones for the hold levels at 0 V and for two missing reference edges. make rtl-lint found nothing. make rtl-synth gave 2649 generic cells with 299 flops, against 2485 cells and 284 flops in logic-2 (164 cells or 6.6% more). The flow bench was not run.
 
 Both logic faults still apply on commit d5827e4 (calibration_opening_rise with an offset of 7 lines, so its patch was not made again) and were caught by the logic bench run in a copy of the tree outside signoff: calibration_opening_rise failed 36 of 78 cases, among them every cold start, rotation_ss, round_limit_end_ss and the gap and hold-level cases, in 5.7 CPU seconds, and code_change_in_apply failed the three manual_codes cases in 6.2 CPU seconds.
 
