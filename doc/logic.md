@@ -43,15 +43,15 @@ The trim taps carry these edges. Rise codes are taps 2, 4, 6 and 8 (rise 0 to 3)
 
 ## Band search and lock
 
-Out of reset, and after every restart, the sequencer holds vctrl at the test level (hold_fast), waits 12 logic cycles for the hold to settle, and runs a binary search of four race tests with the launch gate emptied between tests. The search picks the slowest band that reads early at the test level. Before the loop closes on it, that band is tested once more at the slow level (hold_slow), where it must read late, so the race test brackets the period inside the band. Band 0 is first tested on its own at the test level when the search ends there. The loop then closes from the test level: the line is launched with the hold on, the hold is released, and pfd_en rises 12 cycles later. locked rises after 64 consecutive logic cycles with window high. In the logic bench's cold starts the loop settles 0.26 µs after reset at 1.25 GHz and 0.37 to 0.39 µs at 0.875 GHz.
+Out of reset, and after every restart, the sequencer holds vctrl at the test level (hold_fast), waits 12 logic cycles for the hold to settle, and runs a binary search of four race tests with the launch gate emptied between tests. The search picks the slowest band that reads early at the test level. Before the loop closes on it, that band is tested once more at the slow level (hold_slow), where it must read late, so the race test brackets the period inside the band. Band 0 is first tested on its own at the test level when the search ends there. The loop then closes from the test level: the line is launched with the hold on, the hold is released, and pfd_en rises 12 cycles later. locked rises after 64 consecutive logic cycles with window high. In the logic bench's cold starts the loop settles 0.26 µs after reset at 1.25 GHz and 0.37 to 0.39 µs at 0.875 GHz (logic-3).
 
 Four consecutive samples without window clear locked and set loss_of_lock. Without hold on loss of lock a new search starts at once. The codes that the calibrator has settled on a band are kept when the loop closes again on the same band, and calibration starts from them. A loop that closes on another band, or whose last calibration ended in cal_fail, starts from mid-code, which is staged while the loop is closing and never while locked is high.
 
-With hold on loss of lock set, pfd_en falls on the first sample without window, so the pump neither moves vctrl nor pulls it to a hold level, and the line keeps its delay. If window returns within four samples the pfd is enabled again and locked never falls. Otherwise the sequencer stays in its hold with the pump frozen and the line launching. It returns to lock if window is high for 64 consecutive cycles, and it starts a band search 128 cycles after the hold began. The hold is twice the lock count so that a window that returns early in the hold can still be counted to lock, and the hold with the search after it stays within the 1.5 µs of the lock time (about 0.96 µs at 0.875 GHz).
+With hold on loss of lock set, pfd_en falls on the first sample without window, so the pump neither moves vctrl nor pulls it to a hold level, and the line keeps its delay. If window returns within four samples the pfd is enabled again and locked never falls. Otherwise the sequencer stays in its hold with the pump frozen and the line launching. It returns to lock if window is high for 64 consecutive cycles, and it starts a band search 128 cycles after the hold began. The hold is twice the lock count so that a window that returns early in the hold can still be counted to lock, and the hold with the search after it stays within the 1.5 µs of the lock time (about 0.96 µs at 0.875 GHz with the lock time of logic-3).
 
 ### No band
 
-no_band is set when band 0 reads late at the test level, when the chosen band reads early at the slow level, or when the loop has not locked 256 cycles after closing and the next slower band fails its two race tests, has already been tried or does not exist. A reference 1% beyond the slow end of band 15 therefore sets no_band after its first search (0.41 µs at tt). The sequencer then retries the whole search three times, 256 logic cycles apart, and stops after the third. The retries span at least 2.45 µs (at 313 MHz), longer than the lock time, so that a start-up transient such as hold levels that are not yet up does not stop the sequencer. no_band stays set until locked rises. A restart also starts the retries afresh.
+no_band is set when band 0 reads late at the test level, when the chosen band reads early at the slow level, or when the loop has not locked 256 cycles after closing and the next slower band fails its two race tests, has already been tried or does not exist. A reference 1% beyond the slow end of band 15 therefore sets no_band after its first search (0.41 µs at tt in logic-3). The sequencer then retries the whole search three times, 256 logic cycles apart, and stops after the third. The retries span at least 2.45 µs (at 313 MHz), longer than the lock time, so that a start-up transient such as hold levels that are not yet up does not stop the sequencer. no_band stays set until locked rises. A restart also starts the retries afresh.
 
 ### Manual band
 
