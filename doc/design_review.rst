@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan went through three readings, each working concrete cases through it. Findings DR-01 to DR-15 come from the first reading, SR-01 to SR-04 from the second, and LR-01 to LR-05 from the reading of the logic and model plan. RV-02, RV-03 and RV-04 come from the review of the built design, and RR-01, RR-02 and RR-03 from the review of its repairs. Every finding below was fixed in the plan, and no requirement was eased.
+The plan went through three readings, each working concrete cases through it. Findings DR-01 to DR-15 come from the first reading, SR-01 to SR-04 from the second, and LR-01 to LR-05 from the reading of the logic and model plan. RV-01 to RV-05 and RV-08 come from the review of the built design, and RR-01 to RR-05 from the review of its repairs. Every finding below was fixed in the plan, and no requirement was eased.
 
 .. list-table::
    :header-rows: 1
@@ -54,7 +54,7 @@ The plan went through three readings, each working concrete cases through it. Fi
      - serious
      - ref_monitor, an RC timer reset by every reference edge, raises hold, clears the pfd and locked and sets loss of lock without the reference clock. The band search reruns when the reference returns, and locked and loss of lock are pins.
      - Logic-bench case in which the reference stops for 200 ns in lock and returns with a phase jump of 0.3T. locked must fall within 10 ns, the loop must relock at D = T and no output may be unknown. Transistor bench of pfd, charge_pump and ref_monitor with the reference stopped, at ss and ff.
-     - Built: lost sets an asynchronous latch in the logic. The logic bench's reference_stop case (200 ns stop, 0.3T jump) clears locked 4.2, 5.8 and 2.8 ns after the last edge with the tt, ss and ff parameters and relocks at D = T. The case runs on two-state Verilated logic, so it cannot show an unknown output (pending dr07_unknowns). The transistor bench of pfd, pump and ref_monitor with the reference stopped is not built.
+     - Built: lost sets an asynchronous latch in the logic. The logic bench's reference_stop case (200 ns stop, 0.3T jump) clears locked 4.2, 5.8 and 2.8 ns after the last edge with the tt, ss and ff parameters and relocks at D = T. That case runs on two-state Verilated logic, so it cannot show an unknown output. The Icarus reset test stops the reference in lock, raises lost and reads every output at all sixteen register addresses for 200 ns, and finds none unknown (logic-3 in runs/logic.md). The transistor bench of pfd, pump and ref_monitor with the reference stopped is not built.
    * - DR-08
      - Codes, select and mode change 65 to 255 ps after a reference edge, inside the edges of the trim lines and inside the wrap-cycle window. A carry such as 15 to 16 through skewed flops can put any code on an edge and move one cycle by up to the whole trim range.
      - minor
@@ -66,7 +66,7 @@ The plan went through three readings, each working concrete cases through it. Fi
      - minor
      - hold_fast tests band 0 at its fast end, and a lock timeout of 256 logic cycles tries the next band once and then sets no_band.
      - Logic-bench case with the reference 10% faster than the fastest delay of band 0. no_band must be set within 2 µs.
-     - Built: band 0 is tested, and a lock timeout of 256 logic cycles tries the next band once and then sets no_band. The logic bench's no_band_fast case ends with no_band within 0.1 µs with each parameter set.
+     - Built: band 0 is tested, and a lock timeout of 256 logic cycles tries the next band once and then sets no_band. The logic bench's no_band_fast case ends with no_band within 0.1 µs with each parameter set. Since RV-08 the next band tried after the lock timeout must also pass both race tests (RR-04).
    * - DR-10
      - With vctrl on the starving gates, the current changes 14:1 at ss and 855:1 at ff over a 0.3 V window. A band of 1.4:1 at tt becomes 1.06:1 at ss and 5.3:1 at ff, and bands that overlap at tt leave 20% gaps at ss.
      - serious

@@ -6,7 +6,7 @@ Every figure in this datasheet is from pre-layout simulation on the ASAP7 predic
 
 ## Operation
 
-After reset the logic closes the launch gate, holds vctrl at a test level and searches the sixteen load bands of the line with the race detector, four tests of a binary search. It then enables the phase detector and the loop settles to lock, with locked asserted once the lock detector has seen the phase error inside ±25 ps. The comparator offset of the cycle detector is zeroed and the cycle calibration runs in rounds of eight decisions (four period, four duty) until the trim codes settle or 42 rounds have passed. Each rise code steps by the difference of the period decisions of the two cycles it separates, and each fall code by its duty decision. The codes are settled when every code and the offset trim has a net move of zero over the last two rounds. cal_done rises when they settle, and also at the 42nd round, where cal_limit rises with it and the codes stay as the last round left them. cal_fail rises instead when a code reaches 0 or 31. With no band that reaches the reference period, no_band is set and the loop stays open. A stopped reference sets loss_of_lock through the reference monitor, holds vctrl and restarts the search when the reference returns. The sequences are given in doc/logic.md.
+After reset the logic closes the launch gate, holds vctrl at a test level and searches the sixteen load bands of the line with the race detector, four tests of a binary search. The chosen band is tested once more at the slow hold level, where it must read late, so that the race tests bracket the period inside the band. It then enables the phase detector and the loop settles to lock, with locked asserted once the lock detector has seen the phase error inside ±25 ps. The comparator offset of the cycle detector is zeroed and the cycle calibration runs in rounds of eight decisions (four period, four duty) until the trim codes settle or 42 rounds have passed. Each rise code steps by the difference of the period decisions of the two cycles it separates, and each fall code by its duty decision. The codes are settled when every code and the offset trim has a net move of zero over the last two rounds. cal_done rises when they settle, and also at the 42nd round, where cal_limit rises with it and the codes stay as the last round left them. cal_fail rises instead when a code reaches 0 or 31. With no band that brackets the reference period, no_band is set and the whole search is retried three times, 256 logic cycles apart, before the sequencer stops. no_band stays set until the loop locks. Four logic cycles without the lock window clear locked and set loss_of_lock, and a new search starts. With hold on loss of lock set, the phase detector is disabled on the first sample without the window, so the pump is frozen and the line keeps its delay. The loop returns to lock if the window comes back, and a band search starts 128 logic cycles after the hold began if it does not. A loop that locks again on the band it calibrated keeps its calibrated codes. A manual band passes the same two race tests and must lock within 256 logic cycles, or it is refused with band_refused and the logic searches by itself. A stopped reference sets loss_of_lock through the reference monitor, holds vctrl and restarts the search when the reference returns. The sequences are given in doc/logic.md.
 
 ## Ports
 
@@ -34,6 +34,7 @@ clk_logic, the reference divided by four, is made inside the core and clocks the
 | 0x3 | offset | read/write | 5:0 comparator offset trim; the written value is used while manual codes is set |
 | 0x4 | range | read/write | 1:0 integrator range; the written value is used while manual codes is set |
 | 0x5 | rounds | read | calibration rounds taken, saturating at 255 |
+| 0x6 | sequencer | read | 0 band_refused (the written manual band failed its race tests or did not lock), 1 held (pump frozen after a loss of lock), 3:2 searches left after no_band |
 | 0x8 to 0xF | code of tap 1 to 8 | read/write | 4:0 trim code; the written value is used while manual codes is set |
 
 ## Operating conditions
