@@ -137,3 +137,22 @@ Planted errors, each built and run once outside signoff in a copy of the tree an
 | locked not cleared by the lost latch (reset test) | 616ecf5 | reset.sh failed with 10 stop errors |
 
 Each planted run of the logic bench took 5.5 to 8.1 CPU seconds.
+
+## logic-4, parameter sets from the current circuits
+
+The logic bench's parameter sets (tests/cases/model) were generated again by the model bench on commit a2a6784, which carries the new calibration law, the comparator that ends its own decision and the pfd's wider reset path: `signoff sim signoff/sendclock.toml model --corner tt,ss,ff -j 1`, 953, 900 and 821 CPU seconds. The trim tables now give 0.95 to 1.3 ps a code on a tap edge, where the sets of commit b5226ed gave 0.45 to 0.54. The comparator's offset after a high decision equals that after a low one to the printed digit at every corner, so the statistic's comparator memory is 0. The same model runs calibrated the two cold starts in 1.56, 1.08 and 1.88 µs at tt, ss and ff.
+
+The logic bench and the reset test then ran through `signoff sim` on commit 804944e, which adds the recovery modes of logic-3. The statistic keeps each corner's measured memory when it sets the ±3 mV comparator offset (before, an odd draw carried −3 mV after a low decision and +3 mV after a high one).
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| draws | 200 | 200 | 200 |
+| comparator memory (mV) | 0.000 | 0.000 | 0.000 |
+| settled | 197 | 199 | 193 |
+| at the round limit (cal_limit) | 1 | 0 | 1 |
+| failed (cal_fail) | 2 | 1 | 6 |
+| period error before calibration, median of the worst of eight (ps) | 7.54 | 8.59 | 8.72 |
+| worst period error at cal_done (ps) | 1.34 | 1.39 | 1.29 |
+| worst time from lock to the end at 0.875 GHz (µs) | 6.84 | 6.84 | 6.84 |
+
+All 78 cases pass (logic.failures 0), and the reset test checks 80 output bits and finds none unknown. Every cal_fail draw ends with fall 3 (tap 1) at code 31 (doc/failures.md, Calibration law). The worst time is the round limit's 1497 logic cycles.
