@@ -156,3 +156,16 @@ The logic bench and the reset test then ran through `signoff sim` on commit 8049
 | worst time from lock to the end at 0.875 GHz (µs) | 6.84 | 6.84 | 6.84 |
 
 All 78 cases pass (logic.failures 0), and the reset test checks 80 output bits and finds none unknown. Every cal_fail draw ends with fall 3 (tap 1) at code 31 (doc/failures.md, Calibration law). The worst time is the round limit's 1497 logic cycles.
+
+The flow bench ran through `signoff sim signoff/sendclock.toml flow -j 1` on commit 411141e, whose RTL is that of 804944e, in 1437 s of wall time beside five other workers' benches; its CPU time was not recorded. It meets every flow row.
+
+| Figure | Value |
+|---|---|
+| flow.period_ns, flow.derate_pct | 3.2, 5 |
+| flow.setup_slack_slow_ns, flow.setup_slack_fast_ns | 0.381, 0.973 |
+| flow.hold_slack_slow_ns, flow.hold_slack_fast_ns | 0.065, 0.016 |
+| flow.route_violations | 0 |
+| flow.area_um2, cells | 393.9, 3536 |
+| flow.power_uw at tt | 266.1 |
+
+The routed logic grew from 359.7 to 393.9 µm² and its power from 248.9 to 266.1 µW against check-8. doc/plots/logic_layout.png was drawn from this run's routed GDS.
