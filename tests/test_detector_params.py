@@ -2,6 +2,7 @@ import math
 import os
 import sys
 import unittest
+from unittest import mock
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches", "model"))
 import params  # noqa: E402
@@ -53,7 +54,6 @@ class Model(unittest.TestCase):
         with self.assertRaises(params.Failure):
             params.detector(slots, thresholds, 25, 100e-15)
 
-
     def test_bend_in_both_directions(self):
         slots = params.detector_slots(SLOTS)
         straight = {(0, 0): 0.0063, (32, 0): 0.0063 - 0.0002 * 32, (32, 1): 0.0, (63, 0): 0.0063 - 0.0002 * 63}
@@ -66,6 +66,48 @@ class Model(unittest.TestCase):
     def test_missing_code_fails(self):
         with self.assertRaises(params.Failure):
             params.comparator(THRESHOLDS.replace("threshold 63 0 -0.0063 -0.00629\n", ""))
+
+
+class Assembly(unittest.TestCase):
+    def parameters(self, edges):
+        taps = [n * 100e-12 for n in range(1, 9)]
+        trimmed = [tap + 90e-12 + edge for tap, edge in zip(taps, edges)]
+        logs = {
+            "detector.log": SLOTS,
+            "comparator.log": THRESHOLDS,
+            "edges.log": "edges %s\n" % " ".join("%g" % value for value in [0.0, taps[-1]] + taps + trimmed
+                                                  + [77e-12, 77e-12]),
+            "trim.log": "".join("trim %d %g %g\n" % (code, 60e-12 + code * 1e-12, 62e-12 + code * 1e-12)
+                                for code in range(32)),
+        }
+        points = list(params.control_points(0.7))
+        loop_part = {
+            "line_table": (points, [[1e-9] * len(points)] * params.BANDS),
+            "pump_table": ([1e-5] * len(points), [1e-5] * len(points)),
+            "capacitance": 1e-12, "hold": (0.2, 0.5, 1e-8), "pfd": (5e-11, 0.0), "race_threshold": 1e-12,
+            "lock_window": 4e-11, "refmon_trip": 3e-9, "flop": 3e-11, "interpolate": 1e-5,
+        }
+        with mock.patch.object(params, "read_log", lambda directory, name: logs.get(name, "")), \
+                mock.patch.multiple(params, **{name: mock.Mock(return_value=value) for name, value in loop_part.items()}):
+            text, _ = params.assemble(".", "ss", 0.63, 100, 1.0)
+        return params_values(text)
+
+    def test_comparator_offsets_and_edge_offsets_stay_apart(self):
+        # the edge offsets are picosecond-sized and unequal, so a swap with the comparator's offsets shows
+        values = self.parameters([2e-12, -3e-12, 1e-12, 0, 0, 0, 0, 0])
+        self.assertAlmostEqual(float(values["detector_offset_v"][0]), -1e-3 + 0.000305, delta=1e-9)
+        self.assertAlmostEqual(float(values["detector_offset_after_high_v"][0]), -1e-3 + 0.000105, delta=1e-9)
+        edges = [float(word) for word in values["edge_offset_s"]]
+        self.assertAlmostEqual(edges[0] - edges[1], 5e-12, delta=1e-18)
+
+
+def params_values(text):
+    values = {}
+    for line in text.splitlines():
+        key, equals, rest = line.partition("=")
+        if equals and not line.startswith("#"):
+            values[key.strip()] = rest.split()
+    return values
 
 
 if __name__ == "__main__":

@@ -482,7 +482,8 @@ def assemble(directory, corner, vdd, temperature, cscale, scope="whole"):
         rise, fall = trims(read("trim.log"))
         slots = detector_slots(read("detector.log"))
         thresholds = comparator(read("comparator.log"))
-        slope, offsets, step, bend, selects, noise = detector(slots, thresholds, temperature, INTEGRATING_F * cscale)
+        slope, comparator_offsets, step, bend, selects, noise = detector(slots, thresholds, temperature,
+                                                                         INTEGRATING_F * cscale)
         offsets = edge_offsets(read("edges.log"))
         lines += [
             "trim_rise_s = %s" % numbers(rise),
@@ -492,8 +493,8 @@ def assemble(directory, corner, vdd, temperature, cscale, scope="whole"):
             "# whole detector at 5 GHz and the logic's range, slope from the window rates of select 1, offset from the",
             "# zero-calibration slot against the comparator on a resting integrator after a low and a high decision",
             "detector_slope_v_per_s = %.6g" % slope,
-            "detector_offset_v = %.6g" % offsets[0],
-            "detector_offset_after_high_v = %.6g" % offsets[1],
+            "detector_offset_v = %.6g" % comparator_offsets[0],
+            "detector_offset_after_high_v = %.6g" % comparator_offsets[1],
             "# straight line from code 0 to code 63, codes 24, 32 and 40 within %.3g steps of it" % bend,
             "offset_step_v = %.6g" % step,
             "# estimated: kT/C of the two drawn integrating capacitors, comparator noise not included",
