@@ -4,6 +4,9 @@ source "$(dirname "$0")/common.sh"
 tool="python3 $root/benches/mismatch/mismatch.py"
 model="$root/build/bin/model"
 [ -x "$model" ] || { echo "no $model: run make first" >&2; exit 1; }
+# the codes must come from the logic as it stands in rtl/ and the model as it stands in model/
+stale=$(find "$root/rtl" "$root/model" -newer "$model" -type f | head -1)
+[ -z "$stale" ] || { echo "$model is older than $stale: run make first" >&2; exit 1; }
 cd "$SIGNOFF_DIR"
 start=$(date +%s)
 
@@ -15,6 +18,7 @@ half=$(python3 -c "print($vdd / 2)")
 # block measurements and the model at this corner
 model_bench
 echo "model_seconds = $(( $(date +%s) - start ))"
+$tool detector-parameters --directory model
 read -r band vctrl <<< "$(python3 "$root/benches/model/params.py" lock-point --directory model --vdd "$vdd" --period "$period")"
 
 # the model bench's edges deck with a band, a vctrl and one code for each trim line, tap 1 first.
@@ -73,7 +77,7 @@ probe_control() {
 edges_control() {
     local n edge line="" trimmed="" clock=""
     echo ".control"
-    echo "save v(xline.tap0) v(refs) v(fb) $(for n in 1 2 3 4 5 6 7 8; do printf 'v(tap%d) v(edge%d) ' $n $n; done)v(clock)"
+    echo "save v(xline.tap0) v(refs) v(fb) $(for n in 1 2 3 4 5 6 7 8; do printf 'v(tap%d) v(edge%d) ' $n $n; done)v(clock) v(combined)"
     echo "tran 0.5p 3100p 0 2.5p uic"
     echo "meas tran t0 when v(xline.tap0)=$half td=1800p rise=1"
     echo "meas tran sensed_ref when v(refs)=$half td=1800p rise=1"
@@ -94,12 +98,19 @@ edges_control() {
         trimmed="$trimmed \$&after_e$n"
         clock="$clock \$&after_c$n"
     done
+    echo "echo origin \$&t0"
     echo "echo line \$&after_ref$line \$&after_fb"
     echo "echo trimmed$trimmed"
     echo "echo clock$clock"
+    echo "set wr_singlescale"
+    echo "wrdata $1.combined.txt v(combined)"
     echo "echo done"
     echo ".endc"
     echo ".end"
+}
+
+detector_control() {
+    cat "$1.control"
 }
 
 # every FinFET of the project's subcircuits gets its own delvtrand, drawn here from the seed and
@@ -121,7 +132,7 @@ assemble() {
         echo ".include $SIGNOFF_NETLIST"
         echo ".include $root/circuits/delay_line.sp"
         cat "$name.varied"
-        $control
+        $control "$name"
     } > "$name.sp"
 }
 
@@ -213,6 +224,53 @@ if (( ${#calibrated[@]} )); then
 fi
 echo "after_seconds = $(( $(date +%s) - stage_start ))"
 
-$tool summary --directory . --period "$period" --seeds "${seeds[@]}"
+# the calibrated codes with every rise code one step off, in the sign pattern that the trim table
+# predicts to be the worst, since the law settles to a dither of one step on each rise code
+stage_start=$(date +%s)
+dithered=()
+for seed in "${seeds[@]}"; do
+    [ -f "seed$seed/codes.txt" ] || continue
+    $tool dither --directory . --seed "$seed" --period "$period" --out "seed$seed/dither.txt"
+    read -r -a codes <<< "$(sed -n 's/^codes = //p' "seed$seed/dither.txt")"
+    read -r seed_band seed_vctrl scale < "seed$seed/lock.txt"
+    body "$seed_band" "$seed_vctrl" "${codes[@]}" > "seed$seed/dither.cir"
+    check_codes "seed$seed/dither.cir" "${codes[@]}"
+    assemble "seed$seed/dither" "line, trims, combiner and buffer with mismatch of seed $seed, dithered codes" \
+        edges_control "$seed"
+    dithered+=("seed$seed/dither")
+done
+if (( ${#dithered[@]} )); then
+    run_all "${dithered[@]}"
+fi
+echo "dither_seconds = $(( $(date +%s) - stage_start ))"
+
+# At ss only, each seed's output buffer and the whole detector take that seed's combined clock at
+# mid-code, replayed from its first deck. One deck runs zero calibration with the logic's search,
+# and a second one takes the code that it found and decides the four cycles and four duty phases.
+# The slow corner has the least headroom and the largest select spread.
+detector_flags=()
+if [ "$SIGNOFF_CORNER" = ss ]; then
+    stage_start=$(date +%s)
+    range_code=$(python3 -c "import sys; sys.path.insert(0, '$root/benches'); import detector; print(detector.RANGES[5e9, 'ss'])")
+    $tool rest --range "$range_code" --out rest.txt
+    for seed in "${seeds[@]}"; do
+        $tool detector-deck --directory . --seed "$seed" --period "$period" --vdd "$vdd" --range "$range_code" \
+            --rest rest.txt --out "seed$seed/zero"
+        assemble "seed$seed/zero" "output buffer and detector with mismatch of seed $seed, zero calibration" \
+            detector_control "$seed"
+    done
+    run_all $(printf 'seed%d/zero ' "${seeds[@]}")
+    for seed in "${seeds[@]}"; do
+        $tool detector-deck --directory . --seed "$seed" --period "$period" --vdd "$vdd" --range "$range_code" \
+            --rest rest.txt --zero "seed$seed/zero.log" --out "seed$seed/decisions"
+        assemble "seed$seed/decisions" "output buffer and detector with mismatch of seed $seed, decisions at mid-code" \
+            detector_control "$seed"
+    done
+    run_all $(printf 'seed%d/decisions ' "${seeds[@]}")
+    echo "detector_seconds = $(( $(date +%s) - stage_start ))"
+    detector_flags=(--detector-vdd "$vdd")
+fi
+
+$tool summary --directory . --period "$period" --seeds "${seeds[@]}" "${detector_flags[@]}"
 echo "run_seconds = $(( $(date +%s) - start ))"
 echo "cpu_seconds = $(cpu_seconds)"

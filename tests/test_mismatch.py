@@ -5,6 +5,7 @@ import tempfile
 import unittest
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches", "mismatch"))
+import agreement  # noqa: E402
 import mismatch  # noqa: E402
 
 PS = 1e-12
@@ -253,12 +254,48 @@ class Figures(unittest.TestCase):
             mismatch.worst([])
 
 
+# rise trim table of 1 ps a code
+RISE_TABLE = [60 * PS + code * PS for code in range(32)]
+
+
+class Dither(unittest.TestCase):
+    def test_even_edges_take_two_steps_on_one_cycle(self):
+        launch = mismatch.edges(launch_log(ideal_clock()))
+        codes, predicted = mismatch.dither(launch, [16] * 8, RISE_TABLE, T, T)
+        self.assertAlmostEqual(predicted / PS, 2, places=6)
+        rise = [codes[n - 1] for n in mismatch.RISE_TAPS]
+        self.assertTrue(all(abs(code - 16) == 1 for code in rise))
+        self.assertEqual([codes[n - 1] for n in mismatch.FALL_TAPS], [16] * 4)
+
+    def test_long_cycle_is_made_longer(self):
+        # cycle 1 runs from tap 4 to tap 6 and is 3 ps long, so tap 6 moves late and tap 4 early
+        for offsets, late, early, cycle in (((0, 0, 0, 0, 0, 3 * PS, 0, 0), 6, 4, 1),
+                                            ((0, 0, 0, -3 * PS, 0, 0, 0, 0), 6, 4, 1)):
+            launch = mismatch.edges(launch_log(ideal_clock(offsets=offsets)))
+            codes, predicted = mismatch.dither(launch, [16] * 8, RISE_TABLE, T, T)
+            self.assertAlmostEqual(predicted / PS, 5, places=6)
+            self.assertEqual(codes[late - 1], 17)
+            self.assertEqual(codes[early - 1], 15)
+
+    def test_worst_cycle_wins_in_both_orders(self):
+        for offsets, expected in (((0, 2 * PS, 0, -1 * PS, 0, 0, 0, 0), 5), ((0, -1 * PS, 0, 2 * PS, 0, 0, 0, 0), 5)):
+            launch = mismatch.edges(launch_log(ideal_clock(offsets=offsets)))
+            self.assertAlmostEqual(mismatch.dither(launch, [16] * 8, RISE_TABLE, T, T)[1] / PS, expected, places=6)
+
+    def test_code_at_an_end_or_short_table_fails(self):
+        launch = mismatch.edges(launch_log(ideal_clock()))
+        with self.assertRaises(mismatch.Failure):
+            mismatch.dither(launch, [16, 31] + [16] * 6, RISE_TABLE, T, T)
+        with self.assertRaises(mismatch.Failure):
+            mismatch.dither(launch, [16] * 8, RISE_TABLE[:31], T, T)
+
+
 class Summary(unittest.TestCase):
     def write(self, folder, name, text):
         with open(os.path.join(folder, name), "w") as handle:
             handle.write(text)
 
-    def seed(self, directory, seed, before_offsets, after_offsets, codes):
+    def seed(self, directory, seed, before_offsets, after_offsets, codes, dither_offsets=None):
         folder = os.path.join(directory, "seed%d" % seed)
         os.makedirs(folder)
         self.write(folder, "calibrate.log", "static_phase_error_1250_ps = 0\n")
@@ -267,16 +304,21 @@ class Summary(unittest.TestCase):
         if codes is not None:
             self.write(folder, "codes.txt", "band = 4\ncodes = %s\n" % " ".join(str(code) for code in codes))
             self.write(folder, "after.log", launch_log(ideal_clock(offsets=after_offsets)))
+            self.write(folder, "dither.txt", "codes = %s\n" % " ".join(str(code) for code in codes))
+            self.write(folder, "dither.log", launch_log(ideal_clock(offsets=dither_offsets or after_offsets)))
 
     def test_worst_of_two_seeds(self):
         with tempfile.TemporaryDirectory() as directory:
-            self.seed(directory, 1, (0, 3 * PS, 0, 0, 0, 0, 0, 0), (0, 1 * PS, 0, 0, 0, 0, 0, 0), [16] * 8)
-            self.seed(directory, 2, (0, 0, 0, 5 * PS, 0, 0, 0, 0), (0,) * 8, [4] + [16] * 7)
+            self.seed(directory, 1, (0, 3 * PS, 0, 0, 0, 0, 0, 0), (0, 1 * PS, 0, 0, 0, 0, 0, 0), [16] * 8,
+                      (0, 2 * PS, 0, 0, 0, 0, 0, 0))
+            self.seed(directory, 2, (0, 0, 0, 5 * PS, 0, 0, 0, 0), (0,) * 8, [4] + [16] * 7,
+                      (0, 0, 0, 0, 0, 0, 0, -1.5 * PS))
             text, failed = mismatch.summary(directory, [1, 2], T)
         figures = dict(line.split(" = ") for line in text.splitlines() if " = " in line)
         self.assertEqual(failed, [])
         self.assertAlmostEqual(float(figures["period_error_before_ps"]), 5, places=4)
         self.assertAlmostEqual(float(figures["period_error_ps"]), 1, places=4)
+        self.assertAlmostEqual(float(figures["period_error_dither_ps"]), 2, places=4)
         self.assertEqual(float(figures["code_margin_min"]), 4)
         self.assertEqual(len([line for line in text.splitlines() if line.startswith("seed ")]), 2)
 
@@ -287,7 +329,7 @@ class Summary(unittest.TestCase):
             text, failed = mismatch.summary(directory, [1, 2], T)
         self.assertEqual(failed, [2])
         self.assertIn("period_error_before_ps = 5", text)
-        for name in ("period_error_ps", "duty_min_pct", "duty_max_pct", "code_margin_min"):
+        for name in ("period_error_ps", "duty_min_pct", "duty_max_pct", "code_margin_min", "period_error_dither_ps"):
             self.assertNotIn(name + " =", text)
 
     def test_missing_log_fails(self):
@@ -297,11 +339,220 @@ class Summary(unittest.TestCase):
             with self.assertRaises(mismatch.Failure):
                 mismatch.summary(directory, [1], T)
 
+    def test_missing_dither_log_fails(self):
+        with tempfile.TemporaryDirectory() as directory:
+            self.seed(directory, 1, (0,) * 8, (0,) * 8, [16] * 8)
+            os.remove(os.path.join(directory, "seed1", "dither.log"))
+            with self.assertRaises(mismatch.Failure):
+                mismatch.summary(directory, [1], T)
+
     def test_command_reports_a_missing_file(self):
         with tempfile.TemporaryDirectory() as directory:
             self.assertEqual(mismatch.main(["params", "--seed", "1", "--edges", os.path.join(directory, "none.log"),
                                             "--params", os.path.join(directory, "none.params"),
                                             "--out", os.path.join(directory, "out.params")]), 1)
+
+
+def combined_wave(origin, clock, vdd=0.7, lead=15 * PS, ramp=20 * PS):
+    """Buffer input of three launches, rising at even taps, lead ahead of each clk_out edge."""
+    events = sorted((origin + edge - lead + k * T, 1 if n % 2 == 0 else 0)
+                    for k in (-1, 0, 1) for n, edge in enumerate(clock, 1))
+    rows = []
+    for step in range(3100):
+        t = step * PS
+        state, value = 0, None
+        for at, new in events:
+            if t >= at + ramp / 2:
+                state = new
+            elif t > at - ramp / 2:
+                value = vdd * (state + (new - state) * (t - at + ramp / 2) / ramp)
+                break
+        rows.append("%.6e %.6e" % (t, vdd * state if value is None else value))
+    return "\n".join(rows) + "\n"
+
+
+def zero_log(code=37, vdd=0.7, lead=12e-12):
+    answers = []
+    trial_code, trial = 32, 32
+    while trial:
+        decision = 1 if trial_code > code else 0
+        answers.append(decision)
+        trial_code, trial = agreement.detector_figures.next_trial(trial_code, trial, decision)
+    rows = ["step %d %g" % (index, vdd if answer else 0) for index, answer in enumerate(answers)]
+    rows += ["bit %d %g" % (bit, vdd if code >> bit & 1 else 0) for bit in range(6)]
+    rows += ["lead %g" % lead, "done"]
+    return "\n".join(rows) + "\n"
+
+
+def decisions_log(decisions, vdd=0.7, replay=None):
+    rows = ["slot %d %g %g %g %g %g" % (index, vdd - 1e-4, vdd - 2e-4, vdd - 0.2, vdd - 0.201, vdd if decision else 0)
+            for index, decision in enumerate(decisions)]
+    edges = replay or [n * 100 * PS for n in range(9)]
+    rows += ["replay " + " ".join("%.6e" % edge for edge in edges), "done"]
+    return "\n".join(rows) + "\n"
+
+
+class Agreement(unittest.TestCase):
+    def test_signs_of_period_and_duty_errors(self):
+        lengths = [201 * PS, 199 * PS, 200.5 * PS, 199.5 * PS]
+        highs = [100 * PS, 100 * PS, 100.5 * PS, 99.5 * PS]
+        decided = [1, 0, 1, 0, 0, 1, 1, 0]
+        count, wrong = agreement.agreement(lengths, highs, T, decided)
+        # high phases of cycles 0 and 1 are short of half by 0.5 and long by 0.5 ps
+        self.assertEqual(count, 8)
+        self.assertEqual(wrong, [])
+        count, wrong = agreement.agreement(lengths, highs, T, [0, 1] + decided[2:])
+        self.assertEqual(count, 6)
+        self.assertEqual([(mode, select) for mode, select, _, _ in wrong], [(0, 0), (0, 1)])
+        self.assertAlmostEqual(wrong[0][2] / PS, 1, places=6)
+        self.assertAlmostEqual(wrong[1][2] / PS, -1, places=6)
+
+    def test_duty_error_is_the_high_phase_less_half_the_cycle(self):
+        count, wrong = agreement.agreement([200 * PS] * 4, [103 * PS, 100 * PS, 100 * PS, 100 * PS], T,
+                                           [0, 0, 0, 0, 0, 0, 0, 0])
+        self.assertEqual(count, 7)
+        self.assertEqual(wrong[0][:2], (1, 0))
+        self.assertAlmostEqual(wrong[0][2] / PS, 3, places=6)
+
+    def test_bad_decisions_fail(self):
+        for decided in ([1] * 7, [1] * 7 + [2]):
+            with self.assertRaises(agreement.Failure):
+                agreement.agreement([200 * PS] * 4, [100 * PS] * 4, T, decided)
+
+    def test_logs_are_read(self):
+        code, lead = agreement.zero_code(zero_log(37), 0.7)
+        self.assertEqual(code, 37)
+        self.assertAlmostEqual(lead / PS, 12, places=6)
+        self.assertEqual(agreement.zero_code(zero_log(26), 0.7)[0], 26)
+        result = agreement.decisions(decisions_log([1, 0, 1, 1, 0, 0, 1, 0]), 0.7)
+        self.assertEqual([slot["decision"] for slot in result["slots"]], [1, 0, 1, 1, 0, 0, 1, 0])
+        self.assertAlmostEqual(result["slots"][0]["difference_mv"], -1, places=6)
+        self.assertAlmostEqual(result["slots"][0]["precharge_mv"], 0.2, places=6)
+        self.assertEqual(len(result["replay"]), 9)
+
+    def test_missing_or_garbled_logs_fail(self):
+        text = zero_log(37)
+        for broken in (text.replace("bit 0 0.7", "bit 0 x"), text.replace("done\n", ""),
+                       text.replace("lead 1.2e-11\n", ""), text.replace("step 2", "# step 2"),
+                       text + "bit 1 0\n"):
+            with self.assertRaises(agreement.Failure):
+                agreement.zero_code(broken, 0.7)
+        text = decisions_log([1] * 8)
+        for broken in (text.replace("slot 7", "# slot 7"), text.replace("done\n", ""),
+                       text.replace("replay", "# replay"), text + "slot 1 0.7 0.7 0.5 0.5 0.7\n",
+                       text.replace("slot 3 0.6999", "slot 3 x")):
+            with self.assertRaises(agreement.Failure):
+                agreement.decisions(broken, 0.7)
+
+    def test_flops_against_the_search_fail(self):
+        with self.assertRaises(agreement.Failure):
+            agreement.zero_code(zero_log(37).replace("bit 0 0.7", "bit 0 0"), 0.7)
+
+    def test_replayed_cycles(self):
+        edges = [0, 95, 201, 300, 402, 500, 600, 701, 800]
+        lengths, highs = agreement.replay_cycles([edge * PS for edge in edges])
+        self.assertEqual([round(value / PS, 6) for value in lengths], [201, 201, 198, 200])
+        self.assertEqual([round(value / PS, 6) for value in highs], [95, 99, 98, 101])
+        with self.assertRaises(agreement.Failure):
+            agreement.replay_cycles([edge * PS for edge in edges[:8]])
+        with self.assertRaises(agreement.Failure):
+            agreement.replay_cycles([edge * PS for edge in [0, 201, 95] + edges[3:]])
+
+
+SLOTS = ("detector slope_mv_per_ps 1.5\ndetector zero_difference_mv -1.0\ndetector common_v 0.35\n"
+         "detector threshold_select0_ps 0.2\ndetector threshold_select1_ps -0.1\n"
+         "detector threshold_select2_ps 0.4\ndetector threshold_select3_ps 0\ndone\n")
+THRESHOLDS = ("threshold 00 0 0.0063 0.00631\nthreshold 24 0 0.0017 0.00171\nthreshold 32 0 -0.00031 -0.0003\n"
+              "threshold 32 1 -0.00011 -0.0001\nthreshold 40 0 -0.0023 -0.00229\nthreshold 63 0 -0.0063 -0.00629\n")
+DETECTOR = ("detector_slope_v_per_s = 2e+09\ndetector_offset_v = -0.000695\ndetector_offset_after_high_v = -0.000895\n"
+            "offset_step_v = 0.0002\nselect_threshold_s = 1.5e-13 -7.5e-14 3e-13 0\n")
+
+
+class DetectorParameters(unittest.TestCase):
+    def check(self, text):
+        with tempfile.TemporaryDirectory() as directory:
+            for name, content in (("model.params", text), ("detector.log", SLOTS), ("comparator.log", THRESHOLDS)):
+                with open(os.path.join(directory, name), "w") as handle:
+                    handle.write(content)
+            return mismatch.detector_parameters(directory)
+
+    def test_parameters_from_the_logs_pass_and_name_the_duty_decisions(self):
+        text = self.check(DETECTOR)
+        self.assertIn("detector_offset_after_high_v = -0.000895", text)
+        self.assertIn("no duty measurement", text)
+        self.assertIn("duty_window_s", self.check(DETECTOR + "duty_window_s = 1e-12\n"))
+
+    def test_offsets_swapped_or_taken_from_the_edges_fail(self):
+        swapped = DETECTOR.replace("-0.000695", "X").replace("-0.000895", "-0.000695").replace("X", "-0.000895")
+        for text in (swapped, DETECTOR.replace("-0.000695", "1.2e-12"),
+                     DETECTOR.replace("select_threshold_s = 1.5e-13 -7.5e-14", "select_threshold_s = -7.5e-14 1.5e-13")):
+            with self.assertRaises(mismatch.Failure):
+                self.check(text)
+
+    def test_missing_or_garbled_parameter_fails(self):
+        for text in (DETECTOR.replace("offset_step_v", "# offset_step_v"), DETECTOR.replace("2e+09", "x")):
+            with self.assertRaises(mismatch.Failure):
+                self.check(text)
+
+
+class Replay(unittest.TestCase):
+    origin = 1.9e-9
+    offsets = [0, 1.5, -0.5, -2.0, 0.3, 0.8, -1.0, 0.6]
+
+    def clock(self):
+        return [300 * PS + (n - 1) * 100 * PS + self.offsets[n - 1] * PS for n in range(1, 9)]
+
+    def test_edges_are_moved_to_lock(self):
+        times, values = agreement.wave(combined_wave(self.origin, self.clock()))
+        _, edges = agreement.pattern(times, values, self.origin, self.clock(), 2 * PS, T, 0.7)
+        # tap n moves by -n/8 of the 2 ps, and tap 1 comes back a period later
+        taps = list(range(2, 9)) + [1]
+        for tap, edge in zip(taps, edges):
+            want = self.clock()[tap - 1] - tap * 0.25 * PS + (T if tap == 1 else 0)
+            self.assertAlmostEqual((edge - edges[0]) / PS, (want - (self.clock()[1] - 0.5 * PS)) / PS, places=3)
+        lengths = [edges[2 * k + 2] - edges[2 * k] if k < 3 else edges[0] + T - edges[6] for k in range(4)]
+        self.assertAlmostEqual(lengths[1] / PS, 200 + 0.8 + 2.0 - 0.5, places=3)
+        self.assertAlmostEqual(lengths[3] / PS, 200 + 1.5 - 0.6 + 1.5, places=3)
+
+    def test_frame_holds_one_period_of_both_levels(self):
+        times, values = agreement.wave(combined_wave(self.origin, self.clock()))
+        frame, _ = agreement.pattern(times, values, self.origin, self.clock(), 0.0, T, 0.7)
+        self.assertLess(frame[-1][0], T)
+        self.assertGreaterEqual(frame[0][0], 0.0)
+        self.assertEqual(min(v for _, v in frame), 0.0)
+        self.assertAlmostEqual(max(v for _, v in frame), 0.7, places=9)
+        self.assertTrue(all(b[0] > a[0] for a, b in zip(frame, frame[1:])))
+
+    def test_missing_edge_or_garbled_wave_fails(self):
+        clock = self.clock()
+        with self.assertRaises(agreement.Failure):
+            agreement.pattern(*agreement.wave(combined_wave(self.origin, clock[:7] + [clock[7] + 70 * PS])),
+                              self.origin, clock, 0.0, T, 0.7)
+        text = combined_wave(self.origin, clock)
+        for broken in (text.replace("\n", " x\n", 1), "", "\n".join(text.splitlines()[::-1]) + "\n"):
+            with self.assertRaises(agreement.Failure):
+                agreement.wave(broken)
+
+    def test_decks_pick_each_cycle_from_a_tap_8_frame(self):
+        times, values = agreement.wave(combined_wave(self.origin, self.clock()))
+        frame, edges = agreement.pattern(times, values, self.origin, self.clock(), 0.0, T, 0.7)
+        rest = {"nbias": 0.3}
+        rest.update({"xintegrator." + node: 0.5 for node in agreement.detector.RESTING})
+        circuit, control = agreement.zero_deck(frame, edges, T, 0.7, 3, rest)
+        self.assertIn("Xbuffer combined clock clockb vdd 0 output_buffer", circuit)
+        self.assertIn(") r=800.00000p", circuit)
+        self.assertEqual(control.count("echo step "), 6)
+        circuit, control = agreement.decision_deck(frame, edges, T, 0.7, 3, rest, 37)
+        self.assertEqual(control.count("echo slot "), 8)
+        self.assertIn("Xoffset5 0 vdd offset5 TIEHIx1_ASAP7_75t_R", circuit)
+        self.assertIn("Xoffset4 0 vdd offset4 TIELOx1_ASAP7_75t_R", circuit)
+        self.assertNotIn("DFFHQN", circuit)
+        slots, end = agreement.schedule()
+        for slot in slots:
+            self.assertEqual(slot["frame"][0] % 4, 3)
+            self.assertEqual(slot["frame"][2] - slot["frame"][0], 32)
+        with self.assertRaises(agreement.Failure):
+            agreement.decision_deck(frame, edges, T, 0.7, 3, rest, 64)
 
 
 LIBRARY = """

@@ -1,9 +1,15 @@
 import argparse
+import itertools
 import math
 import os
 import random
 import re
 import sys
+
+here = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(here, "..", "model"))
+import agreement  # noqa: E402
+import params as model_params  # noqa: E402
 
 TAPS = 8
 CODES = 32
@@ -194,6 +200,11 @@ def edges(text, source="edges.log"):
     if result["fb"] <= result["refs"]:
         raise Failure("%s: fb does not follow refs" % source)
     return result
+
+
+def origin(text, source="edges.log"):
+    """Time of the launch edge on tap 0, from which every edge of the log is counted."""
+    return record(text, "origin", 1, source)[0]
 
 
 def sensed_delay(launch):
@@ -393,6 +404,32 @@ def after_figures(after, tap_codes, period, lock_delay):
     }
 
 
+def dither(after, tap_codes, rise_table, period, lock_delay):
+    """Codes one step from the calibrated ones on every rise code, in the sign pattern that the trim
+    table predicts to give the largest period error, and that prediction.
+
+    Moving rise m by d moves cycle m - 1 by +d and cycle m by -d, so every pattern is tried.
+    """
+    if len(rise_table) != CODES:
+        raise Failure("the rise trim table needs %d codes" % CODES)
+    lengths, _ = cycles(after, period, lock_delay)
+    errors = [length - period / 4 for length in lengths]
+    rise = [tap_codes[n - 1] for n in RISE_TAPS]
+    worst = None
+    for signs in itertools.product((-1, 1), repeat=4):
+        moved = [code + sign for code, sign in zip(rise, signs)]
+        if not all(0 <= code < CODES for code in moved):
+            raise Failure("a rise code at an end leaves no room for the dither")
+        steps = [rise_table[new] - rise_table[old] for new, old in zip(moved, rise)]
+        predicted = max(abs(errors[k] + steps[(k + 1) % 4] - steps[k]) for k in range(4))
+        if worst is None or predicted > worst[0]:
+            worst = (predicted, moved)
+    codes_out = list(tap_codes)
+    for n, code in zip(RISE_TAPS, worst[1]):
+        codes_out[n - 1] = code
+    return codes_out, worst[0]
+
+
 LEAST = ("duty_min_pct", "code_margin_min")
 
 
@@ -415,13 +452,32 @@ def read(path):
         raise Failure("cannot read %s" % path)
 
 
-def summary(directory, seeds, period):
+def seed_agreement(folder, before, period, lock_delay, vdd):
+    """Detector decisions of one seed against the signs of its errors before calibration, and the
+    replayed clk_out's largest miss of those errors."""
+    code, lead = agreement.zero_code(read(os.path.join(folder, "zero.log")), vdd, os.path.join(folder, "zero.log"))
+    result = agreement.decisions(read(os.path.join(folder, "decisions.log")), vdd,
+                                 os.path.join(folder, "decisions.log"))
+    lengths, duty = cycles(before, period, lock_delay)
+    highs = [length * value / 100 for length, value in zip(lengths, duty)]
+    count, wrong = agreement.agreement(lengths, highs, period, [slot["decision"] for slot in result["slots"]])
+    replay_lengths, replay_highs = agreement.replay_cycles(result["replay"])
+    miss = max(abs(a - b) for a, b in zip(replay_lengths + replay_highs, lengths + highs))
+    return {"count": count, "wrong": wrong, "code": code, "miss": miss,
+            "precharge_mv": max(slot["precharge_mv"] for slot in result["slots"]), "lead_ps": lead * 1e12,
+            "errors": [length - period / 4 for length in lengths] + [high - length / 2
+                                                                      for high, length in zip(highs, lengths)]}
+
+
+def summary(directory, seeds, period, vdd=None):
     """Per-seed lines and the worst figures. A seed without codes, whose calibration failed, leaves
-    every figure after calibration out, so that their rows fail as missing."""
+    every figure after calibration out, so that their rows fail as missing. With vdd, every seed's
+    detector decisions are held against its errors before calibration."""
     lines = []
     before_all = []
     after_all = []
     failed = []
+    agreed = []
     for seed in seeds:
         folder = os.path.join(directory, "seed%d" % seed)
 
@@ -436,6 +492,19 @@ def summary(directory, seeds, period):
         before_all.append(before)
         text = "seed %d: line %.4f of nominal, band %d at %.4f V, %.1f ps from lock; before %.3f ps" % (
             seed, scale, band, vctrl, miss * 1e12, before["period_error_before_ps"])
+        if vdd is not None:
+            found = seed_agreement(folder, launch, period, lock_delay, vdd)
+            agreed.append(found)
+            lines.append("seed %d detector: offset code %d, %d of %d decisions agree, replayed clk_out within %.3f ps, "
+                         "capacitors within %.1f mV of vdd at each integration, logic %.1f ps ahead of clk_out"
+                         % (seed, found["code"], found["count"], len(agreement.DECISIONS), found["miss"] * 1e12,
+                            found["precharge_mv"], found["lead_ps"]))
+            lines.append("seed %d errors at mid-code (ps): cycles %s, high phase less half its cycle %s"
+                         % (seed, " ".join("%+.3f" % (e * 1e12) for e in found["errors"][:4]),
+                            " ".join("%+.3f" % (e * 1e12) for e in found["errors"][4:])))
+            for mode, select, error, decision in found["wrong"]:
+                lines.append("seed %d disagrees: %s of cycle %d, error %+.3f ps, decided %d"
+                             % (seed, "period" if mode == 0 else "duty", select, error * 1e12, decision))
         if not os.path.exists(path("codes.txt")):
             failed.append(seed)
             lines.append(text + ", calibration failed, no codes")
@@ -444,16 +513,91 @@ def summary(directory, seeds, period):
         launch = edges(read(path("after.log")), path("after.log"))
         near_lock(launch, period, lock_delay, path("after.log"))
         after = after_figures(launch, tap_codes, period, lock_delay)
+        dithered_codes = codes(read(path("dither.txt")), path("dither.txt"))
+        dithered = edges(read(path("dither.log")), path("dither.log"))
+        near_lock(dithered, period, lock_delay, path("dither.log"))
+        lengths, _ = cycles(dithered, period, lock_delay)
+        after["period_error_dither_ps"] = period_error(lengths, period) * 1e12
         after_all.append(after)
-        lines.append(text + ", after %.3f ps, duty %.2f to %.2f %%, codes %s"
+        lines.append(text + ", after %.3f ps, duty %.2f to %.2f %%, codes %s; dithered codes %s, %.3f ps"
                      % (after["period_error_ps"], after["duty_min_pct"], after["duty_max_pct"],
-                        " ".join(str(code) for code in tap_codes)))
+                        " ".join(str(code) for code in tap_codes), " ".join(str(code) for code in dithered_codes),
+                        after["period_error_dither_ps"]))
     figures = worst(before_all)
     if not failed:
         figures.update(worst(after_all))
+    if agreed:
+        figures["detector_agree"] = sum(found["count"] for found in agreed)
+        figures["detector_replay_miss_ps"] = max(found["miss"] for found in agreed) * 1e12
     for name, value in figures.items():
         lines.append("%s = %.6g" % (name, value))
     return "\n".join(lines), failed
+
+
+def detector_parameters(directory):
+    """The detector's parameters in model.params, checked against the detector and comparator logs
+    of the same model bench, so that each one is known to come from the transistors at this corner."""
+    text = read(os.path.join(directory, "model.params"))
+    values = parameters(text, "model.params")
+    slots = model_params.detector_slots(read(os.path.join(directory, "detector.log")))
+    thresholds = model_params.comparator(read(os.path.join(directory, "comparator.log")))
+    slope, offsets, step, _, selects, _ = model_params.detector(slots, thresholds, 25.0, 1.0)
+    expected = {"detector_slope_v_per_s": [slope], "detector_offset_v": [offsets[0]],
+                "detector_offset_after_high_v": [offsets[1]], "offset_step_v": [step],
+                "select_threshold_s": selects}
+    lines = []
+    for key, wanted in expected.items():
+        found = numbers(values, key)
+        if len(found) != len(wanted) or any(abs(a - b) > 1e-5 * max(abs(b), 1e-15) + 1e-15
+                                            for a, b in zip(found, wanted)):
+            raise Failure("model.params: %s is %s, the detector logs give %s"
+                          % (key, " ".join("%.6g" % value for value in found),
+                             " ".join("%.6g" % value for value in wanted)))
+        lines.append("%s = %s" % (key, " ".join("%.6g" % value for value in found)))
+    duty = sorted(key for key in values if "duty" in key)
+    if duty:
+        lines.append("duty decisions from the detector bench: %s" % ", ".join(duty))
+    else:
+        lines.append("duty decisions: the parameter file holds no duty measurement, so the model decides each "
+                     "duty phase by the sign of high less low through the period path's slope, offsets and "
+                     "select thresholds")
+    return "\n".join(lines)
+
+
+def dither_codes(directory, seed, period):
+    folder = os.path.join(directory, "seed%d" % seed)
+    lock_delay = period + static_error(read(os.path.join(folder, "calibrate.log")), os.path.join(folder, "calibrate.log"))
+    after = edges(read(os.path.join(folder, "after.log")), os.path.join(folder, "after.log"))
+    tap_codes = codes(read(os.path.join(folder, "codes.txt")), os.path.join(folder, "codes.txt"))
+    table = numbers(parameters(read(os.path.join(folder, "model.params"))), "trim_rise_s")
+    moved, predicted = dither(after, tap_codes, table, period, lock_delay)
+    return "codes = %s\npredicted_ps = %.4f\n" % (" ".join(str(code) for code in moved), predicted * 1e12)
+
+
+def detector_deck(directory, seed, period, vdd, range_code, rest, code=None):
+    """Circuit and control text of one seed's zero-calibration deck, or with code its decision deck,
+    from its launch at mid-code."""
+    folder = os.path.join(directory, "seed%d" % seed)
+    lock_delay = period + static_error(read(os.path.join(folder, "calibrate.log")), os.path.join(folder, "calibrate.log"))
+    text = read(os.path.join(folder, "before.log"))
+    launch = edges(text, os.path.join(folder, "before.log"))
+    near_lock(launch, period, lock_delay, os.path.join(folder, "before.log"))
+    times, values = agreement.wave(read(os.path.join(folder, "before.combined.txt")),
+                                   os.path.join(folder, "before.combined.txt"))
+    frame, frame_edges = agreement.pattern(times, values, origin(text), launch["clock"],
+                                           sensed_delay(launch) - lock_delay, period, vdd)
+    levels = {}
+    for line in read(rest).splitlines():
+        words = line.split()
+        if words[:1] == ["level"]:
+            if len(words) != 3:
+                raise Failure("%s: garbled line %s" % (rest, line))
+            levels[words[1]] = float(words[2])
+    if "nbias" not in levels or len(levels) != len(agreement.detector.RESTING) + 1:
+        raise Failure("%s: resting levels missing" % rest)
+    if code is None:
+        return agreement.zero_deck(frame, frame_edges, period, vdd, range_code, levels)
+    return agreement.decision_deck(frame, frame_edges, period, vdd, range_code, levels, code)
 
 
 def main(arguments=None):
@@ -479,6 +623,26 @@ def main(arguments=None):
     report.add_argument("--directory", required=True)
     report.add_argument("--period", type=float, required=True)
     report.add_argument("--seeds", type=int, nargs="+", required=True)
+    report.add_argument("--detector-vdd", type=float)
+    moved = commands.add_parser("dither")
+    moved.add_argument("--directory", required=True)
+    moved.add_argument("--seed", type=int, required=True)
+    moved.add_argument("--period", type=float, required=True)
+    moved.add_argument("--out", required=True)
+    built = commands.add_parser("detector-deck")
+    built.add_argument("--directory", required=True)
+    built.add_argument("--seed", type=int, required=True)
+    built.add_argument("--period", type=float, required=True)
+    built.add_argument("--vdd", type=float, required=True)
+    built.add_argument("--range", type=int, required=True)
+    built.add_argument("--rest", required=True)
+    built.add_argument("--out", required=True)
+    built.add_argument("--zero", help="the zero-calibration log whose code the decision deck takes")
+    detector = commands.add_parser("detector-parameters")
+    detector.add_argument("--directory", required=True)
+    resting = commands.add_parser("rest")
+    resting.add_argument("--range", type=int, required=True)
+    resting.add_argument("--out", required=True)
     options = parser.parse_args(arguments)
 
     try:
@@ -492,18 +656,39 @@ def main(arguments=None):
             scale = probe(read(options.probe), options.probe) / probe(read(options.nominal), options.nominal)
             band, vctrl = lock_point(read(options.params), scale, options.period, options.params)
             print("%d %.4f %.4f" % (band, vctrl, scale))
+        elif options.command == "dither":
+            text = dither_codes(options.directory, options.seed, options.period)
+            with open(options.out, "w") as handle:
+                handle.write(text)
+        elif options.command == "detector-deck":
+            code = None
+            if options.zero:
+                code, _ = agreement.zero_code(read(options.zero), options.vdd, options.zero)
+            circuit, control = detector_deck(options.directory, options.seed, options.period, options.vdd,
+                                             options.range, options.rest, code)
+            with open(options.out + ".cir", "w") as handle:
+                handle.write(circuit)
+            with open(options.out + ".control", "w") as handle:
+                handle.write(control)
+        elif options.command == "rest":
+            levels = agreement.detector.Bench().resting(options.range)
+            with open(options.out, "w") as handle:
+                handle.write("".join("level %s %.6g\n" % (node, value) for node, value in sorted(levels.items())))
+        elif options.command == "detector-parameters":
+            print(detector_parameters(options.directory))
         elif options.command == "params":
             offsets = edge_offsets(edges(read(options.edges), options.edges))
             text = replace_offsets(read(options.params), offsets, options.seed, options.params)
             with open(options.out, "w") as handle:
                 handle.write(text)
         else:
-            text, failed = summary(options.directory, options.seeds, options.period)
+            text, failed = summary(options.directory, options.seeds, options.period, options.detector_vdd)
             print(text)
             if failed:
                 print("mismatch.py: calibration failed for seed %s, so no figure after calibration is printed"
                       % ", ".join(str(seed) for seed in failed), file=sys.stderr)
-    except (Failure, OSError) as error:
+    except (Failure, agreement.Failure, model_params.Failure, agreement.detector_figures.FigureError,
+            agreement.detector.BenchError, OSError) as error:
         print("mismatch.py: %s" % error, file=sys.stderr)
         return 1
     return 0
