@@ -167,6 +167,16 @@ class ModelFiles(unittest.TestCase):
         text = "lock_time_1250_us = 0.17\nstatic_phase_error_1250_ps = -0.68\nperiod_error_1250_ps = 0.7\n"
         self.assertAlmostEqual(mismatch.static_error(text) / PS, -0.68, places=9)
 
+    def test_model_result_is_read_in_seconds(self):
+        text = "calibration_time_1250_us = 3.25\nstatic_phase_error_1250_ps = -0.68\nperiod_error_1250_ps = 0.7\n"
+        time, error = mismatch.model_result(text)
+        self.assertAlmostEqual(time * 1e6, 3.25, places=9)
+        self.assertAlmostEqual(error / PS, 0.7, places=9)
+        for broken in (text.replace("calibration_time", "# calibration_time"), text.replace("0.7\n", "x\n"),
+                       text + "period_error_1250_ps = 0.7\n"):
+            with self.assertRaises(mismatch.Failure):
+                mismatch.model_result(broken)
+
     def test_missing_or_garbled_static_error_fails(self):
         for text in ("lock_time_1250_us = 0.17\n", "static_phase_error_1250_ps = abc\n",
                      "static_phase_error_1250_ps = nan\n"):
@@ -298,7 +308,8 @@ class Summary(unittest.TestCase):
     def seed(self, directory, seed, before_offsets, after_offsets, codes, dither_offsets=None):
         folder = os.path.join(directory, "seed%d" % seed)
         os.makedirs(folder)
-        self.write(folder, "calibrate.log", "static_phase_error_1250_ps = 0\n")
+        self.write(folder, "calibrate.log", "calibration_time_1250_us = 3.1\nstatic_phase_error_1250_ps = 0\n"
+                   "period_error_1250_ps = 0.8\n")
         self.write(folder, "lock.txt", "4 0.4045 1.0000\n")
         self.write(folder, "before.log", launch_log(ideal_clock(offsets=before_offsets)))
         if codes is not None:

@@ -362,6 +362,23 @@ def static_error(text, source="calibrate.log"):
     return value * 1e-12
 
 
+def model_result(text, source="calibrate.log"):
+    """The model's own calibration time (s) and period error (s), as calibrate prints them."""
+    found = {}
+    for name in ("calibration_time", "period_error"):
+        rows = re.findall(r"^%s_\d+_(us|ps) = (\S+)$" % name, text, re.MULTILINE)
+        if len(rows) != 1:
+            raise Failure("%s: %d %s rows, 1 expected" % (source, len(rows), name))
+        try:
+            value = float(rows[0][1])
+        except ValueError:
+            raise Failure("%s: %s is not a number" % (source, name))
+        if not math.isfinite(value):
+            raise Failure("%s: %s is not finite" % (source, name))
+        found[name] = value * (1e-6 if rows[0][0] == "us" else 1e-12)
+    return found["calibration_time"], found["period_error"]
+
+
 # figures
 
 # the linear scaling to lock holds for a small step of vctrl only
@@ -510,6 +527,8 @@ def summary(directory, seeds, period, vdd=None):
             lines.append(text + ", calibration failed, no codes")
             continue
         tap_codes = codes(read(path("codes.txt")), path("codes.txt"))
+        time, predicted = model_result(read(path("calibrate.log")), path("calibrate.log"))
+        text += "; the model calibrated in %.2f us to %.3f ps" % (time * 1e6, predicted * 1e12)
         launch = edges(read(path("after.log")), path("after.log"))
         near_lock(launch, period, lock_delay, path("after.log"))
         after = after_figures(launch, tap_codes, period, lock_delay)
