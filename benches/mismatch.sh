@@ -2,6 +2,15 @@
 set -euo pipefail
 source "$(dirname "$0")/common.sh"
 tool="python3 $root/benches/mismatch/mismatch.py"
+part=${1:-line}
+case "$part" in
+    line | detector) ;;
+    *) echo "usage: mismatch.sh [line|detector]" >&2; exit 1 ;;
+esac
+if [ "$part" = detector ] && [ "$SIGNOFF_CORNER" != ss ]; then
+    echo "the detector's agreement is measured at ss only"
+    exit 0
+fi
 model="$root/build/bin/model"
 [ -x "$model" ] || { echo "no $model: run make first" >&2; exit 1; }
 # the codes must come from the logic as it stands in rtl/ and the model as it stands in model/
@@ -212,6 +221,7 @@ for seed in "${seeds[@]}"; do
     fi
     read -r -a codes <<< "$(sed -n 's/^codes = //p' "seed$seed/codes.txt")"
     [ "${#codes[@]}" -eq 8 ] || { echo "seed$seed/codes.txt does not hold eight codes" >&2; exit 1; }
+    [ "$part" = line ] || continue
     read -r seed_band seed_vctrl scale < "seed$seed/lock.txt"
     body "$seed_band" "$seed_vctrl" "${codes[@]}" > "seed$seed/after.cir"
     check_codes "seed$seed/after.cir" "${codes[@]}"
@@ -229,7 +239,7 @@ echo "after_seconds = $(( $(date +%s) - stage_start ))"
 stage_start=$(date +%s)
 dithered=()
 for seed in "${seeds[@]}"; do
-    [ -f "seed$seed/codes.txt" ] || continue
+    [ "$part" = line ] && [ -f "seed$seed/codes.txt" ] || continue
     $tool dither --directory . --seed "$seed" --period "$period" --out "seed$seed/dither.txt"
     read -r -a codes <<< "$(sed -n 's/^codes = //p' "seed$seed/dither.txt")"
     read -r seed_band seed_vctrl scale < "seed$seed/lock.txt"
@@ -244,25 +254,30 @@ if (( ${#dithered[@]} )); then
 fi
 echo "dither_seconds = $(( $(date +%s) - stage_start ))"
 
-# At ss only, each seed's output buffer and the whole detector take that seed's combined clock at
-# mid-code, replayed from its first deck. One deck runs zero calibration with the logic's search,
+# The detector part then runs, at ss, each seed's output buffer and whole detector on that seed's
+# combined clock at mid-code, replayed from its first deck. Each seed starts from its own resting
+# levels, because the 2 pF bias capacitor settles over tens of ns and a drift of the bias between the
+# two frames of a slot reads as an offset. One deck runs zero calibration with the logic's search,
 # and a second one takes the code that it found and decides the four cycles and four duty phases.
-# The slow corner has the least headroom and the largest select spread.
 detector_flags=()
-if [ "$SIGNOFF_CORNER" = ss ]; then
+if [ "$part" = detector ]; then
     stage_start=$(date +%s)
     range_code=$(python3 -c "import sys; sys.path.insert(0, '$root/benches'); import detector; print(detector.RANGES[5e9, 'ss'])")
-    $tool rest --range "$range_code" --out rest.txt
+    for seed in "${seeds[@]}"; do
+        $tool rest-deck --range "$range_code" --out "seed$seed/rest"
+        assemble "seed$seed/rest" "bias and integrator at rest with mismatch of seed $seed" detector_control "$seed"
+    done
+    run_all $(printf 'seed%d/rest ' "${seeds[@]}")
     for seed in "${seeds[@]}"; do
         $tool detector-deck --directory . --seed "$seed" --period "$period" --vdd "$vdd" --range "$range_code" \
-            --rest rest.txt --out "seed$seed/zero"
+            --rest "seed$seed/rest.log" --out "seed$seed/zero"
         assemble "seed$seed/zero" "output buffer and detector with mismatch of seed $seed, zero calibration" \
             detector_control "$seed"
     done
     run_all $(printf 'seed%d/zero ' "${seeds[@]}")
     for seed in "${seeds[@]}"; do
         $tool detector-deck --directory . --seed "$seed" --period "$period" --vdd "$vdd" --range "$range_code" \
-            --rest rest.txt --zero "seed$seed/zero.log" --out "seed$seed/decisions"
+            --rest "seed$seed/rest.log" --zero "seed$seed/zero.log" --out "seed$seed/decisions"
         assemble "seed$seed/decisions" "output buffer and detector with mismatch of seed $seed, decisions at mid-code" \
             detector_control "$seed"
     done

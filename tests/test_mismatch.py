@@ -506,6 +506,28 @@ class DetectorParameters(unittest.TestCase):
                 self.check(text)
 
 
+class Resting(unittest.TestCase):
+    def log(self):
+        nodes = ["nbias"] + ["xintegrator." + node for node in agreement.detector.RESTING]
+        return "".join("level %s %g\n" % (node, 0.3 + 0.01 * index) for index, node in enumerate(nodes)) + "done\n"
+
+    def test_levels_are_read_and_the_deck_asks_for_each(self):
+        levels = agreement.resting(self.log())
+        self.assertAlmostEqual(levels["nbias"], 0.3, places=9)
+        self.assertAlmostEqual(levels["xintegrator.sink"], 0.31, places=9)
+        circuit, control = agreement.resting_deck(3)
+        self.assertIn("Xbias nbias vdd 0 bias", circuit)
+        self.assertIn("Xrange1 0 vdd range1 TIEHIx1_ASAP7_75t_R", circuit)
+        self.assertEqual(control.count("echo level "), len(agreement.detector.RESTING) + 1)
+
+    def test_missing_or_garbled_level_fails(self):
+        text = self.log()
+        for broken in (text.replace("level nbias", "# level nbias"), text.replace("level nbias 0.3", "level nbias x"),
+                       text.replace("done\n", "")):
+            with self.assertRaises(agreement.Failure):
+                agreement.resting(broken)
+
+
 class Replay(unittest.TestCase):
     origin = 1.9e-9
     offsets = [0, 1.5, -0.5, -2.0, 0.3, 0.8, -1.0, 0.6]

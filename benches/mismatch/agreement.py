@@ -311,6 +311,42 @@ def records(text, tag, count, source):
     return rows
 
 
+def resting_deck(range_code):
+    """The bias and integrator at rest, precharging with every window shut, as the detector benches
+    find their resting levels, for the seed's own mismatch."""
+    circuit = ["Vdd vdd 0 {vdd}", "Xbias nbias vdd 0 bias",
+               "Xlow 0 vdd low TIELOx1_ASAP7_75t_R", "Xhigh 0 vdd high TIEHIx1_ASAP7_75t_R",
+               "Xrange1 0 vdd range1 %s" % detector.tie(range_code >> 1 & 1),
+               "Xrange0 0 vdd range0 %s" % detector.tie(range_code & 1),
+               "Xintegrator low low high low high low nbias range1 range0 selected mean vdd 0 cycle_integrator",
+               ".options rshunt=1e10"]
+    control = [".control", "op"]
+    for node in ("nbias",) + tuple("xintegrator." + name for name in detector.RESTING):
+        control += ["let level = v(%s)" % node, "echo level %s $&level" % node]
+    control += ["echo done", ".endc", ".end"]
+    return "\n".join(circuit) + "\n", "\n".join(control) + "\n"
+
+
+def resting(text, source="rest.log"):
+    """Resting levels by node from the resting deck's log."""
+    finished(text, source)
+    levels = {}
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] != ["level"]:
+            continue
+        if len(words) != 3:
+            raise Failure("%s: garbled level line: %s" % (source, line.strip()))
+        try:
+            levels[words[1]] = float(words[2])
+        except ValueError:
+            raise Failure("%s: garbled level line: %s" % (source, line.strip()))
+    wanted = {"nbias"} | {"xintegrator." + name for name in detector.RESTING}
+    if set(levels) != wanted:
+        raise Failure("%s: resting levels of %s missing" % (source, ", ".join(sorted(wanted - set(levels)))))
+    return levels
+
+
 def finished(text, source):
     if "\ndone\n" not in "\n" + text:
         raise Failure("%s: the run did not finish" % source)

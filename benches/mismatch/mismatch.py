@@ -489,7 +489,8 @@ def seed_agreement(folder, before, period, lock_delay, vdd):
 def summary(directory, seeds, period, vdd=None):
     """Per-seed lines and the worst figures. A seed without codes, whose calibration failed, leaves
     every figure after calibration out, so that their rows fail as missing. With vdd, every seed's
-    detector decisions are held against its errors before calibration."""
+    detector decisions are held against its errors before calibration in place of the figures after
+    calibration."""
     lines = []
     before_all = []
     after_all = []
@@ -522,6 +523,8 @@ def summary(directory, seeds, period, vdd=None):
             for mode, select, error, decision in found["wrong"]:
                 lines.append("seed %d disagrees: %s of cycle %d, error %+.3f ps, decided %d"
                              % (seed, "period" if mode == 0 else "duty", select, error * 1e12, decision))
+            lines.append(text)
+            continue
         if not os.path.exists(path("codes.txt")):
             failed.append(seed)
             lines.append(text + ", calibration failed, no codes")
@@ -543,7 +546,7 @@ def summary(directory, seeds, period, vdd=None):
                         " ".join(str(code) for code in tap_codes), " ".join(str(code) for code in dithered_codes),
                         after["period_error_dither_ps"]))
     figures = worst(before_all)
-    if not failed:
+    if after_all and not failed:
         figures.update(worst(after_all))
     if agreed:
         figures["detector_agree"] = sum(found["count"] for found in agreed)
@@ -605,15 +608,7 @@ def detector_deck(directory, seed, period, vdd, range_code, rest, code=None):
                                    os.path.join(folder, "before.combined.txt"))
     frame, frame_edges = agreement.pattern(times, values, origin(text), launch["clock"],
                                            sensed_delay(launch) - lock_delay, period, vdd)
-    levels = {}
-    for line in read(rest).splitlines():
-        words = line.split()
-        if words[:1] == ["level"]:
-            if len(words) != 3:
-                raise Failure("%s: garbled line %s" % (rest, line))
-            levels[words[1]] = float(words[2])
-    if "nbias" not in levels or len(levels) != len(agreement.detector.RESTING) + 1:
-        raise Failure("%s: resting levels missing" % rest)
+    levels = agreement.resting(read(rest), rest)
     if code is None:
         return agreement.zero_deck(frame, frame_edges, period, vdd, range_code, levels)
     return agreement.decision_deck(frame, frame_edges, period, vdd, range_code, levels, code)
@@ -659,7 +654,7 @@ def main(arguments=None):
     built.add_argument("--zero", help="the zero-calibration log whose code the decision deck takes")
     detector = commands.add_parser("detector-parameters")
     detector.add_argument("--directory", required=True)
-    resting = commands.add_parser("rest")
+    resting = commands.add_parser("rest-deck")
     resting.add_argument("--range", type=int, required=True)
     resting.add_argument("--out", required=True)
     options = parser.parse_args(arguments)
@@ -689,10 +684,12 @@ def main(arguments=None):
                 handle.write(circuit)
             with open(options.out + ".control", "w") as handle:
                 handle.write(control)
-        elif options.command == "rest":
-            levels = agreement.detector.Bench().resting(options.range)
-            with open(options.out, "w") as handle:
-                handle.write("".join("level %s %.6g\n" % (node, value) for node, value in sorted(levels.items())))
+        elif options.command == "rest-deck":
+            circuit, control = agreement.resting_deck(options.range)
+            with open(options.out + ".cir", "w") as handle:
+                handle.write(circuit)
+            with open(options.out + ".control", "w") as handle:
+                handle.write(control)
         elif options.command == "detector-parameters":
             print(detector_parameters(options.directory))
         elif options.command == "params":
@@ -707,7 +704,7 @@ def main(arguments=None):
                 print("mismatch.py: calibration failed for seed %s, so no figure after calibration is printed"
                       % ", ".join(str(seed) for seed in failed), file=sys.stderr)
     except (Failure, agreement.Failure, model_params.Failure, agreement.detector_figures.FigureError,
-            agreement.detector.BenchError, OSError) as error:
+            OSError) as error:
         print("mismatch.py: %s" % error, file=sys.stderr)
         return 1
     return 0
