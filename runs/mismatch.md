@@ -20,3 +20,22 @@ On a tap edge the trim step, measured to the first combiner gate, is 0.6 to 1.3 
 The trim lines' hold nodes now start at their codes in every deck, because the 1-fin latch takes two to three 600 ps periods to charge the gates of the weight-16 devices from zero. With line_bias sixteen times wide the model bench's pump deck found no operating point at ff (-40 C), so the bias was halved to eight times. Each seed's deck then ran its line 10 to 13 ps from lock, against about 3 ps with the wider bias, which the bench removes by scaling. The CPU time of 1007 to 1051 s a corner, with the machine shared, is over the 15-minute budget, and 390 to 410 s of it is the model bench.
 
 mismatch-4 ran the bench as it stands in the repository, with the model bench's detector section measuring the second detector design, at tt, ss and ff. Every seed calibrated, the period error after calibration is 1.74, 1.64 and 2.16 ps, inside the 3 ps limit at every corner and above the 1.5 ps of the stretch row, and every code is at least 5 steps from an end. The model bench takes about 1200 s of each run with the machine loaded by ten benches, which puts the bench at 23 to 28 minutes of CPU a corner, over its 15-minute budget.
+
+## Codes with the detector as built
+
+From mism-1 on, the model's calibration takes the detector bench's figures at the same corner as the model bench writes them: the slope, the comparator's offset after a low and after a high previous decision, the offset trim's step on the straight line through codes 0 and 63, and the four select thresholds. The bench recomputes each of them from the model bench's detector and comparator logs and stops if the parameter file differs. Before mism-1 the two offsets in the parameter file held the first two edge offsets, so the model's detector had no offset and no memory (doc/failures.md, Mismatch bench). The parameter file still carries no duty measurement, so the model decides each duty phase by the sign of the high phase less the low phase through the period path's slope, offsets and select thresholds, which is an ideal duty decision. The bench prints this in its output. The model runs the new calibration law of rtl/calibrator.sv through the Verilated logic, and the bench stops when the model binary is older than any file in rtl/ or model/.
+
+The dithered codes move every rise code one step from its calibrated value, in the sign pattern that the model's rise trim table predicts to give the largest period error of the 16, and run once more on transistors. Calibration ends on the lower value of each dither, so these codes stay in place only after a round-limit end, and the row prints the figure without gating.
+
+| Run | Commit | Corner | Period error before | After | Dithered | Duty after | Code margin | CPU time |
+|---|---|---|---|---|---|---|---|---|
+| mism-1 | c91ad42 | ss | 8.18 ps | 1.22 ps | 3.43 ps | 49.58 to 50.55 % | 6 | not recorded, stopped in the detector decks |
+| mism-2 | 5a860b7 | ss | 8.18 ps | 1.22 ps | 3.43 ps | 49.58 to 50.55 % | 6 | 1505 s |
+
+mism-1 ran the bench with the detector decks inside it and was stopped in them. Its figures above come from the bench's own summary (at 5a860b7) run by hand on that run's logs, and they match mism-2's to the last digit, as the decks are the same. mism-2 ran the line part alone through `signoff sim ... mismatch --corner ss -j 1 --out build/mism-ss`, 1104 s of wall time and 1505 s of CPU, 717 s of it in the model bench with the machine shared. mismatch-4 took 1360 s of CPU at ss. tt and ff were not run.
+
+In mism-2 the model bench gave a comparator offset of −1.06 mV after either previous decision (0.59 ps of one cycle), 0.189 mV a code of offset trim and select thresholds of 0.034 to 0.203 ps. Every seed ended with cal_done in 0.87 to 1.32 µs, where the model itself predicted 0.36 to 0.97 ps of period error. On transistors the period error after calibration was 0.15 to 1.22 ps, so the 3 ps row is met and the 1.5 ps stretch row too, and every code is at least 6 steps from an end. With the dithered codes it was 2.32, 3.26, 2.32, 3.43, 3.06, 2.68, 3.39 and 3.05 ps for seeds 1 to 8: five seeds exceed 3 ps. The trim table predicted 2.13 to 3.20 ps, about 7% less than the transistors gave. Two steps on one cycle are about 1.4 to 2.6 ps at ss, so a calibration that ends at the round limit with its codes one step off the middle of the dither can leave more than 3 ps.
+
+## Detector on the seeds' clocks
+
+The detector part (`bash benches/mismatch.sh detector`, bench mismatch_detector, ss only) runs the line part's decks up to the model's calibration, then for each seed the output buffer and the whole detector (cycle_window, cycle_integrator, strongarm and bias, all with the seed's mismatch) on the seed's combined clock at mid-code. The clock is one reference period of the buffer input from the seed's first deck, every edge moved by n/8 of the line's distance from lock as the bench's figures are, and repeated. A first deck runs zero calibration with the logic's search into kit flops, and a second one takes the code that it found and decides the four cycles and the four duty phases in the logic's order, each slot starting as the strobe of the one before falls. Phase 0 of each slot is shortened from the logic's 16 cycles to 8 (3 with the strobe high before precharge, 5 of precharge) to save CPU. The decisions are held against the sign of each cycle's error (the cycle less a quarter period) and of each duty error (the high phase less half its cycle), both from the seed's first deck.
