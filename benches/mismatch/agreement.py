@@ -8,16 +8,12 @@ import detector  # noqa: E402
 import detector_figures  # noqa: E402
 
 TAPS = 8
-RISE_TAPS = (2, 4, 6, 8)
-
-# range code of the detector at 5 GHz, as the detector benches set it for this corner
-RANGE = detector.RANGES
 
 # the logic's outputs change this far ahead of the combined clock's crossing, so that behind one kit
 # inverter they reach the detector shortly before clk_out rises, as in the detector benches
 LOGIC_LEAD = 20e-12
 
-# one zero-calibration slot, then the four period and the four duty decisions
+# the four period decisions and then the four duty decisions, in the logic's order
 DECISIONS = [(0, select) for select in range(4)] + [(1, select) for select in range(4)]
 ZERO_LEAD = 4
 INTEGRATION = 32
