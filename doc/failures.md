@@ -125,6 +125,7 @@ The first loop deck ran at about 15 minutes of CPU per nanosecond with the spars
 - No seed calibrated in mismatch-1 (runs/mismatch.md). Stage delays spread by about ±13 ps around 100 ps, so edge offsets before calibration reach ±21 ps against about 17 ps of trim range. The starving devices have 8 and 9 fins and are starved deeply, and the trim lines use 1- to 3-fin devices.
 - With one seed's codes the model predicted 0.75 ps of period error and the transistors gave 6.8 ps with every offset reversed in sign. On the line's slow tap edges the trim step is 0.67 to 0.9 ps a code, where the model bench's trim tables, measured with a sharp test input, give 0.53 to 0.56 ps.
 - When the model took a comparator offset after each previous decision, the parameter hand-off (benches/model/params.py) reused the name of the two offsets for the edge offsets, so detector_offset_v and detector_offset_after_high_v were written with the first two edge offsets, a few picoseconds read as volts. Every model run since then calibrated with a detector of no offset and no memory, the mismatch bench's codes included. The offsets now have their own name, a test holds the comparator's offsets and the edge offsets apart in the written file, and the mismatch bench recomputes every detector parameter from the model bench's detector and comparator logs and stops when the file differs.
+- On its own clock at mid-code, with every device of the detector and the output buffer carrying seed 1's mismatch, the zero-calibration search at ss ended at code 0, an end of the offset trim, and the seed then decided a cycle 1.87 ps long as short (mism-3). The detector's own mismatch bench varies only the integrator and comparator. Not mended. Whether the window circuits' mismatch or the integrator's takes the difference past the trim's ±5.9 mV is not yet known. In the same run every duty decision of seeds 1 and 2 was 1, as RV-01 describes.
 - The first detector decks on the seeds' clocks started every seed's bias and integrator from the nominal resting levels. The bias of a seed with mismatch settles to its own level over tens of ns on the 2 pF bias capacitor, and the drift between the two frames of the zero-calibration slot read as an offset: the searches of seeds 1 to 4 ended at codes 0, 60, 36 and 57 (mism-1 in runs/mismatch.md). Each seed now starts from resting levels found with its own mismatch.
 
 ## Logic flow

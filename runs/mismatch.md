@@ -40,7 +40,7 @@ In mism-2 the model bench gave a comparator offset of −1.06 mV after either pr
 
 The detector part (`bash benches/mismatch.sh detector`, bench mismatch_detector, ss only) runs the line part's decks up to the model's calibration, then for each seed the output buffer and the whole detector (cycle_window, cycle_integrator, strongarm and bias, all with the seed's mismatch) on the seed's combined clock at mid-code. The clock is one reference period of the buffer input from the seed's first deck, every edge moved by n/8 of the line's distance from lock as the bench's figures are, and repeated. A first deck runs zero calibration with the logic's search into kit flops, and a second one takes the code that it found and decides the four cycles and the four duty phases in the logic's order, each slot starting as the strobe of the one before falls. Phase 0 of each slot is shortened from the logic's 16 cycles to 8 (3 with the strobe high before precharge, 5 of precharge) to save CPU. The decisions are held against the sign of each cycle's error (the cycle less a quarter period) and of each duty error (the high phase less half its cycle), both from the seed's first deck.
 
-In mism-1 the detector decks started every seed from the nominal resting levels of bias and integrator, and the zero-calibration searches of seeds 1 to 4 ended at codes 0, 60, 36 and 57 before the run was stopped. A seed's own bias sits several millivolts away (7.1 mV lower for seed 1's bias device) and settles over tens of ns on the 2 pF bias capacitor, so the bench now finds each seed's resting levels with its own mismatch (doc/failures.md, Mismatch bench).
+In mism-1 the detector decks started every seed from the nominal resting levels of bias and integrator, and the zero-calibration searches of seeds 1 to 4 ended at codes 0, 60, 36 and 57 before the run was stopped. A seed's own bias level sits several millivolts away (0.358 V for seed 1 against 0.352 V) and settles over tens of ns on the 2 pF bias capacitor, so the bench now finds each seed's resting levels with its own mismatch (doc/failures.md, Mismatch bench).
 
 mism-3 ran the detector part's decks for seeds 1 and 2 by hand, at 5a860b7, in mism-2's folder at ss, built by the bench's own tool (`mismatch.py rest-deck` and `detector-deck`, vary, and the same assembly as the bench) on the header and netlist of mism-2, one ngspice thread for each seed. The whole detector bench (mismatch_detector) was not run, because its decks take about 1800 s of CPU a seed, 4 hours for eight seeds, and there was no time for that.
 
