@@ -647,6 +647,8 @@ def trim_bench():
     span = figures.trim_span(trim)
     for device in DEVICES:
         print(f"shift_{device.lower()} = {shifts[device][0]:.4f}")
+    for code in (0, 31, 32, 63):
+        print(f"threshold_code{code}_mv = {trim[code] * 1e3:.4f}")
     print(f"sigma_mv = {sigma:.4f}")
     print(f"trim_span_mv = {span:.4f}")
     print(f"trim_step_mv = {figures.trim_step(trim):.4f}")
