@@ -27,63 +27,62 @@ Ndelay3p delay3 delay2 vdd vdd pmos_rvt nfin=1
 Ndelay4n delay4 delay3 vss vss nmos_rvt nfin=1
 * 1 fin, delay
 Ndelay4p delay4 delay3 vdd vdd pmos_rvt nfin=1
-* 4 fins, drives the 8-fin stage
-Ndelay5n delay5 delay4 vss vss nmos_rvt nfin=4
-* 4 fins, drives the 8-fin stage
-Ndelay5p delay5 delay4 vdd vdd pmos_rvt nfin=4
-* 8 fins, drives the fire gate of the doubled tail
-Ndelay6n delay6 delay5 vss vss nmos_rvt nfin=8
-* 8 fins, drives the fire gate of the doubled tail
-Ndelay6p delay6 delay5 vdd vdd pmos_rvt nfin=8
+* 2 fins, delay
+Ndelay5n delay5 delay4 vss vss nmos_rvt nfin=2
+* 2 fins, delay
+Ndelay5p delay5 delay4 vdd vdd pmos_rvt nfin=2
+* 4 fins, delay
+Ndelay6n delay6 delay5 vss vss nmos_rvt nfin=4
+* 4 fins, delay
+Ndelay6p delay6 delay5 vdd vdd pmos_rvt nfin=4
 * fire gate
 * The pair fires while delay6 and ready are both high, so it clears itself once the held latch has
 * the decision, long before the strobe falls. The logic keeps the strobe high until the next
 * integration has begun, after the precharge, and a clear at that fall kicked both floating
 * capacitors down, the side of the last decision further.
-* 32 fins, stack of two, drives the 256-fin tail and the clears
-Nfirena fireb delay6 firestack vss nmos_rvt nfin=32
-* 32 fins, stack of two, drives the 256-fin tail and the clears
-Nfirenb firestack ready vss vss nmos_rvt nfin=32
-* 16 fins, 256-fin tail and clears
-Nfirepa fireb delay6 vdd vdd pmos_rvt nfin=16
-* 16 fins, 256-fin tail and clears
-Nfirepb fireb ready vdd vdd pmos_rvt nfin=16
+* 16 fins, stack of two with the drive of the 8-fin inverter it replaces
+Nfirena fireb delay6 firestack vss nmos_rvt nfin=16
+* 16 fins, stack of two with the drive of the 8-fin inverter it replaces
+Nfirenb firestack ready vss vss nmos_rvt nfin=16
+* 8 fins, tail and clears
+Nfirepa fireb delay6 vdd vdd pmos_rvt nfin=8
+* 8 fins, tail and clears
+Nfirepb fireb ready vdd vdd pmos_rvt nfin=8
 
 * input pair and tail
 * pmos pair, because the capacitors end 0.3 to 0.45 V below vdd
-* 256 fins, holds the tail near vdd under the doubled pair
-Ntail tail fireb vdd vdd pmos_rvt nfin=256
-* 768 fins, pair offset sigma 0.77 mV, so the trim step can fall under 0.14 ps at 3.5 GHz
-* and still span four sigma
-Ninp pairp inp tail vdd pmos_rvt nfin=768
-* 768 fins, matched to inp
-Ninm pairm inm tail vdd pmos_rvt nfin=768
+* 128 fins, holds the tail near vdd
+Ntail tail fireb vdd vdd pmos_rvt nfin=128
+* 384 fins, pair offset sigma 1.08 mV
+Ninp pairp inp tail vdd pmos_rvt nfin=384
+* 384 fins, matched to inp
+Ninm pairm inm tail vdd pmos_rvt nfin=384
 
 * regenerative latch
-* 192 fins, share of the input offset 0.36 mV at ss
-Nlatchpp outm outp pairp vdd pmos_rvt nfin=192
+* 96 fins, keeps its share of the input offset small
+Nlatchpp outm outp pairp vdd pmos_rvt nfin=96
+* 96 fins, matched
+Nlatchpm outp outm pairm vdd pmos_rvt nfin=96
+* 192 fins, keeps its share of the input offset small
+Nlatchnp outm outp vss vss nmos_rvt nfin=192
 * 192 fins, matched
-Nlatchpm outp outm pairm vdd pmos_rvt nfin=192
-* 384 fins, share of the input offset 0.45 mV at ss
-Nlatchnp outm outp vss vss nmos_rvt nfin=384
-* 384 fins, matched
-Nlatchnm outp outm vss vss nmos_rvt nfin=384
+Nlatchnm outp outm vss vss nmos_rvt nfin=192
 
 * clear between decisions
 * every internal node starts each decision from ground, so no decision depends on the last
-* 8 fins, clears the doubled nodes within a cycle
-Nclearpairp pairp fireb vss vss nmos_rvt nfin=8
-* 8 fins, clears the doubled nodes within a cycle
-Nclearpairm pairm fireb vss vss nmos_rvt nfin=8
-* 8 fins, clears the doubled nodes within a cycle
-Nclearoutp outp fireb vss vss nmos_rvt nfin=8
-* 8 fins, clears the doubled nodes within a cycle
-Nclearoutm outm fireb vss vss nmos_rvt nfin=8
+* 4 fins, clears within a cycle
+Nclearpairp pairp fireb vss vss nmos_rvt nfin=4
+* 4 fins, clears within a cycle
+Nclearpairm pairm fireb vss vss nmos_rvt nfin=4
+* 4 fins, clears within a cycle
+Nclearoutp outp fireb vss vss nmos_rvt nfin=4
+* 4 fins, clears within a cycle
+Nclearoutm outm fireb vss vss nmos_rvt nfin=4
 * The tail is held at ground too, so both halves of the pair stay off and load the integrating
 * capacitors alike whatever their levels. A floating tail follows the lower input, and the
 * gate load of the side that conducts then differs from the other by several fF.
-* 8 fins, clears the doubled nodes within a cycle
-Ncleartail tail fireb vss vss nmos_rvt nfin=8
+* 4 fins, clears within a cycle
+Ncleartail tail fireb vss vss nmos_rvt nfin=4
 
 * decision held through the precharge
 * outp rises when inp is above inm. Matched inverters load outp and outm alike whatever the held
@@ -183,9 +182,7 @@ Nplate0pb plate0 offset0 plate0stack vdd pmos_rvt nfin=2
 Nplate0na plate0 idle vss vss nmos_rvt nfin=1
 * sized with its capacitor
 Nplate0nb plate0 offset0 vss vss nmos_rvt nfin=1
-* 22 aF a step puts 63 steps at about four offset sigma at ss, so each step is as small as
-* the range allows
-Ctrim0 plate0 inm {1*22a*cscale}
+Ctrim0 plate0 inm {1*31a*cscale}
 * sized with its capacitor
 Nplate1pa plate1stack idle vdd vdd pmos_rvt nfin=2
 * sized with its capacitor
@@ -194,7 +191,7 @@ Nplate1pb plate1 offset1 plate1stack vdd pmos_rvt nfin=2
 Nplate1na plate1 idle vss vss nmos_rvt nfin=1
 * sized with its capacitor
 Nplate1nb plate1 offset1 vss vss nmos_rvt nfin=1
-Ctrim1 plate1 inm {2*22a*cscale}
+Ctrim1 plate1 inm {2*31a*cscale}
 * sized with its capacitor
 Nplate2pa plate2stack idle vdd vdd pmos_rvt nfin=2
 * sized with its capacitor
@@ -203,7 +200,7 @@ Nplate2pb plate2 offset2 plate2stack vdd pmos_rvt nfin=2
 Nplate2na plate2 idle vss vss nmos_rvt nfin=1
 * sized with its capacitor
 Nplate2nb plate2 offset2 vss vss nmos_rvt nfin=1
-Ctrim2 plate2 inm {4*22a*cscale}
+Ctrim2 plate2 inm {4*31a*cscale}
 * sized with its capacitor
 Nplate3pa plate3stack idle vdd vdd pmos_rvt nfin=4
 * sized with its capacitor
@@ -212,7 +209,7 @@ Nplate3pb plate3 offset3 plate3stack vdd pmos_rvt nfin=4
 Nplate3na plate3 idle vss vss nmos_rvt nfin=2
 * sized with its capacitor
 Nplate3nb plate3 offset3 vss vss nmos_rvt nfin=2
-Ctrim3 plate3 inm {8*22a*cscale}
+Ctrim3 plate3 inm {8*31a*cscale}
 * sized with its capacitor
 Nplate4pa plate4stack idle vdd vdd pmos_rvt nfin=8
 * sized with its capacitor
@@ -221,48 +218,48 @@ Nplate4pb plate4 offset4 plate4stack vdd pmos_rvt nfin=8
 Nplate4na plate4 idle vss vss nmos_rvt nfin=4
 * sized with its capacitor
 Nplate4nb plate4 offset4 vss vss nmos_rvt nfin=4
-Ctrim4 plate4 inm {16*22a*cscale}
-* drives 0.7 fF
+Ctrim4 plate4 inm {16*31a*cscale}
+* drives 1 fF
 Nplate5pa plate5stack idle vdd vdd pmos_rvt nfin=16
-* drives 0.7 fF
+* drives 1 fF
 Nplate5pb plate5 offset5 plate5stack vdd pmos_rvt nfin=16
-* drives 0.7 fF
+* drives 1 fF
 Nplate5na plate5 idle vss vss nmos_rvt nfin=8
-* drives 0.7 fF
+* drives 1 fF
 Nplate5nb plate5 offset5 vss vss nmos_rvt nfin=8
-Ctrim5 plate5 inm {32*22a*cscale}
+Ctrim5 plate5 inm {32*31a*cscale}
 * matched to the inm driver of its size
 Nfixed0n fixed0 idle vss vss nmos_rvt nfin=1
 * matched to the inm driver of its size
 Nfixed0p fixed0 idle vdd vdd pmos_rvt nfin=1
-Chalf0 fixed0 inp {0.5*22a*cscale}
+Chalf0 fixed0 inp {0.5*31a*cscale}
 * matched to the inm driver of its size
 Nfixed1n fixed1 idle vss vss nmos_rvt nfin=1
 * matched to the inm driver of its size
 Nfixed1p fixed1 idle vdd vdd pmos_rvt nfin=1
-Chalf1 fixed1 inp {1*22a*cscale}
+Chalf1 fixed1 inp {1*31a*cscale}
 * matched to the inm driver of its size
 Nfixed2n fixed2 idle vss vss nmos_rvt nfin=1
 * matched to the inm driver of its size
 Nfixed2p fixed2 idle vdd vdd pmos_rvt nfin=1
-Chalf2 fixed2 inp {2*22a*cscale}
+Chalf2 fixed2 inp {2*31a*cscale}
 * matched to the inm driver of its size
 Nfixed3n fixed3 idle vss vss nmos_rvt nfin=1
 * matched to the inm driver of its size
 Nfixed3p fixed3 idle vdd vdd pmos_rvt nfin=1
-Chalf3 fixed3 inp {4*22a*cscale}
+Chalf3 fixed3 inp {4*31a*cscale}
 * matched to the inm driver of its size
 Nfixed4n fixed4 idle vss vss nmos_rvt nfin=2
 * matched to the inm driver of its size
 Nfixed4p fixed4 idle vdd vdd pmos_rvt nfin=2
-Chalf4 fixed4 inp {8*22a*cscale}
+Chalf4 fixed4 inp {8*31a*cscale}
 * matched to the inm driver of its size
 Nfixed5n fixed5 idle vss vss nmos_rvt nfin=4
 * matched to the inm driver of its size
 Nfixed5p fixed5 idle vdd vdd pmos_rvt nfin=4
-Chalf5 fixed5 inp {16*22a*cscale}
+Chalf5 fixed5 inp {16*31a*cscale}
 * balances the capacitance of the inm side
-Cbalance inp vss {31.5*22a*cscale}
+Cbalance inp vss {31.5*31a*cscale}
 
 * wire loads
 Cstrobeb strobeb vss {cwire}
