@@ -54,6 +54,9 @@ Nfirepb fireb ready vdd vdd pmos_rvt nfin=8
 * 128 fins, holds the tail near vdd
 Ntail tail fireb vdd vdd pmos_rvt nfin=128
 * 384 fins, pair offset sigma 1.08 mV
+* The tail's rise from ground couples through the pair's gates into both floating inputs. A 768-fin
+* pair lifted them about 90 mV at tt, where the pair then hardly conducted and the latch had not
+* decided 380 ps after the strobe.
 Ninp pairp inp tail vdd pmos_rvt nfin=384
 * 384 fins, matched to inp
 Ninm pairm inm tail vdd pmos_rvt nfin=384
@@ -155,6 +158,12 @@ Nreadyp ready finished vdd vdd pmos_rvt nfin=4
 * and the input level. The steps stay on the inputs while the pair fires and the latch
 * regenerates, so each code's threshold also carries the pair's kickback, and the search trims
 * both together. Both inputs carry the same trim capacitance.
+* With the inputs 0.35 V below vdd at ss the thresholds at codes 0, 31, 32 and 63 are +5.78, +0.06,
+* -0.18 and -5.87 mV, so the trim is straight on either side of mid-code, and the step from code 31
+* to 32 is 27% above the mean step of 0.185 mV. The threshold is the same after either held decision.
+* The search ends on the highest code that still decides low, so it leaves the threshold up to one
+* step above the difference it calibrates and never below it. At 3.5 GHz and ss that step (0.19 ps)
+* and select 1's own threshold (0.17 ps) exceed the 0.3 ps that the detector must resolve.
 * 2 fins, stack of two
 Npulsegatena pulseb early pulsegatestack vss nmos_rvt nfin=2
 * 2 fins, stack of two
@@ -182,6 +191,7 @@ Nplate0pb plate0 offset0 plate0stack vdd pmos_rvt nfin=2
 Nplate0na plate0 idle vss vss nmos_rvt nfin=1
 * sized with its capacitor
 Nplate0nb plate0 offset0 vss vss nmos_rvt nfin=1
+* 31 aF a step, so the 63 steps span 4.3 offset sigma at ss
 Ctrim0 plate0 inm {1*31a*cscale}
 * sized with its capacitor
 Nplate1pa plate1stack idle vdd vdd pmos_rvt nfin=2

@@ -172,7 +172,8 @@ The first loop deck ran at about 15 minutes of CPU per nanosecond with the spars
 - With three cycles of precharge before each duty case, the sides started a case up to 8.3 mV apart at ss, because the precharge settles with a time constant of about 0.27 ns there. The duty bench now precharges for eight cycles.
 - The decision on equal cycles followed the last decision. The logic keeps the strobe high through the precharge and drops it as the next integration starts, and the comparator cleared its pair, tail and latch only at that fall, after the precharge had let go of the capacitors. The clear took both capacitors 60 to 71 mV down through the 384-fin pair, and one side 8.1 mV further according to the latch's last state, so at ff four equal cycles read +6.92 mV after a low decision and −7.63 mV after a high one, 9.5 ps of one cycle apart, where the benches, which strobe an idle comparator, read −0.32 mV (runs/detector.md, detector-3). The comparator now ends its own decision once exactly one sense node is low, so its clear and the plates' fall land while the strobe is high, before the precharge, and the strobe's late fall moves nothing. Both histories then read −0.369 mV (detector-4). The detector benches decide the long and short cycles after each previous decision.
 - The threshold shift of 3.2 to 45.7 mV and the bent trim recorded under Model bench belong to the first comparator. The built comparator's deck gives the same threshold at code 32 after either decision and +6.22 and −6.25 mV at codes 0 and 63 at ff (detector-3), so the model's step now comes from codes 0 and 63 and the model carries the offset after each decision.
-- At ss and 3.5 GHz, after the fix, the 0.3 ps long cycle on select 1 read short after either previous decision (detector-7). The search leaves the comparator's threshold up to one trim step (0.21 mV, 0.22 ps there) above zero calibration's difference, and select 1's slot sat 0.167 ps of its threshold away from it, which the select-threshold figures do not count. Not fixed.
+- At ss and 3.5 GHz, after the fix, the 0.3 ps long cycle on select 1 read short after either previous decision (detector-7). The search ends on the highest code that still decides low, so it leaves the comparator's threshold between zero and one trim step above zero calibration's difference, never below it, and select 1's slot sat 0.167 ps of its own threshold away from that difference. With a mean step of 0.192 ps at that rate (0.185 mV at 0.963 mV/ps) the two reach 0.36 ps, and the search that ran left more than the 0.128 mV by which the long slot cleared zero calibration's difference. The step cannot simply shrink, because the six-bit trim must span four times the comparator's offset sigma, 1.36 mV at ss, of which the pair gives 1.09 mV and the latch 0.82 mV (slow-1). Not fixed.
+- A comparator with its pair, tail, latch and clears twice as wide brought the sigma to 0.96 mV at ss (slow-3), and with a 22 aF trim unit (a mean step of 0.125 mV, 4.1 sigma of range) it read the long cycle long at ss and 3.5 GHz (slow-4). At tt it failed: the tail's rise through the 768-fin pair lifted both floating inputs by about 90 mV, to 0.47 V with vdd at 0.7 V, where the pair hardly conducts, and the decision was still between the rails 380 ps after the strobe. The comparator went back to its 384-fin pair and 31 aF unit. A wider pair needs a tail that does not start from ground, or inputs that do not float during the decision. Even then a full step and select 1's threshold would fill the 0.3 ps to within 0.004 ps, so lasting margin needs a search that ends half a step lower, a seventh trim bit, or a smaller select 1 threshold in cycle_window.
 
 ## Code latch window
 

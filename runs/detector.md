@@ -159,3 +159,51 @@ The long cycle reads short after either previous decision, so rows detector_long
 
 The same long slot built by hand without the previous strobe, on code 37 at 9deca62, read −1.051 mV against −1.076 mV after a previous decision and also decided 0, in 118 s, so the miss does not come from the new sequence. The 3.5 GHz bench at ss was not run at fd717fe, so whether the comparator's change moved select 1's threshold or the search's residual there is not known. The 3.5 GHz bench at tt, the mismatch bench and the duty bench were not run after the change.
 
+
+## slow-1, the comparator's offset and trim at ss
+
+Trim bench through `signoff sim` at 5633a56 (circuits of ca6fc84) at ss, 212 s of CPU. The thresholds of codes 0, 31, 32 and 63 were read back from the bench's bisection logs.
+
+| Figure | ss |
+|---|---|
+| Threshold shift per volt of threshold: pair, latch pmos, latch nmos | 1.0031, 0.2508, −0.4008 |
+| Offset sigma: pair, latch pmos, latch nmos, all (mV) | 1.086, 0.543, 0.613, 1.360 |
+| Thresholds at codes 0, 31, 32 and 63 (mV) | +5.78, +0.06, −0.18, −5.87 |
+| Mean step over codes 0 to 31 and 32 to 63, step from 31 to 32 (mV) | 0.185, 0.184, 0.234 |
+| Half span over sigma | 4.281 |
+
+The trim is straight on either side of mid-code, and its middle step is 27% above the mean. Zero calibration's search ends on the highest code that still decides low, so it leaves the comparator's threshold between zero and one step above the difference that it calibrates, never below it. At 3.5 GHz and ss the mean step is 0.192 ps (0.185 mV at 0.963 mV/ps), and with select 1's threshold of 0.167 ps (detector-7) the two can reach 0.36 ps. For both to fit in 0.3 ps in every case the step must stay under 0.133 ps, while the six-bit trim must span four sigma, which takes a step of at least 0.179 ps at that sigma. The sigma has to fall by about a quarter in ps of one cycle before the step can.
+
+## slow-2 and slow-3, sizing trials on the trim bench
+
+Trim bench through `signoff sim` at ss on the working tree of 5633a56 with the sizes below and the 31 aF trim unit, not committed.
+
+| Run | Sizes | Shift per volt: pair, latch pmos, latch nmos | Sigma (mV) | Half span (mV) | Half span over sigma | CPU s |
+|---|---|---|---|---|---|---|
+| slow-2 | latch 192 and 384 fins, output clears 8 fins | 1.0031, 0.2297, −0.5320 | 1.279 | 5.836 | 4.564 | 231 |
+| slow-3 | pair 768 fins, tail 256, latch 192 and 384, every clear 8, fire gate 32 and 16, delay stages 5 and 6 doubled | 1.0031, 0.2320, −0.4195 | 0.960 | 5.531 | 5.760 | 213 |
+
+A wider latch alone raised the latch nmos's share, because it loads its own outputs. Doubling the pair as well took the sigma to 0.96 mV, and the pair's gates added about 7 fF to each input (the span fell 5% at one unit).
+
+## slow-4, the doubled comparator with a 22 aF trim unit
+
+Runs through `signoff sim` at 00a57bb, each with its own output folder, two at a time.
+
+| Figure | 3.5 GHz at ss | 5 GHz at ss | 3.5 GHz at tt |
+|---|---|---|---|
+| Decisions on the 0.3 ps long and short cycles after a low decision | 1, 0 | 1, 0 | 1, 0 |
+| Decisions on the 0.3 ps long and short cycles after a high decision | 1, 0 | 1, 0 | 1, 0 |
+| Memory shift (ps) | 0 | 0.0016 | 2.4225 |
+| Comparator threshold after a high less after a low decision (mV) | 0 | 0 | −2.133 |
+| Select thresholds 0 to 3 (ps) | 0.077, 0.159, 0.115, 0.135 | 0.116, 0.081, 0.319, 0.262 | 0.134, 0.104, 0.116, 0.086 |
+| Spread of the four select thresholds (ps) | 0.0822 | 0.2381 | 0.0477 |
+| Slope (mV/ps of one cycle's excess) | 0.9135 | 1.2719 | 0.8804 |
+| Offset-trim step (mV, ps) | 0.1406, 0.1539 | 0.1406, 0.1106 | 0.2359, 0.2679 |
+| Offset code, search drift (mV) | 40, 0.0032 | 40, 0.0059 | 32, 0.0018 |
+| Zero calibration's difference (mV) | −1.142 | −1.099 | −0.227 |
+| Headroom at the strobe (mV) | 122.6 | 113.5 | 207.3 |
+| CPU seconds | 1098 | 843 | 1191 |
+
+The trim bench at ss gave a sigma of 0.9615 mV, a half span of 3.9375 mV (4.095 sigma), thresholds of +3.93, +0.06, −0.08 and −3.95 mV at codes 0, 31, 32 and 63 (a mean step of 0.125 mV, 0.1406 mV from 31 to 32) and 217 s of CPU. The mismatch bench at ss gave a worst residual of 0.0932 ps with codes 21 to 43, in 868 s.
+
+At 3.5 GHz and ss the threshold at code 40 sat 0.076 mV above zero calibration's difference and the long slot 0.129 mV above it, so the long cycle read long after either decision. A full step (0.138 ps) on select 1's 0.159 ps would still leave 0.004 ps, but the mid-code step of 0.154 ps would not fit. At tt the comparator failed. In the bench's strobe decks at tt (inputs 0.382 V, 0.318 V below vdd) the tail's rise through the 768-fin pair lifted both floating inputs by about 90 mV, to 0.47 V, where the pair hardly conducts, and the outputs split so slowly that the decision was still between the rails 380 ps after the strobe (a hand run of the bench's last strobe deck of the tt run, about 7 s of CPU). The thresholds that the bisection found there, and with them the memory shift and the step at tt, are therefore not those of a settled decision. The 5 GHz bench at tt and the 3.5 GHz bench at ff were stopped once this was seen, and the design went back to the circuits of ca6fc84 at 20ff3d7.
