@@ -156,11 +156,13 @@ Nreadyp ready finished vdd vdd pmos_rvt nfin=4
 * ended, while the strobe is still high. A step moves its input by the capacitor's share of that
 * node, with the integrating capacitor and the pair's gates, so the trim in mV follows the corner
 * and the input level. The steps stay on the inputs while the pair fires and the latch
-* regenerates, so each code's threshold also carries the pair's kickback, and the search trims
-* both together. Both inputs carry the same trim capacitance.
-* With the inputs 0.35 V below vdd at ss the thresholds at codes 0, 31, 32 and 63 are +5.78, +0.06,
-* -0.18 and -5.87 mV, so the trim is straight on either side of mid-code, and the step from code 31
-* to 32 is 27% above the mean step of 0.185 mV. The threshold is the same after either held decision.
+* regenerates, so each code's threshold also carries the pair's kickback and the latch's own offset
+* (0.82 mV of the 1.36 mV offset sigma at ss), and the search trims them together. Both inputs carry
+* the same trim capacitance.
+* With the inputs 0.35 V below vdd the thresholds at codes 0, 32 and 63 are +6.08, -0.13 and
+* -6.13 mV at tt, +5.78, -0.18 and -5.87 mV at ss, and +6.36, -0.11 and -6.29 mV at ff. The trim is
+* straight on either side of mid-code, but at ss the step from code 31 to 32 is 27% above the mean
+* step of 0.185 mV. The threshold is the same after either held decision.
 * The search ends on the highest code that still decides low, so it leaves the threshold up to one
 * step above the difference it calibrates and never below it. At 3.5 GHz and ss that step (0.19 ps)
 * and select 1's own threshold (0.17 ps) exceed the 0.3 ps that the detector must resolve.
