@@ -192,4 +192,4 @@ The plan went through three readings, each working concrete cases through it. Fi
      - serious
      - Find the cause in the logic's sequence and remove it in the circuits; the model carries both thresholds.
      - Detector benches deciding a 0.3 ps long and short cycle after each previous decision, at both end rates and every corner, with the threshold's move printed.
-     - Built: the comparator clears itself once exactly one sense node is low, so the clear no longer lands on the capacitors when the strobe falls at the start of the next integration, after the precharge. Before the change four equal cycles read +6.92 and −7.63 mV after a low and a high decision at ff, and after it −0.369 mV after either (detector-3, detector-4 in runs/detector.md). The detector benches decide the long and short cycles after each previous decision (rows detector_long_after0 to detector_short_after1 and detector_memory, with their 3.5 GHz twins); runs/detector.md lists the corners that were run. The model keeps an offset for each held decision.
+     - Built: the comparator clears itself once exactly one sense node is low, so the clear no longer lands on the capacitors when the strobe falls at the start of the next integration, after the precharge. Before the change four equal cycles read +6.92 and −7.63 mV after a low and a high decision at ff, and after it −0.369 mV after either (detector-3, detector-4 in runs/detector.md). The detector benches decide the long and short cycles after each previous decision (rows detector_long_after0 to detector_short_after1 and detector_memory, with their 3.5 GHz twins). Every one of these rows has a figure on the built comparator at tt, ss and ff. The memory shift is at most 0.0007 ps, and the comparator's threshold is the same after either decision. All are met except detector_long_slow and its after0 and after1 twins at ss, where the 0.3 ps long cycle reads short after either decision (detector-7 and slow-5 in the detector runs): zero calibration leaves the threshold up to one trim step (0.19 ps) above its difference and select 1's threshold adds 0.167 ps. These three stay pending. A comparator of twice the width met them at ss but stalled its decisions at tt (slow-4). The model keeps an offset for each held decision.

@@ -207,3 +207,41 @@ Runs through `signoff sim` at 00a57bb, each with its own output folder, two at a
 The trim bench at ss gave a sigma of 0.9615 mV, a half span of 3.9375 mV (4.095 sigma), thresholds of +3.93, +0.06, −0.08 and −3.95 mV at codes 0, 31, 32 and 63 (a mean step of 0.125 mV, 0.1406 mV from 31 to 32) and 217 s of CPU. The mismatch bench at ss gave a worst residual of 0.0932 ps with codes 21 to 43, in 868 s.
 
 At 3.5 GHz and ss the threshold at code 40 sat 0.076 mV above zero calibration's difference and the long slot 0.129 mV above it, so the long cycle read long after either decision. A full step (0.138 ps) on select 1's 0.159 ps would still leave 0.004 ps, but the mid-code step of 0.154 ps would not fit. At tt the comparator failed. In the bench's strobe decks at tt (inputs 0.382 V, 0.318 V below vdd) the tail's rise through the 768-fin pair lifted both floating inputs by about 90 mV, to 0.47 V, where the pair hardly conducts, and the outputs split so slowly that the decision was still between the rails 380 ps after the strobe (a hand run of the bench's last strobe deck of the tt run, about 7 s of CPU). The thresholds that the bisection found there, and with them the memory shift and the step at tt, are therefore not those of a settled decision. The 5 GHz bench at tt and the 3.5 GHz bench at ff were stopped once this was seen, and the design went back to the circuits of ca6fc84 at 20ff3d7.
+
+## slow-5, the built comparator after the change
+
+Runs through `signoff sim` at 20ff3d7 and 9dcd29e (the circuits of ca6fc84, with comments changed only), each with its own output folder, two at a time. With detector-4 to detector-7 every detector row except the duty rows now has a figure on this comparator.
+
+| Figure | 3.5 GHz at tt | 3.5 GHz at ss |
+|---|---|---|
+| Decisions on the 0.3 ps long and short cycles after a low decision | 1, 0 | 0, 0 |
+| Decisions on the 0.3 ps long and short cycles after a high decision | 1, 0 | 0, 0 |
+| Memory shift (ps) | 0 | 0 |
+| Comparator threshold after a high less after a low decision (mV) | 0 | 0 |
+| Select thresholds 0 to 3 (ps) | 0.150, 0.120, 0.130, 0.102 | 0.081, 0.167, 0.118, 0.139 |
+| Spread of the four select thresholds (ps) | 0.0478 | 0.0860 |
+| Slope (mV/ps of one cycle's excess) | 0.942 | 0.963 |
+| Offset-trim step (mV, ps) | 0.1943, 0.2063 | 0.2109, 0.2191 |
+| Offset code, search drift (mV) | 32, 0.0018 | 37, 0.0026 |
+| Zero calibration's difference (mV) | −0.227 | −1.204 |
+| Headroom at the strobe (mV) | 185.0 | 105.3 |
+| CPU seconds | 1174 | 1024 |
+
+| Trim bench | tt | ss (slow-1) | ff |
+|---|---|---|---|
+| Threshold shift per volt: pair, latch pmos, latch nmos | 1.0031, 0.1336, −0.2180 | 1.0031, 0.2508, −0.4008 | 1.0031, 0.1148, −0.1500 |
+| Thresholds at codes 0, 31, 32 and 63 (mV) | +6.08, +0.08, −0.13, −6.13 | +5.78, +0.06, −0.18, −5.87 | +6.36, +0.11, −0.11, −6.29 |
+| Offset sigma (mV) | 1.172 | 1.360 | 1.138 |
+| Half span (mV), over sigma | 6.106, 5.208 | 5.824, 4.281 | 6.328, 5.562 |
+| Largest step (mV) | 0.2109 | 0.2344 | 0.2109 |
+| CPU seconds | 216 | 212 | 193 |
+
+| Mismatch bench, eight seeds | ss | ff |
+|---|---|---|
+| Worst residual after zero calibration (ps) | 0.1537 | 0.1509 |
+| Lowest and highest code | 21, 42 | 21, 39 |
+| CPU seconds | 790 | 792 |
+
+The bisection resolves thresholds to 23 µV, so the steps from code 31 to 32 at tt and ff (0.211 mV against mean steps of 0.194 and 0.201 mV) lie within its resolution, while the 0.234 mV at ss does not. The last strobe deck of the 3.5 GHz bench at tt, run again by hand with the inputs saved (about 7 s of CPU), shows the tail's rise lifting the inputs from 0.361 to about 0.416 V, 55 mV against the 90 mV of the 768-fin pair in slow-4, and every decision settled by 300 ps after the strobe.
+
+At ss the run repeats detector-7, so rows detector_long_slow, detector_long_after0_slow and detector_long_after1_slow stay missed. From the bench's bisection logs the threshold at code 37 is −1.043 mV, 0.161 mV (0.167 ps, 0.87 of a mean step) above zero calibration's difference of −1.204 mV, while select 1's long slot sits only 0.128 mV above it, so the comparator sees the long cycle 0.033 mV short of its threshold after either decision. The 5 GHz bench was not rerun here, since detector-4 and detector-5 ran it on the same circuits at tt, ss and ff.
