@@ -1,4 +1,4 @@
-.subckt cycle_integrator window steer_selected steer_selectedb steer_mean steer_meanb resetb nbias range1 range0 selected mean vdd vss
+.subckt cycle_integrator window steer_selected steer_selectedb steer_mean steer_meanb resetb nbias range1 range0 boost selected mean vdd vss
 
 * current source legs
 * One unit is the bias diode, 2 fins at 40 nm. The range code adds legs as a thermometer (7, 11,
@@ -22,6 +22,90 @@ Nlegc legc nbias vss vss nmos_rvt nfin=14 l=40n
 Nenablec1 sink range1 legcstack vss nmos_rvt nfin=16
 * 16 fins, stack of two beside the leg
 Nenablec0 legcstack range0 legc vss nmos_rvt nfin=16
+
+* duty legs
+* A duty window lasts half a cycle and each side has two a frame, so in duty mode (boost) three
+* more units join every unit of the range and the duty windows take the charge of the period
+* windows. They have their own switch and pass gates, so the shared path keeps its period-mode
+* sizes and nothing of the duty path conducts or leaks outside duty mode.
+* 21 units, three times the base
+Nbaseduty dutylegs nbias vss vss nmos_rvt nfin=42 l=40n
+* 12 units, three times leg a
+Nlegaduty legaduty nbias vss vss nmos_rvt nfin=24 l=40n
+* 24 fins, three times the leg a enable
+Nenableaduty1 dutylegs range1 legaduty vss nmos_rvt nfin=24
+* 24 fins, three times the leg a enable
+Nenableaduty0 dutylegs range0 legaduty vss nmos_rvt nfin=24
+* 18 units, three times leg b
+Nlegbduty legbduty nbias vss vss nmos_rvt nfin=36 l=40n
+* 24 fins, three times the leg b enable
+Nenablebduty dutylegs range1 legbduty vss nmos_rvt nfin=24
+* 21 units, three times leg c
+Nlegcduty legcduty nbias vss vss nmos_rvt nfin=42 l=40n
+* 48 fins, three times the leg c stack
+Nenablecduty1 dutylegs range1 legcdutystack vss nmos_rvt nfin=48
+* 48 fins, three times the leg c stack
+Nenablecduty0 legcdutystack range0 legcduty vss nmos_rvt nfin=48
+* 96 fins, 25 mV at 72 units and ss
+Nboost dutysink boost dutylegs vss nmos_rvt nfin=96
+
+* duty window switch
+* The duty switch takes its gate two inverters after the window, so its windows open and close
+* about one gate late, which moves the high and the low window alike.
+* 4 fins, one inverter
+Nboostwindowbn boostwindowb window vss vss nmos_rvt nfin=4
+* 4 fins, one inverter
+Nboostwindowbp boostwindowb window vdd vdd pmos_rvt nfin=4
+* 16 fins, the 48-fin switch and its dump within a few ps
+Nboostwindown boostwindow boostwindowb vss vss nmos_rvt nfin=16
+* 16 fins, the 48-fin switch and its dump within a few ps
+Nboostwindowp boostwindow boostwindowb vdd vdd pmos_rvt nfin=16
+* 48 fins, three times the shared switch for three times its current
+Nwindowduty dutycommon boostwindow dutysink vss nmos_rvt nfin=48
+* 48 fins, matched to the duty switch
+Ndumpduty vdd boostwindowb dutysink vss nmos_rvt nfin=48
+
+* duty steering
+* Outside duty mode the duty common node is held at vdd and both of its pass gates are off, with
+* stacked pmos, so they leak little and alike into either capacitor.
+* 4 fins, stack of two
+Nselectedgatena selectedgateb steer_selected selectedgatestack vss nmos_rvt nfin=4
+* 4 fins, stack of two
+Nselectedgatenb selectedgatestack boost vss vss nmos_rvt nfin=4
+* 2 fins, one gate load
+Nselectedgatepa selectedgateb steer_selected vdd vdd pmos_rvt nfin=2
+* 2 fins, one gate load
+Nselectedgatepb selectedgateb boost vdd vdd pmos_rvt nfin=2
+* 4 fins, two pass gates
+Nselectedgateinvn selectedgate selectedgateb vss vss nmos_rvt nfin=4
+* 4 fins, two pass gates
+Nselectedgateinvp selectedgate selectedgateb vdd vdd pmos_rvt nfin=4
+* 4 fins, stack of two
+Nmeangatena meangateb steer_mean meangatestack vss nmos_rvt nfin=4
+* 4 fins, stack of two
+Nmeangatenb meangatestack boost vss vss nmos_rvt nfin=4
+* 2 fins, one gate load
+Nmeangatepa meangateb steer_mean vdd vdd pmos_rvt nfin=2
+* 2 fins, one gate load
+Nmeangatepb meangateb boost vdd vdd pmos_rvt nfin=2
+* 4 fins, two pass gates
+Nmeangateinvn meangate meangateb vss vss nmos_rvt nfin=4
+* 4 fins, two pass gates
+Nmeangateinvp meangate meangateb vdd vdd pmos_rvt nfin=4
+* 36 fins, three times the shared pass gate, low levels
+Nselectedduty dutycommon selectedgate selected vss nmos_rvt nfin=36
+* 72 fins, stack of two with the drive of a 36-fin pmos near vdd
+Nselecteddutypa dutycommon selectedgateb selecteddutymid vdd pmos_rvt nfin=72
+* 72 fins, stack of two with the drive of a 36-fin pmos near vdd
+Nselecteddutypb selecteddutymid selectedgateb selected vdd pmos_rvt nfin=72
+* 36 fins, matched to the selected side
+Nmeanduty dutycommon meangate mean vss nmos_rvt nfin=36
+* 72 fins, matched to the selected side
+Nmeandutypa dutycommon meangateb meandutymid vdd pmos_rvt nfin=72
+* 72 fins, matched to the selected side
+Nmeandutypb meandutymid meangateb mean vdd pmos_rvt nfin=72
+* 8 fins, holds the duty common node at vdd outside duty mode
+Nholdduty dutycommon boost vdd vdd pmos_rvt nfin=8
 
 * shared window switch
 * Between windows the current flows from vdd through the dump switch, so the source and its drain
@@ -79,6 +163,23 @@ Clega lega vss {cwire}
 Clegb legb vss {cwire}
 Clegc legc vss {cwire}
 Clegcstack legcstack vss {cwire}
+Cdutylegs dutylegs vss {cwire}
+Clegaduty legaduty vss {cwire}
+Clegbduty legbduty vss {cwire}
+Clegcduty legcduty vss {cwire}
+Clegcdutystack legcdutystack vss {cwire}
+Cdutysink dutysink vss {cwire}
+Cboostwindowb boostwindowb vss {cwire}
+Cboostwindow boostwindow vss {cwire}
+Cdutycommon dutycommon vss {cwire}
+Cselectedgateb selectedgateb vss {cwire}
+Cselectedgatestack selectedgatestack vss {cwire}
+Cselectedgate selectedgate vss {cwire}
+Cmeangateb meangateb vss {cwire}
+Cmeangatestack meangatestack vss {cwire}
+Cmeangate meangate vss {cwire}
+Cselecteddutymid selecteddutymid vss {cwire}
+Cmeandutymid meandutymid vss {cwire}
 Ccommon common vss {cwire}
 Cwindowb windowb vss {cwire}
 Cresetselectedmid resetselectedmid vss {cwire}
