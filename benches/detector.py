@@ -283,7 +283,7 @@ def detector_deck(bench, title, cycle, select, mode, range_code, code, rest, sea
               f"meas tran clockrise when v(clk)={bench.vdd / 2} rise=1 td={(frame[2] - 20e-12) * 1e12:.1f}p",
               f"meas tran strobed when v(strobe)={bench.vdd / 2} rise=1 td={(frame[2] - 100e-12) * 1e12:.1f}p",
               f"meas tran highopen when v(clk)={bench.vdd / 2} rise=1 td={(frame[1] - cycle / 4) * 1e12:.1f}p",
-              f"meas tran highclose when v(clk)={bench.vdd / 2} fall=1 td={(frame[1] - cycle / 4) * 1e12:.1f}p",
+              f"meas tran highclose when v(clk)={bench.vdd / 2} fall=1 td={(frame[1] + cycle / 4) * 1e12:.1f}p",
               "echo high $&highopen $&highclose"]
     if search:
         lines.append("let held = v(mean) - v(selected)")
@@ -596,8 +596,7 @@ def duty_bench(rate):
     zero_difference = difference(zero["selected"], zero["mean"])
     errors = {label: runs[label]["high_error_ps"] for label in runs}
     differences = {label: difference(runs[label]["selected"], runs[label]["mean"]) for label in runs}
-    threshold = figures.crossing(2 * errors["low"], differences["low"], 2 * errors["high"], differences["high"],
-                                 zero_difference)
+    threshold = figures.duty_threshold({errors[label]: differences[label] for label in runs}, zero_difference)
     lowest = min(min(r["selected"], r["mean"]) for r in runs.values())
     common = sum(r["selected"] + r["mean"] for r in runs.values()) / (2 * len(runs))
     floor = integrator_floor(bench, range_code, rest["nbias"])
@@ -607,8 +606,8 @@ def duty_bench(rate):
     for label, value in errors.items():
         print(f"duty_error_{label}_pct = {value / (cycle * 1e12) * 100:.3f}")
     print(f"duty_threshold_ps = {threshold:.3f}")
-    print(f"duty_threshold_pct = {threshold / 2 / (cycle * 1e12) * 100:.3f}")
-    print(f"duty_slope_mv_per_ps = {(differences['high'] - differences['low']) / (2 * (errors['high'] - errors['low'])):.4f}")
+    print(f"duty_threshold_pct = {threshold / (cycle * 1e12) * 100:.3f}")
+    print(f"duty_slope_mv_per_ps = {(differences['high'] - differences['low']) / (errors['high'] - errors['low']):.4f}")
     print(f"duty_common_above_zero_mv = {(common - (zero['selected'] + zero['mean']) / 2) * 1e3:.2f}")
     print(f"duty_swing_mv = {(bench.vdd - lowest) * 1e3:.2f}")
     print(f"duty_headroom_mv = {(lowest - floor) * 1e3:.2f}")
@@ -636,6 +635,15 @@ def model_bench():
     for k, run in enumerate(runs):
         value = figures.threshold(0.0, zero_difference, difference(run["selected"], run["mean"]), slope)
         print(f"detector threshold_select{k}_ps {value:.6g}")
+
+    cases = {}
+    for label in ("high", "low"):
+        shift = DUTY_CASES[label] / 100 * cycle * 1e12 - zero["high_error_ps"]
+        run = slot(bench, f"model_duty_{label}", cycle, DUTY_SELECT, 1, range_code, 32, rest, high_shift=shift * 1e-12)
+        cases[run["high_error_ps"]] = difference(run["selected"], run["mean"])
+    low, high = min(cases), max(cases)
+    print(f"detector duty_threshold_ps {figures.duty_threshold(cases, zero_difference):.6g}")
+    print(f"detector duty_slope_mv_per_ps {(cases[high] - cases[low]) / (high - low):.6g}")
     print("done")
 
 
