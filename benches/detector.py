@@ -349,8 +349,8 @@ def slot(bench, name, *args, **kwargs):
     selected, mean, decision, clock_rise, strobed = found
     result = {"selected": selected, "mean": mean, "decision": 1 if decision > bench.vdd / 2 else 0,
               "lead_ps": (clock_rise - strobed) * 1e12}
-    if high is None:
-        raise BenchError(f"{name}: no high phase of clk_out")
+    if high is None or not 0 < high < args[0]:
+        raise BenchError(f"{name}: no high phase of clk_out inside the cycle")
     result["high_error_ps"] = (high - args[0] / 2) * 1e12
     if kwargs.get("previous") is not None:
         if previous is None:

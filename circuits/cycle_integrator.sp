@@ -104,8 +104,17 @@ Nmeanduty dutycommon meangate mean vss nmos_rvt nfin=36
 Nmeandutypa dutycommon meangateb meandutymid vdd pmos_rvt nfin=72
 * 72 fins, matched to the selected side
 Nmeandutypb meandutymid meangateb mean vdd pmos_rvt nfin=72
-* 8 fins, holds the duty common node at vdd outside duty mode
-Nholdduty dutycommon boost vdd vdd pmos_rvt nfin=8
+* The duty common node returns to vdd whenever neither side is steered, as the shared common node
+* does, so the mean frame does not start by sharing its capacitor with the selected side's level.
+* Two branches in opposite order load the node alike in either frame.
+* 8 fins, restores the duty common node within a cycle
+Nholddutyselecteda holddutyselectedmid selectedgate vdd vdd pmos_rvt nfin=8
+* 8 fins, restores the duty common node within a cycle
+Nholddutyselectedb dutycommon meangate holddutyselectedmid vdd pmos_rvt nfin=8
+* 8 fins, matched to the other branch
+Nholddutymeana holddutymeanmid meangate vdd vdd pmos_rvt nfin=8
+* 8 fins, matched to the other branch
+Nholddutymeanb dutycommon selectedgate holddutymeanmid vdd pmos_rvt nfin=8
 
 * shared window switch
 * Between windows the current flows from vdd through the dump switch, so the source and its drain
@@ -180,6 +189,8 @@ Cmeangatestack meangatestack vss {cwire}
 Cmeangate meangate vss {cwire}
 Cselecteddutymid selecteddutymid vss {cwire}
 Cmeandutymid meandutymid vss {cwire}
+Cholddutyselectedmid holddutyselectedmid vss {cwire}
+Cholddutymeanmid holddutymeanmid vss {cwire}
 Ccommon common vss {cwire}
 Cwindowb windowb vss {cwire}
 Cresetselectedmid resetselectedmid vss {cwire}
