@@ -415,9 +415,9 @@ Ndutydecodenb duty mode0b vss vss nmos_rvt nfin=1
 Ndutyinvn notduty duty vss vss nmos_rvt nfin=1
 * 1 fin, light load
 Ndutyinvp notduty duty vdd vdd pmos_rvt nfin=1
-* 4 fins, the integrator's 96-fin duty switch and its gates within a cycle
+* 4 fins, the integrator's 160-fin duty switch and its gates within a cycle
 Nboostinvn boost notduty vss vss nmos_rvt nfin=4
-* 4 fins, the integrator's 96-fin duty switch and its gates within a cycle
+* 4 fins, the integrator's 160-fin duty switch and its gates within a cycle
 Nboostinvp boost notduty vdd vdd pmos_rvt nfin=4
 * 2 fins, stack of two
 Nsequencedecodena1 usesequenceb selectedframe sequencedecodestacka vss nmos_rvt nfin=2
