@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan went through three readings, each working concrete cases through it. Findings DR-01 to DR-15 come from the first reading, SR-01 to SR-04 from the second, and LR-01 to LR-05 from the reading of the logic and model plan. RV-02, RV-03 and RV-04 come from the review of the built design, and RR-01, RR-02 and RR-03 from the review of its repairs. Every finding below was fixed in the plan, and no requirement was eased.
+The plan went through three readings, each working concrete cases through it. Findings DR-01 to DR-15 come from the first reading, SR-01 to SR-04 from the second, and LR-01 to LR-05 from the reading of the logic and model plan. RV-01 to RV-04 come from the review of the built design, and RR-01, RR-02 and RR-03 from the review of its repairs. Every finding below was fixed in the plan, and no requirement was eased.
 
 .. list-table::
    :header-rows: 1
@@ -169,6 +169,12 @@ The plan went through three readings, each working concrete cases through it. Fi
      - Each line synchronizes apply with one flop clocked by its own trim output's fall (not its input, because an odd line's input fall is its trimmed edge, still in flight), and all five bits take the staged code at the next fall. apply is held for one logic cycle, long enough for every line to take the code, and reset sets the registers to mid-code 16.
      - Stepping-code bench with apply's arrival swept over one tap spacing in eight steps, at ss and ff.
      - Built in the core: each register synchronizes apply with a master-slave flop on its output's fall and passes it through an enable latch that is open while the output is high, so the bits open only at the following fall. The stepping-code bench runs the logic's flops from a copy of the reference slower by 1/768, which moves apply's arrival a sixty-fourth of a period later at each change. Its runs cover two arrivals at each of 1.25 and 0.875 GHz at ss and ff with one change each way on every line, not the eight arrivals with two changes each way, because each change takes three logic cycles and the runs already cost 4518 and 4770 s of CPU (trim_step-5). The logic's side of the protocol is outside these runs: the bench drives apply from its own kit flops and the loop bench ties apply high.
+   * - RV-01
+     - The duty windows leave the integrating capacitors only 60 to 77 mV below vdd, where the comparator's 384-fin pmos pair hardly conducts, so the duty decisions stick (0, 0 at tt and ss and 1, 1 at ff for ±1%). Every round steps every fall code by its duty decision, so stuck decisions walk the fall codes to an end and calibration ends in cal_fail.
+     - serious
+     - The duty windows integrate about the charge of the period and zero-calibration windows, with duty current on a switch and pass gates of its own that are off outside duty mode, and the windows take a complement from output_buffer matched to clk_out. The model takes its duty decisions from the detector's measured duty slope and threshold.
+     - Detector bench deciding clk_out duty errors of ±1% and ±0.5% at 3.5 and 5 GHz at tt, ss and ff, printing the threshold, the slope and the duty slots' common mode against zero calibration's (rows detector_duty_high, detector_duty_low and their half and slow cases).
+     - Built: duty legs of five units for every unit of the range with their own switch, pass gates and restore, boost from cycle_window, and a pass-gate complement in output_buffer. With three units (duty-2) the decisions stuck at 1 at tt and ff and missed +0.5% at ss, the slots ending 81 to 136 mV above zero calibration's level. The complement reads clk_out's high phase up to 1.79 ps off at ss. @DUTY3@ The 3.5 GHz duty bench was not run. The model bench carries the duty slope and threshold but was not rerun (runs/detector.md, duty-1 to duty-3).
    * - RV-02
      - Stepping the closing rise of cycle k by cycle k's sign hands each error to cycle k + 1, and in a replay of 400 noise-free cases 360 ran to the 48-round end. A round whose four period decisions agree records no rise move, so the next round can pass the settle test falsely, and cal_done also rose at the round limit.
      - serious

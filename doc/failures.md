@@ -206,3 +206,11 @@ The first loop deck ran at about 15 minutes of CPU per nanosecond with the spars
 - With twice the wire loads at ss the model bench stopped in two decks before any circuit figure was lost: the lock-window deck's copies drifted only to 41 ps, and the trim deck's slowest fall codes reached the combiner after its 1.3 ns run ended. The decks now run to 65 ps and 1.5 ns, which leaves every figure with the estimated loads as it was (deck-length-1, runs/design-8.md).
 - The lock detector's window is set by two one-fin inverters a side, whose load is largely the wire's. With twice the wire loads at ss its half-width grows from about 33.5 to about 48.5 ps, so a 40 ps phase error still reads as inside and the lockdet bench finds no edge of the window in its sweep (runs/wires2x.md). Not mended. The window delay needs devices whose own load dominates the wire's.
 - The cycle detector's window sequence fails at ss and 5 GHz with twice the wire loads: in the mean frame of a period slot one window opens 600 ps after the one before, in place of 800 ps, and another integrates on neither capacitor, so the detector bench and every model bench at ss stop with "four windows a side expected, 6 and 3 found". At 3.5 GHz it decides a 0.3 ps long cycle short at ss, and at ff the zero calibration's search ends at code 0 while its flops hold 32. Neither is mended, so the loop, mismatch and model rows at ss have no figure with twice the wire loads (runs/wires2x.md).
+
+## Duty decisions on the matched complement
+
+- The window clocks read the input's high phase, not clk_out's. The complement of output_buffer is now a pass gate in place of the input inverter, a cross-coupled pair on the input stage and a quarter-scale copy of the drive into 5 fF, and outb's delay from the input's fall matches clk_out's from the input's rise within 0.2 to 0.7 ps at tt, ss and ff (runs/detector.md, complement trials). clk_out's own fall is 0.49, 2.25 and −0.67 ps later than that at tt, ss and ff, so the windows read clk_out's high phase up to 1.79 ps (0.9% at 5 GHz) off at ss. outb's rise and clk_out's fall are edges of opposite sense through different devices, and no sizing of the trials made them track over the corners. Not fixed.
+- In the first duty path of its own (duty-1) the mean frame started by sharing its capacitor with the duty common node, which the selected frame had left at its capacitor's level, so an exact 50% clock read 5 to 8 mV under zero calibration's difference. Two stacked pmos branches now restore that node to vdd whenever neither side is steered, as the shared common node is, and the threshold moved from +0.82 to −0.32 ps at tt (duty-2).
+- Four times the range current leaves the duty slots 81 to 136 mV above zero calibration's level (duty-2), because a half-cycle window integrates only about 70 ps of its 100. There the comparator's offset differs from the trimmed one by more than the 14 mV of 1% of duty, and the decisions stuck at 1 at tt and ff. The duty legs now add five units for every unit of the range (duty-3).
+- The duty bench first looked for clk_out's fall a quarter cycle before the frame's rise, and at ss, where the buffer's delay passes a quarter cycle, it found the previous cycle's fall, set a shift of about 200 ps and stopped in its first duty slot (duty-1). It now looks a quarter cycle after the rise and fails on a high phase outside the cycle.
+- The model bench's parameter writer reused one name for the detector's two offsets and the eight edge offsets, so detector_offset_v and detector_offset_after_high_v were written as the first two edge offsets (of the order of 1e-12, so about 0 V) in place of the comparator's offsets. The two lists now have their own names. The model bench was not rerun after the change.

@@ -159,3 +159,46 @@ The long cycle reads short after either previous decision, so rows detector_long
 
 The same long slot built by hand without the previous strobe, on code 37 at 9deca62, read −1.051 mV against −1.076 mV after a previous decision and also decided 0, in 118 s, so the miss does not come from the new sequence. The 3.5 GHz bench at ss was not run at fd717fe, so whether the comparator's change moved select 1's threshold or the search's residual there is not known. The 3.5 GHz bench at tt, the mismatch bench and the duty bench were not run after the change.
 
+
+## duty-1 to duty-3, duty decisions on clk_out's own high phase
+
+Runs of the detector_duty bench (5 GHz) through `signoff sim`, each corner with its own output folder, one core each, while other benches shared the machine. The bench runs one zero calibration with its search, reads clk_out's high phase in that slot, and then runs four duty slots on the search's code, with the source's fall moved so that clk_out's own high phase is 1%, −1%, 0.5% and −0.5% of the cycle off half (select 2, mode 1). Each slot deck runs at the bench's shared largest step of 2.5 ps. The threshold is the error of clk_out's high phase, in ps, at which the integrated difference equals zero calibration's, from the line through the ±1% slots. In duty-1 the bench printed it as high minus low, twice the figures given here.
+
+The circuits of the three attempts:
+
+| Attempt | Commit | output_buffer | cycle_integrator in duty mode |
+|---|---|---|---|
+| duty-1 | c2fb8d9 | pass-gate complement, cross-coupled to the input stage, quarter-scale drive into 5 fF | three more units for every unit of the range on their own 48-fin switch and pass gates (36-fin nmos, stacked 72-fin pmos) |
+| duty-2 | 5ef0410 | as duty-1 | as duty-1, with the duty common node restored to vdd between frames |
+| duty-3 | 9049c81 | as duty-1 | five more units for every unit of the range, 80-fin switch, 60-fin nmos and stacked 120-fin pmos pass gates |
+
+| Figure | duty-1 tt | duty-1 ff | duty-2 tt | duty-2 ss | duty-2 ff |
+|---|---|---|---|---|---|
+| Decisions at +1%, −1%, +0.5%, −0.5% (1, 0, 1, 0 expected) | 1, 0, 1, 0 | 1, 0, 1, 1 | 1, 1, 1, 1 | 1, 0, 0, 0 | 1, 1, 1, 1 |
+| clk_out's high-phase error in the four slots (%) | 1.000, −1.000, 0.500, −0.500 | 1.000, −1.000, 0.500, −0.470 | 1.000, −1.000, 0.500, −0.500 | 0.985, −1.110, 0.465, −0.585 | 1.000, −1.000, 0.500, −0.470 |
+| Threshold (ps of high-phase error) | +0.82 | +1.14 | −0.32 | +0.60 | −0.72 |
+| Slope (mV/ps of high-phase error) | 7.07 | 6.63 | 7.22 | 7.22 | 7.00 |
+| Duty slots' common mode above zero calibration's (mV) | 91 | 68 | 100 | 136 | 81 |
+| clk_out's high phase less half the cycle at the zero-calibration slot (ps) | 1.32 | 0.33 | 1.32 | 2.64 | 0.33 |
+| Offset code, zero calibration's difference (mV) | 33, −0.436 | 32, −0.225 | 33, −0.436 | 40, −1.756 | 32, −0.226 |
+| CPU seconds | 609 | 628 | 587 | 552 | 603 |
+
+duty-1 at ss ended in its first duty slot, because the bench looked for clk_out's fall a quarter cycle before the frame's rise and found the previous cycle's fall there (the buffer's delay at ss is more than a quarter cycle). The bench now looks a quarter cycle after the rise and fails on a high phase outside the cycle.
+
+In duty-1 the integrated difference of an exact 50% clock sat 5 to 8 mV under zero calibration's, the sign of a mean frame that starts by sharing its capacitor with the duty common node, left at the selected side's level. Restoring that node (duty-2) moved the threshold from +0.82 to −0.32 ps at tt and from +1.14 to −0.72 ps at ff. The decisions then stuck at 1 at tt and ff and missed +0.5% at ss: with three more units the duty slots end 81 to 136 mV above zero calibration's level, where the comparator's offset is not the one that the search trimmed, by more than the 14 mV that 1% of duty gives there. A half-cycle window integrates only about 70 ps of its 100 (doc/failures.md, Cycle detector, second design), so four times the current gives 60 to 80% of the period windows' charge.
+
+### Complement trials
+
+Scratch decks of the clock path alone, built by hand on headers like signoff's at commit 5633a56 plus the trial buffer: a 50% clock at 5 GHz with 20 ps edges through the kit inverters into output_buffer, 20 fF on clk_out and cycle_window on both outputs, 1 ps largest step, figures of the last of four cycles. Each deck took about 10 to 20 s of CPU, not recorded one by one. The figure that matters is outb's rise less clk_out's fall at half supply: it adds to the high phase that the windows read.
+
+| Complement | outb rise less clk_out fall (ps), tt, ss, ff | outb's delay from the input's fall less clk_out's from the input's rise (ps) | Buffer supply power at tt (µW) |
+|---|---|---|---|
+| detector-1 buffer (1-fin inverter after a 1-fin inverter) | −6.33, −9.65, −3.86 | not taken | 88.0 |
+| pass gate 1 + 1 fin, quarter drive, 5 fF | −1.87, −4.12, −0.39 | −0.48, −0.75, −0.32 | 104.6 |
+| pass gate 2 + 2 fins | −6.48, −9.44, −4.45 | not taken | 104.6 |
+| pass gate 40 nm nmos + 1-fin pmos | +0.41, −1.35, +1.50 | not taken | not taken |
+| pass gate 60 nm nmos + 1-fin pmos | +2.76, +1.48, +3.48 | not taken | not taken |
+| pass gate 1 + 1 fin, 1-fin pairs cross-coupled to the input stage | −1.22, −3.31, +0.16 | −0.02, −0.20, +0.13 | not taken |
+| as built: pass gate 1 + 1 fin, cross-coupled pair of 2 + 3 fins onto the input stage and 1 + 1 onto direct | +0.11, −1.79, +1.36 | +0.60, +0.46, +0.69 | 107.9 |
+
+The complement tracks clk_out's rise from the input within 0.2 ps at every corner in the best trial, so the windows read the input's high phase well. What they do not follow is clk_out's own rise-to-fall skew, +0.49, +2.25 and −0.67 ps at tt, ss and ff as built, because outb's rise and clk_out's fall are edges of opposite sense through different devices.
