@@ -463,7 +463,7 @@ def thresholds(bench, name, level, common, copies, range_code=0, extra="", itera
     return found
 
 
-def integrator_floor(bench, range_code, level):
+def integrator_floor(bench, range_code, level, boost=0):
     """Sweep of one capacitor's level with its window open: the current against the level."""
     lines = bench.top("integrator floor") + [
         "Vdd vdd 0 {vdd}", "Xbias nbias vdd 0 bias",
@@ -471,7 +471,8 @@ def integrator_floor(bench, range_code, level):
         f"Xrange1 0 vdd range1 {tie(range_code >> 1 & 1)}",
         f"Xrange0 0 vdd range0 {tie(range_code & 1)}",
         "Vlevel level 0 {vdd}",
-        "Xintegrator high high low low high high nbias range1 range0 low level mean vdd 0 cycle_integrator",
+        f"Xintegrator high high low low high high nbias range1 range0 {'high' if boost else 'low'} level mean vdd 0 "
+        "cycle_integrator",
         ".options rshunt=1e10", ".control", f"dc vlevel {bench.vdd} 0.05 -0.01",
         "let current = -i(vlevel)", "set wr_singlescale", "wrdata floor.txt v(level) current", "echo done",
         ".endc", ".end"]
@@ -599,7 +600,7 @@ def duty_bench(rate):
     threshold = figures.duty_threshold({errors[label]: differences[label] for label in runs}, zero_difference)
     lowest = min(min(r["selected"], r["mean"]) for r in runs.values())
     common = sum(r["selected"] + r["mean"] for r in runs.values()) / (2 * len(runs))
-    floor = integrator_floor(bench, range_code, rest["nbias"])
+    floor = integrator_floor(bench, range_code, rest["nbias"], boost=1)
 
     for label, result in runs.items():
         print(f"decision_duty_{label} = {result['decision']}")
