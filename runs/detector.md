@@ -202,3 +202,24 @@ Scratch decks of the clock path alone, built by hand on headers like signoff's a
 | as built: pass gate 1 + 1 fin, cross-coupled pair of 2 + 3 fins onto the input stage and 1 + 1 onto direct | +0.11, −1.79, +1.36 | +0.60, +0.46, +0.69 | 107.9 |
 
 The complement tracks clk_out's rise from the input within 0.2 ps at every corner in the best trial, so the windows read the input's high phase well. What they do not follow is clk_out's own rise-to-fall skew, +0.49, +2.25 and −0.67 ps at tt, ss and ff as built, because outb's rise and clk_out's fall are edges of opposite sense through different devices.
+
+### duty-3
+
+Five more units of duty current for every unit of the range (commit 9049c81). The duty headroom of these runs is taken over the integrator's floor at the range current, because the bench's sweep still held boost low. It now sweeps in duty mode (commit bae885e).
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Decisions at +1%, −1%, +0.5%, −0.5% (1, 0, 1, 0 expected) | 1, 0, 1, 0 | 1, 0, 1, 0 | 1, 0, 1, 0 |
+| clk_out's high-phase error in the four slots (%) | 1.000, −1.000, 0.500, −0.500 | 0.985, −1.110, 0.465, −0.585 | 1.000, −1.000, 0.500, −0.470 |
+| Threshold (ps of high-phase error) | −0.29 | +0.68 | −0.76 |
+| Slope (mV/ps of high-phase error) | 10.24 | 13.75 | 10.06 |
+| Duty slots' common mode above zero calibration's (mV) | −6.5 | 77.9 | −51.2 |
+| Swing of the lowest duty level below vdd (mV) | 362.6 | 248.6 | 441.3 |
+| Offset code, zero calibration's difference (mV) | 33, −0.454 | 43, −2.179 | 32, −0.231 |
+| CPU seconds | 587 | 545 | 506 |
+
+Every decision at tt, ss and ff is right. The threshold sits 0.14% of the cycle under half at tt, 0.34% over it at ss and 0.38% under it at ff, so the +0.5% case at ss (0.465% on clk_out) is decided with about 0.25 ps to spare and the −0.5% case at ff (−0.47%) with about 0.18 ps. The duty slots end 78 mV above zero calibration's level at ss and 51 mV below it at ff, because the half-cycle windows lose a share of their width that moves with the corner, and the thresholds also carry the complement's reading error (0.11 ps long, 1.79 ps short and 1.36 ps long at tt, ss and ff in the complement trials). The spread of 1.44 ps between the thresholds is not a small fraction of a fall-code step, and the half-percent rows hold on margins of a few tenths of a ps.
+
+The detector bench at 5 GHz was run at ss on the duty-2 circuits (commit 5ef0410), in which the duty path has the same gates and is off outside duty mode, with 929 s of CPU: decisions on the 0.3 ps long and short cycles 1, 0 after a low and after a high decision, memory shift 0.003 ps, spread of the select thresholds 0.253 ps, slope 1.330 mV/ps, trim step 0.159 ps, offset code 40, headroom 104.6 mV, against 0.234 ps, 0.157 ps and 97.5 mV in detector-5. The period, slow, trim and mismatch benches were not run on the duty-3 circuits, and the detector bench not at tt or ff.
+
+The detector_duty_slow bench (3.5 GHz, range 2) was run at ss at commit bae885e, the duty-3 circuits with the headroom taken over the duty-mode floor, in 617 s of CPU: decisions 1, 0, 1, 0 at clk_out high-phase errors of 0.999%, −1.007%, 0.498% and −0.503%, threshold +0.59 ps (0.21% of the cycle), slope 6.85 mV/ps, the duty slots' common mode 13.8 mV below zero calibration's, lowest duty level 356.6 mV below vdd and 80.9 mV above the duty-mode floor, offset code 45.
