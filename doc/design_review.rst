@@ -174,7 +174,7 @@ The plan went through three readings, each working concrete cases through it. Fi
      - serious
      - The duty windows integrate about the charge of the period and zero-calibration windows, with duty current on a switch and pass gates of its own that are off outside duty mode, and the windows take a complement from output_buffer matched to clk_out. The model takes its duty decisions from the detector's measured duty slope and threshold.
      - Detector bench deciding clk_out duty errors of ±1% and ±0.5% at 3.5 and 5 GHz at tt, ss and ff, printing the threshold, the slope and the duty slots' common mode against zero calibration's (rows detector_duty_high, detector_duty_low and their half and slow cases).
-     - Built: duty legs of five units for every unit of the range with their own switch, pass gates and restore, boost from cycle_window, and a pass-gate complement in output_buffer. With three units (duty-2) the decisions stuck at 1 at tt and ff and missed +0.5% at ss, the slots ending 81 to 136 mV above zero calibration's level. With five units (duty-3) every decision at 5 GHz is right at tt, ss and ff, with thresholds of −0.14%, +0.34% and −0.38% of the cycle, so the half-percent cases hold on 0.18 to 0.25 ps. The complement reads clk_out's high phase up to 1.79 ps off at ss, and the duty slots still end 78 mV above and 51 mV below zero calibration's level at ss and ff, so an exact 50% clock does not yet read 50% within a small fraction of a fall-code step. At 3.5 GHz the four decisions at ss are right with a threshold of +0.21% (duty-3). The model bench carries the duty slope and threshold but was not rerun (runs/detector.md, duty-1 to duty-3).
+     - Built: duty legs of five units for every unit of the range with their own switch, pass gates and restore, boost from cycle_window, and a pass-gate complement in output_buffer. With three units (duty-2) the decisions stuck at 1 at tt and ff and missed +0.5% at ss, the slots ending 81 to 136 mV above zero calibration's level. With five units (duty-3) every decision at 5 GHz is right at tt, ss and ff, with thresholds of −0.14%, +0.34% and −0.38% of the cycle, so the half-percent cases hold on 0.18 to 0.25 ps. The complement reads clk_out's high phase up to 1.79 ps off at ss, and the duty slots still end 78 mV above and 51 mV below zero calibration's level at ss and ff, so an exact 50% clock does not yet read 50% within a small fraction of a fall-code step. At 3.5 GHz every decision is right at tt, ss and ff, with thresholds of −0.08%, +0.21% and −0.28%. The model bench carries the duty slope and threshold but was not rerun (runs/detector.md, duty-1 to duty-3).
    * - RV-02
      - Stepping the closing rise of cycle k by cycle k's sign hands each error to cycle k + 1, and in a replay of 400 noise-free cases 360 ran to the 48-round end. A round whose four period decisions agree records no rise move, so the next round can pass the settle test falsely, and cal_done also rose at the round limit.
      - serious

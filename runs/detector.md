@@ -222,4 +222,15 @@ Every decision at tt, ss and ff is right. The threshold sits 0.14% of the cycle 
 
 The detector bench at 5 GHz was run at ss on the duty-2 circuits (commit 5ef0410), in which the duty path has the same gates and is off outside duty mode, with 929 s of CPU: decisions on the 0.3 ps long and short cycles 1, 0 after a low and after a high decision, memory shift 0.003 ps, spread of the select thresholds 0.253 ps, slope 1.330 mV/ps, trim step 0.159 ps, offset code 40, headroom 104.6 mV, against 0.234 ps, 0.157 ps and 97.5 mV in detector-5. The period, slow, trim and mismatch benches were not run on the duty-3 circuits, and the detector bench not at tt or ff.
 
-The detector_duty_slow bench (3.5 GHz, range 2) was run at ss at commit bae885e, the duty-3 circuits with the headroom taken over the duty-mode floor, in 617 s of CPU: decisions 1, 0, 1, 0 at clk_out high-phase errors of 0.999%, −1.007%, 0.498% and −0.503%, threshold +0.59 ps (0.21% of the cycle), slope 6.85 mV/ps, the duty slots' common mode 13.8 mV below zero calibration's, lowest duty level 356.6 mV below vdd and 80.9 mV above the duty-mode floor, offset code 45.
+The detector_duty_slow bench (3.5 GHz) was run at commit bae885e, the duty-3 circuits with the headroom taken over the duty-mode floor.
+
+| Figure at 3.5 GHz | tt | ss | ff |
+|---|---|---|---|
+| Decisions at +1%, −1%, +0.5%, −0.5% (1, 0, 1, 0 expected) | 1, 0, 1, 0 | 1, 0, 1, 0 | 1, 0, 1, 0 |
+| clk_out's high-phase error in the four slots (%) | 0.999, −1.003, 0.498, −0.503 | 0.999, −1.007, 0.498, −0.503 | 1.002, −1.000, 0.502, −0.500 |
+| Threshold (ps of high-phase error, % of the cycle) | −0.24, −0.08 | +0.59, +0.21 | −0.80, −0.28 |
+| Slope (mV/ps of high-phase error) | 6.47 | 6.85 | 6.39 |
+| Duty slots' common mode above zero calibration's (mV) | −56.0 | −13.8 | −69.5 |
+| Lowest duty level above the duty-mode floor (mV) | 124.7 | 80.9 | 140.2 |
+| Range code, offset code | 1, 32 | 2, 45 | 0, 32 |
+| CPU seconds | 729 | 617 | 711 |
