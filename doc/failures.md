@@ -216,3 +216,11 @@ The first loop deck ran at about 15 minutes of CPU per nanosecond with the spars
 - With the hold levels held at 0 V for the first 2 µs, the search picked a band that could not reach the period, because every band reads slower at 0 V. At ss and 1 GHz band 1 closed 14 ps early at 0 V, and the pump drove vctrl up to 0.067 V, where the up current at the rail outweighs the down current and the loop settled 29.5 ps early, inside the 33.5 ps window, so locked rose and calibration ended in cal_fail. At tt and ff the loop locked 1.6 µs after reset, once the lock timeout had moved it to the next band, which at tt reaches 1 ns only with vctrl under the window. Every band the loop closes on, the next band after a lock timeout and a manual band included, must now read late at the slow level as well as early at the test level, so both starts end in no_band and a retry finds the band once the levels are up. The extra test costs 29 logic cycles of lock time (0.26 µs in place of 0.17 µs at 1.25 GHz). The model's band tables leave the slow level at least 3.7% (ss, bands 1 and 2) above the test level of the next band, so a correct search always passes it.
 - The stuck-vctrl case now relocks through a retry. The search after the loss runs while vctrl is still forced to 0 V, so the chosen band fails at the slow level and no_band is set, and the retry 256 cycles later locks. Without retries the case fails at tt and ff.
 - A manual band on the second harmonic, the preset of the harmonic_preset cases, is now refused at the test level. Those cases reach their 2T start by a race detector forced to read early at the test level and late at the slow level until the search from 2T begins.
+
+## Duty decisions on the matched complement
+
+- The window clocks read the input's high phase, not clk_out's. The complement of output_buffer is now a pass gate in place of the input inverter, a cross-coupled pair on the input stage and a quarter-scale copy of the drive into 5 fF, and outb's delay from the input's fall matches clk_out's from the input's rise within 0.2 to 0.7 ps at tt, ss and ff (runs/detector.md, complement trials). clk_out's own fall is 0.49, 2.25 and −0.67 ps later than that at tt, ss and ff, so the windows read clk_out's high phase up to 1.79 ps (0.9% at 5 GHz) off at ss. outb's rise and clk_out's fall are edges of opposite sense through different devices, and no sizing of the trials made them track over the corners. Not fixed.
+- In the first duty path of its own (duty-1) the mean frame started by sharing its capacitor with the duty common node, which the selected frame had left at its capacitor's level, so an exact 50% clock read 5 to 8 mV under zero calibration's difference. Two stacked pmos branches now restore that node to vdd whenever neither side is steered, as the shared common node is, and the threshold moved from +0.82 to −0.32 ps at tt (duty-2).
+- Four times the range current leaves the duty slots 81 to 136 mV above zero calibration's level (duty-2), because a half-cycle window integrates only about 70 ps of its 100. There the comparator's offset differs from the trimmed one by more than the 14 mV of 1% of duty, and the decisions stuck at 1 at tt and ff. The duty legs now add five units for every unit of the range (duty-3).
+- The duty bench first looked for clk_out's fall a quarter cycle before the frame's rise, and at ss, where the buffer's delay passes a quarter cycle, it found the previous cycle's fall, set a shift of about 200 ps and stopped in its first duty slot (duty-1). It now looks a quarter cycle after the rise and fails on a high phase outside the cycle.
+- The model bench's parameter writer reused one name for the detector's two offsets and the eight edge offsets, so detector_offset_v and detector_offset_after_high_v were written as the first two edge offsets (of the order of 1e-12, so about 0 V) in place of the comparator's offsets. The two lists now have their own names. The model bench was not rerun after the change.
