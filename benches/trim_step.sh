@@ -19,12 +19,15 @@ lock_point() {
     esac
 }
 
-# Each change takes three logic cycles of the protocol. The run holds the first take after reset,
-# then CHANGES changes, each followed by a window of held codes. The logic's reference slips by a
-# sixty-fourth of a period every change, which moves apply's arrival across a tap spacing in eight
-# changes.
+# Each change takes three logic cycles of the protocol, so a rate's run holds few of them. Apply's
+# arrival after its logic edge starts at the logic's shortest delay and the changes spread it evenly
+# over one tap spacing. The slower rate starts half a step later, so that the two rates place it at
+# distinct fractions of a tap spacing.
 rates=${TRIM_STEP_RATES:-"1250 875"}
 changes=${TRIM_STEP_CHANGES:-2}
+arrivals=${TRIM_STEP_ARRIVALS:-$changes}
+max_step=${TRIM_STEP_MAX_STEP:-4p}
+logic_delay=65e-12
 
 spiceinit
 
@@ -34,10 +37,12 @@ least_cycles=1000
 for rate in $rates; do
     point=$(lock_point "$rate")
     read -r band vctrl <<< "$point"
-    period=$(python3 -c "print(1e-6 / $rate)")
-    read -r start high logic_period stop <<< "$(python3 -c "
+    read -r period start high spread first_arrival <<< "$(python3 -c "
 p = 1e-6 / $rate
-print('%.6g %.6g %.8g %.6g' % (p / 2, p / 2 - 20e-12, p * (1 + 1 / 768), (4 * (2 + 3 * $changes) + 3.5) * p + 0.72e-9))")"
+offset = 0.5 if $rate < 1000 else 0
+print('%.8g %.6g %.6g %.6g %.6g' % (p, p / 2, p / 2 - 20e-12, p / 8, $logic_delay + offset * p / 8 / $arrivals))")"
+    stop=$(python3 "$here/protocol.py" --period "$period" --changes "$changes" --first-arrival "$first_arrival" \
+        --spread "$spread" --arrivals "$arrivals" --deck ports$rate.cir)
 
     trims=""
     waves="v(code4) v(code3) v(code2) v(code1) v(code0) v(apply)"
@@ -58,11 +63,10 @@ print('%.6g %.6g %.8g %.6g' % (p / 2, p / 2 - 20e-12, p * (1 + 1 / 768), (4 * (2
         sed -e "s/@BAND@/$(bits "$band" 4)/" -e "s/@VCTRL@/$vctrl/" -e "s/@TRIMS@/${trims%\\n}/" \
             -e "s/@START@/$start/" -e "s/@HIGH@/$high/" -e "s/@PERIOD@/$period/" "$here/line.cir"
         cat "$here/output.cir"
-        sed -e "s/@START@/$start/" -e "s/@HIGH@/$high/" -e "s/@LOGIC_PERIOD@/$logic_period/" \
-            -e "s|@SLIP@|1/768|" "$here/codes.cir"
+        cat "$here/ports.cir" ports$rate.cir
         echo ".control"
         echo "save v(clock) v(refs) v(fb) $waves"
-        echo "tran 1p $stop 0 1p uic"
+        echo "tran 1p $stop 0 $max_step uic"
         echo "set wr_singlescale"
         echo "set wr_vecnames"
         echo "wrdata step.txt v(clock) v(refs) v(fb)"

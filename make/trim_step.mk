@@ -1,14 +1,13 @@
-TRIM_STEP_CORNERS ?= ss,ff
-TRIM_STEP_DIR := build/trim_step
+TRIM_STEP_CORNERS ?= ss ff
 
 .PHONY: trim-step trim-step-test
 
-# The stepping-code bench takes 75 to 80 minutes of CPU a corner, so it runs outside the signoff
-# configuration, from a configuration that adds its bench and rows to the project's.
+# one signoff sim a corner, each with its own output folder, as signoff refuses a second run of a
+# bench while the first holds its folder
 trim-step: all
-	mkdir -p $(TRIM_STEP_DIR)
-	printf 'include = ["signoff/sendclock.toml", "benches/trim_step/trim_step.toml"]\n' > $(TRIM_STEP_DIR)/sendclock_trim_step.toml
-	$(SIGNOFF) sim $(TRIM_STEP_DIR)/sendclock_trim_step.toml trim_step --corner $(TRIM_STEP_CORNERS) -j 2
+	for corner in $(TRIM_STEP_CORNERS); do \
+	    $(SIGNOFF) sim signoff/sendclock.toml trim_step --corner $$corner -j 1 --out build/trim_step-$$corner & \
+	done; wait
 
 trim-step-test:
 	python3 benches/trim_step/test_measure.py

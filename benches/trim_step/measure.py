@@ -186,21 +186,14 @@ def sample(time, values, at):
     return values[low] + fraction * (values[high] - values[low])
 
 
-def held_code(wave, path, vdd, start, stop):
-    """The code that the flops hold from start to stop, which must be 15 or 16 and must not change."""
+def staged_steady(wave, path, vdd, start, stop):
+    """The staged code bits must not change from start to stop."""
     time = wave["time"]
-    code = 0
     for bit in BITS:
-        values = column(wave, "v(code%d)" % bit, path)
-        up, down = crossings(time, values, vdd)
+        up, down = crossings(time, column(wave, "v(code%d)" % bit, path), vdd)
         if any(start <= t <= stop for t in up + down):
-            raise Failure("%s: code bit %d changes between %.4g and %.4g s, where the codes should hold" %
+            raise Failure("%s: staged code bit %d changes between %.4g and %.4g s, where the codes should hold" %
                           (path, bit, start, stop))
-        code |= (sample(time, values, start) > 0.5 * vdd) << bit
-    if code not in (15, 16):
-        raise Failure("%s: the codes hold %d from %.4g s, 15 or 16 expected" % (path, code, start))
-    return code
-
 
 
 def apply_edges(wave, path, vdd):
@@ -215,23 +208,30 @@ def taken_code(wave, path, vdd, line, at):
 
 
 def held_windows(wave, path, vdd, period, periods):
-    """Windows that start a period after each fall of apply, where the staged code and every line's
-    taken code must agree, with the code they hold."""
+    """Windows that end at each rise of apply, before any line can take the staged code, and one that
+    starts at the last fall of apply, after every line has taken it, with the code that every line
+    holds through the window."""
     rises, falls = apply_edges(wave, path, vdd)
+    if not rises:
+        raise Failure("%s: apply never rises" % path)
     if not falls:
         raise Failure("%s: apply never falls" % path)
+    spans = [(rise - periods * period, rise) for rise in rises] + [(falls[-1], falls[-1] + periods * period)]
     windows = []
-    for fall in falls:
-        start = fall + period
-        stop = start + periods * period
+    for start, stop in spans:
+        if start < wave["time"][0]:
+            raise Failure("%s: the held window before apply's rise at %.4g s starts before the run" % (path, stop))
         if stop > wave["time"][-1]:
-            break
-        code = held_code(wave, path, vdd, start, stop)
+            raise Failure("%s: the run ends inside the held window from %.4g s" % (path, start))
+        staged_steady(wave, path, vdd, start, stop)
+        code = taken_code(wave, path, vdd, 1, start)
+        if code not in (15, 16):
+            raise Failure("%s: the lines hold %d from %.4g s, 15 or 16 expected" % (path, code, start))
         for line in range(1, LINES + 1):
             for at in (start, stop):
                 taken = taken_code(wave, path, vdd, line, at)
                 if taken != code:
-                    raise Failure("%s: line %d holds %d at %.4g s where the staged code is %d" %
+                    raise Failure("%s: line %d holds %d at %.4g s where line 1 holds %d" %
                                   (path, line, taken, at, code))
         windows.append((start, code))
     return windows
@@ -333,6 +333,45 @@ def arrival_span(arrivals, period):
     return period - max(gaps)
 
 
+def window_steps(windows, period):
+    """Shift of each output rise and fall from code 15 to 16, from (centre, code, rise phases, fall
+    phases) of the held windows in time order. Where a window has windows of the other code on both
+    sides, their phases are interpolated to its centre, so the line's slow settling cancels, and the
+    shifts of such windows are averaged. With only two windows the shift is their plain difference."""
+    estimates = []
+    for before, window, after in zip(windows, windows[1:], windows[2:]):
+        if before[1] != after[1] or window[1] == before[1]:
+            continue
+        weight = (window[0] - before[0]) / (after[0] - before[0])
+        shift = []
+        for kind in (2, 3):
+            for k in range(CYCLES_PER_PERIOD):
+                drift = signed_difference(after[kind][k], before[kind][k], period)
+                other = before[kind][k] + weight * drift
+                difference = signed_difference(other, window[kind][k], period)
+                shift.append(difference if window[1] == 15 else -difference)
+        estimates.append(shift)
+    if not estimates:
+        codes = {window[1]: window for window in windows}
+        if sorted(codes) != [15, 16]:
+            raise Failure("held windows of codes %s, 15 and 16 expected" % sorted(codes))
+        return [signed_difference(codes[16][kind][k], codes[15][kind][k], period)
+                for kind in (2, 3) for k in range(CYCLES_PER_PERIOD)]
+    return [sum(values) / len(values) for values in zip(*estimates)]
+
+
+def held_drift(windows, period):
+    """Largest move of any output edge between two held windows of the same code."""
+    drift = 0.0
+    for i, first in enumerate(windows):
+        for second in windows[i + 1:]:
+            if second[1] == first[1]:
+                for kind in (2, 3):
+                    for k in range(CYCLES_PER_PERIOD):
+                        drift = max(drift, abs(signed_difference(second[kind][k], first[kind][k], period)))
+    return drift
+
+
 def registers(waveform, codes, vdd, period, held_periods=2):
     """Figures of a run in which the registers take a staged code every third logic cycle."""
     wave = read_waveform(waveform)
@@ -350,10 +389,12 @@ def registers(waveform, codes, vdd, period, held_periods=2):
                            output_cycles(rising, falling, held_start, held_start + held_periods * period,
                                          centres, period, waveform)))
     spans = held_spans(held[15] + held[16], 0.1e-12)
-    phases = {code: edge_phases([cycle for _, cycles in runs for cycle in cycles], period)
-              for code, runs in held.items()}
-    steps = [signed_difference(phases[16][kind][k], phases[15][kind][k], period)
-             for kind in (0, 1) for k in range(CYCLES_PER_PERIOD)]
+    phases = []
+    for held_start, code in windows:
+        cycles = output_cycles(rising, falling, held_start, held_start + held_periods * period, centres, period,
+                               waveform)
+        phases.append((held_start + held_periods * period / 2, code) + edge_phases(cycles, period))
+    steps = window_steps(phases, period)
     step = max(abs(s) for s in steps)
     if step < 0.05e-12:
         raise Failure("codes 15 and 16 move no output edge by more than %.3g ps, so the trim step is about zero" %
@@ -380,6 +421,7 @@ def registers(waveform, codes, vdd, period, held_periods=2):
         ("move_max_ps", move * 1e12),
         ("step_max_ps", step * 1e12),
         ("step_min_ps", min(steps) * 1e12),
+        ("held_drift_ps", held_drift(phases, period) * 1e12),
         ("logic_cycles", (cycles[-1][1] + cycles[-1][2] - cycles[0][1]) / (PERIODS_PER_LOGIC_CYCLE * period)),
         ("output_cycles", len(cycles)),
         ("code_to_edge_min_ps", nearest * 1e12),

@@ -6,6 +6,7 @@ import unittest
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import measure  # noqa: E402
+import protocol  # noqa: E402
 
 VDD = 0.7
 PERIOD = 800e-12
@@ -49,9 +50,9 @@ def write(path, columns, end):
             handle.write("%.9e %s\n" % (time, " ".join("%.6f" % evaluate(points, time) for points in columns.values())))
 
 
-def output_edges(periods, code_of, disturb=None):
+def output_edges(periods, code_of, disturb=None, drift=0.0):
     """Output rise and fall times; code_of(period) gives 15 or 16, disturb maps (period, label) to an
-    extra delay of that rise in ps."""
+    extra delay of that rise in ps, and every edge runs drift ps later each period."""
     disturb = disturb or {}
     edges = []
     for period in range(periods):
@@ -60,15 +61,17 @@ def output_edges(periods, code_of, disturb=None):
             rise = period * PERIOD + (RISES[label] + (RISE_STEPS[label] if code == 16 else 0)) * PS
             fall = period * PERIOD + (RISES[label] + HIGHS[label] + (FALL_STEPS[label] if code == 16 else 0)) * PS
             edges += [rise + disturb.get((period, label), 0.0) * PS, fall]
-    return edges
+    return [edge + drift * PS * edge / PERIOD for edge in edges]
 
 
-# staged codes change at periods 9 and 21, apply is high over periods 13 to 17 and 25 to 29, and the
-# lines take each code at period 15 and 27, so the held windows start at periods 6, 18 and 30
-PERIODS = 33
-STAGED = (9, 21)
-APPLY = ((1, 5), (13, 17), (25, 29))
-TAKEN = (15, 27)
+# the lines start from the reset code 16 and the first staged code is 15 from the start; the staged
+# codes change at periods 12 and 24, apply is high over periods 4 to 8, 16 to 20 and 28 to 32, and
+# the lines take each code at periods 5, 17 and 29, so the held windows end at periods 4, 16 and 28
+# and the last starts at period 32
+PERIODS = 36
+STAGED = (12, 24)
+APPLY = ((4, 8), (16, 20), (28, 32))
+TAKEN = (5, 17, 29)
 TAP_PHASES = (0, 100, 200, 300, 400, 500, 600, 700)
 # the trim output falls this long after its tap, and the register's bits settle this long after that
 OUTPUT_DELAY = 30
@@ -77,7 +80,7 @@ REFERENCE = 50
 
 
 def schedule(period):
-    return 15 if period < TAKEN[0] or period >= TAKEN[1] else 16
+    return 16 if period < TAKEN[0] or TAKEN[1] <= period < TAKEN[2] else 15
 
 
 class Case(unittest.TestCase):
@@ -90,8 +93,8 @@ class Case(unittest.TestCase):
     def path(self, name):
         return os.path.join(self.directory.name, name)
 
-    def waveform(self, disturb=None, drop=(), code_of=schedule, lock_error=2.0, columns=None):
-        edges = output_edges(PERIODS, code_of, disturb)
+    def waveform(self, disturb=None, drop=(), code_of=schedule, lock_error=2.0, columns=None, drift=0.0):
+        edges = output_edges(PERIODS, code_of, disturb, drift)
         for time in drop:
             edges.remove(min(edges, key=lambda edge: abs(edge - time)))
         references = [period * PERIOD + REFERENCE * PS for period in range(PERIODS)]
@@ -102,12 +105,12 @@ class Case(unittest.TestCase):
         write(path, columns or waves, PERIODS * PERIOD)
         return path
 
-    def codes(self, bit_delays=(0, 0, 0, 0, 0), staged=STAGED, taken=TAKEN, first=15, take_delays=(0,) * 5,
-              tap_phases=TAP_PHASES, apply=APPLY, drop_column=None):
+    def codes(self, bit_delays=(0, 0, 0, 0, 0), staged=STAGED, taken=TAKEN, first=16, first_staged=15,
+              take_delays=(0,) * 5, tap_phases=TAP_PHASES, apply=APPLY, drop_column=None):
         columns = {}
         for bit, delay in zip(measure.BITS, bit_delays):
             times = [period * PERIOD + (150 + delay) * PS for period in staged]
-            columns["v(code%d)" % bit] = square(times, VDD if (first >> bit) & 1 else 0.0)
+            columns["v(code%d)" % bit] = square(times, VDD if (first_staged >> bit) & 1 else 0.0)
         columns["v(apply)"] = square([period * PERIOD + 120 * PS for pulse in apply for period in pulse])
         for line, tap_phase in enumerate(tap_phases, 1):
             rises = [period * PERIOD + tap_phase * PS for period in range(1, PERIODS)]
@@ -136,7 +139,7 @@ class Moves(Case):
         # the wrap cycle closes on rise 0 (step 0.5) and opens on rise 3 (step 0.4)
         self.assertAlmostEqual(figures["move_max_ps"], 0.4, places=6)
         self.assertAlmostEqual(figures["move_max_steps"], 0.4 / 0.6, places=6)
-        self.assertEqual(figures["output_cycles"], 103)
+        self.assertEqual(figures["output_cycles"], 127)
         self.assertGreaterEqual(figures["logic_cycles"], 6)
 
     def test_late_rise_gives_its_delay(self):
@@ -162,7 +165,7 @@ class Moves(Case):
 
     def test_move_in_a_held_window_fails_as_unsettled(self):
         with self.assertRaisesRegex(measure.Failure, "not settled"):
-            self.figures(self.waveform({(6, 1): 0.3}))
+            self.figures(self.waveform({(15, 1): 0.3}))
 
     def test_missing_output_pulse_fails(self):
         rise = 19 * PERIOD + RISES[2] * PS
@@ -177,6 +180,14 @@ class Moves(Case):
     def test_single_lost_edge_fails(self):
         with self.assertRaises(measure.Failure):
             self.figures(self.waveform(drop=(19 * PERIOD + (RISES[2] + HIGHS[2]) * PS,)))
+
+    def test_slow_drift_cancels_in_the_step(self):
+        # 0.02 ps a period is 0.48 ps between the two windows of code 16
+        figures = self.figures(self.waveform(drift=0.02))
+        self.assertAlmostEqual(figures["step_max_ps"], 0.6, places=4)
+        self.assertAlmostEqual(figures["step_min_ps"], 0.4, places=4)
+        self.assertAlmostEqual(figures["held_drift_ps"], 0.48, places=3)
+        self.assertAlmostEqual(self.figures(self.waveform())["held_drift_ps"], 0.0, places=6)
 
     def test_equal_codes_fail(self):
         with self.assertRaisesRegex(measure.Failure, "trim step is about zero"):
@@ -206,8 +217,8 @@ class Registers(Case):
         self.assertAlmostEqual(figures["take_after_fall_max_ps"], TAKE_DELAY + 10.0, places=6)
         self.assertEqual(figures["mixed_codes_at_edges"], 0)
         self.assertEqual(figures["changes_up_min"], 1)
-        self.assertEqual(figures["changes_down_min"], 1)
-        self.assertEqual(figures["apply_arrivals"], 2)
+        self.assertEqual(figures["changes_down_min"], 2)
+        self.assertEqual(figures["apply_arrivals"], 3)
         self.assertAlmostEqual(figures["apply_arrival_span_ps"], 0.0, places=6)
         self.assertAlmostEqual(figures["lock_error_ps"], 2.0, places=6)
 
@@ -222,15 +233,16 @@ class Registers(Case):
     def test_bits_taken_across_an_edge_give_mixed_codes(self):
         # bit 4 settles after the next tap rise of every line, the others before it
         figures = self.figures(self.waveform(), self.codes(take_delays=(340, 0, 0, 0, 0)))
-        self.assertEqual(figures["mixed_codes_at_edges"], 16)
+        # three takes of eight lines
+        self.assertEqual(figures["mixed_codes_at_edges"], 24)
         self.assertAlmostEqual(figures["take_after_fall_max_ps"], TAKE_DELAY + 340.0, places=6)
 
     def test_late_line_fails_its_held_window(self):
-        with self.assertRaisesRegex(measure.Failure, "line 1 holds 15"):
-            self.figures(self.waveform(), self.codes(taken=(19, 27)))
+        with self.assertRaisesRegex(measure.Failure, "line 1 holds 16 at .* where line 1 holds 15"):
+            self.figures(self.waveform(), self.codes(taken=(5, 27, 29)))
 
     def test_later_apply_is_a_later_arrival(self):
-        # the second apply of the stepping window rises 30 ps later than the first
+        # the last apply rises 30 ps later than the others
         codes = self.codes()
         wave = measure.read_waveform(codes)
         shifted = [(t, v) for t, v in zip(wave["time"], wave["v(apply)"])]
@@ -238,11 +250,11 @@ class Registers(Case):
         for name in wave:
             if name != "time":
                 columns[name] = list(zip(wave["time"], wave[name]))
-        late = 25 * PERIOD + 120 * PS
+        late = 28 * PERIOD + 120 * PS
         columns["v(apply)"] = [(t + 30 * PS if abs(t - late) < RAMP else t, v) for t, v in shifted]
         write(codes, columns, PERIODS * PERIOD)
         figures = self.figures(self.waveform(), codes)
-        self.assertEqual(figures["apply_arrivals"], 2)
+        self.assertEqual(figures["apply_arrivals"], 3)
         self.assertAlmostEqual(figures["apply_arrival_span_ps"], 30.0, places=3)
 
     def test_arrival_span_across_the_reference_edge(self):
@@ -267,12 +279,12 @@ class Registers(Case):
             measure.read_waveform(path)
 
     def test_held_code_other_than_15_or_16_fails(self):
-        with self.assertRaisesRegex(measure.Failure, "the codes hold 31"):
+        with self.assertRaisesRegex(measure.Failure, "the lines hold 31"):
             self.figures(self.waveform(), self.codes(first=31))
 
     def test_staged_change_inside_a_held_window_fails(self):
         with self.assertRaisesRegex(measure.Failure, "where the codes should hold"):
-            self.figures(self.waveform(), self.codes(staged=(7, 9, 21)))
+            self.figures(self.waveform(), self.codes(staged=(3, 12, 24)))
 
     def test_one_code_only_fails(self):
         with self.assertRaisesRegex(measure.Failure, "15 and 16 expected"):
@@ -281,6 +293,18 @@ class Registers(Case):
     def test_missing_register_output_fails(self):
         with self.assertRaisesRegex(measure.Failure, "no column 'v\\(held3c2\\)'"):
             self.figures(self.waveform(), self.codes(drop_column="v(held3c2)"))
+
+    def test_apply_that_never_rises_fails(self):
+        with self.assertRaisesRegex(measure.Failure, "apply never rises"):
+            self.figures(self.waveform(), self.codes(apply=()))
+
+    def test_held_window_before_the_run_fails(self):
+        with self.assertRaisesRegex(measure.Failure, "starts before the run"):
+            self.figures(self.waveform(), self.codes(apply=((1, 8), (16, 20), (28, 32))))
+
+    def test_run_that_ends_inside_the_last_window_fails(self):
+        with self.assertRaisesRegex(measure.Failure, "ends inside the held window"):
+            self.figures(self.waveform(), self.codes(apply=((4, 8), (16, 20), (28, 35))))
 
     def test_missing_apply_fails(self):
         with self.assertRaisesRegex(measure.Failure, "no column 'v\\(apply\\)'"):
@@ -297,6 +321,85 @@ class Lock(Case):
         path = self.waveform(columns={"v(clock)": edges, "v(refs)": edges})
         with self.assertRaisesRegex(measure.Failure, "no column 'v\\(fb\\)'"):
             self.figures(path)
+
+
+class Steps(unittest.TestCase):
+    @staticmethod
+    def window(centre, code, shift):
+        rises = [RISES[k] * PS + shift + (RISE_STEPS[k] * PS if code == 16 else 0) for k in range(4)]
+        falls = [(RISES[k] + HIGHS[k]) * PS + shift + (FALL_STEPS[k] * PS if code == 16 else 0) for k in range(4)]
+        return (centre, code, rises, falls)
+
+    def test_interpolated_step_in_either_order(self):
+        expected = [s * PS for s in RISE_STEPS + FALL_STEPS]
+        for first in (15, 16):
+            other = 31 - first
+            windows = [self.window(0, first, 0), self.window(10e-9, other, 0.3 * PS),
+                       self.window(15e-9, first, 0.45 * PS)]
+            for got, want in zip(measure.window_steps(windows, PERIOD), expected):
+                self.assertAlmostEqual(got / PS, want / PS, places=9)
+
+    def test_two_windows_give_the_plain_difference(self):
+        windows = [self.window(0, 15, 0), self.window(10e-9, 16, 0.3 * PS)]
+        steps = measure.window_steps(windows, PERIOD)
+        self.assertAlmostEqual(steps[0] / PS, RISE_STEPS[0] + 0.3, places=9)
+        self.assertAlmostEqual(steps[4] / PS, FALL_STEPS[0] + 0.3, places=9)
+
+    def test_windows_of_one_code_fail(self):
+        with self.assertRaisesRegex(measure.Failure, "15 and 16 expected"):
+            measure.window_steps([self.window(0, 15, 0), self.window(10e-9, 15, 0)], PERIOD)
+
+    def test_drift_across_the_period_end(self):
+        # a rise near the period's end that drifts past it is still a small shift
+        windows = [(0, 15, [799.9 * PS] * 4, [100 * PS] * 4), (1e-9, 16, [0.5 * PS] * 4, [100.6 * PS] * 4)]
+        self.assertAlmostEqual(measure.window_steps(windows, PERIOD)[0] / PS, 0.6, places=9)
+        self.assertAlmostEqual(measure.held_drift([(0, 15, [799.9 * PS] * 4, [0.0] * 4),
+                                                   (1e-9, 15, [0.2 * PS] * 4, [0.0] * 4)], PERIOD) / PS, 0.3, places=9)
+
+
+class Protocol(unittest.TestCase):
+    def test_plan_follows_the_update_protocol(self):
+        steps, stop = protocol.plan(PERIOD, 3, 65 * PS, 100 * PS)
+        logic = 4 * PERIOD
+        self.assertEqual([step["code"] for step in steps], [15, 16, 15])
+        self.assertAlmostEqual(steps[0]["rise"] / PS, 400 + 1600 + 3200 + 65, places=6)
+        self.assertAlmostEqual((steps[0]["rise"] - 2 * PERIOD - 400 * PS) / PERIOD, protocol.START_PERIODS + 65 * PS / PERIOD, places=6)
+        for step in steps:
+            self.assertAlmostEqual((step["fall"] - step["rise"]) / PS, logic / PS, places=6)
+        for step in steps[1:]:
+            self.assertAlmostEqual((step["rise"] - step["staged"]) / PS, logic / PS, places=6)
+        for before, after in zip(steps, steps[1:]):
+            # never in the logic cycle in which apply falls
+            self.assertGreaterEqual(after["staged"] - before["fall"], logic - 1 * PS)
+        for step, want in zip(steps, (65, 65 + 100 / 3, 65 + 200 / 3)):
+            self.assertAlmostEqual(step["arrival"] / PS, want, places=6)
+        self.assertAlmostEqual(stop / PS, (steps[-1]["fall"] + 2.25 * PERIOD) / PS, places=6)
+
+    def test_arrivals_repeat_for_two_changes_each_way(self):
+        steps, _ = protocol.plan(PERIOD, 8, 65 * PS, 100 * PS, arrivals=2)
+        self.assertEqual([round(step["arrival"] / PS, 6) for step in steps], [65.0] * 4 + [115.0] * 4)
+        self.assertEqual([step["code"] for step in steps[:4]], [15, 16, 15, 16])
+        with self.assertRaisesRegex(protocol.Failure, "do not divide"):
+            protocol.plan(PERIOD, 6, 65 * PS, 100 * PS, arrivals=4)
+
+    def test_sources_stage_the_code_before_apply(self):
+        steps, _ = protocol.plan(PERIOD, 2, 65 * PS, 100 * PS)
+        lines = {line.split()[0]: line for line in protocol.sources(steps)}
+        self.assertTrue(lines["Vstaged4"].startswith("Vstaged4 code4 0 pwl(0 0 "))
+        self.assertTrue(lines["Vstaged3"].startswith("Vstaged3 code3 0 pwl(0 {vdd} "))
+        change = steps[1]["staged"]
+        self.assertIn("%.6g {vdd}" % (change + 20 * PS + 20 * PS), lines["Vstaged4"])
+        self.assertIn("%.6g 0" % (change + 20 * PS), lines["Vstaged3"])
+        self.assertIn("%.6g {vdd}" % (steps[1]["rise"] + 20 * PS), lines["Vapply"])
+        self.assertEqual(lines["Vapply"].count("{vdd}"), 4)
+
+    def test_too_few_changes_or_too_wide_a_spread_fail(self):
+        with self.assertRaisesRegex(protocol.Failure, "at least one each way"):
+            protocol.plan(PERIOD, 1, 65 * PS, 100 * PS)
+        with self.assertRaisesRegex(protocol.Failure, "does not fit one period"):
+            protocol.plan(PERIOD, 2, 65 * PS, PERIOD)
+        with self.assertRaisesRegex(protocol.Failure, "before its logic edge"):
+            protocol.plan(PERIOD, 2, -5 * PS, 100 * PS)
 
 
 class Search(unittest.TestCase):
