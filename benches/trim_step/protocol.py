@@ -1,4 +1,5 @@
 import argparse
+import math
 import sys
 
 PERIODS_PER_LOGIC_CYCLE = 4
@@ -57,28 +58,31 @@ def pwl(points):
     return "pwl(" + " ".join("%.6g %s" % (time, level) for time, level in points) + ")"
 
 
-def level(bit_value):
-    return "{vdd}" if bit_value else "0"
+def smooth(first, edges):
+    """Expression of a behavioural source that starts at FIRST (0 or 1) and changes at each (time,
+    level) of EDGES with a tanh edge of EDGE from 10% to 90%. A pwl source would place breakpoints
+    there, and the restarted integration at a 4 ps step moves the output edges in flight by up to
+    0.27 ps, where the reference's own breakpoints repeat every period and move nothing."""
+    tau = EDGE / (2 * math.atanh(0.8))
+    terms = ["%d" % first]
+    level = first
+    for time, new in edges:
+        if new != level:
+            terms.append("%s0.5*(1+tanh((time-%.6g)/%.4g))" % ("+" if new else "-", time + EDGE / 2, tau))
+            level = new
+    return "V={vdd}*(" + "".join(terms) + ")"
 
 
 def sources(steps):
     """Ideal sources on the core's ports apply, rstb and the staged codes, with kit-flop edges."""
     lines = ["Vrstb rstb 0 " + pwl([(0, "0"), (RESET_END, "0"), (RESET_END + EDGE, "{vdd}")])]
-    apply = [(0, "0")]
+    apply = []
     for step in steps:
-        apply += [(step["rise"], "0"), (step["rise"] + EDGE, "{vdd}"),
-                  (step["fall"], "{vdd}"), (step["fall"] + EDGE, "0")]
-    lines.append("Vapply apply 0 " + pwl(apply))
+        apply += [(step["rise"], 1), (step["fall"], 0)]
+    lines.append("Bapply apply 0 " + smooth(0, apply))
     for bit in BITS:
-        value = steps[0]["code"] >> bit & 1
-        points = [(0, level(value))]
-        for step in steps[1:]:
-            new = step["code"] >> bit & 1
-            if new != value:
-                at = step["staged"] + BIT_SKEW[bit]
-                points += [(at, level(value)), (at + EDGE, level(new))]
-                value = new
-        lines.append("Vstaged%d code%d 0 %s" % (bit, bit, pwl(points)))
+        edges = [(step["staged"] + BIT_SKEW[bit], step["code"] >> bit & 1) for step in steps[1:]]
+        lines.append("Bstaged%d code%d 0 %s" % (bit, bit, smooth(steps[0]["code"] >> bit & 1, edges)))
     return lines
 
 

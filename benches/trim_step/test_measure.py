@@ -1,3 +1,4 @@
+import math
 import os
 import sys
 import tempfile
@@ -382,16 +383,31 @@ class Protocol(unittest.TestCase):
         with self.assertRaisesRegex(protocol.Failure, "do not divide"):
             protocol.plan(PERIOD, 6, 65 * PS, 100 * PS, arrivals=4)
 
+    @staticmethod
+    def level(line, time):
+        expression = line.split("V=", 1)[1].replace("{vdd}", "0.7")
+        return eval(expression, {"tanh": math.tanh, "time": time})
+
     def test_sources_stage_the_code_before_apply(self):
         steps, _ = protocol.plan(PERIOD, 2, 65 * PS, 100 * PS)
         lines = {line.split()[0]: line for line in protocol.sources(steps)}
-        self.assertTrue(lines["Vstaged4"].startswith("Vstaged4 code4 0 pwl(0 0 "))
-        self.assertTrue(lines["Vstaged3"].startswith("Vstaged3 code3 0 pwl(0 {vdd} "))
         change = steps[1]["staged"]
-        self.assertIn("%.6g {vdd}" % (change + 20 * PS + 20 * PS), lines["Vstaged4"])
-        self.assertIn("%.6g 0" % (change + 20 * PS), lines["Vstaged3"])
-        self.assertIn("%.6g {vdd}" % (steps[1]["rise"] + 20 * PS), lines["Vapply"])
-        self.assertEqual(lines["Vapply"].count("{vdd}"), 4)
+        # bit 4 leaves 20 ps after bit 3 and rises from 0, the others fall
+        self.assertAlmostEqual(self.level(lines["Bstaged4"], 0.0), 0.0, places=9)
+        self.assertAlmostEqual(self.level(lines["Bstaged3"], 0.0), 0.7, places=9)
+        self.assertAlmostEqual(self.level(lines["Bstaged4"], change + 30 * PS), 0.35, places=9)
+        self.assertAlmostEqual(self.level(lines["Bstaged3"], change + 10 * PS), 0.35, places=9)
+        self.assertAlmostEqual(self.level(lines["Bstaged4"], change + 20 * PS), 0.07, places=4)
+        self.assertAlmostEqual(self.level(lines["Bstaged4"], change + 40 * PS), 0.63, places=4)
+        self.assertAlmostEqual(self.level(lines["Bstaged2"], change + 200 * PS), 0.0, places=9)
+        apply = lines["Bapply"]
+        for step in steps:
+            self.assertAlmostEqual(self.level(apply, step["rise"] - 100 * PS), 0.0, places=9)
+            self.assertAlmostEqual(self.level(apply, step["rise"] + 10 * PS), 0.35, places=9)
+            self.assertAlmostEqual(self.level(apply, step["rise"] + 200 * PS), 0.7, places=9)
+            self.assertAlmostEqual(self.level(apply, step["fall"] + 10 * PS), 0.35, places=9)
+            self.assertAlmostEqual(self.level(apply, step["fall"] + 200 * PS), 0.0, places=9)
+        self.assertNotIn("pwl", apply + lines["Bstaged0"])
 
     def test_too_few_changes_or_too_wide_a_spread_fail(self):
         with self.assertRaisesRegex(protocol.Failure, "at least one each way"):
