@@ -26,7 +26,14 @@ lock_point() {
 rates=${TRIM_STEP_RATES:-"1250 875"}
 changes=${TRIM_STEP_CHANGES:-2}
 arrivals=${TRIM_STEP_ARRIVALS:-$changes}
-max_step=${TRIM_STEP_MAX_STEP:-4p}
+# the largest time steps that keep the static 15 to 16 output steps within 0.014 ps of a 1 ps run;
+# at ff a 3 or 4 ps step moves them by up to 0.2 ps
+case "$SIGNOFF_CORNER" in
+    ss) max_step=4p ;;
+    ff) max_step=2p ;;
+    *) max_step=1p ;;
+esac
+max_step=${TRIM_STEP_MAX_STEP:-$max_step}
 logic_delay=65e-12
 
 spiceinit

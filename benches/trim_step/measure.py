@@ -53,9 +53,50 @@ def column(wave, name, path):
     return wave[name]
 
 
-def crossings(time, value, vdd):
-    """Rising and falling crossings of vdd/2. A crossing counts once the signal has gone on to 70%
-    (or down to 30%) of the supply, so a glitch that turns back between those levels is no edge."""
+def linear_crossing(time, value, i, level):
+    return time[i - 1] + (level - value[i - 1]) / (value[i] - value[i - 1]) * (time[i] - time[i - 1])
+
+
+def crossing_time(time, value, i, level):
+    """Time at which the waveform crosses level between points i - 1 and i, from the cubic through
+    the two points on either side. A straight line between two points of a 4 ps step misplaces a
+    fast edge by up to a few tenths of a picosecond, and by a different amount when the edge moves
+    against the time grid, as a code step does."""
+    linear = linear_crossing(time, value, i, level)
+    if i < 2 or i + 1 >= len(time):
+        return linear
+    xs = time[i - 2:i + 2]
+    ys = [y - level for y in value[i - 2:i + 2]]
+
+    def cubic(t):
+        total = 0.0
+        for j in range(4):
+            term = ys[j]
+            for k in range(4):
+                if k != j:
+                    term *= (t - xs[k]) / (xs[j] - xs[k])
+            total += term
+        return total
+
+    low, high = time[i - 1], time[i]
+    at_low = cubic(low)
+    if at_low * cubic(high) > 0:
+        return linear
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        at_middle = cubic(middle)
+        if (at_middle > 0) == (at_low > 0):
+            low, at_low = middle, at_middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
+def crossings(time, value, vdd, cubic=False):
+    """Rising and falling crossings of vdd/2, placed on the cubic through the points around them
+    where cubic is set. A crossing counts once the signal has gone on to 70% (or down to 30%) of the
+    supply, so a glitch that turns back between those levels is no edge."""
+    place = crossing_time if cubic else linear_crossing
     half, high, low = 0.5 * vdd, 0.7 * vdd, 0.3 * vdd
     rising, falling = [], []
     state = None
@@ -63,9 +104,9 @@ def crossings(time, value, vdd):
     for i in range(1, len(time)):
         before, after = value[i - 1], value[i]
         if before < half <= after:
-            last_up = time[i - 1] + (half - before) / (after - before) * (time[i] - time[i - 1])
+            last_up = place(time, value, i, half)
         elif before >= half > after:
-            last_down = time[i - 1] + (half - before) / (after - before) * (time[i] - time[i - 1])
+            last_down = place(time, value, i, half)
         if after >= high and state != "high":
             if state == "low":
                 rising.append(last_up)
@@ -375,7 +416,7 @@ def held_drift(windows, period):
 def registers(waveform, codes, vdd, period, held_periods=2):
     """Figures of a run in which the registers take a staged code every third logic cycle."""
     wave = read_waveform(waveform)
-    rising, falling = crossings(wave["time"], column(wave, "v(clock)", waveform), vdd)
+    rising, falling = crossings(wave["time"], column(wave, "v(clock)", waveform), vdd, cubic=True)
     code_wave = read_waveform(codes)
     windows = held_windows(code_wave, codes, vdd, period, held_periods)
     if sorted({code for _, code in windows}) != [15, 16]:

@@ -44,7 +44,12 @@ def evaluate(points, time):
 
 
 def write(path, columns, end):
-    times = sorted({round(t, 16) for points in columns.values() for t, _ in points if 0 <= t <= end} | {0.0, end})
+    # three more points on every ramp of the output clock, so that the cubic through the four points
+    # around its crossings is the ramp itself
+    times = {round(t, 16) for points in columns.values() for t, _ in points if 0 <= t <= end} | {0.0, end}
+    clock = [t for t, _ in columns.get("v(clock)", [])[1::2]]
+    times |= {round(t + RAMP * k / 4, 16) for t in clock for k in (1, 2, 3) if 0 <= t and t + RAMP <= end}
+    times = sorted(times)
     with open(path, "w") as handle:
         handle.write("time " + " ".join(columns) + "\n")
         for time in times:
@@ -210,6 +215,28 @@ class Moves(Case):
         write(path, {"v(out)": square(output_edges(PERIODS, schedule))}, PERIODS * PERIOD)
         with self.assertRaisesRegex(measure.Failure, "no column 'v\\(clock\\)'"):
             self.figures(path)
+
+
+class Crossings(unittest.TestCase):
+    @staticmethod
+    def edge(centre, sign):
+        time = [k * 4 * PS for k in range(40)]
+        return time, [VDD / 2 * (1 + sign * math.tanh((t - centre) / (12 * PS))) for t in time]
+
+    def test_cubic_places_a_coarsely_sampled_edge(self):
+        for sign, index in ((1, 0), (-1, 1)):
+            time, value = self.edge(81.3 * PS, sign)
+            cubic = measure.crossings(time, value, VDD, cubic=True)[index]
+            linear = measure.crossings(time, value, VDD)[index]
+            self.assertEqual(len(cubic), 1)
+            self.assertEqual(measure.crossings(time, value, VDD, cubic=True)[1 - index], [])
+            self.assertAlmostEqual(cubic[0] / PS, 81.3, delta=0.01)
+            self.assertGreater(abs(linear[0] / PS - 81.3), 5 * abs(cubic[0] / PS - 81.3))
+
+    def test_edge_in_the_last_interval_falls_back_to_the_line(self):
+        time = [0.0, 4 * PS, 8 * PS, 12 * PS]
+        self.assertAlmostEqual(measure.crossings(time, [0.0, 0.0, 0.0, VDD], VDD, cubic=True)[0][0] / PS, 10.0,
+                               places=9)
 
 
 class Registers(Case):
