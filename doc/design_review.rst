@@ -60,7 +60,7 @@ The plan went through three readings, each working concrete cases through it. Fi
      - minor
      - Each trim line latches its code while it is idle. select, mode and offset are latched at rise 1.
      - Trim and combiner bench with codes from divider-clocked cells stepping from 15 to 16 every logic cycle, at ss and ff and 1.25 GHz. No output cycle may move by more than one step.
-     - The latch first built in trim_line moved one cycle by 19.9 steps at ss and 1.63 at ff (trim_step-1) and, on the wider line, by 15.3 and 16.1 (trim_step-2). A latch window after each fall moved 11.5 steps and was not adopted. The codes now pass a staging register, apply and a register in each line (RV-03, RR-02). The stepping-code bench (rows dr08_code_step and dr08_logic_cycles) moves one output cycle by at most 1.0005 steps at ss and 0.983 at ff over 1.25 and 0.875 GHz (runs/trim_step.md, trim_step-5), met at ff and missed at ss, on the cycle that spans the seam of a change (pending). select, mode and offset are latched at rise 1 in cycle_window.
+     - The latch first built in trim_line moved one cycle by 19.9 steps at ss and 1.63 at ff (trim_step-1) and, on the wider line, by 15.3 and 16.1 (trim_step-2). A latch window after each fall moved 11.5 steps and was not adopted. The codes now pass a staging register, apply and a register in each line (RV-03, RR-02). The stepping-code bench runs in CI at ss and ff (rows dr08_code_step and dr08_logic_cycles). With one change each way at each of 1.25 and 0.875 GHz and four arrivals of apply a corner it moves one output cycle by at most 0.962 steps at ss and 0.981 at ff (runs/trim_step.md, trim_step-10). At the arrivals of trim_step-5 it gave 1.0005 at ss. The cycle that spans the seam of a change moves by one edge's step, and the output buffer, which moves each edge by about 4% of any move of the edge before it, adds about 0.035 ps where a rise of the new code follows a fall of the old. Where that rise has the largest step the cycle moves by about 1.03 steps (trim_step-6). The upstream lines' loads move a tap by at most 0.009 ps. The fix is an output buffer that settles within a half cycle at ss, which is not made, and the bench's four arrivals do not reach that seam (pending). select, mode and offset are latched at rise 1 in cycle_window.
    * - DR-09
      - With one hold level at the slow end and no lock timeout, a reference faster than band 0 leaves the sequencer waiting indefinitely, and the no-band case cannot be reached.
      - minor
@@ -162,13 +162,13 @@ The plan went through three readings, each working concrete cases through it. Fi
      - serious
      - The logic writes new codes into a staging register and raises a one-bit apply a logic cycle later. Each trim line takes its code into a static register of its own, clocked just after its output falls, with drivers that settle the switches within a quarter period.
      - Stepping-code bench, every staged code stepping between 15 and 16, at ss and ff. No output cycle may move by more than one step.
-     - Built: trim_register (circuits/trim_register.sp, 88 devices) in front of each trim line, which lost its latch, enable logic and leak resistors. The last bit of a change crosses mid-supply at most 103 ps after the line's output fell at ss and 57 ps at ff, and no line holds a code other than 15 or 16 at any of its input edges (trim_step-5). The largest move is 1.0005 steps at ss and 0.983 at ff (see DR-08). trim_range holds 18.9, 21.6 and 17.4 ps at tt, ss and ff, and the combiner skew 0.27 ps at ss (trim_step-3).
+     - Built: trim_register (circuits/trim_register.sp, 88 devices) in front of each trim line, which lost its latch, enable logic and leak resistors. The last bit of a change crosses mid-supply at most 101 ps after the line's output fell at ss and 55 ps at ff, and no line holds a code other than 15 or 16 at any of its input edges (trim_step-10, as in trim_step-5). The largest move is 0.962 steps at ss and 0.981 at ff in CI, and 1.0005 at ss at the arrivals of trim_step-5 (see DR-08). trim_range holds 18.9, 21.6 and 17.4 ps at tt, ss and ff, and the combiner skew 0.27 ps at ss (trim_step-3).
    * - RR-02
      - apply leaves a clk_logic flop 65 to 255 ps after a reference rise, while the eight line registers are clocked T/8 apart and fill the period. At some rate and corner apply changes inside one line's setup and hold window, and each of that line's five bits may take its old or its new value for a whole period (01111 to 10000 can land anywhere from 0 to 31).
      - serious
      - Each line synchronizes apply with one flop clocked by its own trim output's fall (not its input, because an odd line's input fall is its trimmed edge, still in flight), and all five bits take the staged code at the next fall. apply is held for one logic cycle, long enough for every line to take the code, and reset sets the registers to mid-code 16.
      - Stepping-code bench with apply's arrival swept over one tap spacing in eight steps, at ss and ff.
-     - Built in the core: each register synchronizes apply with a master-slave flop on its output's fall and passes it through an enable latch that is open while the output is high, so the bits open only at the following fall. The stepping-code bench runs the logic's flops from a copy of the reference slower by 1/768, which moves apply's arrival a sixty-fourth of a period later at each change. Its runs cover two arrivals at each of 1.25 and 0.875 GHz at ss and ff with one change each way on every line, not the eight arrivals with two changes each way, because each change takes three logic cycles and the runs already cost 4518 and 4770 s of CPU (trim_step-5). The logic's side of the protocol is outside these runs: the bench drives apply from its own kit flops and the loop bench ties apply high.
+     - Built in the core: each register synchronizes apply with a master-slave flop on its output's fall and passes it through an enable latch that is open while the output is high, so the bits open only at the following fall. The stepping-code bench, in CI at ss and ff, drives apply and the staged codes from sources at the protocol's shortest cadence, with apply arriving 65 ps after its logic edge and half a tap spacing later at 1.25 GHz, and a quarter and three quarters of a tap spacing after 65 ps at 0.875 GHz, with one change each way on every line at each rate. That is four arrivals a corner, not the eight with two changes each way, because each change takes twelve reference periods and the eight would take about 2.7 hours of CPU a corner. No line held a code other than 15 or 16 at any of its edges (trim_step-10). The logic's side of the protocol is outside these runs: the bench drives apply from sources and the loop bench ties apply high.
    * - RV-02
      - Stepping the closing rise of cycle k by cycle k's sign hands each error to cycle k + 1, and in a replay of 400 noise-free cases 360 ran to the 48-round end. A round whose four period decisions agree records no rise move, so the next round can pass the settle test falsely, and cal_done also rose at the round limit.
      - serious

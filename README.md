@@ -39,7 +39,7 @@ The figures below come from check-8, the whole `signoff run` of commit fd717fe o
 | Random jitter, 1 to 100 MHz, estimate (ps rms) | at most 4 at ss | | 0.230 | | check-8 |
 | Supply-induced jitter, 10 mV at 50 MHz (ps peak-to-peak) | 3, stretch | 9.13 | 10.18 | 6.65 | check-8 |
 
-The calibration times of 6.84 µs are those of calibrations that ran to their 42-round end, now at ff too. A round takes 35 logic cycles, one of them for the trim registers to take the new codes (doc/logic.md). The supply figure comes from the line, trims at mid-code, combiner and buffer on transistors with the pump, pfd and capacitor replaced by one behavioural source fitted to the loop part of the model bench at the same corner. The cycle detector resolves a 0.3 ps difference of one cycle at 3.5 and 5 GHz at tt, ss and ff, with an offset-trim step of 0.13 to 0.22 ps and select thresholds within 0.25 ps of each other (check-8). At 5 GHz it decides the same 0.3 ps cycles right after either previous decision at tt, ss and ff, now that the comparator ends its own decision before the precharge (detector-4 and detector-5 in runs/detector.md). At 3.5 GHz and ss the long cycle now reads short after either decision, because the trim's residual after zero calibration and select 1's threshold together exceed 0.3 ps there (detector-7, pending). Its duty decisions do not work yet: four times the duty current was tried (detector-2 in runs/detector.md) and taken out again, because the window clocks read clk_out's high phase 8.7 to 30.3 ps short with an exact 50% clock. Each trim line takes its code from a register clocked by its own output's fall, and with every staged code stepping between 15 and 16 one output cycle moves by at most 1.0005 trim steps at ss and 0.983 at ff against one (runs/trim_step.md, trim_step-5). That bench takes 75 to 80 minutes of CPU a corner, so it runs as make trim-step outside CI. The logic bench runs 54 cases of the Verilated logic around the model and all pass. The reset test in Icarus checks 80 output bits and finds none unknown. The logic meets its flow rows through the asap7 OpenROAD flow with the clock at 3.2 ns and a 5% derate: setup slack 0.250 and 0.972 ns and hold slack 0.064 and 0.018 ns at the slow and fast corners, no routing violation, 359.7 µm² of cells and 249 µW at tt with every net toggling once in ten cycles (check-8). The flow's `make lvs` fails as installed and is not run. doc/datasheet.md has every row with its source and the power and area by block.
+The calibration times of 6.84 µs are those of calibrations that ran to their 42-round end, now at ff too. A round takes 35 logic cycles, one of them for the trim registers to take the new codes (doc/logic.md). The supply figure comes from the line, trims at mid-code, combiner and buffer on transistors with the pump, pfd and capacitor replaced by one behavioural source fitted to the loop part of the model bench at the same corner. The cycle detector resolves a 0.3 ps difference of one cycle at 3.5 and 5 GHz at tt, ss and ff, with an offset-trim step of 0.13 to 0.22 ps and select thresholds within 0.25 ps of each other (check-8). At 5 GHz it decides the same 0.3 ps cycles right after either previous decision at tt, ss and ff, now that the comparator ends its own decision before the precharge (detector-4 and detector-5 in runs/detector.md). At 3.5 GHz and ss the long cycle now reads short after either decision, because the trim's residual after zero calibration and select 1's threshold together exceed 0.3 ps there (detector-7, pending). Its duty decisions do not work yet: four times the duty current was tried (detector-2 in runs/detector.md) and taken out again, because the window clocks read clk_out's high phase 8.7 to 30.3 ps short with an exact 50% clock. Each trim line takes its code from a register clocked by its own output's fall, and with every staged code stepping between 15 and 16 one output cycle moves by at most 0.962 trim steps at ss and 0.981 at ff at the four arrivals of apply a corner that the bench covers in CI (trim_step-10), and by 1.0005 at ss at the arrivals of trim_step-5, against one (runs/trim_step.md). The logic bench runs 54 cases of the Verilated logic around the model and all pass. The reset test in Icarus checks 80 output bits and finds none unknown. The logic meets its flow rows through the asap7 OpenROAD flow with the clock at 3.2 ns and a 5% derate: setup slack 0.250 and 0.972 ns and hold slack 0.064 and 0.018 ns at the slow and fast corners, no routing violation, 359.7 µm² of cells and 249 µW at tt with every net toggling once in ten cycles (check-8). The flow's `make lvs` fails as installed and is not run. doc/datasheet.md has every row with its source and the power and area by block.
 
 `make wires2x` ran every bench of the configuration except the flow, logic and reset benches, on which the wire load does not bear, at tt, ss and ff with twice the estimated wire loads (runs/wires2x.md, commit 82fb710, whose model bench decks run longer than check-8's and, run by hand at ss, give its figures with the estimated loads). Set against check-8, every row at tt and ff holds apart from the cycle detector's below and the duty rows already pending, and model agreement at tt, which rises from 18.3 to 22.5% against its 20%. The next largest margins lost are the lowest duty cycle after calibration at ff (49.60 to 49.01%), the highest bandwidth at ff (78.8 to 79.3 MHz against 80), the static phase error at ff (3.65 to 4.10 ps) and the combiner skew at ss (0.27 to −1.15 ps). Two blocks fail with twice the wire loads. The lock detector's window at ss grows from about 33.5 to 48.5 ps, past its 40 ps test. The cycle detector's window sequence misfires at ss and 5 GHz, so the detector, model, mismatch and loop benches at ss give no figure, and at 3.5 GHz it decides a 0.3 ps long cycle short at ss and its zero calibration ends on an inconsistent code at ff. None of these is mended yet (signoff/pending, wires2x_rows). The runs took 67 minutes of wall time and 26131 s of CPU on 8 cores.
 
@@ -54,7 +54,7 @@ Two commands set up and run everything on a fresh machine, from the top of the r
 | `make loop` | builds the measurement program and the loop model and runs the main job at the typical corner: the block measurements, the model's calibration and the whole loop on transistors with the model's codes, printing its figures |
 | `make check` | builds everything from source, runs the unit tests, runs `signoff run` on every configuration in signoff/ and prints signoff/pending |
 
-`make behavioural` runs the loop on behavioural blocks (benches/loop_behavioural.sp), which is a design aid and not a signoff row. `make flow` runs the logic through the OpenROAD flow alone, and `make logic-layout FLOW_RUN=FOLDER` draws its routed layout. `make loop CORNER=ss` runs the loop at another corner. `make wires2x` runs every bench of the configuration with twice the estimated wire loads and writes runs/wires2x.md with each row's margin at both loads, and `make area` prints the device-area estimate of the analog core. `make trim-step` runs the stepping-code bench (every trim code stepping between 15 and 16 through the code registers) at ss and ff, outside the signoff configuration because it takes 75 to 80 minutes of CPU a corner. `make crossings` runs every block bench at the four crossings of process, supply, temperature and passives and writes runs/crossings.md, and `make plots` installs matplotlib into build/ and redraws the plots from the last whole signoff run.
+`make behavioural` runs the loop on behavioural blocks (benches/loop_behavioural.sp), which is a design aid and not a signoff row. `make flow` runs the logic through the OpenROAD flow alone, and `make logic-layout FLOW_RUN=FOLDER` draws its routed layout. `make loop CORNER=ss` runs the loop at another corner. `make wires2x` runs every bench of the configuration with twice the estimated wire loads and writes runs/wires2x.md with each row's margin at both loads, and `make area` prints the device-area estimate of the analog core. `make trim-step` runs the stepping-code bench (every staged trim code stepping between 15 and 16 through the code registers), which is also a bench of the signoff configuration, at ss and ff. `make crossings` runs every block bench at the four crossings of process, supply, temperature and passives and writes runs/crossings.md, and `make plots` installs matplotlib into build/ and redraws the plots from the last whole signoff run.
 
 The project also needs Verilator, Icarus Verilog, Yosys (with read_slang), OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, and python3 3.11 or later, which the kit tools bring. .ci/run checks for every one of them.
 

@@ -75,7 +75,7 @@ Sources: schematic is a transistor simulation of the pre-layout netlist, model i
 | Random jitter, 1 to 100 MHz (ps rms) | at most 4 at ss | | 0.230 | | estimate | check-8 |
 | Supply jitter, 10 mV at 50 MHz (ps peak-to-peak) | 3, stretch | 9.13 | 10.18 | 6.65 | schematic with a fitted pump | check-8 |
 
-The loop rows come from the whole loop on transistors at 1.25 GHz in and 5 GHz out, started from a preset band and vctrl with a phase error and with the trim codes of the model's calibration. Random jitter is an estimate, not a simulation of noise in time: ngspice has no periodic noise analysis and its devices are silent in transient. The supply jitter comes from the line, trims, combiner and buffer on transistors with the pfd, pump and capacitor replaced by one behavioural source fitted to the model bench. Model agreement at ss misses its row (45.2% in check-8) because the model's delay tables, from a two-stage chain, run 10 to 13 ps faster than the whole line, so the model starts about 20 ps further from its lock point than the transistors do. It is on the pending list with the other rows that are not met. The cycle detector's duty decisions do not work yet, and a code change through the trim registers moves one output cycle by at most 1.0005 trim steps at ss and 0.983 at ff, against one (runs/trim_step.md, trim_step-5).
+The loop rows come from the whole loop on transistors at 1.25 GHz in and 5 GHz out, started from a preset band and vctrl with a phase error and with the trim codes of the model's calibration. Random jitter is an estimate, not a simulation of noise in time: ngspice has no periodic noise analysis and its devices are silent in transient. The supply jitter comes from the line, trims, combiner and buffer on transistors with the pfd, pump and capacitor replaced by one behavioural source fitted to the model bench. Model agreement at ss misses its row (45.2% in check-8) because the model's delay tables, from a two-stage chain, run 10 to 13 ps faster than the whole line, so the model starts about 20 ps further from its lock point than the transistors do. It is on the pending list with the other rows that are not met. The cycle detector's duty decisions do not work yet, and a code change through the trim registers moves one output cycle by at most 0.962 trim steps at ss and 0.981 at ff in the stepping-code bench and by 1.0005 at ss at other arrivals of apply, against one (runs/trim_step.md).
 
 ## Logic
 

@@ -181,6 +181,11 @@ The first loop deck ran at about 15 minutes of CPU per nanosecond with the spars
 - The codes are now retimed to one instant of each line (RV-03, RR-02). The logic writes new codes into a staging register and raises apply a logic cycle later, for one logic cycle. Each line's trim_register synchronizes apply with a flop on the fall of the line's own output, and its five bits take the staged code at the next fall, through latches that are open only while that output is low and the synchronized apply is high. Drivers of 1 to 16 fins settle the switch gates about 100 ps after the fall at ss, a quarter period before the next input edge. The latch, its enable logic and the leak resistors left trim_line. trim_step-5 moved one output cycle by at most 1.0005 steps at ss and 0.983 at ff over 1.25 and 0.875 GHz, against 15.3 and 16.1 with the latch, and every line took each change within 103 ps of its output's fall at ss. The cycle that spans the seam of a change, between the last line still at the old code and the first at the new one, moves by about one step by construction. At ss and 1.25 GHz its late edge ran about 3% past its held step, which put the figure over the limit of one step, most likely because a line's own step is larger than the held step, in which the changed input loads of the upstream lines pull its tap slightly early (runs/trim_step.md). Not fixed.
 - With the latch gone the static-code decks drive thousands of switch-gate fins straight from their tie cells, which take nanoseconds to charge them from zero, so those decks start the code nets at their levels, and each of them loads its trim outputs with the two fins of the register's clock input.
 - The stepping-code bench needs three logic cycles for every change under the protocol, and the line, eight trim lines with their registers, combiner and buffer run at about 65 s of CPU a simulated nanosecond at ss. Eight arrivals with two changes each way at both rates would take about 750 ns a corner, so the bench runs two changes a rate (four arrivals a corner) in 4518 s at ss and 4770 s of CPU, over its 15-minute budget.
+- The seam of a change is not moved by the upstream lines' loads, which shift a tap by at most 0.009 ps (trim_step-6). The output buffer moves each output edge by about 4% of any move of the edge before it, because its 20 fF serializer node has not settled within a 100 ps half cycle at ss. With the codes held both edges of a high phase move, and this memory takes about 0.03 ps off a fall's step. At a seam one edge moves alone, by its whole step, so the phase that spans it moves by about 0.035 ps more than the held step. Where the seam puts a rise of the new code after a fall of the old and that rise has the largest step (about 1.1 ps at ss and 1.25 GHz), the cycle moves by about 1.03 steps, as in trim_step-5. In scratch decks a drive stage of twice the fins with an input stage three times as wide cut the memory from 0.035 to 0.003 ps. The fix belongs in output_buffer, whose benches (combiner load, duty, detector complement) would then have to be rerun. Not fixed.
+- The stepping-code bench now runs in the signoff configuration. It drives the core's ports apply, rstb and the staged codes from sources at the protocol's shortest cadence in place of the logic's kit flops, measures a held window before every take, so the first take after reset is a measured change, and places the output crossings on a cubic through the points around them. Each change still takes three logic cycles, so the bench runs two changes a rate, not the eight arrivals with two changes each way.
+- The first runs of that bench stopped at 1.25 GHz (trim_step-7), because the held window of the reset code started 2.1 ns into the run, where the line's start from the supply ramp still moved one output cycle by 0.22 ps at ss and 0.15 ps at ff. The window now starts four periods after the reference's first rise.
+- The pwl sources of apply and the staged codes moved output cycles by up to 0.27 ps at ff at a 4 ps step, at every corner of the sources and nowhere else, so trim_step-8 stopped on an unsettled held window. ngspice cuts its step and restarts its integration at each breakpoint, which most likely moved the edges in flight, while the reference's breakpoints fall at the same phase every period and move nothing. The sources are now behavioural tanh edges with no breakpoints, and the held windows at ff then repeat within 0.003 ps (trim_step-9).
+- At ff a 3 or 4 ps largest time step moved the static 15 to 16 output steps by up to 0.24 ps against a 1 ps run (trim_step-6), and trim_step-9 at 4 ps gave a largest step of 1.23 ps where trim_step-5 at 1 ps gave 1.00. The bench runs at 2 ps at ff, which stays within 0.014 ps, and at 4 ps at ss, which stays within 0.007 ps.
 
 ## Bench plumbing
 
@@ -199,7 +204,7 @@ The first loop deck ran at about 15 minutes of CPU per nanosecond with the spars
 ## Benches after the trim registers
 
 - With the trim registers in, the noise bench gave rj_ps of 8.7e9 at ss, all of it from the trim lines (check-7). Its .noise deck of a trim line's output stage had gained the register's 1-fin clock input on the output, and one bias point of that deck gave a flat 7.08 in place of about 2.6e-12, so that point's sensitivity times its noise swamped every other source. The deck's output stage is back without the dummy clock input, whose load on the output is a small part of the varactors', and the bench gave 0.232 ps at ss again (noise-fix-1 in runs/design-7.md). The transient decks keep the dummy.
-- The stepping-code bench with the trim registers takes 75 to 80 minutes of CPU a corner, so it left the signoff configuration for make trim-step (runs/trim_step.md).
+- The stepping-code bench with the trim registers took 75 to 80 minutes of CPU a corner, so it left the signoff configuration for make trim-step (runs/trim_step.md). It is back in a shorter form (see Code latch window).
 
 ## Doubled wire loads
 

@@ -38,3 +38,46 @@ The trim ranges are 0.1 to 0.2 ps under those of design-6 (19.1, 21.7 and 17.5 p
 With the registers the largest move is 1.0005 steps at ss and 0.983 at ff over both rates (trim_step-5), against 15.3 and 16.1 with the latch. Every line took each change within 103 ps of its own output's fall at ss and 57 ps at ff, and no line held a code other than 15 or 16 at any of its input edges. The cycle that spans the seam of a change, between the last line still at the old code and the first at the new one, moves by about one step by construction, so the figure sits near 1 wherever apply's arrival puts the seam next to an edge with one of the largest steps. At ss and 1.25 GHz that cycle closed on rise 3, which ran 1.065 ps late in the first period after its line took code 16, against its held step of 1.032 ps, and the figure came to 1.0005. A likely cause is that a line's own step is larger than the held step, in which the changed input loads of the lines upstream pull its tap slightly early, while in that period the upstream lines still held the old code. No run separated this.
 
 The bench costs 4518 s of CPU at ss and 4770 s at ff, over the 15-minute budget. Each change takes three logic cycles of the protocol and the deck runs at about 65 s of CPU a simulated nanosecond, so the runs hold two changes a rate, one each way on every line, and four of the eight arrivals: two at each rate, a sixty-fourth of a period apart. Eight arrivals with two changes each way at both rates would take about 750 ns of simulation a corner.
+
+## Seam of a change
+
+trim_step-6 looked for the cause of the 1.0005 with static codes. Each deck held the line at the 1.25 GHz lock point at ss (band 1, vctrl 0.3170 V) with the eight trim lines, combiner, output buffer and its loads, a 1-fin inverter standing in for each register's clock input, and every line's code set by its own source: all 15, all 16, lines 1 to 4 at 16 with 5 to 8 at 15, and the reverse. The decks ran 6.4 ns outside signoff with the header and netlists of a `signoff sim` of the bench at ss, or at ff for the ff rows (circuits of commit 5633a56), and each edge was compared in the last two periods. At ss the output steps of a 4 ps run stay within 0.007 ps of a 1 ps run once the crossings are placed on a cubic.
+
+| Run | Deck | Codes | Max step | Finding | CPU seconds |
+|---|---|---|---|---|---|
+| trim_step-6 | `signoff sim` of the bench of trim_step-5 at 1.25 GHz | stepping | 1 ps | stopped after 60 s, once its header and netlists were written | about 60 |
+| trim_step-6 | stepping deck of trim_step-5, 4 ns | stepping | 1 ps | stopped after 2.4 ns, timing only | about 200 |
+| trim_step-6 | stepping deck of trim_step-5, 4 ns | stepping | 2 ps | 2127 time points, 34 s of CPU a simulated ns | 137 |
+| trim_step-6 | static | all 15, all 16 | 1 ps | trim outputs step 0.82 to 0.93 ps, output rises 1.037 and 1.054 ps, output falls 0.871 and 0.877 ps; the taps move by −0.001 (tap 1) to −0.009 ps (tap 8) | 126, 130 |
+| trim_step-6 | static | lines 1 to 4 at 16 | 1 ps | taps 5 to 8 move by −0.005 ps; the output fall of line 5 or 7, at code 15, moves by −0.035 ps after the rise of line 4 moved 0.9 ps later | 113 |
+| trim_step-6 | static | lines 5 to 8 at 16 | 1 ps | trim outputs 5 to 8 step 0.005 ps more than with all lines at 16; the output fall of a line at 16 after a rise of a line at 15 steps 0.910 ps against 0.877 ps held | 129 |
+| trim_step-6 | static | all 15, all 16 | 4 ps | output steps within 0.013 ps of the 1 ps runs | 39, 37 |
+| trim_step-6 | static | all 15, lines 1 to 4 at 16 | 2 ps | output steps within 0.002 ps of the 1 ps runs; the combiner's output fall moves by −0.001 ps where the buffer's moves by −0.035 ps | 75, 65 |
+| trim_step-6 | static, output buffer input stage doubled | all 15, lines 1 to 4 at 16 | 2 ps | output fall moves by −0.025 ps | 72, 75 |
+| trim_step-6 | static, output buffer drive stage doubled and input stage 3 times | all 15, lines 1 to 4 at 16 | 2 ps | output fall moves by −0.003 ps | 63, 65 |
+| trim_step-6 | static at ff (band 8, vctrl 0.4115 V) | all 15, all 16 | 1 ps | output rises step 0.995 and 0.971 ps, falls 0.763 and 0.779 ps | 139, 129 |
+| trim_step-6 | static at ff | all 15, all 16 | 2 ps | output steps within 0.014 ps of the 1 ps runs with crossings on a cubic, 0.024 ps on a straight line | 79, 72 |
+| trim_step-6 | static at ff | all 15, all 16 | 3 ps | output steps off by up to 0.21 ps | 54, 54 |
+| trim_step-6 | static at ff | all 15, all 16 | 4 ps | output steps off by up to 0.24 ps | 43, 40 |
+
+The upstream lines' input loads move a tap by at most 0.009 ps, so they are not the cause. The output buffer is. Its output edge moves by about 4% of any move of the edge before it, because the 20 fF serializer node has not settled within a 100 ps half cycle at ss, so a fall comes earlier after a late rise. With the codes held, both edges of a high phase move together and this memory takes about 0.03 ps off the step of a fall. In the cycle or high phase that spans the seam of a change only one edge moves, by its whole step, so that phase moves by about 1.04 times a held step. Wherever apply's arrival puts the seam on an edge whose step is the largest, the figure comes to about 1.04. The buffer variants were scratch copies of output_buffer in the experiment decks. They were not committed and not run on the other benches.
+
+## Bench in the signoff configuration
+
+From trim_step-7 on the bench is trim_step in signoff/parts/trim_step.toml, judged by dr08_code_step and dr08_logic_cycles at ss and ff. Each rate runs one transient of the ref_buffer, the line at its lock point with vctrl from a source, the sense loads of pfd, race and lock, eight trim lines with their trim_registers, the combiner, the output buffer and its serializer and detector loads. The logic is replaced by sources on the core's ports apply, rstb and the staged codes, with 20 ps edges and the staged bits leaving 10 ps apart with bit 4 in the middle. They follow the code update protocol at its shortest cadence: the code is staged at a logic edge, apply rises one logic cycle later and falls after one logic cycle, and the next code is staged one logic cycle after that, twelve reference periods a change. The first staged code is in place from the start, so the take from the reset code 16 is the first measured change. A held window of two periods ends at every rise of apply and one starts at the last fall. The step of each output edge is taken between windows of the other code interpolated to its window's time, so the line's slow start-up drift cancels. Each rate runs two changes, one each way on every line, with apply arriving 65 ps after its logic edge and half a tap spacing later (1.25 GHz), or a quarter and three quarters of a tap spacing after 65 ps (0.875 GHz). The pfd, pump, detector and logic are left out. None of them drives the line, the trim lines or the registers except through vctrl, which a source holds at the lock point, and through apply and the staged codes, which the sources give the protocol's timing and a kit flop's edges.
+
+The bench covers four arrivals a corner with one change each way at each rate, not eight arrivals with two changes each way. Each change takes twelve reference periods, and at the largest time steps that keep the output steps within 0.014 ps (4 ps at ss, 2 ps at ff) the runs cost about 13 s of CPU a simulated nanosecond at ss and 25 at ff, so a corner takes 740 s at ss and 1322 s at ff (trim_step-10), over the 15 minutes aimed at for ff. Eight arrivals with two changes each way at both rates would take 746 ns, about 2.7 hours of CPU at ss. `TRIM_STEP_CHANGES`, `TRIM_STEP_ARRIVALS`, `TRIM_STEP_RATES` and `TRIM_STEP_MAX_STEP` set a longer run by hand. Over one tap spacing of arrivals the seam of a change moves by one line at most, so the seam lands next to at most two of the eight lines in a rate's run.
+
+| Run | Commit | Corner | Sources | Max step | Figures | CPU seconds |
+|---|---|---|---|---|---|---|
+| trim_step-7 | 212cbfa (before the start-up fix) | ss | pwl | 4 ps | stopped at 1.25 GHz: the held window of the reset code started at 2.1 ns, where one output cycle still moved by 0.22 ps | 239 |
+| trim_step-7 | 212cbfa (before the start-up fix) | ff | pwl | 4 ps | stopped at 1.25 GHz as at ss (0.15 ps) | 257 |
+| trim_step-8 | 212cbfa | ss | pwl | 4 ps | move_max_steps 0.9588 at 1.25 GHz (1.053 ps, largest step 1.098 ps) and 0.9505 at 0.875 GHz (1.145 ps, largest step 1.204 ps), take_after_fall_max 100.8 ps, mixed_codes_at_edges 0, lock errors 0.36 and −0.62 ps, logic_cycles 4.94 | 651 |
+| trim_step-8 | 212cbfa | ff | pwl | 4 ps | stopped at 1.25 GHz: the last held window moved by 0.40 ps, as every pwl corner of apply and of the staged codes moved the output cycles in flight by up to 0.27 ps | 267 |
+| trim_step-9 | 6492075 | ss | smooth | 4 ps | move_max_steps 0.9589 at 1.25 GHz and 0.9508 at 0.875 GHz, each within 0.0003 of trim_step-8; held_drift 0.111 and 0.069 ps | 680 |
+| trim_step-9 | 6492075 | ff | smooth | 4 ps | move_max_steps 0.9955 at 1.25 GHz (1.226 ps, largest step 1.231 ps), held_drift 0.003 ps; stopped during 0.875 GHz once the static ff runs of trim_step-6 showed that a 4 ps step misplaces the output steps by up to 0.24 ps | 324 and about 285 |
+| trim_step-10 | 4e5ebe8 | ss | smooth | 4 ps | move_max_steps 0.9617 at 1.25 GHz (1.058 ps, largest step 1.100 ps) and 0.9475 at 0.875 GHz (1.143 ps, largest step 1.206 ps), take_after_fall_max 100.3 and 100.8 ps, mixed_codes_at_edges 0, changes_up_min and changes_down_min 1, lock errors 0.30 and −0.66 ps, held_drift 0.108 and 0.067 ps, apply 65 and 115 ps (1.25 GHz) and 101 and 172 ps (0.875 GHz) after its logic edge, logic_cycles 4.94 | 653 (740 for the whole `signoff sim`) |
+| trim_step-10 | 4e5ebe8 | ff | smooth | 2 ps | move_max_steps 0.9814 at 1.25 GHz (0.974 ps, largest step 0.992 ps) and 0.9667 at 0.875 GHz (1.093 ps, largest step 1.131 ps), take_after_fall_max 55.2 and 55.5 ps, mixed_codes_at_edges 0, changes_up_min and changes_down_min 1, lock errors −0.14 and −1.54 ps, held_drift 0.001 ps, apply as at ss, logic_cycles 4.94 | 1232 (1322 for the whole `signoff sim`) | |
+
+trim_step-10 places the output crossings on a cubic. The waveforms of trim_step-9 at ss read by the measurement of trim_step-10 give 0.9617 and 0.9475, against 0.9589 and 0.9508 with straight-line crossings. dr08_code_step is met at ss and ff at these four arrivals, but trim_step-5 gave 1.0005 at ss at other arrivals, and the seam analysis above puts the worst seam at about 1.03 steps, so the row stays on the pending list.
+
