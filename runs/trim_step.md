@@ -48,19 +48,19 @@ trim_step-6 looked for the cause of the 1.0005 with static codes. Each deck held
 | trim_step-6 | `signoff sim` of the bench of trim_step-5 at 1.25 GHz | stepping | 1 ps | stopped after 60 s, once its header and netlists were written | about 60 |
 | trim_step-6 | stepping deck of trim_step-5, 4 ns | stepping | 1 ps | stopped after 2.4 ns, timing only | about 200 |
 | trim_step-6 | stepping deck of trim_step-5, 4 ns | stepping | 2 ps | 2127 time points, 34 s of CPU a simulated ns | 137 |
-| trim_step-6 | static | all 15, all 16 | 1 ps | trim outputs step 0.82 to 0.93 ps, output rises 1.037 and 1.054 ps, output falls 0.871 and 0.877 ps; the taps move by −0.001 (tap 1) to −0.009 ps (tap 8) | 126, 130 |
+| trim_step-6 | static | all 15, all 16 | 1 ps | trim outputs step 0.82 to 0.93 ps, two of the output rises 1.037 and 1.054 ps and two of the falls 0.871 and 0.877 ps; the taps move by −0.001 (tap 1) to −0.009 ps (tap 8) | 126, 130 |
 | trim_step-6 | static | lines 1 to 4 at 16 | 1 ps | taps 5 to 8 move by −0.005 ps; the output fall of line 5 or 7, at code 15, moves by −0.035 ps after the rise of line 4 moved 0.9 ps later | 113 |
 | trim_step-6 | static | lines 5 to 8 at 16 | 1 ps | trim outputs 5 to 8 step 0.005 ps more than with all lines at 16; the output fall of a line at 16 after a rise of a line at 15 steps 0.910 ps against 0.877 ps held | 129 |
 | trim_step-6 | static | all 15, all 16 | 4 ps | output steps within 0.013 ps of the 1 ps runs | 39, 37 |
 | trim_step-6 | static | all 15, lines 1 to 4 at 16 | 2 ps | output steps within 0.002 ps of the 1 ps runs; the combiner's output fall moves by −0.001 ps where the buffer's moves by −0.035 ps | 75, 65 |
 | trim_step-6 | static, output buffer input stage doubled | all 15, lines 1 to 4 at 16 | 2 ps | output fall moves by −0.025 ps | 72, 75 |
 | trim_step-6 | static, output buffer drive stage doubled and input stage 3 times | all 15, lines 1 to 4 at 16 | 2 ps | output fall moves by −0.003 ps | 63, 65 |
-| trim_step-6 | static at ff (band 8, vctrl 0.4115 V) | all 15, all 16 | 1 ps | output rises step 0.995 and 0.971 ps, falls 0.763 and 0.779 ps | 139, 129 |
+| trim_step-6 | static at ff (band 8, vctrl 0.4115 V) | all 15, all 16 | 1 ps | two of the output rises step 0.995 and 0.971 ps, two of the falls 0.763 and 0.779 ps | 139, 129 |
 | trim_step-6 | static at ff | all 15, all 16 | 2 ps | output steps within 0.014 ps of the 1 ps runs with crossings on a cubic, 0.024 ps on a straight line | 79, 72 |
 | trim_step-6 | static at ff | all 15, all 16 | 3 ps | output steps off by up to 0.21 ps | 54, 54 |
 | trim_step-6 | static at ff | all 15, all 16 | 4 ps | output steps off by up to 0.24 ps | 43, 40 |
 
-The upstream lines' input loads move a tap by at most 0.009 ps, so they are not the cause. The output buffer is. Its output edge moves by about 4% of any move of the edge before it, because the 20 fF serializer node has not settled within a 100 ps half cycle at ss, so a fall comes earlier after a late rise. With the codes held, both edges of a high phase move together and this memory takes about 0.03 ps off the step of a fall. In the cycle or high phase that spans the seam of a change only one edge moves, by its whole step, so that phase moves by about 1.04 times a held step. Wherever apply's arrival puts the seam on an edge whose step is the largest, the figure comes to about 1.04. The buffer variants were scratch copies of output_buffer in the experiment decks. They were not committed and not run on the other benches.
+The upstream lines' input loads move a tap by at most 0.009 ps, so they are not the cause. The output buffer is. Its output edge moves by about 4% of any move of the edge before it, because the 20 fF serializer node has not settled within a 100 ps half cycle at ss, so a fall comes earlier after a late rise. With the codes held, both edges of a high phase move together and this memory takes about 0.03 ps off the step of a fall. In the cycle or high phase that spans the seam of a change only one edge moves, by its whole step, so that phase moves by about 0.035 ps more than the held step. Where apply's arrival puts the seam so that a rise of the new code follows a fall of the old and that rise has the largest step (about 1.1 ps at ss and 1.25 GHz), the figure comes to about 1.03, as in trim_step-5. The buffer variants were scratch copies of output_buffer in the experiment decks. They were not committed and not run on the other benches.
 
 ## Bench in the signoff configuration
 
@@ -77,7 +77,7 @@ The bench covers four arrivals a corner with one change each way at each rate, n
 | trim_step-9 | 6492075 | ss | smooth | 4 ps | move_max_steps 0.9589 at 1.25 GHz and 0.9508 at 0.875 GHz, each within 0.0003 of trim_step-8; held_drift 0.111 and 0.069 ps | 680 |
 | trim_step-9 | 6492075 | ff | smooth | 4 ps | move_max_steps 0.9955 at 1.25 GHz (1.226 ps, largest step 1.231 ps), held_drift 0.003 ps; stopped during 0.875 GHz once the static ff runs of trim_step-6 showed that a 4 ps step misplaces the output steps by up to 0.24 ps | 324 and about 285 |
 | trim_step-10 | 4e5ebe8 | ss | smooth | 4 ps | move_max_steps 0.9617 at 1.25 GHz (1.058 ps, largest step 1.100 ps) and 0.9475 at 0.875 GHz (1.143 ps, largest step 1.206 ps), take_after_fall_max 100.3 and 100.8 ps, mixed_codes_at_edges 0, changes_up_min and changes_down_min 1, lock errors 0.30 and −0.66 ps, held_drift 0.108 and 0.067 ps, apply 65 and 115 ps (1.25 GHz) and 101 and 172 ps (0.875 GHz) after its logic edge, logic_cycles 4.94 | 653 (740 for the whole `signoff sim`) |
-| trim_step-10 | 4e5ebe8 | ff | smooth | 2 ps | move_max_steps 0.9814 at 1.25 GHz (0.974 ps, largest step 0.992 ps) and 0.9667 at 0.875 GHz (1.093 ps, largest step 1.131 ps), take_after_fall_max 55.2 and 55.5 ps, mixed_codes_at_edges 0, changes_up_min and changes_down_min 1, lock errors −0.14 and −1.54 ps, held_drift 0.001 ps, apply as at ss, logic_cycles 4.94 | 1232 (1322 for the whole `signoff sim`) | |
+| trim_step-10 | 4e5ebe8 | ff | smooth | 2 ps | move_max_steps 0.9814 at 1.25 GHz (0.974 ps, largest step 0.992 ps) and 0.9667 at 0.875 GHz (1.093 ps, largest step 1.131 ps), take_after_fall_max 55.2 and 55.5 ps, mixed_codes_at_edges 0, changes_up_min and changes_down_min 1, lock errors −0.14 and −1.54 ps, held_drift 0.001 ps, apply as at ss, logic_cycles 4.94 | 1232 (1322 for the whole `signoff sim`) |
 
 trim_step-10 places the output crossings on a cubic. The waveforms of trim_step-9 at ss read by the measurement of trim_step-10 give 0.9617 and 0.9475, against 0.9589 and 0.9508 with straight-line crossings. dr08_code_step is met at ss and ff at these four arrivals, but trim_step-5 gave 1.0005 at ss at other arrivals, and the seam analysis above puts the worst seam at about 1.03 steps, so the row stays on the pending list.
 
