@@ -168,7 +168,7 @@ The plan went through three readings, each working concrete cases through it. Fi
      - serious
      - Each line synchronizes apply with one flop clocked by its own trim output's fall (not its input, because an odd line's input fall is its trimmed edge, still in flight), and all five bits take the staged code at the next fall. apply is held for one logic cycle, long enough for every line to take the code, and reset sets the registers to mid-code 16.
      - Stepping-code bench with apply's arrival swept over one tap spacing in eight steps, at ss and ff.
-     - Built in the core: each register synchronizes apply with a master-slave flop on its output's fall and passes it through an enable latch that is open while the output is high, so the bits open only at the following fall. The stepping-code bench, in CI at ss and ff, drives apply and the staged codes from sources at the protocol's shortest cadence, with apply arriving 65 ps after its logic edge and half a tap spacing later at 1.25 GHz, and a quarter and three quarters of a tap spacing after 65 ps at 0.875 GHz, with one change each way on every line at each rate. That is four arrivals a corner, not the eight with two changes each way, because each change takes twelve reference periods and the eight would take about 2.7 hours of CPU a corner. No line held a code other than 15 or 16 at any of its edges (trim_step-10). The logic's side of the protocol is outside these runs: the bench drives apply from sources and the loop bench ties apply high.
+     - Built in the core: each register synchronizes apply with a master-slave flop on its output's fall and passes it through an enable latch that is open while the output is high, so the bits open only at the following fall. The stepping-code bench, in CI at ss and ff, drives apply and the staged codes from sources at the protocol's shortest cadence, with apply arriving 65 ps after its logic edge and half a tap spacing later at 1.25 GHz, and a quarter and three quarters of a tap spacing after 65 ps at 0.875 GHz, with one change each way on every line at each rate. That is four arrivals a corner, not the eight with two changes each way, because each change takes twelve reference periods and the eight would take about 2.7 hours of CPU at ss and 5 at ff. No line held a code other than 15 or 16 at any of its edges (trim_step-10). The logic's side of the protocol is outside these runs: the bench drives apply from sources and the loop bench ties apply high.
    * - RV-02
      - Stepping the closing rise of cycle k by cycle k's sign hands each error to cycle k + 1, and in a replay of 400 noise-free cases 360 ran to the 48-round end. A round whose four period decisions agree records no rise move, so the next round can pass the settle test falsely, and cal_done also rose at the round limit.
      - serious
