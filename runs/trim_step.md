@@ -81,3 +81,11 @@ The bench covers four arrivals a corner with one change each way at each rate, n
 
 trim_step-10 places the output crossings on a cubic. The waveforms of trim_step-9 at ss read by the measurement of trim_step-10 give 0.9617 and 0.9475, against 0.9589 and 0.9508 with straight-line crossings. dr08_code_step is met at ss and ff at these four arrivals, but trim_step-5 gave 1.0005 at ss at other arrivals, and the seam analysis above puts the worst seam at about 1.03 steps, so the row stays on the pending list.
 
+trim_step-11 ran the bench by hand through `signoff sim` at 1.25 GHz alone with `TRIM_STEP_RATES=1250 TRIM_STEP_CHANGES=8 TRIM_STEP_ARRIVALS=8`, so apply arrived at eight points an eighth of a tap spacing apart (65 to 152.5 ps after its logic edge), with one change at each, four each way on every line. The bench files are those of trim_step-10.
+
+| Run | Commit | Corner | Max step | Figures | CPU seconds |
+|---|---|---|---|---|---|
+| trim_step-11 | 5c3eb31 | ss | 4 ps | move_max_steps 0.9951 (1.056 ps, largest step 1.061 ps), take_after_fall_max 100.3 ps, mixed_codes_at_edges 0, changes_up_min and changes_down_min 4, apply arrivals 8 over 87.6 ps, held_drift 0.264 ps, logic_cycles 23 | 988 |
+
+Over eight arrivals the ss figure comes to 0.995, close to the limit, as the seam analysis leads one to expect. The largest step came to 1.061 ps here against 1.100 ps in trim_step-10 on the same circuit and rate. The line's phase drifts by 0.26 ps over the 70 ns run at ss, not linearly, and interpolating between the windows on either side removes only part of it, so the figure's resolution at ss is about 0.04 steps, not well under 0.05. Referring the output edges to the sensed tap 8 (fb), which drifts with the line and moves by only 0.009 ps with the codes, would remove it. That was not built.
+
