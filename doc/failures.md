@@ -186,6 +186,7 @@ The first loop deck ran at about 15 minutes of CPU per nanosecond with the spars
 - The first runs of that bench stopped at 1.25 GHz (trim_step-7), because the held window of the reset code started 2.1 ns into the run, where the line's start from the supply ramp still moved one output cycle by 0.22 ps at ss and 0.15 ps at ff. The window now starts four periods after the reference's first rise.
 - The pwl sources of apply and the staged codes moved output cycles by up to 0.27 ps at ff at a 4 ps step, at every corner of the sources and nowhere else, so trim_step-8 stopped on an unsettled held window. ngspice cuts its step and restarts its integration at each breakpoint, which most likely moved the edges in flight, while the reference's breakpoints fall at the same phase every period and move nothing. The sources are now behavioural tanh edges with no breakpoints, and the held windows at ff then repeat within 0.003 ps (trim_step-9).
 - At ff a 3 or 4 ps largest time step moved the static 15 to 16 output steps by up to 0.24 ps against a 1 ps run (trim_step-6), and trim_step-9 at 4 ps gave a largest step of 1.23 ps where trim_step-5 at 1 ps gave 1.00. The bench runs at 2 ps at ff, which stays within 0.014 ps, and at 4 ps at ss, which stays within 0.007 ps.
+- The largest step of the stepping-code bench at ss came to 1.100 ps with two changes at 1.25 GHz (trim_step-10) and 1.061 ps with eight (trim_step-11). The line's phase drifts by 0.26 ps over 70 ns at ss, not linearly, and interpolation between the held windows on either side removes only part of it, so the figure's resolution at ss is about 0.04 steps. Output edges referred to fb, which drifts with the line and moves by only 0.009 ps with the codes, would remove it. Not built.
 
 ## Bench plumbing
 
