@@ -60,7 +60,7 @@ The plan went through three readings, each working concrete cases through it. Fi
      - minor
      - Each trim line latches its code while it is idle. select, mode and offset are latched at rise 1.
      - Trim and combiner bench with codes from divider-clocked cells stepping from 15 to 16 every logic cycle, at ss and ff and 1.25 GHz. No output cycle may move by more than one step.
-     - The latch first built in trim_line moved one cycle by 19.9 steps at ss and 1.63 at ff (trim_step-1) and, on the wider line, by 15.3 and 16.1 (trim_step-2). A latch window after each fall moved 11.5 steps and was not adopted. The codes now pass a staging register, apply and a register in each line (RV-03, RR-02). The stepping-code bench runs in CI at ss and ff (rows dr08_code_step and dr08_logic_cycles). With one change each way at each of 1.25 and 0.875 GHz and four arrivals of apply a corner it moves one output cycle by at most 0.962 steps at ss and 0.981 at ff (runs/trim_step.md, trim_step-10). Eight arrivals at 1.25 GHz and ss gave 0.995 (trim_step-11), and the arrivals of trim_step-5 gave 1.0005 at ss. The cycle that spans the seam of a change moves by one edge's step, and the output buffer, which moves each edge by about 4% of any move of the edge before it, adds about 0.035 ps where a rise of the new code follows a fall of the old. Where that rise has the largest step the cycle moves by about 1.03 steps (trim_step-6). The upstream lines' loads move a tap by at most 0.009 ps. The fix is an output buffer that settles within a half cycle at ss, which is not made, and the bench's four arrivals do not reach that seam (pending). select, mode and offset are latched at rise 1 in cycle_window.
+     - The latch first built in trim_line moved one cycle by 19.9 steps at ss and 1.63 at ff (trim_step-1) and, on the wider line, by 15.3 and 16.1 (trim_step-2). A latch window after each fall moved 11.5 steps and was not adopted. The codes now pass a staging register, apply and a register in each line (RV-03, RR-02). The stepping-code bench runs in CI at ss and ff (rows dr08_code_step and dr08_logic_cycles). With one change each way at each of 1.25 and 0.875 GHz and four arrivals of apply a corner it moves one output cycle by at most 0.962 steps at ss and 0.981 at ff (runs/trim_step.md, trim_step-10). Eight arrivals at 1.25 GHz gave 0.995 at ss and 0.982 at ff (trim_step-11), and the arrivals of trim_step-5 gave 1.0005 at ss. The cycle that spans the seam of a change moves by one edge's step, and the output buffer, which moves each edge by about 4% of any move of the edge before it, adds about 0.035 ps where a rise of the new code follows a fall of the old. Where that rise has the largest step the cycle moves by about 1.03 steps (trim_step-6). The upstream lines' loads move a tap by at most 0.009 ps. The fix is an output buffer that settles within a half cycle at ss, which is not made, and the bench's four arrivals do not reach that seam (pending). select, mode and offset are latched at rise 1 in cycle_window.
    * - DR-09
      - With one hold level at the slow end and no lock timeout, a reference faster than band 0 leaves the sequencer waiting indefinitely, and the no-band case cannot be reached.
      - minor

@@ -86,6 +86,7 @@ trim_step-11 ran the bench by hand through `signoff sim` at 1.25 GHz alone with 
 | Run | Commit | Corner | Max step | Figures | CPU seconds |
 |---|---|---|---|---|---|
 | trim_step-11 | 5c3eb31 | ss | 4 ps | move_max_steps 0.9951 (1.056 ps, largest step 1.061 ps), take_after_fall_max 100.3 ps, mixed_codes_at_edges 0, changes_up_min and changes_down_min 4, apply arrivals 8 over 87.6 ps, held_drift 0.264 ps, logic_cycles 23 | 988 |
+| trim_step-11 | 5c3eb31 | ff | 2 ps | move_max_steps 0.9819 (0.974 ps, largest step 0.992 ps), take_after_fall_max 55.2 ps, mixed_codes_at_edges 0, changes_up_min and changes_down_min 4, apply arrivals 8 over 87.5 ps, held_drift 0.001 ps, logic_cycles 22.9 | 1861 |
 
-Over eight arrivals the ss figure comes to 0.995, close to the limit, as the seam analysis leads one to expect. The largest step came to 1.061 ps here against 1.100 ps in trim_step-10 on the same circuit and rate. The line's phase drifts by 0.26 ps over the 70 ns run at ss, not linearly, and interpolating between the windows on either side removes only part of it, so the figure's resolution at ss is about 0.04 steps, not well under 0.05. Referring the output edges to the sensed tap 8 (fb), which drifts with the line and moves by only 0.009 ps with the codes, would remove it. That was not built.
+Over eight arrivals the figure comes to 0.995 at ss, close to the limit, as the seam analysis leads one to expect, and 0.982 at ff, where the line does not drift and the largest step agrees with trim_step-10 within 0.001 ps. The largest step came to 1.061 ps here against 1.100 ps in trim_step-10 on the same circuit and rate. The line's phase drifts by 0.26 ps over the 70 ns run at ss, not linearly, and interpolating between the windows on either side removes only part of it, so the figure's resolution at ss is about 0.04 steps, not well under 0.05. Referring the output edges to the sensed tap 8 (fb), which drifts with the line and moves by only 0.009 ps with the codes, would remove it. That was not built.
 
