@@ -472,13 +472,11 @@ class Agreement(unittest.TestCase):
 
 SLOTS = ("detector slope_mv_per_ps 1.5\ndetector zero_difference_mv -1.0\ndetector common_v 0.35\n"
          "detector threshold_select0_ps 0.2\ndetector threshold_select1_ps -0.1\n"
-         "detector threshold_select2_ps 0.4\ndetector threshold_select3_ps 0\n"
-         "detector duty_threshold_ps -0.3\ndetector duty_slope_mv_per_ps 0.8\ndone\n")
+         "detector threshold_select2_ps 0.4\ndetector threshold_select3_ps 0\ndone\n")
 THRESHOLDS = ("threshold 00 0 0.0063 0.00631\nthreshold 24 0 0.0017 0.00171\nthreshold 32 0 -0.00031 -0.0003\n"
               "threshold 32 1 -0.00011 -0.0001\nthreshold 40 0 -0.0023 -0.00229\nthreshold 63 0 -0.0063 -0.00629\n")
 DETECTOR = ("detector_slope_v_per_s = 2e+09\ndetector_offset_v = -0.000695\ndetector_offset_after_high_v = -0.000895\n"
-            "offset_step_v = 0.0002\nselect_threshold_s = 1.5e-13 -7.5e-14 3e-13 0\n"
-            "duty_slope_v_per_s = 8e+08\nduty_threshold_s = -3e-13\n")
+            "offset_step_v = 0.0002\nselect_threshold_s = 1.5e-13 -7.5e-14 3e-13 0\n")
 
 
 class DetectorParameters(unittest.TestCase):
@@ -489,11 +487,11 @@ class DetectorParameters(unittest.TestCase):
                     handle.write(content)
             return mismatch.detector_parameters(directory)
 
-    def test_parameters_from_the_logs_pass_with_the_measured_duty_decisions(self):
+    def test_parameters_from_the_logs_pass_and_name_the_duty_decisions(self):
         text = self.check(DETECTOR)
         self.assertIn("detector_offset_after_high_v = -0.000895", text)
-        self.assertIn("duty_threshold_s = -3e-13", text)
-        self.assertIn("duty decisions: from the detector bench", text)
+        self.assertIn("no duty measurement", text)
+        self.assertIn("duty_window_s", self.check(DETECTOR + "duty_window_s = 1e-12\n"))
 
     def test_offsets_swapped_or_taken_from_the_edges_fail(self):
         swapped = DETECTOR.replace("-0.000695", "X").replace("-0.000895", "-0.000695").replace("X", "-0.000895")
@@ -503,8 +501,7 @@ class DetectorParameters(unittest.TestCase):
                 self.check(text)
 
     def test_missing_or_garbled_parameter_fails(self):
-        for text in (DETECTOR.replace("offset_step_v", "# offset_step_v"), DETECTOR.replace("2e+09", "x"),
-                     DETECTOR.replace("duty_threshold_s", "# duty_threshold_s"), DETECTOR.replace("-3e-13", "3e-13")):
+        for text in (DETECTOR.replace("offset_step_v", "# offset_step_v"), DETECTOR.replace("2e+09", "x")):
             with self.assertRaises(mismatch.Failure):
                 self.check(text)
 

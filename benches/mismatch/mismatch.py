@@ -566,8 +566,7 @@ def detector_parameters(directory):
     slope, offsets, step, _, selects, _ = model_params.detector(slots, thresholds, 25.0, 1.0)
     expected = {"detector_slope_v_per_s": [slope], "detector_offset_v": [offsets[0]],
                 "detector_offset_after_high_v": [offsets[1]], "offset_step_v": [step],
-                "select_threshold_s": selects, "duty_slope_v_per_s": [slots["duty_slope_mv_per_ps"] * 1e9],
-                "duty_threshold_s": [slots["duty_threshold_ps"] * 1e-12]}
+                "select_threshold_s": selects}
     lines = []
     for key, wanted in expected.items():
         found = numbers(values, key)
@@ -577,8 +576,13 @@ def detector_parameters(directory):
                           % (key, " ".join("%.6g" % value for value in found),
                              " ".join("%.6g" % value for value in wanted)))
         lines.append("%s = %s" % (key, " ".join("%.6g" % value for value in found)))
-    lines.append("duty decisions: from the detector bench's duty slots at this corner, through duty_slope_v_per_s "
-                 "and duty_threshold_s")
+    duty = sorted(key for key in values if "duty" in key)
+    if duty:
+        lines.append("duty decisions from the detector bench: %s" % ", ".join(duty))
+    else:
+        lines.append("duty decisions: the parameter file holds no duty measurement, so the model decides each "
+                     "duty phase by the sign of high less low through the period path's slope, offsets and "
+                     "select thresholds")
     return "\n".join(lines)
 
 
