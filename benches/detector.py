@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Cycle detector benches, run as python3 benches/detector.py period|slow|duty|duty_slow|trim|model|mismatch."""
+"""Cycle detector benches, run as python3 benches/detector.py period|slow|duty|trim|model|mismatch."""
 
 import math
 import os
@@ -18,11 +18,7 @@ RANGES = {
     (3.5e9, "tt"): 1, (3.5e9, "ss"): 2, (3.5e9, "ff"): 0,
 }
 EXCESS_PS = 0.3
-
-# duty cases, clk_out's high phase longer than half the cycle by a share of the cycle, in the order
-# run, so that a stuck decision shows
-DUTY_CASES = {"high": 1.0, "low": -1.0, "high_half": 0.5, "low_half": -0.5}
-DUTY_SELECT = 2
+DUTY_PS = 2.0
 LEAD_CYCLES = 4
 TAIL_CYCLES = 2
 RAMP = 20e-12
@@ -41,8 +37,7 @@ SEARCH_ENABLE = 450e-12
 
 # integrator nodes that the slot decks start from their resting levels, because a kick on nbias
 # through the legs' drains at the start would take tens of ns to settle on its 2 pF
-RESTING = ("sink", "lega", "legb", "legc", "legcstack", "common", "windowb", "resetselectedmid", "resetmeanmid",
-           "dutylegs", "legaduty", "legbduty", "legcduty", "legcdutystack", "dutysink", "dutycommon")
+RESTING = ("sink", "lega", "legb", "legc", "legcstack", "common", "windowb", "resetselectedmid", "resetmeanmid")
 
 
 class BenchError(RuntimeError):
@@ -140,7 +135,7 @@ class Bench:
             "Vdd vdd 0 {vdd}", "Xbias nbias vdd 0 bias",
             "Xlow 0 vdd low TIELOx1_ASAP7_75t_R", "Xhigh 0 vdd high TIEHIx1_ASAP7_75t_R",
             f"Xrange1 0 vdd range1 {tie(range_code >> 1 & 1)}", f"Xrange0 0 vdd range0 {tie(range_code & 1)}",
-            "Xintegrator low low high low high low nbias range1 range0 low selected mean vdd 0 cycle_integrator",
+            "Xintegrator low low high low high low nbias range1 range0 selected mean vdd 0 cycle_integrator",
             ".options rshunt=1e10", ".control", "op"]
         for node in ("nbias",) + RESTING:
             name = node if node == "nbias" else f"xintegrator.{node}"
@@ -266,9 +261,9 @@ def detector_deck(bench, title, cycle, select, mode, range_code, code, rest, sea
 
     lines += ["", "Xbias nbias vdd 0 bias",
               "Xwindow clk clkb align select1 select0 mode1 mode0 charge_selected charge_mean window "
-              "steer_selected steer_selectedb steer_mean steer_meanb boost vdd 0 cycle_window",
+              "steer_selected steer_selectedb steer_mean steer_meanb vdd 0 cycle_window",
               "Xintegrator window steer_selected steer_selectedb steer_mean steer_meanb resetb nbias range1 range0 "
-              "boost selected mean vdd 0 cycle_integrator",
+              "selected mean vdd 0 cycle_integrator",
               "Xcompare strobe mean selected offset5 offset4 offset3 offset2 offset1 offset0 decision vdd 0 strongarm",
               "Xsynchronizer 0 vdd decision decisionb INVx1_ASAP7_75t_R", "",
               "* dynamic flops leave the operating point undefined, so the deck starts from set levels",
@@ -281,10 +276,7 @@ def detector_deck(bench, title, cycle, select, mode, range_code, code, rest, sea
               f"meas tran selectedlevel find v(selected) at={(frame[2] - 10e-12) * 1e12:.1f}p",
               f"meas tran meanlevel find v(mean) at={(frame[2] - 10e-12) * 1e12:.1f}p",
               f"meas tran clockrise when v(clk)={bench.vdd / 2} rise=1 td={(frame[2] - 20e-12) * 1e12:.1f}p",
-              f"meas tran strobed when v(strobe)={bench.vdd / 2} rise=1 td={(frame[2] - 100e-12) * 1e12:.1f}p",
-              f"meas tran highopen when v(clk)={bench.vdd / 2} rise=1 td={(frame[1] - cycle / 4) * 1e12:.1f}p",
-              f"meas tran highclose when v(clk)={bench.vdd / 2} fall=1 td={(frame[1] + cycle / 4) * 1e12:.1f}p",
-              "echo high $&highopen $&highclose"]
+              f"meas tran strobed when v(strobe)={bench.vdd / 2} rise=1 td={(frame[2] - 100e-12) * 1e12:.1f}p"]
     if search:
         lines.append("let held = v(mean) - v(selected)")
         for step in steps:
@@ -321,14 +313,9 @@ def slot(bench, name, *args, **kwargs):
     log = bench.run(name, detector_deck(bench, name, *args, **kwargs))
     found = previous = None
     steps, bits = {}, {}
-    high = None
     for line in log.splitlines():
         words = line.split()
-        if words[:1] == ["high"]:
-            if len(words) != 3:
-                raise BenchError(f"{name}: garbled high line {line}")
-            high = float(words[2]) - float(words[1])
-        elif words[:1] == ["previous"]:
+        if words[:1] == ["previous"]:
             if len(words) != 2:
                 raise BenchError(f"{name}: garbled previous line {line}")
             previous = float(words[1])
@@ -349,9 +336,6 @@ def slot(bench, name, *args, **kwargs):
     selected, mean, decision, clock_rise, strobed = found
     result = {"selected": selected, "mean": mean, "decision": 1 if decision > bench.vdd / 2 else 0,
               "lead_ps": (clock_rise - strobed) * 1e12}
-    if high is None or not 0 < high < args[0]:
-        raise BenchError(f"{name}: no high phase of clk_out inside the cycle")
-    result["high_error_ps"] = (high - args[0] / 2) * 1e12
     if kwargs.get("previous") is not None:
         if previous is None:
             raise BenchError(f"{name}: no previous decision")
@@ -403,7 +387,7 @@ def strobe_deck(bench, title, copies, range_code, level):
         held = last[0] if last else 0
         bits = " ".join("high" if code >> b & 1 else "low" for b in (5, 4, 3, 2, 1, 0))
         lines += [f"Xstrobe{index} 0 vdd strobein strobe{index} INVx1_ASAP7_75t_R",
-                  f"Xintegrator{index} low low high low high high nbias range1 range0 low selected{index} mean{index} "
+                  f"Xintegrator{index} low low high low high high nbias range1 range0 selected{index} mean{index} "
                   "vdd 0 cycle_integrator",
                   f"Xcompare{index} strobe{index} mean{index} selected{index} {bits} decision{index} vdd 0 {subcircuit}",
                   f"Xsynchronizer{index} 0 vdd decision{index} decisionb{index} INVx1_ASAP7_75t_R"]
@@ -463,7 +447,7 @@ def thresholds(bench, name, level, common, copies, range_code=0, extra="", itera
     return found
 
 
-def integrator_floor(bench, range_code, level, boost=0):
+def integrator_floor(bench, range_code, level):
     """Sweep of one capacitor's level with its window open: the current against the level."""
     lines = bench.top("integrator floor") + [
         "Vdd vdd 0 {vdd}", "Xbias nbias vdd 0 bias",
@@ -471,8 +455,7 @@ def integrator_floor(bench, range_code, level, boost=0):
         f"Xrange1 0 vdd range1 {tie(range_code >> 1 & 1)}",
         f"Xrange0 0 vdd range0 {tie(range_code & 1)}",
         "Vlevel level 0 {vdd}",
-        f"Xintegrator high high low low high high nbias range1 range0 {'high' if boost else 'low'} level mean vdd 0 "
-        "cycle_integrator",
+        "Xintegrator high high low low high high nbias range1 range0 level mean vdd 0 cycle_integrator",
         ".options rshunt=1e10", ".control", f"dc vlevel {bench.vdd} 0.05 -0.01",
         "let current = -i(vlevel)", "set wr_singlescale", "wrdata floor.txt v(level) current", "echo done",
         ".endc", ".end"]
@@ -571,48 +554,29 @@ def period_bench(rate):
     print(f"cpu_s = {bench.cpu():.0f}")
 
 
-def duty_bench(rate):
-    """Duty decisions on clk_out's own high phase, after one zero calibration.
-
-    The source's high phase is set from the zero-calibration slot's clk_out, so that each case
-    holds clk_out itself the given share of the cycle off half.
-    """
+def duty_bench():
     bench = Bench()
-    key = (rate, bench.corner)
-    if key not in RANGES:
-        raise BenchError(f"no band and range for {rate / 1e9:g} GHz at corner {bench.corner}")
-    range_code, cycle = RANGES[key], 1 / rate
+    rate = 5e9
+    if (rate, bench.corner) not in RANGES:
+        raise BenchError(f"no band and range at corner {bench.corner}")
+    range_code, cycle = RANGES[rate, bench.corner], 1 / rate
     rest = bench.resting(range_code)
-    tag = f"d{rate / 1e9:g}".replace(".", "")
 
-    zero = calibrate(bench, tag, cycle, range_code, rest)
-    skew = zero["high_error_ps"]
+    zero = calibrate(bench, "duty", cycle, range_code, rest)
     runs = {}
-    for label, share in DUTY_CASES.items():
-        shift = share / 100 * cycle * 1e12 - skew
-        runs[label] = slot(bench, f"{tag}_{label}", cycle, DUTY_SELECT, 1, range_code, zero["code"], rest,
+    for label, shift in (("high", DUTY_PS), ("low", -DUTY_PS)):
+        runs[label] = slot(bench, f"duty_{label}", cycle, 2, 1, range_code, zero["code"], rest,
                            high_shift=shift * 1e-12)
 
     difference = figures.difference
-    zero_difference = difference(zero["selected"], zero["mean"])
-    errors = {label: runs[label]["high_error_ps"] for label in runs}
-    differences = {label: difference(runs[label]["selected"], runs[label]["mean"]) for label in runs}
-    threshold = figures.duty_threshold({errors[label]: differences[label] for label in runs}, zero_difference)
-    lowest = min(min(r["selected"], r["mean"]) for r in runs.values())
-    common = sum(r["selected"] + r["mean"] for r in runs.values()) / (2 * len(runs))
-    floor = integrator_floor(bench, range_code, rest["nbias"], boost=1)
+    high, low = (difference(runs[label]["selected"], runs[label]["mean"]) for label in ("high", "low"))
+    crossing = figures.crossing(-2 * DUTY_PS, low, 2 * DUTY_PS, high, difference(zero["selected"], zero["mean"]))
+    lowest = min(min(s["selected"], s["mean"]) for s in runs.values())
 
     for label, result in runs.items():
         print(f"decision_duty_{label} = {result['decision']}")
-    for label, value in errors.items():
-        print(f"duty_error_{label}_pct = {value / (cycle * 1e12) * 100:.3f}")
-    print(f"duty_threshold_ps = {threshold:.3f}")
-    print(f"duty_threshold_pct = {threshold / (cycle * 1e12) * 100:.3f}")
-    print(f"duty_slope_mv_per_ps = {(differences['high'] - differences['low']) / (errors['high'] - errors['low']):.4f}")
-    print(f"duty_common_above_zero_mv = {(common - (zero['selected'] + zero['mean']) / 2) * 1e3:.2f}")
+    print(f"duty_threshold_ps = {crossing:.3f}")
     print(f"duty_swing_mv = {(bench.vdd - lowest) * 1e3:.2f}")
-    print(f"duty_headroom_mv = {(lowest - floor) * 1e3:.2f}")
-    print(f"clock_skew_ps = {skew:.3f}")
     report_zero(zero)
     print(f"range_code = {range_code}")
     print(f"cpu_s = {bench.cpu():.0f}")
@@ -636,15 +600,6 @@ def model_bench():
     for k, run in enumerate(runs):
         value = figures.threshold(0.0, zero_difference, difference(run["selected"], run["mean"]), slope)
         print(f"detector threshold_select{k}_ps {value:.6g}")
-
-    cases = {}
-    for label in ("high", "low"):
-        shift = DUTY_CASES[label] / 100 * cycle * 1e12 - zero["high_error_ps"]
-        run = slot(bench, f"model_duty_{label}", cycle, DUTY_SELECT, 1, range_code, 32, rest, high_shift=shift * 1e-12)
-        cases[run["high_error_ps"]] = difference(run["selected"], run["mean"])
-    low, high = min(cases), max(cases)
-    print(f"detector duty_threshold_ps {figures.duty_threshold(cases, zero_difference):.6g}")
-    print(f"detector duty_slope_mv_per_ps {(cases[high] - cases[low]) / (high - low):.6g}")
     print("done")
 
 
@@ -753,8 +708,7 @@ def mismatch_deck(bench, title, copies, range_code, rest):
         logic[f"pending{bit}"] = (1, [(step["release"], 0)])
     lines = bench.top(title) + ["Vdd vdd 0 {vdd}",
                                 f"Xrange1 0 vdd range1 {tie(range_code >> 1 & 1)}",
-                                f"Xrange0 0 vdd range0 {tie(range_code & 1)}",
-                                f"Xboost 0 vdd boost {tie(0)}"]
+                                f"Xrange0 0 vdd range0 {tie(range_code & 1)}"]
     for name, (start, changes) in logic.items():
         lines.append(f"V{name} {name}source 0 {pwl(ramps(1 - start, [(t, 1 - v) for t, v in changes]))}")
     ics = []
@@ -767,7 +721,7 @@ def mismatch_deck(bench, title, copies, range_code, rest):
                   f"Xsteer_meanb{index} 0 vdd steer_mean{index} steer_meanb{index} INVx1_ASAP7_75t_R",
                   f"Xbias{index} nbias{index} vdd 0 bias",
                   f"Xintegrator{index} window{index} steer_selected{index} steer_selectedb{index} steer_mean{index} "
-                  f"steer_meanb{index} resetb{index} nbias{index} range1 range0 boost selected{index} mean{index} vdd 0 "
+                  f"steer_meanb{index} resetb{index} nbias{index} range1 range0 selected{index} mean{index} vdd 0 "
                   f"{integrator}",
                   f"Xcompare{index} strobe{index} mean{index} selected{index} "
                   + " ".join(f"offset{b}_{index}" for b in (5, 4, 3, 2, 1, 0))
@@ -851,9 +805,9 @@ def mismatch_bench():
 
 def main():
     benches = {"period": lambda: period_bench(5e9), "slow": lambda: period_bench(3.5e9),
-               "duty": lambda: duty_bench(5e9), "duty_slow": lambda: duty_bench(3.5e9), "trim": trim_bench, "model": model_bench, "mismatch": mismatch_bench}
+               "duty": duty_bench, "trim": trim_bench, "model": model_bench, "mismatch": mismatch_bench}
     if len(sys.argv) != 2 or sys.argv[1] not in benches:
-        print("usage: detector.py period|slow|duty|duty_slow|trim|model|mismatch", file=sys.stderr)
+        print("usage: detector.py period|slow|duty|trim|model|mismatch", file=sys.stderr)
         return 2
     try:
         benches[sys.argv[1]]()

@@ -244,20 +244,3 @@ def memory_shift(cases, slope_mv_per_ps):
         difference0, difference1, threshold0, threshold1 = values
         shifts.append(abs((threshold1 - threshold0) - (difference1 - difference0)) / slope_mv_per_ps)
     return max(shifts)
-
-
-def duty_threshold(cases, zero_difference):
-    """clk_out's high-phase error in ps at which a duty slot's difference equals zero calibration's.
-
-    cases maps each case's measured high-phase error (ps) to its integrated difference (mV); the
-    line through the most negative and the most positive error is taken.
-    """
-    if len(cases) < 2:
-        raise FigureError("two duty cases or more needed")
-    finite(zero_difference, *cases, *cases.values())
-    low, high = min(cases), max(cases)
-    if low >= 0 or high <= 0:
-        raise FigureError("the duty cases must lie on both sides of half the cycle")
-    if cases[high] <= cases[low]:
-        raise FigureError("a longer high phase must give a larger difference")
-    return crossing(low, cases[low], high, cases[high], zero_difference)

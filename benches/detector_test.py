@@ -248,31 +248,5 @@ class Memory(unittest.TestCase):
                 f.memory_shift(cases, slope)
 
 
-class DutyThreshold(unittest.TestCase):
-    def test_known_line(self):
-        # 3 mV a ps of high-phase error, zero calibration at +1.5 mV: the decision flips at +0.5 ps
-        cases = {-2.0: -6.0, 2.0: 6.0, -1.0: -3.0, 1.0: 3.0}
-        self.assertAlmostEqual(f.duty_threshold(cases, 1.5), 0.5)
-        self.assertAlmostEqual(f.duty_threshold(dict(reversed(list(cases.items()))), 1.5), 0.5)
-        self.assertAlmostEqual(f.duty_threshold(cases, -3.0), -1.0)
-
-    def test_outer_cases_are_taken(self):
-        # the half cases off the line must not move the answer, whichever order they come in
-        self.assertAlmostEqual(f.duty_threshold({-2.0: -6.0, -1.0: 0.0, 1.0: 0.0, 2.0: 6.0}, 0.0), 0.0)
-        self.assertAlmostEqual(f.duty_threshold({2.0: 6.0, 1.0: 0.0, -1.0: 0.0, -2.0: 6.5 - 12.5}, 0.0), 0.0, 1)
-
-    def test_swapped_sign_fails(self):
-        with self.assertRaises(f.FigureError):
-            f.duty_threshold({-2.0: 6.0, 2.0: -6.0}, 0.0)
-
-    def test_one_sided_or_missing_fails(self):
-        with self.assertRaises(f.FigureError):
-            f.duty_threshold({1.0: 3.0, 2.0: 6.0}, 0.0)
-        with self.assertRaises(f.FigureError):
-            f.duty_threshold({2.0: 6.0}, 0.0)
-        with self.assertRaises(f.FigureError):
-            f.duty_threshold({-2.0: None, 2.0: 6.0}, 0.0)
-
-
 if __name__ == "__main__":
     unittest.main()

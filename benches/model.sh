@@ -320,7 +320,7 @@ comparator_deck() {
             echo "Vdifference$trial source$trial common 0"
             echo "Rinp$trial source$trial inp$trial {1meg*rscale}"
             echo "Rinm$trial common inm$trial {1meg*rscale}"
-            echo "Xhold$trial low low high low high high nbias low high low inm$trial inp$trial vdd 0 cycle_integrator"
+            echo "Xhold$trial low low high low high high nbias low high inm$trial inp$trial vdd 0 cycle_integrator"
             echo "Xcode$trial strobe$trial inp$trial inm$trial$bits decision$trial vdd 0 strongarm"
             echo ".ic v(xcode$trial.decision)=${last% *} v(xcode$trial.decisionb)=${last#* }"
         done

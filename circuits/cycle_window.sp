@@ -1,4 +1,4 @@
-.subckt cycle_window clk clkb align select1 select0 mode1 mode0 charge_selected charge_mean window steer_selected steer_selectedb steer_mean steer_meanb boost vdd vss
+.subckt cycle_window clk clkb align select1 select0 mode1 mode0 charge_selected charge_mean window steer_selected steer_selectedb steer_mean steer_meanb vdd vss
 
 * clock buffers
 * clk and clkb each feed two matched buffers, so clk_out and clk_outb see the same load, and the
@@ -415,10 +415,6 @@ Ndutydecodenb duty mode0b vss vss nmos_rvt nfin=1
 Ndutyinvn notduty duty vss vss nmos_rvt nfin=1
 * 1 fin, light load
 Ndutyinvp notduty duty vdd vdd pmos_rvt nfin=1
-* 4 fins, the integrator's 160-fin duty switch and its gates within a cycle
-Nboostinvn boost notduty vss vss nmos_rvt nfin=4
-* 4 fins, the integrator's 160-fin duty switch and its gates within a cycle
-Nboostinvp boost notduty vdd vdd pmos_rvt nfin=4
 * 2 fins, stack of two
 Nsequencedecodena1 usesequenceb selectedframe sequencedecodestacka vss nmos_rvt nfin=2
 * 2 fins, stack of two
@@ -938,7 +934,6 @@ Cgraysel0b graysel0b vss {cwire}
 Cdutydecodestack dutydecodestack vss {cwire}
 Cduty duty vss {cwire}
 Cnotduty notduty vss {cwire}
-Cboost boost vss {cwire}
 Cusesequenceb usesequenceb vss {cwire}
 Csequencedecodestacka sequencedecodestacka vss {cwire}
 Csequencedecodestackb sequencedecodestackb vss {cwire}

@@ -16,33 +16,18 @@ Ndriven out shared vss vss nmos_rvt nfin=16
 Ndrivep out shared vdd vdd pmos_rvt nfin=24
 
 * detector complement
-* The duty windows open on a rise of one output and close on a rise of the other, so outb must
-* rise as out falls and with the same edge. A pass gate stands in for the input inverter, so
-* direct is the input delayed by about one gate, and a cross-coupled pair pulls the crossings of
-* shared and direct together. outb is a quarter-scale copy of the drive into a quarter of the
-* serializer load.
-* 1 fin, about one inverter's delay into a quarter of the drive's gates
-Npassn direct vdd in vss nmos_rvt nfin=1
-* 1 fin, about one inverter's delay into a quarter of the drive's gates
-Npassp direct vss in vdd pmos_rvt nfin=1
-* half the input stage, pulls shared to direct's crossing
-Nkeepsharedn shared direct vss vss nmos_rvt nfin=2
-* half the input stage, pulls shared to direct's crossing
-Nkeepsharedp shared direct vdd vdd pmos_rvt nfin=3
-* 1 fin, pulls direct to shared's crossing
-Nkeepdirectn direct shared vss vss nmos_rvt nfin=1
-* 1 fin, pulls direct to shared's crossing
-Nkeepdirectp direct shared vdd vdd pmos_rvt nfin=1
-* a quarter of the drive stage
-Ncomplementn outb direct vss vss nmos_rvt nfin=4
-* a quarter of the drive stage
-Ncomplementp outb direct vdd vdd pmos_rvt nfin=6
-* a quarter of the serializer load, so outb's edge matches out's
-Cmatch outb vss {5f*cscale}
+* small, one flop clock pin
+Ncomplementan complement shared vss vss nmos_rvt nfin=1
+* small, one flop clock pin
+Ncomplementap complement shared vdd vdd pmos_rvt nfin=1
+* small, one flop clock pin
+Ncomplementbn outb complement vss vss nmos_rvt nfin=1
+* 2 fins so that outb rises with out despite its extra stage
+Ncomplementbp outb complement vdd vdd pmos_rvt nfin=2
 
 * wire loads
 Cshared shared vss {cwire}
 Cout out vss {cwire}
-Cdirect direct vss {cwire}
+Ccomplement complement vss {cwire}
 Coutb outb vss {cwire}
 .ends

@@ -57,8 +57,8 @@ Xmonitor ref lost vdd_control vss ref_monitor
 
 * cycle detector
 Xbias nbias vdd_detector vss bias
-Xwindow clk_out clk_outb align select1 select0 mode1 mode0 charge_selected charge_mean gate steer_selected steer_selectedb steer_mean steer_meanb boost vdd_detector vss cycle_window
-Xintegrator gate steer_selected steer_selectedb steer_mean steer_meanb resetb nbias range1 range0 boost selected mean vdd_detector vss cycle_integrator
+Xwindow clk_out clk_outb align select1 select0 mode1 mode0 charge_selected charge_mean gate steer_selected steer_selectedb steer_mean steer_meanb vdd_detector vss cycle_window
+Xintegrator gate steer_selected steer_selectedb steer_mean steer_meanb resetb nbias range1 range0 selected mean vdd_detector vss cycle_integrator
 Xcompare strobe mean selected offset5 offset4 offset3 offset2 offset1 offset0 decision vdd_detector vss strongarm
 
 .ends sendclock_core

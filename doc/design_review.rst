@@ -90,7 +90,7 @@ The plan went through three readings, each working concrete cases through it. Fi
      - serious
      - Both windows open and close on rising edges, of clk_out and of its matched complement from output_buffer. Fall dither is budgeted at one step per edge.
      - Detector bench at ss and ff with an exactly 50% clock at 5 GHz through a real buffer, where the duty decisions must alternate, and the duty rows at every corner.
-     - Both windows are built in cycle_window, opened and closed by rising edges of clk_out and clk_outb, with a mode input for period, duty and zero calibration. clk_outb now comes from a pass-gate complement in output_buffer, a quarter-scale copy of the drive into a quarter of the serializer load, whose delay from the input's fall matches clk_out's from the input's rise within 0.2 to 0.7 ps at tt, ss and ff. It does not follow clk_out's own rise-to-fall skew, so the windows read clk_out's high phase 0.11 ps long, 1.79 ps short and 1.36 ps long at tt, ss and ff, against 16.8, 30.3 and 8.7 ps short before (runs/detector.md, complement trials). The duty decisions are taken on clk_out's own high phase in the detector_duty benches (RV-01).
+     - Both windows are built in cycle_window, opened and closed by rising edges of clk_out and clk_outb, with a mode input for period, duty and zero calibration. The duty decisions are not usable yet: the duty windows leave the capacitors only 60 to 77 mV below vdd, where the comparator's input pair hardly conducts (runs/detector.md). Four times the duty current (detector-2) did not free them, because with an exact 50% clock the windows read clk_out's high phase 16.8, 30.3 and 8.7 ps short at tt, ss and ff: clk_outb rises ahead of clk_out's fall and clk_out's slower edge reaches the window flops later. The complement from output_buffer is not matched closely enough for the fix as planned, and it needs matching within about 1 ps (doc/failures.md). Rows detector_duty_high and detector_duty_low are pending, and the fall codes come from the model's duty decisions. A matched complement of the duty-3 design (RV-01) was built and taken out again.
    * - DR-14
      - About 80 edges per reference period hold the step near 0.3 to 0.5 ps, or 240,000 to 360,000 points for 120 ns. At 6 to 9 µs per device and point, 700 devices take 17 to 38 minutes, past the default run limit of 30 minutes.
      - minor
@@ -174,7 +174,7 @@ The plan went through three readings, each working concrete cases through it. Fi
      - serious
      - The duty windows integrate about the charge of the period and zero-calibration windows, with duty current on a switch and pass gates of its own that are off outside duty mode, and the windows take a complement from output_buffer matched to clk_out. The model takes its duty decisions from the detector's measured duty slope and threshold.
      - Detector bench deciding clk_out duty errors of ±1% and ±0.5% at 3.5 and 5 GHz at tt, ss and ff, printing the threshold, the slope and the duty slots' common mode against zero calibration's (rows detector_duty_high, detector_duty_low and their half and slow cases).
-     - Built: duty legs of five units for every unit of the range with their own switch, pass gates and restore, boost from cycle_window, and a pass-gate complement in output_buffer. With three units (duty-2) the decisions stuck at 1 at tt and ff and missed +0.5% at ss, the slots ending 81 to 136 mV above zero calibration's level. With five units (duty-3) every decision at 5 GHz is right at tt, ss and ff, with thresholds of −0.14%, +0.34% and −0.38% of the cycle, so the half-percent cases hold on 0.18 to 0.25 ps. The complement reads clk_out's high phase up to 1.79 ps off at ss, and the duty slots still end 78 mV above and 51 mV below zero calibration's level at ss and ff, so an exact 50% clock does not yet read 50% within a small fraction of a fall-code step. At 3.5 GHz every decision is right at tt, ss and ff, with thresholds of −0.08%, +0.21% and −0.28%. The model bench carries the duty slope and threshold but was not rerun (runs/detector.md, duty-1 to duty-3).
+     - Not built. Three designs were tried and taken out (runs/detector.md). Four times the current (detector-2) still stuck. Duty legs of five more units for every unit of the range on their own switch, pass gates and restore, with a pass-gate complement in output_buffer (duty-3, commit d584024), decided every duty error of ±1% and ±0.5% right at 3.5 and 5 GHz at tt, ss and ff, an exact 50% clock reading −0.38% to +0.34% of the cycle. In the whole line, though, the pass gate loads the combiner's node and slowed clk_out's rise by 5.8 ps at tt and 8.9 ps at ss against its fall, so the model's calibration at ss ran the fall codes to 31 (regen2). The complement needs a drive of its own from the combiner's complementary output. The duty rows stay pending, and the model keeps its ideal duty decisions.
    * - RV-02
      - Stepping the closing rise of cycle k by cycle k's sign hands each error to cycle k + 1, and in a replay of 400 noise-free cases 360 ran to the 48-round end. A round whose four period decisions agree records no rise move, so the next round can pass the settle test falsely, and cal_done also rose at the round limit.
      - serious

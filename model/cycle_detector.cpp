@@ -9,19 +9,15 @@ bool CycleDetector::decide(double line_delay, double period, const std::array<do
     int measured = (select + slip_) % 4;
 
     double signal = 0.0;
-    double slope = p_.detector_slope_v_per_s;
-    if (charged_.mode == period_mode) {
+    if (charged_.mode == period_mode)
         signal = cycles.cycle[measured] - period / 4.0 - p_.select_threshold_s[select];
-    } else if (charged_.mode == duty_mode) {
-        // the duty slots' own slope and threshold, in the high phase's excess over half the cycle
-        signal = (cycles.high[measured] - cycles.low[measured]) / 2.0 - p_.duty_threshold_s;
-        slope = p_.duty_slope_v_per_s;
-    }
+    else if (charged_.mode == duty_mode)
+        signal = cycles.high[measured] - cycles.low[measured] - p_.select_threshold_s[select];
 
     // the comparator's threshold follows the decision that its latch still holds
     double offset = decision_ ? p_.detector_offset_after_high_v : p_.detector_offset_v;
     double noise = p_.detector_noise_v > 0.0 ? p_.detector_noise_v * gauss_(noise_) : 0.0;
-    double level = slope * signal + offset + p_.offset_step_v * (charged_.offset - 32) + noise;
+    double level = p_.detector_slope_v_per_s * signal + offset + p_.offset_step_v * (charged_.offset - 32) + noise;
     decision_ = level > 0.0;
     return decision_;
 }

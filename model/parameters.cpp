@@ -158,8 +158,6 @@ Parameters parse_parameters(const std::string& text, const std::string& source, 
         p.offset_step_v = reader.number("offset_step_v");
         p.detector_noise_v = reader.number("detector_noise_v");
         p.select_threshold_s = fixed<4>(reader, "select_threshold_s");
-        p.duty_slope_v_per_s = reader.number("duty_slope_v_per_s");
-        p.duty_threshold_s = reader.number("duty_threshold_s");
     }
 
     // sanity of the measured values
@@ -183,7 +181,6 @@ Parameters parse_parameters(const std::string& text, const std::string& source, 
         require(p.detector_slope_v_per_s > 0.0, source, "detector_slope_v_per_s must be positive");
         require(p.offset_step_v > 0.0, source, "offset_step_v must be positive");
         require(p.detector_noise_v >= 0.0, source, "detector_noise_v must not be negative");
-        require(p.duty_slope_v_per_s > 0.0, source, "duty_slope_v_per_s must be positive");
     }
     return p;
 }

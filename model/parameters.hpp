@@ -41,8 +41,6 @@ struct Parameters {
     double offset_step_v = 0.0;
     double detector_noise_v = 0.0;
     std::array<double, 4> select_threshold_s{};
-    double duty_slope_v_per_s = 0.0;
-    double duty_threshold_s = 0.0;
     double clock_to_output_s = 0.0;
 };
 

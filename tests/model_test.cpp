@@ -51,8 +51,7 @@ std::string synthetic(double slow, double fast, double current, double capacitor
         text << " " << (20 + 0.5 * code) * ps;
     text << "\nedge_offset_s = 0 0 0 0 0 0 0 0\ndetector_slope_v_per_s = 1e9\ndetector_offset_v = 0\n";
     text << "detector_offset_after_high_v = 0\noffset_step_v = 0.002\n";
-    text << "detector_noise_v = 0\nselect_threshold_s = 0 0 0 0\nduty_slope_v_per_s = 2e9\nduty_threshold_s = 0\n";
-    text << "clock_to_output_s = 1.5e-10\n";
+    text << "detector_noise_v = 0\nselect_threshold_s = 0 0 0 0\nclock_to_output_s = 1.5e-10\n";
     return text.str();
 }
 

@@ -9,8 +9,7 @@ import params  # noqa: E402
 
 SLOTS = ("detector slope_mv_per_ps 1.5\ndetector zero_difference_mv -1.0\ndetector common_v 0.35\n"
          "detector threshold_select0_ps 0.2\ndetector threshold_select1_ps -0.1\n"
-         "detector threshold_select2_ps 0.4\ndetector threshold_select3_ps 0\n"
-         "detector duty_threshold_ps -0.3\ndetector duty_slope_mv_per_ps 3.2\ndone\n")
+         "detector threshold_select2_ps 0.4\ndetector threshold_select3_ps 0\ndone\n")
 THRESHOLDS = ("threshold 00 0 0.0063 0.00631\nthreshold 24 0 0.0017 0.00171\nthreshold 32 0 -0.00031 -0.0003\n"
               "threshold 32 1 -0.00011 -0.0001\nthreshold 40 0 -0.0023 -0.00229\nthreshold 63 0 -0.0063 -0.00629\n")
 
@@ -29,15 +28,6 @@ class Slots(unittest.TestCase):
             params.detector_slots(SLOTS.replace("common_v 0.35", "common_v x"))
         with self.assertRaises(params.Failure):
             params.detector_slots(SLOTS.replace("slope_mv_per_ps 1.5", "slope_mv_per_ps -1.5"))
-        with self.assertRaises(params.Failure):
-            params.detector_slots(SLOTS.replace("detector duty_threshold_ps -0.3\n", ""))
-        with self.assertRaises(params.Failure):
-            params.detector_slots(SLOTS.replace("duty_slope_mv_per_ps 3.2", "duty_slope_mv_per_ps -3.2"))
-
-    def test_duty_records(self):
-        slots = params.detector_slots(SLOTS)
-        self.assertEqual(slots["duty_threshold_ps"], -0.3)
-        self.assertEqual(slots["duty_slope_mv_per_ps"], 3.2)
 
 
 class Model(unittest.TestCase):

@@ -329,14 +329,11 @@ def detector_slots(text, source="detector.log"):
             raise Failure("%s: garbled line %r" % (source, line))
     names = ["slope_mv_per_ps", "zero_difference_mv", "common_v"]
     names += ["threshold_select%d_ps" % k for k in range(SELECTS)]
-    names += ["duty_threshold_ps", "duty_slope_mv_per_ps"]
     missing = [name for name in names if name not in found]
     if missing:
         raise Failure("%s: no %s" % (source, ", ".join(missing)))
     if found["slope_mv_per_ps"] <= 0:
         raise Failure("%s: a longer cycle does not raise the difference" % source)
-    if found["duty_slope_mv_per_ps"] <= 0:
-        raise Failure("%s: a longer high phase does not raise the difference" % source)
     return found
 
 
@@ -485,27 +482,25 @@ def assemble(directory, corner, vdd, temperature, cscale, scope="whole"):
         rise, fall = trims(read("trim.log"))
         slots = detector_slots(read("detector.log"))
         thresholds = comparator(read("comparator.log"))
-        slope, offsets, step, bend, selects, noise = detector(slots, thresholds, temperature, INTEGRATING_F * cscale)
-        edges = edge_offsets(read("edges.log"))
+        slope, comparator_offsets, step, bend, selects, noise = detector(slots, thresholds, temperature,
+                                                                         INTEGRATING_F * cscale)
+        offsets = edge_offsets(read("edges.log"))
         lines += [
             "trim_rise_s = %s" % numbers(rise),
             "trim_fall_s = %s" % numbers(fall),
             "# the line at the 1.25 GHz lock point, trims at mid-code, combiner and buffer",
-            "edge_offset_s = %s" % numbers(edges),
+            "edge_offset_s = %s" % numbers(offsets),
             "# whole detector at 5 GHz and the logic's range, slope from the window rates of select 1, offset from the",
             "# zero-calibration slot against the comparator on a resting integrator after a low and a high decision",
             "detector_slope_v_per_s = %.6g" % slope,
-            "detector_offset_v = %.6g" % offsets[0],
-            "detector_offset_after_high_v = %.6g" % offsets[1],
+            "detector_offset_v = %.6g" % comparator_offsets[0],
+            "detector_offset_after_high_v = %.6g" % comparator_offsets[1],
             "# straight line from code 0 to code 63, codes 24, 32 and 40 within %.3g steps of it" % bend,
             "offset_step_v = %.6g" % step,
             "# estimated: kT/C of the two drawn integrating capacitors, comparator noise not included",
             "detector_noise_v = %.6g" % noise,
             "# four equal cycles, each select against the zero-calibration slot",
             "select_threshold_s = %s" % numbers(selects),
-            "# duty slots of clk_out 1% of the cycle long and short, against the zero-calibration slot",
-            "duty_slope_v_per_s = %.6g" % (slots["duty_slope_mv_per_ps"] * 1e9),
-            "duty_threshold_s = %.6g" % (slots["duty_threshold_ps"] * 1e-12),
         ]
     elif scope != "loop":
         raise Failure("unknown scope %s" % scope)

@@ -32,8 +32,6 @@ The model bench measures the blocks at one corner and writes a parameter file of
 | offset_step_v | 1 | threshold change per offset trim code |
 | detector_noise_v | 1 | rms noise of one decision |
 | select_threshold_s | 4 | threshold of each select, in seconds of cycle error, measured with four equal cycles at 5 GHz |
-| duty_slope_v_per_s | 1 | difference per second by which clk_out's high phase exceeds half the cycle, from duty slots 1% long and short at 5 GHz |
-| duty_threshold_s | 1 | high-phase excess at which a duty decision flips, against the zero-calibration slot |
 | clock_to_output_s | 1 | delay from a clk_logic rise to the logic's outputs |
 
 ## Commands

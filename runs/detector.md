@@ -320,3 +320,14 @@ The detector_duty_slow bench (3.5 GHz) was run at commit bae885e, the duty-3 cir
 | Lowest duty level above the duty-mode floor (mV) | 124.7 | 80.9 | 140.2 |
 | Range code, offset code | 1, 32 | 2, 45 | 0, 32 |
 | CPU seconds | 729 | 617 | 711 |
+
+## regen2, duty-3 in the whole line
+
+The model bench ran at tt, ss and ff on commit db2e3b6, which carried the duty-3 circuits (`signoff sim signoff/sendclock.toml model --corner tt,ss,ff -j 3`). Its edges deck, the line at the 1.25 GHz lock point with trims at mid-code, the combiner and the buffer, gave these delays from the combiner's set and clear edges to clk_out.
+
+| Delay (ps) | tt before | tt duty-3 | ss before | ss duty-3 |
+|---|---|---|---|---|
+| set to clk_out's rise | 46.37 | 54.10 | 67.64 | 79.07 |
+| clear to clk_out's fall | 45.39 | 48.32 | 66.95 | 70.14 |
+
+The complement's pass gate hangs its own node, the cross-coupled pair and a quarter-scale drive stage on the combiner's node, which the combiner pulls up through its pulsed pmos drivers, so clk_out's rise slowed by 5 to 8 ps more than its fall. The model then calibrated the fall codes at 1.25 GHz to 27 21 22 16 at tt (21 15 16 10 before) and at ss ran them to 31 25 27 23, ending in cal_fail at both end rates. Driven by two kit inverters in place of the combiner, the same buffer showed a rise less fall delay of −0.5 ps at tt and −1.1 ps at ss, so the skew comes from the load on the combiner's node. The duty-3 circuits were taken out again (they are at commit d584024), and the duty rows stay pending with duty-3's decisions as their best figures.
