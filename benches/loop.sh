@@ -110,7 +110,7 @@ done
 "$model" model/model.params step --rate 1.25 --band "$band" --vctrl "$vctrl" --enable 2.9 \
     --length "$(( ${stop%n} + 20 ))" --out step_model.txt > step.log 2>&1 || { cat step.log >&2; exit 1; }
 awk '{ printf "%s %.9e %s\n", $1, $2 + 1e-9, $3 }' step_model.txt > step_shifted.txt
-"$measure" compare phase.txt --model step_shifted.txt
+"$measure" compare phase.txt --model step_shifted.txt --enable 3.9 --model-end "$(( ${stop%n} + 21 ))"
 
 echo "model_band = $(sed -n 's/^band = //p' codes.txt)"
 for tap in 1 2 3 4 5 6 7 8; do

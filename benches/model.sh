@@ -85,6 +85,26 @@ line_delay_deck() {
     run sweep
 }
 
+# one edge through the whole line in every band, rising and falling in turn, to scale each band of
+# the chain's table
+whole_line_deck() {
+    $params whole-schedule --directory . --vdd "$vdd" --half "$half" --sources whole_sources.cir \
+        --measures whole_measures.txt
+    {
+        title "whole line in every band"
+        echo ".include $root/circuits/delay_line.sp"
+        cat "$here/whole.cir"
+        cat whole_sources.cir
+        echo ".control"
+        echo "save v(xline.tap0) v(tap8)"
+        cat whole_measures.txt
+        echo "echo done"
+        echo ".endc"
+        echo ".end"
+    } > whole.sp
+    run whole
+}
+
 # pump currents against vctrl, and the capacitance on vctrl
 pump_deck() {
     {
@@ -141,7 +161,7 @@ pfd_deck() {
 
 # tap edges of the chain at the 1.25 GHz lock point, for the ramp that drives the trim lines below
 tap_deck() {
-    read -r tap_band tap_vctrl <<< "$($params lock-point --directory . --vdd "$vdd" --period 800e-12)"
+    read -r tap_band tap_vctrl <<< "$($params lock-point --directory . --vdd "$vdd" --period 800e-12 --table whole)"
     {
         title "tap edges at the lock point, band $tap_band at $tap_vctrl V"
         cat "$here/chain.cir"
@@ -359,7 +379,7 @@ comparator_deck() {
 # output edges of the line at the 1.25 GHz lock point through trims, combiner and buffer; the slow
 # edges of the starved taps move the trim lines' rise and fall apart, which sharp test edges do not show
 edges_deck() {
-    read -r lock_band lock_vctrl <<< "$($params lock-point --directory . --vdd "$vdd" --period 800e-12)"
+    read -r lock_band lock_vctrl <<< "$($params lock-point --directory . --vdd "$vdd" --period 800e-12 --table whole)"
     band_nets=""
     for bit in 3 2 1 0; do
         if (( lock_band >> bit & 1 )); then band_nets="$band_nets high"; else band_nets="$band_nets low"; fi
@@ -413,7 +433,7 @@ flop_deck() {
 # part measures only what the loop's own dynamics need, for the bandwidth and the benches that set
 # up the line and pump alone.
 case "$part" in
-    whole) lanes=("line_delay hold tap trim edges" "detector comparator" "pump pfd race lockdet refmon flop") ;;
+    whole) lanes=("line_delay whole_line hold tap trim edges" "detector comparator" "pump pfd race lockdet refmon flop") ;;
     loop) lanes=("line_delay hold" "pump pfd race" "lockdet refmon flop") ;;
 esac
 lane() {
@@ -422,6 +442,8 @@ lane() {
         "${deck}_deck"
     done
 }
+# MODEL_LANES=1 runs every deck in one lane, for a machine whose other cores are taken
+[ "${MODEL_LANES:-}" = 1 ] && lanes=("${lanes[*]}")
 jobs=()
 for decks in "${lanes[@]}"; do
     lane $decks & jobs+=($!)

@@ -473,33 +473,107 @@ void write_trajectory(const measure::Trajectory& trajectory, const std::string& 
     }
 }
 
+// a trajectory that holds its start until the enable and decays from the first point after it
+measure::Trajectory held_decay(double tau, double start, double final_error, double enable)
+{
+    measure::Trajectory trajectory = decay(tau, start, final_error);
+    for (std::size_t i = 0; i < trajectory.time.size(); ++i) {
+        double since = trajectory.time[i] - enable;
+        double x = since < 0.0 ? start : start * std::exp(-(std::ceil(since / (0.8 * ns)) * 0.8 * ns) / tau);
+        trajectory.error[i] = final_error + x;
+    }
+    return trajectory;
+}
+
 void test_settling()
 {
     measure::Trajectory fast = decay(6 * ns, 60 * ps, 3 * ps);
     measure::Trajectory slow = decay(12 * ns, 60 * ps, -1 * ps, 0.1 * ns);
+    const double start = 1.9 * ns;
+    const double end = 400 * ns;
 
-    measure::Settling same = measure::compare_settling(fast, fast);
+    measure::Settling same = measure::compare_settling(fast, fast, start, end);
     check_near("settling: same trajectory", same.mismatch, 0.0, 1e-12);
     check_near("settling: tau fit", same.tau_transistor / ns, 6.0, 0.01);
     check_near("settling: start error", same.start_error / ps, 63.0, 1e-9);
 
-    measure::Settling twice = measure::compare_settling(fast, slow);
+    measure::Settling twice = measure::compare_settling(fast, slow, start, end);
     check_near("settling: model twice as slow", twice.mismatch, exponential_mismatch(6 * ns, 12 * ns), 0.002);
     check_near("settling: model tau", twice.tau_model / ns, 12.0, 0.02);
-    measure::Settling half = measure::compare_settling(slow, fast);
+    measure::Settling half = measure::compare_settling(slow, fast, start, end);
     check_near("settling: model twice as fast", half.mismatch, exponential_mismatch(12 * ns, 6 * ns), 0.002);
     check(half.mismatch < twice.mismatch, "settling: normalised by the transistor response");
 
     measure::Trajectory near = decay(6.6 * ns, 60 * ps, 0.0);
-    check_near("settling: ten percent slower", measure::compare_settling(fast, near).mismatch,
+    check_near("settling: ten percent slower", measure::compare_settling(fast, near, start, end).mismatch,
                exponential_mismatch(6 * ns, 6.6 * ns), 0.002);
 
     measure::Trajectory inverted = decay(6 * ns, -60 * ps, 3 * ps);
-    check_near("settling: inverted sign", measure::compare_settling(fast, inverted).mismatch, 2.0, 1e-9);
+    check_near("settling: inverted sign", measure::compare_settling(fast, inverted, start, end).mismatch, 2.0, 1e-9);
 
+    // the flat cycles before the enable stay out of the fit
+    const double enable = 9.9 * ns;
+    measure::Trajectory held_fast = held_decay(6 * ns, 60 * ps, 3 * ps, enable);
+    measure::Trajectory held_slow = held_decay(12 * ns, 60 * ps, -1 * ps, enable);
+    measure::Settling held = measure::compare_settling(held_fast, held_slow, enable, end);
+    check_near("settling: transistor tau after the enable", held.tau_transistor / ns, 6.0, 0.01);
+    check_near("settling: model tau after the enable", held.tau_model / ns, 12.0, 0.02);
+    measure::Settling held_swapped = measure::compare_settling(held_slow, held_fast, enable, end);
+    check_near("settling: swapped transistor tau", held_swapped.tau_transistor / ns, 12.0, 0.02);
+    check_near("settling: swapped model tau", held_swapped.tau_model / ns, 6.0, 0.01);
+    measure::Settling early = measure::compare_settling(held_fast, held_slow, start, end);
+    check(early.tau_transistor > 6.6 * ns, "settling: a fit from the start includes the flat cycles",
+          std::to_string(early.tau_transistor / ns));
+
+    // a model reference edge exactly at the end of its run, read against the previous feedback edge
+    measure::Trajectory aligned = decay(12 * ns, 60 * ps, -1 * ps);
+    measure::Trajectory ended;
+    double model_end = 2 * ns + 310 * 0.8 * ns;
+    for (std::size_t i = 0; aligned.time[i] < model_end - 0.4 * ns; ++i) {
+        ended.time.push_back(aligned.time[i]);
+        ended.error.push_back(aligned.error[i]);
+    }
+    ended.time.push_back(model_end);
+    ended.error.push_back(-798 * ps);
+    measure::Trajectory shorter = fast;
+    while (shorter.time.back() > 230 * ns) {
+        shorter.time.pop_back();
+        shorter.error.pop_back();
+    }
+    measure::Settling clean = measure::compare_settling(shorter, aligned, start, end);
+    measure::Settling trimmed = measure::compare_settling(shorter, ended, start, model_end);
+    check_near("settling: last model edge dropped", trimmed.mismatch, clean.mismatch, 1e-12);
+    check_near("settling: last model edge out of the tau", trimmed.tau_model / ns, clean.tau_model / ns, 1e-9);
+    measure::Trajectory reaching = fast;
+    while (reaching.time.back() > model_end + 0.4 * ns) {
+        reaching.time.pop_back();
+        reaching.error.pop_back();
+    }
     bool thrown = false;
     try {
-        measure::compare_settling(fast, decay(6 * ns, 60 * ps, 0.0, 0.5 * ns));
+        measure::compare_settling(reaching, ended, start, model_end);
+    } catch (const measure::Error&) {
+        thrown = true;
+    }
+    check(thrown, "settling: a transistor edge paired with the model's last edge is an error");
+    thrown = false;
+    try {
+        measure::compare_settling(shorter, ended, start, model_end - 1 * ns);
+    } catch (const measure::Error&) {
+        thrown = true;
+    }
+    check(thrown, "settling: a model point past the model end is an error");
+    thrown = false;
+    try {
+        measure::compare_settling(shorter, slow, 231 * ns, end);
+    } catch (const measure::Error&) {
+        thrown = true;
+    }
+    check(thrown, "settling: an enable after the transistor run is an error");
+
+    thrown = false;
+    try {
+        measure::compare_settling(fast, decay(6 * ns, 60 * ps, 0.0, 0.5 * ns), start, end);
     } catch (const measure::Error&) {
         thrown = true;
     }
@@ -507,7 +581,7 @@ void test_settling()
 
     thrown = false;
     try {
-        measure::settling_tau(decay(6 * ns, 0.0, 1 * ps), 1 * ps);
+        measure::settling_tau(decay(6 * ns, 0.0, 1 * ps), 1 * ps, start);
     } catch (const measure::Error&) {
         thrown = true;
     }
@@ -517,35 +591,67 @@ void test_settling()
     std::string model_path = scratch + "/settling_model.txt";
     write_trajectory(fast, transistor_path, false);
     write_trajectory(slow, model_path, true);
-    Run result = run({"compare", transistor_path, "--model", model_path});
+    std::vector<std::string> compare = {"compare", transistor_path, "--model", model_path,
+                                        "--enable", "1.9", "--model-end", "400"};
+    Run result = run(compare);
     check(result.status == 0, "settling: compare status", std::to_string(result.status));
-    std::map<std::string, double> got;
-    std::istringstream lines(result.out);
-    std::string name, equals;
-    double value = 0.0;
-    while (lines >> name >> equals >> value)
-        got[name] = value;
+    std::map<std::string, double> got = figures(result.out);
     check(got.size() == 4, "settling: four figures", result.out);
     check_near("settling: printed mismatch", got["step_mismatch_pct"],
                100.0 * exponential_mismatch(6 * ns, 12 * ns), 0.2);
     check_near("settling: printed transistor tau", got["tau_transistor_ns"], 6.0, 0.02);
     check_near("settling: printed model tau", got["tau_model_ns"], 12.0, 0.05);
 
-    expect_failure("settling: model file missing", {"compare", transistor_path, "--model", scratch + "/none.txt"});
-    expect_failure("settling: no model option", {"compare", transistor_path});
-    expect_failure("settling: files swapped", {"compare", model_path, "--model", transistor_path});
+    std::string held_transistor_path = scratch + "/settling_held_transistor.txt";
+    std::string ended_path = scratch + "/settling_ended.txt";
+    measure::Trajectory held_ended = held_slow;
+    while (held_ended.time.back() > model_end - 0.4 * ns) {
+        held_ended.time.pop_back();
+        held_ended.error.pop_back();
+    }
+    held_ended.time.push_back(model_end);
+    held_ended.error.push_back(-798 * ps);
+    measure::Trajectory held_shorter = held_fast;
+    while (held_shorter.time.back() > 230 * ns) {
+        held_shorter.time.pop_back();
+        held_shorter.error.pop_back();
+    }
+    write_trajectory(held_shorter, held_transistor_path, false);
+    write_trajectory(held_ended, ended_path, true);
+    result = run({"compare", held_transistor_path, "--model", ended_path, "--enable", "9.9", "--model-end", "250.0"});
+    check(result.status == 0, "settling: held compare status", std::to_string(result.status));
+    got = figures(result.out);
+    measure::Settling held_clean = measure::compare_settling(held_shorter, held_slow, enable, end);
+    check_near("settling: printed mismatch with a last edge at the end", got["step_mismatch_pct"],
+               100.0 * held_clean.mismatch, 1e-3);
+    check_near("settling: printed transistor tau after the enable", got["tau_transistor_ns"], 6.0, 0.02);
+    check_near("settling: printed model tau after the enable", got["tau_model_ns"], 12.0, 0.05);
+    expect_failure("settling: last edge past the model end",
+                   {"compare", held_transistor_path, "--model", ended_path, "--enable", "9.9", "--model-end", "249.9"});
+
+    expect_failure("settling: model file missing",
+                   {"compare", transistor_path, "--model", scratch + "/none.txt", "--enable", "1.9", "--model-end", "400"});
+    expect_failure("settling: no model option", {"compare", transistor_path, "--enable", "1.9", "--model-end", "400"});
+    expect_failure("settling: no enable option", {"compare", transistor_path, "--model", model_path, "--model-end", "400"});
+    expect_failure("settling: no model end option", {"compare", transistor_path, "--model", model_path, "--enable", "1.9"});
+    expect_failure("settling: garbled enable",
+                   {"compare", transistor_path, "--model", model_path, "--enable", "3.9ns", "--model-end", "400"});
+    expect_failure("settling: files swapped",
+                   {"compare", model_path, "--model", transistor_path, "--enable", "1.9", "--model-end", "400"});
     std::string garbled_path = scratch + "/settling_garbled.txt";
     {
         std::ofstream garbled(garbled_path);
         garbled << "0 2e-9 6e-11\n1 2.8e-9 x\n2 3.6e-9 5e-11\n";
     }
-    expect_failure("settling: garbled model", {"compare", transistor_path, "--model", garbled_path});
+    expect_failure("settling: garbled model",
+                   {"compare", transistor_path, "--model", garbled_path, "--enable", "1.9", "--model-end", "400"});
     std::string backwards_path = scratch + "/settling_backwards.txt";
     {
         std::ofstream backwards(backwards_path);
         backwards << "2.0 60\n1.2 50\n2.8 40\n3.6 30\n";
     }
-    expect_failure("settling: time falls", {"compare", backwards_path, "--model", model_path});
+    expect_failure("settling: time falls",
+                   {"compare", backwards_path, "--model", model_path, "--enable", "1.9", "--model-end", "400"});
 }
 
 }

@@ -97,6 +97,84 @@ class Line(unittest.TestCase):
         self.assertEqual(len([line for line in lines if line.startswith("Vband")]), 4)
 
 
+def whole_log(ratio=lambda band: 1.0 + 0.01 * band, skip=None, late=None):
+    points, delays = params.line_table(sweep_log(), VDD)
+    column = points.index(params.WHOLE_LINE_V)
+    lines = ["Circuit: whole line in every band at tt"]
+    time = 1e-9
+    for band in range(params.BANDS):
+        if band == skip:
+            continue
+        delay = delays[band][column] * ratio(band)
+        end = time + 3e-9 if band != late else time + delay
+        lines.append("whole %d %g %.12g %.12g %.12g" % (band, params.WHOLE_LINE_V, end, time + 2e-10, time + 2e-10 + delay))
+        time += 3e-9
+    lines.append("done")
+    return "\n".join(lines) + "\n"
+
+
+def edges_log(line_delay):
+    taps = [1e-9 + line_delay * n / 8 for n in range(1, 9)]
+    values = [1e-9, 1e-9 + line_delay] + taps + [tap + 2e-11 for tap in taps] + [6e-11, 6e-11]
+    return "edges " + " ".join("%.12g" % value for value in values) + "\n"
+
+
+class WholeLine(unittest.TestCase):
+    def test_ratio_of_each_band_scales_its_row(self):
+        points, delays = params.line_table(sweep_log(), VDD)
+        ratios = params.whole_line_ratios(whole_log(), points, delays)
+        self.assertAlmostEqual(ratios[0], 1.0, delta=1e-9)
+        self.assertAlmostEqual(ratios[15], 1.15, delta=1e-9)
+        with tempfile.TemporaryDirectory() as directory:
+            for name, text in (("sweep.log", sweep_log()), ("whole.log", whole_log())):
+                with open(os.path.join(directory, name), "w") as handle:
+                    handle.write(text)
+            _, scaled, _ = params.whole_line_table(directory, VDD)
+        self.assertAlmostEqual(scaled[15][0], 1.15 * delays[15][0], delta=1e-18)
+        self.assertAlmostEqual(scaled[3][-1], 1.03 * delays[3][-1], delta=1e-18)
+
+    def test_faster_whole_line_gives_a_ratio_under_one(self):
+        points, delays = params.line_table(sweep_log(), VDD)
+        ratios = params.whole_line_ratios(whole_log(ratio=lambda band: 0.9), points, delays)
+        self.assertAlmostEqual(min(ratios), 0.9, delta=1e-9)
+        self.assertAlmostEqual(max(ratios), 0.9, delta=1e-9)
+
+    def test_missing_late_or_garbled_edges_fail(self):
+        points, delays = params.line_table(sweep_log(), VDD)
+        for text in (whole_log(skip=4), whole_log(late=6), whole_log(ratio=lambda band: 2.0),
+                     whole_log().replace("whole 5 ", "whole 5 x ", 1), "Circuit: nothing\n"):
+            with self.assertRaises(params.Failure):
+                params.whole_line_ratios(text, points, delays)
+        swapped = whole_log().splitlines()
+        words = swapped[3].split()
+        words[4], words[5] = words[5], words[4]
+        swapped[3] = " ".join(words)
+        with self.assertRaises(params.Failure):
+            params.whole_line_ratios("\n".join(swapped), points, delays)
+
+    def test_schedule_gives_every_band_one_edge_in_turn(self):
+        points, delays = params.line_table(sweep_log(), VDD)
+        lines, commands, slots = params.whole_line_schedule(points, delays, "0.35")
+        self.assertEqual([slot[0] for slot in slots], list(range(params.BANDS)))
+        self.assertEqual(lines[0], "Vctrl vctrl 0 %g" % params.WHOLE_LINE_V)
+        reference = lines[1]
+        self.assertEqual(reference.count("{vdd}"), params.BANDS)
+        self.assertIn("650p 0 670p {vdd}", reference)
+        self.assertEqual(len([line for line in lines if line.startswith("Vband")]), 4)
+        self.assertIn("td=600p cross=1", commands[1])
+        column = points.index(params.WHOLE_LINE_V)
+        self.assertGreater(slots[15][2], 1.25 * delays[15][column] * 1e12)
+        self.assertGreater(slots[15][2], slots[0][2])
+        self.assertTrue(commands[0].startswith("tran 1p ") and commands[0].endswith(" 0 5p uic"))
+
+    def test_rate_factor_is_the_line_over_the_period(self):
+        self.assertAlmostEqual(params.lock_rate_factor(edges_log(810e-12), 800e-12), 1.0125, delta=1e-9)
+        self.assertAlmostEqual(params.lock_rate_factor(edges_log(790e-12), 800e-12), 0.9875, delta=1e-9)
+        for text in (edges_log(400e-12), "edges 1e-9 x\n", ""):
+            with self.assertRaises(params.Failure):
+                params.lock_rate_factor(text, 800e-12)
+
+
 class Pump(unittest.TestCase):
     def sweep(self, up_sign=1.0, down_sign=-1.0):
         rows = []

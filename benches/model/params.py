@@ -14,6 +14,10 @@ OUTSIDE_LOW = (0.025, 0.125, 0.2)
 INSIDE = (0.25, 0.29, 0.33, 0.37, 0.41, 0.45)
 OUTSIDE_HIGH = (0.55,)
 
+# one edge through the whole line in every band, at a table point inside the control window
+WHOLE_LINE_V = 0.37
+LOCK_PERIOD = 800e-12
+
 # the drawn integrating capacitor, and the share of one cycle's excess over the other three that
 # the model's error (the cycle less a quarter of the reference period) takes
 INTEGRATING_F = 100e-15
@@ -159,6 +163,84 @@ def line_table(text, vdd, source="sweep.log"):
             row.append(table[key])
         delays.append(row)
     return points, delays
+
+
+# whole line
+
+def whole_line_schedule(points, delays, half):
+    """Sources and measures of one edge through the whole line in every band at WHOLE_LINE_V, rising and
+    falling in turn, each in a slot sized from the chain's delay."""
+    column = points.index(WHOLE_LINE_V)
+    time = 500.0
+    bits = [0, 0, 0, 0]
+    band_wave = {bit: ["0 {vdd}"] for bit in range(4)}
+    reference = ["0 0"]
+    level = "0"
+    measures = []
+    slots = []
+    for band in range(BANDS):
+        new_bits = [band >> bit & 1 for bit in range(4)]
+        for bit in range(4):
+            if new_bits[bit] != bits[bit]:
+                old = "0" if bits[bit] else "{vdd}"
+                new = "0" if new_bits[bit] else "{vdd}"
+                band_wave[bit] += ["%gp %s" % (time, old), "%gp %s" % (time + 20, new)]
+        bits = new_bits
+        new = "{vdd}" if level == "0" else "0"
+        reference += ["%gp %s" % (time + 150, level), "%gp %s" % (time + 170, new)]
+        level = new
+        # the shaping stage and the launch gate add about an eighth of the line, and the whole line
+        # runs a few percent slower than the chain
+        slot = round(250 + 1.25 * delays[band][column] * 1e12)
+        measures.append("meas tran a when v(xline.tap0)=%s td=%gp cross=1" % (half, time + 100))
+        measures.append("meas tran b when v(tap8)=%s td=%gp cross=1" % (half, time + 100))
+        measures.append("echo whole %d %g %g $&a $&b" % (band, WHOLE_LINE_V, (time + slot) * 1e-12))
+        slots.append((band, time, slot))
+        time += slot
+    lines = ["Vctrl vctrl 0 %g" % WHOLE_LINE_V, "Vref ref_source 0 pwl(" + " ".join(reference) + ")"]
+    for bit in range(4):
+        lines.append("Vband%d band_source%d 0 pwl(%s)" % (bit, bit, " ".join(band_wave[bit])))
+    commands = ["tran 1p %gp 0 5p uic" % (time + 100)] + measures
+    return lines, commands, slots
+
+
+def whole_line_ratios(text, points, delays, source="whole.log"):
+    """Whole line over chain in every band, from one edge at WHOLE_LINE_V."""
+    column = points.index(WHOLE_LINE_V)
+    ratios = {}
+    for band, point, slot_end, tap0, tap8 in records(text, "whole", 5, source):
+        if band != int(band) or not 0 <= band < BANDS:
+            raise Failure("%s: band %g out of range" % (source, band))
+        band = int(band)
+        if round(point, 4) != WHOLE_LINE_V:
+            raise Failure("%s: band %d measured at %g V, not %g V" % (source, band, point, WHOLE_LINE_V))
+        if band in ratios:
+            raise Failure("%s: band %d measured twice" % (source, band))
+        if not 0 < tap0 < tap8 <= slot_end:
+            raise Failure("%s: band %d has no edge from tap 0 to tap 8 inside its slot" % (source, band))
+        ratios[band] = (tap8 - tap0) / delays[band][column]
+        if not 0.8 < ratios[band] < 1.25:
+            raise Failure("%s: band %d runs %.3g times the chain's delay" % (source, band, ratios[band]))
+    missing = [band for band in range(BANDS) if band not in ratios]
+    if missing:
+        raise Failure("%s: no whole-line edge in bands %s" % (source, missing))
+    return [ratios[band] for band in range(BANDS)]
+
+
+def lock_rate_factor(text, period, source="edges.log"):
+    """Whole line running at the period over the table, which the edges deck's lock point sets to the period."""
+    values = single(text, "edges", 20, source)
+    factor = (values[1] - values[0]) / period
+    if not 0.9 < factor < 1.1:
+        raise Failure("%s: the line at the lock point runs %.4g times the period" % (source, factor))
+    return factor
+
+
+def whole_line_table(directory, vdd):
+    """The chain's table scaled in every band to the whole line's edge."""
+    points, delays = line_table(read_log(directory, "sweep.log"), vdd)
+    ratios = whole_line_ratios(read_log(directory, "whole.log"), points, delays)
+    return points, [[delay * ratio for delay in row] for row, ratio in zip(delays, ratios)], ratios
 
 
 # pump
@@ -443,7 +525,15 @@ def assemble(directory, corner, vdd, temperature, cscale, scope="whole"):
         return read_log(directory, name)
 
     half = vdd / 2
-    points, delays = line_table(read("sweep.log"), vdd)
+    if scope == "whole":
+        points, delays, _ = whole_line_table(directory, vdd)
+        rate = lock_rate_factor(read("edges.log"), LOCK_PERIOD)
+        delays = [[delay * rate for delay in row] for row in delays]
+        line_note = ("# line input to tap 8, a short chain scaled in each band to the whole line at %g V "
+                     "and by %.4g for the whole line at the 1.25 GHz lock point" % (WHOLE_LINE_V, rate))
+    else:
+        points, delays = line_table(read("sweep.log"), vdd)
+        line_note = "# line input to tap 8, four times two stages of a short chain"
     up, down = pump_table(read("pump_sweep.txt"), points)
     capacitor = capacitance(read("pump.log"))
     hold_slow, hold_fast, hold_tau = hold(read("hold_wave.txt"))
@@ -459,7 +549,7 @@ def assemble(directory, corner, vdd, temperature, cscale, scope="whole"):
         "vdd = %g" % vdd,
         "vctrl_v = %s" % numbers(points),
         "window_v = %s" % numbers(WINDOW),
-        "# line input to tap 8, four times two stages of a short chain",
+        line_note,
     ]
     lines += ["delay_band%d_s = %s" % (band, numbers(delays[band])) for band in range(BANDS)]
     lines += [
@@ -517,12 +607,19 @@ def main(arguments=None):
     plan.add_argument("--sources", required=True)
     plan.add_argument("--measures", required=True)
     plan.add_argument("--step", default="10p")
+    whole = commands.add_parser("whole-schedule")
+    whole.add_argument("--directory", required=True)
+    whole.add_argument("--vdd", type=float, required=True)
+    whole.add_argument("--half", required=True)
+    whole.add_argument("--sources", required=True)
+    whole.add_argument("--measures", required=True)
     level = commands.add_parser("common")
     level.add_argument("--detector", required=True)
     point = commands.add_parser("lock-point")
     point.add_argument("--directory", required=True)
     point.add_argument("--vdd", type=float, required=True)
     point.add_argument("--period", type=float, required=True)
+    point.add_argument("--table", choices=("chain", "whole"), default="chain")
     ramp = commands.add_parser("tap-ramp")
     ramp.add_argument("--log", required=True)
     table = commands.add_parser("assemble")
@@ -546,8 +643,18 @@ def main(arguments=None):
                 handle.write("\n".join(lines) + "\n")
             with open(options.measures, "w") as handle:
                 handle.write("\n".join(commands) + "\n")
-        elif options.command == "lock-point":
+        elif options.command == "whole-schedule":
             points, delays = line_table(read_log(options.directory, "sweep.log"), options.vdd)
+            lines, commands, _ = whole_line_schedule(points, delays, options.half)
+            with open(options.sources, "w") as handle:
+                handle.write("\n".join(lines) + "\n")
+            with open(options.measures, "w") as handle:
+                handle.write("\n".join(commands) + "\n")
+        elif options.command == "lock-point":
+            if options.table == "whole":
+                points, delays, _ = whole_line_table(options.directory, options.vdd)
+            else:
+                points, delays = line_table(read_log(options.directory, "sweep.log"), options.vdd)
             _, hold_fast, _ = hold(read_log(options.directory, "hold_wave.txt"))
             band, vctrl = lock_point(points, delays, hold_fast, options.period)
             print("%d %.4f" % (band, vctrl))
@@ -563,6 +670,12 @@ def main(arguments=None):
             with open(options.out, "w") as handle:
                 handle.write(text)
             print("estimated_parameters = %d" % estimated)
+            if options.scope == "whole":
+                _, _, ratios = whole_line_table(options.directory, options.vdd)
+                print("line_whole_ratio_min = %.4f" % min(ratios))
+                print("line_whole_ratio_max = %.4f" % max(ratios))
+                print("line_rate_factor = %.4f" % lock_rate_factor(read_log(options.directory, "edges.log"),
+                                                                  LOCK_PERIOD))
     except (Failure, OSError) as error:
         print("params.py: %s" % error, file=sys.stderr)
         return 1

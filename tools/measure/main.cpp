@@ -121,7 +121,9 @@ int run_compare(const Arguments& arguments)
 {
     measure::Trajectory transistor = measure::read_trajectory(arguments.file, 2, 1e-9, 1e-12);
     measure::Trajectory model = measure::read_trajectory(arguments.option("model"), 3, 1.0, 1.0);
-    measure::Settling settling = measure::compare_settling(transistor, model);
+    double enable = positive_number(arguments.option("enable"), "enable") * 1e-9;
+    double model_end = positive_number(arguments.option("model-end"), "model-end") * 1e-9;
+    measure::Settling settling = measure::compare_settling(transistor, model, enable, model_end);
 
     std::printf("step_mismatch_pct = %.4f\n", settling.mismatch * 100.0);
     std::printf("tau_transistor_ns = %.4f\n", settling.tau_transistor * 1e9);
@@ -146,7 +148,7 @@ int main(int argc, char** argv)
         if (command == "phase")
             return run_phase(parse(argc, argv, {"ref", "fb", "vdd"}));
         if (command == "compare")
-            return run_compare(parse(argc, argv, {"model"}));
+            return run_compare(parse(argc, argv, {"model", "enable", "model-end"}));
         throw measure::Error("unknown command '" + command + "'");
     } catch (const std::exception& error) {
         std::fprintf(stderr, "measure: %s\n", error.what());

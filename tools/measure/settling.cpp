@@ -73,19 +73,24 @@ Trajectory read_trajectory(const std::string& path, std::size_t columns, double 
     return trajectory;
 }
 
-// least-squares fit of log|x| against time while |x| stays above a tenth of the start
-double settling_tau(const Trajectory& trajectory, double final_error)
+// least-squares fit of log|x| against time from the first point at or after from, while |x| stays
+// above a tenth of its value there
+double settling_tau(const Trajectory& trajectory, double final_error, double from)
 {
-    double start = trajectory.error.front() - final_error;
+    auto first = std::lower_bound(trajectory.time.begin(), trajectory.time.end(), from);
+    if (first == trajectory.time.end())
+        throw Error("no point after " + std::to_string(from * 1e9) + " ns to fit a decay to");
+    std::size_t begin = static_cast<std::size_t>(first - trajectory.time.begin());
+    double start = trajectory.error[begin] - final_error;
     if (start == 0.0)
         throw Error("no starting phase error to settle");
     double sum_t = 0.0, sum_y = 0.0, sum_tt = 0.0, sum_ty = 0.0;
     std::size_t n = 0;
-    for (std::size_t i = 0; i < trajectory.error.size(); ++i) {
+    for (std::size_t i = begin; i < trajectory.error.size(); ++i) {
         double ratio = (trajectory.error[i] - final_error) / start;
         if (ratio < 0.1)
             break;
-        double t = trajectory.time[i] - trajectory.time.front();
+        double t = trajectory.time[i] - trajectory.time[begin];
         double y = std::log(ratio);
         sum_t += t;
         sum_y += y;
@@ -103,25 +108,48 @@ double settling_tau(const Trajectory& trajectory, double final_error)
 
 // rms difference of the two settling responses, each less its own final value, over the
 // rms of the transistor response
-Settling compare_settling(const Trajectory& transistor, const Trajectory& model,
-                          std::size_t final_points)
+Settling compare_settling(const Trajectory& transistor, const Trajectory& model, double enable,
+                          double model_end, std::size_t final_points)
 {
-    double transistor_final = final_value(transistor, final_points);
-    double model_final = final_value(model, final_points);
     double half_period = 0.5 * interval(model);
+    if (model.time.back() > model_end)
+        throw Error("a model point at " + std::to_string(model.time.back() * 1e9) +
+                    " ns lies past the end of the model run");
+    if (!(enable < transistor.time.back()))
+        throw Error("the pfd enable at " + std::to_string(enable * 1e9) +
+                    " ns is past the transistor run");
+
+    // model points inside both runs
+    // A reference edge within half a period of the model's end has its own feedback edge past the
+    // end, so its error would be read against the previous feedback. It is dropped, and so is every
+    // model point outside the transistor run, so that both final values cover the same cycles.
+    Trajectory inside;
+    for (std::size_t j = 0; j < model.time.size(); ++j) {
+        double t = model.time[j];
+        if (t > model_end - half_period || t < transistor.time.front() - half_period ||
+            t > transistor.time.back() + half_period)
+            continue;
+        inside.time.push_back(t);
+        inside.error.push_back(model.error[j]);
+    }
+    if (inside.time.empty())
+        throw Error("no model point lies inside the transistor run");
+
+    double transistor_final = final_value(transistor, final_points);
+    double model_final = final_value(inside, final_points);
 
     double difference = 0.0, response = 0.0;
     std::size_t points = 0;
     for (std::size_t i = 0; i < transistor.time.size(); ++i) {
         double t = transistor.time[i];
-        auto upper = std::lower_bound(model.time.begin(), model.time.end(), t);
-        std::size_t j = static_cast<std::size_t>(upper - model.time.begin());
-        if (j == model.time.size() || (j > 0 && t - model.time[j - 1] < model.time[j] - t))
+        auto upper = std::lower_bound(inside.time.begin(), inside.time.end(), t);
+        std::size_t j = static_cast<std::size_t>(upper - inside.time.begin());
+        if (j == inside.time.size() || (j > 0 && t - inside.time[j - 1] < inside.time[j] - t))
             --j;
-        if (std::fabs(model.time[j] - t) > half_period)
+        if (std::fabs(inside.time[j] - t) > half_period)
             throw Error("no model point within half a period of " + std::to_string(t * 1e9) + " ns");
         double x_transistor = transistor.error[i] - transistor_final;
-        double x_model = model.error[j] - model_final;
+        double x_model = inside.error[j] - model_final;
         difference += (x_model - x_transistor) * (x_model - x_transistor);
         response += x_transistor * x_transistor;
         ++points;
@@ -131,8 +159,8 @@ Settling compare_settling(const Trajectory& transistor, const Trajectory& model,
 
     Settling settling;
     settling.mismatch = std::sqrt(difference / response);
-    settling.tau_transistor = settling_tau(transistor, transistor_final);
-    settling.tau_model = settling_tau(model, model_final);
+    settling.tau_transistor = settling_tau(transistor, transistor_final, enable);
+    settling.tau_model = settling_tau(inside, model_final, enable);
     settling.start_error = transistor.error.front();
     settling.points = points;
     return settling;

@@ -23,9 +23,11 @@ struct Settling {
     std::size_t points;
 };
 
-Settling compare_settling(const Trajectory& transistor, const Trajectory& model,
-                          std::size_t final_points = 10);
+// enable is the time at which the pfd starts, and model_end the end of the model's run, both on
+// the transistor time axis
+Settling compare_settling(const Trajectory& transistor, const Trajectory& model, double enable,
+                          double model_end, std::size_t final_points = 10);
 
-double settling_tau(const Trajectory& trajectory, double final_error);
+double settling_tau(const Trajectory& trajectory, double final_error, double from);
 
 }
