@@ -1,3 +1,5 @@
+import contextlib
+import io
 import math
 import os
 import sys
@@ -166,6 +168,38 @@ class WholeLine(unittest.TestCase):
         self.assertGreater(slots[15][2], 1.25 * delays[15][column] * 1e12)
         self.assertGreater(slots[15][2], slots[0][2])
         self.assertTrue(commands[0].startswith("tran 1p ") and commands[0].endswith(" 0 5p uic"))
+
+    def test_ratios_falling_with_band_come_back_in_band_order(self):
+        points, delays = params.line_table(sweep_log(), VDD)
+        ratios = params.whole_line_ratios(whole_log(ratio=lambda band: 1.15 - 0.01 * band), points, delays)
+        self.assertAlmostEqual(ratios[0], 1.15, delta=1e-9)
+        self.assertAlmostEqual(ratios[15], 1.0, delta=1e-9)
+
+    def test_lock_point_reads_the_table_it_is_given(self):
+        with tempfile.TemporaryDirectory() as directory:
+            for name, text in (("sweep.log", sweep_log()), ("whole.log", whole_log(ratio=lambda band: 1.04)),
+                               ("hold_wave.txt", exponential_hold(0.26, 0.41, 5e-9, 5e-9))):
+                with open(os.path.join(directory, name), "w") as handle:
+                    handle.write(text)
+            found = {}
+            for table in ("chain", "whole"):
+                arguments = ["lock-point", "--directory", directory, "--vdd", "0.7", "--period", "0.98e-9",
+                             "--table", table]
+                output = io.StringIO()
+                with contextlib.redirect_stdout(output):
+                    self.assertEqual(params.main(arguments), 0)
+                band, vctrl = output.getvalue().split()
+                found[table] = (int(band), float(vctrl))
+            points, delays = params.line_table(sweep_log(), VDD)
+            scaled = [[1.04 * delay for delay in row] for row in delays]
+            expected = params.lock_point(points, scaled, 0.41, 0.98e-9)
+            self.assertEqual(found["whole"][0], expected[0])
+            self.assertAlmostEqual(found["whole"][1], expected[1], delta=1e-4)
+            self.assertNotEqual(found["whole"], found["chain"])
+            os.remove(os.path.join(directory, "whole.log"))
+            with contextlib.redirect_stderr(io.StringIO()):
+                self.assertEqual(params.main(["lock-point", "--directory", directory, "--vdd", "0.7", "--period",
+                                              "0.98e-9", "--table", "whole"]), 1)
 
     def test_rate_factor_is_the_line_over_the_period(self):
         self.assertAlmostEqual(params.lock_rate_factor(edges_log(810e-12), 800e-12), 1.0125, delta=1e-9)

@@ -193,7 +193,7 @@ The first loop deck ran at about 15 minutes of CPU per nanosecond with the spars
 
 - The noise bench stopped at ss, because its 100 nA pulse on vbn moved launch 10's last edge by only 89 fs once line_bias was eight times wider and the stages sixteen times. The pulse is 800 nA, and the line stages and trim lines take kicks of 0.32 and 0.1 fC, sized as before for shifts near 1 ps. rj_ps is 0.233 ps at ss with them (runs/design-6.md).
 - At ss the loop run started 41.3 ps from lock against the 50 ps of lock_start (check-6), because its preset vctrl came from the model's delay tables, and the model bench's two-stage chain now runs 10 to 13 ps faster than the whole line at the lock point. The preset is 0.399 V, about 65 ps fast by the tables.
-- The same offset put model_agreement at 71.7% at ss in check-6 (18.6% at tt, 13.0% at ff), although the settling time constants agree within 5% (7.94 ns on transistors, 8.36 ns in the model): the model starts about 20 ps further from its own lock point than the transistors do. The chain deck needs the whole line's bias environment, or a one-point correction of the delay tables from the model bench's own deck of the whole line. Not fixed.
+- The same offset put model_agreement at 71.7% at ss in check-6 (18.6% at tt, 13.0% at ff), although the settling time constants agree within 5% (7.94 ns on transistors, 8.36 ns in the model): the model starts about 20 ps further from its own lock point than the transistors do. The chain deck needs the whole line's bias environment, or a one-point correction of the delay tables from the model bench's own deck of the whole line. The tables are now scaled to the whole line (Model agreement).
 - check-6 lost every mismatch row, because the mismatch bench stopped on a missing helper: the change that moved its shared helpers into benches/common.sh also cut the trim lines' hold-level helper, which sat between them, and the bench ran only before that change. The helper is back, and a deck built by the bench's own functions passes its code and hold-level checks; the bench itself was not rerun before the stop.
 
 ## Benches after the trim registers
@@ -212,3 +212,10 @@ The first loop deck ran at about 15 minutes of CPU per nanosecond with the spars
 - With the hold levels held at 0 V for the first 2 µs, the search picked a band that could not reach the period, because every band reads slower at 0 V. At ss and 1 GHz band 1 closed 14 ps early at 0 V, and the pump drove vctrl up to 0.067 V, where the up current at the rail outweighs the down current and the loop settled 29.5 ps early, inside the 33.5 ps window, so locked rose and calibration ended in cal_fail. At tt and ff the loop locked 1.6 µs after reset, once the lock timeout had moved it to the next band, which at tt reaches 1 ns only with vctrl under the window. Every band the loop closes on, the next band after a lock timeout and a manual band included, must now read late at the slow level as well as early at the test level, so both starts end in no_band and a retry finds the band once the levels are up. The extra test costs 29 logic cycles of lock time (0.26 µs in place of 0.17 µs at 1.25 GHz). The model's band tables leave the slow level at least 3.7% (ss, bands 1 and 2) above the test level of the next band, so a correct search always passes it.
 - The stuck-vctrl case now relocks through a retry. The search after the loss runs while vctrl is still forced to 0 V, so the chosen band fails at the slow level and no_band is set, and the retry 256 cycles later locks. Without retries the case fails at tt and ff.
 - A manual band on the second harmonic, the preset of the harmonic_preset cases, is now refused at the test level. Those cases reach their 2T start by a race detector forced to read early at the test level and late at the slow level until the search from 2T begins.
+
+## Model agreement
+
+- The chain behind the delay tables runs faster than the whole line. At ss, band 1 and 0.3045 V the chain gave 800 ps, one edge through the whole line 806.9 ps and the whole line running at 1.25 GHz 810.8 ps (agree-1), so the model started about 10 ps further from lock than the transistors at the same vctrl. Each band's row is now scaled by one edge through the whole line at 0.37 V, and every row by the whole line at the 1.25 GHz lock point (doc/model.md, Line tables).
+- The first whole-line points ran every band at 1.25 GHz and gave band 8 at ss 1267 ps where the chain gives 1510 ps. A band slower than the period shrinks its pulses along the line, and the stage delay fell from 172 ps between tap 0 and tap 1 to 117 ps between tap 7 and tap 8 (agree-1). Every band now gets one isolated edge, and only the lock band runs at 1.25 GHz.
+- The settling comparison took the model's final value over the last ten cycles of the model's own run. A model reference edge that falls exactly at the end of the run is paired with the previous feedback edge, so one cycle of −798 ps entered that mean and slow-cold printed 358% (design review, RV-10). Both time constants were also fitted from the first cycle, with the flat cycles before the pfd enable in the fit. The comparison now drops model edges within half a period of the end of the model's run, takes both final values over the transistor run's last ten cycles and fits from the first cycle after the enable. On check-8's stored runs this moves ss from 45.17 to 42.51% and leaves tt and ff at 18.29 and 12.76% (agree-4).
+- With the scaled tables the model from the ss preset gives 25.35% against check-8's transistor run (agree-4). Most of the rest is the transistor deck's own start. Its supply ramp pulls vctrl from the 0.399 V preset to 0.3777 V before the pfd is enabled, while the model starts at 0.399 V. The same model from 0.3777 V gives 7.59%, with a start error of −54.3 ps against −53.9 ps on transistors. Not fixed. The deck's vctrl must stay at the preset until the enable (design review, RV-09), or the model's step must start from the deck's vctrl at the enable.

@@ -14,7 +14,7 @@ The model bench measures the blocks at one corner and writes a parameter file of
 | vdd | 1 | supply (V) |
 | vctrl_v | N, rising | control voltages of the tables below |
 | window_v | 2 | slow and fast end of the control window |
-| delay_band0_s to delay_band15_s | N | delay from the line input to tap 8 at each vctrl (the pfd sees fb − refs) |
+| delay_band0_s to delay_band15_s | N | delay from tap 0 to tap 8 at each vctrl (the pfd sees fb − refs), from the chain scaled to the whole line |
 | pump_up_a, pump_down_a | N | pump currents at each vctrl, with the line bias setting them |
 | capacitor_f | 1 | capacitance on vctrl |
 | pfd_reset_s | 1 | overlap of up and down at zero phase error |
@@ -33,6 +33,23 @@ The model bench measures the blocks at one corner and writes a parameter file of
 | detector_noise_v | 1 | rms noise of one decision |
 | select_threshold_s | 4 | threshold of each select, in seconds of cycle error, measured with four equal cycles at 5 GHz |
 | clock_to_output_s | 1 | delay from a clk_logic rise to the logic's outputs |
+
+## Line tables
+
+The delay tables are swept on a chain of two line stages with the bias, band buffers and tap loads of the whole line, because 176 points of the whole line would cost several times the chain's deck. The chain runs faster than the whole line. At ss, band 1 and 0.3045 V the chain gives 800 ps, one edge through the whole line 806.9 ps, and the whole line running at 1.25 GHz 810.8 ps (agree-1). Two factors therefore scale the chain's table in the whole model.
+
+| Factor | Deck | Applied to |
+|---|---|---|
+| whole-line ratio, one for each band | whole, one edge through the whole line and its trim lines at 0.37 V in every band, rising and falling in turn | that band's row |
+| rate factor | edges, the whole line at 1.25 GHz at the lock point of the scaled table, where the table reads 800 ps | every row |
+
+The rate factor is measured in the lock band and is given to every band. A band slower than the period cannot be measured at 1.25 GHz, because its pulses shrink along the line (in band 8 at ss tap 7 to tap 8 takes 117 ps against 172 ps from tap 0 to tap 1, agree-1), so the other bands get one isolated edge each. The model bench prints both factors (line_whole_ratio_min, line_whole_ratio_max, line_rate_factor). `benches/model.sh loop` has neither deck and keeps the chain's table.
+
+## Settling comparison
+
+The loop bench runs the model's step from the transistor deck's preset band and vctrl, with the pfd enabled at the deck's 3.9 ns, and `measure compare` reads both phase-error trajectories. Each transistor cycle is paired with the model cycle within half a period of it. Only model cycles inside both runs are used. A model reference edge within half a period of the end of the model's run has its feedback edge past the end and is dropped, and the model's final value is taken over the same last ten cycles as the transistors'. step_mismatch_pct is the rms difference of the two responses, each less its final value, over the rms of the transistor response. The time constants are fitted from the first cycle after the enable, down to a tenth of the error there.
+
+The deck's vctrl is not held at the preset before the enable. Its supply ramp pulls vctrl to 0.343 V at tt, 0.377 V at ss and 0.348 V at ff against presets of 0.350, 0.399 and 0.349 V (check-8), while the model starts at the preset.
 
 ## Commands
 
