@@ -85,8 +85,7 @@ line_delay_deck() {
     run sweep
 }
 
-# one edge through the whole line in every band, rising and falling in turn, to scale each band of
-# the chain's table
+# one rising edge through the whole line in every band, to shift each band of the chain's table
 whole_line_deck() {
     $params whole-schedule --directory . --vdd "$vdd" --half "$half" --sources whole_sources.cir \
         --measures whole_measures.txt
@@ -405,6 +404,7 @@ edges_deck() {
         echo "meas tran set trig v(edge4) val=$half td=\$&t4 rise=1 targ v(clock) val=$half td=\$&e4 rise=1"
         echo "meas tran clear trig v(edge5) val=$half td=\$&t5 fall=1 targ v(clock) val=$half td=\$&e5 fall=1"
         echo "echo edges $names \$&set \$&clear"
+        echo "echo lock $lock_band $lock_vctrl"
         echo "echo done"
         echo ".endc"
         echo ".end"

@@ -99,7 +99,7 @@ class Line(unittest.TestCase):
         self.assertEqual(len([line for line in lines if line.startswith("Vband")]), 4)
 
 
-def whole_log(ratio=lambda band: 1.0 + 0.01 * band, skip=None, late=None):
+def whole_log(offset=lambda band: 1e-12 * band, skip=None, late=None):
     points, delays = params.line_table(sweep_log(), VDD)
     column = points.index(params.WHOLE_LINE_V)
     lines = ["Circuit: whole line in every band at tt"]
@@ -107,77 +107,76 @@ def whole_log(ratio=lambda band: 1.0 + 0.01 * band, skip=None, late=None):
     for band in range(params.BANDS):
         if band == skip:
             continue
-        delay = delays[band][column] * ratio(band)
-        end = time + 3e-9 if band != late else time + delay
-        lines.append("whole %d %g %.12g %.12g %.12g" % (band, params.WHOLE_LINE_V, end, time + 2e-10, time + 2e-10 + delay))
+        delay = delays[band][column] + offset(band)
+        rise = time + 2e-10 + delay
+        end = time + 3e-9 if band != late else rise
+        lines.append("whole %d %g %.12g %.12g %.12g %.12g" % (band, params.WHOLE_LINE_V, end, time + 2e-10, rise,
+                                                             rise + delay / 2))
         time += 3e-9
     lines.append("done")
     return "\n".join(lines) + "\n"
 
 
-def edges_log(line_delay):
+def edges_log(line_delay, band=1, vctrl=0.33):
     taps = [1e-9 + line_delay * n / 8 for n in range(1, 9)]
     values = [1e-9, 1e-9 + line_delay] + taps + [tap + 2e-11 for tap in taps] + [6e-11, 6e-11]
-    return "edges " + " ".join("%.12g" % value for value in values) + "\n"
+    return "edges %s\nlock %d %g\n" % (" ".join("%.12g" % value for value in values), band, vctrl)
 
 
 class WholeLine(unittest.TestCase):
-    def test_ratio_of_each_band_scales_its_row(self):
+    def test_offset_of_each_band_shifts_its_row(self):
         points, delays = params.line_table(sweep_log(), VDD)
-        ratios = params.whole_line_ratios(whole_log(), points, delays)
-        self.assertAlmostEqual(ratios[0], 1.0, delta=1e-9)
-        self.assertAlmostEqual(ratios[15], 1.15, delta=1e-9)
+        offsets = params.whole_line_offsets(whole_log(), points, delays)
+        self.assertAlmostEqual(offsets[0], 0.0, delta=1e-18)
+        self.assertAlmostEqual(offsets[15], 15e-12, delta=1e-18)
         with tempfile.TemporaryDirectory() as directory:
             for name, text in (("sweep.log", sweep_log()), ("whole.log", whole_log())):
                 with open(os.path.join(directory, name), "w") as handle:
                     handle.write(text)
-            _, scaled, _ = params.whole_line_table(directory, VDD)
-        self.assertAlmostEqual(scaled[15][0], 1.15 * delays[15][0], delta=1e-18)
-        self.assertAlmostEqual(scaled[3][-1], 1.03 * delays[3][-1], delta=1e-18)
+            _, shifted, _ = params.whole_line_table(directory, VDD)
+        self.assertAlmostEqual(shifted[15][0], delays[15][0] + 15e-12, delta=1e-18)
+        self.assertAlmostEqual(shifted[3][-1], delays[3][-1] + 3e-12, delta=1e-18)
 
-    def test_faster_whole_line_gives_a_ratio_under_one(self):
+    def test_offsets_of_either_sign_in_either_order(self):
         points, delays = params.line_table(sweep_log(), VDD)
-        ratios = params.whole_line_ratios(whole_log(ratio=lambda band: 0.9), points, delays)
-        self.assertAlmostEqual(min(ratios), 0.9, delta=1e-9)
-        self.assertAlmostEqual(max(ratios), 0.9, delta=1e-9)
+        falling = params.whole_line_offsets(whole_log(offset=lambda band: 5e-12 - 1e-12 * band), points, delays)
+        self.assertAlmostEqual(falling[0], 5e-12, delta=1e-18)
+        self.assertAlmostEqual(falling[15], -10e-12, delta=1e-18)
 
     def test_missing_late_or_garbled_edges_fail(self):
         points, delays = params.line_table(sweep_log(), VDD)
-        for text in (whole_log(skip=4), whole_log(late=6), whole_log(ratio=lambda band: 2.0),
+        for text in (whole_log(skip=4), whole_log(late=6), whole_log(offset=lambda band: 500e-12),
                      whole_log().replace("whole 5 ", "whole 5 x ", 1), "Circuit: nothing\n"):
             with self.assertRaises(params.Failure):
-                params.whole_line_ratios(text, points, delays)
+                params.whole_line_offsets(text, points, delays)
         swapped = whole_log().splitlines()
         words = swapped[3].split()
         words[4], words[5] = words[5], words[4]
         swapped[3] = " ".join(words)
         with self.assertRaises(params.Failure):
-            params.whole_line_ratios("\n".join(swapped), points, delays)
+            params.whole_line_offsets("\n".join(swapped), points, delays)
 
-    def test_schedule_gives_every_band_one_edge_in_turn(self):
+    def test_schedule_gives_every_band_one_rising_edge_and_its_fall(self):
         points, delays = params.line_table(sweep_log(), VDD)
         lines, commands, slots = params.whole_line_schedule(points, delays, "0.35")
         self.assertEqual([slot[0] for slot in slots], list(range(params.BANDS)))
         self.assertEqual(lines[0], "Vctrl vctrl 0 %g" % params.WHOLE_LINE_V)
         reference = lines[1]
-        self.assertEqual(reference.count("{vdd}"), params.BANDS)
-        self.assertIn("650p 0 670p {vdd}", reference)
-        self.assertEqual(len([line for line in lines if line.startswith("Vband")]), 4)
-        self.assertIn("td=600p cross=1", commands[1])
+        self.assertEqual(reference.count("{vdd}"), 2 * params.BANDS)
         column = points.index(params.WHOLE_LINE_V)
-        self.assertGreater(slots[15][2], 1.25 * delays[15][column] * 1e12)
+        fall = 650 + round(delays[0][column] * 1e12 / 2)
+        self.assertIn("650p 0 670p {vdd} %dp {vdd} %dp 0" % (fall, fall + 20), reference)
+        self.assertEqual(len([line for line in lines if line.startswith("Vband")]), 4)
+        self.assertIn("v(xline.tap0)=0.35 td=600p rise=1", commands[1])
+        self.assertIn("v(tap8)=0.35 td=600p rise=1", commands[2])
+        self.assertIn("v(tap8)=0.35 td=600p fall=1", commands[3])
+        self.assertGreater(slots[15][2], 1.75 * delays[15][column] * 1e12)
         self.assertGreater(slots[15][2], slots[0][2])
         self.assertTrue(commands[0].startswith("tran 1p ") and commands[0].endswith(" 0 5p uic"))
 
-    def test_ratios_falling_with_band_come_back_in_band_order(self):
-        points, delays = params.line_table(sweep_log(), VDD)
-        ratios = params.whole_line_ratios(whole_log(ratio=lambda band: 1.15 - 0.01 * band), points, delays)
-        self.assertAlmostEqual(ratios[0], 1.15, delta=1e-9)
-        self.assertAlmostEqual(ratios[15], 1.0, delta=1e-9)
-
     def test_lock_point_reads_the_table_it_is_given(self):
         with tempfile.TemporaryDirectory() as directory:
-            for name, text in (("sweep.log", sweep_log()), ("whole.log", whole_log(ratio=lambda band: 1.04)),
+            for name, text in (("sweep.log", sweep_log()), ("whole.log", whole_log(offset=lambda band: 36e-12)),
                                ("hold_wave.txt", exponential_hold(0.26, 0.41, 5e-9, 5e-9))):
                 with open(os.path.join(directory, name), "w") as handle:
                     handle.write(text)
@@ -191,23 +190,29 @@ class WholeLine(unittest.TestCase):
                 band, vctrl = output.getvalue().split()
                 found[table] = (int(band), float(vctrl))
             points, delays = params.line_table(sweep_log(), VDD)
-            scaled = [[1.04 * delay for delay in row] for row in delays]
-            expected = params.lock_point(points, scaled, 0.41, 0.98e-9)
+            shifted = [[delay + 36e-12 for delay in row] for row in delays]
+            expected = params.lock_point(points, shifted, 0.41, 0.98e-9)
             self.assertEqual(found["whole"][0], expected[0])
             self.assertAlmostEqual(found["whole"][1], expected[1], delta=1e-4)
-            self.assertNotEqual(found["whole"], found["chain"])
+            self.assertNotEqual(found["whole"][0], found["chain"][0])
             os.remove(os.path.join(directory, "whole.log"))
             with contextlib.redirect_stderr(io.StringIO()):
                 self.assertEqual(params.main(["lock-point", "--directory", directory, "--vdd", "0.7", "--period",
                                               "0.98e-9", "--table", "whole"]), 1)
 
-    def test_rate_factor_is_the_line_over_the_period(self):
-        self.assertAlmostEqual(params.lock_rate_factor(edges_log(810e-12), 800e-12), 1.0125, delta=1e-9)
-        self.assertAlmostEqual(params.lock_rate_factor(edges_log(790e-12), 800e-12), 0.9875, delta=1e-9)
-        for text in (edges_log(400e-12), "edges 1e-9 x\n", ""):
+    def test_rate_offset_is_the_line_less_the_table_at_the_lock_point(self):
+        points = [0.25, 0.35, 0.45]
+        delays = [[900e-12, 800e-12, 700e-12]] * params.BANDS
+        self.assertAlmostEqual(params.lock_rate_offset(edges_log(810e-12, 1, 0.35), points, delays), 10e-12,
+                               delta=1e-18)
+        self.assertAlmostEqual(params.lock_rate_offset(edges_log(790e-12, 1, 0.35), points, delays), -10e-12,
+                               delta=1e-18)
+        self.assertAlmostEqual(params.lock_rate_offset(edges_log(760e-12, 2, 0.40), points, delays), 10e-12,
+                               delta=1e-18)
+        for text in (edges_log(400e-12), edges_log(800e-12, 16), "edges 1e-9 x\n", "",
+                     edges_log(800e-12).replace("lock 1 0.33\n", "")):
             with self.assertRaises(params.Failure):
-                params.lock_rate_factor(text, 800e-12)
-
+                params.lock_rate_offset(text, points, delays)
 
 class Pump(unittest.TestCase):
     def sweep(self, up_sign=1.0, down_sign=-1.0):

@@ -16,7 +16,6 @@ OUTSIDE_HIGH = (0.55,)
 
 # one edge through the whole line in every band, at a table point inside the control window
 WHOLE_LINE_V = 0.37
-LOCK_PERIOD = 800e-12
 
 # the drawn integrating capacitor, and the share of one cycle's excess over the other three that
 # the model's error (the cycle less a quarter of the reference period) takes
@@ -168,14 +167,17 @@ def line_table(text, vdd, source="sweep.log"):
 # whole line
 
 def whole_line_schedule(points, delays, half):
-    """Sources and measures of one edge through the whole line in every band at WHOLE_LINE_V, rising and
-    falling in turn, each in a slot sized from the chain's delay."""
+    """Sources and measures of one rising edge through the whole line in every band at WHOLE_LINE_V, each in a
+    slot sized from the chain's delay.
+
+    The pfd compares rising edges, and the whole line's rise differs from its fall by a few ps, so only the
+    rise is measured. The fall follows half the chain's delay behind it, as it does in lock.
+    """
     column = points.index(WHOLE_LINE_V)
     time = 500.0
     bits = [0, 0, 0, 0]
     band_wave = {bit: ["0 {vdd}"] for bit in range(4)}
     reference = ["0 0"]
-    level = "0"
     measures = []
     slots = []
     for band in range(BANDS):
@@ -186,15 +188,16 @@ def whole_line_schedule(points, delays, half):
                 new = "0" if new_bits[bit] else "{vdd}"
                 band_wave[bit] += ["%gp %s" % (time, old), "%gp %s" % (time + 20, new)]
         bits = new_bits
-        new = "{vdd}" if level == "0" else "0"
-        reference += ["%gp %s" % (time + 150, level), "%gp %s" % (time + 170, new)]
-        level = new
+        delay = delays[band][column] * 1e12
+        fall = time + 150 + round(delay / 2)
+        reference += ["%gp 0" % (time + 150), "%gp {vdd}" % (time + 170), "%gp {vdd}" % fall, "%gp 0" % (fall + 20)]
         # the shaping stage and the launch gate add about an eighth of the line, and the whole line
         # runs a few percent slower than the chain
-        slot = round(250 + 1.25 * delays[band][column] * 1e12)
-        measures.append("meas tran a when v(xline.tap0)=%s td=%gp cross=1" % (half, time + 100))
-        measures.append("meas tran b when v(tap8)=%s td=%gp cross=1" % (half, time + 100))
-        measures.append("echo whole %d %g %g $&a $&b" % (band, WHOLE_LINE_V, (time + slot) * 1e-12))
+        slot = round(250 + 1.8 * delay)
+        measures.append("meas tran a when v(xline.tap0)=%s td=%gp rise=1" % (half, time + 100))
+        measures.append("meas tran b when v(tap8)=%s td=%gp rise=1" % (half, time + 100))
+        measures.append("meas tran c when v(tap8)=%s td=%gp fall=1" % (half, time + 100))
+        measures.append("echo whole %d %g %g $&a $&b $&c" % (band, WHOLE_LINE_V, (time + slot) * 1e-12))
         slots.append((band, time, slot))
         time += slot
     lines = ["Vctrl vctrl 0 %g" % WHOLE_LINE_V, "Vref ref_source 0 pwl(" + " ".join(reference) + ")"]
@@ -204,43 +207,48 @@ def whole_line_schedule(points, delays, half):
     return lines, commands, slots
 
 
-def whole_line_ratios(text, points, delays, source="whole.log"):
-    """Whole line over chain in every band, from one edge at WHOLE_LINE_V."""
+def whole_line_offsets(text, points, delays, source="whole.log"):
+    """Whole line less chain in every band, from one rising edge at WHOLE_LINE_V."""
     column = points.index(WHOLE_LINE_V)
-    ratios = {}
-    for band, point, slot_end, tap0, tap8 in records(text, "whole", 5, source):
+    offsets = {}
+    for band, point, slot_end, tap0, tap8, fall in records(text, "whole", 6, source):
         if band != int(band) or not 0 <= band < BANDS:
             raise Failure("%s: band %g out of range" % (source, band))
         band = int(band)
         if round(point, 4) != WHOLE_LINE_V:
             raise Failure("%s: band %d measured at %g V, not %g V" % (source, band, point, WHOLE_LINE_V))
-        if band in ratios:
+        if band in offsets:
             raise Failure("%s: band %d measured twice" % (source, band))
-        if not 0 < tap0 < tap8 <= slot_end:
-            raise Failure("%s: band %d has no edge from tap 0 to tap 8 inside its slot" % (source, band))
-        ratios[band] = (tap8 - tap0) / delays[band][column]
-        if not 0.8 < ratios[band] < 1.25:
-            raise Failure("%s: band %d runs %.3g times the chain's delay" % (source, band, ratios[band]))
-    missing = [band for band in range(BANDS) if band not in ratios]
+        if not 0 < tap0 < tap8 < fall <= slot_end:
+            raise Failure("%s: band %d has no rise and fall from tap 0 to tap 8 inside its slot" % (source, band))
+        chain = delays[band][column]
+        offsets[band] = tap8 - tap0 - chain
+        if abs(offsets[band]) > 0.2 * chain:
+            raise Failure("%s: band %d differs from the chain by %.3g s" % (source, band, offsets[band]))
+    missing = [band for band in range(BANDS) if band not in offsets]
     if missing:
         raise Failure("%s: no whole-line edge in bands %s" % (source, missing))
-    return [ratios[band] for band in range(BANDS)]
-
-
-def lock_rate_factor(text, period, source="edges.log"):
-    """Whole line running at the period over the table, which the edges deck's lock point sets to the period."""
-    values = single(text, "edges", 20, source)
-    factor = (values[1] - values[0]) / period
-    if not 0.9 < factor < 1.1:
-        raise Failure("%s: the line at the lock point runs %.4g times the period" % (source, factor))
-    return factor
+    return [offsets[band] for band in range(BANDS)]
 
 
 def whole_line_table(directory, vdd):
-    """The chain's table scaled in every band to the whole line's edge."""
+    """The chain's table shifted in every band to the whole line's rising edge."""
     points, delays = line_table(read_log(directory, "sweep.log"), vdd)
-    ratios = whole_line_ratios(read_log(directory, "whole.log"), points, delays)
-    return points, [[delay * ratio for delay in row] for row, ratio in zip(delays, ratios)], ratios
+    offsets = whole_line_offsets(read_log(directory, "whole.log"), points, delays)
+    return points, [[delay + offset for delay in row] for row, offset in zip(delays, offsets)], offsets
+
+
+def lock_rate_offset(text, points, delays, source="edges.log"):
+    """Whole line running at 1.25 GHz less the table, at the band and vctrl of the edges deck."""
+    band, vctrl = single(text, "lock", 2, source)
+    if band != int(band) or not 0 <= band < BANDS:
+        raise Failure("%s: band %g out of range" % (source, band))
+    values = single(text, "edges", 20, source)
+    table = interpolate(points, delays[int(band)], vctrl)
+    offset = values[1] - values[0] - table
+    if abs(offset) > 0.1 * table:
+        raise Failure("%s: the line at the lock point differs from the table by %.3g s" % (source, offset))
+    return offset
 
 
 # pump
@@ -527,10 +535,10 @@ def assemble(directory, corner, vdd, temperature, cscale, scope="whole"):
     half = vdd / 2
     if scope == "whole":
         points, delays, _ = whole_line_table(directory, vdd)
-        rate = lock_rate_factor(read("edges.log"), LOCK_PERIOD)
-        delays = [[delay * rate for delay in row] for row in delays]
-        line_note = ("# line input to tap 8, a short chain scaled in each band to the whole line at %g V "
-                     "and by %.4g for the whole line at the 1.25 GHz lock point" % (WHOLE_LINE_V, rate))
+        rate = lock_rate_offset(read("edges.log"), points, delays)
+        delays = [[delay + rate for delay in row] for row in delays]
+        line_note = ("# tap 0 to tap 8, a short chain shifted in each band to the whole line's rising edge at %g V "
+                     "and by %.3g ps for the whole line at the 1.25 GHz lock point" % (WHOLE_LINE_V, rate * 1e12))
     else:
         points, delays = line_table(read("sweep.log"), vdd)
         line_note = "# line input to tap 8, four times two stages of a short chain"
@@ -671,11 +679,11 @@ def main(arguments=None):
                 handle.write(text)
             print("estimated_parameters = %d" % estimated)
             if options.scope == "whole":
-                _, _, ratios = whole_line_table(options.directory, options.vdd)
-                print("line_whole_ratio_min = %.4f" % min(ratios))
-                print("line_whole_ratio_max = %.4f" % max(ratios))
-                print("line_rate_factor = %.4f" % lock_rate_factor(read_log(options.directory, "edges.log"),
-                                                                  LOCK_PERIOD))
+                points, delays, offsets = whole_line_table(options.directory, options.vdd)
+                rate = lock_rate_offset(read_log(options.directory, "edges.log"), points, delays)
+                print("line_whole_offset_min_ps = %.3f" % (1e12 * min(offsets)))
+                print("line_whole_offset_max_ps = %.3f" % (1e12 * max(offsets)))
+                print("line_rate_offset_ps = %.3f" % (1e12 * rate))
     except (Failure, OSError) as error:
         print("params.py: %s" % error, file=sys.stderr)
         return 1

@@ -14,7 +14,7 @@ The model bench measures the blocks at one corner and writes a parameter file of
 | vdd | 1 | supply (V) |
 | vctrl_v | N, rising | control voltages of the tables below |
 | window_v | 2 | slow and fast end of the control window |
-| delay_band0_s to delay_band15_s | N | delay from tap 0 to tap 8 at each vctrl (the pfd sees fb − refs), from the chain scaled to the whole line |
+| delay_band0_s to delay_band15_s | N | delay from tap 0 to tap 8 at each vctrl (the pfd sees fb − refs), from the chain shifted to the whole line |
 | pump_up_a, pump_down_a | N | pump currents at each vctrl, with the line bias setting them |
 | capacitor_f | 1 | capacitance on vctrl |
 | pfd_reset_s | 1 | overlap of up and down at zero phase error |
@@ -36,14 +36,14 @@ The model bench measures the blocks at one corner and writes a parameter file of
 
 ## Line tables
 
-The delay tables are swept on a chain of two line stages with the bias, band buffers and tap loads of the whole line, because 176 points of the whole line would cost several times the chain's deck. The chain runs faster than the whole line. At ss, band 1 and 0.3045 V the chain gives 800 ps, one edge through the whole line 806.9 ps, and the whole line running at 1.25 GHz 810.8 ps (agree-1). Two factors therefore scale the chain's table in the whole model.
+The delay tables are swept on a chain of two line stages with the bias, band buffers and tap loads of the whole line, because 176 points of the whole line would cost several times the chain's deck. The chain runs faster than the whole line. At ss, band 1 and 0.3045 V the chain gives 800 ps, one edge through the whole line 806.9 ps, and the whole line running at 1.25 GHz 810.8 ps (agree-1). Two offsets therefore shift the chain's table in the whole model.
 
-| Factor | Deck | Applied to |
+| Offset | Deck | Applied to |
 |---|---|---|
-| whole-line ratio, one for each band | whole, one edge through the whole line and its trim lines at 0.37 V in every band, rising and falling in turn | that band's row |
-| rate factor | edges, the whole line at 1.25 GHz at the lock point of the scaled table, where the table reads 800 ps | every row |
+| whole-line offset, one for each band | whole, one rising edge through the whole line and its trim lines at 0.37 V in every band, with its fall half the chain's delay behind | that band's row |
+| rate offset | edges, the whole line at 1.25 GHz at the lock point of the shifted table, less the shifted table there | every row |
 
-The rate factor is measured in the lock band and is given to every band. A band slower than the period cannot be measured at 1.25 GHz, because its pulses shrink along the line (in band 8 at ss tap 7 to tap 8 takes 117 ps against 172 ps from tap 0 to tap 1, agree-1), so the other bands get one isolated edge each. The model bench prints both factors (line_whole_ratio_min, line_whole_ratio_max, line_rate_factor). `benches/model.sh loop` has neither deck and keeps the chain's table.
+The rows are shifted and not scaled, because one point gives a level and not a slope. A scale steepens every row by its ratio and raises the bandwidth with it (at ff bandwidth_max is 81.55 MHz with scaled rows against 78.80 MHz on the chain's, agree-3). Only the rising edge is measured, because the pfd compares rising edges and the whole line's rise and fall differ by up to 5 ps at tt and ff (agree-3). The rate offset is measured in the lock band and given to every band. A band slower than the period cannot be measured at 1.25 GHz, because its pulses shrink along the line (in band 8 at ss tap 7 to tap 8 takes 117 ps against 172 ps from tap 0 to tap 1, agree-1), so the other bands get one isolated edge each. The model bench prints line_whole_offset_min_ps, line_whole_offset_max_ps and line_rate_offset_ps. `benches/model.sh loop` has neither deck and keeps the chain's table.
 
 ## Settling comparison
 
