@@ -117,10 +117,11 @@ def whole_log(offset=lambda band: 1e-12 * band, skip=None, late=None):
     return "\n".join(lines) + "\n"
 
 
-def edges_log(line_delay, band=1, vctrl=0.33):
+def edges_log(line_delay, band=1, vctrl=0.33, skew=0.0):
     taps = [1e-9 + line_delay * n / 8 for n in range(1, 9)]
     values = [1e-9, 1e-9 + line_delay] + taps + [tap + 2e-11 for tap in taps] + [6e-11, 6e-11]
-    return "edges %s\nlock %d %g\n" % (" ".join("%.12g" % value for value in values), band, vctrl)
+    refs, fb = 1.02e-9, 1.02e-9 + line_delay + skew
+    return "edges %s\nlock %d %g %.12g %.12g\n" % (" ".join("%.12g" % value for value in values), band, vctrl, refs, fb)
 
 
 class WholeLine(unittest.TestCase):
@@ -200,7 +201,7 @@ class WholeLine(unittest.TestCase):
                 self.assertEqual(params.main(["lock-point", "--directory", directory, "--vdd", "0.7", "--period",
                                               "0.98e-9", "--table", "whole"]), 1)
 
-    def test_rate_offset_is_the_line_less_the_table_at_the_lock_point(self):
+    def test_rate_offset_is_fb_less_refs_less_the_table_at_the_lock_point(self):
         points = [0.25, 0.35, 0.45]
         delays = [[900e-12, 800e-12, 700e-12]] * params.BANDS
         self.assertAlmostEqual(params.lock_rate_offset(edges_log(810e-12, 1, 0.35), points, delays), 10e-12,
@@ -209,10 +210,15 @@ class WholeLine(unittest.TestCase):
                                delta=1e-18)
         self.assertAlmostEqual(params.lock_rate_offset(edges_log(760e-12, 2, 0.40), points, delays), 10e-12,
                                delta=1e-18)
-        for text in (edges_log(400e-12), edges_log(800e-12, 16), "edges 1e-9 x\n", "",
-                     edges_log(800e-12).replace("lock 1 0.33\n", "")):
+        self.assertAlmostEqual(params.lock_rate_offset(edges_log(800e-12, 1, 0.35, skew=-4e-12), points, delays),
+                               -4e-12, delta=1e-18)
+        self.assertAlmostEqual(params.lock_rate_offset(edges_log(800e-12, 1, 0.35, skew=4e-12), points, delays),
+                               4e-12, delta=1e-18)
+        for text in (edges_log(400e-12), edges_log(800e-12, 16), edges_log(800e-12, skew=800e-12), "edges 1e-9 x\n",
+                     "", edges_log(800e-12).split("lock")[0]):
             with self.assertRaises(params.Failure):
                 params.lock_rate_offset(text, points, delays)
+
 
 class Pump(unittest.TestCase):
     def sweep(self, up_sign=1.0, down_sign=-1.0):

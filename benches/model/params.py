@@ -239,15 +239,18 @@ def whole_line_table(directory, vdd):
 
 
 def lock_rate_offset(text, points, delays, source="edges.log"):
-    """Whole line running at 1.25 GHz less the table, at the band and vctrl of the edges deck."""
-    band, vctrl = single(text, "lock", 2, source)
+    """fb less refs of one launch with the line at 1.25 GHz, less the table, at the band and vctrl of the edges
+    deck. The pfd compares fb with refs, so the table takes the launch and copy paths' difference as well."""
+    band, vctrl, refs, fb = single(text, "lock", 4, source)
     if band != int(band) or not 0 <= band < BANDS:
         raise Failure("%s: band %g out of range" % (source, band))
     values = single(text, "edges", 20, source)
+    if abs(refs - values[0]) > 1e-10 or abs(fb - values[1]) > 1e-10:
+        raise Failure("%s: refs and fb are not the sensed edges of tap 0 and tap 8" % source)
     table = interpolate(points, delays[int(band)], vctrl)
-    offset = values[1] - values[0] - table
+    offset = fb - refs - table
     if abs(offset) > 0.1 * table:
-        raise Failure("%s: the line at the lock point differs from the table by %.3g s" % (source, offset))
+        raise Failure("%s: fb less refs at the lock point differs from the table by %.3g s" % (source, offset))
     return offset
 
 
