@@ -215,9 +215,10 @@ The first loop deck ran at about 15 minutes of CPU per nanosecond with the spars
 
 ## Model agreement
 
-- The chain behind the delay tables runs faster than the whole line. At ss, band 1 and 0.3045 V the chain gave 800 ps, one edge through the whole line 806.9 ps and the whole line running at 1.25 GHz 810.8 ps (agree-1), so the model started about 10 ps further from lock than the transistors at the same vctrl. Each band's row is now shifted by one rising edge through the whole line at 0.37 V, and every row by the whole line at the 1.25 GHz lock point (doc/model.md, Line tables).
+- The chain behind the delay tables runs faster than the whole line. At ss, band 1 and 0.3045 V the chain gave 800 ps, one edge through the whole line 806.9 ps and the whole line running at 1.25 GHz 810.8 ps (agree-1), so the model started about 10 ps further from lock than the transistors at the same vctrl. Each band's row is now shifted by one rising edge through the whole line at 0.37 V, and every row by fb less refs with the whole line at the 1.25 GHz lock point (doc/model.md, Line tables).
 - The first whole-line points ran every band at 1.25 GHz and gave band 8 at ss 1267 ps where the chain gives 1510 ps. A band slower than the period shrinks its pulses along the line, and the stage delay fell from 172 ps between tap 0 and tap 1 to 117 ps between tap 7 and tap 8 (agree-1). Every band now gets one isolated edge, and only the lock band runs at 1.25 GHz.
-- The next version scaled each row by the whole line's ratio to the chain, from edges that rose and fell in turn from band to band. At ff it raised bandwidth_max from 78.80 to 81.55 MHz, over the 80 MHz of bandwidth_high (agree-3), because a scale steepens the row as well as moving it, and one point gives no slope. Its offsets also alternated by 2 to 5 ps between even and odd bands at tt and ff, where the even bands had rising edges. The rows are now shifted, and every band is measured on a rising edge, the pfd's edge, with its fall half the chain's delay behind as in lock.
+- The next version scaled each row by the whole line's ratio to the chain, from edges that rose and fell in turn from band to band. At ff it raised bandwidth_max from 78.80 to 81.55 MHz, over the 80 MHz of bandwidth_high (agree-3), because a scale steepens the row as well as moving it, and one point gives no slope. The rows are now shifted, and every band is measured on a rising edge, the pfd's edge, with its fall half the chain's delay behind as in lock.
 - The rising-edge offsets still scatter from band to band, 4.3 to 17.6 ps at ss, with the odd bands higher (agree-5). The chain's sweep alternates its edge and runs the odd bands down in vctrl, so part of the scatter may be the chain's own. Not resolved.
 - The settling comparison took the model's final value over the last ten cycles of the model's own run. A model reference edge that falls exactly at the end of the run is paired with the previous feedback edge, so one cycle of −798 ps entered that mean and slow-cold printed 358% (design review, RV-10). Both time constants were also fitted from the first cycle, with the flat cycles before the pfd enable in the fit. The comparison now drops model edges within half a period of the end of the model's run, takes both final values over the transistor run's last ten cycles and fits from the first cycle after the enable. On check-8's stored runs this moves ss from 45.17 to 42.51% and leaves tt and ff at 18.29 and 12.76% (agree-4).
-- With the shifted tables the model from the ss preset gives 23.94% against check-8's transistor run (agree-6). Most of the rest is the transistor deck's own start. Its supply ramp pulls vctrl from the 0.399 V preset to 0.3777 V before the pfd is enabled, while the model starts at 0.399 V. The same model from 0.3777 V gives 8.27%. Not fixed. The deck's vctrl must stay at the preset until the enable (design review, RV-09), or the model's step must start from the deck's vctrl at the enable.
+- With the shifted tables the model from the loop bench's presets gives 23.94% at ss, 9.68% at tt and 22.76% at ff against check-8's transistor runs, where the chain's table gave 42.51, 18.29 and 12.76% (agree-6). At ss most of the rest is the transistor deck's own start. Its supply ramp pulls vctrl from the 0.399 V preset to 0.3777 V before the pfd is enabled, while the model starts at 0.399 V, and the same model from 0.3777 V gives 8.27%. The deck's vctrl must stay at the preset until the enable (design review, RV-09), or the model's step must start from the deck's vctrl at the enable. Not fixed.
+- At ff the transistors respond one reference cycle before the model, because the model holds each edge's delay from its launch while an edge in flight on transistors speeds up as soon as the pump moves vctrl. With a loop that settles in about three cycles, that cycle puts ff at 22.76% once the start error is right. The chain's start, 10 ps too fast, had hidden it. Not fixed. The line model must let vctrl act on edges in flight.

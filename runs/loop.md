@@ -17,24 +17,28 @@ loop-3 was the first run of the loop bench as it now stands: the block measureme
 
 ## Model agreement
 
-These runs check the whole-line scaling of the model's delay tables and the corrected settling comparison without a transistor loop. The model bench ran through `signoff sim signoff/sendclock.toml model --corner C -j 1` with MODEL_LANES=1, so that it used one core, on commit d382dc9. The model's step and `measure compare` were then run by hand as benches/loop.sh runs them, against the transistor waveforms of check-8, whose loop circuit differs from this commit's only in the detector, which is idle in that run. Every figure of agree-4 is therefore the new model against check-8's transistor run, not a loop bench result. CPU time is from the bench's own cpu_seconds, or from /usr/bin/time for the decks run by hand.
+These runs check the whole-line correction of the model's delay tables and the corrected settling comparison without a transistor loop. The model's step and `measure compare` were run by hand as benches/loop.sh runs them, against the transistor waveforms of check-8, whose loop circuit differs from these commits' only in the detector, which is idle in that run. Every agreement figure below is therefore the new model against check-8's transistor run, not a loop bench result. CPU time is the bench's own cpu_seconds, or /usr/bin/time for the decks run by hand. The model's step and comparison took under 0.1 s each.
 
 | Run | Commit, corner | What ran | Figures | CPU |
 |---|---|---|---|---|
-| agree-1 | 804944e's circuits with check-8's ss header | band 1 at 0.3045 V with one edge and at 1.25 GHz, bands 0, 1 and 8 at 0.33 V and 1.25 GHz (band 8 tap by tap), and band 15 at 0.33 V and 1.25 GHz | band 1 at 0.3045 V 806.9 ps for one edge and 810.8 ps at 1.25 GHz with a 2 ps step (the edges deck gave 810.78 ps with 0.5 ps), chain 800 ps. At 0.33 V band 0 684.0 ps (chain 679.2), band 1 787.5 ps (chain 776.8), band 8 1267.1 ps (chain 1509.6) with stage delays from 172 ps (tap 0 to 1) down to 117 ps (tap 7 to 8). Band 15 gave no figure, its measure found no edge | 317 s |
-| agree-2 | d382dc9's whole-line deck with check-8's ss header | one edge through the whole line in every band at 0.37 V | ratios to the chain 1.0015 to 1.0081, band 1 1.0081 | 114 s |
-| agree-3 | d382dc9, ss | model bench | line_whole_ratio 1.0015 to 1.0081, line_rate_factor 1.0053 (804.22 ps at band 1, 0.3116 V), bandwidth 17.91 to 23.75 MHz, lock time 0.384 µs, calibration time 1.083 µs, band 1 at 0.3167 V at 1.25 GHz, codes 20 17 15 16 16 14 11 15 | 896 s |
-| agree-3 | d382dc9, tt | model bench | line_whole_ratio 0.9999 to 1.0096, line_rate_factor 1.0098 (807.84 ps at band 4, 0.4072 V), bandwidth 30.51 to 39.94 MHz, lock time 0.375 µs, calibration time 3.003 µs, band 4 at 0.4143 V at 1.25 GHz, codes 21 17 16 17 17 14 11 15 | 991 s |
+| agree-1 | 804944e's circuits with check-8's ss header | band 1 at 0.3045 V with one edge and at 1.25 GHz, bands 0, 1, 8 and 15 at 0.33 V and 1.25 GHz, band 8 tap by tap | band 1 at 0.3045 V 806.9 ps for one edge and 810.8 ps at 1.25 GHz with a 2 ps step (the edges deck gave 810.78 ps with 0.5 ps), chain 800 ps. At 0.33 V band 0 684.0 ps (chain 679.2), band 1 787.5 ps (chain 776.8), band 8 1267.1 ps (chain 1509.6) with stage delays from 172 ps (tap 0 to 1) down to 117 ps (tap 7 to 8). Band 15 gave no figure, its measure found no edge | 317 s |
+| agree-2 | d382dc9's whole-line deck with check-8's ss header | one edge through the whole line in every band at 0.37 V, rising and falling in turn | ratios to the chain 1.0015 to 1.0081 | 114 s |
+| agree-3 | d382dc9, ss, tt, ff | the model bench through `signoff sim signoff/sendclock.toml model --corner C -j 1` with MODEL_LANES=1, so that it used one core, with rows scaled by the whole-line ratios and the rate factor | ratios 1.0015 to 1.0081, 0.9999 to 1.0096, 1.0004 to 1.0102. Rate factors 1.0053, 1.0098, 1.0122. Bandwidth 17.91 to 23.75, 30.51 to 39.94, 53.43 to 81.55 MHz (bandwidth_high missed at ff). Lock time 0.384, 0.375, 0.371 µs, calibration time 1.083, 3.003, 1.883 µs | 896, 991, 904 s |
+| agree-4 | d382dc9, ss, tt, ff | step and comparison with agree-3's parameter files, and with their delay rows replaced by the chain's | see below | |
+| agree-5 | d926dab's whole-line and edges decks, ss, tt, ff | both decks by hand in copies of agree-3's folders, with agree-3's other logs, and the parameter files assembled from them | whole-line offsets 4.30 to 17.64, 3.86 to 11.57, 4.01 to 11.02 ps. fb less refs at the lock point 804.22, 807.94, 809.73 ps, equal to tap 8 less tap 0 within 0.1 ps. Rate offsets 2.52, 5.04, 5.30 ps. Bandwidth 17.70 to 23.41, 29.92 to 39.26, 52.21 to 79.75 MHz. Lock time 0.384, 0.376, 0.371 µs, calibration time 1.083, 3.003, 1.883 µs | whole 160, 134, 197 s (ff at the halved step after the kit cells stalled the first try), edges 81, 93, 78 s |
+| agree-6 | d926dab, ss, tt, ff | step and comparison with agree-5's parameter files | see below | |
 
-agree-4 ran the model's step at the loop bench's preset (band 1 at 0.399 V at ss, band 4 at 0.350 V at tt, band 8 at 0.349 V at ff) with the parameter file of agree-3, and with the same file whose delay rows were replaced by the chain's table or by the chain's table scaled by the whole-line ratios alone. It also ran the step from the vctrl that check-8's transistor deck held at the pfd enable (0.3777, 0.3430 and 0.3483 V). Each step and comparison took under 0.1 s of CPU. The first row is check-8's own model trajectory read by the new comparison.
+The model bench itself was not rerun on d926dab. Its whole-line deck now takes 160 s at ss against 114 s in agree-3, so the ss bench is estimated at about 940 s.
 
-| Model | Start | ss: mismatch, tau transistor, tau model | tt: the same |
+Agreement with check-8's transistor runs at the loop bench's preset (band 1 at 0.399 V at ss, band 4 at 0.350 V at tt, band 8 at 0.349 V at ff), as step_mismatch_pct, tau_transistor_ns and tau_model_ns. The first row is check-8's own model trajectory read by the new comparison, and the chain's table gives the same figures with this commit's model.
+
+| Model | ss | tt | ff |
 |---|---|---|---|
-| check-8's trajectory | preset | 42.51%, 7.64 ns, 7.71 ns | 18.29%, 4.36 ns, 3.36 ns |
-| chain's table | preset | 42.51%, 7.64 ns, 7.71 ns | 18.29%, 4.36 ns, 3.36 ns |
-| chain with whole-line ratios | preset | 32.11%, 7.64 ns, 7.69 ns | 13.81%, 4.36 ns, 3.31 ns |
-| whole-line table (agree-3) | preset | 25.35%, 7.64 ns, 7.68 ns | 10.40%, 4.36 ns, 3.31 ns |
-| chain's table | deck's vctrl at the enable | 13.16% | 10.38% |
-| whole-line table (agree-3) | deck's vctrl at the enable | 7.59% | 16.42% |
+| check-8's trajectory, or the chain's table | 42.51%, 7.64, 7.71 ns | 18.29%, 4.36, 3.36 ns | 12.76%, 1.98, 1.97 ns |
+| rows scaled by the ratios alone (agree-4) | 32.11%, 7.64, 7.69 ns | 13.81%, 4.36, 3.31 ns | 13.04%, 1.98, 1.94 ns |
+| rows scaled by ratios and rate factor (agree-4) | 25.35%, 7.64, 7.68 ns | 10.40%, 4.36, 3.31 ns | 24.14%, 1.98, 1.86 ns |
+| rows shifted by offsets (agree-6) | 23.94%, 7.64, 7.78 ns | 9.68%, 4.36, 3.31 ns | 22.76%, 1.98, 1.93 ns |
 
-The model's flat start error before the enable was −80.5, −74.6 and −70.8 ps at ss and 59.9, 64.2 and 72.6 ps at tt for the chain, ratio and whole-line tables, against −53.9 ps and 74.9 ps on transistors at the enable. From the deck's vctrl at the enable the whole-line model starts at −54.3 ps at ss and 80.3 ps at tt. At ss the remaining gap from the preset is therefore the deck's pull of vctrl before the enable. At tt the whole-line table reads about 5 ps slow at 0.343 V, 70 mV from its lock point, and the time constants differ by 24% after the enable, which the old fits over the flat cycles hid (5.04 against 4.32 ns in check-8).
+The flat start error before the enable was −53.9, 74.9 and 70.4 ps on transistors, −80.5, 59.9 and 60.0 ps with the chain's table and −69.8, 71.8 and 73.3 ps with the shifted rows. The step was also run from the vctrl that check-8's deck held at the pfd enable (0.3777, 0.3430 and 0.3483 V). From there the shifted rows start at −53.5, 79.3 and 74.1 ps and give 8.27, 15.17 and 23.89%, and the chain's table gives 13.16, 10.38 and 12.53%.
+
+At ss the remaining gap from the preset is the deck's pull of vctrl before the enable. At tt and ff the shifted rows start 3 to 5 ps slow from the deck's vctrl, 60 mV from the lock point, and the transistors respond one reference cycle before the model (at ff 55.8 ps at 5.16 ns while the model holds 73.3 ps until 5.0 ns and reads 52.8 ps at 5.8 ns). The model holds each edge's delay from its launch, while on transistors an edge in flight already speeds up when the pump moves vctrl. At ff, where the loop settles in about three cycles, that cycle costs more than the start error, so the chain's too-fast start had hidden it. The time constants after the enable agree within 2% at ss and 3% at ff, and differ by 24% at tt.
