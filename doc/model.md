@@ -43,7 +43,7 @@ The delay tables are swept on a chain of two line stages with the bias, band buf
 | whole-line offset, one for each band | whole, one rising edge through the whole line and its trim lines at 0.37 V in every band, with its fall half the chain's delay behind | that band's row |
 | rate offset | edges, fb less refs of one launch with the whole line running at 1.25 GHz at the lock point of the shifted table, less the shifted table there | every row |
 
-The rows are shifted and not scaled, because one point gives a level and not a slope. A scale steepens every row by its ratio and raises the bandwidth with it (at ff bandwidth_max is 81.55 MHz with scaled rows against 78.80 MHz on the chain's, agree-3). Only the rising edge is measured, because the pfd compares rising edges. The rate offset also carries the difference of the launch and copy paths, because the pfd compares fb with refs. It is measured in the lock band and given to every band. A band slower than the period cannot be measured at 1.25 GHz, because its pulses shrink along the line (in band 8 at ss tap 7 to tap 8 takes 117 ps against 172 ps from tap 0 to tap 1, agree-1), so the other bands get one isolated edge each. The model bench prints line_whole_offset_min_ps, line_whole_offset_max_ps and line_rate_offset_ps. `benches/model.sh loop` has neither deck and keeps the chain's table.
+The rows are shifted and not scaled, because one point gives a level and not a slope. A scale steepens every row by its ratio and raises the bandwidth with it (at ff bandwidth_max is 81.55 MHz with scaled rows against 78.80 MHz on the chain's, agree-3). Only the rising edge is measured, because the pfd compares rising edges. The rate offset also carries the difference of the launch and copy paths, because the pfd compares fb with refs. It is measured in the lock band and given to every band. A band slower than the period cannot be measured at 1.25 GHz, because its pulses shrink along the line (in band 8 at ss tap 7 to tap 8 takes 117 ps against 172 ps from tap 0 to tap 1, agree-1), so every band gets one rising edge with no edge ahead of it in the line, and only the lock band runs at 1.25 GHz. The model bench prints line_whole_offset_min_ps, line_whole_offset_max_ps and line_rate_offset_ps. `benches/model.sh loop` has neither deck and keeps the chain's table.
 
 ## Settling comparison
 

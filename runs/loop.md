@@ -28,7 +28,14 @@ These runs check the whole-line correction of the model's delay tables and the c
 | agree-5 | d926dab's whole-line and edges decks, ss, tt, ff | both decks by hand in copies of agree-3's folders, with agree-3's other logs, and the parameter files assembled from them | whole-line offsets 4.30 to 17.64, 3.86 to 11.57, 4.01 to 11.02 ps. fb less refs at the lock point 804.22, 807.94, 809.73 ps, equal to tap 8 less tap 0 within 0.1 ps. Rate offsets 2.52, 5.04, 5.30 ps. Bandwidth 17.70 to 23.41, 29.92 to 39.26, 52.21 to 79.75 MHz. Lock time 0.384, 0.376, 0.371 µs, calibration time 1.083, 3.003, 1.883 µs | whole 160, 134, 197 s (ff at the halved step after the kit cells stalled the first try), edges 81, 93, 78 s |
 | agree-6 | d926dab, ss, tt, ff | step and comparison with agree-5's parameter files | see below | |
 
-The model bench itself was not rerun on d926dab. Its whole-line deck now takes 160 s at ss against 114 s in agree-3, so the ss bench is estimated at about 940 s.
+The model bench was then run once more at ss on commit 6ec3b85, which changes only documents after d926dab (agree-7), and its step and comparison repeated (agree-8).
+
+| Run | Commit, corner | What ran | Figures | CPU |
+|---|---|---|---|---|
+| agree-7 | 6ec3b85, ss | the model bench as in agree-3 | whole-line offsets 4.30 to 17.64 ps, rate offset 2.50 ps (edges deck at band 1, 0.3135 V, fb less refs 802.47 ps), bandwidth 17.70 to 23.41 MHz, lock time 0.384 µs, calibration time 1.563 µs, band 1 at 0.3168 V at 1.25 GHz, codes 20 17 15 16 16 14 11 15 | 1026 s (1027 s wall) |
+| agree-8 | 6ec3b85, ss | step and comparison with agree-7's parameter file | 23.98%, tau 7.64 ns on transistors and 7.78 ns in the model, start −69.8 ps. From the deck's 0.3777 V 8.24% | |
+
+The ss bench took 1026 s of CPU against 896 s in agree-3 and 871 s in check-8, 15% over agree-3 and over the 10% aimed at. Its whole-line deck took 160 s by hand against 114 s for the first version, and the rest of the difference was not traced.
 
 Agreement with check-8's transistor runs at the loop bench's preset (band 1 at 0.399 V at ss, band 4 at 0.350 V at tt, band 8 at 0.349 V at ff), as step_mismatch_pct, tau_transistor_ns and tau_model_ns. The first row is check-8's own model trajectory read by the new comparison, and the chain's table gives the same figures with this commit's model.
 
