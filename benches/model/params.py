@@ -14,6 +14,9 @@ OUTSIDE_LOW = (0.025, 0.125, 0.2)
 INSIDE = (0.25, 0.29, 0.33, 0.37, 0.41, 0.45)
 OUTSIDE_HIGH = (0.55,)
 
+# one edge through the whole line in every band, at a table point inside the control window
+WHOLE_LINE_V = 0.37
+
 # the drawn integrating capacitor, and the share of one cycle's excess over the other three that
 # the model's error (the cycle less a quarter of the reference period) takes
 INTEGRATING_F = 100e-15
@@ -159,6 +162,96 @@ def line_table(text, vdd, source="sweep.log"):
             row.append(table[key])
         delays.append(row)
     return points, delays
+
+
+# whole line
+
+def whole_line_schedule(points, delays, half):
+    """Sources and measures of one rising edge through the whole line in every band at WHOLE_LINE_V, each in a
+    slot sized from the chain's delay.
+
+    The pfd compares rising edges, and the whole line's rise differs from its fall by a few ps, so only the
+    rise is measured. The fall follows half the chain's delay behind it, as it does in lock.
+    """
+    column = points.index(WHOLE_LINE_V)
+    time = 500.0
+    bits = [0, 0, 0, 0]
+    band_wave = {bit: ["0 {vdd}"] for bit in range(4)}
+    reference = ["0 0"]
+    measures = []
+    slots = []
+    for band in range(BANDS):
+        new_bits = [band >> bit & 1 for bit in range(4)]
+        for bit in range(4):
+            if new_bits[bit] != bits[bit]:
+                old = "0" if bits[bit] else "{vdd}"
+                new = "0" if new_bits[bit] else "{vdd}"
+                band_wave[bit] += ["%gp %s" % (time, old), "%gp %s" % (time + 20, new)]
+        bits = new_bits
+        delay = delays[band][column] * 1e12
+        fall = time + 150 + round(delay / 2)
+        reference += ["%gp 0" % (time + 150), "%gp {vdd}" % (time + 170), "%gp {vdd}" % fall, "%gp 0" % (fall + 20)]
+        # the shaping stage and the launch gate add about an eighth of the line, and the whole line
+        # runs a few percent slower than the chain
+        slot = round(250 + 1.8 * delay)
+        measures.append("meas tran a when v(xline.tap0)=%s td=%gp rise=1" % (half, time + 100))
+        measures.append("meas tran b when v(tap8)=%s td=%gp rise=1" % (half, time + 100))
+        measures.append("meas tran c when v(tap8)=%s td=%gp fall=1" % (half, time + 100))
+        measures.append("echo whole %d %g %g $&a $&b $&c" % (band, WHOLE_LINE_V, (time + slot) * 1e-12))
+        slots.append((band, time, slot))
+        time += slot
+    lines = ["Vctrl vctrl 0 %g" % WHOLE_LINE_V, "Vref ref_source 0 pwl(" + " ".join(reference) + ")"]
+    for bit in range(4):
+        lines.append("Vband%d band_source%d 0 pwl(%s)" % (bit, bit, " ".join(band_wave[bit])))
+    commands = ["tran 1p %gp 0 5p uic" % (time + 100)] + measures
+    return lines, commands, slots
+
+
+def whole_line_offsets(text, points, delays, source="whole.log"):
+    """Whole line less chain in every band, from one rising edge at WHOLE_LINE_V."""
+    column = points.index(WHOLE_LINE_V)
+    offsets = {}
+    for band, point, slot_end, tap0, tap8, fall in records(text, "whole", 6, source):
+        if band != int(band) or not 0 <= band < BANDS:
+            raise Failure("%s: band %g out of range" % (source, band))
+        band = int(band)
+        if round(point, 4) != WHOLE_LINE_V:
+            raise Failure("%s: band %d measured at %g V, not %g V" % (source, band, point, WHOLE_LINE_V))
+        if band in offsets:
+            raise Failure("%s: band %d measured twice" % (source, band))
+        if not 0 < tap0 < tap8 < fall <= slot_end:
+            raise Failure("%s: band %d has no rise and fall from tap 0 to tap 8 inside its slot" % (source, band))
+        chain = delays[band][column]
+        offsets[band] = tap8 - tap0 - chain
+        if abs(offsets[band]) > 0.2 * chain:
+            raise Failure("%s: band %d differs from the chain by %.3g s" % (source, band, offsets[band]))
+    missing = [band for band in range(BANDS) if band not in offsets]
+    if missing:
+        raise Failure("%s: no whole-line edge in bands %s" % (source, missing))
+    return [offsets[band] for band in range(BANDS)]
+
+
+def whole_line_table(directory, vdd):
+    """The chain's table shifted in every band to the whole line's rising edge."""
+    points, delays = line_table(read_log(directory, "sweep.log"), vdd)
+    offsets = whole_line_offsets(read_log(directory, "whole.log"), points, delays)
+    return points, [[delay + offset for delay in row] for row, offset in zip(delays, offsets)], offsets
+
+
+def lock_rate_offset(text, points, delays, source="edges.log"):
+    """fb less refs of one launch with the line at 1.25 GHz, less the table, at the band and vctrl of the edges
+    deck. The pfd compares fb with refs, so the table takes the launch and copy paths' difference as well."""
+    band, vctrl, refs, fb = single(text, "lock", 4, source)
+    if band != int(band) or not 0 <= band < BANDS:
+        raise Failure("%s: band %g out of range" % (source, band))
+    values = single(text, "edges", 20, source)
+    if abs(refs - values[0]) > 1e-10 or abs(fb - values[1]) > 1e-10:
+        raise Failure("%s: refs and fb are not the sensed edges of tap 0 and tap 8" % source)
+    table = interpolate(points, delays[int(band)], vctrl)
+    offset = fb - refs - table
+    if abs(offset) > 0.1 * table:
+        raise Failure("%s: fb less refs at the lock point differs from the table by %.3g s" % (source, offset))
+    return offset
 
 
 # pump
@@ -443,7 +536,15 @@ def assemble(directory, corner, vdd, temperature, cscale, scope="whole"):
         return read_log(directory, name)
 
     half = vdd / 2
-    points, delays = line_table(read("sweep.log"), vdd)
+    if scope == "whole":
+        points, delays, _ = whole_line_table(directory, vdd)
+        rate = lock_rate_offset(read("edges.log"), points, delays)
+        delays = [[delay + rate for delay in row] for row in delays]
+        line_note = ("# tap 0 to tap 8, a short chain shifted in each band to the whole line's rising edge at %g V "
+                     "and by %.3g ps for the whole line at the 1.25 GHz lock point" % (WHOLE_LINE_V, rate * 1e12))
+    else:
+        points, delays = line_table(read("sweep.log"), vdd)
+        line_note = "# line input to tap 8, four times two stages of a short chain"
     up, down = pump_table(read("pump_sweep.txt"), points)
     capacitor = capacitance(read("pump.log"))
     hold_slow, hold_fast, hold_tau = hold(read("hold_wave.txt"))
@@ -459,7 +560,7 @@ def assemble(directory, corner, vdd, temperature, cscale, scope="whole"):
         "vdd = %g" % vdd,
         "vctrl_v = %s" % numbers(points),
         "window_v = %s" % numbers(WINDOW),
-        "# line input to tap 8, four times two stages of a short chain",
+        line_note,
     ]
     lines += ["delay_band%d_s = %s" % (band, numbers(delays[band])) for band in range(BANDS)]
     lines += [
@@ -518,12 +619,19 @@ def main(arguments=None):
     plan.add_argument("--sources", required=True)
     plan.add_argument("--measures", required=True)
     plan.add_argument("--step", default="10p")
+    whole = commands.add_parser("whole-schedule")
+    whole.add_argument("--directory", required=True)
+    whole.add_argument("--vdd", type=float, required=True)
+    whole.add_argument("--half", required=True)
+    whole.add_argument("--sources", required=True)
+    whole.add_argument("--measures", required=True)
     level = commands.add_parser("common")
     level.add_argument("--detector", required=True)
     point = commands.add_parser("lock-point")
     point.add_argument("--directory", required=True)
     point.add_argument("--vdd", type=float, required=True)
     point.add_argument("--period", type=float, required=True)
+    point.add_argument("--table", choices=("chain", "whole"), default="chain")
     ramp = commands.add_parser("tap-ramp")
     ramp.add_argument("--log", required=True)
     table = commands.add_parser("assemble")
@@ -547,8 +655,18 @@ def main(arguments=None):
                 handle.write("\n".join(lines) + "\n")
             with open(options.measures, "w") as handle:
                 handle.write("\n".join(commands) + "\n")
-        elif options.command == "lock-point":
+        elif options.command == "whole-schedule":
             points, delays = line_table(read_log(options.directory, "sweep.log"), options.vdd)
+            lines, commands, _ = whole_line_schedule(points, delays, options.half)
+            with open(options.sources, "w") as handle:
+                handle.write("\n".join(lines) + "\n")
+            with open(options.measures, "w") as handle:
+                handle.write("\n".join(commands) + "\n")
+        elif options.command == "lock-point":
+            if options.table == "whole":
+                points, delays, _ = whole_line_table(options.directory, options.vdd)
+            else:
+                points, delays = line_table(read_log(options.directory, "sweep.log"), options.vdd)
             _, hold_fast, _ = hold(read_log(options.directory, "hold_wave.txt"))
             band, vctrl = lock_point(points, delays, hold_fast, options.period)
             print("%d %.4f" % (band, vctrl))
@@ -564,6 +682,12 @@ def main(arguments=None):
             with open(options.out, "w") as handle:
                 handle.write(text)
             print("estimated_parameters = %d" % estimated)
+            if options.scope == "whole":
+                points, delays, offsets = whole_line_table(options.directory, options.vdd)
+                rate = lock_rate_offset(read_log(options.directory, "edges.log"), points, delays)
+                print("line_whole_offset_min_ps = %.3f" % (1e12 * min(offsets)))
+                print("line_whole_offset_max_ps = %.3f" % (1e12 * max(offsets)))
+                print("line_rate_offset_ps = %.3f" % (1e12 * rate))
     except (Failure, OSError) as error:
         print("params.py: %s" % error, file=sys.stderr)
         return 1

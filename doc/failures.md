@@ -203,7 +203,7 @@ The first loop deck ran at about 15 minutes of CPU per nanosecond with the spars
 
 - The noise bench stopped at ss, because its 100 nA pulse on vbn moved launch 10's last edge by only 89 fs once line_bias was eight times wider and the stages sixteen times. The pulse is 800 nA, and the line stages and trim lines take kicks of 0.32 and 0.1 fC, sized as before for shifts near 1 ps. rj_ps is 0.233 ps at ss with them (runs/design-6.md).
 - At ss the loop run started 41.3 ps from lock against the 50 ps of lock_start (check-6), because its preset vctrl came from the model's delay tables, and the model bench's two-stage chain now runs 10 to 13 ps faster than the whole line at the lock point. The preset is 0.399 V, about 65 ps fast by the tables.
-- The same offset put model_agreement at 71.7% at ss in check-6 (18.6% at tt, 13.0% at ff), although the settling time constants agree within 5% (7.94 ns on transistors, 8.36 ns in the model): the model starts about 20 ps further from its own lock point than the transistors do. The chain deck needs the whole line's bias environment, or a one-point correction of the delay tables from the model bench's own deck of the whole line. Not fixed.
+- The same offset put model_agreement at 71.7% at ss in check-6 (18.6% at tt, 13.0% at ff), although the settling time constants agree within 5% (7.94 ns on transistors, 8.36 ns in the model): the model starts about 20 ps further from its own lock point than the transistors do. The chain deck needs the whole line's bias environment, or a one-point correction of the delay tables from the model bench's own deck of the whole line. The tables are now scaled to the whole line (Model agreement).
 - check-6 lost every mismatch row, because the mismatch bench stopped on a missing helper: the change that moved its shared helpers into benches/common.sh also cut the trim lines' hold-level helper, which sat between them, and the bench ran only before that change. The helper is back, and a deck built by the bench's own functions passes its code and hold-level checks; the bench itself was not rerun before the stop.
 
 ## Benches after the trim registers
@@ -231,3 +231,13 @@ The first loop deck ran at about 15 minutes of CPU per nanosecond with the spars
 - The duty bench first looked for clk_out's fall a quarter cycle before the frame's rise, and at ss, where the buffer's delay passes a quarter cycle, it found the previous cycle's fall, set a shift of about 200 ps and stopped in its first duty slot (duty-1). It now looks a quarter cycle after the rise and fails on a high phase outside the cycle.
 - The model bench's parameter writer reused one name for the detector's two offsets and the eight edge offsets, so detector_offset_v and detector_offset_after_high_v were written as the first two edge offsets (of the order of 1e-12, so about 0 V) in place of the comparator's offsets. The two lists now have their own names. The model bench was not rerun after the change.
 - The duty-3 complement in output_buffer took its direct path through a pass gate on the buffer's input, which is the combiner's node. In the whole line that load slowed clk_out's rise against its fall by 5.8 ps at tt and 8.9 ps at ss (about 1 ps before), the model's calibration at ss ran the fall codes to 31, and the design was taken out again (regen2 in runs/detector.md). A complement for the duty windows must take its own drive from the combiner's complementary output, so that the combiner's node carries no more than the buffer's input stage.
+
+## Model agreement
+
+- The chain behind the delay tables runs faster than the whole line. At ss, band 1 and 0.3045 V the chain gave 800 ps, one edge through the whole line 806.9 ps and the whole line running at 1.25 GHz 810.8 ps (agree-1), so the model started about 10 ps further from lock than the transistors at the same vctrl. Each band's row is now shifted by one rising edge through the whole line at 0.37 V, and every row by fb less refs with the whole line at the 1.25 GHz lock point (doc/model.md, Line tables).
+- The first whole-line points ran every band at 1.25 GHz and gave band 8 at ss 1267 ps where the chain gives 1510 ps. A band slower than the period shrinks its pulses along the line, and the stage delay fell from 172 ps between tap 0 and tap 1 to 117 ps between tap 7 and tap 8 (agree-1). Every band now gets one isolated edge, and only the lock band runs at 1.25 GHz.
+- The next version scaled each row by the whole line's ratio to the chain, from edges that rose and fell in turn from band to band. At ff it raised bandwidth_max from 78.80 to 81.55 MHz, over the 80 MHz of bandwidth_high (agree-3), because a scale steepens the row as well as moving it, and one point gives no slope. The rows are now shifted, and every band is measured on a rising edge, the pfd's edge, with its fall half the chain's delay behind as in lock.
+- The rising-edge offsets still scatter from band to band, 4.3 to 17.6 ps at ss, with the odd bands higher (agree-5). The chain's sweep alternates its edge and runs the odd bands down in vctrl, so part of the scatter may be the chain's own. Not resolved.
+- The settling comparison took the model's final value over the last ten cycles of the model's own run. A model reference edge that falls exactly at the end of the run is paired with the previous feedback edge, so one cycle of −798 ps entered that mean and slow-cold printed 358% (design review, RV-10). Both time constants were also fitted from the first cycle, with the flat cycles before the pfd enable in the fit. The comparison now drops model edges within half a period of the end of the model's run, takes both final values over the transistor run's last ten cycles and fits from the first cycle after the enable. On check-8's stored runs this moves ss from 45.17 to 42.51% and leaves tt and ff at 18.29 and 12.76% (agree-4).
+- With the shifted tables the model from the loop bench's presets gives 23.94% at ss, 9.68% at tt and 22.76% at ff against check-8's transistor runs, where the chain's table gave 42.51, 18.29 and 12.76% (agree-6). At ss most of the rest is the transistor deck's own start. Its supply ramp pulls vctrl from the 0.399 V preset to 0.3777 V before the pfd is enabled, while the model starts at 0.399 V, and the same model from 0.3777 V gives 8.27%. The deck's vctrl must stay at the preset until the enable (design review, RV-09), or the model's step must start from the deck's vctrl at the enable. Not fixed.
+- At ff the transistors respond one reference cycle before the model, because the model holds each edge's delay from its launch while an edge in flight on transistors speeds up as soon as the pump moves vctrl. With a loop that settles in about three cycles, that cycle puts ff at 22.76% once the start error is right. The chain's start, 10 ps too fast, had hidden it. Not fixed. The line model must let vctrl act on edges in flight.
