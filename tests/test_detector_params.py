@@ -83,6 +83,8 @@ class Assembly(unittest.TestCase):
         points = list(params.control_points(0.7))
         loop_part = {
             "line_table": (points, [[1e-9] * len(points)] * params.BANDS),
+            "whole_line_table": (points, [[1e-9] * len(points)] * params.BANDS, [0.0] * params.BANDS),
+            "lock_rate_offset": 0.0,
             "pump_table": ([1e-5] * len(points), [1e-5] * len(points)),
             "capacitance": 1e-12, "hold": (0.2, 0.5, 1e-8), "pfd": (5e-11, 0.0), "race_threshold": 1e-12,
             "lock_window": 4e-11, "refmon_trip": 3e-9, "flop": 3e-11, "interpolate": 1e-5,
