@@ -140,22 +140,22 @@ Each planted run of the logic bench took 5.5 to 8.1 CPU seconds.
 
 ## logic-4, parameter sets from the current circuits
 
-The logic bench's parameter sets (tests/cases/model) were generated again by the model bench on commit a2a6784, which carries the new calibration law, the comparator that ends its own decision and the pfd's wider reset path: `signoff sim signoff/sendclock.toml model --corner tt,ss,ff -j 1`, 953, 900 and 821 CPU seconds. The trim tables now give 0.95 to 1.3 ps a code on a tap edge, where the sets of commit b5226ed gave 0.45 to 0.54. The comparator's offset after a high decision equals that after a low one to the printed digit at every corner, so the statistic's comparator memory is 0. The same model runs calibrated the two cold starts in 1.56, 1.08 and 1.88 µs at tt, ss and ff.
+The logic bench's parameter sets (tests/cases/model) were generated again by the model bench on commit 6f245a9, which carries the new calibration law, the comparator that ends its own decision, the pfd's wider reset path, the recovery modes and the model's delay tables shifted to the whole line (run regen3: `signoff sim signoff/sendclock.toml model --corner tt,ss,ff -j 3`, 1164, 1129 and 1216 CPU seconds). A first generation on commit a2a6784 (run regen, 953, 900 and 821 CPU seconds) wrote the first two edge offsets in place of the comparator's two offsets, a slip of the parameter writer found and fixed since (doc/failures.md), so its sets carried a comparator with no offset and are not used. The trim tables now give 0.95 to 1.3 ps a code on a tap edge, where the sets of commit b5226ed gave 0.45 to 0.54. The comparator's offset after a high decision equals that after a low one to the printed digit at every corner (−0.301, −1.060 and −0.074 mV at tt, ss and ff), so the statistic's comparator memory is 0. The same model runs calibrated the two cold starts in 1.24, 2.04 and 1.88 µs at tt, ss and ff, and their codes at 1.25 GHz are the loop bench's presets.
 
-The logic bench and the reset test then ran through `signoff sim` on commit 804944e, which adds the recovery modes of logic-3. The statistic keeps each corner's measured memory when it sets the ±3 mV comparator offset (before, an odd draw carried −3 mV after a low decision and +3 mV after a high one).
+The logic bench then ran on commit 6f245a9 with these sets. The statistic keeps each corner's measured memory when it sets the ±3 mV comparator offset (before, an odd draw carried −3 mV after a low decision and +3 mV after a high one).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | draws | 200 | 200 | 200 |
 | comparator memory (mV) | 0.000 | 0.000 | 0.000 |
-| settled | 197 | 199 | 193 |
-| at the round limit (cal_limit) | 1 | 0 | 1 |
+| settled | 197 | 198 | 192 |
+| at the round limit (cal_limit) | 1 | 1 | 2 |
 | failed (cal_fail) | 2 | 1 | 6 |
-| period error before calibration, median of the worst of eight (ps) | 7.54 | 8.59 | 8.72 |
-| worst period error at cal_done (ps) | 1.34 | 1.39 | 1.29 |
+| period error before calibration, median of the worst of eight (ps) | 7.52 | 8.71 | 8.76 |
+| worst period error at cal_done (ps) | 1.43 | 1.34 | 1.68 |
 | worst time from lock to the end at 0.875 GHz (µs) | 6.84 | 6.84 | 6.84 |
 
-All 78 cases pass (logic.failures 0), and the reset test checks 80 output bits and finds none unknown. Every cal_fail draw ends with fall 3 (tap 1) at code 31 (doc/failures.md, Calibration law). The worst time is the round limit's 1497 logic cycles.
+All 78 cases pass (logic.failures 0), and the reset test checks 80 output bits and finds none unknown. On the sets of run regen every cal_fail draw ended with fall 3 (tap 1) at code 31 (doc/failures.md, Calibration law); the draws of these sets were not traced. The worst time is the round limit's 1497 logic cycles.
 
 The flow bench ran through `signoff sim signoff/sendclock.toml flow -j 1` on commit 411141e, whose RTL is that of 804944e, in 1437 s of wall time beside five other workers' benches; its CPU time was not recorded. It meets every flow row.
 
