@@ -78,6 +78,22 @@ Sources: schematic is a transistor simulation of the pre-layout netlist, model i
 
 The loop rows come from the whole loop on transistors at 1.25 GHz in and 5 GHz out, started from a preset band and vctrl with a phase error and with the trim codes of the model's calibration. Random jitter is an estimate, not a simulation of noise in time: ngspice has no periodic noise analysis and its devices are silent in transient. The supply jitter comes from the line, trims, combiner and buffer on transistors with the pfd, pump and capacitor replaced by one behavioural source fitted to the model bench. Model agreement at ss misses its row (45.2% in check-8) because the model's delay tables, from a two-stage chain, run 10 to 13 ps faster than the whole line, so the model starts about 20 ps further from its lock point than the transistors do. It is on the pending list with the other rows that are not met. The cycle detector's duty decisions do not work yet, and a code change through the trim registers moves one output cycle by at most 0.962 trim steps at ss and 0.981 at ff in the stepping-code bench and by 1.0005 at ss at other arrivals of apply, against one (runs/trim_step.md).
 
+## Calibration
+
+The logic bench runs the Verilated logic around the loop model 200 times at each corner's parameters, with fixed seeds. Each draw carries a stage spread whose worst period error of eight draws before calibration matches the mismatch bench's, a comparator offset of +3 or −3 mV, the comparator's memory of its previous decision as the model bench measures it, and 0.3 ps of decision noise. The figures are from the model, not from transistors, and the statistic gates nothing (logic-4 in runs/logic.md).
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| draws settled (cal_done) | 197 | 198 | 192 |
+| draws ended at the round limit (cal_done and cal_limit) | 1 | 1 | 2 |
+| draws ended in cal_fail | 2 | 1 | 6 |
+| worst period error at cal_done (ps) | 1.43 | 1.34 | 1.68 |
+| worst time from lock to the end at 0.875 GHz (µs) | 6.84 | 6.84 | 6.84 |
+
+The worst time is the round limit, 42 rounds of 35 logic cycles after 28 cycles of start, align and zero calibration. The cal_fail draws that were traced ended with the wrap cycle's fall code (tap 1) at 31, and the wrap cycle's duty budget is listed in signoff/pending.
+
+The cycle detector decides a 0.3 ps long and short cycle right after either previous decision, with the comparator's threshold the same after both, at 5 GHz at tt, ss and ff and at 3.5 GHz at tt and ff (detector-5, detector-6 and slow-5 in runs/detector.md). At 3.5 GHz and ss the long cycle reads short, because zero calibration leaves the threshold up to one trim step above its difference and select 1's own threshold adds 0.167 ps. Its duty decisions do not work on the circuits as built, so the model's calibration takes ideal duty decisions (signoff/pending).
+
 ## Logic
 
 | Figure | Value | Run |
