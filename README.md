@@ -15,35 +15,35 @@ sendclock is a 3.5 to 5.0 GHz transmit-clock multiplier for the half-rate serial
 
 ## Results
 
-The figures below come from check-8, the whole `signoff run` of commit fd717fe on a clean clone (runs/check-8.md), which ended SIGNOFF OPEN. The circuit rows are from the schematic (pre-layout, with 0.15 fF on every local net). The loop rows come from the closed loop on transistors at 1.25 GHz in and 5 GHz out, started from a preset band and vctrl about 60 ps from lock, with the trim codes of the model's calibration at the same corner. The model rows come from the event-driven model, whose parameters the model bench measures on the schematic at the same corner. Random jitter is an estimate from the impulse sensitivity and the device noise of the schematic, not a simulation of noise in time.
+The figures below come from check-9, the whole `signoff run` of commit 03d2405 on a clean clone (runs/check-9.md), which ended SIGNOFF OPEN. The circuit rows are from the schematic (pre-layout, with 0.15 fF on every local net). The loop rows come from the closed loop on transistors at 1.25 GHz in and 5 GHz out, started from a preset band and vctrl about 60 ps from lock, with the trim codes of the model's calibration at the same corner. The model rows come from the event-driven model, whose parameters the model bench measures on the schematic at the same corner. Random jitter is an estimate from the impulse sensitivity and the device noise of the schematic, not a simulation of noise in time.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| Lowest output of the slowest band (GHz) | at most 3.5 | 1.99 | 1.60 | 2.71 | check-8 |
-| Highest output of the fastest band (GHz) | at least 5.0 | 8.32 | 6.63 | 11.12 | check-8 |
-| Least overlap of adjacent bands (%) | at least 5 | 14.2 | 9.15 | 17.4 | check-8 |
-| Least trim range, sharp input (ps) | at least 12 | 18.9 | 21.6 | 17.4 | check-8 |
-| Start error of the loop run (ps) | at least 50 | 67.7 | 60.8 | 62.0 | check-8 |
-| Lock error over the last 20 reference cycles (ps) | at most 5 | 1.66 | 2.56 | 0.14 | check-8 |
-| Static phase error (ps) | at most 8 | 2.32 | 2.06 | 3.65 | check-8 |
-| Duty cycle of the four output cycles, codes from the model (%) | 46.5 to 53.5 | 49.0 to 50.7 | 49.0 to 50.7 | 49.3 to 50.9 | check-8 |
-| Power in lock at 5 GHz, core without the logic (mW) | at most 20 at tt | 1.53 | | | check-8 |
-| Model against transistors, settling of the start error (%) | at most 20 | 18.3 | 45.2 | 12.8 | check-8 |
-| Loop bandwidth over rates and bands, model (MHz) | 10 to 80 | 29.4 to 39.6 | 17.7 to 23.2 | 59.7 to 78.8 | check-8 |
-| Lock time from reset, band search included, model (µs) | at most 1.5 | 0.24 | 0.25 | 0.23 | check-8 |
-| Calibration time from lock, model (µs) | at most 8 | 6.84 | 6.84 | 6.84 | check-8 |
-| Period error before calibration, eight mismatch seeds (ps) | printed | 7.22 | 8.18 | 7.68 | check-8 |
-| Period error after calibration, eight mismatch seeds (ps) | at most 3 (1.5 stretch) | 2.10 | 2.27 | 1.61 | check-8 |
-| Duty cycle after calibration, eight mismatch seeds (%) | 46.5 to 53.5 | 49.2 to 50.7 | 49.0 to 51.2 | 49.6 to 50.5 | check-8 |
-| Least code distance from an end, eight mismatch seeds | at least 2 | 7 | 5 | 5 | check-8 |
-| Random jitter, 1 to 100 MHz, estimate (ps rms) | at most 4 at ss | | 0.230 | | check-8 |
-| Supply-induced jitter, 10 mV at 50 MHz (ps peak-to-peak) | 3, stretch | 9.13 | 10.18 | 6.65 | check-8 |
+| Lowest output of the slowest band (GHz) | at most 3.5 | 1.99 | 1.60 | 2.71 | check-9 |
+| Highest output of the fastest band (GHz) | at least 5.0 | 8.32 | 6.63 | 11.12 | check-9 |
+| Least overlap of adjacent bands (%) | at least 5 | 14.2 | 9.15 | 17.4 | check-9 |
+| Least trim range, sharp input (ps) | at least 12 | 18.9 | 21.6 | 17.4 | check-9 |
+| Start error of the loop run (ps) | at least 50 | 67.7 | 60.8 | 62.0 | check-9 |
+| Lock error over the last 20 reference cycles (ps) | at most 5 | 1.66 | 2.56 | 0.14 | check-9 |
+| Static phase error (ps) | at most 8 | 2.31 | 2.06 | 3.65 | check-9 |
+| Duty cycle of the four output cycles, codes from the model (%) | 46.5 to 53.5 | 49.7 to 49.9 | 49.6 to 50.5 | 49.7 to 50.4 | check-9 |
+| Power in lock at 5 GHz, core without the logic (mW) | at most 20 at tt | 1.53 | | | check-9 |
+| Model against transistors, settling of the start error (%) | at most 20 | 9.7 | 24.0 | 23.3 | check-9 |
+| Loop bandwidth over rates and bands, model (MHz) | 10 to 80 | 29.9 to 39.3 | 17.7 to 23.4 | 52.2 to 79.8 | check-9 |
+| Lock time from reset, band search included, model (µs) | at most 1.5 | 0.38 | 0.38 | 0.37 | check-9 |
+| Calibration time from lock, model (µs) | at most 8 | 1.24 | 2.04 | 1.88 | check-9 |
+| Period error before calibration, eight mismatch seeds (ps) | printed | 7.78 | 8.32 | 7.65 | check-9 |
+| Period error after calibration, eight mismatch seeds (ps) | at most 3 (1.5 stretch) | 1.01 | 1.13 | 1.08 | check-9 |
+| Duty cycle after calibration, eight mismatch seeds (%) | 46.5 to 53.5 | 49.7 to 50.3 | 49.6 to 50.4 | 49.7 to 50.4 | check-9 |
+| Least code distance from an end, eight mismatch seeds | at least 2 | 6 | 7 | 5 | check-9 |
+| Random jitter, 1 to 100 MHz, estimate (ps rms) | at most 4 at ss | | 0.230 | | check-9 |
+| Supply-induced jitter, 10 mV at 50 MHz (ps peak-to-peak) | 3, stretch | 9.13 | 10.18 | 6.65 | check-9 |
 
-The calibration times of 6.84 µs are those of calibrations that ran to their 42-round end, now at ff too. A round takes 35 logic cycles, one of them for the trim registers to take the new codes (doc/logic.md). The supply figure comes from the line, trims at mid-code, combiner and buffer on transistors with the pump, pfd and capacitor replaced by one behavioural source fitted to the loop part of the model bench at the same corner. The cycle detector resolves a 0.3 ps difference of one cycle at 3.5 and 5 GHz at tt, ss and ff, with an offset-trim step of 0.13 to 0.22 ps and select thresholds within 0.25 ps of each other (check-8). At 5 GHz it decides the same 0.3 ps cycles right after either previous decision at tt, ss and ff, now that the comparator ends its own decision before the precharge (detector-4 and detector-5 in runs/detector.md). At 3.5 GHz and ss the long cycle now reads short after either decision, because the trim's residual after zero calibration and select 1's threshold together exceed 0.3 ps there (detector-7, pending). Its duty decisions do not work yet: four times the duty current was tried (detector-2 in runs/detector.md) and taken out again, because the window clocks read clk_out's high phase 8.7 to 30.3 ps short with an exact 50% clock. Each trim line takes its code from a register clocked by its own output's fall, and with every staged code stepping between 15 and 16 one output cycle moves by at most 0.962 trim steps at ss and 0.981 at ff at the four arrivals of apply a corner that the bench covers in CI (trim_step-10), and by 1.0005 at ss at the arrivals of trim_step-5, against one (runs/trim_step.md). The logic bench runs 54 cases of the Verilated logic around the model and all pass. The reset test in Icarus checks 80 output bits and finds none unknown. The logic meets its flow rows through the asap7 OpenROAD flow with the clock at 3.2 ns and a 5% derate: setup slack 0.250 and 0.972 ns and hold slack 0.064 and 0.018 ns at the slow and fast corners, no routing violation, 359.7 µm² of cells and 249 µW at tt with every net toggling once in ten cycles (check-8). The flow's `make lvs` fails as installed and is not run. doc/datasheet.md has every row with its source and the power and area by block.
+The calibration steps each rise code by the difference of the period decisions of the two cycles it separates and ends with cal_done once every code's net move over the last two rounds is zero, or with cal_done and cal_limit at the 42nd round of 35 logic cycles (doc/logic.md). In the model at the three corners it settles in 1.24 to 2.04 µs (check-9). The logic bench's statistic of 200 fixed-seed draws a corner, with the mismatch bench's stage spread, ±3 mV of comparator offset, the comparator memory that the model bench measures and 0.3 ps of decision noise, settled 197, 198 and 192 draws at tt, ss and ff, ended 1, 1 and 2 at the round limit and 2, 1 and 6 in cal_fail, with at most 1.68 ps of period error at cal_done and at most 6.84 µs from lock to the end at 0.875 GHz (logic-4 in runs/logic.md). The cal_fail draws are the wrap cycle's fall code running out of range (pending). The cycle detector decides a 0.3 ps long and short cycle right after either previous decision at 5 GHz at tt, ss and ff and at 3.5 GHz at tt and ff, with the comparator's threshold moving by at most 0.0007 ps between the two (check-9), now that the comparator ends its own decision before the precharge. At 3.5 GHz and ss the long cycle reads short, because zero calibration leaves the threshold up to one trim step (0.19 ps) above its difference and select 1's threshold adds 0.167 ps (pending). Its duty decisions do not work on the circuits as built. Three designs were tried (runs/detector.md), and the last decided every duty error of ±1% and ±0.5% right on the detector bench but slowed clk_out's rise by 6 to 9 ps in the line through its complement's load on the combiner, so it was taken out again and the model's calibration keeps ideal duty decisions (pending). The mismatch bench's codes come from that model with the detector's measured offsets and memory, and the period error after calibration is 1.01, 1.13 and 1.08 ps at tt, ss and ff, with every rise code one step off in the worst sign pattern 2.94 to 3.30 ps (check-9). The whole detector on each seed's clock, which costs about 1800 s of CPU a seed, runs as make mismatch-detector outside CI, and only seeds 1 and 2 have been run, with 12 of their 16 decisions agreeing with the signs of the measured errors (mism-3 in runs/mismatch.md, pending). With every staged code stepping between 15 and 16 through the trim registers, one output cycle moves by at most 0.962 trim steps at ss and 0.981 at ff at the four arrivals of apply a corner that the stepping-code bench covers in CI (check-9), and by 1.0005 at ss at other arrivals (trim_step-5), because the output buffer keeps about 4% of the previous edge's move (runs/trim_step.md, pending). The logic now freezes the pump on loss of lock with hold set and searches again after 128 logic cycles without the lock window, keeps its calibrated codes when it locks again on the same band, retries the search three times after no_band, race-tests every band at both hold levels, and refuses a manual band that fails (logic-3). The logic bench runs 78 cases of the Verilated logic around the model and all pass, and the reset test in Icarus checks 80 output bits, with the reference stopped too, and finds none unknown. The logic meets its flow rows through the asap7 OpenROAD flow with the clock at 3.2 ns and a 5% derate: setup slack 0.381 and 0.973 ns and hold slack 0.065 and 0.016 ns at the slow and fast corners, no routing violation, 393.9 µm² of cells and 266 µW at tt with every net toggling once in ten cycles (check-9). The flow's `make lvs` fails as installed and is not run. The supply figure comes from the line, trims at mid-code, combiner and buffer on transistors with the pump, pfd and capacitor replaced by one behavioural source fitted to the loop part of the model bench at the same corner. doc/datasheet.md has every row with its source and the power and area by block.
 
 `make wires2x` ran every bench of the configuration except the flow, logic and reset benches, on which the wire load does not bear, at tt, ss and ff with twice the estimated wire loads (runs/wires2x.md, commit 82fb710, whose model bench decks run longer than check-8's and, run by hand at ss, give its figures with the estimated loads). Set against check-8, every row at tt and ff holds apart from the cycle detector's below and the duty rows already pending, and model agreement at tt, which rises from 18.3 to 22.5% against its 20%. The next largest margins lost are the lowest duty cycle after calibration at ff (49.60 to 49.01%), the highest bandwidth at ff (78.8 to 79.3 MHz against 80), the static phase error at ff (3.65 to 4.10 ps) and the combiner skew at ss (0.27 to −1.15 ps). Two blocks fail with twice the wire loads. The lock detector's window at ss grows from about 33.5 to 48.5 ps, past its 40 ps test. The cycle detector's window sequence misfires at ss and 5 GHz, so the detector, model, mismatch and loop benches at ss give no figure, and at 3.5 GHz it decides a 0.3 ps long cycle short at ss and its zero calibration ends on an inconsistent code at ff. None of these is mended yet (signoff/pending, wires2x_rows). The runs took 67 minutes of wall time and 26131 s of CPU on 8 cores.
 
-Rows not met, and every part not built yet, are listed in signoff/pending with their reasons, and `make check` prints that list. The crossings of process, supply, temperature and passives in runs/crossings.md and runs/crossings-line.md are from the circuits before the line was widened. The lock transient at tt and the tuning curves in doc/plots/ are from check-8, and the phase noise by source and the logic's layout from earlier runs (doc/plots/README.md). The spec check of check-8 took 87.3 minutes on 8 cores, set by the three loop runs (65 to 75 minutes each), and the whole of .ci/run 101 minutes with the faults, over the 90 minutes aimed at (runs/check-8.md).
+Rows not met, and every part not built yet, are listed in signoff/pending with their reasons, and `make check` prints that list. The crossings of process, supply, temperature and passives in runs/crossings.md and runs/crossings-line.md are from the circuits before the line was widened. The lock transient at tt and the tuning curves in doc/plots/ are from check-9, the logic's layout from the flow run of logic-4, and the phase noise by source from an earlier run (doc/plots/README.md). The spec check of check-8 took 87.3 minutes on 8 cores, set by the three loop runs (65 to 75 minutes each), and the whole of .ci/run 101 minutes with the faults, over the 90 minutes aimed at (runs/check-8.md).
 
 ## Use
 
@@ -54,7 +54,7 @@ Two commands set up and run everything on a fresh machine, from the top of the r
 | `make loop` | builds the measurement program and the loop model and runs the main job at the typical corner: the block measurements, the model's calibration and the whole loop on transistors with the model's codes, printing its figures |
 | `make check` | builds everything from source, runs the unit tests, runs `signoff run` on every configuration in signoff/ and prints signoff/pending |
 
-`make behavioural` runs the loop on behavioural blocks (benches/loop_behavioural.sp), which is a design aid and not a signoff row. `make flow` runs the logic through the OpenROAD flow alone, and `make logic-layout FLOW_RUN=FOLDER` draws its routed layout. `make loop CORNER=ss` runs the loop at another corner. `make wires2x` runs every bench of the configuration with twice the estimated wire loads and writes runs/wires2x.md with each row's margin at both loads, and `make area` prints the device-area estimate of the analog core. `make trim-step` runs the stepping-code bench (every staged trim code stepping between 15 and 16 through the code registers), which is also a bench of the signoff configuration, at ss and ff. `make crossings` runs every block bench at the four crossings of process, supply, temperature and passives and writes runs/crossings.md, and `make plots` installs matplotlib into build/ and redraws the plots from the last whole signoff run.
+`make behavioural` runs the loop on behavioural blocks (benches/loop_behavioural.sp), which is a design aid and not a signoff row. `make flow` runs the logic through the OpenROAD flow alone, and `make logic-layout FLOW_RUN=FOLDER` draws its routed layout. `make loop CORNER=ss` runs the loop at another corner. `make wires2x` runs every bench of the configuration with twice the estimated wire loads and writes runs/wires2x.md with each row's margin at both loads, and `make area` prints the device-area estimate of the analog core. `make trim-step` runs the stepping-code bench (every staged trim code stepping between 15 and 16 through the code registers), which is also a bench of the signoff configuration, at ss and ff. `make mismatch-detector` runs the whole detector on each mismatch seed's clock at ss, outside the signoff configuration because it takes about 1800 s of CPU a seed. `make crossings` runs every block bench at the four crossings of process, supply, temperature and passives and writes runs/crossings.md, and `make plots` installs matplotlib into build/ and redraws the plots from the last whole signoff run.
 
 The project also needs Verilator, Icarus Verilog, Yosys (with read_slang), OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, and python3 3.11 or later, which the kit tools bring. .ci/run checks for every one of them.
 

@@ -55,28 +55,28 @@ Sources: schematic is a transistor simulation of the pre-layout netlist, model i
 
 | Row | Limit | tt | ss | ff | Source | Run |
 |---|---|---|---|---|---|---|
-| Lowest output of the slowest band (GHz) | at most 3.5 | 1.99 | 1.60 | 2.71 | schematic, line bench | check-8 |
-| Highest output of the fastest band (GHz) | at least 5.0 | 8.32 | 6.63 | 11.12 | schematic, line bench | check-8 |
-| Least overlap of adjacent bands (%) | at least 5 | 14.2 | 9.15 | 17.4 | schematic, line bench | check-8 |
-| Least trim range, sharp input (ps) | at least 12 | 18.9 | 21.6 | 17.4 | schematic, trim bench | check-8 |
-| Start error of the loop run (ps) | at least 50 | 67.7 | 60.8 | 62.0 | schematic, loop bench | check-8 |
-| Lock error (ps) | at most 5 | 1.66 | 2.56 | 0.14 | schematic, loop bench | check-8 |
-| Static phase error (ps) | at most 8 | 2.32 | 2.06 | 3.65 | schematic, loop bench | check-8 |
-| Duty cycle at 5 GHz, codes from the model (%) | 46.5 to 53.5 | 49.0 to 50.7 | 49.0 to 50.7 | 49.3 to 50.9 | schematic, loop bench | check-8 |
-| Power at 5 GHz, core (mW) | at most 20 at tt | 1.53 | | | schematic, loop bench | check-8 |
-| Model against transistors (%) | at most 20 | 18.3 | 45.2 | 12.8 | schematic and model | check-8 |
-| Loop bandwidth (MHz) | 10 to 80 | 29.4 to 39.6 | 17.7 to 23.2 | 59.7 to 78.8 | model | check-8 |
-| Lock time (µs) | at most 1.5 | 0.24 | 0.25 | 0.23 | model | check-8 |
-| Calibration time (µs) | at most 8 | 6.84 | 6.84 | 6.84 | model | check-8 |
-| Period error before calibration (ps) | printed | 7.22 | 8.18 | 7.68 | schematic with mismatch | check-8 |
-| Period error after calibration (ps) | at most 3 (1.5 stretch) | 2.10 | 2.27 | 1.61 | schematic with mismatch | check-8 |
-| Duty cycle after calibration (%) | 46.5 to 53.5 | 49.2 to 50.7 | 49.0 to 51.2 | 49.6 to 50.5 | schematic with mismatch | check-8 |
-| Least code distance from an end | at least 2 | 7 | 5 | 5 | schematic with mismatch | check-8 |
-| Reset pulse of the pfd (ps) | 40 to 60 | 44.5 | 50.7 | 41.7 | schematic, pfd bench | check-8 |
-| Random jitter, 1 to 100 MHz (ps rms) | at most 4 at ss | | 0.230 | | estimate | check-8 |
-| Supply jitter, 10 mV at 50 MHz (ps peak-to-peak) | 3, stretch | 9.13 | 10.18 | 6.65 | schematic with a fitted pump | check-8 |
+| Lowest output of the slowest band (GHz) | at most 3.5 | 1.99 | 1.60 | 2.71 | schematic, line bench | check-9 |
+| Highest output of the fastest band (GHz) | at least 5.0 | 8.32 | 6.63 | 11.12 | schematic, line bench | check-9 |
+| Least overlap of adjacent bands (%) | at least 5 | 14.2 | 9.15 | 17.4 | schematic, line bench | check-9 |
+| Least trim range, sharp input (ps) | at least 12 | 18.9 | 21.6 | 17.4 | schematic, trim bench | check-9 |
+| Start error of the loop run (ps) | at least 50 | 67.7 | 60.8 | 62.0 | schematic, loop bench | check-9 |
+| Lock error (ps) | at most 5 | 1.66 | 2.56 | 0.14 | schematic, loop bench | check-9 |
+| Static phase error (ps) | at most 8 | 2.31 | 2.06 | 3.65 | schematic, loop bench | check-9 |
+| Duty cycle at 5 GHz, codes from the model (%) | 46.5 to 53.5 | 49.7 to 49.9 | 49.6 to 50.5 | 49.7 to 50.4 | schematic, loop bench | check-9 |
+| Power at 5 GHz, core (mW) | at most 20 at tt | 1.53 | | | schematic, loop bench | check-9 |
+| Model against transistors (%) | at most 20 | 9.7 | 24.0 | 23.3 | schematic and model | check-9 |
+| Loop bandwidth (MHz) | 10 to 80 | 29.9 to 39.3 | 17.7 to 23.4 | 52.2 to 79.8 | model | check-9 |
+| Lock time (µs) | at most 1.5 | 0.38 | 0.38 | 0.37 | model | check-9 |
+| Calibration time (µs) | at most 8 | 1.24 | 2.04 | 1.88 | model | check-9 |
+| Period error before calibration (ps) | printed | 7.78 | 8.32 | 7.65 | schematic with mismatch | check-9 |
+| Period error after calibration (ps) | at most 3 (1.5 stretch) | 1.01 | 1.13 | 1.08 | schematic with mismatch | check-9 |
+| Duty cycle after calibration (%) | 46.5 to 53.5 | 49.7 to 50.3 | 49.6 to 50.4 | 49.7 to 50.4 | schematic with mismatch | check-9 |
+| Least code distance from an end | at least 2 | 6 | 7 | 5 | schematic with mismatch | check-9 |
+| Reset pulse of the pfd (ps) | 40 to 60 | 44.5 | 50.7 | 41.7 | schematic, pfd bench | check-9 |
+| Random jitter, 1 to 100 MHz (ps rms) | at most 4 at ss | | 0.230 | | estimate | check-9 |
+| Supply jitter, 10 mV at 50 MHz (ps peak-to-peak) | 3, stretch | 9.13 | 10.18 | 6.65 | schematic with a fitted pump | check-9 |
 
-The loop rows come from the whole loop on transistors at 1.25 GHz in and 5 GHz out, started from a preset band and vctrl with a phase error and with the trim codes of the model's calibration. Random jitter is an estimate, not a simulation of noise in time: ngspice has no periodic noise analysis and its devices are silent in transient. The supply jitter comes from the line, trims, combiner and buffer on transistors with the pfd, pump and capacitor replaced by one behavioural source fitted to the model bench. Model agreement at ss misses its row (45.2% in check-8) because the model's delay tables, from a two-stage chain, run 10 to 13 ps faster than the whole line, so the model starts about 20 ps further from its lock point than the transistors do. It is on the pending list with the other rows that are not met. The cycle detector's duty decisions do not work yet, and a code change through the trim registers moves one output cycle by at most 0.962 trim steps at ss and 0.981 at ff in the stepping-code bench and by 1.0005 at ss at other arrivals of apply, against one (runs/trim_step.md).
+The loop rows come from the whole loop on transistors at 1.25 GHz in and 5 GHz out, started from a preset band and vctrl with a phase error and with the trim codes of the model's calibration. Random jitter is an estimate, not a simulation of noise in time: ngspice has no periodic noise analysis and its devices are silent in transient. The supply jitter comes from the line, trims, combiner and buffer on transistors with the pfd, pump and capacitor replaced by one behavioural source fitted to the model bench. Model agreement misses its row at ss and ff (24.0% and 23.3% in check-9). At ss the transistor deck's supply ramp pulls vctrl 21 mV below its preset before the pfd is enabled, where the model starts at the preset, and at ff the transistors answer one reference cycle before the model, which holds each edge's delay from its launch. It is on the pending list with the other rows that are not met. The cycle detector's duty decisions do not work yet, and a code change through the trim registers moves one output cycle by at most 0.962 trim steps at ss and 0.981 at ff in the stepping-code bench and by 1.0005 at ss at other arrivals of apply, against one (runs/trim_step.md).
 
 ## Calibration
 
@@ -98,14 +98,14 @@ The cycle detector decides a 0.3 ps long and short cycle right after either prev
 
 | Figure | Value | Run |
 |---|---|---|
-| Clock period of the flow | 3.2 ns with a 5% derate | check-8 |
-| Setup slack, slow and fast corner | 0.250 and 0.972 ns | check-8 |
-| Hold slack, slow and fast corner | 0.064 and 0.018 ns | check-8 |
-| Routing violations | 0 | check-8 |
-| Cell area | 359.7 µm², 3200 cells | check-8 |
-| Power at tt | 0.249 mW | check-8 |
-| Logic bench | 54 cases, no failure | check-8 |
-| Reset test in Icarus | 80 output bits, none unknown | check-8 |
+| Clock period of the flow | 3.2 ns with a 5% derate | check-9 |
+| Setup slack, slow and fast corner | 0.381 and 0.973 ns | check-9 |
+| Hold slack, slow and fast corner | 0.065 and 0.016 ns | check-9 |
+| Routing violations | 0 | check-9 |
+| Cell area | 393.9 µm², 3536 cells | check-9 |
+| Power at tt | 0.266 mW | check-9 |
+| Logic bench | 78 cases, no failure | check-9 |
+| Reset test in Icarus | 80 output bits, none unknown | check-9 |
 
 The flow's own `make lvs` fails as installed and is not run.
 
@@ -115,15 +115,15 @@ The loop bench meters the core's supply at 5 GHz in lock and the flow reports th
 
 | Part | Power at tt (mW) | Run |
 |---|---|---|
-| Delay line and launch gate | 1.025 | check-8, loop bench |
-| Pfd and charge pump | 0.254 | check-8, loop bench |
-| Trim lines and their registers | 0.116 | check-8, loop bench |
-| Combiner and output buffer | 0.076 | check-8, loop bench |
-| Cycle detector, idle | 0.040 | check-8, loop bench |
-| Divider, race and lock detectors, reference monitor | 0.017 | check-8, loop bench |
-| Analog core, in lock at 5 GHz | 1.527 | check-8, loop bench |
-| Logic, routed | 0.249 | check-8, flow bench |
-| IP | 1.78 | sum of the two |
+| Delay line and launch gate | 1.025 | check-9, loop bench |
+| Pfd and charge pump | 0.254 | check-9, loop bench |
+| Trim lines and their registers | 0.115 | check-9, loop bench |
+| Combiner and output buffer | 0.076 | check-9, loop bench |
+| Cycle detector, idle | 0.040 | check-9, loop bench |
+| Divider, race and lock detectors, reference monitor | 0.017 | check-9, loop bench |
+| Analog core, in lock at 5 GHz | 1.526 | check-9, loop bench |
+| Logic, routed | 0.266 | check-9, flow bench |
+| IP | 1.79 | sum of the two |
 
 Each group of blocks takes its supply through its own 0 V meter in sendclock_core.
 
@@ -142,7 +142,7 @@ The logic's area is the flow's cell area. Nothing analog is drawn on this kit, s
 | Other blocks | 10.8 |
 | Core devices | 2457 |
 | Core at 50% utilisation | 4914 |
-| Logic cells | 359.7 |
+| Logic cells (check-9) | 393.9 |
 
 ## Plots
 
