@@ -43,7 +43,7 @@ The calibration steps each rise code by the difference of the period decisions o
 
 `make wires2x` ran every bench of the configuration except the flow, logic and reset benches, on which the wire load does not bear, at tt, ss and ff with twice the estimated wire loads (runs/wires2x.md, commit 82fb710, whose model bench decks run longer than check-8's and, run by hand at ss, give its figures with the estimated loads). Set against check-8, every row at tt and ff holds apart from the cycle detector's below and the duty rows already pending, and model agreement at tt, which rises from 18.3 to 22.5% against its 20%. The next largest margins lost are the lowest duty cycle after calibration at ff (49.60 to 49.01%), the highest bandwidth at ff (78.8 to 79.3 MHz against 80), the static phase error at ff (3.65 to 4.10 ps) and the combiner skew at ss (0.27 to −1.15 ps). Two blocks fail with twice the wire loads. The lock detector's window at ss grows from about 33.5 to 48.5 ps, past its 40 ps test. The cycle detector's window sequence misfires at ss and 5 GHz, so the detector, model, mismatch and loop benches at ss give no figure, and at 3.5 GHz it decides a 0.3 ps long cycle short at ss and its zero calibration ends on an inconsistent code at ff. None of these is mended yet (signoff/pending, wires2x_rows). The runs took 67 minutes of wall time and 26131 s of CPU on 8 cores.
 
-Rows not met, and every part not built yet, are listed in signoff/pending with their reasons, and `make check` prints that list. The crossings of process, supply, temperature and passives in runs/crossings.md and runs/crossings-line.md are from the circuits before the line was widened. The lock transient at tt and the tuning curves in doc/plots/ are from check-9, the logic's layout from the flow run of logic-4, and the phase noise by source from an earlier run (doc/plots/README.md). The spec check of check-8 took 87.3 minutes on 8 cores, set by the three loop runs (65 to 75 minutes each), and the whole of .ci/run 101 minutes with the faults, over the 90 minutes aimed at (runs/check-8.md).
+Rows not met, and every part not built yet, are listed in signoff/pending with their reasons, and `make check` prints that list. The crossings of process, supply, temperature and passives in runs/crossings.md and runs/crossings-line.md are from the circuits before the line was widened. The lock transient at tt and the tuning curves in doc/plots/ are from check-9, the logic's layout from the flow run of logic-4, and the phase noise by source from an earlier run (doc/plots/README.md). The spec check of check-9 took 83.3 minutes on 8 cores, set by the three loop runs (54 to 63 minutes each), and the whole of .ci/run 98 minutes with the faults, over the 90 minutes aimed at (runs/check-9.md).
 
 ## Use
 
