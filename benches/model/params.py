@@ -75,6 +75,17 @@ def interpolate(x, y, at):
 
 # line sweep
 
+def switch_band(band_wave, bits, band, time):
+    """Adds the band bits' edges at time (ps) to band_wave and returns the new bits."""
+    new_bits = [band >> bit & 1 for bit in range(4)]
+    for bit in range(4):
+        if new_bits[bit] != bits[bit]:
+            old = "0" if bits[bit] else "{vdd}"
+            new = "0" if new_bits[bit] else "{vdd}"
+            band_wave[bit] += ["%gp %s" % (time, old), "%gp %s" % (time + 20, new)]
+    return new_bits
+
+
 def schedule(probe_delay, vdd, half, step="10p"):
     """Time slots, sources and measures of the line sweep.
 
@@ -93,13 +104,7 @@ def schedule(probe_delay, vdd, half, step="10p"):
     previous = points[0]
     edge = 0
     for band in range(BANDS):
-        new_bits = [band >> bit & 1 for bit in range(4)]
-        for bit in range(4):
-            if new_bits[bit] != bits[bit]:
-                old = "0" if bits[bit] else "{vdd}"
-                new = "0" if new_bits[bit] else "{vdd}"
-                band_wave[bit] += ["%gp %s" % (time, old), "%gp %s" % (time + 20, new)]
-        bits = new_bits
+        bits = switch_band(band_wave, bits, band, time)
         time += 300
         order = points if band % 2 == 0 else points[::-1]
         for point in order:
@@ -181,13 +186,7 @@ def whole_line_schedule(points, delays, half):
     measures = []
     slots = []
     for band in range(BANDS):
-        new_bits = [band >> bit & 1 for bit in range(4)]
-        for bit in range(4):
-            if new_bits[bit] != bits[bit]:
-                old = "0" if bits[bit] else "{vdd}"
-                new = "0" if new_bits[bit] else "{vdd}"
-                band_wave[bit] += ["%gp %s" % (time, old), "%gp %s" % (time + 20, new)]
-        bits = new_bits
+        bits = switch_band(band_wave, bits, band, time)
         delay = delays[band][column] * 1e12
         fall = time + 150 + round(delay / 2)
         reference += ["%gp 0" % (time + 150), "%gp {vdd}" % (time + 170), "%gp {vdd}" % fall, "%gp 0" % (fall + 20)]
