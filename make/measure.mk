@@ -1,5 +1,5 @@
 MEASURE_FLAGS := -std=c++17 -O2 -Wall -Wextra -Werror -MMD -MP
-MEASURE_LIBRARY := build/measure/waveform.o build/measure/edges.o build/measure/loop.o build/measure/settling.o
+MEASURE_LIBRARY := build/measure/waveform.o build/measure/edges.o build/measure/loop.o build/measure/settling.o build/measure/response.o
 
 build/measure/%.o: tools/measure/%.cpp
 	@mkdir -p $(@D)

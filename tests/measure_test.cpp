@@ -1,6 +1,7 @@
 #include "check.hpp"
 #include "edges.hpp"
 #include "loop.hpp"
+#include "response.hpp"
 #include "settling.hpp"
 #include "waveform.hpp"
 
@@ -654,6 +655,67 @@ void test_settling()
                    {"compare", backwards_path, "--model", model_path, "--enable", "1.9", "--model-end", "400"});
 }
 
+// the lag loop's own recursion from two starting samples
+std::vector<double> lag_loop(double gain, double lag, double first, double second, int count)
+{
+    double c1 = 1.0 + lag - gain * (1.0 - lag);
+    std::vector<double> response = {first, second};
+    while (static_cast<int>(response.size()) < count)
+        response.push_back(c1 * response[response.size() - 1] - lag * response[response.size() - 2]);
+    return response;
+}
+
+void expect_fit_failure(const std::string& name, const std::vector<double>& response)
+{
+    bool thrown = false;
+    try {
+        measure::fit_response(response);
+    } catch (const measure::Error&) {
+        thrown = true;
+    }
+    check(thrown, name);
+}
+
+void test_response()
+{
+    // gain 0.332 and lag 0.11 a cycle: poles 0.644 and 0.171, 87.7 MHz from the dominant pole and
+    // 85.1 MHz at -3 dB at 1.25 GHz
+    measure::LoopResponse loop = measure::fit_response(lag_loop(0.332, 0.11, 1.0, 0.8, 30));
+    check_near("response: gain", loop.gain, 0.332, 1e-6);
+    check_near("response: lag pole", loop.lag_pole, 0.11, 1e-6);
+    check_near("response: dominant pole", loop.dominant_pole, 0.643609, 1e-5);
+    check_near("response: fast pole", loop.fast_pole, 0.170911, 1e-5);
+    check_near("response: pole bandwidth", measure::pole_bandwidth(loop.dominant_pole, 1.25e9) / 1e6, 87.667, 0.01);
+    check_near("response: closed-loop bandwidth", measure::closed_loop_bandwidth(loop, 1.25e9) / 1e6, 85.148,
+               0.01);
+
+    // a negative step, and the slow and fast modes in the other proportion, give the same loop
+    measure::LoopResponse negative = measure::fit_response(lag_loop(0.332, 0.11, -2.0, -1.0, 30));
+    check_near("response: negative step gain", negative.gain, 0.332, 1e-6);
+    check_near("response: negative step lag", negative.lag_pole, 0.11, 1e-6);
+    measure::LoopResponse fast_first = measure::fit_response(lag_loop(0.332, 0.11, 0.2, 0.9, 30));
+    check_near("response: other mode mix, dominant pole", fast_first.dominant_pole, 0.643609, 1e-5);
+
+    // half the gain and no lag: one pole at 1 - g, and about g fref / 2 pi at -3 dB
+    measure::LoopResponse single = measure::fit_response(lag_loop(0.166, 0.0, 1.0, 0.834, 30));
+    check_near("response: single pole gain", single.gain, 0.166, 1e-6);
+    check_near("response: single pole lag", single.lag_pole, 0.0, 1e-6);
+    check_near("response: single pole", single.dominant_pole, 0.834, 1e-6);
+    check_near("response: single pole bandwidth", measure::pole_bandwidth(single.dominant_pole, 1.25e9) / 1e6, 36.113, 0.01);
+
+    // the floor ends the fit
+    check(loop.points == 10, "response: samples above 2% of the peak", std::to_string(loop.points));
+
+    // a response that grows, one that is too short, and a garbled one must fail
+    expect_fit_failure("response: growing", lag_loop(-0.1, 0.11, 1.0, 1.1, 30));
+    expect_fit_failure("response: four samples", {1.0, 0.6, 0.3, 0.1});
+    std::vector<double> garbled = lag_loop(0.332, 0.11, 1.0, 0.8, 30);
+    garbled[3] = std::nan("");
+    expect_fit_failure("response: not a number", garbled);
+    expect_fit_failure("response: empty", {});
+    expect_fit_failure("response: zero", std::vector<double>(10, 0.0));
+}
+
 }
 
 int main(int argc, char** argv)
@@ -672,6 +734,7 @@ int main(int argc, char** argv)
     test_small_files();
     test_waveforms();
     test_settling();
+    test_response();
 
     return checks::report();
 }
