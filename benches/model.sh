@@ -137,6 +137,27 @@ hold_deck() {
     run hold
 }
 
+# lag of the line delay behind vctrl, from small vctrl steps both ways at eight leads on the next reference rise.
+# The whole line runs at the chain's 1.25 GHz lock point, so that both parts of the bench run the same deck.
+lag_deck() {
+    read -r lag_band lag_vctrl <<< "$($params lock-point --directory . --vdd "$vdd" --period 800e-12 --table chain)"
+    $params lag-schedule --band "$lag_band" --vctrl "$lag_vctrl" --half "$half" --period 800e-12 \
+        --sources lag_sources.cir --measures lag_measures.txt
+    {
+        title "line lag behind vctrl, band $lag_band at $lag_vctrl V"
+        echo ".include $root/circuits/delay_line.sp"
+        cat "$here/lag.cir"
+        cat lag_sources.cir
+        echo ".control"
+        echo "save v(ref) v(tap8)"
+        cat lag_measures.txt
+        echo "echo done"
+        echo ".endc"
+        echo ".end"
+    } > lag.sp
+    run lag
+}
+
 # pfd reset pulse and net charge at zero phase error, started from the operating point
 pfd_deck() {
     {
@@ -437,8 +458,8 @@ flop_deck() {
 # part measures only what the loop's own dynamics need, for the bandwidth and the benches that set
 # up the line and pump alone.
 case "$part" in
-    whole) lanes=("line_delay whole_line hold tap trim edges" "detector comparator" "pump pfd race lockdet refmon flop") ;;
-    loop) lanes=("line_delay hold" "pump pfd race" "lockdet refmon flop") ;;
+    whole) lanes=("line_delay whole_line hold lag tap trim edges" "detector comparator" "pump pfd race lockdet refmon flop") ;;
+    loop) lanes=("line_delay hold lag" "pump pfd race" "lockdet refmon flop") ;;
 esac
 lane() {
     local deck

@@ -220,6 +220,82 @@ class WholeLine(unittest.TestCase):
                 params.lock_rate_offset(text, points, delays)
 
 
+def lag_log(tau, slope=-1.2e-9, in_flight=0.5, noise=0.005e-12, skip=None):
+    """Steps of the lag schedule, and edges whose delay takes 1 - exp(-t / tau) of each step launched t before
+    them and in_flight of one that comes while they are in the line."""
+    _, commands = params.lag_schedule(4, 0.4, "0.35", 800e-12)
+    steps = [(float(line.split()[3]), float(line.split()[4])) for line in commands if line.startswith("echo step")]
+    rises = sum(1 for line in commands if line.startswith("echo edge"))
+    lines = ["line lag behind vctrl, band 4 at 0.4 V"] + ["step %d %g %g" % (j, time, change)
+                                                           for j, (time, change) in enumerate(steps)]
+    for rise in range(rises):
+        launch = 1.01e-9 + rise * 800e-12
+        delay = 930e-12 + noise * (-1) ** rise
+        for time, change in steps:
+            if time <= launch:
+                delay += slope * change * (1 - math.exp(-(launch - time) / tau))
+            elif time < launch + 930e-12:
+                delay += slope * change * in_flight
+        if rise != skip:
+            lines.append("edge %d %.6e %.6e" % (rise, launch, delay))
+    lines.append("done")
+    return "\n".join(lines) + "\n"
+
+
+class Lag(unittest.TestCase):
+    def test_known_lag_comes_back(self):
+        for tau in (8e-12, 30e-12, 150e-12):
+            found, rms, slope, flight = params.line_lag(lag_log(tau))
+            self.assertAlmostEqual(found / tau, 1.0, delta=0.03)
+            self.assertLess(rms, 0.05e-12)
+            self.assertAlmostEqual(slope, -1.2e-9, delta=0.01e-9)
+            self.assertAlmostEqual(flight, 0.5, delta=0.01)
+
+    def test_doubled_lag_is_told_apart(self):
+        self.assertGreater(params.line_lag(lag_log(60e-12))[0], 1.8 * params.line_lag(lag_log(30e-12))[0])
+
+    def test_edges_in_flight_are_left_out(self):
+        for share in (0.0, 0.9):
+            found, _, _, flight = params.line_lag(lag_log(30e-12, in_flight=share))
+            self.assertAlmostEqual(found / 30e-12, 1.0, delta=0.03)
+            self.assertAlmostEqual(flight, share, delta=0.01)
+
+    def test_schedule_steps_both_ways_ahead_of_reference_rises(self):
+        lines, commands = params.lag_schedule(5, 0.35, "0.35", 800e-12)
+        steps = [line.split() for line in commands if line.startswith("echo step")]
+        self.assertEqual(len(steps), len(params.LAG_LEADS))
+        changes = [float(step[4]) for step in steps]
+        self.assertEqual(changes, [params.LAG_STEP_V * (-1) ** j for j in range(len(steps))])
+        for step, lead in zip(steps, params.LAG_LEADS):
+            ahead = (1000e-12 - float(step[3])) % 800e-12
+            self.assertAlmostEqual(ahead / 800e-12, lead, delta=1e-6)
+        self.assertIn("Vband0 band_source0 0 0", lines)
+        self.assertIn("Vband1 band_source1 0 {vdd}", lines)
+        self.assertIn("Vband2 band_source2 0 0", lines)
+        self.assertTrue(lines[0].startswith("Vctrl vctrl 0 pwl(0 0.35 "))
+        self.assertTrue(commands[0].startswith("tran 1p "))
+
+    def test_garbled_or_missing_log_fails(self):
+        good = lag_log(30e-12)
+        broken = [
+            "",
+            good.replace("edge 7 ", "edge 7 x"),
+            good.replace("step 3 ", "step 3 1e-9 "),
+            "\n".join(line for line in good.splitlines() if not line.startswith("step")),
+            lag_log(30e-12, skip=12),
+            lag_log(30e-12, slope=1.2e-9),
+            good.replace("edge 20 ", "edge 20 1e-9 "),
+        ]
+        for text in broken:
+            with self.assertRaises(params.Failure):
+                params.line_lag(text)
+
+    def test_lag_without_a_log_fails(self):
+        with tempfile.TemporaryDirectory() as directory:
+            with self.assertRaises(params.Failure):
+                params.line_lag(params.read_log(directory, "lag.log"))
+
+
 class Pump(unittest.TestCase):
     def sweep(self, up_sign=1.0, down_sign=-1.0):
         rows = []

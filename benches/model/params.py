@@ -17,6 +17,13 @@ OUTSIDE_HIGH = (0.55,)
 # one edge through the whole line in every band, at a table point inside the control window
 WHOLE_LINE_V = 0.37
 
+# vctrl steps of the lag deck, alternately up and down, each this share of a period ahead of a reference rise,
+# with reference cycles from the start to the first step and from one step to the next
+LAG_STEP_V = 0.005
+LAG_LEADS = (0.02, 0.05, 0.1, 0.2, 0.35, 0.5, 0.7, 0.9)
+LAG_SETTLE = 5
+LAG_CYCLES = 3
+
 # the drawn integrating capacitor, and the share of one cycle's excess over the other three that
 # the model's error (the cycle less a quarter of the reference period) takes
 INTEGRATING_F = 100e-15
@@ -251,6 +258,154 @@ def lock_rate_offset(text, points, delays, source="edges.log"):
     if abs(offset) > 0.1 * table:
         raise Failure("%s: fb less refs at the lock point differs from the table by %.3g s" % (source, offset))
     return offset
+
+
+# line lag
+
+def lag_schedule(band, vctrl, half, period):
+    """Sources and measures of the lag deck at a band and vctrl, with a reference rise every period from 1 ns.
+
+    Every rise is paired with the first rise of tap 8 at least half a period after it, because the line runs
+    close to one period.
+    """
+    cycle = period * 1e12
+    start = 1000.0
+    level = vctrl
+    wave = ["0 %g" % vctrl]
+    rows = []
+    for step, lead in enumerate(LAG_LEADS):
+        time = start + (LAG_SETTLE + LAG_CYCLES * step - lead) * cycle
+        change = LAG_STEP_V if step % 2 == 0 else -LAG_STEP_V
+        wave += ["%gp %g" % (time - 2, level), "%gp %g" % (time + 2, level + change)]
+        level += change
+        rows.append("echo step %d %g %g" % (step, time * 1e-12, change))
+    rises = LAG_SETTLE + LAG_CYCLES * len(LAG_LEADS) + 2
+    measures = []
+    for rise in range(rises):
+        measures.append("meas tran r when v(ref)=%s td=%gp rise=1" % (half, start + rise * cycle - 100))
+        measures.append("let late = r + %gp" % (cycle / 2))
+        measures.append("meas tran t when v(tap8)=%s td=$&late rise=1" % half)
+        measures.append("let delay = t - r")
+        measures.append("echo edge %d $&r $&delay" % rise)
+    stop = start + (rises + 1) * cycle
+    lines = ["Vctrl vctrl 0 pwl(" + " ".join(wave) + ")",
+             "Vref ref_source 0 pulse(0 {vdd} %gp 20p 20p %gp %gp)" % (start, cycle / 2 - 20, cycle)]
+    for bit in range(4):
+        lines.append("Vband%d band_source%d 0 %s" % (bit, bit, "0" if band >> bit & 1 else "{vdd}"))
+    commands = ["tran 1p %gp 0 5p uic" % stop] + rows + measures
+    return lines, commands
+
+
+def lag_levels(edges, steps, tau):
+    """Settled delays before the first step and after each step that fit the edges best for one time constant,
+    and the sum of squared misses.
+
+    An edge launched t after step j has the delay L[j] + (L[j + 1] - L[j]) (1 - exp(-t / tau)), and one still in
+    the line at a step is left out. The normal equations couple neighbouring levels only.
+    """
+    count = len(steps) + 1
+    diagonal = [0.0] * count
+    upper = [0.0] * count
+    right = [0.0] * count
+    terms = []
+    for launch, delay, segment in edges:
+        if segment < 0:
+            weights = ((0, 1.0),)
+        else:
+            share = 1 - math.exp(-(launch - steps[segment][0]) / tau)
+            weights = ((segment, 1 - share), (segment + 1, share))
+        for level, weight in weights:
+            diagonal[level] += weight * weight
+            right[level] += weight * delay
+        if len(weights) == 2:
+            upper[segment] += weights[0][1] * weights[1][1]
+        terms.append((delay, weights))
+    if min(diagonal) <= 0:
+        raise Failure("a level of the lag fit has no edge")
+    for level in range(1, count):
+        ratio = upper[level - 1] / diagonal[level - 1]
+        diagonal[level] -= ratio * upper[level - 1]
+        right[level] -= ratio * right[level - 1]
+    levels = [0.0] * count
+    levels[-1] = right[-1] / diagonal[-1]
+    for level in range(count - 2, -1, -1):
+        levels[level] = (right[level] - upper[level] * levels[level + 1]) / diagonal[level]
+    misses = sum((delay - sum(weight * levels[level] for level, weight in weights)) ** 2
+                 for delay, weights in terms)
+    return levels, misses
+
+
+def line_lag(text, source="lag.log"):
+    """Time constant by which the line delay follows vctrl, the rms miss of the fit, the delay change per volt and
+    the largest share of a step that the last edge launched before it takes, from the steps and edges of the lag
+    deck. The model gives an edge launched before a step none of it."""
+    steps = sorted(records(text, "step", 3, source))
+    edges = sorted(records(text, "edge", 3, source))
+    if [row[0] for row in steps] != list(range(len(steps))) or len(steps) < 4:
+        raise Failure("%s: steps %s, four or more numbered from 0 expected" % (source, [row[0] for row in steps]))
+    if [row[0] for row in edges] != list(range(len(edges))):
+        raise Failure("%s: edges are missing or repeated" % source)
+    steps = [(time, change) for _, time, change in steps]
+    if any(later[0] <= earlier[0] for earlier, later in zip(steps, steps[1:])):
+        raise Failure("%s: the steps do not follow one another" % source)
+    if not any(change > 0 for _, change in steps) or not any(change < 0 for _, change in steps):
+        raise Failure("%s: vctrl is not stepped both ways" % source)
+    launches = [row[1] for row in edges]
+    spacing = sorted(later - earlier for earlier, later in zip(launches, launches[1:]))
+    if not spacing:
+        raise Failure("%s: fewer than two edges" % source)
+    period = spacing[len(spacing) // 2]
+    if spacing[0] < 0.99 * period or spacing[-1] > 1.01 * period:
+        raise Failure("%s: the reference rises are not evenly spaced" % source)
+    if edges[-1][1] < steps[-1][0] + 2 * period:
+        raise Failure("%s: the edges end before the last step has settled" % source)
+
+    used = []
+    flying = []
+    for _, launch, delay in edges:
+        arrival = launch + delay
+        if not 0.5 * period < delay < 1.5 * period:
+            raise Failure("%s: an edge launched at %g s takes %g s, outside half to one and a half periods"
+                          % (source, launch, delay))
+        segment = sum(1 for time, _ in steps if time <= launch) - 1
+        if any(launch < time < arrival for time, _ in steps):
+            if segment + 1 < len(steps) and launch > steps[segment + 1][0] - period:
+                flying.append((segment + 1, delay))
+            continue
+        if segment < 0 and launch < steps[0][0] - 2.5 * period:
+            continue
+        used.append((launch, delay, segment))
+
+    grid = [1e-12 * 10 ** (k / 40) for k in range(161)]
+    misses = [lag_levels(used, steps, tau)[1] for tau in grid]
+    best = misses.index(min(misses))
+    if best in (0, len(grid) - 1):
+        raise Failure("%s: the lag fit runs to the end of its range at %g s" % (source, grid[best]))
+    low, high = math.log(grid[best - 1]), math.log(grid[best + 1])
+    golden = (math.sqrt(5) - 1) / 2
+    for _ in range(60):
+        inner_low, inner_high = high - golden * (high - low), low + golden * (high - low)
+        if lag_levels(used, steps, math.exp(inner_low))[1] < lag_levels(used, steps, math.exp(inner_high))[1]:
+            high = inner_high
+        else:
+            low = inner_low
+    tau = math.exp((low + high) / 2)
+    levels, miss = lag_levels(used, steps, tau)
+
+    slopes = [(after - before) / change for (_, change), before, after in zip(steps, levels, levels[1:])]
+    if any(slope >= 0 for slope in slopes):
+        raise Failure("%s: a vctrl step does not move the delay against it" % source)
+    typical = sorted(slopes)[len(slopes) // 2]
+    if any(not 0.5 < slope / typical < 2 for slope in slopes):
+        raise Failure("%s: the delay changes per volt %s differ by more than a factor of 2" % (source, slopes))
+    rms = math.sqrt(miss / len(used))
+    largest = max(abs(change) for _, change in steps) * abs(typical)
+    if rms > 0.15 * largest:
+        raise Failure("%s: the lag fit misses by %g s rms against steps of %g s" % (source, rms, largest))
+    if not flying:
+        raise Failure("%s: no edge is in the line at a step" % source)
+    flight = max((delay - levels[step]) / (levels[step + 1] - levels[step]) for step, delay in flying)
+    return tau, rms, typical, flight
 
 
 # pump
@@ -552,6 +707,7 @@ def assemble(directory, corner, vdd, temperature, cscale, scope="whole"):
     window = lock_window(read("lockdet.log"), half)
     trip = refmon_trip(read("refmon.log"), half)
     clock_to_output = flop(read("flop.log"))
+    lag = line_lag(read("lag.log"))[0]
 
     lines = [
         "# measured by benches/model.sh at %s (%g V, %g C) on the schematic" % (corner, vdd, temperature),
@@ -567,6 +723,9 @@ def assemble(directory, corner, vdd, temperature, cscale, scope="whole"):
         "pump_down_a = %s" % numbers(down),
         "# small-signal capacitance at 0.35 V with the pump idle and the line bias on vctrl",
         "capacitor_f = %.6g" % capacitor,
+        "# an edge launched t after a vctrl step takes 1 - exp(-t / line_lag_s) of the delay change, from %g mV steps "
+        "on the whole line at the 1.25 GHz lock point" % (LAG_STEP_V * 1e3),
+        "line_lag_s = %.6g" % lag,
         "pfd_reset_s = %.6g" % pfd_reset,
         "pfd_offset_s = %.6g" % pfd_offset,
         "race_threshold_s = %.6g" % race,
@@ -631,6 +790,13 @@ def main(arguments=None):
     point.add_argument("--vdd", type=float, required=True)
     point.add_argument("--period", type=float, required=True)
     point.add_argument("--table", choices=("chain", "whole"), default="chain")
+    lag = commands.add_parser("lag-schedule")
+    lag.add_argument("--band", type=int, required=True)
+    lag.add_argument("--vctrl", type=float, required=True)
+    lag.add_argument("--half", required=True)
+    lag.add_argument("--period", type=float, required=True)
+    lag.add_argument("--sources", required=True)
+    lag.add_argument("--measures", required=True)
     ramp = commands.add_parser("tap-ramp")
     ramp.add_argument("--log", required=True)
     table = commands.add_parser("assemble")
@@ -669,6 +835,12 @@ def main(arguments=None):
             _, hold_fast, _ = hold(read_log(options.directory, "hold_wave.txt"))
             band, vctrl = lock_point(points, delays, hold_fast, options.period)
             print("%d %.4f" % (band, vctrl))
+        elif options.command == "lag-schedule":
+            lines, commands = lag_schedule(options.band, options.vctrl, options.half, options.period)
+            with open(options.sources, "w") as handle:
+                handle.write("\n".join(lines) + "\n")
+            with open(options.measures, "w") as handle:
+                handle.write("\n".join(commands) + "\n")
         elif options.command == "tap-ramp":
             with open(options.log) as handle:
                 print("%.1f %.1f %.1f" % tap_ramps(handle.read(), options.log))
@@ -681,6 +853,9 @@ def main(arguments=None):
             with open(options.out, "w") as handle:
                 handle.write(text)
             print("estimated_parameters = %d" % estimated)
+            lag, _, _, flight = line_lag(read_log(options.directory, "lag.log"))
+            print("line_lag_ps = %.3f" % (1e12 * lag))
+            print("line_flight_share_max = %.3f" % flight)
             if options.scope == "whole":
                 points, delays, offsets = whole_line_table(options.directory, options.vdd)
                 rate = lock_rate_offset(read_log(options.directory, "edges.log"), points, delays)
