@@ -1,6 +1,6 @@
 MODEL_FLAGS := -std=c++17 -O2 -Wall -Wextra -Werror -MMD -MP
 MODEL_LIBRARY := $(addprefix build/model/,parameters.o line.o charge_pump.o pfd.o detectors.o output_edges.o \
-    cycle_detector.o loop.o analysis.o experiments.o)
+    cycle_detector.o loop.o analysis.o experiments.o response.o)
 
 VERILATOR ?= verilator
 VERILATED := build/verilated
@@ -9,6 +9,13 @@ VERILATED_FLAGS := -isystem $(VERILATED) -isystem $(VERILATOR_ROOT)/include -isy
 VERILATED_LIBRARY := $(VERILATED)/Vsendclock_logic__ALL.a $(VERILATED)/libverilated.a
 
 build/model/%.o: model/%.cpp
+	@mkdir -p $(@D)
+	$(CXX) $(MODEL_FLAGS) -c $< -o $@
+
+# the bandwidth's response fit is the measure tool's own
+build/model/experiments.o: MODEL_FLAGS += -Itools/measure
+
+build/model/response.o: tools/measure/response.cpp
 	@mkdir -p $(@D)
 	$(CXX) $(MODEL_FLAGS) -c $< -o $@
 

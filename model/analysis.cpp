@@ -6,33 +6,6 @@
 
 namespace model {
 
-namespace {
-
-constexpr double pi = 3.14159265358979323846;
-
-}
-
-double decay_per_period(const std::vector<Compare>& compares, double from, double final_error)
-{
-    std::vector<double> deviation;
-    for (const Compare& compare : compares)
-        if (compare.time >= from)
-            deviation.push_back(compare.error - final_error);
-    if (deviation.size() < 3)
-        throw Error("too few compares after the step to fit a decay");
-
-    double floor = 0.1 * std::fabs(deviation.front());
-    double cross = 0.0;
-    double square = 0.0;
-    for (std::size_t n = 0; n + 1 < deviation.size() && std::fabs(deviation[n + 1]) >= floor; ++n) {
-        cross += deviation[n + 1] * deviation[n];
-        square += deviation[n] * deviation[n];
-    }
-    if (!(square > 0.0))
-        throw Error("the step did not decay over any period");
-    return cross / square;
-}
-
 double mean_error(const std::vector<Compare>& compares, double from, double to)
 {
     double sum = 0.0;
@@ -59,13 +32,6 @@ double settle_time(const std::vector<Compare>& compares, double from, double lim
             settled = compare.time;
     }
     return settled;
-}
-
-double bandwidth_hz(double decay, double reference_hz)
-{
-    if (!(decay > 0.0 && decay < 1.0))
-        throw Error("decay per period " + std::to_string(decay) + " is outside (0, 1)");
-    return -std::log(decay) * reference_hz / (2.0 * pi);
 }
 
 Extremes extremes(const std::vector<double>& values)

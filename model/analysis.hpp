@@ -7,15 +7,10 @@
 
 namespace model {
 
-// least-squares ratio of successive deviations from the final error, while above a tenth of the first
-double decay_per_period(const std::vector<Compare>& compares, double from, double final_error);
-
 double mean_error(const std::vector<Compare>& compares, double from, double to);
 
 // first compare after which every error stays within limit, or a negative value
 double settle_time(const std::vector<Compare>& compares, double from, double limit);
-
-double bandwidth_hz(double decay, double reference_hz);
 
 struct Extremes {
     double min = 0.0;

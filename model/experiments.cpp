@@ -1,6 +1,7 @@
 #include "experiments.hpp"
 
 #include "analysis.hpp"
+#include "response.hpp"
 
 #include <cmath>
 
@@ -43,8 +44,17 @@ BandwidthPoint measure_bandwidth(const Parameters& parameters, double period, in
     loop.set_vctrl(shortened);
     loop.run_until(800.0 * period);
 
-    point.decay = decay_per_period(loop.compares, 401.0 * period, point.static_error);
-    point.bandwidth = bandwidth_hz(point.decay, 1.0 / period);
+    // the first compare after the step is that of the edge launched at 401 periods
+    std::vector<double> deviations;
+    for (const Compare& compare : loop.compares)
+        if (compare.time >= 401.5 * period)
+            deviations.push_back(compare.error - point.static_error);
+    measure::LoopResponse response = measure::fit_response(deviations);
+    point.gain = response.gain;
+    point.lag_pole = response.lag_pole;
+    point.dominant_pole = response.dominant_pole;
+    point.bandwidth = measure::pole_bandwidth(response.dominant_pole, 1.0 / period);
+    point.closed_loop_3db = measure::closed_loop_bandwidth(response, 1.0 / period);
     return point;
 }
 

@@ -13,8 +13,11 @@ LogicOutputs closed_loop(int band);
 struct BandwidthPoint {
     int band = 0;
     double period = 0.0;
-    double decay = 0.0;
+    double gain = 0.0;
+    double lag_pole = 0.0;
+    double dominant_pole = 0.0;
     double bandwidth = 0.0;
+    double closed_loop_3db = 0.0;
     double static_error = 0.0;
 };
 

@@ -1,6 +1,7 @@
 #include "loop.hpp"
 
 #include <algorithm>
+#include <cmath>
 
 namespace model {
 
@@ -16,6 +17,7 @@ Loop::Loop(const Parameters& parameters, const Scenario& scenario, Logic& logic)
       detector_(parameters, scenario.seed),
       reference_(scenario.reference)
 {
+    line_vctrl_ = pump_.vctrl();
     fall_launch_.fill(-1.0);
     inputs_.rst_n = false;
     applied_ = logic_.settle(inputs_);
@@ -48,9 +50,15 @@ double Loop::drift(double t) const
     return 1.0 + scenario_.drift_fraction * ramp;
 }
 
+// the line's bias lags vctrl, and without a lag it takes every jump of vctrl at once
+double Loop::line_vctrl() const
+{
+    return p_.line_lag_s > 0.0 ? line_vctrl_ : pump_.vctrl();
+}
+
 double Loop::line_delay() const
 {
-    return line_.delay(applied_.band, pump_.vctrl()) * drift(now_);
+    return line_.delay(applied_.band, line_vctrl()) * drift(now_);
 }
 
 OutputCycles Loop::cycles() const
@@ -74,8 +82,24 @@ void Loop::drive(const LogicOutputs& outputs)
 
 void Loop::advance(double t)
 {
+    double from = pump_.vctrl();
     pump_.advance(t - pump_time_);
+    follow_line(from, t - pump_time_);
     pump_time_ = t;
+}
+
+// one lag behind vctrl, exact for a straight ramp of vctrl over the interval
+void Loop::follow_line(double from, double dt)
+{
+    double to = pump_.vctrl();
+    if (p_.line_lag_s <= 0.0) {
+        line_vctrl_ = to;
+        return;
+    }
+    if (dt <= 0.0)
+        return;
+    double lag = (to - from) / dt * p_.line_lag_s;
+    line_vctrl_ = to - lag + (line_vctrl_ - from + lag) * std::exp(-dt / p_.line_lag_s);
 }
 
 void Loop::run_until(double end)
@@ -155,7 +179,7 @@ void Loop::on_reference(double t)
     follow_pfd();
 
     if (enable_) {
-        double delay = line_.delay(applied_.band, pump_.vctrl()) * drift(t);
+        double delay = line_.delay(applied_.band, line_vctrl()) * drift(t);
         schedule(t + delay, Kind::feedback);
         race_.launch(t);
         launch_times.push_back(t);

@@ -61,6 +61,7 @@ public:
     double vctrl() const { return pump_.vctrl(); }
     double period() const { return reference_.period(); }
     double drift(double t) const;
+    double line_vctrl() const;
     double line_delay() const;
     const LogicOutputs& outputs() const { return applied_; }
     std::uint64_t line_codes() const { return line_codes_; }
@@ -110,6 +111,7 @@ private:
 
     void schedule(double time, Kind kind, int tap = 0);
     void advance(double t);
+    void follow_line(double from, double dt);
     void on_reference(double t);
     void on_feedback(double t);
     void on_compare(double t);
@@ -140,6 +142,7 @@ private:
     long order_ = 0;
     double now_ = 0.0;
     double pump_time_ = 0.0;
+    double line_vctrl_ = 0.0;
 
     LogicInputs inputs_;
     LogicOutputs applied_;

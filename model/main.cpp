@@ -106,7 +106,10 @@ int run_bandwidth(const Parameters& parameters, const Arguments& arguments)
     Extremes spread = extremes(bandwidths);
     figure("bandwidth_min_mhz", spread.min / 1e6);
     figure("bandwidth_max_mhz", spread.max / 1e6);
-    figure("gain_max", 1.0 - points[spread.max_index].decay);
+    const BandwidthPoint& highest = points[spread.max_index];
+    figure("bandwidth_3db_max_mhz", highest.closed_loop_3db / 1e6);
+    figure("gain_max", highest.gain);
+    figure("lag_pole_max", highest.lag_pole);
     return 0;
 }
 

@@ -40,7 +40,7 @@ std::string synthetic(double slow, double fast, double current, double capacitor
         text << "delay_band" << band << "_s = " << slow << " " << fast << "\n";
     text << "pump_up_a = " << current << " " << current << "\n";
     text << "pump_down_a = " << current << " " << current << "\n";
-    text << "capacitor_f = " << capacitor << "\n";
+    text << "capacitor_f = " << capacitor << "\nline_lag_s = 0\n";
     text << "pfd_reset_s = 5e-11\npfd_offset_s = 0\nrace_threshold_s = 0\nlock_window_s = 2.5e-11\n";
     text << "hold_fast_v = 0.45\nhold_slow_v = 0.2\nhold_tau_s = 5e-9\nrefmon_trip_s = 4e-9\n";
     text << "trim_rise_s =";
@@ -70,22 +70,81 @@ std::string replaced(const std::string& text, const std::string& key, const std:
     return without(text, key) + key + " = " + value + "\n";
 }
 
-// decay of a first-order loop: a leading step gives e(n+1) = (1 - K) e(n), K = |dD/dv| I / C
-void test_decay()
+// without a lag a leading step gives e(n+1) = (1 - K) e(n), K = |dD/dv| I / C
+void test_bandwidth()
 {
-    Parameters p = parse_parameters(synthetic(1.15e-9, 0.85e-9, 50e-6, 0.5e-12), "decay");
+    Parameters p = parse_parameters(synthetic(1.15e-9, 0.85e-9, 50e-6, 0.5e-12), "bandwidth");
     BandwidthPoint point = measure_bandwidth(p, 1 * ns, 0, 3 * ps);
-    check_near("decay with K = 0.1", point.decay, 0.9, 0.003);
+    check_near("dominant pole with K = 0.1", point.dominant_pole, 0.9, 0.003);
+    check_near("gain with K = 0.1", point.gain, 0.1, 0.003);
+    check_near("no lag pole without a lag", point.lag_pole, 0.0, 0.003);
     check_near("bandwidth with K = 0.1 (MHz)", point.bandwidth / 1e6, 16.77, 0.6);
+    check_near("closed loop -3 dB with K = 0.1 (MHz)", point.closed_loop_3db / 1e6, 16.79, 0.6);
     check_near("no static error without offset or mismatch (ps)", point.static_error / ps, 0.0, 0.05);
 
-    Parameters doubled = parse_parameters(synthetic(1.15e-9, 0.85e-9, 100e-6, 0.5e-12), "decay doubled");
-    check_near("decay with K = 0.2", measure_bandwidth(doubled, 1 * ns, 0, 3 * ps).decay, 0.8, 0.003);
+    Parameters doubled = parse_parameters(synthetic(1.15e-9, 0.85e-9, 100e-6, 0.5e-12), "bandwidth doubled");
+    check_near("dominant pole with K = 0.2", measure_bandwidth(doubled, 1 * ns, 0, 3 * ps).dominant_pole, 0.8, 0.003);
 
     Parameters offset = parse_parameters(replaced(synthetic(1.15e-9, 0.85e-9, 50e-6, 0.5e-12), "pfd_offset_s", "2e-12"),
                                          "offset");
     check_near("up charge of 2 ps settles 2 ps early (ps)", measure_bandwidth(offset, 1 * ns, 0, 3 * ps).static_error / ps,
                -2.0, 0.1);
+}
+
+// The charge of each compare lands as the next edge is launched, so that edge takes none of it through a lag
+// a = exp(-T / tau) and the loop follows z^2 - (1 + a) z + a + K (1 - a). With K held the lag speeds the
+// dominant pole, here from 0.9 to 0.879 for a = 0.3, 0.851 with tau doubled and 0.886 with tau halved.
+double lagged_pole(double gain, double lag)
+{
+    double sum = 1.0 + lag;
+    double product = lag + gain * (1.0 - lag);
+    return 0.5 * (sum + std::sqrt(sum * sum - 4.0 * product));
+}
+
+void test_lag()
+{
+    std::string text = synthetic(1.15e-9, 0.85e-9, 50e-6, 0.5e-12);
+    double tau = 1 * ns / std::log(1.0 / 0.3);
+    check_near("pole of the lag formula", lagged_pole(0.1, 0.3), 0.8791, 1e-4);
+    for (double scale : {0.5, 1.0, 2.0}) {
+        std::ostringstream lag;
+        lag << scale * tau;
+        std::string name = "lag of " + lag.str() + " s";
+        Parameters p = parse_parameters(replaced(text, "line_lag_s", lag.str()), name);
+        BandwidthPoint point = measure_bandwidth(p, 1 * ns, 0, 3 * ps);
+        check_near("dominant pole with a " + name, point.dominant_pole,
+                   lagged_pole(0.1, std::exp(-1 * ns / (scale * tau))), 0.002);
+        check(point.dominant_pole < 0.9 - 0.005, "a " + name + " speeds the dominant pole",
+              std::to_string(point.dominant_pole));
+        if (scale != 1.0)
+            check(std::fabs(point.dominant_pole - lagged_pole(0.1, 0.3)) > 0.006, "a " + name + " shows against tau",
+                  std::to_string(point.dominant_pole));
+    }
+
+    // the line's vctrl after a forced step, and no share for the edge launched before it
+    Parameters p = parse_parameters(replaced(synthetic(3.0e-9, 2.0e-9, 50e-6, 0.5e-12), "line_lag_s", "1e-9"), "step");
+    LogicOutputs outputs = closed_loop(0);
+    outputs.pfd_en = false;
+    FixedLogic logic(outputs);
+    Scenario scenario;
+    scenario.reference.period_s = 1 * ns;
+    scenario.start_vctrl_v = 0.35;
+    scenario.force_start_s = 0.5 * ns;
+    scenario.force_length_s = 1.0;
+    scenario.force_level_v = 0.2;
+    Loop loop(p, scenario, logic);
+    loop.run_until(1.5 * ns);
+    check_near("line vctrl one lag after the step (V)", loop.line_vctrl(), 0.2 + 0.15 * std::exp(-1.0), 1e-6);
+    check_near("pump vctrl takes the step at once (V)", loop.vctrl(), 0.2, 1e-9);
+    loop.run_until(5 * ns);
+    if (loop.feedback_times.size() >= 2) {
+        check_near("edge launched before the step keeps its delay (ns)", loop.feedback_times[0] / ns, 2.5, 1e-6);
+        double line = 0.2 + 0.15 * std::exp(-0.5);
+        check_near("edge launched after the step takes its lagged share (ns)", loop.feedback_times[1] / ns,
+                   1.0 + 3.0 - (line - 0.2) / 0.3, 1e-6);
+    } else {
+        check(false, "edges leave the lagged line");
+    }
 }
 
 
@@ -220,6 +279,10 @@ void test_parameters()
     check_throws("missing pump table in loop scope", [&] { parse_parameters(without(good, "pump_up_a"), "loop", Scope::loop); });
     check_throws("missing refmon trip in loop scope",
                  [&] { parse_parameters(without(good, "refmon_trip_s"), "loop", Scope::loop); });
+    check_throws("missing line lag", [&] { parse_parameters(without(good, "line_lag_s"), "whole"); });
+    check_throws("missing line lag in loop scope",
+                 [&] { parse_parameters(without(good, "line_lag_s"), "loop", Scope::loop); });
+    check_throws("negative line lag", [&] { parse_parameters(replaced(good, "line_lag_s", "-1e-12"), "negative"); });
     for (const char* corner : {"tt", "ss", "ff"}) {
         try {
             Parameters set = read_parameters(cases + "/" + corner + ".params");
@@ -389,11 +452,6 @@ void test_lock_detector()
 
 void test_analysis()
 {
-    std::vector<Compare> geometric;
-    for (int n = 0; n < 40; ++n)
-        geometric.push_back(Compare{n * ns, 1 * ps + 4 * ps * std::pow(0.7, n)});
-    check_near("decay of a known series", decay_per_period(geometric, 0.0, 1 * ps), 0.7, 1e-9);
-
     std::vector<Compare> settling = {{1 * ns, 9 * ps}, {2 * ns, -6 * ps}, {3 * ns, 4 * ps}, {4 * ns, -3 * ps}};
     check_near("settle time after the last large error (ns)", settle_time(settling, 0.0, 5 * ps) / ns, 3.0, 1e-9);
     std::vector<Compare> unsettled = {{1 * ns, 1 * ps}, {2 * ns, 6 * ps}};
@@ -404,7 +462,6 @@ void test_analysis()
     check(rising.min == 10.0 && rising.max == 30.0 && rising.max_index == 1, "extremes in rising order");
     check(falling.min == 10.0 && falling.max == 30.0 && falling.max_index == 0, "extremes in falling order");
     check_throws("no extremes of nothing", [] { extremes({}); });
-    check_throws("a growing step has no bandwidth", [] { bandwidth_hz(1.05, 1e9); });
 
     std::array<double, 8> one = stage_spread(3, 1 * ps);
     std::array<double, 8> two = stage_spread(3, 2 * ps);
@@ -440,7 +497,8 @@ int main(int argc, char** argv)
         test_ref_monitor();
         test_hold_levels();
         test_missing_edges();
-        test_decay();
+        test_bandwidth();
+        test_lag();
         test_harmonic();
     } catch (const std::exception& error) {
         ++checks::failed;
