@@ -1,6 +1,6 @@
 # Loop model
 
-The loop model in model/ is an event-driven C++ simulation of the analog loop around the Verilated logic. Every launched edge stays in flight until it leaves tap 8 after the delay D(band, vctrl) that held at its launch. The pfd is a state machine on the ordered reference and feedback edges, with its reset pulse and retimed enable. Each pfd event moves vctrl by (I_up t_up − I_dn t_dn)/C, and the Verilated logic is clocked on every fourth reference edge. The model can therefore pair edges wrongly and lock at 2T when the search is skipped, as the circuit would.
+The loop model in model/ is an event-driven C++ simulation of the analog loop around the Verilated logic. Every launched edge stays in flight until it leaves tap 8 after the delay D(band, v) that held at its launch, where v is the line's own control voltage (Line lag). The pfd is a state machine on the ordered reference and feedback edges, with its reset pulse and retimed enable. Each pfd event moves vctrl by (I_up t_up − I_dn t_dn)/C, and the Verilated logic is clocked on every fourth reference edge. The model can therefore pair edges wrongly and lock at 2T when the search is skipped, as the circuit would.
 
 The codes that set the output edges are those of the eight trim registers, not the logic's staged codes. Each register starts at mid-code. The model schedules the fall of each trim line's output for every launched edge while apply is high or a line's synchronized apply is high, including edges launched up to three periods before apply rose. An odd line falls on its trimmed edge, n/8 of the line delay after the launch plus its edge offset, mismatch and trim step, and an even line falls half a reference period after its trimmed rise. At each fall the line's synchronized apply takes the value of apply, and a fall that finds it already high copies the line's staged code into its register. A line without launches never falls and so takes no code. The detector integrates with the codes in the registers, and a code taken while charge_selected or charge_mean is high is counted for the logic bench.
 
@@ -17,6 +17,7 @@ The model bench measures the blocks at one corner and writes a parameter file of
 | delay_band0_s to delay_band15_s | N | delay from a launch to fb, less its copy's delay to refs, at each vctrl (the chain shifted to the whole line, Line tables) |
 | pump_up_a, pump_down_a | N | pump currents at each vctrl, with the line bias setting them |
 | capacitor_f | 1 | capacitance on vctrl |
+| line_lag_s | 1 | time constant by which the line's control voltage follows vctrl (Line lag) |
 | pfd_reset_s | 1 | overlap of up and down at zero phase error |
 | pfd_offset_s | 1 | net pump charge at zero phase error over the pump current |
 | race_threshold_s | 1 | fb − ref at which the race decision flips to late |
@@ -45,6 +46,12 @@ The delay tables are swept on a chain of two line stages with the bias, band buf
 
 The rows are shifted and not scaled, because one point gives a level and not a slope. A scale steepens every row by its ratio and raises the bandwidth with it (at ff bandwidth_max is 81.55 MHz with scaled rows against 78.80 MHz on the chain's, agree-3). Only the rising edge is measured, because the pfd compares rising edges. The rate offset also carries the difference of the launch and copy paths, because the pfd compares fb with refs. It is measured in the lock band and given to every band. A band slower than the period cannot be measured at 1.25 GHz, because its pulses shrink along the line (in band 8 at ss tap 7 to tap 8 takes 117 ps against 172 ps from tap 0 to tap 1, agree-1), so every band gets one rising edge with no edge ahead of it in the line, and only the lock band runs at 1.25 GHz. The model bench prints line_whole_offset_min_ps, line_whole_offset_max_ps and line_rate_offset_ps. `benches/model.sh loop` has neither deck and keeps the chain's table.
 
+## Line lag
+
+The line's control voltage follows vctrl through one lag of time constant line_lag_s, exactly for a straight ramp of vctrl between events, so an edge launched t after a step of vctrl takes 1 − exp(−t/line_lag_s) of the delay change. With line_lag_s = 0 the line takes every change of vctrl at once. The lag deck steps vctrl by 5 mV both ways on the whole line at the chain's 1.25 GHz lock point, from 2 to 90% of a period ahead of a reference rise, and fits the edges launched after each step. It gives 6.9 to 7.9 ps at tt, ss and ff (lag-1), because the line bias settles within a few stage delays.
+
+An edge that is in the line at a step still takes the share of the stages ahead of it (0.88 of a step 70 ps after its launch, lag-1), which the model cannot give. A lag of a few ps is also longer than the time from a compare's charge to the next launch, so that edge takes little of the charge and the model corrects a cycle late. With the measured lag bandwidth_max_mhz at ff is 132 MHz, against 75 MHz with line_lag_s = 0 on the same parameters (lag-1).
+
 ## Settling comparison
 
 The loop bench runs the model's step from the transistor deck's preset band and vctrl, with the pfd enabled at the deck's 3.9 ns, and `measure compare` reads both phase-error trajectories. Each transistor cycle is paired with the model cycle within half a period of it. Only model cycles inside both runs are used. A model reference edge within half a period of the end of the model's run has its feedback edge past the end and is dropped, and the model's final value is taken over the same last ten cycles as the transistors'. step_mismatch_pct is the rms difference of the two responses, each less its final value, over the rms of the transistor response. The time constants are fitted from the first cycle after the enable, down to a tenth of the error there.
@@ -57,7 +64,7 @@ The deck's vctrl is not held at the preset before the enable. Its supply ramp pu
 
 | Command | What it runs | Figures |
 |---|---|---|
-| bandwidth | a small phase step in every band that holds lock at each end rate, without the search | bandwidth_min_mhz, bandwidth_max_mhz, gain_max |
+| bandwidth | a small phase step in every band that holds lock at each end rate, without the search, and the loop response fit of tools/measure on the compares after it | bandwidth_min_mhz, bandwidth_max_mhz from the dominant pole, and at the highest point the closed loop's bandwidth_3db_max_mhz, gain_max and lag_pole_max |
 | start | a cold start from reset at both end rates, band search and calibration included | lock_time_us, calibration_time_us, and each rate's figures |
 | calibrate --rate GHZ --out FILE | a cold start at one rate | writes band, vctrl at lock and the eight codes in the trim registers to FILE |
 | step --rate GHZ --band B --vctrl V --enable NS --out FILE | the loop from a preset, pfd enabled at NS, search skipped | writes the phase error of every reference cycle to FILE |
