@@ -149,7 +149,7 @@ lag_deck() {
         cat "$here/lag.cir"
         cat lag_sources.cir
         echo ".control"
-        echo "save v(ref) v(tap8)"
+        echo "save v(ref) v(tap8) v(refs)"
         cat lag_measures.txt
         echo "echo done"
         echo ".endc"

@@ -15,6 +15,7 @@ public:
     void set_vctrl(double vctrl) { vctrl_ = vctrl; }
 
     void set_up(bool up) { up_ = up; }
+    bool pumping() const { return (up_ || down_) && !forced_ && hold_ == Hold::none; }
     void set_down(bool down) { down_ = down; }
     void set_hold(Hold hold) { hold_ = hold; }
     void set_forced(bool forced) { forced_ = forced; }

@@ -26,11 +26,18 @@ BandwidthPoint measure_bandwidth(const Parameters& parameters, double period, in
     if (vctrl < 0.0)
         throw Error("band " + std::to_string(band) + " does not reach " + std::to_string(period * 1e12) + " ps");
 
-    FixedLogic logic(closed_loop(band));
+    // the pfd is enabled once the first edge is in the line, as the sequencer enables it, because a pfd
+    // enabled with the line empty pumps up for a whole period and the edges in flight take that charge
+    LogicOutputs outputs = closed_loop(band);
+    outputs.pfd_en = false;
+    FixedLogic logic(outputs);
     Scenario scenario;
     scenario.start_vctrl_v = vctrl;
     scenario.reference.period_s = period;
     Loop loop(parameters, scenario, logic);
+    loop.run_until(1.5 * period);
+    logic.outputs().pfd_en = true;
+    loop.drive(logic.outputs());
     loop.run_until(400.5 * period);
 
     // a reference phase step passes straight through the line, so the step is made in the line delay
@@ -38,10 +45,13 @@ BandwidthPoint measure_bandwidth(const Parameters& parameters, double period, in
     point.band = band;
     point.period = period;
     point.static_error = mean_error(loop.compares, 300.0 * period, 400.0 * period);
-    double shortened = line.vctrl_for(band, loop.line_delay() - step);
-    if (shortened < 0.0)
+    // The step moves the error away from zero, because the charge of a late fb lands after the next launch
+    // and that of an early one before it, so a response through zero would mix the two loops.
+    double away = point.static_error > 0.1e-12 ? step : -step;
+    double stepped = line.vctrl_for(band, loop.line_delay() + away);
+    if (stepped < 0.0)
         throw Error("band " + std::to_string(band) + " has no room for the step");
-    loop.set_vctrl(shortened);
+    loop.set_vctrl(stepped);
     loop.run_until(800.0 * period);
 
     // the first compare after the step is that of the edge launched at 401 periods
@@ -51,7 +61,7 @@ BandwidthPoint measure_bandwidth(const Parameters& parameters, double period, in
             deviations.push_back(compare.error - point.static_error);
     measure::LoopResponse response = measure::fit_response(deviations);
     point.gain = response.gain;
-    point.lag_pole = response.lag_pole;
+    point.flight_share = response.flight_share;
     point.dominant_pole = response.dominant_pole;
     point.bandwidth = measure::pole_bandwidth(response.dominant_pole, 1.0 / period);
     point.closed_loop_3db = measure::closed_loop_bandwidth(response, 1.0 / period);

@@ -14,7 +14,7 @@ struct BandwidthPoint {
     int band = 0;
     double period = 0.0;
     double gain = 0.0;
-    double lag_pole = 0.0;
+    double flight_share = 0.0;
     double dominant_pole = 0.0;
     double bandwidth = 0.0;
     double closed_loop_3db = 0.0;

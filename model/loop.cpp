@@ -5,6 +5,13 @@
 
 namespace model {
 
+namespace {
+
+// largest step of the edges' progress while the pump or the line's control moves
+constexpr double flight_step = 5e-12;
+
+}
+
 Loop::Loop(const Parameters& parameters, const Scenario& scenario, Logic& logic)
     : p_(parameters),
       scenario_(scenario),
@@ -37,9 +44,9 @@ Loop::Loop(const Parameters& parameters, const Scenario& scenario, Logic& logic)
     }
 }
 
-void Loop::schedule(double time, Kind kind, int tap)
+void Loop::schedule(double time, Kind kind, int tap, long flight)
 {
-    events_.push(Event{time, order_++, kind, tap});
+    events_.push(Event{time, order_++, kind, tap, flight});
 }
 
 double Loop::drift(double t) const
@@ -80,12 +87,69 @@ void Loop::drive(const LogicOutputs& outputs)
     schedule(now_, Kind::apply);
 }
 
+// Every edge in the line moves on at the line's present rate, so a change of vctrl acts on the stages
+// ahead of an edge in flight as well as on later edges.
 void Loop::advance(double t)
 {
-    double from = pump_.vctrl();
-    pump_.advance(t - pump_time_);
-    follow_line(from, t - pump_time_);
-    pump_time_ = t;
+    while (pump_time_ < t) {
+        double dt = t - pump_time_;
+        double step = p_.line_lag_s > 0.0 ? std::min(flight_step, 0.5 * p_.line_lag_s) : flight_step;
+        bool whole = flights_.empty() || line_settled() || dt <= step;
+        if (!whole)
+            dt = step;
+        double from = pump_.vctrl();
+        double before = line_rate(pump_time_);
+        pump_.advance(dt);
+        follow_line(from, dt);
+        pump_time_ = whole ? t : pump_time_ + dt;
+        double after = line_rate(pump_time_);
+        for (Flight& flight : flights_)
+            flight.progress += 0.5 * dt * (before + after);
+    }
+}
+
+bool Loop::line_settled() const
+{
+    return !pump_.pumping() && std::fabs(line_vctrl() - pump_.vctrl()) < 1e-9;
+}
+
+// The pfd compares a reference launch_lead_s after the edge entered the line, so an edge's flight is its delay
+// from refs to fb and the lead, and it has the lead behind it at its reference event.
+double Loop::line_rate(double t) const
+{
+    return 1.0 / (line_.delay(applied_.band, line_vctrl()) * drift(t) + p_.launch_lead_s);
+}
+
+void Loop::launch(double t)
+{
+    double rate = line_rate(t);
+    double progress = p_.launch_lead_s * rate;
+    flights_.push_back(Flight{progress, ++stamp_, t + (1.0 - progress) / rate});
+    schedule(flights_.back().arrival, Kind::feedback, 0, flights_.back().stamp);
+}
+
+// false for an arrival that a change of the line's rate has moved since it was scheduled
+bool Loop::arrive(long stamp)
+{
+    auto found = std::find_if(flights_.begin(), flights_.end(),
+                              [stamp](const Flight& flight) { return flight.stamp == stamp; });
+    if (found == flights_.end())
+        return false;
+    flights_.erase(found);
+    return true;
+}
+
+void Loop::reschedule()
+{
+    double rate = line_rate(now_);
+    for (Flight& flight : flights_) {
+        double arrival = now_ + std::max(0.0, 1.0 - flight.progress) / rate;
+        if (std::fabs(arrival - flight.arrival) > 1e-17) {
+            flight.arrival = arrival;
+            flight.stamp = ++stamp_;
+            schedule(arrival, Kind::feedback, 0, flight.stamp);
+        }
+    }
 }
 
 // one lag behind vctrl, exact for a straight ramp of vctrl over the interval
@@ -119,7 +183,8 @@ void Loop::run_until(double end)
             retime();
             break;
         case Kind::feedback:
-            on_feedback(now_);
+            if (arrive(event.flight))
+                on_feedback(now_);
             break;
         case Kind::pfd_reset:
             pfd_.finish_reset();
@@ -154,9 +219,11 @@ void Loop::run_until(double end)
             pump_.set_levels_up(true);
             break;
         }
+        reschedule();
     }
     now_ = end;
     advance(now_);
+    reschedule();
 }
 
 void Loop::on_reference(double t)
@@ -179,8 +246,7 @@ void Loop::on_reference(double t)
     follow_pfd();
 
     if (enable_) {
-        double delay = line_.delay(applied_.band, line_vctrl()) * drift(t);
-        schedule(t + delay, Kind::feedback);
+        launch(t);
         race_.launch(t);
         launch_times.push_back(t);
         if (watching())

@@ -100,6 +100,14 @@ private:
         long order;
         Kind kind;
         int tap;
+        long flight;
+    };
+
+    // an edge in the line, as the share of the line behind it
+    struct Flight {
+        double progress;
+        long stamp;
+        double arrival;
     };
 
     struct Later {
@@ -109,9 +117,14 @@ private:
         }
     };
 
-    void schedule(double time, Kind kind, int tap = 0);
+    void schedule(double time, Kind kind, int tap = 0, long flight = 0);
     void advance(double t);
     void follow_line(double from, double dt);
+    bool line_settled() const;
+    double line_rate(double t) const;
+    void launch(double t);
+    bool arrive(long stamp);
+    void reschedule();
     void on_reference(double t);
     void on_feedback(double t);
     void on_compare(double t);
@@ -143,6 +156,8 @@ private:
     double now_ = 0.0;
     double pump_time_ = 0.0;
     double line_vctrl_ = 0.0;
+    std::deque<Flight> flights_;
+    long stamp_ = 0;
 
     LogicInputs inputs_;
     LogicOutputs applied_;

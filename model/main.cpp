@@ -109,7 +109,7 @@ int run_bandwidth(const Parameters& parameters, const Arguments& arguments)
     const BandwidthPoint& highest = points[spread.max_index];
     figure("bandwidth_3db_max_mhz", highest.closed_loop_3db / 1e6);
     figure("gain_max", highest.gain);
-    figure("lag_pole_max", highest.lag_pole);
+    figure("flight_share_max", highest.flight_share);
     return 0;
 }
 

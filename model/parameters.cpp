@@ -140,6 +140,7 @@ Parameters parse_parameters(const std::string& text, const std::string& source, 
     p.pump_down_a = reader.numbers("pump_down_a", points);
     p.capacitor_f = reader.number("capacitor_f");
     p.line_lag_s = reader.number("line_lag_s");
+    p.launch_lead_s = reader.number("launch_lead_s");
     p.pfd_reset_s = reader.number("pfd_reset_s");
     p.pfd_offset_s = reader.number("pfd_offset_s");
     p.race_threshold_s = reader.number("race_threshold_s");
@@ -174,6 +175,7 @@ Parameters parse_parameters(const std::string& text, const std::string& source, 
         require(p.pump_up_a[i] > 0.0 && p.pump_down_a[i] > 0.0, source, "pump currents must be positive");
     require(p.capacitor_f > 0.0, source, "capacitor_f must be positive");
     require(p.line_lag_s >= 0.0, source, "line_lag_s must not be negative");
+    require(p.launch_lead_s >= 0.0, source, "launch_lead_s must not be negative");
     require(p.pfd_reset_s > 0.0, source, "pfd_reset_s must be positive");
     require(p.lock_window_s > 0.0, source, "lock_window_s must be positive");
     require(p.hold_tau_s > 0.0, source, "hold_tau_s must be positive");

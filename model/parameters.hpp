@@ -25,6 +25,7 @@ struct Parameters {
     std::vector<double> pump_down_a;
     double capacitor_f = 0.0;
     double line_lag_s = 0.0;
+    double launch_lead_s = 0.0;
     double pfd_reset_s = 0.0;
     double pfd_offset_s = 0.0;
     double race_threshold_s = 0.0;

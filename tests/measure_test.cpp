@@ -655,13 +655,14 @@ void test_settling()
                    {"compare", backwards_path, "--model", model_path, "--enable", "1.9", "--model-end", "400"});
 }
 
-// the lag loop's own recursion from two starting samples
-std::vector<double> lag_loop(double gain, double lag, double first, double second, int count)
+// the loop's own recursion from two starting samples, the charge of each compare moving the edge then
+// in the line by the share f and every later edge by the whole
+std::vector<double> flight_loop(double gain, double share, double first, double second, int count)
 {
-    double c1 = 1.0 + lag - gain * (1.0 - lag);
+    double c1 = 1.0 - gain * share, c0 = -gain * (1.0 - share);
     std::vector<double> response = {first, second};
     while (static_cast<int>(response.size()) < count)
-        response.push_back(c1 * response[response.size() - 1] - lag * response[response.size() - 2]);
+        response.push_back(c1 * response[response.size() - 1] + c0 * response[response.size() - 2]);
     return response;
 }
 
@@ -678,38 +679,40 @@ void expect_fit_failure(const std::string& name, const std::vector<double>& resp
 
 void test_response()
 {
-    // gain 0.332 and lag 0.11 a cycle: poles 0.644 and 0.171, 87.7 MHz from the dominant pole and
-    // 85.1 MHz at -3 dB at 1.25 GHz
-    measure::LoopResponse loop = measure::fit_response(lag_loop(0.332, 0.11, 1.0, 0.8, 30));
-    check_near("response: gain", loop.gain, 0.332, 1e-6);
-    check_near("response: lag pole", loop.lag_pole, 0.11, 1e-6);
-    check_near("response: dominant pole", loop.dominant_pole, 0.643609, 1e-5);
-    check_near("response: fast pole", loop.fast_pole, 0.170911, 1e-5);
-    check_near("response: pole bandwidth", measure::pole_bandwidth(loop.dominant_pole, 1.25e9) / 1e6, 87.667, 0.01);
-    check_near("response: closed-loop bandwidth", measure::closed_loop_bandwidth(loop, 1.25e9) / 1e6, 85.148,
+    // gain 0.295 and a share of 0.628: poles 0.6445 and 0.1703, 87.41 MHz from the dominant pole and
+    // 81.64 MHz at -3 dB at 1.25 GHz
+    measure::LoopResponse loop = measure::fit_response(flight_loop(0.295, 0.628, 1.0, 0.8, 30));
+    check_near("response: gain", loop.gain, 0.295, 1e-6);
+    check_near("response: flight share", loop.flight_share, 0.628, 1e-6);
+    check_near("response: dominant pole", loop.dominant_pole, 0.644457, 1e-5);
+    check_near("response: fast pole", loop.fast_pole, 0.170283, 1e-5);
+    check_near("response: pole bandwidth", measure::pole_bandwidth(loop.dominant_pole, 1.25e9) / 1e6, 87.405, 0.01);
+    check_near("response: closed-loop bandwidth", measure::closed_loop_bandwidth(loop, 1.25e9) / 1e6, 81.641,
                0.01);
 
     // a negative step, and the slow and fast modes in the other proportion, give the same loop
-    measure::LoopResponse negative = measure::fit_response(lag_loop(0.332, 0.11, -2.0, -1.0, 30));
-    check_near("response: negative step gain", negative.gain, 0.332, 1e-6);
-    check_near("response: negative step lag", negative.lag_pole, 0.11, 1e-6);
-    measure::LoopResponse fast_first = measure::fit_response(lag_loop(0.332, 0.11, 0.2, 0.9, 30));
-    check_near("response: other mode mix, dominant pole", fast_first.dominant_pole, 0.643609, 1e-5);
+    measure::LoopResponse negative = measure::fit_response(flight_loop(0.295, 0.628, -2.0, -1.0, 30));
+    check_near("response: negative step gain", negative.gain, 0.295, 1e-6);
+    check_near("response: negative step share", negative.flight_share, 0.628, 1e-6);
+    measure::LoopResponse fast_first = measure::fit_response(flight_loop(0.295, 0.628, 0.2, 0.9, 30));
+    check_near("response: other mode mix, dominant pole", fast_first.dominant_pole, 0.644457, 1e-5);
 
-    // half the gain and no lag: one pole at 1 - g, and about g fref / 2 pi at -3 dB
-    measure::LoopResponse single = measure::fit_response(lag_loop(0.166, 0.0, 1.0, 0.834, 30));
+    // half the gain with the whole charge on the next edge: one pole at 1 - g, about g fref / 2 pi at -3 dB
+    measure::LoopResponse single = measure::fit_response(flight_loop(0.166, 1.0, 1.0, 0.834, 30));
     check_near("response: single pole gain", single.gain, 0.166, 1e-6);
-    check_near("response: single pole lag", single.lag_pole, 0.0, 1e-6);
+    check_near("response: single pole share", single.flight_share, 1.0, 1e-6);
     check_near("response: single pole", single.dominant_pole, 0.834, 1e-6);
-    check_near("response: single pole bandwidth", measure::pole_bandwidth(single.dominant_pole, 1.25e9) / 1e6, 36.113, 0.01);
+    check_near("response: single pole bandwidth", measure::pole_bandwidth(single.dominant_pole, 1.25e9) / 1e6,
+               36.113, 0.01);
+    check_near("response: single pole -3 dB", measure::closed_loop_bandwidth(single, 1.25e9) / 1e6, 36.219, 0.01);
 
     // the floor ends the fit
     check(loop.points == 10, "response: samples above 2% of the peak", std::to_string(loop.points));
 
     // a response that grows, one that is too short, and a garbled one must fail
-    expect_fit_failure("response: growing", lag_loop(-0.1, 0.11, 1.0, 1.1, 30));
+    expect_fit_failure("response: growing", flight_loop(-0.1, 0.628, 1.0, 1.1, 30));
     expect_fit_failure("response: four samples", {1.0, 0.6, 0.3, 0.1});
-    std::vector<double> garbled = lag_loop(0.332, 0.11, 1.0, 0.8, 30);
+    std::vector<double> garbled = flight_loop(0.295, 0.628, 1.0, 0.8, 30);
     garbled[3] = std::nan("");
     expect_fit_failure("response: not a number", garbled);
     expect_fit_failure("response: empty", {});

@@ -40,7 +40,7 @@ std::string synthetic(double slow, double fast, double current, double capacitor
         text << "delay_band" << band << "_s = " << slow << " " << fast << "\n";
     text << "pump_up_a = " << current << " " << current << "\n";
     text << "pump_down_a = " << current << " " << current << "\n";
-    text << "capacitor_f = " << capacitor << "\nline_lag_s = 0\n";
+    text << "capacitor_f = " << capacitor << "\nline_lag_s = 0\nlaunch_lead_s = 0\n";
     text << "pfd_reset_s = 5e-11\npfd_offset_s = 0\nrace_threshold_s = 0\nlock_window_s = 2.5e-11\n";
     text << "hold_fast_v = 0.45\nhold_slow_v = 0.2\nhold_tau_s = 5e-9\nrefmon_trip_s = 4e-9\n";
     text << "trim_rise_s =";
@@ -77,7 +77,7 @@ void test_bandwidth()
     BandwidthPoint point = measure_bandwidth(p, 1 * ns, 0, 3 * ps);
     check_near("dominant pole with K = 0.1", point.dominant_pole, 0.9, 0.003);
     check_near("gain with K = 0.1", point.gain, 0.1, 0.003);
-    check_near("no lag pole without a lag", point.lag_pole, 0.0, 0.003);
+    check_near("the whole charge on the next edge of a leading step", point.flight_share, 1.0, 0.003);
     check_near("bandwidth with K = 0.1 (MHz)", point.bandwidth / 1e6, 16.77, 0.6);
     check_near("closed loop -3 dB with K = 0.1 (MHz)", point.closed_loop_3db / 1e6, 16.79, 0.6);
     check_near("no static error without offset or mismatch (ps)", point.static_error / ps, 0.0, 0.05);
@@ -91,62 +91,62 @@ void test_bandwidth()
                -2.0, 0.1);
 }
 
-// The charge of each compare lands as the next edge is launched, so that edge takes none of it through a lag
-// a = exp(-T / tau) and the loop follows z^2 - (1 + a) z + a + K (1 - a). With K held the lag speeds the
-// dominant pole, here from 0.9 to 0.879 for a = 0.3, 0.851 with tau doubled and 0.886 with tau halved.
-double lagged_pole(double gain, double lag)
+// Arrival of an edge launched at 0 on the synthetic line (3 ns at 0.2 V to 2 ns at 0.5 V) when vctrl steps
+// from 0.35 to 0.2 V at 0.5 ns and the line's control follows it through tau, by fine integration of the
+// line's rate
+double lagged_arrival(double tau)
 {
-    double sum = 1.0 + lag;
-    double product = lag + gain * (1.0 - lag);
-    return 0.5 * (sum + std::sqrt(sum * sum - 4.0 * product));
+    const double step = 1e-14;
+    double progress = 0.0;
+    double t = 0.0;
+    while (progress < 1.0) {
+        double line = t < 0.5 * ns ? 0.35 : 0.2 + 0.15 * (tau > 0.0 ? std::exp(-(t - 0.5 * ns) / tau) : 0.0);
+        progress += step / (3.0 * ns - (line - 0.2) / 0.3 * ns);
+        t += step;
+    }
+    return t;
 }
 
 void test_lag()
 {
-    std::string text = synthetic(1.15e-9, 0.85e-9, 50e-6, 0.5e-12);
-    double tau = 1 * ns / std::log(1.0 / 0.3);
-    check_near("pole of the lag formula", lagged_pole(0.1, 0.3), 0.8791, 1e-4);
-    for (double scale : {0.5, 1.0, 2.0}) {
+    // a lag far under the period leaves the loop's pole where it was
+    Parameters short_lag = parse_parameters(replaced(synthetic(1.15e-9, 0.85e-9, 50e-6, 0.5e-12), "line_lag_s", "8e-12"),
+                                            "short lag");
+    check_near("dominant pole with an 8 ps lag", measure_bandwidth(short_lag, 1 * ns, 0, 3 * ps).dominant_pole, 0.9,
+               0.003);
+
+    // the line's vctrl after a forced step, and the share of the line ahead of an edge in flight
+    for (double tau : {0.5 * ns, 1.0 * ns}) {
         std::ostringstream lag;
-        lag << scale * tau;
-        std::string name = "lag of " + lag.str() + " s";
-        Parameters p = parse_parameters(replaced(text, "line_lag_s", lag.str()), name);
-        BandwidthPoint point = measure_bandwidth(p, 1 * ns, 0, 3 * ps);
-        check_near("dominant pole with a " + name, point.dominant_pole,
-                   lagged_pole(0.1, std::exp(-1 * ns / (scale * tau))), 0.002);
-        check(point.dominant_pole < 0.9 - 0.005, "a " + name + " speeds the dominant pole",
-              std::to_string(point.dominant_pole));
-        if (scale != 1.0)
-            check(std::fabs(point.dominant_pole - lagged_pole(0.1, 0.3)) > 0.006, "a " + name + " shows against tau",
-                  std::to_string(point.dominant_pole));
+        lag << tau;
+        Parameters p = parse_parameters(replaced(synthetic(3.0e-9, 2.0e-9, 50e-6, 0.5e-12), "line_lag_s", lag.str()),
+                                        "step");
+        LogicOutputs outputs = closed_loop(0);
+        outputs.pfd_en = false;
+        FixedLogic logic(outputs);
+        Scenario scenario;
+        scenario.reference.period_s = 1 * ns;
+        scenario.start_vctrl_v = 0.35;
+        scenario.force_start_s = 0.5 * ns;
+        scenario.force_length_s = 1.0;
+        scenario.force_level_v = 0.2;
+        Loop loop(p, scenario, logic);
+        loop.run_until(1.5 * ns);
+        check_near("line vctrl one second after the step, tau " + lag.str() + " s (V)", loop.line_vctrl(),
+                   0.2 + 0.15 * std::exp(-1 * ns / tau), 1e-6);
+        check_near("pump vctrl takes the step at once (V)", loop.vctrl(), 0.2, 1e-9);
+        loop.run_until(5 * ns);
+        if (loop.feedback_times.empty()) {
+            check(false, "edges leave the lagged line");
+            continue;
+        }
+        check_near("edge in flight through the lag, tau " + lag.str() + " s (ns)", loop.feedback_times[0] / ns,
+                   lagged_arrival(tau) / ns, 1e-3);
     }
-
-    // the line's vctrl after a forced step, and no share for the edge launched before it
-    Parameters p = parse_parameters(replaced(synthetic(3.0e-9, 2.0e-9, 50e-6, 0.5e-12), "line_lag_s", "1e-9"), "step");
-    LogicOutputs outputs = closed_loop(0);
-    outputs.pfd_en = false;
-    FixedLogic logic(outputs);
-    Scenario scenario;
-    scenario.reference.period_s = 1 * ns;
-    scenario.start_vctrl_v = 0.35;
-    scenario.force_start_s = 0.5 * ns;
-    scenario.force_length_s = 1.0;
-    scenario.force_level_v = 0.2;
-    Loop loop(p, scenario, logic);
-    loop.run_until(1.5 * ns);
-    check_near("line vctrl one lag after the step (V)", loop.line_vctrl(), 0.2 + 0.15 * std::exp(-1.0), 1e-6);
-    check_near("pump vctrl takes the step at once (V)", loop.vctrl(), 0.2, 1e-9);
-    loop.run_until(5 * ns);
-    if (loop.feedback_times.size() >= 2) {
-        check_near("edge launched before the step keeps its delay (ns)", loop.feedback_times[0] / ns, 2.5, 1e-6);
-        double line = 0.2 + 0.15 * std::exp(-0.5);
-        check_near("edge launched after the step takes its lagged share (ns)", loop.feedback_times[1] / ns,
-                   1.0 + 3.0 - (line - 0.2) / 0.3, 1e-6);
-    } else {
-        check(false, "edges leave the lagged line");
-    }
+    // the longer lag keeps the line fast for longer
+    check(lagged_arrival(0.5 * ns) - lagged_arrival(1.0 * ns) > 0.05 * ns, "twice the lag shows in the arrival",
+          std::to_string((lagged_arrival(0.5 * ns) - lagged_arrival(1.0 * ns)) / ns));
 }
-
 
 void test_race()
 {
@@ -207,8 +207,23 @@ void test_in_flight()
     loop.run_until(6 * ns);
     check(loop.feedback_times.size() >= 2, "edges leave the line");
     if (loop.feedback_times.size() >= 2) {
-        check_near("edge launched before the change keeps its delay (ns)", loop.feedback_times[0] / ns, 2.5, 1e-6);
+        // a fifth of the line behind it at 2.5 ns, four fifths ahead at 3 ns
+        check_near("edge in flight takes the new delay for the line ahead of it (ns)", loop.feedback_times[0] / ns,
+                   0.5 + 0.8 * 3.0, 1e-6);
         check_near("edge launched after the change takes the new delay (ns)", loop.feedback_times[1] / ns, 4.0, 1e-6);
+    }
+
+    // with a lead of 0.5 ns the flight is 3 ns, a third of it behind the edge at the change, and the two
+    // thirds ahead take 3.5 ns at the new delay
+    Parameters led = parse_parameters(replaced(synthetic(3.0e-9, 2.0e-9, 50e-6, 0.5e-12), "launch_lead_s", "5e-10"),
+                                      "lead");
+    FixedLogic led_logic(outputs);
+    Loop led_loop(led, scenario, led_logic);
+    led_loop.run_until(6 * ns);
+    check(led_loop.feedback_times.size() >= 2, "edges leave the line with a lead");
+    if (led_loop.feedback_times.size() >= 2) {
+        check_near("edge in flight with a lead (ns)", led_loop.feedback_times[0] / ns, 0.5 + 3.5 * 2.0 / 3.0, 1e-6);
+        check_near("edge after the change with a lead (ns)", led_loop.feedback_times[1] / ns, 4.0, 1e-6);
     }
 }
 
@@ -283,6 +298,9 @@ void test_parameters()
     check_throws("missing line lag in loop scope",
                  [&] { parse_parameters(without(good, "line_lag_s"), "loop", Scope::loop); });
     check_throws("negative line lag", [&] { parse_parameters(replaced(good, "line_lag_s", "-1e-12"), "negative"); });
+    check_throws("missing launch lead", [&] { parse_parameters(without(good, "launch_lead_s"), "whole"); });
+    check_throws("negative launch lead",
+                 [&] { parse_parameters(replaced(good, "launch_lead_s", "-1e-12"), "negative"); });
     for (const char* corner : {"tt", "ss", "ff"}) {
         try {
             Parameters set = read_parameters(cases + "/" + corner + ".params");

@@ -88,7 +88,7 @@ class Assembly(unittest.TestCase):
             "pump_table": ([1e-5] * len(points), [1e-5] * len(points)),
             "capacitance": 1e-12, "hold": (0.2, 0.5, 1e-8), "pfd": (5e-11, 0.0), "race_threshold": 1e-12,
             "lock_window": 4e-11, "refmon_trip": 3e-9, "flop": 3e-11, "interpolate": 1e-5,
-            "line_lag": (8e-12, 5e-14, -1.2e-9, 0.9),
+            "line_lag": (8e-12, 5e-14, -1.2e-9, 130e-12),
         }
         with mock.patch.object(params, "read_log", lambda directory, name: logs.get(name, "")), \
                 mock.patch.multiple(params, **{name: mock.Mock(return_value=value) for name, value in loop_part.items()}):
@@ -103,6 +103,7 @@ class Assembly(unittest.TestCase):
         edges = [float(word) for word in values["edge_offset_s"]]
         self.assertAlmostEqual(edges[0] - edges[1], 5e-12, delta=1e-18)
         self.assertEqual(values["line_lag_s"], ["8e-12"])
+        self.assertEqual(values["launch_lead_s"], ["1.3e-10"])
 
 
 def params_values(text):

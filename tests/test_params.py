@@ -220,9 +220,9 @@ class WholeLine(unittest.TestCase):
                 params.lock_rate_offset(text, points, delays)
 
 
-def lag_log(tau, slope=-1.2e-9, in_flight=0.5, noise=0.005e-12, skip=None):
-    """Steps of the lag schedule, and edges whose delay takes 1 - exp(-t / tau) of each step launched t before
-    them and in_flight of one that comes while they are in the line."""
+def lag_log(tau, slope=-1.2e-9, lead=130e-12, noise=0.005e-12, skip=None):
+    """Steps of the lag schedule, and edges of 930 ps that take the share of each step that the stages ahead of
+    them take through one lag tau, with refs lead after each reference rise."""
     _, commands = params.lag_schedule(4, 0.4, "0.35", 800e-12)
     steps = [(float(line.split()[3]), float(line.split()[4])) for line in commands if line.startswith("echo step")]
     rises = sum(1 for line in commands if line.startswith("echo edge"))
@@ -230,14 +230,13 @@ def lag_log(tau, slope=-1.2e-9, in_flight=0.5, noise=0.005e-12, skip=None):
                                                            for j, (time, change) in enumerate(steps)]
     for rise in range(rises):
         launch = 1.01e-9 + rise * 800e-12
-        delay = 930e-12 + noise * (-1) ** rise
-        for time, change in steps:
-            if time <= launch:
-                delay += slope * change * (1 - math.exp(-(launch - time) / tau))
-            elif time < launch + 930e-12:
-                delay += slope * change * in_flight
+        # an even pace through the line over the edge's own delay, each stage one lag behind vctrl
+        delay = 930e-12
+        for _ in range(20):
+            delay = 930e-12 + noise * (-1) ** rise + sum(slope * change * params.flight_share(launch, delay, time, tau)
+                                                         for time, change in steps)
         if rise != skip:
-            lines.append("edge %d %.6e %.6e" % (rise, launch, delay))
+            lines.append("edge %d %.6e %.6e %.6e" % (rise, launch, delay, lead))
     lines.append("done")
     return "\n".join(lines) + "\n"
 
@@ -245,20 +244,22 @@ def lag_log(tau, slope=-1.2e-9, in_flight=0.5, noise=0.005e-12, skip=None):
 class Lag(unittest.TestCase):
     def test_known_lag_comes_back(self):
         for tau in (8e-12, 30e-12, 150e-12):
-            found, rms, slope, flight = params.line_lag(lag_log(tau))
-            self.assertAlmostEqual(found / tau, 1.0, delta=0.03)
+            found, rms, slope, lead = params.line_lag(lag_log(tau))
+            self.assertAlmostEqual(found / tau, 1.0, delta=0.1)
             self.assertLess(rms, 0.05e-12)
             self.assertAlmostEqual(slope, -1.2e-9, delta=0.01e-9)
-            self.assertAlmostEqual(flight, 0.5, delta=0.01)
+            self.assertAlmostEqual(lead, 130e-12, delta=1e-15)
 
     def test_doubled_lag_is_told_apart(self):
         self.assertGreater(params.line_lag(lag_log(60e-12))[0], 1.8 * params.line_lag(lag_log(30e-12))[0])
 
-    def test_edges_in_flight_are_left_out(self):
-        for share in (0.0, 0.9):
-            found, _, _, flight = params.line_lag(lag_log(30e-12, in_flight=share))
-            self.assertAlmostEqual(found / 30e-12, 1.0, delta=0.03)
-            self.assertAlmostEqual(flight, share, delta=0.01)
+    def test_share_of_an_edge_in_flight(self):
+        # a step a quarter of the way through a 1 ns flight, with no lag to speak of, moves three quarters of it
+        self.assertAlmostEqual(params.flight_share(0.0, 1e-9, 0.25e-9, 1e-15), 0.75, delta=1e-6)
+        self.assertAlmostEqual(params.flight_share(0.0, 1e-9, 1.2e-9, 10e-12), 0.0)
+        self.assertAlmostEqual(params.flight_share(0.0, 1e-9, -1e-9, 10e-12), 1.0, delta=1e-9)
+        # a lag of 100 ps on a step at launch leaves a tenth of the flight behind
+        self.assertAlmostEqual(params.flight_share(0.0, 1e-9, 0.0, 100e-12), 1 - 0.1 * (1 - math.exp(-10)), delta=1e-9)
 
     def test_schedule_steps_both_ways_ahead_of_reference_rises(self):
         lines, commands = params.lag_schedule(5, 0.35, "0.35", 800e-12)
@@ -274,6 +275,7 @@ class Lag(unittest.TestCase):
         self.assertIn("Vband2 band_source2 0 0", lines)
         self.assertTrue(lines[0].startswith("Vctrl vctrl 0 pwl(0 0.35 "))
         self.assertTrue(commands[0].startswith("tran 1p "))
+        self.assertTrue(any("v(refs)" in command for command in commands))
 
     def test_garbled_or_missing_log_fails(self):
         good = lag_log(30e-12)
@@ -284,6 +286,7 @@ class Lag(unittest.TestCase):
             "\n".join(line for line in good.splitlines() if not line.startswith("step")),
             lag_log(30e-12, skip=12),
             lag_log(30e-12, slope=1.2e-9),
+            lag_log(30e-12, lead=-10e-12),
             good.replace("edge 20 ", "edge 20 1e-9 "),
         ]
         for text in broken:

@@ -266,7 +266,7 @@ def lag_schedule(band, vctrl, half, period):
     """Sources and measures of the lag deck at a band and vctrl, with a reference rise every period from 1 ns.
 
     Every rise is paired with the first rise of tap 8 at least half a period after it, because the line runs
-    close to one period.
+    close to one period, and with the first rise of refs after it, where the pfd compares.
     """
     cycle = period * 1e12
     start = 1000.0
@@ -285,8 +285,10 @@ def lag_schedule(band, vctrl, half, period):
         measures.append("meas tran r when v(ref)=%s td=%gp rise=1" % (half, start + rise * cycle - 100))
         measures.append("let late = r + %gp" % (cycle / 2))
         measures.append("meas tran t when v(tap8)=%s td=$&late rise=1" % half)
+        measures.append("meas tran c when v(refs)=%s td=$&r rise=1" % half)
         measures.append("let delay = t - r")
-        measures.append("echo edge %d $&r $&delay" % rise)
+        measures.append("let lead = c - r")
+        measures.append("echo edge %d $&r $&delay $&lead" % rise)
     stop = start + (rises + 1) * cycle
     lines = ["Vctrl vctrl 0 pwl(" + " ".join(wave) + ")",
              "Vref ref_source 0 pulse(0 {vdd} %gp 20p 20p %gp %gp)" % (start, cycle / 2 - 20, cycle)]
@@ -296,51 +298,60 @@ def lag_schedule(band, vctrl, half, period):
     return lines, commands
 
 
+def flight_share(launch, flight, step, tau):
+    """Share of a vctrl step at time step that an edge launched at launch and in the line for flight takes, when
+    it moves through the line at an even pace and every stage ahead of it follows vctrl through one lag tau."""
+    end = launch + flight
+    if step >= end:
+        return 0.0
+    start = max(launch, step)
+    return ((end - start) - tau * (math.exp(-(start - step) / tau) - math.exp(-(end - step) / tau))) / flight
+
+
+def solve(matrix, right):
+    """Gaussian elimination with partial pivoting of a small dense system."""
+    size = len(right)
+    rows = [list(row) + [value] for row, value in zip(matrix, right)]
+    for column in range(size):
+        pivot = max(range(column, size), key=lambda row: abs(rows[row][column]))
+        if rows[pivot][column] == 0:
+            raise Failure("the lag fit's levels are not determined")
+        rows[column], rows[pivot] = rows[pivot], rows[column]
+        for row in range(column + 1, size):
+            ratio = rows[row][column] / rows[column][column]
+            rows[row] = [a - ratio * b for a, b in zip(rows[row], rows[column])]
+    values = [0.0] * size
+    for row in range(size - 1, -1, -1):
+        values[row] = (rows[row][size] - sum(rows[row][k] * values[k] for k in range(row + 1, size))) / rows[row][row]
+    return values
+
+
 def lag_levels(edges, steps, tau):
     """Settled delays before the first step and after each step that fit the edges best for one time constant,
-    and the sum of squared misses.
-
-    An edge launched t after step j has the delay L[j] + (L[j + 1] - L[j]) (1 - exp(-t / tau)), and one still in
-    the line at a step is left out. The normal equations couple neighbouring levels only.
-    """
+    and the sum of squared misses. Each edge takes its flight_share of every step."""
     count = len(steps) + 1
-    diagonal = [0.0] * count
-    upper = [0.0] * count
+    normal = [[0.0] * count for _ in range(count)]
     right = [0.0] * count
     terms = []
-    for launch, delay, segment in edges:
-        if segment < 0:
-            weights = ((0, 1.0),)
-        else:
-            share = 1 - math.exp(-(launch - steps[segment][0]) / tau)
-            weights = ((segment, 1 - share), (segment + 1, share))
-        for level, weight in weights:
-            diagonal[level] += weight * weight
-            right[level] += weight * delay
-        if len(weights) == 2:
-            upper[segment] += weights[0][1] * weights[1][1]
+    for launch, delay, flight in edges:
+        shares = [flight_share(launch, flight, time, tau) for time, _ in steps]
+        weights = [1 - shares[0]] + [shares[j] - shares[j + 1] for j in range(len(steps) - 1)] + [shares[-1]]
+        for i in range(count):
+            right[i] += weights[i] * delay
+            for k in range(count):
+                normal[i][k] += weights[i] * weights[k]
         terms.append((delay, weights))
-    if min(diagonal) <= 0:
-        raise Failure("a level of the lag fit has no edge")
-    for level in range(1, count):
-        ratio = upper[level - 1] / diagonal[level - 1]
-        diagonal[level] -= ratio * upper[level - 1]
-        right[level] -= ratio * right[level - 1]
-    levels = [0.0] * count
-    levels[-1] = right[-1] / diagonal[-1]
-    for level in range(count - 2, -1, -1):
-        levels[level] = (right[level] - upper[level] * levels[level + 1]) / diagonal[level]
-    misses = sum((delay - sum(weight * levels[level] for level, weight in weights)) ** 2
-                 for delay, weights in terms)
+    levels = solve(normal, right)
+    misses = sum((delay - sum(w * level for w, level in zip(weights, levels))) ** 2 for delay, weights in terms)
     return levels, misses
 
 
 def line_lag(text, source="lag.log"):
-    """Time constant by which the line delay follows vctrl, the rms miss of the fit, the delay change per volt and
-    the largest share of a step that the last edge launched before it takes, from the steps and edges of the lag
-    deck. The model gives an edge launched before a step none of it."""
+    """Time constant by which every stage of the line follows vctrl, the rms miss of the fit, the delay change per
+    volt and the time from a reference rise to its compare at refs, from the steps and edges of the lag deck. An
+    edge in the line at a step takes the share of the stages ahead of it, as the model moves it."""
     steps = sorted(records(text, "step", 3, source))
-    edges = sorted(records(text, "edge", 3, source))
+    edges = sorted(records(text, "edge", 4, source))
     if [row[0] for row in steps] != list(range(len(steps))) or len(steps) < 4:
         raise Failure("%s: steps %s, four or more numbered from 0 expected" % (source, [row[0] for row in steps]))
     if [row[0] for row in edges] != list(range(len(edges))):
@@ -361,20 +372,18 @@ def line_lag(text, source="lag.log"):
         raise Failure("%s: the edges end before the last step has settled" % source)
 
     used = []
-    flying = []
-    for _, launch, delay in edges:
-        arrival = launch + delay
+    leads = []
+    for _, launch, delay, lead in edges:
         if not 0.5 * period < delay < 1.5 * period:
             raise Failure("%s: an edge launched at %g s takes %g s, outside half to one and a half periods"
                           % (source, launch, delay))
-        segment = sum(1 for time, _ in steps if time <= launch) - 1
-        if any(launch < time < arrival for time, _ in steps):
-            if segment + 1 < len(steps) and launch > steps[segment + 1][0] - period:
-                flying.append((segment + 1, delay))
+        if not 0 < lead < 0.5 * period:
+            raise Failure("%s: refs follows the reference rise at %g s by %g s, outside half a period"
+                          % (source, launch, lead))
+        if launch < steps[0][0] - 2.5 * period:
             continue
-        if segment < 0 and launch < steps[0][0] - 2.5 * period:
-            continue
-        used.append((launch, delay, segment))
+        used.append((launch, delay, delay))
+        leads.append(lead)
 
     grid = [1e-12 * 10 ** (k / 40) for k in range(161)]
     misses = [lag_levels(used, steps, tau)[1] for tau in grid]
@@ -402,10 +411,8 @@ def line_lag(text, source="lag.log"):
     largest = max(abs(change) for _, change in steps) * abs(typical)
     if rms > 0.15 * largest:
         raise Failure("%s: the lag fit misses by %g s rms against steps of %g s" % (source, rms, largest))
-    if not flying:
-        raise Failure("%s: no edge is in the line at a step" % source)
-    flight = max((delay - levels[step]) / (levels[step + 1] - levels[step]) for step, delay in flying)
-    return tau, rms, typical, flight
+    lead = sorted(leads)[len(leads) // 2]
+    return tau, rms, typical, lead
 
 
 # pump
@@ -707,7 +714,7 @@ def assemble(directory, corner, vdd, temperature, cscale, scope="whole"):
     window = lock_window(read("lockdet.log"), half)
     trip = refmon_trip(read("refmon.log"), half)
     clock_to_output = flop(read("flop.log"))
-    lag = line_lag(read("lag.log"))[0]
+    lag, _, _, lead = line_lag(read("lag.log"))
 
     lines = [
         "# measured by benches/model.sh at %s (%g V, %g C) on the schematic" % (corner, vdd, temperature),
@@ -723,9 +730,10 @@ def assemble(directory, corner, vdd, temperature, cscale, scope="whole"):
         "pump_down_a = %s" % numbers(down),
         "# small-signal capacitance at 0.35 V with the pump idle and the line bias on vctrl",
         "capacitor_f = %.6g" % capacitor,
-        "# an edge launched t after a vctrl step takes 1 - exp(-t / line_lag_s) of the delay change, from %g mV steps "
-        "on the whole line at the 1.25 GHz lock point" % (LAG_STEP_V * 1e3),
+        "# every stage follows vctrl through line_lag_s, and an edge has been in the line for launch_lead_s when the pfd",
+        "# compares its reference, from %g mV steps on the whole line at the 1.25 GHz lock point" % (LAG_STEP_V * 1e3),
         "line_lag_s = %.6g" % lag,
+        "launch_lead_s = %.6g" % lead,
         "pfd_reset_s = %.6g" % pfd_reset,
         "pfd_offset_s = %.6g" % pfd_offset,
         "race_threshold_s = %.6g" % race,
@@ -853,9 +861,10 @@ def main(arguments=None):
             with open(options.out, "w") as handle:
                 handle.write(text)
             print("estimated_parameters = %d" % estimated)
-            lag, _, _, flight = line_lag(read_log(options.directory, "lag.log"))
+            lag, rms, _, lead = line_lag(read_log(options.directory, "lag.log"))
             print("line_lag_ps = %.3f" % (1e12 * lag))
-            print("line_flight_share_max = %.3f" % flight)
+            print("line_lag_rms_ps = %.4f" % (1e12 * rms))
+            print("launch_lead_ps = %.3f" % (1e12 * lead))
             if options.scope == "whole":
                 points, delays, offsets = whole_line_table(options.directory, options.vdd)
                 rate = lock_rate_offset(read_log(options.directory, "edges.log"), points, delays)

@@ -13,15 +13,14 @@ namespace {
 
 constexpr double pi = 3.14159265358979323846;
 
-// the normal equations count as singular below this share of their diagonal product, where one pole
-// alone carries the response
-constexpr double singular = 1e-9;
+// one pole carries a response that it fits within this share of the peak
+constexpr double one_pole = 1e-3;
 
 double magnitude(const LoopResponse& loop, double theta)
 {
-    double c1 = 1.0 + loop.lag_pole - loop.gain * (1.0 - loop.lag_pole);
+    double g = loop.gain, f = loop.flight_share;
     std::complex<double> z = std::polar(1.0, theta);
-    std::complex<double> closed = loop.gain * (1.0 - loop.lag_pole) * z / (z * z - c1 * z + loop.lag_pole);
+    std::complex<double> closed = g * (f * z + 1.0 - f) / (z * z - (1.0 - g * f) * z + g * (1.0 - f));
     return std::abs(closed);
 }
 
@@ -47,33 +46,35 @@ LoopResponse fit_response(const std::vector<double>& response, double floor)
         throw Error("the response stays above its floor for " + std::to_string(count) +
                     " samples, and the fit needs five");
 
-    double s11 = 0.0, s10 = 0.0, s00 = 0.0, b1 = 0.0, b0 = 0.0;
-    for (std::size_t n = 0; n + 2 < count; ++n) {
-        double x1 = response[n + 1], x0 = response[n], y = response[n + 2];
-        s11 += x1 * x1;
-        s10 += x1 * x0;
-        s00 += x0 * x0;
-        b1 += y * x1;
-        b0 += y * x0;
+    double cross = 0.0, square = 0.0;
+    for (std::size_t n = 0; n + 1 < count; ++n) {
+        cross += response[n + 1] * response[n];
+        square += response[n] * response[n];
     }
-    double det = s11 * s00 - s10 * s10;
-    double c1 = 0.0, c0 = 0.0;
-    if (det > singular * s11 * s00) {
+    double single = cross / square;
+    double single_miss = 0.0;
+    for (std::size_t n = 0; n + 1 < count; ++n)
+        single_miss += std::pow(response[n + 1] - single * response[n], 2);
+
+    double c1 = single, c0 = 0.0;
+    if (std::sqrt(single_miss / static_cast<double>(count - 1)) > one_pole * peak) {
+        double s11 = 0.0, s10 = 0.0, s00 = 0.0, b1 = 0.0, b0 = 0.0;
+        for (std::size_t n = 0; n + 2 < count; ++n) {
+            double x1 = response[n + 1], x0 = response[n], y = response[n + 2];
+            s11 += x1 * x1;
+            s10 += x1 * x0;
+            s00 += x0 * x0;
+            b1 += y * x1;
+            b0 += y * x0;
+        }
+        double det = s11 * s00 - s10 * s10;
+        if (!(det > 0.0))
+            throw Error("the response's two-pole fit is singular");
         c1 = (b1 * s00 - b0 * s10) / det;
         c0 = (s11 * b0 - s10 * b1) / det;
-    } else {
-        double cross = 0.0, square = 0.0;
-        for (std::size_t n = 0; n + 1 < count; ++n) {
-            cross += response[n + 1] * response[n];
-            square += response[n] * response[n];
-        }
-        c1 = cross / square;
     }
 
     LoopResponse loop{};
-    loop.lag_pole = -c0;
-    if (!(loop.lag_pole > -0.05 && loop.lag_pole < 1.0))
-        throw Error("the fitted lag pole " + std::to_string(loop.lag_pole) + " lies outside [0, 1)");
     double discriminant = c1 * c1 + 4.0 * c0;
     if (discriminant >= 0.0) {
         double root = std::sqrt(discriminant);
@@ -81,14 +82,15 @@ LoopResponse fit_response(const std::vector<double>& response, double floor)
         loop.dominant_pole = std::fabs(high) >= std::fabs(low) ? high : low;
         loop.fast_pole = std::fabs(high) >= std::fabs(low) ? low : high;
     } else {
-        loop.dominant_pole = std::sqrt(loop.lag_pole);
+        loop.dominant_pole = std::sqrt(-c0);
         loop.fast_pole = loop.dominant_pole;
     }
     if (!(loop.dominant_pole > 0.0 && loop.dominant_pole < 1.0))
         throw Error("the fitted dominant pole " + std::to_string(loop.dominant_pole) + " does not decay");
-    loop.gain = (1.0 + loop.lag_pole - c1) / (1.0 - loop.lag_pole);
+    loop.gain = 1.0 - c1 - c0;
     if (!(loop.gain > 0.0))
         throw Error("the fitted gain " + std::to_string(loop.gain) + " is not positive");
+    loop.flight_share = (1.0 - c1) / loop.gain;
 
     double residual = 0.0;
     for (std::size_t n = 0; n + 2 < count; ++n) {

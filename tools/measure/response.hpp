@@ -5,11 +5,12 @@
 
 namespace measure {
 
-// A first-order loop whose line delay follows the control through one lag a per reference cycle:
-// e[n+2] = (1 + a - g (1 - a)) e[n+1] - a e[n], with the per-cycle gain g.
+// A first-order loop in which the charge of compare n moves the edge then in the line by the share f
+// of the line ahead of it and every later edge by the whole: e[n+2] = (1 - g f) e[n+1] - g (1 - f) e[n],
+// with the per-cycle gain g. A loop whose charge lands before the next launch has f = 1 and one pole.
 struct LoopResponse {
     double gain;
-    double lag_pole;
+    double flight_share;
     double dominant_pole;
     double fast_pole;
     double rms;
