@@ -174,7 +174,7 @@ The plan went through three readings, each working concrete cases through it. Fi
      - serious
      - The duty windows integrate about the charge of the period and zero-calibration windows, with duty current on a switch and pass gates of its own that are off outside duty mode, and the windows take a complement from output_buffer matched to clk_out. The model takes its duty decisions from the detector's measured duty slope and threshold.
      - Detector bench deciding clk_out duty errors of ±1% and ±0.5% at 3.5 and 5 GHz at tt, ss and ff, printing the threshold, the slope and the duty slots' common mode against zero calibration's (rows detector_duty_high, detector_duty_low and their half and slow cases).
-     - Not built. Three designs were tried and taken out (runs/detector.md). Four times the current (detector-2) still stuck. Duty legs of five more units for every unit of the range on their own switch, pass gates and restore, with a pass-gate complement in output_buffer (duty-3, commit d584024), decided every duty error of ±1% and ±0.5% right at 3.5 and 5 GHz at tt, ss and ff, an exact 50% clock reading −0.38% to +0.34% of the cycle. In the whole line, though, the pass gate loads the combiner's node and slowed clk_out's rise by 5.8 ps at tt and 8.9 ps at ss against its fall, so the model's calibration at ss ran the fall codes to 31 (regen2). The complement needs a drive of its own from the combiner's complementary output. The duty rows stay pending, and the model keeps its ideal duty decisions.
+     - Not built. Three designs were tried and taken out (runs/detector.md). Four times the current (detector-2) still stuck. Duty legs of five more units for every unit of the range on their own switch, pass gates and restore, with a pass-gate complement in output_buffer (duty-3, commit d584024), decided every duty error of ±1% and ±0.5% right at 3.5 and 5 GHz at tt, ss and ff, an exact 50% clock reading −0.38% to +0.34% of the cycle. In the whole line, though, the pass gate loads the combiner's node and slowed clk_out's rise by 5.8 ps at tt and 8.9 ps at ss against its fall, so the model's calibration at ss ran the fall codes to 31 (regen2). The complement needs a drive of its own from the combiner's complementary output. The duty rows stay pending, and the model keeps its ideal duty decisions. With the decisions as built calibration ends in cal_fail, so the duty rows after calibration are not met either (signoff/pending).
    * - RV-02
      - Stepping the closing rise of cycle k by cycle k's sign hands each error to cycle k + 1, and in a replay of 400 noise-free cases 360 ran to the 48-round end. A round whose four period decisions agree records no rise move, so the next round can pass the settle test falsely, and cal_done also rose at the round limit.
      - serious

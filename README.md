@@ -26,7 +26,7 @@ The figures below come from check-9, the whole `signoff run` of commit 03d2405 o
 | Start error of the loop run (ps) | at least 50 | 67.7 | 60.8 | 62.0 | check-9 |
 | Lock error over the last 20 reference cycles (ps) | at most 5 | 1.66 | 2.56 | 0.14 | check-9 |
 | Static phase error (ps) | at most 8 | 2.31 | 2.06 | 3.65 | check-9 |
-| Duty cycle of the four output cycles, codes from the model (%) | 46.5 to 53.5 | 49.7 to 49.9 | 49.6 to 50.5 | 49.7 to 50.4 | check-9 |
+| Duty cycle after calibration, loop run, ideal duty decisions in the model's calibration (%) | 46.5 to 53.5 | 49.7 to 49.9 | 49.6 to 50.5 | 49.7 to 50.4 | check-9 |
 | Power in lock at 5 GHz, core without the logic (mW) | at most 20 at tt | 1.53 | | | check-9 |
 | Model against transistors, settling of the start error (%) | at most 20 | 9.7 | 24.0 | 23.3 | check-9 |
 | Loop bandwidth over rates and bands, model (MHz) | 10 to 80 | 29.9 to 39.3 | 17.7 to 23.4 | 52.2 to 79.8 | check-9 |
@@ -34,10 +34,12 @@ The figures below come from check-9, the whole `signoff run` of commit 03d2405 o
 | Calibration time from lock, model (µs) | at most 8 | 1.24 | 2.04 | 1.88 | check-9 |
 | Period error before calibration, eight mismatch seeds (ps) | printed | 7.78 | 8.32 | 7.65 | check-9 |
 | Period error after calibration, eight mismatch seeds (ps) | at most 3 (1.5 stretch) | 1.01 | 1.13 | 1.08 | check-9 |
-| Duty cycle after calibration, eight mismatch seeds (%) | 46.5 to 53.5 | 49.7 to 50.3 | 49.6 to 50.4 | 49.7 to 50.4 | check-9 |
+| Duty cycle after calibration, eight mismatch seeds, ideal duty decisions in the model's calibration (%) | 46.5 to 53.5 | 49.7 to 50.3 | 49.6 to 50.4 | 49.7 to 50.4 | check-9 |
 | Least code distance from an end, eight mismatch seeds | at least 2 | 6 | 7 | 5 | check-9 |
 | Random jitter, 1 to 100 MHz, estimate (ps rms) | at most 4 at ss | | 0.230 | | check-9 |
 | Supply-induced jitter, 10 mV at 50 MHz (ps peak-to-peak) | 3, stretch | 9.13 | 10.18 | 6.65 | check-9 |
+
+Both duty rows take their fall codes from the model's calibration with ideal duty decisions. On the circuits as built the duty decisions read the same for either sign (check-9), so calibration ends in cal_fail with a fall code at an end and the duty row is not met (signoff/pending).
 
 The calibration steps each rise code by the difference of the period decisions of the two cycles it separates and ends with cal_done once every code's net move over the last two rounds is zero, or with cal_done and cal_limit at the 42nd round of 35 logic cycles (doc/logic.md). In the model at the three corners it settles in 1.24 to 2.04 µs (check-9). The logic bench's statistic of 200 fixed-seed draws a corner, with the mismatch bench's stage spread, ±3 mV of comparator offset, the comparator memory that the model bench measures and 0.3 ps of decision noise, settled 197, 198 and 192 draws at tt, ss and ff, ended 1, 1 and 2 at the round limit and 2, 1 and 6 in cal_fail, with at most 1.68 ps of period error at cal_done and at most 6.84 µs from lock to the end at 0.875 GHz (logic-4 in runs/logic.md). The cal_fail draws are the wrap cycle's fall code running out of range (pending). The cycle detector decides a 0.3 ps long and short cycle right after either previous decision at 5 GHz at tt, ss and ff and at 3.5 GHz at tt and ff, with the comparator's threshold moving by at most 0.0007 ps between the two (check-9), now that the comparator ends its own decision before the precharge. At 3.5 GHz and ss the long cycle reads short, because zero calibration leaves the threshold up to one trim step (0.19 ps) above its difference and select 1's threshold adds 0.167 ps (pending). Its duty decisions do not work on the circuits as built. Three designs were tried (runs/detector.md), and the last decided every duty error of ±1% and ±0.5% right on the detector bench but slowed clk_out's rise by 6 to 9 ps in the line through its complement's load on the combiner, so it was taken out again and the model's calibration keeps ideal duty decisions (pending). The mismatch bench's codes come from that model with the detector's measured offsets and memory, and the period error after calibration is 1.01, 1.13 and 1.08 ps at tt, ss and ff, with every rise code one step off in the worst sign pattern 2.94 to 3.30 ps (check-9). The whole detector on each seed's clock, which costs about 1800 s of CPU a seed, runs as make mismatch-detector outside CI, and only seeds 1 and 2 have been run, with 12 of their 16 decisions agreeing with the signs of the measured errors (mism-3 in runs/mismatch.md, pending). With every staged code stepping between 15 and 16 through the trim registers, one output cycle moves by at most 0.962 trim steps at ss and 0.981 at ff at the four arrivals of apply a corner that the stepping-code bench covers in CI (check-9), and by 1.0005 at ss at other arrivals (trim_step-5), because the output buffer keeps about 4% of the previous edge's move (runs/trim_step.md, pending). The logic now freezes the pump on loss of lock with hold set and searches again after 128 logic cycles without the lock window, keeps its calibrated codes when it locks again on the same band, retries the search three times after no_band, race-tests every band at both hold levels, and refuses a manual band that fails (logic-3). The logic bench runs 78 cases of the Verilated logic around the model and all pass, and the reset test in Icarus checks 80 output bits, with the reference stopped too, and finds none unknown. The logic meets its flow rows through the asap7 OpenROAD flow with the clock at 3.2 ns and a 5% derate: setup slack 0.381 and 0.973 ns and hold slack 0.065 and 0.016 ns at the slow and fast corners, no routing violation, 393.9 µm² of cells and 266 µW at tt with every net toggling once in ten cycles (check-9). The flow's `make lvs` fails as installed and is not run. The supply figure comes from the line, trims at mid-code, combiner and buffer on transistors with the pump, pfd and capacitor replaced by one behavioural source fitted to the loop part of the model bench at the same corner. doc/datasheet.md has every row with its source and the power and area by block.
 

@@ -6,7 +6,7 @@ Every figure in this datasheet is from pre-layout simulation on the ASAP7 predic
 
 ## Operation
 
-After reset the logic closes the launch gate, holds vctrl at a test level and searches the sixteen load bands of the line with the race detector, four tests of a binary search. The chosen band is tested once more at the slow hold level, where it must read late, so that the race tests bracket the period inside the band. It then enables the phase detector and the loop settles to lock, with locked asserted once the lock detector has seen the phase error inside ±25 ps. The comparator offset of the cycle detector is zeroed and the cycle calibration runs in rounds of eight decisions (four period, four duty) until the trim codes settle or 42 rounds have passed. Each rise code steps by the difference of the period decisions of the two cycles it separates, and each fall code by its duty decision. The codes are settled when every code and the offset trim has a net move of zero over the last two rounds. cal_done rises when they settle, and also at the 42nd round, where cal_limit rises with it and the codes stay as the last round left them. cal_fail rises instead when a code reaches 0 or 31. With no band that brackets the reference period, no_band is set and the whole search is retried three times, 256 logic cycles apart, before the sequencer stops. no_band stays set until the loop locks. Four logic cycles without the lock window clear locked and set loss_of_lock, and a new search starts. With hold on loss of lock set, the phase detector is disabled on the first sample without the window, so the pump is frozen and the line keeps its delay. The loop returns to lock if the window comes back, and a band search starts 128 logic cycles after the hold began if it does not. A loop that locks again on the band it calibrated keeps its calibrated codes. A manual band passes the same two race tests and must lock within 256 logic cycles, or it is refused with band_refused and the logic searches by itself. A stopped reference sets loss_of_lock through the reference monitor, holds vctrl and restarts the search when the reference returns. The sequences are given in doc/logic.md.
+After reset the logic closes the launch gate, holds vctrl at a test level and searches the sixteen load bands of the line with the race detector, four tests of a binary search. The chosen band is tested once more at the slow hold level, where it must read late, so that the race tests bracket the period inside the band. It then enables the phase detector and the loop settles to lock, with locked asserted once the lock detector has seen the phase error inside ±25 ps. The comparator offset of the cycle detector is zeroed and the cycle calibration runs in rounds of eight decisions (four period, four duty) until the trim codes settle or 42 rounds have passed. Each rise code steps by the difference of the period decisions of the two cycles it separates, and each fall code by its duty decision. The codes are settled when every code and the offset trim has a net move of zero over the last two rounds. cal_done rises when they settle, and also at the 42nd round, where cal_limit rises with it and the codes stay as the last round left them. cal_fail rises instead when a code reaches 0 or 31. With the cycle detector as built, calibration ends in cal_fail, because its duty decisions do not work. With no band that brackets the reference period, no_band is set and the whole search is retried three times, 256 logic cycles apart, before the sequencer stops. no_band stays set until the loop locks. Four logic cycles without the lock window clear locked and set loss_of_lock, and a new search starts. With hold on loss of lock set, the phase detector is disabled on the first sample without the window, so the pump is frozen and the line keeps its delay. The loop returns to lock if the window comes back, and a band search starts 128 logic cycles after the hold began if it does not. A loop that locks again on the band it calibrated keeps its calibrated codes. A manual band passes the same two race tests and must lock within 256 logic cycles, or it is refused with band_refused and the logic searches by itself. A stopped reference sets loss_of_lock through the reference monitor, holds vctrl and restarts the search when the reference returns. The sequences are given in doc/logic.md.
 
 ## Ports
 
@@ -62,7 +62,7 @@ Sources: schematic is a transistor simulation of the pre-layout netlist, model i
 | Start error of the loop run (ps) | at least 50 | 67.7 | 60.8 | 62.0 | schematic, loop bench | check-9 |
 | Lock error (ps) | at most 5 | 1.66 | 2.56 | 0.14 | schematic, loop bench | check-9 |
 | Static phase error (ps) | at most 8 | 2.31 | 2.06 | 3.65 | schematic, loop bench | check-9 |
-| Duty cycle at 5 GHz, codes from the model (%) | 46.5 to 53.5 | 49.7 to 49.9 | 49.6 to 50.5 | 49.7 to 50.4 | schematic, loop bench | check-9 |
+| Duty cycle at 5 GHz after calibration, ideal duty decisions in the model's calibration (%) | 46.5 to 53.5 | 49.7 to 49.9 | 49.6 to 50.5 | 49.7 to 50.4 | schematic, loop bench | check-9 |
 | Power at 5 GHz, core (mW) | at most 20 at tt | 1.53 | | | schematic, loop bench | check-9 |
 | Model against transistors (%) | at most 20 | 9.7 | 24.0 | 23.3 | schematic and model | check-9 |
 | Loop bandwidth (MHz) | 10 to 80 | 29.9 to 39.3 | 17.7 to 23.4 | 52.2 to 79.8 | model | check-9 |
@@ -70,17 +70,19 @@ Sources: schematic is a transistor simulation of the pre-layout netlist, model i
 | Calibration time (µs) | at most 8 | 1.24 | 2.04 | 1.88 | model | check-9 |
 | Period error before calibration (ps) | printed | 7.78 | 8.32 | 7.65 | schematic with mismatch | check-9 |
 | Period error after calibration (ps) | at most 3 (1.5 stretch) | 1.01 | 1.13 | 1.08 | schematic with mismatch | check-9 |
-| Duty cycle after calibration (%) | 46.5 to 53.5 | 49.7 to 50.3 | 49.6 to 50.4 | 49.7 to 50.4 | schematic with mismatch | check-9 |
+| Duty cycle after calibration, ideal duty decisions in the model's calibration (%) | 46.5 to 53.5 | 49.7 to 50.3 | 49.6 to 50.4 | 49.7 to 50.4 | schematic with mismatch | check-9 |
 | Least code distance from an end | at least 2 | 6 | 7 | 5 | schematic with mismatch | check-9 |
 | Reset pulse of the pfd (ps) | 40 to 60 | 44.5 | 50.7 | 41.7 | schematic, pfd bench | check-9 |
 | Random jitter, 1 to 100 MHz (ps rms) | at most 4 at ss | | 0.230 | | estimate | check-9 |
 | Supply jitter, 10 mV at 50 MHz (ps peak-to-peak) | 3, stretch | 9.13 | 10.18 | 6.65 | schematic with a fitted pump | check-9 |
 
+Both duty rows take their fall codes from the model's calibration with ideal duty decisions. On the circuits as built the duty decisions read the same for either sign (check-9), so calibration ends in cal_fail with a fall code at an end and the duty row is not met (signoff/pending).
+
 The loop rows come from the whole loop on transistors at 1.25 GHz in and 5 GHz out, started from a preset band and vctrl with a phase error and with the trim codes of the model's calibration. Random jitter is an estimate, not a simulation of noise in time: ngspice has no periodic noise analysis and its devices are silent in transient. The supply jitter comes from the line, trims, combiner and buffer on transistors with the pfd, pump and capacitor replaced by one behavioural source fitted to the model bench. Model agreement misses its row at ss and ff (24.0% and 23.3% in check-9). At ss the transistor deck's supply ramp pulls vctrl 21 mV below its preset before the pfd is enabled, where the model starts at the preset, and at ff the transistors answer one reference cycle before the model, which holds each edge's delay from its launch. It is on the pending list with the other rows that are not met. The cycle detector's duty decisions do not work yet, and a code change through the trim registers moves one output cycle by at most 0.962 trim steps at ss and 0.981 at ff in the stepping-code bench and by 1.0005 at ss at other arrivals of apply, against one (runs/trim_step.md).
 
 ## Calibration
 
-The logic bench runs the Verilated logic around the loop model 200 times at each corner's parameters, with fixed seeds. Each draw carries a stage spread whose worst period error of eight draws before calibration matches the mismatch bench's, a comparator offset of +3 or −3 mV, the comparator's memory of its previous decision as the model bench measures it, and 0.3 ps of decision noise. The figures are from the model, not from transistors, and the statistic gates nothing (logic-4 in runs/logic.md).
+The logic bench runs the Verilated logic around the loop model 200 times at each corner's parameters, with fixed seeds. Each draw carries a stage spread whose worst period error of eight draws before calibration matches the mismatch bench's, a comparator offset of +3 or −3 mV, the comparator's memory of its previous decision as the model bench measures it, and 0.3 ps of decision noise. The figures are from the model, not from transistors, and the statistic gates nothing (logic-4 in runs/logic.md). Its draws take ideal duty decisions. With the cycle detector as built, calibration ends in cal_fail, because its duty decisions do not work.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|

@@ -231,6 +231,7 @@ The first loop deck ran at about 15 minutes of CPU per nanosecond with the spars
 - The duty bench first looked for clk_out's fall a quarter cycle before the frame's rise, and at ss, where the buffer's delay passes a quarter cycle, it found the previous cycle's fall, set a shift of about 200 ps and stopped in its first duty slot (duty-1). It now looks a quarter cycle after the rise and fails on a high phase outside the cycle.
 - The model bench's parameter writer reused one name for the detector's two offsets and the eight edge offsets, so detector_offset_v and detector_offset_after_high_v were written as the first two edge offsets (of the order of 1e-12, so about 0 V) in place of the comparator's offsets. The two lists now have their own names. The model bench was not rerun after the change.
 - The duty-3 complement in output_buffer took its direct path through a pass gate on the buffer's input, which is the combiner's node. In the whole line that load slowed clk_out's rise against its fall by 5.8 ps at tt and 8.9 ps at ss (about 1 ps before), the model's calibration at ss ran the fall codes to 31, and the design was taken out again (regen2 in runs/detector.md). A complement for the duty windows must take its own drive from the combiner's complementary output, so that the combiner's node carries no more than the buffer's input stage.
+- The README and the datasheet gave the duty cycle after calibration as met at tt, ss and ff, from fall codes that the model's calibration set with ideal duty decisions. With the decisions as built (the same for either sign in check-9) every fall code steps the same way each round, so calibration ends in cal_fail. Both duty rows are now named as figures with ideal decisions and listed as not met in signoff/pending.
 
 ## Model agreement
 
