@@ -1,11 +1,13 @@
 .subckt charge_pump up upb dn dnb hold_slow hold_fast icp vctrl vdd vss
 
 * current reference
-* 32 fins keep the copies out of triode at 120 uA
-Nicp icp icp vdd vdd pmos_lvt nfin=32 l=40n
+* the diode takes the whole line bias current, and its ratio to the copies sets the pump current and so
+* the loop gain
+* 144 fins, copies at 32/144
+Nicp icp icp vdd vdd pmos_lvt nfin=144 l=40n
 
 * up source and steering pair
-* copy of the reference diode, 1:1
+* copy of the reference diode, 32/144
 Nup_source up_drain icp vdd vdd pmos_lvt nfin=32 l=40n
 * low threshold and 16 fins for headroom at the fast end
 Nup_switch up_drain upb vctrl vdd pmos_slvt nfin=16
@@ -33,7 +35,7 @@ Nreplica_sink replica_dn bias_n vss vss nmos_lvt nfin=32 l=40n
 * matching amplifier
 * the mirror load runs near the sink's current density, so bias_n sits close to the diode
 * and the systematic offset stays small up to 120 uA
-* tail carries the reference current
+* tail carries the pump current
 Nmatch_tail match_tail icp vdd vdd pmos_lvt nfin=32 l=40n
 * wide, keeps the tail out of triode
 Nmatch_plus match_mirror replica match_tail vdd pmos_slvt nfin=16 l=40n
@@ -47,7 +49,7 @@ Nmatch_out bias_n match_mirror vss vss nmos_lvt nfin=12 l=40n
 Cmatch bias_n vss {300f*cscale}
 
 * dummy node buffer
-* twice the reference so it can absorb a held switch
+* twice the pump current so it can absorb a held switch
 Nbuffer_tail buffer_tail icp vdd vdd pmos_lvt nfin=64 l=40n
 * low threshold keeps the fast end in range
 Nbuffer_plus buffer_mirror vctrl buffer_tail vdd pmos_slvt nfin=8 l=40n

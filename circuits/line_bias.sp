@@ -26,6 +26,8 @@ Ndiode_n vbn vbn vss vss nmos_slvt nfin=64 l=40n
 Cvbn vbn vss {cwire}
 
 * pump bias
-* 19 fins sets the pump current and so the loop gain. 20 fins put the ff bandwidth at 81 MHz.
-Npump icp vbn vss vss nmos_slvt nfin=19 l=40n
+* a full copy of the diode, because a small copy's own offset sets the loop gain's spread; the charge
+* pump's reference divides it down
+* 64 fins, 1:1 with the diode
+Npump icp vbn vss vss nmos_slvt nfin=64 l=40n
 .ends
