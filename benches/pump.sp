@@ -9,75 +9,75 @@ Vlow_source low_source 0 {vdd}
 Xhigh 0 vdd high_source high INVx1_ASAP7_75t_R
 Xlow 0 vdd low_source low INVx1_ASAP7_75t_R
 
-* pumps at 20 uA, the reference at 144/32 of it
-Iicp_up_slow_20 icp_up_slow_20 0 90u
+* pumps at 20 uA, the reference at 108/32 of it
+Iicp_up_slow_20 icp_up_slow_20 0 67.5u
 Vctrl_up_slow_20 vctrl_up_slow_20 0 0.25
 Xup_slow_20 high low low high low low icp_up_slow_20 vctrl_up_slow_20 vdd 0 charge_pump
-Iicp_dn_slow_20 icp_dn_slow_20 0 90u
+Iicp_dn_slow_20 icp_dn_slow_20 0 67.5u
 Vctrl_dn_slow_20 vctrl_dn_slow_20 0 0.25
 Xdn_slow_20 low high high low low low icp_dn_slow_20 vctrl_dn_slow_20 vdd 0 charge_pump
-Iicp_up_fast_20 icp_up_fast_20 0 90u
+Iicp_up_fast_20 icp_up_fast_20 0 67.5u
 Vctrl_up_fast_20 vctrl_up_fast_20 0 0.45
 Xup_fast_20 high low low high low low icp_up_fast_20 vctrl_up_fast_20 vdd 0 charge_pump
-Iicp_dn_fast_20 icp_dn_fast_20 0 90u
+Iicp_dn_fast_20 icp_dn_fast_20 0 67.5u
 Vctrl_dn_fast_20 vctrl_dn_fast_20 0 0.45
 Xdn_fast_20 low high high low low low icp_dn_fast_20 vctrl_dn_fast_20 vdd 0 charge_pump
 
-* pumps at 60 uA, the reference at 144/32 of it
-Iicp_up_slow_60 icp_up_slow_60 0 270u
+* pumps at 60 uA, the reference at 108/32 of it
+Iicp_up_slow_60 icp_up_slow_60 0 202.5u
 Vctrl_up_slow_60 vctrl_up_slow_60 0 0.25
 Xup_slow_60 high low low high low low icp_up_slow_60 vctrl_up_slow_60 vdd 0 charge_pump
-Iicp_dn_slow_60 icp_dn_slow_60 0 270u
+Iicp_dn_slow_60 icp_dn_slow_60 0 202.5u
 Vctrl_dn_slow_60 vctrl_dn_slow_60 0 0.25
 Xdn_slow_60 low high high low low low icp_dn_slow_60 vctrl_dn_slow_60 vdd 0 charge_pump
-Iicp_up_fast_60 icp_up_fast_60 0 270u
+Iicp_up_fast_60 icp_up_fast_60 0 202.5u
 Vctrl_up_fast_60 vctrl_up_fast_60 0 0.45
 Xup_fast_60 high low low high low low icp_up_fast_60 vctrl_up_fast_60 vdd 0 charge_pump
-Iicp_dn_fast_60 icp_dn_fast_60 0 270u
+Iicp_dn_fast_60 icp_dn_fast_60 0 202.5u
 Vctrl_dn_fast_60 vctrl_dn_fast_60 0 0.45
 Xdn_fast_60 low high high low low low icp_dn_fast_60 vctrl_dn_fast_60 vdd 0 charge_pump
 
-* pumps at 120 uA, the reference at 144/32 of it
-Iicp_up_slow_120 icp_up_slow_120 0 540u
+* pumps at 120 uA, the reference at 108/32 of it
+Iicp_up_slow_120 icp_up_slow_120 0 405u
 Vctrl_up_slow_120 vctrl_up_slow_120 0 0.25
 Xup_slow_120 high low low high low low icp_up_slow_120 vctrl_up_slow_120 vdd 0 charge_pump
-Iicp_dn_slow_120 icp_dn_slow_120 0 540u
+Iicp_dn_slow_120 icp_dn_slow_120 0 405u
 Vctrl_dn_slow_120 vctrl_dn_slow_120 0 0.25
 Xdn_slow_120 low high high low low low icp_dn_slow_120 vctrl_dn_slow_120 vdd 0 charge_pump
-Iicp_up_fast_120 icp_up_fast_120 0 540u
+Iicp_up_fast_120 icp_up_fast_120 0 405u
 Vctrl_up_fast_120 vctrl_up_fast_120 0 0.45
 Xup_fast_120 high low low high low low icp_up_fast_120 vctrl_up_fast_120 vdd 0 charge_pump
-Iicp_dn_fast_120 icp_dn_fast_120 0 540u
+Iicp_dn_fast_120 icp_dn_fast_120 0 405u
 Vctrl_dn_fast_120 vctrl_dn_fast_120 0 0.45
 Xdn_fast_120 low high high low low low icp_dn_fast_120 vctrl_dn_fast_120 vdd 0 charge_pump
 
 * hold levels, pump idle and vctrl left free
-Iicp_hold_slow icp_hold_slow 0 270u
+Iicp_hold_slow icp_hold_slow 0 202.5u
 Xhold_slow low high low high high low icp_hold_slow vctrl_hold_slow vdd 0 charge_pump
-Iicp_hold_fast icp_hold_fast 0 270u
+Iicp_hold_fast icp_hold_fast 0 202.5u
 Xhold_fast low high low high low high icp_hold_fast vctrl_hold_fast vdd 0 charge_pump
 
 * hold levels at both ends of the supply range
 Vdd_low vdd_low 0 0.665
 Xhigh_low 0 vdd_low 0 high_low INVx1_ASAP7_75t_R
 Xlow_low 0 vdd_low vdd_low low_low INVx1_ASAP7_75t_R
-Iicp_fast_low icp_fast_low 0 270u
+Iicp_fast_low icp_fast_low 0 202.5u
 Xfast_low low_low high_low low_low high_low low_low high_low icp_fast_low vctrl_fast_low vdd_low 0 charge_pump
-Iicp_slow_low icp_slow_low 0 270u
+Iicp_slow_low icp_slow_low 0 202.5u
 Xslow_low low_low high_low low_low high_low high_low low_low icp_slow_low vctrl_slow_low vdd_low 0 charge_pump
 Vdd_high vdd_high 0 0.735
 Xhigh_high 0 vdd_high 0 high_high INVx1_ASAP7_75t_R
 Xlow_high 0 vdd_high vdd_high low_high INVx1_ASAP7_75t_R
-Iicp_fast_high icp_fast_high 0 270u
+Iicp_fast_high icp_fast_high 0 202.5u
 Xfast_high low_high high_high low_high high_high low_high high_high icp_fast_high vctrl_fast_high vdd_high 0 charge_pump
-Iicp_slow_high icp_slow_high 0 270u
+Iicp_slow_high icp_slow_high 0 202.5u
 Xslow_high low_high high_high low_high high_high high_high low_high icp_slow_high vctrl_slow_high vdd_high 0 charge_pump
 
 * hold change, slow level to fast at 4 ns and back at 19 ns
 Vhold_fast_source hold_fast_source 0 pwl(0 {vdd} 4n {vdd} 4.02n 0 19n 0 19.02n {vdd})
 Xhold_fast_inverter 0 vdd hold_fast_source hold_fast_step INVx1_ASAP7_75t_R
 Xhold_slow_inverter 0 vdd hold_fast_step hold_slow_step INVx1_ASAP7_75t_R
-Iicp_step icp_step 0 270u
+Iicp_step icp_step 0 202.5u
 Xstep low high low high hold_slow_step hold_fast_step icp_step vctrl_step vdd 0 charge_pump
 
 Chigh high 0 {cwire}

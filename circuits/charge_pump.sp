@@ -1,13 +1,12 @@
 .subckt charge_pump up upb dn dnb hold_slow hold_fast icp vctrl vdd vss
 
 * current reference
-* the diode takes the whole line bias current, and its ratio to the copies sets the pump current and so
-* the loop gain
-* 144 fins, copies at 32/144
-Nicp icp icp vdd vdd pmos_lvt nfin=144 l=40n
+* the diode takes the whole line bias current, and its ratio to the copies sets the pump current
+* 108 fins, copies at 32/108, the pump at 0.296 of the line bias current as with the earlier 19-fin mirror
+Nicp icp icp vdd vdd pmos_lvt nfin=108 l=40n
 
 * up source and steering pair
-* copy of the reference diode, 32/144
+* copy of the reference diode, 32/108
 Nup_source up_drain icp vdd vdd pmos_lvt nfin=32 l=40n
 * low threshold and 16 fins for headroom at the fast end
 Nup_switch up_drain upb vctrl vdd pmos_slvt nfin=16
@@ -129,9 +128,9 @@ Nfast_pass_n vctrl hold_fast fast_ref vss nmos_lvt nfin=4
 Nfast_pass_p vctrl hold_fast_b fast_ref vdd pmos_lvt nfin=4
 
 * integrating capacitor
-* 0.35 pF in place of the planned 0.5 pF, because the first closed loop at tt settled at about 22 MHz
-* against the 29 MHz that the line's gain promised.
-Cintegrate vctrl vss {350f*cscale}
+* 520 fF puts the loop's bandwidth near the geometric middle of its window at ss and ff, with room for four
+* sigma of the pump mirror either way. A smaller pump current would do the same but raise the static phase error.
+Cintegrate vctrl vss {520f*cscale}
 
 Cicp icp vss {cwire}
 Cvctrl vctrl vss {cwire}

@@ -27,7 +27,7 @@ Cvbn vbn vss {cwire}
 
 * pump bias
 * a full copy of the diode, because a small copy's own offset sets the loop gain's spread; the charge
-* pump's reference divides it down
+* pump's reference divides it down to the pump current
 * 64 fins, 1:1 with the diode
 Npump icp vbn vss vss nmos_slvt nfin=64 l=40n
 .ends
