@@ -84,9 +84,18 @@ void figure(const std::string& name, double value)
     std::printf("%s = %.6g\n", name.c_str(), value);
 }
 
-int run_bandwidth(const Parameters& parameters, const Arguments& arguments)
+// --pump-scale multiplies both pump currents, as a mismatch of the pump mirror would
+int run_bandwidth(const Parameters& measured, const Arguments& arguments)
 {
     double step = arguments.number("step", 3.0) * ps;
+    double scale = arguments.number("pump-scale", 1.0);
+    if (!(scale > 0.0))
+        throw Error("--pump-scale must be positive");
+    Parameters parameters = measured;
+    for (double& current : parameters.pump_up_a)
+        current *= scale;
+    for (double& current : parameters.pump_down_a)
+        current *= scale;
     DelayLine line(parameters);
     std::vector<BandwidthPoint> points;
     for (double rate : end_rates)
@@ -233,7 +242,7 @@ int main(int argc, char** argv)
             throw Error("usage: model PARAMETERS bandwidth|start|calibrate|step [OPTIONS]");
         std::string command = argv[2];
         std::map<std::string, std::set<std::string>> allowed = {
-            {"bandwidth", {"step"}},
+            {"bandwidth", {"step", "pump-scale"}},
             {"start", {}},
             {"calibrate", {"rate", "out"}},
             {"step", {"rate", "band", "vctrl", "enable", "out", "length"}},

@@ -38,5 +38,8 @@ Cpump_out pump_out 0 {cwire}
 .nodeset v(up)=0 v(dn)=0 v(upb)={vdd} v(dnb)={vdd} v(xpfd.reset)=0 v(xpfd.ref_armed)={vdd} v(xpfd.ref_state)={vdd}
 + v(xpfd.fb_armed)={vdd} v(xpfd.fb_state)={vdd} v(xpfd.dn_early)=0 v(xpfd.both_b)={vdd} v(xpfd.delay1)=0
 + v(xpfd.delay2)={vdd} v(xpfd.enable_retimed)={vdd} v(xpfd.enable_bar)=0
+* the pump's matching amplifier from near its operating point, without which the 1:1 pump mirror leaves ff
+* and -40 C without one
+.nodeset v(xpump.bias_n)=0.3
 
 .options method=trap klu abstol=1e-10 rshunt=1e10
