@@ -128,9 +128,9 @@ Nfast_pass_n vctrl hold_fast fast_ref vss nmos_lvt nfin=4
 Nfast_pass_p vctrl hold_fast_b fast_ref vdd pmos_lvt nfin=4
 
 * integrating capacitor
-* 520 fF puts the loop's bandwidth near the geometric middle of its window at ss and ff, with room for four
+* 500 fF puts the loop's bandwidth near the geometric middle of its window at ss and ff, with room for about four
 * sigma of the pump mirror either way. A smaller pump current would do the same but raise the static phase error.
-Cintegrate vctrl vss {520f*cscale}
+Cintegrate vctrl vss {500f*cscale}
 
 Cicp icp vss {cwire}
 Cvctrl vctrl vss {cwire}
