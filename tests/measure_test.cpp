@@ -716,6 +716,111 @@ void test_response()
     expect_fit_failure("response: zero", std::vector<double>(10, 0.0));
 }
 
+
+// two phase files of a kick at 1.25 GHz: a common settling, plus and minus the response after the kick
+void write_kick(const std::string& path, const std::vector<double>& response, double sign, int skip = -1)
+{
+    std::ofstream file(path);
+    for (int n = 0; n < 30; ++n) {
+        if (n == skip)
+            continue;
+        double error = 6.0 * std::exp(-n / 2.3) - 0.4;
+        if (n >= 10)
+            error += sign * response[n - 10];
+        char line[64];
+        std::snprintf(line, sizeof line, "%.6f %.4f\n", 1.012 + 0.8 * n, error);
+        file << line;
+    }
+}
+
+std::vector<std::string> kick_arguments(const std::string& plus, const std::string& minus)
+{
+    return {"response", plus, "--minus", minus, "--kick", "8.35", "--rate", "1.25"};
+}
+
+void test_kick()
+{
+    // the gain and lag of test_response, a kick that moves fb 3 ps early at the first compare
+    std::vector<double> response = lag_loop(0.332, 0.11, -3.0, -2.46, 20);
+    std::string plus = scratch + "/kick_plus.txt";
+    std::string minus = scratch + "/kick_minus.txt";
+    write_kick(plus, response, 1.0);
+    write_kick(minus, response, -1.0);
+
+    Run result = run(kick_arguments(plus, minus));
+    check(result.status == 0, "kick: status", result.err.empty() ? "" : result.err.front());
+    std::map<std::string, double> got = figures(result.out);
+    check(got.size() == 9, "kick: nine figures", result.out);
+    check_near("kick: gain", got["gain"], 0.332, 2e-4);
+    check_near("kick: lag pole", got["lag_pole"], 0.11, 2e-4);
+    check_near("kick: dominant pole", got["dominant_pole"], 0.64361, 2e-4);
+    check_near("kick: fast pole", got["fast_pole"], 0.17091, 5e-4);
+    check_near("kick: bandwidth", got["bandwidth_mhz"], 87.667, 0.05);
+    check_near("kick: -3 dB", got["bandwidth_3db_mhz"], 85.148, 0.05);
+    check_near("kick: first compare", got["first_ps"], -3.0, 1e-4);
+    check(got["fit_rms_ps"] < 1e-4, "kick: rms of an exact response", std::to_string(got["fit_rms_ps"]));
+    check_near("kick: points above the floor", got["points"], 10, 0);
+
+    // a slower loop must not read as the same one
+    std::vector<double> slow = lag_loop(0.166, 0.11, -3.0, -2.8, 20);
+    std::string slow_plus = scratch + "/kick_slow_plus.txt";
+    std::string slow_minus = scratch + "/kick_slow_minus.txt";
+    write_kick(slow_plus, slow, 1.0);
+    write_kick(slow_minus, slow, -1.0);
+    result = run(kick_arguments(slow_plus, slow_minus));
+    got = figures(result.out);
+    check(result.status == 0 && got["bandwidth_mhz"] < 50.0, "kick: half the gain reads slower",
+          std::to_string(got["bandwidth_mhz"]));
+
+    expect_failure("kick: swapped runs", kick_arguments(minus, plus));
+    expect_failure("kick: one run twice", kick_arguments(plus, plus));
+    expect_failure("kick: minus run missing", kick_arguments(plus, scratch + "/none.txt"));
+    expect_failure("kick: plus run missing", kick_arguments(scratch + "/none.txt", minus));
+
+    std::string garbled = scratch + "/kick_garbled.txt";
+    {
+        std::string text = slurp(minus);
+        text.replace(text.find('\n', 200) + 1, 8, "9.wrong ");
+        std::ofstream(garbled) << text;
+    }
+    expect_failure("kick: garbled minus run", kick_arguments(plus, garbled));
+
+    std::string gap = scratch + "/kick_gap.txt";
+    write_kick(gap, response, -1.0, 14);
+    expect_failure("kick: compare missing after the kick", kick_arguments(plus, gap));
+    std::string shifted = scratch + "/kick_shifted.txt";
+    {
+        std::ofstream file(shifted);
+        std::istringstream lines(slurp(minus));
+        for (std::string line; std::getline(lines, line);) {
+            double time_ns = 0.0, error_ps = 0.0;
+            std::istringstream(line) >> time_ns >> error_ps;
+            char text[64];
+            std::snprintf(text, sizeof text, "%.6f %.4f\n", time_ns - 0.15, error_ps);
+            file << text;
+        }
+    }
+    expect_failure("kick: compares a fifth of a period apart", kick_arguments(plus, shifted));
+
+    std::vector<std::string> early = kick_arguments(plus, minus);
+    early[5] = "7.55";
+    expect_failure("kick: kick given a cycle early, so its first compare holds nothing", early);
+    std::vector<std::string> late_by_one = kick_arguments(plus, minus);
+    late_by_one[5] = "9.15";
+    expect_failure("kick: kick given a cycle late, so the runs differ before it", late_by_one);
+    std::vector<std::string> before_all = kick_arguments(plus, minus);
+    before_all[5] = "0.5";
+    expect_failure("kick: kick before the first compare", before_all);
+    std::vector<std::string> late = kick_arguments(plus, minus);
+    late[5] = "18.75";
+    expect_failure("kick: too few compares after the kick", late);
+    std::vector<std::string> no_rate = kick_arguments(plus, minus);
+    no_rate.resize(6);
+    expect_failure("kick: no rate", no_rate);
+    std::vector<std::string> no_minus = {"response", plus, "--kick", "8.35", "--rate", "1.25"};
+    expect_failure("kick: no minus run", no_minus);
+}
+
 }
 
 int main(int argc, char** argv)
@@ -735,6 +840,7 @@ int main(int argc, char** argv)
     test_waveforms();
     test_settling();
     test_response();
+    test_kick();
 
     return checks::report();
 }

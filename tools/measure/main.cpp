@@ -1,5 +1,6 @@
 #include "edges.hpp"
 #include "loop.hpp"
+#include "response.hpp"
 #include "settling.hpp"
 #include "waveform.hpp"
 
@@ -132,12 +133,36 @@ int run_compare(const Arguments& arguments)
     return 0;
 }
 
+int run_response(const Arguments& arguments)
+{
+    measure::Trajectory plus = measure::read_trajectory(arguments.file, 2, 1e-9, 1e-12);
+    measure::Trajectory minus = measure::read_trajectory(arguments.option("minus"), 2, 1e-9, 1e-12);
+    double kick = positive_number(arguments.option("kick"), "kick") * 1e-9;
+    double rate = positive_number(arguments.option("rate"), "rate") * 1e9;
+
+    std::vector<double> response = measure::kick_difference(plus, minus, kick, 1.0 / rate);
+    for (double& value : response)
+        value *= 1e12;
+    measure::LoopResponse loop = measure::fit_response(response);
+
+    std::printf("bandwidth_mhz = %.4f\n", measure::pole_bandwidth(loop.dominant_pole, rate) / 1e6);
+    std::printf("bandwidth_3db_mhz = %.4f\n", measure::closed_loop_bandwidth(loop, rate) / 1e6);
+    std::printf("gain = %.5f\n", loop.gain);
+    std::printf("lag_pole = %.5f\n", loop.lag_pole);
+    std::printf("dominant_pole = %.5f\n", loop.dominant_pole);
+    std::printf("fast_pole = %.5f\n", loop.fast_pole);
+    std::printf("first_ps = %.4f\n", response.front());
+    std::printf("fit_rms_ps = %.5f\n", loop.rms);
+    std::printf("points = %zu\n", loop.points);
+    return 0;
+}
+
 }
 
 int main(int argc, char** argv)
 {
     if (argc < 2) {
-        std::fputs("measure: usage: measure loop|phase|compare FILE ...\n", stderr);
+        std::fputs("measure: usage: measure loop|phase|compare|response FILE ...\n", stderr);
         return 2;
     }
 
@@ -149,6 +174,8 @@ int main(int argc, char** argv)
             return run_phase(parse(argc, argv, {"ref", "fb", "vdd"}));
         if (command == "compare")
             return run_compare(parse(argc, argv, {"model", "enable", "model-end"}));
+        if (command == "response")
+            return run_response(parse(argc, argv, {"minus", "kick", "rate"}));
         throw measure::Error("unknown command '" + command + "'");
     } catch (const std::exception& error) {
         std::fprintf(stderr, "measure: %s\n", error.what());

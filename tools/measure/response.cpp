@@ -5,6 +5,7 @@
 #include <algorithm>
 #include <cmath>
 #include <complex>
+#include <cstdio>
 #include <string>
 
 namespace measure {
@@ -12,6 +13,35 @@ namespace measure {
 namespace {
 
 constexpr double pi = 3.14159265358979323846;
+
+// compares after the kick that the fit needs to see the response die away
+constexpr std::size_t least_compares = 8;
+
+// share of the period by which paired compares and consecutive compares may miss
+constexpr double slack = 0.1;
+
+// least share of the response's peak at the first compare after a kick placed just after a compare
+constexpr double leading = 0.25;
+
+// share of the response's peak by which the two runs may differ before the kick
+constexpr double agreement = 0.02;
+
+std::string nanoseconds(double t)
+{
+    char text[32];
+    std::snprintf(text, sizeof text, "%.3f ns", t * 1e9);
+    return text;
+}
+
+// index of the first compare after the kick; the run must hold one before it
+std::size_t first_after(const Trajectory& run, double kick, const char* name)
+{
+    std::size_t first = static_cast<std::size_t>(
+        std::upper_bound(run.time.begin(), run.time.end(), kick) - run.time.begin());
+    if (first == 0)
+        throw Error(std::string("the ") + name + " run has no compare before the kick at " + nanoseconds(kick));
+    return first;
+}
 
 // the normal equations count as singular below this share of their diagonal product, where one pole
 // alone carries the response
@@ -98,6 +128,60 @@ LoopResponse fit_response(const std::vector<double>& response, double floor)
     loop.points = count;
     loop.rms = std::sqrt(residual / static_cast<double>(count - 2));
     return loop;
+}
+
+std::vector<double> kick_difference(const Trajectory& plus, const Trajectory& minus, double kick,
+                                    double period)
+{
+    if (!(period > 0.0))
+        throw Error("the reference period must be positive");
+    std::size_t plus_first = first_after(plus, kick, "plus");
+    std::size_t minus_first = first_after(minus, kick, "minus");
+    std::size_t count = plus.time.size() - plus_first;
+    if (minus.time.size() - minus_first != count)
+        throw Error("the plus run has " + std::to_string(count) + " compares after the kick and the minus run " +
+                    std::to_string(minus.time.size() - minus_first));
+    if (count < least_compares)
+        throw Error("only " + std::to_string(count) + " compares after the kick, and the fit needs " +
+                    std::to_string(least_compares));
+
+    std::vector<double> response;
+    for (std::size_t i = 0; i < count; ++i) {
+        double t = plus.time[plus_first + i];
+        double other = minus.time[minus_first + i];
+        if (std::fabs(t - other) > slack * period)
+            throw Error("the compare at " + nanoseconds(t) + " in the plus run has no partner in the minus run");
+        bool missing = i == 0 ? t - kick > (1.0 + slack) * period
+                              : std::fabs(t - plus.time[plus_first + i - 1] - period) > slack * period;
+        if (missing)
+            throw Error("a compare is missing before " + nanoseconds(t));
+        response.push_back(0.5 * (plus.error[plus_first + i] - minus.error[minus_first + i]));
+    }
+
+    auto largest = std::max_element(response.begin(), response.end(),
+                                    [](double a, double b) { return std::fabs(a) < std::fabs(b); });
+    if (!(*largest < 0.0))
+        throw Error("fb did not move earlier after the positive kick, so the runs are swapped or the kick missed");
+
+    if (std::fabs(response.front()) < leading * std::fabs(*largest)) {
+        char share[16];
+        std::snprintf(share, sizeof share, "%.3f", std::fabs(response.front() / *largest));
+        throw Error("the first compare after the kick holds " + std::string(share) +
+                    " of the response's peak, so the kick came later than " + nanoseconds(kick));
+    }
+
+    // the runs are the same deck until the kick
+    double before_plus = plus.time[plus_first - 1];
+    double before_minus = minus.time[minus_first - 1];
+    double before = 0.5 * (plus.error[plus_first - 1] - minus.error[minus_first - 1]);
+    if (std::fabs(before_plus - before_minus) > slack * period)
+        throw Error("the last compares before the kick are at " + nanoseconds(before_plus) + " and " +
+                    nanoseconds(before_minus));
+    if (std::fabs(before) > agreement * std::fabs(*largest))
+        throw Error("the runs differ by " + std::to_string(2e12 * before) +
+                    " ps at the compare before the kick, against a response of " +
+                    std::to_string(1e12 * std::fabs(*largest)) + " ps");
+    return response;
 }
 
 double pole_bandwidth(double pole, double reference_hz)

@@ -1,5 +1,7 @@
 #pragma once
 
+#include "settling.hpp"
+
 #include <cstddef>
 #include <vector>
 
@@ -19,6 +21,12 @@ struct LoopResponse {
 // fits the loop to a response from its first sample after a control step up to its last sample
 // above floor times its largest magnitude
 LoopResponse fit_response(const std::vector<double>& response, double floor = 0.02);
+
+// half the difference of two runs kicked with opposite charges on the control, at every compare
+// after the kick; the runs must agree before it and hold the same compares after it. A positive
+// charge shortens the line, so the difference must be negative at its largest.
+std::vector<double> kick_difference(const Trajectory& plus, const Trajectory& minus, double kick,
+                                    double period);
 
 // -ln(pole) fref / 2 pi
 double pole_bandwidth(double pole, double reference_hz);
