@@ -10,10 +10,10 @@ bits() {
     echo "${words# }"
 }
 
-# user and system time of the waited-for children of this shell, grandchildren included
+# user and system time of the waited-for children of this shell or of the process PID, grandchildren included
 cpu_seconds() {
     local stat
-    read -r -a stat < "/proc/$$/stat"
+    read -r -a stat < "/proc/${1:-$$}/stat"
     echo $(( (stat[15] + stat[16]) / $(getconf CLK_TCK) ))
 }
 
