@@ -122,6 +122,30 @@ pump_deck() {
     run pump
 }
 
+# the pump's currents with each device of its mirror one sigma off in turn, for the loop gain's spread
+mirror_deck() {
+    $params mirror-deck --netlist "$SIGNOFF_NETLIST" --out mirror
+    {
+        title "pump mirror, one device one sigma off at a time"
+        echo "Vdd vdd 0 {vdd}"
+        echo "Xhigh 0 vdd 0 high INVx1_ASAP7_75t_R"
+        echo "Xlow 0 vdd vdd low INVx1_ASAP7_75t_R"
+        echo "Chigh high 0 {cwire}"
+        echo "Clow low 0 {cwire}"
+        echo "Vctrl vctrl 0 0.35"
+        cat mirror.cir
+        echo "* 10 Gohm on every node lets the operating point converge at ff and -40 C"
+        echo ".options klu abstol=1e-12 rshunt=1e10"
+        echo ".control"
+        echo "op"
+        cat mirror_measures.txt
+        echo "echo done"
+        echo ".endc"
+        echo ".end"
+    } > mirror.sp
+    run mirror
+}
+
 # hold levels and time constant from steps between the two holds
 hold_deck() {
     {
@@ -459,7 +483,7 @@ flop_deck() {
 # up the line and pump alone.
 case "$part" in
     whole) lanes=("line_delay whole_line hold lag tap trim edges" "detector comparator" "pump pfd race lockdet refmon flop") ;;
-    loop) lanes=("line_delay hold lag" "pump pfd race" "lockdet refmon flop") ;;
+    loop) lanes=("line_delay hold lag" "pump pfd race mirror" "lockdet refmon flop") ;;
 esac
 lane() {
     local deck
@@ -485,6 +509,18 @@ $params assemble --scope "$part" --corner "$SIGNOFF_CORNER" --vdd "$vdd" --tempe
 model=$root/build/bin/model
 [ -x "$model" ] || { echo "no $model: run make build/bin/model first" >&2; exit 1; }
 "$model" model.params bandwidth
+if [ "$part" = loop ]; then
+    # the bandwidth with the pump mirror four sigma off either way
+    sigma=$($params mirror-sigma --log mirror.log)
+    echo "pump_mirror_sigma_pct = $(python3 -c "print(round(100 * $sigma, 3))")"
+    low=$("$model" model.params bandwidth --pump-scale "$(python3 -c "print(1 - 4 * $sigma)")" \
+        | sed -n 's/^bandwidth_min_mhz = //p')
+    high=$("$model" model.params bandwidth --pump-scale "$(python3 -c "print(1 + 4 * $sigma)")" \
+        | sed -n 's/^bandwidth_max_mhz = //p')
+    [ -n "$low" ] && [ -n "$high" ] || { echo "no bandwidth with the pump mirror four sigma off" >&2; exit 1; }
+    echo "bandwidth_mirror_low_mhz = $low"
+    echo "bandwidth_mirror_high_mhz = $high"
+fi
 [ "$part" = loop ] || "$model" model.params start
 echo "run_seconds = $(( $(date +%s) - start ))"
 echo "cpu_seconds = $(cpu_seconds)"

@@ -299,6 +299,62 @@ class Lag(unittest.TestCase):
                 params.line_lag(params.read_log(directory, "lag.log"))
 
 
+NETLIST = """* cells
+.subckt line_bias vctrl vbn vbp icp vdd vss
+Ndiode_n vbn vbn vss vss nmos_slvt nfin=64 l=40n
+Npump icp vbn vss vss nmos_slvt nfin=64 l=40n
+.ends
+.subckt charge_pump up upb dn dnb hold_slow hold_fast icp vctrl vdd vss
+Nicp icp icp vdd vdd pmos_lvt nfin=108 l=40n
+Nup_source up_drain icp vdd vdd pmos_lvt nfin=32 l=40n
+Nreplica_source replica_up icp vdd vdd pmos_lvt nfin=32 l=40n
+Ndn_source dn_drain bias_n vss vss nmos_lvt nfin=32 l=40n
+Nreplica_sink replica_dn bias_n vss vss nmos_lvt nfin=32 l=40n
+.ends
+"""
+
+
+class Mirror(unittest.TestCase):
+    def test_deck_shifts_one_device_a_case(self):
+        copies, lines, measures = params.mirror_deck(NETLIST)
+        self.assertEqual(len(measures), len(params.MIRROR) + 1)
+        shifted = [line for line in copies if "delvtrand" in line]
+        self.assertEqual(len(shifted), len(params.MIRROR))
+        self.assertIn("Npump icp vbn vss vss nmos_slvt nfin=64 l=40n delvtrand={0.125000*vtsigma}", shifted)
+        self.assertIn("Nicp icp icp vdd vdd pmos_lvt nfin=108 l=40n delvtrand={0.096225*vtsigma}", shifted)
+        self.assertIn(".subckt line_bias_mirror1 vctrl vbn vbp icp vdd vss", copies)
+        self.assertIn("Xbias_up1 vctrl vbn_up1 vbp_up1 icp_up1 vdd 0 line_bias_mirror1", lines)
+        self.assertIn("Xup2 high low low high low low icp_up2 out_up2 vdd 0 charge_pump_mirror2", lines)
+        self.assertIn("Xdown0 low high high low low low icp_down0 out_down0 vdd 0 charge_pump", lines)
+
+    def test_deck_fails_on_a_missing_device(self):
+        for broken in (NETLIST.replace("Npump", "Nother"), NETLIST.replace(".subckt charge_pump", ".subckt other")):
+            with self.assertRaises(params.Failure):
+                params.mirror_deck(broken)
+
+    def log(self, shifts, up=60e-6, down=-60e-6):
+        lines = ["mirror 0 %g %g" % (up, down)]
+        for case, (up_shift, down_shift) in enumerate(shifts, 1):
+            lines.append("mirror %d %g %g" % (case, up * (1 + up_shift), down * (1 + down_shift)))
+        return "\n".join(lines) + "\n"
+
+    def test_sigma_of_the_mean_current(self):
+        # 6% on both currents and 8% on one of them alone: 6% and 4% in the mean, 7.2% together
+        shifts = [(0.06, 0.06), (0.08, 0.0)] + [(0.0, 0.0)] * (len(params.MIRROR) - 2)
+        self.assertAlmostEqual(params.mirror_sigma(self.log(shifts)), math.sqrt(0.06 ** 2 + 0.04 ** 2), delta=1e-9)
+        reversed_shifts = [(0.0, 0.08), (-0.06, -0.06)] + [(0.0, 0.0)] * (len(params.MIRROR) - 2)
+        self.assertAlmostEqual(params.mirror_sigma(self.log(reversed_shifts)), math.sqrt(0.06 ** 2 + 0.04 ** 2),
+                               delta=1e-9)
+
+    def test_garbled_or_missing_cases_fail(self):
+        good = self.log([(0.05, 0.05)] * len(params.MIRROR))
+        for broken in ("", good.replace("mirror 3 ", "mirror 3 x"), "\n".join(good.splitlines()[:-1]),
+                       self.log([(0.05, 0.05)] * len(params.MIRROR), up=-60e-6, down=60e-6),
+                       good + "mirror 2 6e-05 -6e-05\n"):
+            with self.assertRaises(params.Failure):
+                params.mirror_sigma(broken)
+
+
 class Pump(unittest.TestCase):
     def sweep(self, up_sign=1.0, down_sign=-1.0):
         rows = []

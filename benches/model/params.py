@@ -415,6 +415,82 @@ def line_lag(text, source="lag.log"):
     return tau, rms, typical, lead
 
 
+# pump mirror
+
+# the devices that copy the line bias current into the pump's up and down currents
+MIRROR = (("line_bias", "Npump"), ("charge_pump", "Nicp"), ("charge_pump", "Nup_source"),
+          ("charge_pump", "Nreplica_source"), ("charge_pump", "Ndn_source"), ("charge_pump", "Nreplica_sink"))
+
+
+def subcircuit(text, name, source):
+    """The lines of one subcircuit of a netlist, .subckt to .ends."""
+    lines = text.splitlines()
+    starts = [i for i, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", name.lower()]]
+    if len(starts) != 1:
+        raise Failure("%s: %d definitions of %s, one expected" % (source, len(starts), name))
+    for end in range(starts[0], len(lines)):
+        if lines[end].lower().startswith(".ends"):
+            return lines[starts[0]:end + 1]
+    raise Failure("%s: %s has no .ends" % (source, name))
+
+
+def shifted(lines, name, device, copy, source):
+    """A copy of a subcircuit named copy, with device's threshold shifted by one sigma of its fins."""
+    result = [lines[0].replace(name, copy, 1)] + lines[1:]
+    found = 0
+    for i, line in enumerate(result):
+        words = line.split()
+        if words and words[0] == device:
+            count = [word for word in words if word.lower().startswith("nfin=")]
+            if len(count) != 1:
+                raise Failure("%s: %s in %s has no single nfin" % (source, device, name))
+            result[i] = "%s delvtrand={%.6f*vtsigma}" % (line, 1 / math.sqrt(int(count[0].split("=")[1])))
+            found += 1
+    if found != 1:
+        raise Failure("%s: %s appears %d times in %s" % (source, device, found, name))
+    return result
+
+
+def mirror_deck(netlist, source="netlist"):
+    """Subcircuit copies and instances of the pump held up and held down on its own line bias, nominal and with
+    each mirror device one sigma off, and the measures of their currents at vctrl 0.35 V."""
+    copies = []
+    lines = []
+    measures = []
+    for case, (cell, device) in enumerate(((None, None),) + MIRROR):
+        bias, pump = "line_bias", "charge_pump"
+        if cell:
+            copy = "%s_mirror%d" % (cell, case)
+            copies += shifted(subcircuit(netlist, cell, source), cell, device, copy, source)
+            bias, pump = (copy, pump) if cell == "line_bias" else (bias, copy)
+        for side, controls in (("up", "high low low high"), ("down", "low high high low")):
+            name = "%s%d" % (side, case)
+            lines += ["Xbias_%s vctrl vbn_%s vbp_%s icp_%s vdd 0 %s" % (name, name, name, name, bias),
+                      "X%s %s low low icp_%s out_%s vdd 0 %s" % (name, controls, name, name, pump),
+                      "Vmeter_%s out_%s vctrl 0" % (name, name)]
+            lines += ["C%s_%s %s_%s 0 {cwire}" % (node, name, node, name) for node in ("vbn", "vbp", "out")]
+        measures.append("echo mirror %d $&i(vmeter_up%d) $&i(vmeter_down%d)" % (case, case, case))
+    return copies, lines, measures
+
+
+def mirror_sigma(text, source="mirror.log"):
+    """Relative sigma of the mean of the up and down currents from one sigma of each mirror device in turn."""
+    rows = records(text, "mirror", 3, source)
+    cases = dict((int(case), (up, down)) for case, up, down in rows)
+    if sorted(cases) != list(range(len(MIRROR) + 1)) or len(rows) != len(cases):
+        raise Failure("%s: mirror cases %s, 0 to %d expected once each" % (source, sorted(cases), len(MIRROR)))
+    up, down = cases[0]
+    if not (up > 0 and down < 0):
+        raise Failure("%s: the nominal pump does not source up and sink down" % source)
+    total = 0.0
+    for case in range(1, len(MIRROR) + 1):
+        shift = 0.5 * (cases[case][0] / up + cases[case][1] / down) - 1
+        if abs(shift) > 0.5:
+            raise Failure("%s: one sigma of %s moves the pump by %g" % (source, MIRROR[case - 1][1], shift))
+        total += shift * shift
+    return math.sqrt(total)
+
+
 # pump
 
 def pump_table(text, points, source="pump_sweep.txt"):
@@ -807,6 +883,11 @@ def main(arguments=None):
     lag.add_argument("--measures", required=True)
     ramp = commands.add_parser("tap-ramp")
     ramp.add_argument("--log", required=True)
+    mirror = commands.add_parser("mirror-deck")
+    mirror.add_argument("--netlist", required=True)
+    mirror.add_argument("--out", required=True)
+    sigma = commands.add_parser("mirror-sigma")
+    sigma.add_argument("--log", required=True)
     table = commands.add_parser("assemble")
     table.add_argument("--corner", required=True)
     table.add_argument("--vdd", type=float, required=True)
@@ -852,6 +933,15 @@ def main(arguments=None):
         elif options.command == "tap-ramp":
             with open(options.log) as handle:
                 print("%.1f %.1f %.1f" % tap_ramps(handle.read(), options.log))
+        elif options.command == "mirror-deck":
+            copies, lines, measures = mirror_deck(read_log(*os.path.split(options.netlist)), options.netlist)
+            with open(options.out + ".cir", "w") as handle:
+                handle.write("\n".join(copies + lines) + "\n")
+            with open(options.out + "_measures.txt", "w") as handle:
+                handle.write("\n".join(measures) + "\n")
+        elif options.command == "mirror-sigma":
+            with open(options.log) as handle:
+                print("%.6g" % mirror_sigma(handle.read(), options.log))
         elif options.command == "common":
             with open(options.detector) as handle:
                 print("%.6g" % detector_slots(handle.read(), options.detector)["common_v"])
