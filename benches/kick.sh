@@ -59,6 +59,9 @@ grep -E '^bandwidth_(875|1250)_band[0-9]+_mhz = ' model.log > model_bandwidth.tx
     || { echo "no bandwidth figures in model.log" >&2; exit 1; }
 echo "model_seconds = $(( $(date +%s) - start ))"
 
+# the four decks side by side
+declare -A bands vctrls models kicks
+jobs=()
 for rate in "${rates[@]}"; do
     period=${periods[$rate]}
     read -r band vctrl <<< "$(python3 "$root/benches/model/params.py" lock-point --directory model \
@@ -66,18 +69,29 @@ for rate in "${rates[@]}"; do
     [ -n "$vctrl" ] || { echo "no lock point at $rate MHz" >&2; exit 1; }
     model=$(sed -n "s/^bandwidth_${rate}_band${band}_mhz = //p" model_bandwidth.txt)
     [ -n "$model" ] || { echo "the model has no bandwidth for band $band at $rate MHz" >&2; exit 1; }
+    bands[$rate]=$band
+    vctrls[$rate]=$vctrl
+    models[$rate]=$model
 
     # refs follows the reference edge by about 150 ps and the pump's pulse ends about 230 ps after it at ff
-    kick=$(awk -v p="$period" -v n="$settle" 'BEGIN { printf "%.3f", 1000 + (4 + n) * p + 300 }')
-    write_deck "kick_${rate}_plus" "$band" "$vctrl" "$period" "$kick" 10u
-    write_deck "kick_${rate}_minus" "$band" "$vctrl" "$period" "$kick" -10u
-    run_deck "kick_${rate}_plus" & plus_job=$!
-    run_deck "kick_${rate}_minus" & minus_job=$!
-    failed=0
-    wait "$plus_job" || failed=1
-    wait "$minus_job" || failed=1
-    (( failed == 0 )) || exit 1
+    kicks[$rate]=$(awk -v p="$period" -v n="$settle" 'BEGIN { printf "%.3f", 1000 + (4 + n) * p + 300 }')
+    for sign in plus minus; do
+        if [ "$sign" = plus ]; then current=10u; else current=-10u; fi
+        write_deck "kick_${rate}_$sign" "$band" "$vctrl" "$period" "${kicks[$rate]}" "$current"
+        run_deck "kick_${rate}_$sign" & jobs+=($!)
+    done
+done
+failed=0
+for job in "${jobs[@]}"; do
+    wait "$job" || failed=1
+done
+(( failed == 0 )) || exit 1
 
+for rate in "${rates[@]}"; do
+    band=${bands[$rate]}
+    vctrl=${vctrls[$rate]}
+    model=${models[$rate]}
+    kick=${kicks[$rate]}
     for sign in plus minus; do
         "$measure" phase "kick_${rate}_$sign.txt" --ref 'v(xcore.refs)' --fb 'v(xcore.fb)' --vdd "$SIGNOFF_VDD" \
             > "phase_${rate}_$sign.txt"
