@@ -25,6 +25,15 @@ model_bench() {
         || { tail -20 model.log >&2; return 1; }
 }
 
+# waits for every job given, and fails if any of them failed
+wait_all() {
+    local failed=0 job
+    for job in "$@"; do
+        wait "$job" || failed=1
+    done
+    return $failed
+}
+
 spiceinit() {
     printf 'set num_threads=1\nset ng_nomodcheck\nosdi %s\n' "$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi" > .spiceinit
 }

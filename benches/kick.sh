@@ -81,11 +81,7 @@ for rate in "${rates[@]}"; do
         run_deck "kick_${rate}_$sign" & jobs+=($!)
     done
 done
-failed=0
-for job in "${jobs[@]}"; do
-    wait "$job" || failed=1
-done
-(( failed == 0 )) || exit 1
+wait_all "${jobs[@]}" || exit 1
 
 for rate in "${rates[@]}"; do
     band=${bands[$rate]}

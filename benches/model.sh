@@ -497,11 +497,7 @@ jobs=()
 for decks in "${lanes[@]}"; do
     lane $decks & jobs+=($!)
 done
-failed=0
-for job in "${jobs[@]}"; do
-    wait "$job" || failed=1
-done
-(( failed == 0 )) || exit 1
+wait_all "${jobs[@]}" || exit 1
 
 # parameter file, then the model
 $params assemble --scope "$part" --corner "$SIGNOFF_CORNER" --vdd "$vdd" --temperature "$SIGNOFF_TEMP" \

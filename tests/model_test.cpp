@@ -91,6 +91,32 @@ void test_bandwidth()
                -2.0, 0.1);
 }
 
+// the synthetic line of 3 ns at 0.2 V and 2 ns at 0.5 V, pfd off, with vctrl forced from 0.35 to 0.2 V at 0.5 ns
+struct ForcedStep {
+    static LogicOutputs outputs()
+    {
+        LogicOutputs idle = closed_loop(0);
+        idle.pfd_en = false;
+        return idle;
+    }
+
+    static Scenario scenario()
+    {
+        Scenario forced;
+        forced.reference.period_s = 1 * ns;
+        forced.start_vctrl_v = 0.35;
+        forced.force_start_s = 0.5 * ns;
+        forced.force_length_s = 1.0;
+        forced.force_level_v = 0.2;
+        return forced;
+    }
+
+    explicit ForcedStep(const Parameters& p) : logic(outputs()), loop(p, scenario(), logic) {}
+
+    FixedLogic logic;
+    Loop loop;
+};
+
 // Arrival of an edge launched at 0 on the synthetic line (3 ns at 0.2 V to 2 ns at 0.5 V) when vctrl steps
 // from 0.35 to 0.2 V at 0.5 ns and the line's control follows it through tau, by fine integration of the
 // line's rate
@@ -121,16 +147,8 @@ void test_lag()
         lag << tau;
         Parameters p = parse_parameters(replaced(synthetic(3.0e-9, 2.0e-9, 50e-6, 0.5e-12), "line_lag_s", lag.str()),
                                         "step");
-        LogicOutputs outputs = closed_loop(0);
-        outputs.pfd_en = false;
-        FixedLogic logic(outputs);
-        Scenario scenario;
-        scenario.reference.period_s = 1 * ns;
-        scenario.start_vctrl_v = 0.35;
-        scenario.force_start_s = 0.5 * ns;
-        scenario.force_length_s = 1.0;
-        scenario.force_level_v = 0.2;
-        Loop loop(p, scenario, logic);
+        ForcedStep step(p);
+        Loop& loop = step.loop;
         loop.run_until(1.5 * ns);
         check_near("line vctrl one second after the step, tau " + lag.str() + " s (V)", loop.line_vctrl(),
                    0.2 + 0.15 * std::exp(-1 * ns / tau), 1e-6);
@@ -192,16 +210,8 @@ void test_harmonic()
 void test_in_flight()
 {
     Parameters p = parse_parameters(synthetic(3.0e-9, 2.0e-9, 50e-6, 0.5e-12), "flight");
-    LogicOutputs outputs = closed_loop(0);
-    outputs.pfd_en = false;
-    FixedLogic logic(outputs);
-    Scenario scenario;
-    scenario.reference.period_s = 1 * ns;
-    scenario.start_vctrl_v = 0.35;
-    scenario.force_start_s = 0.5 * ns;
-    scenario.force_length_s = 1.0;
-    scenario.force_level_v = 0.2;
-    Loop loop(p, scenario, logic);
+    ForcedStep step(p);
+    Loop& loop = step.loop;
     loop.run_until(2.4 * ns);
     check(loop.launch_times.size() == 3 && loop.feedback_times.empty(), "three edges in flight at once");
     loop.run_until(6 * ns);
@@ -217,8 +227,8 @@ void test_in_flight()
     // thirds ahead take 3.5 ns at the new delay
     Parameters led = parse_parameters(replaced(synthetic(3.0e-9, 2.0e-9, 50e-6, 0.5e-12), "launch_lead_s", "5e-10"),
                                       "lead");
-    FixedLogic led_logic(outputs);
-    Loop led_loop(led, scenario, led_logic);
+    ForcedStep led_step(led);
+    Loop& led_loop = led_step.loop;
     led_loop.run_until(6 * ns);
     check(led_loop.feedback_times.size() >= 2, "edges leave the line with a lead");
     if (led_loop.feedback_times.size() >= 2) {

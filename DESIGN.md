@@ -40,7 +40,7 @@ The taps of a starved line ramp slowly, over about 110 ps at the ss lock point, 
 
 ## Loop bandwidth
 
-Each loop of the reference is first-order, as in a conventional DLL (Section II). The sendclock loop is first-order too, but with a fixed pump current its gain would follow the rate, the band and the corner, a spread of 42:1 or more against the 10 to 80 MHz allowed by the specification (DR-11). The pump current is instead the line current from line_bias scaled by α. The loop gain per reference period becomes α (Ds/D) T/(Rv C), where Ds is the starved part of the line delay and C the integrating capacitor. At lock D = T, and the bandwidth α (Ds/D)/(2π Rv C) depends on neither the rate nor the band. Only the corner spread of Rv C, of Ds/D and of the curvature of the V-to-I remains. The pump is replica-biased to keep up and down currents matched across the control window. The model gives 29.5 to 39.8 MHz at tt, 17.7 to 23.2 MHz at ss and 58.9 to 75.4 MHz at ff over both end rates and every band that holds lock (design-6). The ff end lies closest to the 80 MHz limit, because Rv C is smallest there. With the wider line it reached 81 MHz, and the pump mirror went from 20 to 19 fins.
+Each loop of the reference is first-order, as in a conventional DLL (Section II). The sendclock loop has one integrator too, but with a fixed pump current its gain would follow the rate, the band and the corner, a spread of 42:1 or more against the 10 to 80 MHz allowed by the specification (DR-11). The pump current is instead the line current from line_bias scaled by α. The loop gain per reference period becomes α (Ds/D) T/(Rv C), where Ds is the starved part of the line delay and C the integrating capacitor. At lock D = T, and the bandwidth α (Ds/D)/(2π Rv C) depends on neither the rate nor the band. Only the corner spread of Rv C, of Ds/D and of the curvature of the V-to-I remains. The pump is replica-biased to keep up and down currents matched across the control window. A compare's charge lands while the edge launched at the same reference is still in the first fifth of the line, and that edge takes most of it. The loop is therefore of second order, with a dominant pole faster than the 1 − g of a loop whose edges take a change only at launch (doc/model.md, Edges in flight). Over the corners the gain still spreads about 4:1, mostly through Rv C, which is smallest at ff, and it is set near the geometric middle of the window. The pump current is a 1:1 copy of the line bias diode divided 108:32 in the charge pump's reference, because a small copy's own offset would set the gain's spread, and the 500 fF integrating capacitor sets the gain, because a smaller pump current would raise the static phase error. The loop's part of the model bench gives 20.8 to 28.0 MHz at tt, 12.4 to 16.2 MHz at ss and 42.5 to 55.8 MHz at ff over both end rates and every band that holds lock (lag-3 in runs/bandwidth.md). The pump mirror's own offsets move the mean pump current by 4.7% rms at ss and 7.3% at ff, and with four sigma of them ss falls to 9.84 MHz and ff rises to 82.4 MHz, so the two ends are balanced at about 3.9 sigma (signoff/pending). On transistors at ff the kick bench gives 54.2 MHz at 1.25 GHz and 56.8 MHz at 0.875 GHz, 3 and 6% above the model (kick-2).
 
 ## Logic and loop model
 
@@ -61,6 +61,6 @@ The reference figures are silicon measurements from Section III of the paper. Th
 | Random jitter | not given apart from the total | at most 4 ps rms over 1 to 100 MHz at ss, reference excluded | 0.233 ps at ss, an estimate, 42% of it from the line stages and 39% from the line bias (noise bench, design-6, schematic) |
 | Duty cycle | around 50%, error under 3% | 50 ± 3.5% at 5 GHz after calibration | 49.4 to 50.9% over the corners with the codes of the model's calibration (loop bench, check-6, schematic), 49.0 to 51.1% over eight mismatch seeds (mismatch-4) |
 | Power | 12 mW at 3 GHz and 18 mW at 8 GHz, buffers included | at most 20 mW at tt and 5 GHz | 1.51 mW at tt in lock, 1.03 mW of it in the line (loop bench, check-6, schematic), and 0.25 mW for the routed logic at a stated activity (flow bench, logic-1) |
-| Area | core 320 × 300 µm² | reported, no limit | logic 359.7 µm² of cells (flow bench, logic-1); analog core about 4900 µm², an estimate from its devices at 50% utilisation (doc/datasheet.md) |
+| Area | core 320 × 300 µm² | reported, no limit | logic 359.7 µm² of cells (flow bench, logic-1); analog core about 5070 µm², an estimate from its devices at 50% utilisation (doc/datasheet.md) |
 
 The columns do not compare directly. The reference measures total jitter on fabricated silicon. sendclock is simulated on predictive models whose devices are silent in transient, and its jitter is split into the deterministic period error of the four cycles, from a fixed-seed mismatch bench, and random jitter, estimated from the impulse sensitivity function and device noise.

@@ -137,13 +137,13 @@ The logic's area is the flow's cell area. Nothing analog is drawn on this kit, s
 |---|---|
 | Cycle integrator (2 pF bias capacitor, two 100 fF integrating capacitors) | 1101 |
 | Delay line, twelve stages | 941 |
-| Charge pump (350 fF integrating capacitor) | 362 |
+| Charge pump (500 fF integrating capacitor) | 437 |
 | Trim lines and their registers, eight | 21.3 |
 | Reference monitor | 15.5 |
 | Comparator | 6.0 |
-| Other blocks | 10.8 |
-| Core devices | 2457 |
-| Core at 50% utilisation | 4914 |
+| Other blocks | 11.1 |
+| Core devices | 2533 |
+| Core at 50% utilisation | 5066 |
 | Logic cells (check-9) | 393.9 |
 
 ## Plots

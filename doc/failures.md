@@ -242,3 +242,12 @@ The first loop deck ran at about 15 minutes of CPU per nanosecond with the spars
 - The settling comparison took the model's final value over the last ten cycles of the model's own run. A model reference edge that falls exactly at the end of the run is paired with the previous feedback edge, so one cycle of −798 ps entered that mean and slow-cold printed 358% (design review, RV-10). Both time constants were also fitted from the first cycle, with the flat cycles before the pfd enable in the fit. The comparison now drops model edges within half a period of the end of the model's run, takes both final values over the transistor run's last ten cycles and fits from the first cycle after the enable. On check-8's stored runs this moves ss from 45.17 to 42.51% and leaves tt and ff at 18.29 and 12.76% (agree-4).
 - With the shifted tables the model from the loop bench's presets gives 23.94% at ss, 9.68% at tt and 22.76% at ff against check-8's transistor runs, where the chain's table gave 42.51, 18.29 and 12.76% (agree-6). At ss most of the rest is the transistor deck's own start. Its supply ramp pulls vctrl from the 0.399 V preset to 0.3777 V before the pfd is enabled, while the model starts at 0.399 V, and the same model from 0.3777 V gives 8.27%. The deck's vctrl must stay at the preset until the enable (design review, RV-09), or the model's step must start from the deck's vctrl at the enable. Not fixed.
 - At ff the transistors respond one reference cycle before the model, because the model holds each edge's delay from its launch while an edge in flight on transistors speeds up as soon as the pump moves vctrl. With a loop that settles in about three cycles, that cycle puts ff at 22.76% once the start error is right. The chain's start, 10 ps too fast, had hidden it. Not fixed. The line model must let vctrl act on edges in flight.
+
+## Loop bandwidth at ff
+
+- The model held each edge's delay from its launch and gave at most 78.8 MHz at ff, but 1 fC kicks of vctrl on the transistor core gave 87.3 MHz at 1.25 GHz and 111.1 MHz at 0.875 GHz from the dominant pole (kick-1). A compare's charge lands while the edge launched at the same reference is in the first fifth of the line, and that edge takes most of it. The model's edges now move through the line at its present rate, with the lead of refs and the line's lag measured by the lag deck, and it follows kick-2 within 3 and 6%.
+- A lag of the whole line's delay behind vctrl, which a fit of the transistor response suggested (0.36 ns), is not the line's. The line bias follows vctrl within about 8 ps (lag-1), and that lag on edges that keep their launch delay made the model correct a cycle late and read 132 MHz at ff.
+- The small 19-fin pump mirror set a loop-gain sigma of 9.7% at ff. The pump now copies the line bias diode 1:1 and the charge pump's reference divides it (7.3%), and the integrating capacitor went from 350 to 500 fF. Three fourths of the pump current with the old capacitor gave the same bandwidth but raised the static phase error at ff from 3.65 to 5.56 ps (mirror-1 in runs/bandwidth.md), because the pump's fixed charge a compare then sits against a smaller current.
+- The 1:1 mirror left the model bench's pfd deck without an operating point at ff and −40 °C. A nodeset of the pump's matching amplifier output fixed it.
+- A pfd enabled with the line empty pumps up for a whole period, and with edges in flight the first edge took that charge, so a model test with twice the pump current ran vctrl out of its table. The bandwidth runs now enable the pfd once the first edge is in the line.
+
