@@ -13,7 +13,7 @@ start=$(date +%s)
 # and ff, fast at ss, where the slow side lies under the control window), and
 # the trim codes the model last calibrated at 1.25 GHz
 case "$SIGNOFF_CORNER" in
-    tt) band=4; vctrl=0.350; stop=38n; preset_codes="21 18 15 16 16 14 10 15" ;;
+    tt) band=4; vctrl=0.350; stop=44n; preset_codes="21 18 15 16 16 14 10 15" ;;
     ss) band=1; vctrl=0.399; stop=50n; preset_codes="20 17 15 16 16 14 12 15" ;;
     ff) band=8; vctrl=0.349; stop=32n; preset_codes="22 18 17 17 17 13 10 14" ;;
     *) echo "no preset for corner $SIGNOFF_CORNER" >&2; exit 1 ;;
