@@ -180,7 +180,7 @@ The plan went through three readings, each working concrete cases through it. Fi
      - serious
      - Each rise code steps by the difference of the decisions of the two cycles it separates. The rise codes' move record is kept through rounds whose period decisions agree. A round-limit end raises its own status bit, cal_limit.
      - Logic-bench statistic of at least 200 fixed-seed draws at each corner's parameters, with the mismatch bench's stage spread, 3 mV of comparator offset and 0.3 ps of decision noise, printing the settled, round-limit and failed counts, the worst period error at cal_done and the worst time.
-     - Built (rtl/calibrator.sv). The statistic on parameter sets from the current circuits (logic-4) settled 197, 198 and 192 draws at tt, ss and ff, ended 1, 1 and 2 at the round limit and 2, 1 and 6 in cal_fail, with at most 1.68 ps of period error at cal_done. It carries the comparator memory that the model bench measures, which is zero since RV-04. Case round_limit_end_ss checks cal_limit. The cal_fail draws are the wrap cycle's fall running out of range (pending wrap_cycle_duty_budget).
+     - Built (rtl/calibrator.sv). The statistic on parameter sets from the current circuits (logic-5) settled 197, 197 and 192 draws at tt, ss and ff, ended 1, 2 and 2 at the round limit and 2, 1 and 6 in cal_fail, with at most 1.84 ps of period error at cal_done. It carries the comparator memory that the model bench measures, which is zero since RV-04. Case round_limit_end_ss checks cal_limit. The cal_fail draws are the wrap cycle's fall running out of range (pending wrap_cycle_duty_budget).
    * - RR-01
      - Under the new rise law different codes move in successive rounds, so a settle test that rejects only a code moved the same way twice ends the case of cycle errors +0.5, +6.2, +0.5 and −7.2 steps at 0.70 ps a step after two rounds, about 4 ps off.
      - serious
@@ -192,7 +192,7 @@ The plan went through three readings, each working concrete cases through it. Fi
      - serious
      - A round limit sized so that the worst case is under 7 µs, and the budget corrected.
      - The calibration statistic's worst time at 0.875 GHz.
-     - Built: rounds of 35 logic cycles and a limit of 42 rounds, 1497 logic cycles or 6.84 µs from lock to cal_done at 0.875 GHz, which is the statistic's worst time at tt, ss and ff and the time of case round_limit_end_ss (logic-4). A 43rd round would pass 7 µs.
+     - Built: rounds of 35 logic cycles and a limit of 42 rounds, 1497 logic cycles or 6.84 µs from lock to cal_done at 0.875 GHz, which is the statistic's worst time at tt, ss and ff and the time of case round_limit_end_ss (logic-5). A 43rd round would pass 7 µs.
    * - RV-04
      - The comparator's threshold moves with its previous decision, and the detector bench's 0.3 ps decisions follow one history only.
      - serious

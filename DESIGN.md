@@ -28,7 +28,7 @@ The reference corrects each edge with a first-order loop in which one phase dete
 
 sendclock has one cycle-width detector, shared in time between the four cycles. It is a gated charge-pump integrator followed by a StrongARM comparator. A period decision integrates the window of cycle k once in each of four periods onto one capacitor, and one window of each cycle onto the other, through the same current source and switch. Cycle k is thus compared with the four-cycle mean, with the offset and pedestal of the path common to both sides. A duty decision compares high phase k with low phase k in the same way. Zero calibration first removes the comparator offset with a six-bit trim, and a two-bit range setting keeps the integrator out of saturation at both end rates from ss to ff (SR-04). Each window is opened and closed by flops on rising edges, of clk_out for a period window and a high window and of clk_outb for a low window, through a window clock mux whose legs are the same for every select, so no decode arc of a binary counter lands on a window edge (DR-03, DR-13). The StrongARM has a 384-fin pmos input pair, whose offset sigma the six-bit charge-step trim covers over ±4.3 to ±5.5 sigma in steps of 0.13 to 0.22 ps of one cycle's excess (runs/detector.md). The logic's strobe stays high through the next precharge and falls as the next integration starts, so the StrongARM ends its own decision as soon as exactly one sense node is low, and its clear lands before the precharge rather than on the integrating capacitors. The decision held in its set-reset latch then leaves no trace on the next one (RV-04). The duty windows do not work yet. A half-cycle duty window integrates only about 70 ps of its 100 ps at 5 GHz, and at the period windows' current it leaves the integrating capacitors only 60 to 77 mV below vdd, where the input pair hardly conducts (RV-01). Duty legs of six times the current on their own switch and pass gates, with a pass-gate complement in output_buffer, decided every duty error of ±1% and ±0.5% right on the detector bench (duty-3 in runs/detector.md), but the complement's load on the combiner's node slowed clk_out's rise by 6 to 9 ps in the line and was taken out again. The complement needs its own drive from the combiner's complementary output.
 
-The corrections are digital. Each trim line has two inverters (8 and 12 fins) with binary switched varactor loads, which give 24 to 31 ps of range on a tap edge at 0.6 to 1.3 ps a code. The logic writes new codes into a staging register and raises apply one logic cycle later, for exactly one logic cycle, and each trim line takes its code from a trim_register of its own (DR-08, RV-03, RR-02). The register synchronizes apply with a flop on the fall of its line's output, not its input, because an odd line's input fall is its trimmed edge and still in flight there. All five bits then take the staged code at the next fall, through latches that open only while the output is low and the synchronized apply is high, and inverters of 1 to 16 fins settle the switch gates within about 100 ps at ss. A code therefore reaches the loads only just after the line's output has fallen and holds through both edges that follow, and it is in place at most three falls after apply rises. Reset sets every register to mid-code 16. With every staged code stepping between 15 and 16 by this protocol, one output cycle moves by at most 0.962 steps at ss and 0.981 at ff at the four arrivals of apply a corner that the bench covers (trim_step-10), and by 1.0005 at ss at those of trim_step-5, on the cycle that spans the seam between the lines at the old and at the new code, where the output buffer's memory of the edge before adds about 0.035 ps (runs/trim_step.md). A latch that stayed open through the low phase moved one cycle by 15 to 20 steps, and a latch window after each fall by 11.5, because one of the eight windows always shut while the bits of a binary code changed (doc/failures.md). A sequencer in the logic, clocked by the reference divided by four, takes four period decisions and four duty decisions from one set of codes and applies their steps together. Each rise code moves by the difference of the decisions of the two cycles it separates, earlier when the cycle before it is long and the one after it short, later in the opposite case, and not at all when they agree (RV-02). Each fall code moves by its own duty decision. Calibration ends with cal_done once every code's net move over the last two rounds is zero, with cal_fail when a code reaches an end, and with cal_done and cal_limit at the round limit (RR-01). The codes do not droop, and the model produces them for the mismatch bench and the loop run. The cost is a dither of one trim step on each edge. Zero calibration sets the offset trim by successive approximation (LR-04), and a round whose four period decisions agree steps the offset trim one code toward disagreement instead of any trim code, because agreement means that a residual offset hides the cycles (LR-02). A round of eight decisions takes 35 logic cycles, one of them for the trim registers to take the new codes before the next integration. The calibration time is budgeted as 28 logic cycles for start, align and zero calibration and at most 42 rounds of 35 cycles, the last one cycle shorter, which is 1497 cycles or 6.84 µs from lock to cal_done at 0.875 GHz. A 43rd round would pass 7 µs, and 42 rounds leave 1.16 µs of the 8 µs row (RR-03). In the logic bench's statistic of 200 draws a corner with the mismatch bench's stage spread, 3 mV of comparator offset, the comparator memory that the model bench measures (none since RV-04) and 0.3 ps of decision noise, 192 to 198 draws settled, 1 or 2 ended at the round limit and 1 to 6 ended in cal_fail, every cal_done came with at most 1.68 ps of period error, and the worst time from lock to the end was the round limit's 6.84 µs (logic-4 in runs/logic.md). The cal_fail draws that were traced ended with fall 3, the wrap cycle's fall, at code 31, because tap 1's own edge offset of about −4 ps adds to the stage spread there (doc/failures.md). The detector counter is realigned after each lock, before zero calibration, because it can slip while the line runs at a wrong delay during the band search (SR-03).
+The corrections are digital. Each trim line has two inverters (8 and 12 fins) with binary switched varactor loads, which give 24 to 31 ps of range on a tap edge at 0.6 to 1.3 ps a code. The logic writes new codes into a staging register and raises apply one logic cycle later, for exactly one logic cycle, and each trim line takes its code from a trim_register of its own (DR-08, RV-03, RR-02). The register synchronizes apply with a flop on the fall of its line's output, not its input, because an odd line's input fall is its trimmed edge and still in flight there. All five bits then take the staged code at the next fall, through latches that open only while the output is low and the synchronized apply is high, and inverters of 1 to 16 fins settle the switch gates within about 100 ps at ss. A code therefore reaches the loads only just after the line's output has fallen and holds through both edges that follow, and it is in place at most three falls after apply rises. Reset sets every register to mid-code 16. With every staged code stepping between 15 and 16 by this protocol, one output cycle moves by at most 0.962 steps at ss and 0.981 at ff at the four arrivals of apply a corner that the bench covers (trim_step-10), and by 1.0005 at ss at those of trim_step-5, on the cycle that spans the seam between the lines at the old and at the new code, where the output buffer's memory of the edge before adds about 0.035 ps (runs/trim_step.md). A latch that stayed open through the low phase moved one cycle by 15 to 20 steps, and a latch window after each fall by 11.5, because one of the eight windows always shut while the bits of a binary code changed (doc/failures.md). A sequencer in the logic, clocked by the reference divided by four, takes four period decisions and four duty decisions from one set of codes and applies their steps together. Each rise code moves by the difference of the decisions of the two cycles it separates, earlier when the cycle before it is long and the one after it short, later in the opposite case, and not at all when they agree (RV-02). Each fall code moves by its own duty decision. Calibration ends with cal_done once every code's net move over the last two rounds is zero, with cal_fail when a code reaches an end, and with cal_done and cal_limit at the round limit (RR-01). The codes do not droop, and the model produces them for the mismatch bench and the loop run. The cost is a dither of one trim step on each edge. Zero calibration sets the offset trim by successive approximation (LR-04), and a round whose four period decisions agree steps the offset trim one code toward disagreement instead of any trim code, because agreement means that a residual offset hides the cycles (LR-02). A round of eight decisions takes 35 logic cycles, one of them for the trim registers to take the new codes before the next integration. The calibration time is budgeted as 28 logic cycles for start, align and zero calibration and at most 42 rounds of 35 cycles, the last one cycle shorter, which is 1497 cycles or 6.84 µs from lock to cal_done at 0.875 GHz. A 43rd round would pass 7 µs, and 42 rounds leave 1.16 µs of the 8 µs row (RR-03). In the logic bench's statistic of 200 draws a corner with the mismatch bench's stage spread, 3 mV of comparator offset, the comparator memory that the model bench measures (none since RV-04) and 0.3 ps of decision noise, 192 to 197 draws settled, 1 or 2 ended at the round limit and 1 to 6 ended in cal_fail, every cal_done came with at most 1.84 ps of period error, and the worst time from lock to the end was the round limit's 6.84 µs (logic-5 in runs/logic.md). The cal_fail draws that were traced on earlier parameter sets ended with fall 3, the wrap cycle's fall, at code 31, because tap 1's own edge offset of about −4 ps adds to the stage spread there (doc/failures.md). The detector counter is realigned after each lock, before zero calibration, because it can slip while the line runs at a wrong delay during the band search (SR-03).
 
 ## Edge combiner and duty cycle
 

@@ -55,44 +55,46 @@ Sources: schematic is a transistor simulation of the pre-layout netlist, model i
 
 | Row | Limit | tt | ss | ff | Source | Run |
 |---|---|---|---|---|---|---|
-| Lowest output of the slowest band (GHz) | at most 3.5 | 1.99 | 1.60 | 2.71 | schematic, line bench | check-9 |
-| Highest output of the fastest band (GHz) | at least 5.0 | 8.32 | 6.63 | 11.12 | schematic, line bench | check-9 |
-| Least overlap of adjacent bands (%) | at least 5 | 14.2 | 9.15 | 17.4 | schematic, line bench | check-9 |
-| Least trim range, sharp input (ps) | at least 12 | 18.9 | 21.6 | 17.4 | schematic, trim bench | check-9 |
-| Start error of the loop run (ps) | at least 50 | 67.7 | 60.8 | 62.0 | schematic, loop bench | check-9 |
-| Lock error (ps) | at most 5 | 1.66 | 2.56 | 0.14 | schematic, loop bench | check-9 |
-| Static phase error (ps) | at most 8 | 2.31 | 2.06 | 3.65 | schematic, loop bench | check-9 |
-| Duty cycle at 5 GHz after calibration, ideal duty decisions in the model's calibration (%) | 46.5 to 53.5 | 49.7 to 49.9 | 49.6 to 50.5 | 49.7 to 50.4 | schematic, loop bench | check-9 |
-| Power at 5 GHz, core (mW) | at most 20 at tt | 1.53 | | | schematic, loop bench | check-9 |
-| Model against transistors (%) | at most 20 | 9.7 | 24.0 | 23.3 | schematic and model | check-9 |
-| Loop bandwidth (MHz) | 10 to 80 | 29.9 to 39.3 | 17.7 to 23.4 | 52.2 to 79.8 | model | check-9 |
-| Lock time (µs) | at most 1.5 | 0.38 | 0.38 | 0.37 | model | check-9 |
-| Calibration time (µs) | at most 8 | 1.24 | 2.04 | 1.88 | model | check-9 |
-| Period error before calibration (ps) | printed | 7.78 | 8.32 | 7.65 | schematic with mismatch | check-9 |
-| Period error after calibration (ps) | at most 3 (1.5 stretch) | 1.01 | 1.13 | 1.08 | schematic with mismatch | check-9 |
-| Duty cycle after calibration, ideal duty decisions in the model's calibration (%) | 46.5 to 53.5 | 49.7 to 50.3 | 49.6 to 50.4 | 49.7 to 50.4 | schematic with mismatch | check-9 |
-| Least code distance from an end | at least 2 | 6 | 7 | 5 | schematic with mismatch | check-9 |
-| Reset pulse of the pfd (ps) | 40 to 60 | 44.5 | 50.7 | 41.7 | schematic, pfd bench | check-9 |
-| Random jitter, 1 to 100 MHz (ps rms) | at most 4 at ss | | 0.230 | | estimate | check-9 |
-| Supply jitter, 10 mV at 50 MHz (ps peak-to-peak) | 3, stretch | 9.13 | 10.18 | 6.65 | schematic with a fitted pump | check-9 |
+| Lowest output of the slowest band (GHz) | at most 3.5 | 1.99 | 1.60 | 2.71 | schematic, line bench | check-11 |
+| Highest output of the fastest band (GHz) | at least 5.0 | 8.32 | 6.63 | 11.12 | schematic, line bench | check-11 |
+| Least overlap of adjacent bands (%) | at least 5 | 14.2 | 9.15 | 17.4 | schematic, line bench | check-11 |
+| Least trim range, sharp input (ps) | at least 12 | 18.9 | 21.6 | 17.4 | schematic, trim bench | check-11 |
+| Start error of the loop run (ps) | at least 50 | 65.7 | 65.6 | 61.9 | schematic, loop bench | check-11 |
+| Lock error (ps) | at most 5 | 1.95 | 3.81 | 1.58 | schematic, loop bench | check-11 |
+| Static phase error (ps) | at most 8 | 3.83 | 2.65 | 3.89 | schematic, loop bench | check-11 |
+| Duty cycle at 5 GHz after calibration, ideal duty decisions in the model's calibration (%) | 46.5 to 53.5 | 49.2 to 49.9 | 49.7 to 50.6 | 49.6 to 50.4 | schematic, loop bench | check-11 |
+| Power at 5 GHz, core (mW) | at most 20 at tt | 1.62 | | | schematic, loop bench | check-11 |
+| Model against transistors (%) | at most 20 | 6.1 | 13.3 | 13.2 | schematic and model | check-11 |
+| Loop bandwidth (MHz) | 10 to 80 | 21.2 to 27.6 | 12.4 to 16.3 | 37.1 to 56.5 | model | check-11 |
+| Loop bandwidth, higher end rate (MHz) | 10 to 80 | | | 56.8 | schematic, kick bench | check-11 |
+| Loop bandwidth, pump mirror four sigma low and high (MHz) | 10 to 80 | 15.4 to 36.0 | 9.84 to 19.5 | 28.5 to 82.4 | model | check-11 |
+| Lock time (µs) | at most 1.5 | 0.38 | 0.39 | 0.37 | model | check-11 |
+| Calibration time (µs) | at most 8 | 1.56 | 2.36 | 1.88 | model | check-11 |
+| Period error before calibration (ps) | printed | 7.73 | 8.33 | 7.53 | schematic with mismatch | check-11 |
+| Period error after calibration (ps) | at most 3 (1.5 stretch) | 0.97 | 1.18 | 1.13 | schematic with mismatch | check-11 |
+| Duty cycle after calibration, ideal duty decisions in the model's calibration (%) | 46.5 to 53.5 | 49.7 to 50.3 | 49.6 to 50.4 | 49.7 to 50.4 | schematic with mismatch | check-11 |
+| Least code distance from an end | at least 2 | 6 | 7 | 5 | schematic with mismatch | check-11 |
+| Reset pulse of the pfd (ps) | 40 to 60 | 44.2 | 50.3 | 41.6 | schematic, pfd bench | check-11 |
+| Random jitter, 1 to 100 MHz (ps rms) | at most 4 at ss | | 0.231 | | estimate | check-11 |
+| Supply jitter, 10 mV at 50 MHz (ps peak-to-peak) | 3, stretch | 9.81 | 10.35 | 7.81 | schematic with a fitted pump | check-11 |
 
-Both duty rows take their fall codes from the model's calibration with ideal duty decisions. On the circuits as built the duty decisions read the same for either sign (check-9), so calibration ends in cal_fail with a fall code at an end and the duty row is not met (signoff/pending).
+Both duty rows take their fall codes from the model's calibration with ideal duty decisions. On the circuits as built the duty decisions read the same for either sign (check-11), so calibration ends in cal_fail with a fall code at an end and the duty row is not met (signoff/pending).
 
-The loop rows come from the whole loop on transistors at 1.25 GHz in and 5 GHz out, started from a preset band and vctrl with a phase error and with the trim codes of the model's calibration. Random jitter is an estimate, not a simulation of noise in time: ngspice has no periodic noise analysis and its devices are silent in transient. The supply jitter comes from the line, trims, combiner and buffer on transistors with the pfd, pump and capacitor replaced by one behavioural source fitted to the model bench. Model agreement misses its row at ss and ff (24.0% and 23.3% in check-9). At ss the transistor deck's supply ramp pulls vctrl 21 mV below its preset before the pfd is enabled, where the model starts at the preset, and at ff the transistors answer one reference cycle before the model, which holds each edge's delay from its launch. It is on the pending list with the other rows that are not met. The cycle detector's duty decisions do not work yet, and a code change through the trim registers moves one output cycle by at most 0.962 trim steps at ss and 0.981 at ff in the stepping-code bench and by 1.0005 at ss at other arrivals of apply, against one (runs/trim_step.md).
+The loop rows come from the whole loop on transistors at 1.25 GHz in and 5 GHz out, started from a preset band and vctrl with a phase error and with the trim codes of the model's calibration. Random jitter is an estimate, not a simulation of noise in time: ngspice has no periodic noise analysis and its devices are silent in transient. The supply jitter comes from the line, trims, combiner and buffer on transistors with the pfd, pump and capacitor replaced by one behavioural source fitted to the model bench. The loop's bandwidth on transistors comes from the kick bench at ff, where the gain is highest: the core without its cycle detector in lock at both end rates, with 1 fC of each sign on vctrl, fitted as a second-order loop whose dominant pole gives the figure (54.2 MHz at 1.25 GHz and 56.8 MHz at 0.875 GHz). The model lets vctrl act on edges in flight and follows these within 3 and 6%. The four-sigma row moves both pump currents by four sigma of the pump mirror's own offsets (4.7, 6.1 and 7.3% at ss, tt and ff) and misses at ss and ff (signoff/pending). The cycle detector's duty decisions do not work yet, and a code change through the trim registers moves one output cycle by at most 0.961 trim steps at ss and 0.978 at ff in the stepping-code bench and by 1.0005 at ss at other arrivals of apply, against one (runs/trim_step.md).
 
 ## Calibration
 
-The logic bench runs the Verilated logic around the loop model 200 times at each corner's parameters, with fixed seeds. Each draw carries a stage spread whose worst period error of eight draws before calibration matches the mismatch bench's, a comparator offset of +3 or −3 mV, the comparator's memory of its previous decision as the model bench measures it, and 0.3 ps of decision noise. The figures are from the model, not from transistors, and the statistic gates nothing (logic-4 in runs/logic.md). Its draws take ideal duty decisions. With the cycle detector as built, calibration ends in cal_fail, because its duty decisions do not work.
+The logic bench runs the Verilated logic around the loop model 200 times at each corner's parameters, with fixed seeds. Each draw carries a stage spread whose worst period error of eight draws before calibration matches the mismatch bench's, a comparator offset of +3 or −3 mV, the comparator's memory of its previous decision as the model bench measures it, and 0.3 ps of decision noise. The figures are from the model, not from transistors, and the statistic gates nothing (logic-5 in runs/logic.md, check-11). Its draws take ideal duty decisions. With the cycle detector as built, calibration ends in cal_fail, because its duty decisions do not work.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| draws settled (cal_done) | 197 | 198 | 192 |
-| draws ended at the round limit (cal_done and cal_limit) | 1 | 1 | 2 |
+| draws settled (cal_done) | 197 | 197 | 192 |
+| draws ended at the round limit (cal_done and cal_limit) | 1 | 2 | 2 |
 | draws ended in cal_fail | 2 | 1 | 6 |
-| worst period error at cal_done (ps) | 1.43 | 1.34 | 1.68 |
+| worst period error at cal_done (ps) | 1.47 | 1.84 | 1.20 |
 | worst time from lock to the end at 0.875 GHz (µs) | 6.84 | 6.84 | 6.84 |
 
-The worst time is the round limit, 42 rounds of 35 logic cycles after 28 cycles of start, align and zero calibration. The cal_fail draws that were traced ended with the wrap cycle's fall code (tap 1) at 31, and the wrap cycle's duty budget is listed in signoff/pending.
+The worst time is the round limit, 42 rounds of 35 logic cycles after 28 cycles of start, align and zero calibration. The cal_fail draws traced on earlier parameter sets ended with the wrap cycle's fall code (tap 1) at 31, and the wrap cycle's duty budget is listed in signoff/pending.
 
 The cycle detector decides a 0.3 ps long and short cycle right after either previous decision, with the comparator's threshold the same after both, at 5 GHz at tt, ss and ff and at 3.5 GHz at tt and ff (detector-5, detector-6 and slow-5 in runs/detector.md). At 3.5 GHz and ss the long cycle reads short, because zero calibration leaves the threshold up to one trim step above its difference and select 1's own threshold adds 0.167 ps. Its duty decisions do not work on the circuits as built, so the model's calibration takes ideal duty decisions (signoff/pending).
 
@@ -100,14 +102,14 @@ The cycle detector decides a 0.3 ps long and short cycle right after either prev
 
 | Figure | Value | Run |
 |---|---|---|
-| Clock period of the flow | 3.2 ns with a 5% derate | check-9 |
-| Setup slack, slow and fast corner | 0.381 and 0.973 ns | check-9 |
-| Hold slack, slow and fast corner | 0.065 and 0.016 ns | check-9 |
-| Routing violations | 0 | check-9 |
-| Cell area | 393.9 µm², 3536 cells | check-9 |
-| Power at tt | 0.266 mW | check-9 |
-| Logic bench | 78 cases, no failure | check-9 |
-| Reset test in Icarus | 80 output bits, none unknown | check-9 |
+| Clock period of the flow | 3.2 ns with a 5% derate | check-11 |
+| Setup slack, slow and fast corner | 0.381 and 0.973 ns | check-11 |
+| Hold slack, slow and fast corner | 0.065 and 0.016 ns | check-11 |
+| Routing violations | 0 | check-11 |
+| Cell area | 393.9 µm², 3536 cells | check-11 |
+| Power at tt | 0.266 mW | check-11 |
+| Logic bench | 78 cases, no failure | check-11 |
+| Reset test in Icarus | 80 output bits, none unknown | check-11 |
 
 The flow's own `make lvs` fails as installed and is not run.
 
@@ -117,15 +119,15 @@ The loop bench meters the core's supply at 5 GHz in lock and the flow reports th
 
 | Part | Power at tt (mW) | Run |
 |---|---|---|
-| Delay line and launch gate | 1.025 | check-9, loop bench |
-| Pfd and charge pump | 0.254 | check-9, loop bench |
-| Trim lines and their registers | 0.115 | check-9, loop bench |
-| Combiner and output buffer | 0.076 | check-9, loop bench |
-| Cycle detector, idle | 0.040 | check-9, loop bench |
-| Divider, race and lock detectors, reference monitor | 0.017 | check-9, loop bench |
-| Analog core, in lock at 5 GHz | 1.526 | check-9, loop bench |
-| Logic, routed | 0.266 | check-9, flow bench |
-| IP | 1.79 | sum of the two |
+| Delay line and launch gate | 1.024 | check-11, loop bench |
+| Pfd and charge pump | 0.352 | check-11, loop bench |
+| Trim lines and their registers | 0.115 | check-11, loop bench |
+| Combiner and output buffer | 0.076 | check-11, loop bench |
+| Cycle detector, idle | 0.040 | check-11, loop bench |
+| Divider, race and lock detectors, reference monitor | 0.017 | check-11, loop bench |
+| Analog core, in lock at 5 GHz | 1.623 | check-11, loop bench |
+| Logic, routed | 0.266 | check-11, flow bench |
+| IP | 1.89 | sum of the two |
 
 Each group of blocks takes its supply through its own 0 V meter in sendclock_core.
 
@@ -144,7 +146,7 @@ The logic's area is the flow's cell area. Nothing analog is drawn on this kit, s
 | Other blocks | 11.1 |
 | Core devices | 2533 |
 | Core at 50% utilisation | 5066 |
-| Logic cells (check-9) | 393.9 |
+| Logic cells (check-11) | 393.9 |
 
 ## Plots
 

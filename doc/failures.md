@@ -250,4 +250,4 @@ The first loop deck ran at about 15 minutes of CPU per nanosecond with the spars
 - The small 19-fin pump mirror set a loop-gain sigma of 9.7% at ff. The pump now copies the line bias diode 1:1 and the charge pump's reference divides it (7.3%), and the integrating capacitor went from 350 to 500 fF. Three fourths of the pump current with the old capacitor gave the same bandwidth but raised the static phase error at ff from 3.65 to 5.56 ps (mirror-1 in runs/bandwidth.md), because the pump's fixed charge a compare then sits against a smaller current.
 - The 1:1 mirror left the model bench's pfd deck without an operating point at ff and −40 °C. A nodeset of the pump's matching amplifier output fixed it.
 - A pfd enabled with the line empty pumps up for a whole period, and with edges in flight the first edge took that charge, so a model test with twice the pump current ran vctrl out of its table. The bandwidth runs now enable the pfd once the first edge is in the line.
-
+- check-10's loop at tt was still 3.4 ps from its final value in its last 20 reference cycles (lock error 5.005 ps against 5), because the larger capacitor slows the loop there to a time constant of 6.2 ns. The tt run now lasts 44 ns.

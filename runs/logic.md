@@ -169,3 +169,20 @@ The flow bench ran through `signoff sim signoff/sendclock.toml flow -j 1` on com
 | flow.power_uw at tt | 266.1 |
 
 The routed logic grew from 359.7 to 393.9 µm² and its power from 248.9 to 266.1 µW against check-8. doc/plots/logic_layout.png was drawn from this run's routed GDS.
+
+## logic-5, parameter sets from the mended pump and capacitor
+
+The logic bench's parameter sets (tests/cases/model) were generated again by the model bench on commit f83a44f, which carries the pump mirror copied 1:1 and divided 108:32, the 500 fF integrating capacitor, and the model's edges in flight with the line's lag and the lead of refs from the lag deck (`signoff sim signoff/sendclock.toml model --corner tt`, and ss and ff, in separate runs whose CPU time was not recorded; the same bench took 498, 491 and 681 CPU seconds in check-11). The same runs calibrated the two cold starts in 1.56, 2.36 and 1.88 µs at tt, ss and ff, and their codes at 1.25 GHz are the loop bench's presets. The logic bench ran in check-11 with these sets.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| draws | 200 | 200 | 200 |
+| comparator memory (mV) | 0.000 | 0.000 | 0.000 |
+| settled | 197 | 197 | 192 |
+| at the round limit (cal_limit) | 1 | 2 | 2 |
+| failed (cal_fail) | 2 | 1 | 6 |
+| period error before calibration, median of the worst of eight (ps) | 7.57 | 8.75 | 8.77 |
+| worst period error at cal_done, settled and at the limit (ps) | 1.47, 0.70 | 1.35, 1.84 | 1.20, 1.20 |
+| worst time from lock to the end at 0.875 GHz (µs) | 6.84 | 6.84 | 6.84 |
+
+All 78 cases pass, and the draws that ended in cal_fail were not traced.

@@ -1,6 +1,6 @@
 # Plots
 
-The plots are generated files, made by the scripts in tools/plots/. The tuning curves and the lock transient come from the outputs of check-9 (runs/check-9.md), and `make plots` installs matplotlib into build/ and redraws both. The layout picture comes from the routed GDS of a run of the flow bench (`make logic-layout FLOW_RUN=build/flow/RUN`).
+The plots are generated files, made by the scripts in tools/plots/. The tuning curves and the lock transient come from the outputs of check-11 (runs/check-11.md), and `make plots` installs matplotlib into build/ and redraws both. The layout picture comes from the routed GDS of a run of the flow bench (`make logic-layout FLOW_RUN=build/flow/RUN`).
 
 | Plot | Generator | Input |
 |---|---|---|
