@@ -10,7 +10,8 @@ Xband0 0 vdd band_source0 band0 INVx1_ASAP7_75t_R
 * bias and pump-side diode
 Xbias vctrl vbn vbp icp vdd 0 line_bias
 Vpump vdd pump 0
-Npump icp icp pump vdd pmos_slvt nfin=20 l=40n
+* 108 fins, the charge pump's reference diode, which takes the line bias's pump copy
+Nicp icp icp pump vdd pmos_lvt nfin=108 l=40n
 
 * band buffers as in delay_line
 Nbandb_p3 bandb3 band3 vdd vdd pmos_rvt nfin=16

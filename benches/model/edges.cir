@@ -14,7 +14,8 @@ Vctrl vctrl 0 @VCTRL@
 Xlaunch ref high line_in copy vdd 0 ref_buffer
 Xline line_in copy tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 fb refs vctrl icp @BAND@ vdd 0 delay_line
 Vpump vdd pump 0
-Npump icp icp pump vdd pmos_slvt nfin=20 l=40n
+* 108 fins, the charge pump's reference diode, which takes the line bias's pump copy
+Nicp icp icp pump vdd pmos_lvt nfin=108 l=40n
 
 * pfd, race and lock inputs on both sensed edges
 Xload_refs0 0 vdd refs refs_load0 INVx1_ASAP7_75t_R

@@ -20,7 +20,8 @@ Cband0 band0 0 {cwire}
 Xlaunch ref high line_in copy vdd 0 ref_buffer
 Xline line_in copy tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 fb refs vctrl icp band3 band2 band1 band0 vdd 0 delay_line
 Vpump vdd pump 0
-Npump icp icp pump vdd pmos_slvt nfin=20 l=40n
+* 108 fins, the charge pump's reference diode, which takes the line bias's pump copy
+Nicp icp icp pump vdd pmos_lvt nfin=108 l=40n
 
 * pfd, race and lock inputs on both sensed edges
 Xload_refs0 0 vdd refs refs_load0 INVx1_ASAP7_75t_R
